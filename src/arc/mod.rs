@@ -1,0 +1,6 @@
+//! Arc timing models
+
+pub mod error;
+pub mod model;
+pub mod optimize;
+pub mod points;

@@ -1,0 +1,245 @@
+//! Training and unseen points
+
+use rand::{Rng, SeedableRng};
+use rand_chacha::ChaCha8Rng;
+
+/// Input transition the middle training column is placed nearest to (ps).
+const MIDDLE_TRANSITION_PS: f64 = 40.0;
+
+/// Snap distance of the middle training load to an index value (relative).
+const LOAD_SNAP: f64 = 0.01;
+
+/// Relative distance under which two points coincide.
+const SAME_POINT: f64 = 1e-9;
+
+/// One (input transition, load) pair.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Point {
+    pub s_ps: f64,
+    pub c_ff: f64,
+}
+
+/// Nine training points: transitions {first, nearest 40 ps in log, last} times
+/// loads {first, geometric middle (snapped to an index value within 1 %), last}.
+///
+/// Repeated picks on a short index are dropped, which leaves fewer than nine points.
+pub fn training(transition_index: &[f64], load_index: &[f64]) -> Vec<Point> {
+    check_index("transition", transition_index);
+    check_index("load", load_index);
+
+    // Pick the transitions
+    let (s_first, s_last) = ends(transition_index);
+    let s_middle = transition_index
+        .iter()
+        .copied()
+        .min_by(|a, b| {
+            let distance = |x: f64| (x / MIDDLE_TRANSITION_PS).ln().abs();
+            distance(*a).total_cmp(&distance(*b))
+        })
+        .expect("transition index is not empty");
+
+    // Pick the loads
+    let (c_first, c_last) = ends(load_index);
+    let centre = (c_first * c_last).sqrt();
+    let nearest = load_index
+        .iter()
+        .copied()
+        .min_by(|a, b| (a - centre).abs().total_cmp(&(b - centre).abs()))
+        .expect("load index is not empty");
+    let c_middle = if ((nearest - centre) / centre).abs() <= LOAD_SNAP {
+        nearest
+    } else {
+        centre
+    };
+
+    let transitions = distinct(&[s_first, s_middle, s_last]);
+    let loads = distinct(&[c_first, c_middle, c_last]);
+    transitions
+        .iter()
+        .flat_map(|&s_ps| loads.iter().map(move |&c_ff| Point { s_ps, c_ff }))
+        .collect()
+}
+
+/// Geometric centres of every grid cell, then `random_count` log-uniform draws over the grid.
+///
+/// A draw that lands on a training point is drawn again.
+pub fn unseen(
+    transition_index: &[f64],
+    load_index: &[f64],
+    seed: u64,
+    random_count: usize,
+) -> Vec<Point> {
+    let train = training(transition_index, load_index);
+
+    // Add the cell centres
+    let total = (transition_index.len() - 1) * (load_index.len() - 1) + random_count;
+    let mut points = Vec::with_capacity(total);
+    for s in transition_index.windows(2) {
+        for c in load_index.windows(2) {
+            points.push(Point {
+                s_ps: (s[0] * s[1]).sqrt(),
+                c_ff: (c[0] * c[1]).sqrt(),
+            });
+        }
+    }
+
+    // Draw the random points
+    let (s_first, s_last) = ends(transition_index);
+    let (c_first, c_last) = ends(load_index);
+    let mut rng = ChaCha8Rng::seed_from_u64(seed);
+    let mut draw = |first: f64, last: f64| {
+        let fraction: f64 = rng.gen();
+        (first.ln() + fraction * (last / first).ln()).exp()
+    };
+    while points.len() < total {
+        let s_ps = draw(s_first, s_last);
+        let c_ff = draw(c_first, c_last);
+        let candidate = Point { s_ps, c_ff };
+        if !train.iter().any(|point| coincide(point, &candidate)) {
+            points.push(candidate);
+        }
+    }
+    points
+}
+
+/// Index refined by inserting the geometric midpoint of every interval, `levels` times.
+pub fn refine(index: &[f64], levels: usize) -> Vec<f64> {
+    check_index("refined", index);
+    let mut grid = index.to_vec();
+    for _ in 0..levels {
+        let mut finer = Vec::with_capacity(2 * grid.len() - 1);
+        for pair in grid.windows(2) {
+            finer.push(pair[0]);
+            finer.push((pair[0] * pair[1]).sqrt());
+        }
+        finer.push(grid[grid.len() - 1]);
+        grid = finer;
+    }
+    grid
+}
+
+fn coincide(a: &Point, b: &Point) -> bool {
+    let near = |x: f64, y: f64| (x - y).abs() <= SAME_POINT * x.abs().max(y.abs());
+    near(a.s_ps, b.s_ps) && near(a.c_ff, b.c_ff)
+}
+
+fn distinct(values: &[f64]) -> Vec<f64> {
+    let mut kept: Vec<f64> = Vec::with_capacity(values.len());
+    for &value in values {
+        if !kept.contains(&value) {
+            kept.push(value);
+        }
+    }
+    kept
+}
+
+fn ends(index: &[f64]) -> (f64, f64) {
+    (index[0], index[index.len() - 1])
+}
+
+// Panic on a malformed index, because it is a kit or caller fault rather than a measurement.
+fn check_index(name: &str, index: &[f64]) {
+    assert!(
+        index.len() >= 2,
+        "{name} index has {} values, at least 2 needed",
+        index.len()
+    );
+    assert!(
+        index.iter().all(|value| value.is_finite() && *value > 0.0),
+        "{name} index holds a non-positive or non-finite value: {index:?}"
+    );
+    assert!(
+        index.windows(2).all(|pair| pair[1] > pair[0]),
+        "{name} index does not increase: {index:?}"
+    );
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const TRANSITIONS: [f64; 7] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0];
+    const LOADS: [f64; 7] = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08];
+
+    #[test]
+    fn training_points() {
+        eprintln!("points: training set on the ASAP7 x1 index");
+        let points = training(&TRANSITIONS, &LOADS);
+        assert_eq!(points.len(), 9);
+        for s_ps in [5.0, 40.0, 320.0] {
+            for c_ff in [0.72, 5.76, 46.08] {
+                assert!(
+                    points.contains(&Point { s_ps, c_ff }),
+                    "missing ({s_ps}, {c_ff})"
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn training_middle_choices() {
+        eprintln!("points: middle transition nearest 40 ps in log, load snapped within 1 %");
+        let points = training(&[10.0, 30.0, 55.0, 400.0], &[1.0, 3.0, 9.0]);
+        assert!(points.iter().any(|point| point.s_ps == 30.0));
+        assert!(points.iter().all(|point| point.s_ps != 55.0));
+        assert!(points.iter().any(|point| point.c_ff == 3.0));
+
+        let points = training(&[10.0, 30.0, 50.0, 400.0], &[1.0, 3.035, 9.0]);
+        assert!(points.iter().any(|point| point.s_ps == 50.0));
+        assert!(points.iter().any(|point| point.c_ff == 3.0));
+
+        let points = training(&[10.0, 40.0, 400.0], &[1.0, 2.971, 9.0]);
+        assert!(points.iter().any(|point| point.c_ff == 2.971));
+        let points = training(&[10.0, 40.0, 400.0], &[1.0, 2.969, 9.0]);
+        assert!(points.iter().any(|point| point.c_ff == 3.0));
+        assert!(points.iter().all(|point| point.c_ff != 2.969));
+    }
+
+    #[test]
+    fn unseen_points() {
+        eprintln!("points: 36 cell centres and 12 draws on the ASAP7 x1 index");
+        let train = training(&TRANSITIONS, &LOADS);
+        let points = unseen(&TRANSITIONS, &LOADS, 7, 12);
+        assert_eq!(points.len(), 48);
+        for point in &points {
+            assert!(
+                !train.iter().any(|known| coincide(known, point)),
+                "{point:?} is a training point"
+            );
+            assert!(point.s_ps >= 5.0 && point.s_ps <= 320.0);
+            assert!(point.c_ff >= 0.72 && point.c_ff <= 46.08);
+        }
+        assert!((points[0].s_ps - 50f64.sqrt()).abs() < 1e-12);
+
+        eprintln!("points: the draw depends only on the seed");
+        assert_eq!(unseen(&TRANSITIONS, &LOADS, 7, 12), points);
+        let other = unseen(&TRANSITIONS, &LOADS, 8, 12);
+        assert_eq!(other[..36], points[..36]);
+        assert_ne!(other[36..], points[36..]);
+    }
+
+    #[test]
+    fn refined_grid() {
+        eprintln!("points: refinement by geometric midpoints");
+        assert_eq!(refine(&TRANSITIONS, 0), TRANSITIONS.to_vec());
+        let once = refine(&TRANSITIONS, 1);
+        assert_eq!(once.len(), 13);
+        assert!((once[1] - 50f64.sqrt()).abs() < 1e-12);
+        assert!(TRANSITIONS.iter().all(|value| once.contains(value)));
+        assert_eq!(refine(&TRANSITIONS, 2).len(), 25);
+    }
+
+    #[test]
+    #[should_panic(expected = "does not increase")]
+    fn garbled_index_panics() {
+        eprintln!("points: index out of order");
+        training(&[5.0, 40.0, 20.0], &LOADS);
+    }
+
+    #[test]
+    #[should_panic(expected = "non-positive or non-finite")]
+    fn nan_index_panics() {
+        eprintln!("points: NaN in the load index");
+        training(&TRANSITIONS, &[0.72, f64::NAN, 46.08]);
+    }
+}

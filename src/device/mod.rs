@@ -1,0 +1,4 @@
+//! Device model fits
+
+pub mod discharge;
+pub mod fit;

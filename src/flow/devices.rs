@@ -1,0 +1,378 @@
+//! Device benches and fits
+
+use super::conditions::Conditions;
+use super::sweep::{measure_points, Measured};
+use crate::arc::points::Point;
+use crate::cells::CellTable;
+use crate::device::discharge::step_response;
+use crate::device::fit::{fit_lambda, fit_square_law, on_current, req_average_curve, req_average_law, SquareLaw};
+use crate::kit::{Flavour, Polarity};
+use crate::spice::deck::{number, read_template, render};
+use crate::spice::runner::{Job, Simulator, OPTIONS};
+use anyhow::{bail, ensure, Context, Result};
+use rayon::prelude::*;
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// Fin counts of the device benches.
+pub const FINS: [u32; 3] = [1, 2, 3];
+
+/// Gate length of every ASAP7 cell device, in metres.
+const LENGTH: f64 = 20e-9;
+
+/// Gate voltage step of the transfer and output curves, in volts.
+const STEP_V: f64 = 0.005;
+
+/// Output curves are taken at these shares of VDD.
+const OUTPUT_GATES: [f64; 4] = [0.55, 0.7, 0.85, 1.0];
+
+/// Largest share by which a fitted on-current may differ from the simulation.
+pub const ON_CURRENT_LIMIT_PCT: f64 = 0.5;
+
+/// Training loads of the inverter transients, in fF, taken with a 5 ps input.
+pub const TRANSIENT_LOADS: [f64; 3] = [0.72, 5.76, 46.08];
+pub const TRANSIENT_INPUT_PS: f64 = 5.0;
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct FinFit {
+    pub nfin: u32,
+    pub k_per_fin: f64,
+    pub vth: f64,
+    pub on_current_sim: f64,
+    /// On-current of the flavour's law against this bench's simulation, in percent.
+    pub on_current_error_pct: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct DeviceFit {
+    pub device: String,
+    pub law: SquareLaw,
+    pub fins: Vec<FinFit>,
+    /// Averaged Req of one fin over Vds from VDD to VDD/2, on the fitted law and on the simulated curve, in kΩ.
+    pub req_law_kohm: f64,
+    pub req_curve_kohm: f64,
+    /// Req of one fin back-computed as tp / (0.69 CL) from INVx1 transients, one per training load, in kΩ.
+    pub req_transient_kohm: Vec<f64>,
+    /// The same from the slope of delay against load.
+    pub req_slope_kohm: f64,
+    /// Transition slope over R, from INVx1 transients, and the square-law 10 to 90 % value.
+    pub t_factor: f64,
+    pub t_square_law: f64,
+    /// 50 % delay over R·C of the square-law step discharge (ln 2 for an RC).
+    pub delay_square_law: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct FlavourFit {
+    pub flavour: String,
+    pub corner: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub n: DeviceFit,
+    pub p: DeviceFit,
+}
+
+impl FlavourFit {
+    pub fn device(&self, polarity: Polarity) -> &DeviceFit {
+        match polarity {
+            Polarity::N => &self.n,
+            Polarity::P => &self.p,
+        }
+    }
+
+    pub fn kn_over_kp(&self) -> f64 {
+        self.n.law.k_per_fin / self.p.law.k_per_fin
+    }
+}
+
+pub fn fit_path(build: &Path, corner: &str, flavour: Flavour) -> PathBuf {
+    build.join("devices").join(corner).join(format!("{}.toml", flavour.name()))
+}
+
+pub fn read_fit(build: &Path, corner: &str, flavour: Flavour) -> Result<FlavourFit> {
+    let path = fit_path(build, corner, flavour);
+    let text = std::fs::read_to_string(&path)
+        .with_context(|| format!("reading {} (run prinvo devices first)", path.display()))?;
+    toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+/// One simulated curve: (|Vgs|, |Vds|, |Id|) samples.
+#[derive(Clone, Debug, Default)]
+pub struct Curves {
+    pub transfer: Vec<(f64, f64)>,
+    pub output: BTreeMap<String, Vec<(f64, f64)>>,
+}
+
+fn bench_job(
+    template: &str,
+    simulator: &Simulator,
+    conditions: &Conditions,
+    flavour: Flavour,
+    polarity: Polarity,
+    nfin: u32,
+) -> Result<Job> {
+    let vdd = conditions.vdd;
+    let (source, drain, gate_from, gate_to, gate_step, drain_from, drain_to, drain_step, gates) = match polarity {
+        Polarity::N => (
+            0.0,
+            vdd,
+            0.0,
+            vdd,
+            STEP_V,
+            0.0,
+            vdd,
+            STEP_V,
+            OUTPUT_GATES.iter().map(|g| g * vdd).collect::<Vec<f64>>(),
+        ),
+        Polarity::P => (
+            vdd,
+            0.0,
+            vdd,
+            0.0,
+            -STEP_V,
+            vdd,
+            0.0,
+            -STEP_V,
+            OUTPUT_GATES.iter().map(|g| vdd - g * vdd).collect::<Vec<f64>>(),
+        ),
+    };
+    let samples = (vdd / STEP_V).round() as usize + 1;
+    let mut values = BTreeMap::new();
+    values.insert("MODEL", simulator.model_path().display().to_string());
+    values.insert("OPTIONS", OPTIONS.to_string());
+    values.insert("TEMP", number(conditions.temp));
+    values.insert("SOURCE", number(source));
+    values.insert("DRAIN", number(drain));
+    values.insert("GATE", number(vdd - source));
+    values.insert("DEVICE", flavour.device(polarity).to_string());
+    values.insert("LENGTH", number(LENGTH));
+    values.insert("NFIN", nfin.to_string());
+    values.insert("GATE_FROM", number(gate_from));
+    values.insert("GATE_TO", number(gate_to));
+    values.insert("GATE_STEP", number(gate_step));
+    values.insert("DRAIN_FROM", number(drain_from));
+    values.insert("DRAIN_TO", number(drain_to));
+    values.insert("DRAIN_STEP", number(drain_step));
+    values.insert("VDD", number(vdd));
+    values.insert(
+        "OUTPUT_GATES",
+        gates.iter().map(|g| number(*g)).collect::<Vec<_>>().join(" "),
+    );
+    let deck = render(template, &values)?;
+    Ok(Job {
+        name: format!("device_{}_{}_{}_nfin{nfin}", conditions.corner.name, flavour.name(), polarity.name()),
+        deck,
+        cell_text: String::new(),
+        points: samples * (1 + OUTPUT_GATES.len()),
+    })
+}
+
+/// Split a device bench's RES records into its transfer curve and its output curves.
+pub fn split_curves(records: &[BTreeMap<String, f64>]) -> Result<Curves> {
+    let mut curves = Curves::default();
+    for record in records {
+        let get = |key: &str| record.get(key).copied().with_context(|| format!("device RES line has no {key}"));
+        let (curve, vgs, vds, id) = (get("curve")?, get("vgs")?, get("vds")?, get("id")?);
+        if curve == 0.0 {
+            curves.transfer.push((vgs, id));
+        } else {
+            curves.output.entry(format!("{vgs:.4}")).or_default().push((vds, id));
+        }
+    }
+    ensure!(!curves.transfer.is_empty(), "device bench printed no transfer curve");
+    for samples in curves.output.values_mut() {
+        samples.sort_by(|a, b| a.0.total_cmp(&b.0));
+    }
+    curves.transfer.sort_by(|a, b| a.0.total_cmp(&b.0));
+    Ok(curves)
+}
+
+fn output_at_vdd<'a>(curves: &'a Curves, vdd: f64) -> Result<&'a Vec<(f64, f64)>> {
+    curves
+        .output
+        .get(&format!("{vdd:.4}"))
+        .with_context(|| format!("no output curve at Vgs = {vdd} V"))
+}
+
+/// Fit one polarity of one flavour from its benches at every fin count.
+pub fn fit_device(device: &str, vdd: f64, benches: &[(u32, Curves)]) -> Result<(SquareLaw, Vec<FinFit>, f64)> {
+    let mut laws = Vec::new();
+    for (nfin, curves) in benches {
+        let output = output_at_vdd(curves, vdd)?;
+        let (vds, id): (Vec<f64>, Vec<f64>) = output.iter().copied().unzip();
+        let lambda = fit_lambda(&vds, &id, vdd).with_context(|| format!("{device} nfin={nfin}"))?;
+        let (vgs, id): (Vec<f64>, Vec<f64>) = curves.transfer.iter().copied().unzip();
+        let law = fit_square_law(&vgs, &id, vdd, *nfin as f64, lambda).with_context(|| format!("{device} nfin={nfin}"))?;
+        laws.push((*nfin, law, *id.last().context("empty transfer curve")?, lambda));
+    }
+
+    // one law a flavour and polarity: K per fin and Vth averaged over the fin counts
+    let count = laws.len() as f64;
+    let law = SquareLaw {
+        k_per_fin: laws.iter().map(|l| l.1.k_per_fin).sum::<f64>() / count,
+        vth: laws.iter().map(|l| l.1.vth).sum::<f64>() / count,
+        lambda: laws.iter().map(|l| l.3).sum::<f64>() / count,
+    };
+    let fins = laws
+        .iter()
+        .map(|(nfin, fin_law, on_sim, _)| FinFit {
+            nfin: *nfin,
+            k_per_fin: fin_law.k_per_fin,
+            vth: fin_law.vth,
+            on_current_sim: *on_sim,
+            on_current_error_pct: 100.0 * (on_current(&law, vdd, *nfin as f64) - on_sim) / on_sim,
+        })
+        .collect();
+
+    // Req of the simulated curve, per fin, from the one-fin bench
+    let one = benches
+        .iter()
+        .find(|(nfin, _)| *nfin == 1)
+        .context("no one-fin bench")?;
+    let (vds, id): (Vec<f64>, Vec<f64>) = output_at_vdd(&one.1, vdd)?.iter().copied().unzip();
+    let req_curve = req_average_curve(&vds, &id, vdd)?;
+    Ok((law, fins, req_curve))
+}
+
+/// Run the benches, fit every flavour and write `build/devices/CORNER/FLAVOUR.toml`.
+pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, conditions: &Conditions) -> Result<Vec<FlavourFit>> {
+    let template = read_template(root, "device_dc.sp")?;
+    let mut jobs = Vec::new();
+    for flavour in Flavour::ALL {
+        for polarity in [Polarity::N, Polarity::P] {
+            for nfin in FINS {
+                jobs.push((flavour, polarity, nfin, bench_job(&template, simulator, conditions, flavour, polarity, nfin)?));
+            }
+        }
+    }
+    let outputs: Vec<Result<Curves>> = jobs
+        .par_iter()
+        .map(|(_, _, _, job)| {
+            let results = simulator.run(job)?;
+            let mut records = Vec::new();
+            for result in results {
+                records.push(result.map_err(|e| anyhow::anyhow!("{} failed: {e}", job.name))?);
+            }
+            split_curves(&records).with_context(|| job.name.clone())
+        })
+        .collect();
+    let mut curves: BTreeMap<(Flavour, Polarity), Vec<(u32, Curves)>> = BTreeMap::new();
+    for ((flavour, polarity, nfin, _), output) in jobs.iter().zip(outputs) {
+        curves.entry((*flavour, *polarity)).or_default().push((*nfin, output?));
+    }
+
+    // inverter transients for Req and T
+    let inverter = table
+        .cells
+        .iter()
+        .find(|c| c.name == "INVx1")
+        .context("cells.toml has no INVx1, which the device fit needs")?;
+    let points: Vec<Point> = TRANSIENT_LOADS
+        .iter()
+        .map(|c| Point { s_ps: TRANSIENT_INPUT_PS, c_ff: *c })
+        .collect();
+    let transients: Vec<Result<Vec<Measured>>> = Flavour::ALL
+        .par_iter()
+        .map(|flavour| {
+            let instance = crate::cells::Instance { cell: inverter.clone(), flavour: *flavour };
+            measure_points(root, build, table, &instance, 0, &points, simulator, conditions)
+        })
+        .collect();
+
+    let mut fits = Vec::new();
+    for (flavour, transient) in Flavour::ALL.iter().zip(transients) {
+        let transient = transient?;
+        let mut devices = Vec::new();
+        for polarity in [Polarity::N, Polarity::P] {
+            let benches = &curves[&(*flavour, polarity)];
+            let device = flavour.device(polarity);
+            let (law, fins, req_curve) = fit_device(device, conditions.vdd, benches)?;
+            let req_law = req_average_law(&law, conditions.vdd, 1.0);
+            devices.push(inverter_figures(device, law, fins, req_law, req_curve, polarity, inverter.fins, &transient, conditions.vdd)?);
+        }
+        let p = devices.pop().unwrap();
+        let n = devices.pop().unwrap();
+        let fit = FlavourFit {
+            flavour: flavour.name().into(),
+            corner: conditions.corner.name.clone(),
+            vdd: conditions.vdd,
+            temp: conditions.temp,
+            n,
+            p,
+        };
+        let path = fit_path(build, &conditions.corner.name, *flavour);
+        std::fs::create_dir_all(path.parent().unwrap())?;
+        std::fs::write(&path, toml::to_string(&fit)?)?;
+        fits.push(fit);
+    }
+    Ok(fits)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn inverter_figures(
+    device: &str,
+    law: SquareLaw,
+    fins: Vec<FinFit>,
+    req_law_ohm: f64,
+    req_curve_ohm: f64,
+    polarity: Polarity,
+    inverter_fins: u32,
+    transient: &[Measured],
+    vdd: f64,
+) -> Result<DeviceFit> {
+    // n pulls the output down, p pulls it up
+    let delay = |m: &Measured| if polarity == Polarity::N { m.cell_fall } else { m.cell_rise };
+    let transition = |m: &Measured| if polarity == Polarity::N { m.fall_transition } else { m.rise_transition };
+    ensure!(transient.len() == TRANSIENT_LOADS.len(), "inverter transients incomplete");
+    let fins_f = inverter_fins as f64;
+    let req_transient: Vec<f64> = transient
+        .iter()
+        .map(|m| delay(m) / (0.69 * m.c_ff) * fins_f)
+        .collect();
+    let (first, last) = (&transient[0], &transient[transient.len() - 1]);
+    let span = last.c_ff - first.c_ff;
+    let req_slope = (delay(last) - delay(first)) / (0.69 * span) * fins_f;
+    let r_cell = req_law_ohm / 1e3 / fins_f;
+    let t_factor = (transition(last) - transition(first)) / span / r_cell;
+    let step = step_response(&law, vdd, 1.0, req_law_ohm, 200_000)?;
+    if !(t_factor > 0.0 && t_factor.is_finite()) {
+        bail!("{device}: transition factor {t_factor} is not positive");
+    }
+    Ok(DeviceFit {
+        device: device.into(),
+        law,
+        fins,
+        req_law_kohm: req_law_ohm / 1e3,
+        req_curve_kohm: req_curve_ohm / 1e3,
+        req_transient_kohm: req_transient,
+        req_slope_kohm: req_slope,
+        t_factor,
+        t_square_law: step.transition,
+        delay_square_law: step.delay,
+    })
+}
+
+/// The device gate: every fitted on-current within its limit of the simulation.
+pub fn check(fits: &[FlavourFit]) -> Result<Vec<String>> {
+    let mut misses = Vec::new();
+    for fit in fits {
+        for polarity in [Polarity::N, Polarity::P] {
+            let device = fit.device(polarity);
+            for fin in &device.fins {
+                let line = format!(
+                    "{} nfin={} on-current {:.4} uA, fitted law {:+.3} %",
+                    device.device,
+                    fin.nfin,
+                    fin.on_current_sim * 1e6,
+                    fin.on_current_error_pct
+                );
+                if !(fin.on_current_error_pct.abs() <= ON_CURRENT_LIMIT_PCT) {
+                    misses.push(line.clone());
+                }
+                eprintln!("devices: {line}");
+            }
+        }
+    }
+    Ok(misses)
+}

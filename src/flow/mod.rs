@@ -1,0 +1,6 @@
+pub mod check;
+pub mod conditions;
+pub mod devices;
+pub mod library;
+pub mod report;
+pub mod sweep;

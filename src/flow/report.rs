@@ -1,0 +1,127 @@
+//! Reports
+
+use super::devices::read_fit;
+use crate::cells::{CellTable, Instance};
+use crate::kit::{Corner, Flavour, Kit, Polarity};
+use anyhow::{Context, Result};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+use std::process::Command;
+
+/// Which run made the figures: the command, the commit and whether the tree was clean.
+pub fn run_name(root: &Path, command: &str) -> String {
+    let git = |args: &[&str]| {
+        Command::new("git")
+            .args(args)
+            .current_dir(root)
+            .output()
+            .ok()
+            .filter(|o| o.status.success())
+            .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
+    };
+    let commit = git(&["rev-parse", "--short", "HEAD"]).unwrap_or_else(|| "no commit".into());
+    let dirty = git(&["status", "--porcelain", "--untracked-files=no"]).map(|s| !s.is_empty()).unwrap_or(true);
+    format!(
+        "`{command}` on commit {commit}{}",
+        if dirty { " with uncommitted changes" } else { "" }
+    )
+}
+
+fn csv_rows(path: &Path) -> Result<Vec<Vec<String>>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    Ok(text.lines().skip(1).map(|l| l.split(',').map(String::from).collect()).collect())
+}
+
+pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Corner, instances: &[Instance]) -> Result<()> {
+    let _ = table;
+    let mut text = String::new();
+    let not_run: Vec<String> = [Corner::ff(), Corner::ss()]
+        .iter()
+        .filter(|c| c.name != corner.name)
+        .map(|c| format!("`{}`", c.model_file))
+        .collect();
+    writeln!(text, "# Inverter fits and models\n")?;
+    writeln!(
+        text,
+        "Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`{}`) at {} V and a simulated temperature of {} °C. The model files {} were not run. This report was written by {}.\n",
+        corner.model_file,
+        corner.vdd,
+        corner.temp,
+        not_run.join(" and "),
+        run_name(root, "prinvo report")
+    )?;
+    let _ = kit;
+
+    // device figures
+    writeln!(text, "## Devices\n")?;
+    writeln!(text, "K is per fin and fitted to sqrt(Id) over Vgs from VDD/2 to VDD at |Vds| = VDD, through the simulated on-current. Req is per fin, in kΩ. The averaged Req of the fitted law is the one the arc models use.\n")?;
+    writeln!(text, "| device | K (µA/V²) | Vth (V) | λ (1/V) | Req, law | Req, curve | Req, tp/(0.69 CL) at 0.72, 5.76, 46.08 fF | Req, slope | T | T, square law | on-current error, nfin 1/2/3 (%) |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
+    let mut ratios = Vec::new();
+    for flavour in Flavour::ALL {
+        let fit = read_fit(build, &corner.name, flavour)?;
+        ratios.push(format!("{} {:.3}", flavour.name(), fit.kn_over_kp()));
+        for polarity in [Polarity::N, Polarity::P] {
+            let d = fit.device(polarity);
+            writeln!(
+                text,
+                "| {} | {:.1} | {:.4} | {:.4} | {:.3} | {:.3} | {} | {:.3} | {:.3} | {:.3} | {} |",
+                d.device,
+                d.law.k_per_fin * 1e6,
+                d.law.vth,
+                d.law.lambda,
+                d.req_law_kohm,
+                d.req_curve_kohm,
+                d.req_transient_kohm.iter().map(|r| format!("{r:.3}")).collect::<Vec<_>>().join(", "),
+                d.req_slope_kohm,
+                d.t_factor,
+                d.t_square_law,
+                d.fins.iter().map(|f| format!("{:+.3}", f.on_current_error_pct)).collect::<Vec<_>>().join(" / ")
+            )?;
+        }
+    }
+    writeln!(text, "\nKn/Kp: {}.\n", ratios.join(", "))?;
+
+    // slope forms
+    writeln!(text, "## Arc models\n")?;
+    writeln!(text, "Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slope term with two coefficients, fitted on nine training points. R and T come from the device fit and are never scaled by the arc fit. The share is the worst error at the unseen points as a share of the bound (5 % or 2 ps); a share above 1 misses.\n")?;
+    writeln!(text, "| cell | pin | table | form | worst unseen share |")?;
+    writeln!(text, "|---|---|---|---|---|")?;
+    let names: Vec<String> = instances.iter().map(|i| i.full_name()).collect();
+    for row in csv_rows(&build.join("lib/forms.csv"))? {
+        if row.len() >= 7 && names.contains(&row[0]) {
+            writeln!(text, "| {} | {} | {} | {} | {} |", row[0], row[3], row[4], row[5], row[6])?;
+        }
+    }
+
+    // written model
+    writeln!(text, "\n## Written model\n")?;
+    writeln!(text, "Delay uses `ln2·τ + k1·s·τ/(τ + k2·s)` and transition `T·τ·(1 + (k1·s/τ)^2)^k2`, with three coefficients per table (Cp, k1, k2).\n")?;
+    writeln!(text, "| cell | pin | table | worst unseen share | at s (ps) | at C (fF) | model (ps) | ngspice (ps) |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    let mut worst: BTreeMap<(String, String, String), Vec<String>> = BTreeMap::new();
+    for row in csv_rows(&build.join("lib/errors.csv"))? {
+        if row.len() < 11 || row[5] != "unseen" || !names.contains(&row[0]) {
+            continue;
+        }
+        let key = (row[0].clone(), row[3].clone(), row[4].clone());
+        let share: f64 = row[10].parse().context("errors.csv share")?;
+        let replace = match worst.get(&key) {
+            Some(current) => share > current[10].parse::<f64>().context("errors.csv share")?,
+            None => true,
+        };
+        if replace {
+            worst.insert(key, row);
+        }
+    }
+    for ((cell, pin, table_name), row) in &worst {
+        writeln!(text, "| {cell} | {pin} | {table_name} | {} | {} | {} | {} | {} |", row[10], row[6], row[7], row[8], row[9])?;
+    }
+
+    let folder = root.join("reports");
+    std::fs::create_dir_all(&folder)?;
+    std::fs::write(folder.join("inverter.md"), text)?;
+    eprintln!("report: wrote reports/inverter.md");
+    Ok(())
+}

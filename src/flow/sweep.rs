@@ -1,0 +1,457 @@
+//! Arc sweeps of cells
+
+use super::conditions::Conditions;
+use crate::arc::points::{self, Point};
+use crate::cells::{Arc, CellTable, Instance, Sense};
+use crate::netlist;
+use crate::spice::deck::{compose, load_farads, number, read_template, render};
+use crate::spice::runner::{Job, Simulator, OPTIONS};
+use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// Time before the first input edge, in ps.
+const START_PS: f64 = 2.0;
+
+/// One measured point of an arc: both output edges of one transient, in ps and fF.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Measured {
+    pub s_ps: f64,
+    pub c_ff: f64,
+    pub cell_rise: f64,
+    pub cell_fall: f64,
+    pub rise_transition: f64,
+    pub fall_transition: f64,
+    /// Charge into the input pin over its rising and falling edge, in fC.
+    pub charge_rise_fc: f64,
+    pub charge_fall_fc: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ArcMeasurements {
+    pub pin: String,
+    pub side: BTreeMap<String, bool>,
+    pub points: Vec<Measured>,
+}
+
+impl ArcMeasurements {
+    pub fn at(&self, s_ps: f64, c_ff: f64) -> Result<&Measured> {
+        self.points
+            .iter()
+            .find(|m| same(m.s_ps, s_ps) && same(m.c_ff, c_ff))
+            .with_context(|| format!("no measurement of {} at {s_ps} ps and {c_ff} fF", self.pin))
+    }
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CellMeasurements {
+    pub cell: String,
+    pub base: String,
+    pub flavour: String,
+    pub corner: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub arcs: Vec<ArcMeasurements>,
+}
+
+pub fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1e-30)
+}
+
+/// Every point that an arc needs: its grid, its training points and its unseen points.
+pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>, Vec<f64>)) -> Result<Vec<Point>> {
+    let grid = table.grid(&instance.cell.grid)?;
+    let mut all: Vec<Point> = Vec::new();
+    let mut add = |point: Point| {
+        if !all.iter().any(|p| same(p.s_ps, point.s_ps) && same(p.c_ff, point.c_ff)) {
+            all.push(point);
+        }
+    };
+    for &s_ps in &grid.transitions {
+        for &c_ff in &grid.loads {
+            add(Point { s_ps, c_ff });
+        }
+    }
+    for point in points::training(&kit_index.0, &kit_index.1) {
+        add(point);
+    }
+    for point in points::unseen(&kit_index.0, &kit_index.1, table.unseen.seed, table.unseen.random_points) {
+        add(point);
+    }
+    Ok(all)
+}
+
+pub fn measurement_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
+    build.join("measure").join(corner).join(format!("{cell}.json"))
+}
+
+pub fn read_measurements(build: &Path, corner: &str, cell: &str) -> Result<CellMeasurements> {
+    let path = measurement_path(build, corner, cell);
+    let text = std::fs::read_to_string(&path)
+        .with_context(|| format!("reading {} (run prinvo sweep first)", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+struct Task<'a> {
+    instance: &'a Instance,
+    arc_index: usize,
+    netlist_path: PathBuf,
+    cell_text: String,
+    points: Vec<Point>,
+}
+
+/// Sweep every arc of the selected cells and write `build/measure/CORNER/CELL.json`.
+pub fn run(
+    root: &Path,
+    build: &Path,
+    table: &CellTable,
+    instances: &[Instance],
+    simulator: &Simulator,
+    conditions: &Conditions,
+    kit_index: &BTreeMap<String, (Vec<f64>, Vec<f64>)>,
+) -> Result<()> {
+    let template = read_template(root, "arc.sp")?;
+
+    // prepare netlists and point lists
+    let mut tasks = Vec::new();
+    for instance in instances {
+        let cell = instance.full_name();
+        let (netlist_path, cell_text) = netlist::prepare(&simulator.kit.netlist(instance.flavour), &cell, build)?;
+        let index = kit_index
+            .get(&cell)
+            .with_context(|| format!("no kit index for {cell}"))?;
+        let points = arc_points(table, instance, index)?;
+        for arc_index in 0..instance.cell.arcs.len() {
+            tasks.push(Task {
+                instance,
+                arc_index,
+                netlist_path: netlist_path.clone(),
+                cell_text: cell_text.clone(),
+                points: points.clone(),
+            });
+        }
+    }
+
+    // run every chunk of every arc on the pool
+    let per_job = table.simulation.points_per_job.max(1);
+    let mut chunks = Vec::new();
+    for (task_index, task) in tasks.iter().enumerate() {
+        for (chunk_index, chunk) in task.points.chunks(per_job).enumerate() {
+            chunks.push((task_index, chunk_index, chunk.to_vec()));
+        }
+    }
+    let progress = indicatif::ProgressBar::new(chunks.len() as u64);
+    progress.set_style(
+        indicatif::ProgressStyle::with_template("sweep {pos}/{len} jobs [{elapsed}] {msg}")
+            .context("progress style")?,
+    );
+    let results: Vec<Result<(usize, Vec<Measured>)>> = chunks
+        .par_iter()
+        .map(|(task_index, chunk_index, chunk)| {
+            let task = &tasks[*task_index];
+            let measured = measure_chunk(&template, table, simulator, conditions, task, *chunk_index, chunk);
+            progress.inc(1);
+            measured.map(|m| (*task_index, m))
+        })
+        .collect();
+    progress.finish();
+
+    // gather per cell
+    let mut per_task: Vec<Vec<Measured>> = vec![Vec::new(); tasks.len()];
+    for result in results {
+        let (task_index, measured) = result?;
+        per_task[task_index].extend(measured);
+    }
+    for instance in instances {
+        let cell = instance.full_name();
+        let mut arcs = Vec::new();
+        for (task, measured) in tasks.iter().zip(&per_task) {
+            if task.instance.full_name() != cell {
+                continue;
+            }
+            let arc = &instance.cell.arcs[task.arc_index];
+            arcs.push(ArcMeasurements {
+                pin: arc.pin.clone(),
+                side: arc.side.clone(),
+                points: measured.clone(),
+            });
+        }
+        let record = CellMeasurements {
+            cell: cell.clone(),
+            base: instance.cell.name.clone(),
+            flavour: instance.flavour.name().into(),
+            corner: conditions.corner.name.clone(),
+            vdd: conditions.vdd,
+            temp: conditions.temp,
+            arcs,
+        };
+        let path = measurement_path(build, &conditions.corner.name, &cell);
+        std::fs::create_dir_all(path.parent().unwrap())?;
+        std::fs::write(&path, serde_json::to_string_pretty(&record)?)?;
+    }
+    Ok(())
+}
+
+/// Window and step of one point, from the fixed bounds of the cell table.
+pub struct Timing {
+    pub ramp_ps: f64,
+    pub window_ps: f64,
+    pub step_ps: f64,
+}
+
+pub fn timing(table: &CellTable, conditions: &Conditions, fins: u32, point: &Point, doublings: usize) -> Timing {
+    let simulation = &table.simulation;
+    let load_ff = load_farads(point.c_ff) * 1e15;
+    let total_ff = load_ff + simulation.internal_ff;
+    let fins = fins.max(1) as f64;
+    let window_ps = simulation.window_time_constants * simulation.window_kohm_per_fin / fins * total_ff
+        * 2f64.powi(doublings as i32);
+    let step_ps = simulation.step_kohm_per_fin / fins * total_ff / simulation.steps_per_edge;
+    Timing {
+        ramp_ps: conditions.ramp_ps(point.s_ps, true),
+        window_ps,
+        step_ps,
+    }
+}
+
+/// Measure chosen points of one arc, outside the grid sweep (device benches use this).
+pub fn measure_points(
+    root: &Path,
+    build: &Path,
+    table: &CellTable,
+    instance: &Instance,
+    arc_index: usize,
+    points: &[Point],
+    simulator: &Simulator,
+    conditions: &Conditions,
+) -> Result<Vec<Measured>> {
+    let template = read_template(root, "arc.sp")?;
+    let cell = instance.full_name();
+    let (netlist_path, cell_text) = netlist::prepare(&simulator.kit.netlist(instance.flavour), &cell, build)?;
+    let task = Task {
+        instance,
+        arc_index,
+        netlist_path,
+        cell_text,
+        points: points.to_vec(),
+    };
+    measure_chunk(&template, table, simulator, conditions, &task, 0, points)
+}
+
+fn measure_chunk(
+    template: &str,
+    table: &CellTable,
+    simulator: &Simulator,
+    conditions: &Conditions,
+    task: &Task,
+    chunk_index: usize,
+    chunk: &[Point],
+) -> Result<Vec<Measured>> {
+    let mut results: Vec<Option<Measured>> = vec![None; chunk.len()];
+    let mut reasons: Vec<String> = vec![String::new(); chunk.len()];
+    for doublings in 0..=table.simulation.window_doublings {
+        let open: Vec<usize> = (0..chunk.len()).filter(|i| results[*i].is_none()).collect();
+        if open.is_empty() {
+            break;
+        }
+        let points: Vec<Point> = open.iter().map(|i| chunk[*i].clone()).collect();
+        let arc = &task.instance.cell.arcs[task.arc_index];
+        let name = format!(
+            "arc_{}_{}_{}_c{chunk_index}_w{doublings}",
+            conditions.corner.name,
+            task.instance.full_name(),
+            arc.pin
+        );
+        let deck = render_arc(template, table, simulator, conditions, task, arc, &points, doublings)?;
+        let job = Job {
+            name: name.clone(),
+            deck,
+            cell_text: task.cell_text.clone(),
+            points: points.len(),
+        };
+        let outputs = simulator.run(&job)?;
+        for (slot, output) in open.iter().zip(outputs) {
+            let settle = table.simulation.settle_fraction * conditions.vdd;
+            match output.and_then(|values| interpret(&values, &chunk[*slot], arc, conditions, settle)) {
+                Ok(measured) => results[*slot] = Some(measured),
+                Err(reason) => reasons[*slot] = format!("{reason} ({name})"),
+            }
+        }
+    }
+    let mut measured = Vec::new();
+    for (slot, result) in results.into_iter().enumerate() {
+        match result {
+            Some(m) => measured.push(m),
+            None => bail!(
+                "{} pin {} at {} ps and {} fF failed after {} window doublings: {}",
+                task.instance.full_name(),
+                task.instance.cell.arcs[task.arc_index].pin,
+                chunk[slot].s_ps,
+                chunk[slot].c_ff,
+                table.simulation.window_doublings,
+                reasons[slot]
+            ),
+        }
+    }
+    Ok(measured)
+}
+
+fn render_arc(
+    template: &str,
+    table: &CellTable,
+    simulator: &Simulator,
+    conditions: &Conditions,
+    task: &Task,
+    arc: &Arc,
+    points: &[Point],
+    doublings: usize,
+) -> Result<String> {
+    let t = &conditions.thresholds;
+    let vdd = conditions.vdd;
+    let rising_output_first = arc.sense == Sense::PositiveUnate;
+
+    // per-point vectors, in seconds and farads
+    let mut ramp = Vec::new();
+    let mut load = Vec::new();
+    let mut window = Vec::new();
+    let mut step = Vec::new();
+    let mut edge = Vec::new();
+    let mut stop = Vec::new();
+    let mut end = Vec::new();
+    for point in points {
+        let timing = timing(table, conditions, task.instance.cell.fins, point, doublings);
+        let second_edge = START_PS + timing.ramp_ps + timing.window_ps;
+        ramp.push(timing.ramp_ps * 1e-12);
+        load.push(load_farads(point.c_ff));
+        window.push(timing.window_ps * 1e-12);
+        step.push(timing.step_ps * 1e-12);
+        edge.push(second_edge * 1e-12);
+        let last = second_edge + timing.ramp_ps + timing.window_ps;
+        stop.push(last * 1e-12);
+
+        // read the final level two steps before the end, so rounding of the last time point can't miss it
+        end.push((last - 2.0 * timing.step_ps) * 1e-12);
+    }
+    let mut vectors = String::new();
+    for (name, values) in [
+        ("ramp_v", &ramp),
+        ("load_v", &load),
+        ("window_v", &window),
+        ("step_v", &step),
+        ("edge_v", &edge),
+        ("stop_v", &stop),
+        ("end_v", &end),
+    ] {
+        vectors.push_str(&compose(name, values));
+    }
+
+    // ports: supplies, the switching pin, static side pins, the output
+    let cell = task.instance.full_name();
+    let ports = netlist::ports(&task.cell_text, &cell)?;
+    let mut mapped = Vec::new();
+    let mut sides = String::new();
+    for port in &ports {
+        let net = if port == "VDD" {
+            "vdd".to_string()
+        } else if port == "VSS" {
+            "vss".to_string()
+        } else if *port == arc.pin {
+            "in".to_string()
+        } else if *port == task.instance.cell.output {
+            "out".to_string()
+        } else if let Some(level) = arc.side.get(port) {
+            let net = format!("side_{}", port.to_ascii_lowercase());
+            sides.push_str(&format!("V{net} {net} 0 {}\n", if *level { number(vdd) } else { "0".into() }));
+            net
+        } else {
+            bail!("port {port} of {cell} has no level in arc {}", arc.pin);
+        };
+        mapped.push(net);
+    }
+
+    let level = |pct: f64| number(vdd * pct / 100.0);
+    let (out_edge1, out_edge2) = if rising_output_first { ("rise", "fall") } else { ("fall", "rise") };
+    let (out1_from, out1_to, vout1) = if rising_output_first {
+        (level(t.slew_lower_rise), level(t.slew_upper_rise), level(t.output_rise))
+    } else {
+        (level(t.slew_upper_fall), level(t.slew_lower_fall), level(t.output_fall))
+    };
+    let (out2_from, out2_to, vout2) = if rising_output_first {
+        (level(t.slew_upper_fall), level(t.slew_lower_fall), level(t.output_fall))
+    } else {
+        (level(t.slew_lower_rise), level(t.slew_upper_rise), level(t.output_rise))
+    };
+
+    let mut values = BTreeMap::new();
+    values.insert("MODEL", simulator.model_path().display().to_string());
+    values.insert("NETLIST", task.netlist_path.display().to_string());
+    values.insert("OPTIONS", OPTIONS.to_string());
+    values.insert("TEMP", number(conditions.temp));
+    values.insert("VDD", number(vdd));
+    values.insert("TSTART", format!("{}p", START_PS));
+    values.insert("IN_FROM", "0".to_string());
+    values.insert("IN_TO", "'vdd'".to_string());
+    values.insert("SIDES", sides);
+    values.insert("PORTS", mapped.join(" "));
+    values.insert("CELL", cell.clone());
+    values.insert("VECTORS", vectors);
+    values.insert("INDICES", (0..points.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "));
+    values.insert("VIN1", level(t.input_rise));
+    values.insert("VIN2", level(t.input_fall));
+    values.insert("IN_EDGE1", "rise".to_string());
+    values.insert("IN_EDGE2", "fall".to_string());
+    values.insert("VOUT1", vout1);
+    values.insert("VOUT2", vout2);
+    values.insert("OUT_EDGE1", out_edge1.to_string());
+    values.insert("OUT_EDGE2", out_edge2.to_string());
+    values.insert("OUT1_FROM", out1_from);
+    values.insert("OUT1_TO", out1_to);
+    values.insert("OUT2_FROM", out2_from);
+    values.insert("OUT2_TO", out2_to);
+    render(template, &values)
+}
+
+/// Turn one RES record into a measured point, or say why the point must run again.
+fn interpret(
+    values: &BTreeMap<String, f64>,
+    point: &Point,
+    arc: &Arc,
+    conditions: &Conditions,
+    settle: f64,
+) -> std::result::Result<Measured, String> {
+    let get = |key: &str| values.get(key).copied().ok_or_else(|| format!("RES has no {key}"));
+    let vdd = conditions.vdd;
+    let rising_output_first = arc.sense == Sense::PositiveUnate;
+    let (target1, target2) = if rising_output_first { (vdd, 0.0) } else { (0.0, vdd) };
+    let v1 = get("v1")?;
+    let v2 = get("v2")?;
+    if (v1 - target1).abs() > settle || (v2 - target2).abs() > settle {
+        return Err(format!("output not settled (ends at {v1:.4} V and {v2:.4} V)"));
+    }
+    let d1 = get("d1")? * 1e12;
+    let t1 = conditions.table_transition(get("t1")? * 1e12);
+    let d2 = get("d2")? * 1e12;
+    let t2 = conditions.table_transition(get("t2")? * 1e12);
+    let q1 = get("q1")?.abs() * 1e15;
+    let q2 = get("q2")?.abs() * 1e15;
+    for (name, value) in [("d1", d1), ("t1", t1), ("d2", d2), ("t2", t2)] {
+        if !(value > 0.0) {
+            return Err(format!("{name} = {value} ps is not positive"));
+        }
+    }
+    let (cell_rise, rise_transition, cell_fall, fall_transition) =
+        if rising_output_first { (d1, t1, d2, t2) } else { (d2, t2, d1, t1) };
+    Ok(Measured {
+        s_ps: point.s_ps,
+        c_ff: point.c_ff,
+        cell_rise,
+        cell_fall,
+        rise_transition,
+        fall_transition,
+        charge_rise_fc: q1,
+        charge_fall_fc: q2,
+    })
+}
+

@@ -1,0 +1,152 @@
+//! Prinvo command line
+
+use anyhow::{bail, Context, Result};
+use clap::{Parser, Subcommand};
+use prinvo::cells::CellTable;
+use prinvo::flow::{self, conditions::Conditions};
+use prinvo::kit::{project_root, Corner, Kit};
+use prinvo::spice::runner::Simulator;
+use std::path::PathBuf;
+
+#[derive(Parser)]
+#[command(name = "prinvo", about = "First-order CMOS models of ASAP7 cells, fitted to ngspice and written as NLDM Liberty")]
+struct Cli {
+    /// Corner to characterise (tt; ff and ss are not built yet)
+    #[arg(long, default_value = "tt", global = true)]
+    corner: String,
+    /// Worker threads, each with its own run folder and one ngspice at a time
+    #[arg(long, global = true)]
+    jobs: Option<usize>,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Fit the device parameters of every flavour
+    Devices {
+        /// Fail when a fitted figure misses its limit
+        #[arg(long)]
+        check: bool,
+    },
+    /// Measure every arc of the selected cells
+    Sweep {
+        #[arg(long, default_value = "ci")]
+        cells: String,
+    },
+    /// Fit the arc models and write the model and direct libraries
+    Library {
+        #[arg(long, default_value = "ci")]
+        cells: String,
+    },
+    /// The accuracy gate on what the library step wrote
+    Check {
+        #[arg(long, default_value = "ci")]
+        cells: String,
+    },
+    /// Write the reports
+    Report {
+        #[arg(long, default_value = "ci")]
+        cells: String,
+    },
+    /// Devices, sweep, library, check and report for a cell set
+    Run {
+        #[arg(long, default_value = "ci")]
+        cells: String,
+    },
+}
+
+struct Context_ {
+    root: PathBuf,
+    build: PathBuf,
+    table: CellTable,
+    kit: Kit,
+    corner: Corner,
+}
+
+fn setup(cli: &Cli) -> Result<Context_> {
+    let root = project_root()?;
+    let table = CellTable::read(&root.join("cells.toml"))?;
+    let kit = Kit::from_env()?;
+    let corner = Corner::by_name(&cli.corner)?;
+    if corner.name != "tt" {
+        bail!("corner {} is not built yet; only tt is characterised", corner.name);
+    }
+    kit.check_files(&corner)?;
+    Ok(Context_ {
+        build: root.join("build"),
+        root,
+        table,
+        kit,
+        corner,
+    })
+}
+
+fn main() {
+    if let Err(error) = run() {
+        eprintln!("prinvo: error: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn run() -> Result<()> {
+    let cli = Cli::parse();
+    if let Some(jobs) = cli.jobs {
+        rayon::ThreadPoolBuilder::new()
+            .num_threads(jobs)
+            .build_global()
+            .context("starting the worker pool")?;
+    }
+    let context = setup(&cli)?;
+    let simulator = || Simulator::new(&context.kit, &context.corner, &context.build);
+    let conditions = || Conditions::read(&context.kit, &context.corner);
+    match &cli.command {
+        Command::Devices { check } => devices(&context, &simulator()?, &conditions()?, *check),
+        Command::Sweep { cells } => sweep(&context, &simulator()?, &conditions()?, cells),
+        Command::Library { cells } => library(&context, &conditions()?, cells),
+        Command::Check { cells } => check(&context, cells),
+        Command::Report { cells } => report(&context, cells),
+        Command::Run { cells } => {
+            let simulator = simulator()?;
+            let conditions = conditions()?;
+            devices(&context, &simulator, &conditions, true)?;
+            sweep(&context, &simulator, &conditions, cells)?;
+            library(&context, &conditions, cells)?;
+            check(&context, cells)?;
+            report(&context, cells)
+        }
+    }
+}
+
+fn devices(context: &Context_, simulator: &Simulator, conditions: &Conditions, gate: bool) -> Result<()> {
+    eprintln!("devices: fitting n and p devices of R, L and SL at {}", context.corner.name);
+    let fits = flow::devices::run(&context.root, &context.build, &context.table, simulator, conditions)?;
+    let misses = flow::devices::check(&fits)?;
+    if gate && !misses.is_empty() {
+        bail!("device gate failed:\n  {}", misses.join("\n  "));
+    }
+    eprintln!("devices: wrote build/devices/{}/", context.corner.name);
+    Ok(())
+}
+
+fn sweep(context: &Context_, simulator: &Simulator, conditions: &Conditions, cells: &str) -> Result<()> {
+    let instances = context.table.select(cells)?;
+    eprintln!("sweep: {} cells at {}", instances.len(), context.corner.name);
+    let index = flow::library::kit_indices(&context.kit, &context.corner, &instances)?;
+    flow::sweep::run(&context.root, &context.build, &context.table, &instances, simulator, conditions, &index)
+}
+
+fn library(context: &Context_, conditions: &Conditions, cells: &str) -> Result<()> {
+    let instances = context.table.select(cells)?;
+    flow::library::run(&context.root, &context.build, &context.table, &context.kit, &instances, conditions)
+}
+
+fn check(context: &Context_, cells: &str) -> Result<()> {
+    let instances = context.table.select(cells)?;
+    flow::check::run(&context.root, &context.build, &context.table, &instances)
+}
+
+fn report(context: &Context_, cells: &str) -> Result<()> {
+    let instances = context.table.select(cells)?;
+    flow::report::run(&context.root, &context.build, &context.table, &context.kit, &context.corner, &instances)
+}

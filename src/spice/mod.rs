@@ -1,0 +1,4 @@
+pub mod cache;
+pub mod deck;
+pub mod parse;
+pub mod runner;
