@@ -74,7 +74,12 @@ pub struct CellState<'a> {
     pub cell: &'a str,
     pub left_out: bool,
     pub model_written: bool,
+    /// Worst unseen share that cells.toml records for a left-out flavour.
+    pub recorded_share: Option<f64>,
 }
+
+/// How far the worst share recorded for a left-out flavour may lie from the measured one.
+pub const RECORDED_SHARE_TOLERANCE: f64 = 0.01;
 
 /// Every miss of the gate, each named. An empty list passes.
 pub fn evaluate(
@@ -92,6 +97,25 @@ pub fn evaluate(
             continue;
         }
         if state.left_out {
+            let measured = own
+                .iter()
+                .filter(|r| r.set == "unseen")
+                .map(|r| r.share)
+                .fold(f64::NEG_INFINITY, f64::max);
+            match state.recorded_share {
+                Some(recorded) if (recorded - measured).abs() <= RECORDED_SHARE_TOLERANCE => {}
+                Some(recorded) => misses.push(format!(
+                    "{}: cells.toml records a worst share of {recorded:.4}, the run measured {measured:.4}",
+                    state.cell
+                )),
+                None => misses.push(format!("{}: left out with no recorded worst share", state.cell)),
+            }
+            if measured <= 1.0 {
+                misses.push(format!(
+                    "{}: left out of the model library but every unseen point passes (worst {measured:.4})",
+                    state.cell
+                ));
+            }
             if state.model_written {
                 misses.push(format!("{}: left out in cells.toml but present in the model library", state.cell));
             }
@@ -171,6 +195,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance])
             cell: name,
             left_out: instance.cell.left_out(instance.flavour).is_some(),
             model_written: lib.join("model").join(corner).join(format!("{name}.lib")).is_file(),
+            recorded_share: instance.cell.left_out(instance.flavour).map(|l| l.worst_share),
         })
         .collect();
     let _ = table;
@@ -204,7 +229,7 @@ mod tests {
     }
 
     fn state(cell: &str) -> CellState<'_> {
-        CellState { cell, left_out: false, model_written: true }
+        CellState { cell, left_out: false, model_written: true, recorded_share: None }
     }
 
     #[test]
@@ -230,10 +255,22 @@ mod tests {
     #[test]
     fn left_out_needs_pending_row() {
         eprintln!("check: a left-out cell needs its pending row");
-        let cells = [CellState { cell: "X", left_out: true, model_written: false }];
+        let cells = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(3.0) }];
         assert_eq!(evaluate(&[row("X", 3.0)], &[], &cells, &[], "tt").len(), 1);
         let pending = vec![left_out_key("X", "tt")];
         assert!(evaluate(&[row("X", 3.0)], &[], &cells, &pending, "tt").is_empty());
+    }
+
+    #[test]
+    fn left_out_record_must_match_the_run() {
+        eprintln!("check: a left-out flavour's recorded worst share must match the run, and it must still miss");
+        let pending = vec![left_out_key("X", "tt")];
+        let stale = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(2.0) }];
+        assert_eq!(evaluate(&[row("X", 3.0)], &[], &stale, &pending, "tt").len(), 1);
+        let near = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(3.009) }];
+        assert!(evaluate(&[row("X", 3.0)], &[], &near, &pending, "tt").is_empty());
+        let passing = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(0.9) }];
+        assert_eq!(evaluate(&[row("X", 0.9)], &[], &passing, &pending, "tt").len(), 1);
     }
 
     #[test]

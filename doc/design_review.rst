@@ -1,0 +1,89 @@
+Design review
+=============
+
+Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan. The last column names the test or run that covers each fix, or the later step that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 7 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - A transition of ln 9 · R · (C + Cp) fixes the transition slope at ln 9 / ln 2 = 3.17 times the delay slope, but the measured ratio is 2.0 to 2.2. With R right for delay, INVx1 fall transition at 160 ps and 46.08 fF comes out 509 ps against 322 ps.
+     - high
+     - A transition factor T per flavour and polarity, taken from INVx1 training transients and reported beside the square-law value.
+     - ``prinvo devices`` (T in ``build/devices/tt/FLAVOUR.toml``), ``reports/inverter.md`` and the unseen-point gate of ``prinvo check`` on the transition tables.
+   * - DR-2
+     - A square-law stack acts as one device with K/n, which gives a stack term of 3.0 (3.27 with λ). Three devices in series measure 2.38 to 2.54 and two measure 1.76, so NAND3 fall would be 26 to 29 % slow.
+     - high
+     - Stack factors per flavour, polarity and stack height from stacked transient benches.
+     - later step: stacked cells. INVx1 needs no stack factor.
+   * - DR-3
+     - A slope term in s alone gives the same delay slope against load at every input transition. INVx1 fall needs 3.19 to 3.63 ps/fF at 5 ps and at least 6.03 ps/fF at 320 ps, and the best fit of that form is 38 % off at 320 ps and 11.52 fF.
+     - high
+     - A slope term in s and s/τ with two coefficients per table, its form chosen on INVx1 data.
+     - ``prinvo library`` (``build/lib/forms.csv`` holds three delay forms and three transition forms with their worst unseen share) and ``reports/inverter.md``.
+   * - DR-4
+     - The square root of Id has no straight part on these devices, so K and Vth move with the fit window (R flavour K per fin 363/310 µA/V² on 0.3 to 0.7 V against 250/252 µA/V² on 0.5 to 0.7 V). Req from the fit moved from 21 % below to 2 % above the transient figure.
+     - high
+     - A fixed window of Vgs from VDD/2 to VDD at \|Vds\| = VDD, with the fit passing through the simulated on-current.
+     - Unit tests in ``src/device/fit.rs`` (the window with one point more and one less at each end, a device with a negative threshold recovered with its on-current exact) and ``prinvo devices --check`` (fitted on-current within 0.5 %).
+   * - DR-5
+     - The planted Kp and Kn swap, rebuilt with ``prinvo library`` alone, reads the clean fit and never runs the patched code. With Kn/Kp between 0.93 and 1.17, R moves only 0 to 7 % even when the swap does run.
+     - high
+     - The fault is rebuilt with ``cargo build``, ``prinvo devices`` and ``prinvo library``, and caught by the on-current check.
+     - later step: device fits in every flavour.
+   * - DR-6
+     - CL read in pF, planted in the deck rendering, left the simulation window sized for fF. INVx1 at 46.08 "pF" needs about 157 ns and got 7 ns after two doublings, every measure failed and the build crashed, which does not count as a catch.
+     - high
+     - One function (``load_farads`` in ``src/spice/deck.rs``) feeds both the deck and the window, and the fault is planted there.
+     - ``tests/fault_builds.rs`` (the fault's build exits 0 on a copy) and the faults check of ``signoff run signoff/prinvo.toml -D library=direct``.
+   * - DR-7
+     - With all faults in one configuration, the direct run planted a model fault (the Kp and Kn swap), which cannot change a measured table, and its faults check failed on a clean tree.
+     - high
+     - One fault file per variant, ``signoff/faults-model.toml`` and ``signoff/faults-direct.toml``, included as ``signoff/faults-$library.toml``.
+     - Both ``signoff run`` variants in CI.
+   * - DR-8
+     - With INVx1 left out of a flavour's model library, ABC fails, OpenSTA cannot link a path and the catch of the flipped timing sense is lost.
+     - high
+     - Mapping runs per library, and a left-out cell is a listed miss instead of a crash.
+     - later step: mapping with the stacked cells.
+   * - DR-9
+     - A level-1 playback held to 1 % of the closed forms fails on a clean tree. An inverter with KP 280 µA/V², VTO 0.183 V and 5.76 fF gives tpHL 54.83 ps, while 0.69 Req CL on the same law gives 56.50 ps (3.0 %).
+     - medium
+     - The playback is held to 1 % of a numerical integration of the same square law with the same stimulus. The closed forms are reported with their errors and not gated.
+     - later step: device fits in every flavour. The square-law step integration in ``src/device/discharge.rs`` exists and has unit tests against the closed forms.
+   * - DR-10
+     - Sized chains into a load of 64 INVx1 inputs need x16, x22 and x32 inverters, which the kit lacks, so only a stage ratio of 8 can be built.
+     - medium
+     - A load of 16 INVx1 inputs, with stage ratios 2, about e, 4 and 16.
+     - later step: paths.
+   * - DR-11
+     - CI did not close. A time step tied to the input ramp read INVx1 fall transition 17 % wrong (55.0 ps against 47.0 ps at 320 ps and 0.72 fF), and windows taken from the fit entered every hashed deck, so three faults re-ran 2.3 full sweeps (60 to 88 minutes in all).
+     - high
+     - The step is bounded by the output transition and tested against a ten times finer step. The window comes from fixed bounds in ``cells.toml``, and no fit enters a deck.
+     - ``tests/simulation.rs`` (the finer step at the four corners of the grid) and ``reports/budget.md``.
+   * - DR-12
+     - The 2 ps floor lets a 7.5 ps INVx1 stage at fanout 1 be 1.8 ps (25 %) slow while its arc passes. A six-stage chain came out 58.5 ps against 47.4 ps (23 %).
+     - medium
+     - The arc fit minimises relative error, with training points at the smallest load and transition. The path report gives the error without the floor.
+     - ``arc::model::fit`` (sum of squared relative errors). later step: the path report.
+   * - SR-1
+     - The ``.sp`` netlists carry extracted parasitics, yet the median error against the kit's tables was held to the 25 % bound for plain netlists.
+     - high
+     - The median is held to the specification's 10 % for extracted netlists, through a goal of the sign-off configuration on the kit-median figure of the reference check.
+     - ``signoff run`` (goals check) in CI.
+   * - SR-2
+     - A missed device figure (V_M, NM_L, NM_H, tpHL or tpLH) could stand on the pending list while the same K and Vth still feed every table.
+     - high
+     - ``prinvo devices --check`` will fail on any of the five figures beyond 5 %, and no pending row is accepted for them.
+     - later step: device fits in every flavour. Until then the five figures stand in ``signoff/pending`` as not built, with this rule in the row.
+   * - SR-3
+     - The direct grid depended on a model that is fitted only after the sweep, so a changed fit would need points that were never measured.
+     - high
+     - A fixed grid per cell in ``cells.toml`` (the kit's index, its geometric midpoints and two more points in the slowest transition intervals, 15 by 13 for x1 cells), used by both ``prinvo sweep`` and ``prinvo library``. ``prinvo check`` fails when bilinear interpolation of the model on it is more than 1 % from the model.
+     - ``prinvo check`` and its unit tests in ``src/flow/check.rs``.

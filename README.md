@@ -1,0 +1,79 @@
+# Prinvo
+
+Prinvo is a Rust program that measures ASAP7 standard cells in ngspice, fits first-order CMOS models to the measurements and writes NLDM Liberty from the fitted models. It shows how far the textbook models carry on a 7 nm FinFET kit.
+
+The n and p devices of each flavour (R, L and SL) are fitted with a square law (K and Vth) and an equivalent resistance Req averaged over Vds from VDD to VDD/2. A cell arc is then modelled from the device fit alone, with C the output load and Cp a fitted parasitic load:
+
+    delay      = ln 2 · R · (C + Cp) + slope term
+    transition = T · R · (C + Cp) + slope term
+
+R is the averaged Req divided by the fins of the switching devices, and T is a transition factor measured per flavour and polarity on INVx1. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with two coefficients per table. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
+
+Two libraries are written for each flavour and corner. The model library holds the fitted model evaluated on the cell's grid, and the direct library holds the measured tables on the same grid. The direct library separates the error of the model from the error of NLDM timing itself. Both grids are fixed per cell in `cells.toml`. The numbers in both libraries come from the project's ngspice runs, and no table of a shipped library is copied.
+
+The tt corner is built, and the cell table holds INVx1 in all three flavours. The other cells, the FF and SS corners, the path study and the remaining planted faults stand in `signoff/pending` until they are built.
+
+## Requirements
+
+| tool | use |
+|---|---|
+| Rust with cargo | builds `prinvo` and runs the tests |
+| ngspice 45 with OSDI | all simulations, with BSIM-CMG loaded as an OSDI device |
+| OpenSTA (`sta`) | reads the written Liberty |
+| Yosys | maps a small design with the written libraries |
+| `signoff` | signs off the written libraries (see below) |
+
+Two environment variables must be set. The kit is read in place from them, and nothing of it is copied into the repository.
+
+| variable | files read |
+|---|---|
+| `PDK_ROOT` | `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`, `$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm` and the netlists `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp` |
+| `FLOW_HOME` | the shipped Liberty headers under `$FLOW_HOME/platforms/asap7/lib/NLDM` (thresholds, units and operating conditions) and the LEF under `$FLOW_HOME/platforms/asap7/lef` (cell area) |
+
+The `.sp` netlists are used because they carry the extracted parasitics. Each cell's block is rewritten for ngspice into a copy under `build/`.
+
+## Running
+
+The main job builds the program and runs all steps on the CI cell set:
+
+    cargo build --release && ./target/release/prinvo run --cells ci
+
+`prinvo run` fits the devices with the device gate, sweeps the cells, writes both libraries, applies the accuracy gate and writes the report. It stops at the first step that fails. You can also run the steps one at a time.
+
+| command | reads | writes |
+|---|---|---|
+| `prinvo devices [--check]` | kit models and INVx1 netlists, `decks/` | `build/devices/tt/FLAVOUR.toml` |
+| `prinvo sweep --cells SEL` | kit netlists, `cells.toml`, `decks/` | `build/measure/tt/CELL.json`, `build/cache/` |
+| `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF | `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv` |
+| `prinvo check --cells SEL` | `build/lib/`, `cells.toml`, `signoff/pending` | exit status, with each miss named |
+| `prinvo report` | device fits, `build/lib/forms.csv`, `build/lib/errors.csv` | `reports/inverter.md` |
+
+`SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them).
+
+With `--check`, `prinvo devices` fails when a fitted on-current is more than 0.5 % from the simulated one. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless each unseen point of each arc in the model library is within 5 % or 2 ps of ngspice (whichever is larger), bilinear interpolation on the fixed grid stays within 1 % of the model, and every cell left out of the model library is named in `signoff/pending`.
+
+Measurements are cached in `build/cache/`. The key is the SHA-256 of the rendered deck, the text of the cell's own subcircuits, the model file, the simulator options and the ngspice version line. Nothing from a fit enters a deck, and a changed fit reuses the measurements. A failed job is never cached.
+
+`--jobs N` sets the number of workers. Each worker owns one run folder (`build/runs/worker-K`) and runs ngspice with one thread.
+
+## Testing
+
+The tests are run with
+
+    cargo test --release
+
+CI runs `bash .ci/run`. It checks that the tools and both environment variables are present, runs the tests and `prinvo run --cells ci`, then signs off both libraries with `signoff run signoff/prinvo.toml -D library=model` and `signoff run signoff/prinvo.toml -D library=direct`, and prints `signoff/pending`.
+
+## Sign-off
+
+`signoff` is a tool installed on the machine and is not part of this repository. It reads the written libraries, compares them with the kit's tables and with its own ngspice runs on and off the grid, checks logic and capacitance, and plants the faults of `signoff/faults-$library.toml` in a copy of the project. Its last line decides the result. Only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+`signoff/prinvo.toml` selects the library through the variable `library` (`model` or `direct`). The limits of the specification are a locked copy in `signoff/prinvo.limits.toml`, which must not be edited.
+
+## Open items
+
+`signoff/pending` lists every figure that is not met yet and every cell, corner, path and fault of the specification that is not built yet, a row each. A release waits for it to be empty.
+
+## Packages
+
+The crates named in the specification are used as named: nom parses the Liberty header and the ngspice output, nalgebra solves the least-squares fits, clap reads the command line and rayon runs the jobs. serde with serde_json and toml reads and writes the cell table, fits and measurements, sha2 makes the cache key, flate2 reads the gzipped Liberty headers, indicatif shows the sweep's progress, and rand with rand_chacha draws the unseen points from a fixed seed. anyhow carries the error messages.

@@ -1,0 +1,80 @@
+# Inverter fits and models
+
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 21e84ed with uncommitted changes.
+
+## Devices
+
+K is per fin and fitted to sqrt(Id) over Vgs from VDD/2 to VDD at |Vds| = VDD, through the simulated on-current. Req is per fin, in kΩ. The averaged Req of the fitted law is the one the arc models use.
+
+| device | K (µA/V²) | Vth (V) | λ (1/V) | Req, law | Req, curve | Req, tp/(0.69 CL) at 0.72, 5.76, 46.08 fF | Req, slope | T | T, square law | on-current error, nfin 1/2/3 (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nmos_rvt | 228.2 | 0.2011 | 0.3753 | 15.523 | 15.214 | 36.395, 17.631, 15.146 | 14.809 | 1.335 | 1.589 | +0.000 / +0.000 / -0.000 |
+| pmos_rvt | 161.2 | 0.2135 | 0.9582 | 18.323 | 17.945 | 40.785, 20.683, 17.980 | 17.618 | 1.453 | 1.733 | -0.000 / +0.000 / +0.000 |
+| nmos_lvt | 163.9 | 0.0661 | 0.4516 | 13.475 | 12.656 | 30.118, 14.683, 12.621 | 12.344 | 1.320 | 1.799 | -0.000 / -0.000 / +0.000 |
+| pmos_lvt | 127.0 | 0.1107 | 1.0944 | 15.533 | 14.804 | 33.725, 17.129, 14.870 | 14.571 | 1.453 | 1.937 | -0.000 / -0.000 / +0.000 |
+| nmos_slvt | 119.2 | -0.0791 | 0.5313 | 12.791 | 11.229 | 26.100, 12.954, 11.208 | 10.971 | 1.263 | 1.971 | -0.000 / -0.000 / +0.000 |
+| pmos_slvt | 91.9 | -0.0297 | 1.1891 | 14.477 | 12.947 | 29.058, 14.928, 13.019 | 12.764 | 1.388 | 2.145 | -0.000 / -0.000 / +0.000 |
+
+Kn/Kp: R 1.416, L 1.291, SL 1.297.
+
+## Arc models
+
+Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slope term with two coefficients, fitted on nine training points. R and T come from the device fit and are never scaled by the arc fit. The share is the worst error at the unseen points as a share of the bound (5 % or 2 ps); a share above 1 misses.
+
+| cell | pin | table | form | worst unseen share |
+|---|---|---|---|---|
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | 0.8212 |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | 0.9599 |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | 1.0785 |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | 0.9654 |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | 1.0960 |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | 1.1599 |
+| INVx1_ASAP7_75t_R | A | rise_transition | transition-power-law | 0.5405 |
+| INVx1_ASAP7_75t_R | A | rise_transition | transition-saturating | 2.1237 |
+| INVx1_ASAP7_75t_R | A | rise_transition | transition-hypot | 2.6533 |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-power-law | 0.2435 |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-saturating | 2.1434 |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-hypot | 2.6151 |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | 1.2935 |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | 1.0291 |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | 1.3153 |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | 1.7844 |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-power-law | 2.0676 |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-root-saturating | 2.9553 |
+| INVx1_ASAP7_75t_L | A | rise_transition | transition-power-law | 0.6377 |
+| INVx1_ASAP7_75t_L | A | rise_transition | transition-saturating | 1.8367 |
+| INVx1_ASAP7_75t_L | A | rise_transition | transition-hypot | 2.5696 |
+| INVx1_ASAP7_75t_L | A | fall_transition | transition-power-law | 0.6410 |
+| INVx1_ASAP7_75t_L | A | fall_transition | transition-saturating | 1.7724 |
+| INVx1_ASAP7_75t_L | A | fall_transition | transition-hypot | 2.4514 |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-saturating | 2.5802 |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-power-law | 2.3729 |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-root-saturating | 2.5889 |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-saturating | 3.3360 |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-power-law | 3.9569 |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-root-saturating | 6.9407 |
+| INVx1_ASAP7_75t_SL | A | rise_transition | transition-power-law | 0.9355 |
+| INVx1_ASAP7_75t_SL | A | rise_transition | transition-saturating | 1.7299 |
+| INVx1_ASAP7_75t_SL | A | rise_transition | transition-hypot | 1.3793 |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-power-law | 1.1515 |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-saturating | 1.7339 |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-hypot | 1.5045 |
+
+## Written model
+
+Delay uses `ln2·τ + k1·s·τ/(τ + k2·s)` and transition `T·τ·(1 + (k1·s/τ)^2)^k2`, with three coefficients per table (Cp, k1, k2).
+
+| cell | pin | table | worst unseen share | at s (ps) | at C (fF) | model (ps) | ngspice (ps) |
+|---|---|---|---|---|---|---|---|
+| INVx1_ASAP7_75t_L | A | cell_fall | 1.7844 | 7.0710678118654755 | 32.58348047707611 | 104.6524 | 96.0803 |
+| INVx1_ASAP7_75t_L | A | cell_rise | 1.2935 | 7.0710678118654755 | 32.58348047707611 | 120.3711 | 113.0590 |
+| INVx1_ASAP7_75t_L | A | fall_transition | 0.6410 | 226.27416997969522 | 16.291740238538054 | 130.2310 | 134.5430 |
+| INVx1_ASAP7_75t_L | A | rise_transition | 0.6377 | 226.27416997969522 | 2.0364675298172568 | 57.4370 | 55.6622 |
+| INVx1_ASAP7_75t_R | A | cell_fall | 0.9654 | 7.0710678118654755 | 32.58348047707611 | 120.9025 | 115.3350 |
+| INVx1_ASAP7_75t_R | A | cell_rise | 0.8212 | 7.0710678118654755 | 32.58348047707611 | 142.2941 | 136.6820 |
+| INVx1_ASAP7_75t_R | A | fall_transition | 0.2435 | 226.27416997969522 | 8.145870119269027 | 95.0788 | 96.2505 |
+| INVx1_ASAP7_75t_R | A | rise_transition | 0.5405 | 60.94695281327739 | 3.2092919216220404 | 39.7202 | 38.6392 |
+| INVx1_ASAP7_75t_SL | A | cell_fall | 3.3360 | 22.764483536269868 | 44.197828823310005 | 137.1622 | 117.5540 |
+| INVx1_ASAP7_75t_SL | A | cell_rise | 2.5802 | 7.0710678118654755 | 32.58348047707611 | 111.6456 | 98.8882 |
+| INVx1_ASAP7_75t_SL | A | fall_transition | 1.1515 | 226.27416997969522 | 16.291740238538054 | 125.4407 | 133.1040 |
+| INVx1_ASAP7_75t_SL | A | rise_transition | 0.9355 | 226.27416997969522 | 16.291740238538054 | 141.9199 | 148.8840 |
