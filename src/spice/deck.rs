@@ -54,7 +54,12 @@ pub fn number(value: f64) -> String {
 
 /// A `compose NAME values ...` line holding one value a point.
 pub fn compose(name: &str, values: &[f64]) -> String {
-    let list: Vec<String> = values.iter().map(|v| number(*v)).collect();
+    let mut list: Vec<String> = values.iter().map(|v| number(*v)).collect();
+
+    // Repeat a lone value, because ngspice makes a one-value vector a scalar that can't be indexed.
+    if list.len() == 1 {
+        list.push(list[0].clone());
+    }
     format!("compose {name} values {}\n", list.join(" "))
 }
 
