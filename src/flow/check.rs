@@ -81,6 +81,22 @@ pub struct CellState<'a> {
 /// How far the worst share recorded for a left-out flavour may lie from the measured one.
 pub const RECORDED_SHARE_TOLERANCE: f64 = 0.01;
 
+/// The worst unseen point of each (cell, pin, table); ties keep the first.
+pub fn worst_per_table(rows: &[ErrorRow]) -> BTreeMap<(String, String, String), &ErrorRow> {
+    let mut worst: BTreeMap<(String, String, String), &ErrorRow> = BTreeMap::new();
+    for row in rows.iter().filter(|r| r.set == "unseen") {
+        let key = (row.cell.clone(), row.pin.clone(), row.table.clone());
+        let keep = match worst.get(&key) {
+            Some(current) => row.share > current.share,
+            None => true,
+        };
+        if keep {
+            worst.insert(key, row);
+        }
+    }
+    worst
+}
+
 /// Every miss of the gate, each named. An empty list passes.
 pub fn evaluate(
     rows: &[ErrorRow],
@@ -133,18 +149,8 @@ pub fn evaluate(
         }
 
         // worst unseen point of each table
-        let mut worst: BTreeMap<(String, String), &ErrorRow> = BTreeMap::new();
-        for row in own.iter().filter(|r| r.set == "unseen") {
-            let key = (row.pin.clone(), row.table.clone());
-            let keep = match worst.get(&key) {
-                Some(current) => row.share > current.share,
-                None => true,
-            };
-            if keep {
-                worst.insert(key, row);
-            }
-        }
-        for ((pin, table), row) in worst {
+        let own_rows: Vec<ErrorRow> = own.iter().map(|r| (*r).clone()).collect();
+        for ((_, pin, table), row) in worst_per_table(&own_rows) {
             if !(row.share <= 1.0) {
                 misses.push(format!(
                     "{} {pin} {table}: {:.3} of the bound at {} ps and {} fF (model {:.3} ps, ngspice {:.3} ps)",

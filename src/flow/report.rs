@@ -1,10 +1,10 @@
 //! Reports
 
+use super::check::{parse_errors, worst_per_table};
 use super::devices::read_fit;
 use crate::cells::{CellTable, Instance};
 use crate::kit::{Corner, Flavour, Kit, Polarity};
 use anyhow::{Context, Result};
-use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 use std::process::Command;
@@ -98,25 +98,27 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     // written model
     writeln!(text, "\n## Written model\n")?;
     writeln!(text, "Delay uses `ln2·τ + k1·s·τ/(τ + k2·s)` and transition `T·τ·(1 + (k1·s/τ)^2)^k2`, with three coefficients per table (Cp, k1, k2).\n")?;
-    writeln!(text, "| cell | pin | table | worst unseen share | at s (ps) | at C (fF) | model (ps) | ngspice (ps) |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
-    let mut worst: BTreeMap<(String, String, String), Vec<String>> = BTreeMap::new();
-    for row in csv_rows(&build.join("lib/errors.csv"))? {
-        if row.len() < 11 || row[5] != "unseen" || !names.contains(&row[0]) {
-            continue;
-        }
-        let key = (row[0].clone(), row[3].clone(), row[4].clone());
-        let share: f64 = row[10].parse().context("errors.csv share")?;
-        let replace = match worst.get(&key) {
-            Some(current) => share > current[10].parse::<f64>().context("errors.csv share")?,
-            None => true,
-        };
-        if replace {
-            worst.insert(key, row);
-        }
-    }
-    for ((cell, pin, table_name), row) in &worst {
-        writeln!(text, "| {cell} | {pin} | {table_name} | {} | {} | {} | {} | {} |", row[10], row[6], row[7], row[8], row[9])?;
+    writeln!(text, "| cell | pin | table | worst unseen share | at s (ps) | at C (fF) | model (ps) | ngspice (ps) | model library |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+    let left_out: Vec<String> = instances
+        .iter()
+        .filter(|i| i.cell.left_out(i.flavour).is_some())
+        .map(|i| i.full_name())
+        .collect();
+    let errors_path = build.join("lib/errors.csv");
+    let text_errors = std::fs::read_to_string(&errors_path).with_context(|| format!("reading {}", errors_path.display()))?;
+    let rows: Vec<_> = parse_errors(&text_errors)?.into_iter().filter(|r| names.contains(&r.cell)).collect();
+    for ((cell, pin, table_name), row) in worst_per_table(&rows) {
+        writeln!(
+            text,
+            "| {cell} | {pin} | {table_name} | {:.4} | {:.2} | {:.3} | {:.3} | {:.3} | {} |",
+            row.share,
+            row.s_ps,
+            row.c_ff,
+            row.model_ps,
+            row.ngspice_ps,
+            if left_out.contains(&cell) { "left out" } else { "written" }
+        )?;
     }
 
     let folder = root.join("reports");

@@ -111,10 +111,16 @@ impl Simulator {
         let parsed = parse_output(&stdout, job.points)
             .with_context(|| format!("deck {}", deck_path.display()))?;
 
+        // name ngspice's own messages beside a failed point, since they can't be tied to it
+        let said: Vec<&str> = stderr.lines().map(str::trim).filter(|l| is_point_failure(l)).take(3).collect();
         let results: PointResults = parsed
             .segments
             .iter()
-            .map(|segment| segment.numbers().map_err(|e| format!("{e} (deck {})", deck_path.display())))
+            .map(|segment| {
+                segment.numbers().map_err(|e| {
+                    format!("{e} (deck {}; ngspice printed: {})", deck_path.display(), said.join("; "))
+                })
+            })
             .collect();
         if results.iter().all(|r| r.is_ok()) {
             let points: Points = results.iter().map(|r| r.clone().unwrap()).collect();

@@ -11,7 +11,7 @@ R is the averaged Req divided by the fins of the switching devices, and T is a t
 
 Two libraries are written for each flavour and corner. The model library holds the fitted model evaluated on the cell's grid, and the direct library holds the measured tables on the same grid. The direct library separates the error of the model from the error of NLDM timing itself. Both grids are fixed per cell in `cells.toml`. The numbers in both libraries come from the project's ngspice runs, and no table of a shipped library is copied.
 
-The tt corner is built, and the cell table holds INVx1 in all three flavours. The other cells, the FF and SS corners, the path study and the remaining planted faults stand in `signoff/pending` until they are built.
+The tt corner is built, and the cell table holds INVx1 in all three flavours. Its model meets the accuracy gate in R only. In L and SL the averaged Req of the fitted square law lies 9 % and 18 % above the transient Req, so those flavours are left out of the model library by `cells.toml` and stand in `signoff/pending` with their measured error, while their direct libraries are written. `reports/inverter.md` gives the fitted parameters and every error. The other cells, the FF and SS corners, the path study and the remaining planted faults stand in `signoff/pending` until they are built.
 
 ## Requirements
 
@@ -68,7 +68,9 @@ CI runs `bash .ci/run`. It checks that the tools and both environment variables 
 
 `signoff` is a tool installed on the machine and is not part of this repository. It reads the written libraries, compares them with the kit's tables and with its own ngspice runs on and off the grid, checks logic and capacitance, and plants the faults of `signoff/faults-$library.toml` in a copy of the project. Its last line decides the result. Only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-`signoff/prinvo.toml` selects the library through the variable `library` (`model` or `direct`). The limits of the specification are a locked copy in `signoff/prinvo.limits.toml`, which must not be edited.
+`signoff/prinvo.toml` selects the library through the variable `library` (`model` or `direct`). The limits of the specification are a locked copy in `signoff/prinvo.limits.toml`, which must not be edited. Because the `.sp` netlists carry extracted parasitics, a goal holds the median error against the kit's tables to the specification's 10 %, although the reference check counts the ASAP7 `.sp` as plain and allows 25 %.
+
+Small samples of the written libraries are committed under `lib/model/tt/` and `lib/direct/tt/`. The rebuilt check of `signoff` compares them with the libraries just built, so copy `build/lib/KIND/tt/*.lib` there after a change that moves a table.
 
 ## Open items
 

@@ -1,6 +1,6 @@
 # Inverter fits and models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 21e84ed with uncommitted changes.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit fec8b00 with uncommitted changes.
 
 ## Devices
 
@@ -64,17 +64,17 @@ Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slop
 
 Delay uses `ln2·τ + k1·s·τ/(τ + k2·s)` and transition `T·τ·(1 + (k1·s/τ)^2)^k2`, with three coefficients per table (Cp, k1, k2).
 
-| cell | pin | table | worst unseen share | at s (ps) | at C (fF) | model (ps) | ngspice (ps) |
-|---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_L | A | cell_fall | 1.7844 | 7.0710678118654755 | 32.58348047707611 | 104.6524 | 96.0803 |
-| INVx1_ASAP7_75t_L | A | cell_rise | 1.2935 | 7.0710678118654755 | 32.58348047707611 | 120.3711 | 113.0590 |
-| INVx1_ASAP7_75t_L | A | fall_transition | 0.6410 | 226.27416997969522 | 16.291740238538054 | 130.2310 | 134.5430 |
-| INVx1_ASAP7_75t_L | A | rise_transition | 0.6377 | 226.27416997969522 | 2.0364675298172568 | 57.4370 | 55.6622 |
-| INVx1_ASAP7_75t_R | A | cell_fall | 0.9654 | 7.0710678118654755 | 32.58348047707611 | 120.9025 | 115.3350 |
-| INVx1_ASAP7_75t_R | A | cell_rise | 0.8212 | 7.0710678118654755 | 32.58348047707611 | 142.2941 | 136.6820 |
-| INVx1_ASAP7_75t_R | A | fall_transition | 0.2435 | 226.27416997969522 | 8.145870119269027 | 95.0788 | 96.2505 |
-| INVx1_ASAP7_75t_R | A | rise_transition | 0.5405 | 60.94695281327739 | 3.2092919216220404 | 39.7202 | 38.6392 |
-| INVx1_ASAP7_75t_SL | A | cell_fall | 3.3360 | 22.764483536269868 | 44.197828823310005 | 137.1622 | 117.5540 |
-| INVx1_ASAP7_75t_SL | A | cell_rise | 2.5802 | 7.0710678118654755 | 32.58348047707611 | 111.6456 | 98.8882 |
-| INVx1_ASAP7_75t_SL | A | fall_transition | 1.1515 | 226.27416997969522 | 16.291740238538054 | 125.4407 | 133.1040 |
-| INVx1_ASAP7_75t_SL | A | rise_transition | 0.9355 | 226.27416997969522 | 16.291740238538054 | 141.9199 | 148.8840 |
+| cell | pin | table | worst unseen share | at s (ps) | at C (fF) | model (ps) | ngspice (ps) | model library |
+|---|---|---|---|---|---|---|---|---|
+| INVx1_ASAP7_75t_L | A | cell_fall | 1.7844 | 7.07 | 32.583 | 104.652 | 96.080 | left out |
+| INVx1_ASAP7_75t_L | A | cell_rise | 1.2935 | 7.07 | 32.583 | 120.371 | 113.059 | left out |
+| INVx1_ASAP7_75t_L | A | fall_transition | 0.6410 | 226.27 | 16.292 | 130.231 | 134.543 | left out |
+| INVx1_ASAP7_75t_L | A | rise_transition | 0.6377 | 226.27 | 2.036 | 57.437 | 55.662 | left out |
+| INVx1_ASAP7_75t_R | A | cell_fall | 0.9654 | 7.07 | 32.583 | 120.903 | 115.335 | written |
+| INVx1_ASAP7_75t_R | A | cell_rise | 0.8212 | 7.07 | 32.583 | 142.294 | 136.682 | written |
+| INVx1_ASAP7_75t_R | A | fall_transition | 0.2435 | 226.27 | 8.146 | 95.079 | 96.251 | written |
+| INVx1_ASAP7_75t_R | A | rise_transition | 0.5405 | 60.95 | 3.209 | 39.720 | 38.639 | written |
+| INVx1_ASAP7_75t_SL | A | cell_fall | 3.3360 | 22.76 | 44.198 | 137.162 | 117.554 | left out |
+| INVx1_ASAP7_75t_SL | A | cell_rise | 2.5802 | 7.07 | 32.583 | 111.646 | 98.888 | left out |
+| INVx1_ASAP7_75t_SL | A | fall_transition | 1.1515 | 226.27 | 16.292 | 125.441 | 133.104 | left out |
+| INVx1_ASAP7_75t_SL | A | rise_transition | 0.9355 | 226.27 | 16.292 | 141.920 | 148.884 | left out |
