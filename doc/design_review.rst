@@ -75,8 +75,8 @@ Before design work, the plan went to reviewers who had only the requirements and
    * - SR-1
      - The ``.sp`` netlists carry extracted parasitics, yet the median error against the kit's tables was held to the 25 % bound for plain netlists.
      - high
-     - The median is held to the specification's 10 % for extracted netlists, through a goal of the sign-off configuration on the kit-median figure of the reference check.
-     - ``signoff run`` (goals check) in CI.
+     - The median is held to the specification's 10 % for extracted netlists, through a goal of the sign-off configuration on the figure ``kit_median_error_tt_plain_pct`` of the reference check. The reference check itself allows 25 %, because it counts the ASAP7 ``.sp`` as plain, and an included limit can't be tightened.
+     - ``signoff run`` (goals check) in CI. In ``.ci/run`` on a clean clone of commit 87c3a25 the median was 2.2 % for the direct library (INVx1 in three flavours) and 3.6 % for the model library (INVx1 in R).
    * - SR-2
      - A missed device figure (V_M, NM_L, NM_H, tpHL or tpLH) could stand on the pending list while the same K and Vth still feed every table.
      - high
