@@ -11,4 +11,4 @@ The figures below were measured by `.ci/run` on a clean clone of commit 87c3a25,
 | `signoff run`, direct library (with the fault rebuild) | 54 | 240 | 120 |
 | whole `.ci/run` | 345 | 1752 | 877 |
 
-On 2 cores CI is therefore expected to take about 15 minutes, against the 40 minutes that the architecture allows the CI cell set. The sweep costs about 0.75 core-seconds per transient point of INVx1 (181 points per flavour on the 15 by 13 grid with its training and unseen points), with the time step bounded by the output transition and checked against a ten times finer step (worst difference 0.14 %).
+On 2 cores CI is therefore expected to take about 15 minutes, against the 40 minutes that the architecture allows the CI cell set. The sweep costs about 1 core-second per transient point of INVx1 (207 points per flavour: the 15 by 13 grid, which holds the training points and the 36 unseen cell centres, and 12 unseen points drawn at random), with the time step bounded by the output transition and checked against a ten times finer step (worst difference 0.14 %).
