@@ -53,18 +53,17 @@ fn quoted_numbers(text: &str, key: &str) -> Vec<f64> {
         .collect()
 }
 
-#[test]
-fn cl_fault_builds_and_runs() {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let temp = tempfile::tempdir().unwrap();
-    let copy = temp.path().join("copy");
+/// Copy the sources, plant `patch`, build and fit as signoff's faults check does, then run the
+/// fault's own build string from `listing`. Every step must exit 0, since a crash is not a catch.
+fn planted_copy(root: &Path, temp: &Path, patch: &str, listing: &str) -> (std::path::PathBuf, toml::Value) {
+    let copy = temp.join("copy");
     eprintln!("fault: copying the sources to {}", copy.display());
     for item in SOURCES {
         copy_tree(&root.join(item), &copy.join(item));
     }
 
-    eprintln!("fault: patch -p1 -i {PATCH}");
-    let patched = Command::new("patch").args(["-p1", "-i", PATCH]).current_dir(&copy).output().expect("starting patch");
+    eprintln!("fault: patch -p1 -i {patch}");
+    let patched = Command::new("patch").args(["-p1", "-i", patch]).current_dir(&copy).output().expect("starting patch");
     assert!(
         patched.status.success(),
         "patch failed: {}{}",
@@ -76,16 +75,25 @@ fn cl_fault_builds_and_runs() {
     shell(&copy, "./target/release/prinvo devices");
 
     // run the build string that signoff lists for the fault
-    let listing = std::fs::read_to_string(copy.join("signoff/faults-direct.toml")).unwrap();
-    let listing: toml::Value = toml::from_str(&listing).unwrap();
-    let fault = listing
+    let text = std::fs::read_to_string(copy.join(listing)).unwrap();
+    let parsed: toml::Value = toml::from_str(&text).unwrap();
+    let fault = parsed
         .get("fault")
         .and_then(toml::Value::as_array)
-        .expect("faults-direct.toml has no [[fault]] list")
+        .unwrap_or_else(|| panic!("{listing} has no [[fault]] list"))
         .iter()
-        .find(|fault| fault.get("patch").and_then(toml::Value::as_str) == Some(PATCH))
-        .unwrap_or_else(|| panic!("faults-direct.toml lists no fault with patch {PATCH}"));
+        .find(|fault| fault.get("patch").and_then(toml::Value::as_str) == Some(patch))
+        .unwrap_or_else(|| panic!("{listing} lists no fault with patch {patch}"))
+        .clone();
     shell(&copy, fault.get("build").and_then(toml::Value::as_str).expect("the fault has no build string"));
+    (copy, fault)
+}
+
+#[test]
+fn cl_fault_builds_and_runs() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let temp = tempfile::tempdir().unwrap();
+    let (copy, _) = planted_copy(root, temp.path(), PATCH, "signoff/faults-direct.toml");
 
     // read the faulty direct cell_fall at the smallest transition and largest load
     let lib = copy.join("build/lib/direct/tt").join(format!("{CELL}.lib"));
@@ -110,4 +118,20 @@ fn cl_fault_builds_and_runs() {
 
     // The fault makes the load 1000 times larger, so a delay under 100 times the clean one means it did not take.
     assert!(faulty > 100.0 * clean, "faulty cell_fall {faulty} ps is not over 100 times the clean {clean} ps");
+}
+
+#[test]
+fn kp_kn_fault_builds_and_is_caught() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let temp = tempfile::tempdir().unwrap();
+    let (copy, fault) = planted_copy(root, temp.path(), "tests/faults/kp_kn_swap.patch", "signoff/faults-model.toml");
+
+    // the fault's own check must fail and say why
+    let command = fault.get("command").and_then(toml::Value::as_str).expect("the fault has no command");
+    let says = fault.get("says").and_then(toml::Value::as_str).expect("the fault has no says");
+    eprintln!("fault: {command} must fail and print '{says}'");
+    let output = Command::new("sh").arg("-c").arg(command).current_dir(&copy).output().expect("starting sh");
+    let printed = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert!(!output.status.success(), "'{command}' passed with Kp and Kn swapped:\n{printed}");
+    assert!(printed.contains(says), "'{command}' did not print '{says}':\n{printed}");
 }

@@ -2,3 +2,6 @@
 
 pub mod discharge;
 pub mod fit;
+pub mod inverter;
+pub mod playback;
+pub mod stack;

@@ -40,8 +40,19 @@ pub struct FinFit {
     pub k_per_fin: f64,
     pub vth: f64,
     pub on_current_sim: f64,
-    /// On-current of the flavour's law against this bench's simulation, in percent.
-    pub on_current_error_pct: f64,
+}
+
+impl DeviceFit {
+    /// On-current of the written law against each bench's simulation, in percent.
+    pub fn on_current_errors_pct(&self, vdd: f64) -> Vec<(u32, f64)> {
+        self.fins
+            .iter()
+            .map(|fin| {
+                let fitted = on_current(&self.law, vdd, fin.nfin as f64);
+                (fin.nfin, 100.0 * (fitted - fin.on_current_sim) / fin.on_current_sim)
+            })
+            .collect()
+    }
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -221,7 +232,6 @@ pub fn fit_device(device: &str, vdd: f64, benches: &[(u32, Curves)]) -> Result<(
             k_per_fin: fin_law.k_per_fin,
             vth: fin_law.vth,
             on_current_sim: *on_sim,
-            on_current_error_pct: 100.0 * (on_current(&law, vdd, *nfin as f64) - on_sim) / on_sim,
         })
         .collect();
 
@@ -283,16 +293,20 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
     let mut fits = Vec::new();
     for (flavour, transient) in Flavour::ALL.iter().zip(transients) {
         let transient = transient?;
-        let mut devices = Vec::new();
-        for polarity in [Polarity::N, Polarity::P] {
-            let benches = &curves[&(*flavour, polarity)];
-            let device = flavour.device(polarity);
-            let (law, fins, req_curve) = fit_device(device, conditions.vdd, benches)?;
+        let fit_polarity = |polarity: Polarity| {
+            fit_device(flavour.device(polarity), conditions.vdd, &curves[&(*flavour, polarity)])
+        };
+        let (n_law, n_fins, n_curve) = fit_polarity(Polarity::N)?;
+        let (p_law, p_fins, p_curve) = fit_polarity(Polarity::P)?;
+
+        // figures of each polarity from its law
+        let figures = |polarity: Polarity, law: SquareLaw, fins: Vec<FinFit>, req_curve: f64| {
             let req_law = req_average_law(&law, conditions.vdd, 1.0);
-            devices.push(inverter_figures(device, law, fins, req_law, req_curve, polarity, inverter.fins, &transient, conditions.vdd)?);
-        }
-        let p = devices.pop().unwrap();
-        let n = devices.pop().unwrap();
+            let device = flavour.device(polarity);
+            inverter_figures(device, law, fins, req_law, req_curve, polarity, inverter.fins, &transient, conditions.vdd)
+        };
+        let n = figures(Polarity::N, n_law, n_fins, n_curve)?;
+        let p = figures(Polarity::P, p_law, p_fins, p_curve)?;
         let fit = FlavourFit {
             flavour: flavour.name().into(),
             corner: conditions.corner.name.clone(),
@@ -359,15 +373,15 @@ pub fn check(fits: &[FlavourFit]) -> Result<Vec<String>> {
     for fit in fits {
         for polarity in [Polarity::N, Polarity::P] {
             let device = fit.device(polarity);
-            for fin in &device.fins {
+            for (fin, (_, error_pct)) in device.fins.iter().zip(device.on_current_errors_pct(fit.vdd)) {
                 let line = format!(
                     "{} nfin={} on-current {:.4} uA, fitted law {:+.3} %",
                     device.device,
                     fin.nfin,
                     fin.on_current_sim * 1e6,
-                    fin.on_current_error_pct
+                    error_pct
                 );
-                if !(fin.on_current_error_pct.abs() <= ON_CURRENT_LIMIT_PCT) {
+                if !(error_pct.abs() <= ON_CURRENT_LIMIT_PCT) {
                     misses.push(line.clone());
                 }
                 eprintln!("devices: {line}");
@@ -375,4 +389,66 @@ pub fn check(fits: &[FlavourFit]) -> Result<Vec<String>> {
         }
     }
     Ok(misses)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn device(name: &str, law: SquareLaw, on_sim: f64) -> DeviceFit {
+        DeviceFit {
+            device: name.into(),
+            law,
+            fins: vec![FinFit { nfin: 1, k_per_fin: law.k_per_fin, vth: law.vth, on_current_sim: on_sim }],
+            req_law_kohm: 1.0,
+            req_curve_kohm: 1.0,
+            req_transient_kohm: vec![1.0],
+            req_slope_kohm: 1.0,
+            t_factor: 1.0,
+            t_square_law: 1.0,
+            delay_square_law: 1.0,
+        }
+    }
+
+    fn flavour(n_scale: f64, p_scale: f64) -> FlavourFit {
+        let vdd = 0.7;
+        let n = SquareLaw { k_per_fin: 2e-4, vth: 0.2, lambda: 0.3 };
+        let p = SquareLaw { k_per_fin: 1.5e-4, vth: 0.22, lambda: 0.9 };
+        FlavourFit {
+            flavour: "R".into(),
+            corner: "tt".into(),
+            vdd,
+            temp: 25.0,
+            n: device("nmos_rvt", n, on_current(&n, vdd, 1.0) * n_scale),
+            p: device("pmos_rvt", p, on_current(&p, vdd, 1.0) * p_scale),
+        }
+    }
+
+    #[test]
+    fn on_current_limit_edges() {
+        eprintln!("devices: fitted on-current 0.49 % off passes, 0.51 % off fails, in either polarity");
+        assert!(check(&[flavour(1.0 / 1.0049, 1.0)]).unwrap().is_empty());
+        assert_eq!(check(&[flavour(1.0 / 1.0051, 1.0)]).unwrap().len(), 1);
+        assert_eq!(check(&[flavour(1.0, 1.0 / 0.9949)]).unwrap().len(), 1);
+        assert!(check(&[flavour(1.0, 1.0 / 0.9951)]).unwrap().is_empty());
+    }
+
+    #[test]
+    fn swapped_k_is_caught() {
+        eprintln!("devices: a law with Kn and Kp swapped misses both on-currents");
+        let mut fit = flavour(1.0, 1.0);
+        std::mem::swap(&mut fit.n.law.k_per_fin, &mut fit.p.law.k_per_fin);
+        assert_eq!(check(&[fit]).unwrap().len(), 2);
+    }
+
+    #[test]
+    fn garbled_bench_fails() {
+        eprintln!("devices: a bench record without its current fails");
+        let mut record = BTreeMap::new();
+        record.insert("curve".to_string(), 0.0);
+        record.insert("vgs".to_string(), 0.7);
+        record.insert("vds".to_string(), 0.7);
+        assert!(split_curves(&[record]).is_err());
+        assert!(split_curves(&[]).is_err());
+    }
 }

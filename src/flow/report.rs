@@ -77,7 +77,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
                 d.req_slope_kohm,
                 d.t_factor,
                 d.t_square_law,
-                d.fins.iter().map(|f| format!("{:+.3}", f.on_current_error_pct)).collect::<Vec<_>>().join(" / ")
+                d.on_current_errors_pct(fit.vdd).iter().map(|(_, e)| format!("{e:+.3}")).collect::<Vec<_>>().join(" / ")
             )?;
         }
     }

@@ -1,0 +1,598 @@
+//! Series stack factors
+
+use super::fit::SquareLaw;
+use crate::kit::{Flavour, Polarity};
+use crate::spice::deck::{compose, load_farads, number, read_template, render};
+use crate::spice::runner::{Job, PointResults, Simulator, OPTIONS};
+use anyhow::{bail, ensure, Context, Result};
+use rayon::prelude::*;
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// Stack heights of the benches, the first being the single-device reference.
+pub const HEIGHTS: [u32; 3] = [1, 2, 3];
+
+/// Fins of every bench device, as in the kit's AOI22xp5 and MAJIxp5.
+pub const NFIN: u32 = 3;
+
+/// Loads of the delay slope, in fF.
+pub const LOADS_FF: [f64; 2] = [0.72, 46.08];
+
+/// Gate length of every bench device, in metres.
+const LENGTH: f64 = 20e-9;
+
+/// Time before the input edge, in ps.
+const START_PS: f64 = 2.0;
+
+/// Window after the edge: time constants of a 40 kΩ fin, scaled by the stack height.
+const WINDOW_TIME_CONSTANTS: f64 = 10.0;
+const WINDOW_KOHM_PER_FIN: f64 = 40.0;
+
+/// Time step: a share of the time constant of a 6 kΩ fin, scaled by the stack height.
+const STEP_KOHM_PER_FIN: f64 = 6.0;
+const STEPS_PER_EDGE: f64 = 60.0;
+
+/// Output node capacitance beside the load, in fF.
+const INTERNAL_FF: f64 = 0.5;
+
+/// Farthest the output may end from its rail, as a fraction of vdd.
+const SETTLE_FRACTION: f64 = 0.01;
+
+/// Bisection steps allowed before a solve counts as failed (about 50 are needed).
+const MAX_BISECTIONS: usize = 200;
+
+/// Current bisection stops once the bracket is narrower than this fraction of its start.
+const CURRENT_TOLERANCE: f64 = 1e-13;
+
+/// Drain bisection stops once the bracket is narrower than this fraction of vdd.
+const VOLTAGE_TOLERANCE: f64 = 1e-14;
+
+/// Simpson intervals over the half swing.
+const QUADRATURE_INTERVALS: usize = 2000;
+
+/// Delay slope of one stack height against the single device, from the bench and from the law.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct StackFactor {
+    pub height: u32,
+    pub measured: f64,
+    pub square_law: f64,
+    /// Delay slope of this height's bench, in ps/fF.
+    pub slope_ps_per_ff: f64,
+}
+
+/// Supply, temperature and input edge of a stack bench.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct BenchConditions {
+    pub vdd: f64,
+    pub temp: f64,
+    /// Delay thresholds of the switching input and of the output, as fractions of vdd.
+    pub input_threshold: f64,
+    pub output_threshold: f64,
+    /// Full swing time of the input ramp, in ps.
+    pub ramp_ps: f64,
+}
+
+/// A rendered stack bench and what its RES points are checked against.
+pub struct StackBench {
+    pub job: Job,
+    pub polarity: Polarity,
+    pub height: u32,
+    pub vdd: f64,
+}
+
+/// Stack current of `height` equal devices with the output at `vout` and every gate at vdd (A).
+pub fn stack_current(law: &SquareLaw, vdd: f64, nfin: f64, height: u32, vout: f64) -> Result<f64> {
+    check_law(law)?;
+    ensure!(height >= 1, "stack: height is 0");
+    ensure!(vdd.is_finite() && vdd > 0.0, "stack: vdd is {vdd}, expected a positive finite value");
+    ensure!(nfin.is_finite() && nfin > 0.0, "stack: fin count is {nfin}, expected a positive finite value");
+    ensure!(
+        vout.is_finite() && (0.0..=vdd).contains(&vout),
+        "stack: output at {vout} V is outside 0..{vdd} V"
+    );
+
+    let single = law.current(vdd, vout, nfin);
+    if height == 1 || single == 0.0 {
+        return Ok(single);
+    }
+
+    // Bisect on the current until the top drain reaches vout
+    // The bottom device alone, with Vgs = vdd and Vds <= vout, bounds the stack current.
+    let (mut low, mut high) = (0.0, single);
+    for _ in 0..MAX_BISECTIONS {
+        if high - low <= CURRENT_TOLERANCE * single {
+            return Ok(0.5 * (low + high));
+        }
+        let trial = 0.5 * (low + high);
+        if top_drain(law, vdd, nfin, height, vout, trial)?.is_some() {
+            low = trial;
+        } else {
+            high = trial;
+        }
+    }
+    bail!("stack of {height}: current at {vout} V not found in {MAX_BISECTIONS} bisections")
+}
+
+/// Top drain voltage of the stack carrying `current`, or None when it would have to rise above `vout`.
+fn top_drain(law: &SquareLaw, vdd: f64, nfin: f64, height: u32, vout: f64, current: f64) -> Result<Option<f64>> {
+    let mut source = 0.0;
+    for device in 1..=height {
+        let vgs = vdd - source;
+        let room = vout - source;
+        if law.current(vgs, room, nfin) < current {
+            return Ok(None);
+        }
+
+        // Bisect on this device's Vds
+        let (mut low, mut high) = (0.0, room);
+        let mut steps = 0;
+        while high - low > VOLTAGE_TOLERANCE * vdd {
+            ensure!(
+                steps < MAX_BISECTIONS,
+                "stack of {height}: drain of device {device} not found in {MAX_BISECTIONS} bisections"
+            );
+            steps += 1;
+            let middle = 0.5 * (low + high);
+            if law.current(vgs, middle, nfin) < current {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        source += high;
+    }
+    Ok(Some(source))
+}
+
+/// t50(height) / t50(1) of the square-law step discharge.
+///
+/// C dV/dt = -I(V) is integrated in voltage, t50 = C ∫ dV / I(V) over vdd/2..vdd, so C cancels in the
+/// ratio and no time step is needed.
+pub fn square_law_factor(law: &SquareLaw, vdd: f64, nfin: f64, height: u32) -> Result<f64> {
+    let reference = half_swing_time(law, vdd, nfin, 1)?;
+    let stacked = half_swing_time(law, vdd, nfin, height)?;
+    let factor = stacked / reference;
+    ensure!(
+        factor.is_finite() && factor > 0.0,
+        "stack of {height}: square-law factor is {factor}"
+    );
+    Ok(factor)
+}
+
+/// Seconds for a step discharge of 1 F from vdd to vdd/2, by Simpson's rule.
+fn half_swing_time(law: &SquareLaw, vdd: f64, nfin: f64, height: u32) -> Result<f64> {
+    let width = 0.5 * vdd / QUADRATURE_INTERVALS as f64;
+    let mut total = 0.0;
+    for i in 0..=QUADRATURE_INTERVALS {
+        let vout = 0.5 * vdd + width * i as f64;
+        let current = stack_current(law, vdd, nfin, height, vout)?;
+        ensure!(
+            current.is_finite() && current > 0.0,
+            "stack of {height}: current is {current} A with the output at {vout} V, so it never discharges to vdd/2"
+        );
+        let weight = if i == 0 || i == QUADRATURE_INTERVALS {
+            1.0
+        } else if i % 2 == 1 {
+            4.0
+        } else {
+            2.0
+        };
+        total += weight / current;
+    }
+    Ok(total * width / 3.0)
+}
+
+/// Render the stack bench of one flavour, polarity and height at both loads.
+pub fn bench_job(
+    root: &Path,
+    simulator: &Simulator,
+    flavour: Flavour,
+    polarity: Polarity,
+    height: u32,
+    conditions: &BenchConditions,
+) -> Result<StackBench> {
+    let BenchConditions { vdd, temp, input_threshold, output_threshold, ramp_ps } = *conditions;
+    ensure!(HEIGHTS.contains(&height), "stack height {height} is not one of {HEIGHTS:?}");
+    ensure!(vdd.is_finite() && vdd > 0.0, "stack bench: vdd is {vdd}, expected a positive finite value");
+    ensure!(temp.is_finite(), "stack bench: temperature is {temp}");
+    for (name, fraction) in [("input", input_threshold), ("output", output_threshold)] {
+        ensure!(
+            fraction > 0.0 && fraction < 1.0,
+            "stack bench: {name} threshold {fraction} is not a fraction of vdd inside (0, 1)"
+        );
+    }
+    ensure!(ramp_ps.is_finite() && ramp_ps > 0.0, "stack bench: ramp of {ramp_ps} ps");
+    let template = read_template(root, "stack.sp")?;
+    let devices = stack_netlist(flavour, polarity, height);
+
+    // per-load vectors, in seconds and farads
+    let scale = height as f64 / NFIN as f64;
+    let (mut load, mut step, mut stop, mut end) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
+    for &load_ff in &LOADS_FF {
+        let total = load_farads(load_ff) + load_farads(INTERNAL_FF);
+        let window = WINDOW_TIME_CONSTANTS * WINDOW_KOHM_PER_FIN * 1e3 * scale * total;
+        let time_step = STEP_KOHM_PER_FIN * 1e3 * scale * total / STEPS_PER_EDGE;
+        let last = (START_PS + ramp_ps) * 1e-12 + window;
+        load.push(load_farads(load_ff));
+        step.push(time_step);
+        stop.push(last);
+
+        // read the final level two steps before the end, so rounding of the last time point can't miss it
+        end.push(last - 2.0 * time_step);
+    }
+    let mut vectors = String::new();
+    for (name, values) in [("load_v", &load), ("step_v", &step), ("stop_v", &stop), ("end_v", &end)] {
+        vectors.push_str(&compose(name, values));
+    }
+
+    // n stacks pull the output down on a rising input, p stacks pull it up on a falling one
+    let (in_from, in_to, in_edge, out_edge) = match polarity {
+        Polarity::N => ("0", "'vdd'", "rise", "fall"),
+        Polarity::P => ("'vdd'", "0", "fall", "rise"),
+    };
+
+    let mut values = BTreeMap::new();
+    values.insert("MODEL", simulator.model_path().display().to_string());
+    values.insert("OPTIONS", OPTIONS.to_string());
+    values.insert("TEMP", number(temp));
+    values.insert("VDD", number(vdd));
+    values.insert("TSTART", format!("{START_PS}p"));
+    values.insert("RAMP", number(ramp_ps * 1e-12));
+    values.insert("IN_FROM", in_from.to_string());
+    values.insert("IN_TO", in_to.to_string());
+    values.insert("DEVICES", devices.clone());
+    values.insert("VECTORS", vectors);
+    values.insert("INDICES", (0..LOADS_FF.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "));
+    values.insert("VIN", number(input_threshold * vdd));
+    values.insert("VOUT", number(output_threshold * vdd));
+    values.insert("IN_EDGE", in_edge.to_string());
+    values.insert("OUT_EDGE", out_edge.to_string());
+    let deck = render(&template, &values)?;
+
+    Ok(StackBench {
+        job: Job {
+            name: format!(
+                "stack_{}_{}_{}_h{height}",
+                simulator.corner.name,
+                flavour.name(),
+                polarity.name()
+            ),
+            deck,
+            cell_text: devices,
+            points: LOADS_FF.len(),
+        },
+        polarity,
+        height,
+        vdd,
+    })
+}
+
+/// Instance lines of the stack from its rail to `out`, and of the opposing device.
+fn stack_netlist(flavour: Flavour, polarity: Polarity, height: u32) -> String {
+    let (rail, opposite_rail, opposite) = match polarity {
+        Polarity::N => ("vss", "vdd", Polarity::P),
+        Polarity::P => ("vdd", "vss", Polarity::N),
+    };
+    let size = format!("L={} nfin={NFIN}", number(LENGTH));
+    let mut nodes = vec![rail.to_string()];
+    nodes.extend((1..height).map(|i| format!("mid{i}")));
+    nodes.push("out".to_string());
+
+    let mut text = String::new();
+    for i in 0..height as usize {
+        text.push_str(&format!(
+            "Nstack{} {} in {} {rail} {} {size}\n",
+            i + 1,
+            nodes[i + 1],
+            nodes[i],
+            flavour.device(polarity)
+        ));
+    }
+    text.push_str(&format!(
+        "Nopposite out in {opposite_rail} {opposite_rail} {} {size}\n",
+        flavour.device(opposite)
+    ));
+    text
+}
+
+/// Delay slope of a bench from its RES points at [`LOADS_FF`], in ps/fF.
+pub fn slope(bench: &StackBench, results: &PointResults) -> Result<f64> {
+    let name = &bench.job.name;
+    ensure!(
+        results.len() == LOADS_FF.len(),
+        "{name}: {} points came back for {} loads",
+        results.len(),
+        LOADS_FF.len()
+    );
+    let rail = match bench.polarity {
+        Polarity::N => 0.0,
+        Polarity::P => bench.vdd,
+    };
+
+    let mut delays = Vec::new();
+    for (result, load_ff) in results.iter().zip(LOADS_FF) {
+        let values = result
+            .as_ref()
+            .map_err(|reason| anyhow::anyhow!("{name} at {load_ff} fF failed: {reason}"))?;
+        let get = |key: &str| {
+            values
+                .get(key)
+                .copied()
+                .with_context(|| format!("{name} at {load_ff} fF: RES line has no {key}"))
+        };
+        let (delay, end) = (get("tp")?, get("vend")?);
+        ensure!(
+            end.is_finite() && (end - rail).abs() <= SETTLE_FRACTION * bench.vdd,
+            "{name} at {load_ff} fF: output ends at {end} V, more than {} % of vdd from its {rail} V rail",
+            100.0 * SETTLE_FRACTION
+        );
+        ensure!(
+            delay.is_finite() && delay > 0.0,
+            "{name} at {load_ff} fF: delay is {delay} s, expected a positive finite value"
+        );
+        delays.push(delay * 1e12);
+    }
+
+    let slope = (delays[1] - delays[0]) / (LOADS_FF[1] - LOADS_FF[0]);
+    ensure!(
+        slope.is_finite() && slope > 0.0,
+        "{name}: delay slope is {slope} ps/fF, expected a positive value"
+    );
+    Ok(slope)
+}
+
+/// Bench every height of one flavour and polarity, and set each factor beside the law's.
+pub fn stack_factors(
+    root: &Path,
+    simulator: &Simulator,
+    flavour: Flavour,
+    polarity: Polarity,
+    conditions: &BenchConditions,
+    law: &SquareLaw,
+) -> Result<Vec<StackFactor>> {
+    let benches = HEIGHTS
+        .iter()
+        .map(|&height| bench_job(root, simulator, flavour, polarity, height, conditions))
+        .collect::<Result<Vec<_>>>()?;
+    let slopes = benches
+        .par_iter()
+        .map(|bench| slope(bench, &simulator.run(&bench.job)?))
+        .collect::<Result<Vec<f64>>>()?;
+
+    let reference = slopes[0];
+    let mut factors = Vec::new();
+    for (bench, slope_ps_per_ff) in benches.iter().zip(slopes) {
+        factors.push(StackFactor {
+            height: bench.height,
+            measured: slope_ps_per_ff / reference,
+            square_law: square_law_factor(law, conditions.vdd, NFIN as f64, bench.height)
+                .with_context(|| format!("{} {} stack", flavour.name(), polarity.name()))?,
+            slope_ps_per_ff,
+        });
+    }
+    Ok(factors)
+}
+
+fn check_law(law: &SquareLaw) -> Result<()> {
+    ensure!(
+        law.k_per_fin.is_finite() && law.k_per_fin > 0.0 && law.vth.is_finite() && law.lambda.is_finite() && law.lambda >= 0.0,
+        "stack: law K = {}, Vth = {}, lambda = {} is not a conducting square law",
+        law.k_per_fin,
+        law.vth,
+        law.lambda
+    );
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::CellTable;
+    use crate::flow::conditions::Conditions;
+    use crate::flow::devices;
+    use crate::kit::{Corner, Kit};
+
+    const VDD: f64 = 0.7;
+    const FINS: f64 = 3.0;
+
+    fn law(lambda: f64) -> SquareLaw {
+        SquareLaw { k_per_fin: 2.3e-4, vth: 0.2, lambda }
+    }
+
+    fn relative(a: f64, b: f64) -> f64 {
+        ((a - b) / b).abs()
+    }
+
+    #[test]
+    fn factor_without_modulation_is_height() {
+        for height in [2, 3] {
+            let factor = square_law_factor(&law(0.0), VDD, FINS, height).unwrap();
+            eprintln!("stack: lambda = 0, height {height}, square-law factor {factor:.5}");
+            assert!(relative(factor, height as f64) < 2e-3, "{factor}");
+        }
+    }
+
+    #[test]
+    fn factor_with_modulation_exceeds_height() {
+        for height in [2, 3] {
+            let factor = square_law_factor(&law(0.4), VDD, FINS, height).unwrap();
+            eprintln!("stack: lambda = 0.4, height {height}, square-law factor {factor:.5}");
+            assert!(factor > height as f64, "{factor}");
+        }
+        let reference = square_law_factor(&law(0.4), VDD, FINS, 1).unwrap();
+        assert_eq!(reference, 1.0);
+    }
+
+    #[test]
+    fn single_device_is_the_law() {
+        eprintln!("stack: height 1 against the law itself");
+        let modulated = law(0.4);
+        for vout in [0.0, 0.1, 0.35, 0.6, VDD] {
+            let stacked = stack_current(&modulated, VDD, FINS, 1, vout).unwrap();
+            assert_eq!(stacked, modulated.current(VDD, vout, FINS));
+        }
+    }
+
+    #[test]
+    fn two_devices_are_half_k() {
+        let full = law(0.0);
+        let half = SquareLaw { k_per_fin: 0.5 * full.k_per_fin, ..full };
+        let overdrive = VDD - full.vth;
+
+        // The pair saturates once the output passes the overdrive, as one device with K/2 does.
+        for (region, vout) in [("linear", 0.3 * overdrive), ("linear", 0.9 * overdrive), ("saturated", 1.1 * overdrive), ("saturated", VDD)] {
+            let stacked = stack_current(&full, VDD, FINS, 2, vout).unwrap();
+            let single = half.current(VDD, vout, FINS);
+            eprintln!("stack: two devices at {vout:.3} V ({region}): {stacked:.6e} A, K/2 device {single:.6e} A");
+            assert!(relative(stacked, single) < 1e-6);
+        }
+    }
+
+    #[test]
+    fn stack_current_rejects_bad_input() {
+        eprintln!("stack: output above vdd and below 0, height 0, NaN and zero K");
+        let modulated = law(0.4);
+        assert!(stack_current(&modulated, VDD, FINS, 2, VDD + 1e-9).is_err());
+        assert!(stack_current(&modulated, VDD, FINS, 2, -1e-9).is_err());
+        assert!(stack_current(&modulated, VDD, FINS, 0, 0.3).is_err());
+        assert!(stack_current(&modulated, VDD, FINS, 2, f64::NAN).is_err());
+        assert!(stack_current(&SquareLaw { k_per_fin: 0.0, ..modulated }, VDD, FINS, 2, 0.3).is_err());
+    }
+
+    #[test]
+    fn device_that_never_conducts_fails() {
+        eprintln!("stack: Vth above vdd gives no current and no factor");
+        let off = SquareLaw { vth: VDD + 0.01, ..law(0.4) };
+        assert_eq!(stack_current(&off, VDD, FINS, 3, 0.5).unwrap(), 0.0);
+        let error = square_law_factor(&off, VDD, FINS, 2).unwrap_err();
+        eprintln!("stack: {error:#}");
+        assert!(format!("{error:#}").contains("never discharges"));
+    }
+
+    fn bench(polarity: Polarity) -> StackBench {
+        StackBench {
+            job: Job { name: "stack_test".into(), deck: "* stack test".into(), cell_text: String::new(), points: 2 },
+            polarity,
+            height: 2,
+            vdd: VDD,
+        }
+    }
+
+    fn point(tp: f64, vend: f64) -> std::result::Result<BTreeMap<String, f64>, String> {
+        Ok(BTreeMap::from([("tp".to_string(), tp), ("vend".to_string(), vend)]))
+    }
+
+    #[test]
+    fn slope_from_two_points() {
+        eprintln!("stack: slope of two settled points, falling and rising output");
+        let falling = slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), point(50.36e-12, 0.001)]).unwrap();
+        assert!(relative(falling, 1.0) < 1e-12, "{falling}");
+        let rising = slope(&bench(Polarity::P), &vec![point(5e-12, VDD), point(95.72e-12, VDD - 0.001)]).unwrap();
+        assert!(relative(rising, 2.0) < 1e-12, "{rising}");
+    }
+
+    #[test]
+    fn settle_limit_edges() {
+        eprintln!("stack: output 0.99 % of vdd from its rail passes, 1.01 % fails, on either rail");
+        let inside = 0.0099 * VDD;
+        let outside = 0.0101 * VDD;
+        assert!(slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), point(50e-12, inside)]).is_ok());
+        assert!(slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), point(50e-12, outside)]).is_err());
+        assert!(slope(&bench(Polarity::P), &vec![point(5e-12, VDD - inside), point(50e-12, VDD)]).is_ok());
+        let error = slope(&bench(Polarity::P), &vec![point(5e-12, VDD - outside), point(50e-12, VDD)]).unwrap_err();
+        eprintln!("stack: {error:#}");
+        assert!(format!("{error:#}").contains("stack_test at 0.72 fF"));
+    }
+
+    #[test]
+    fn failed_or_garbled_point_fails() {
+        eprintln!("stack: a failed point, a missing field, a NaN delay, a falling slope, one point only");
+        let failed = Err("RES field tp has no number ('')".to_string());
+        let error = slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), failed]).unwrap_err();
+        eprintln!("stack: {error:#}");
+        assert!(format!("{error:#}").contains("46.08 fF failed"));
+
+        let missing = Ok(BTreeMap::from([("tp".to_string(), 50e-12)]));
+        let error = slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), missing]).unwrap_err();
+        assert!(format!("{error:#}").contains("no vend"));
+        assert!(slope(&bench(Polarity::N), &vec![point(f64::NAN, 0.0), point(50e-12, 0.0)]).is_err());
+        assert!(slope(&bench(Polarity::N), &vec![point(-5e-12, 0.0), point(50e-12, 0.0)]).is_err());
+        assert!(slope(&bench(Polarity::N), &vec![point(50e-12, 0.0), point(5e-12, 0.0)]).is_err());
+        assert!(slope(&bench(Polarity::N), &vec![point(5e-12, 0.0)]).is_err());
+    }
+
+    #[test]
+    fn netlist_runs_from_rail_to_output() {
+        eprintln!("stack: three n devices from vss to out, with a p device pulling up");
+        let text = stack_netlist(Flavour::R, Polarity::N, 3);
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines.len(), 4);
+        assert!(lines[0].starts_with("Nstack1 mid1 in vss vss nmos_rvt"), "{text}");
+        assert!(lines[2].starts_with("Nstack3 out in mid2 vss nmos_rvt"), "{text}");
+        assert!(lines[3].starts_with("Nopposite out in vdd vdd pmos_rvt"), "{text}");
+        let single = stack_netlist(Flavour::SL, Polarity::P, 1);
+        assert!(single.starts_with("Nstack1 out in vdd vdd pmos_slvt"), "{single}");
+        assert!(single.contains("Nopposite out in vss vss nmos_slvt"), "{single}");
+    }
+
+    #[test]
+    fn r_flavour_benches() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
+        let corner = Corner::tt();
+        let conditions = Conditions::read(&kit, &corner).unwrap_or_else(|error| panic!("{error:#}"));
+        let table = CellTable::read(&root.join("cells.toml")).unwrap_or_else(|error| panic!("{error:#}"));
+        let build = tempfile::tempdir().unwrap();
+        let simulator = Simulator::new(&kit, &corner, build.path()).unwrap_or_else(|error| panic!("{error:#}"));
+
+        eprintln!("stack: fitting the device laws on a fresh build folder");
+        let fits = devices::run(root, build.path(), &table, &simulator, &conditions)
+            .unwrap_or_else(|error| panic!("{error:#}"));
+        let fit = fits.iter().find(|fit| fit.flavour == "R").expect("an R flavour fit");
+
+        let thresholds = &conditions.thresholds;
+        for polarity in [Polarity::N, Polarity::P] {
+            let rising_input = polarity == Polarity::N;
+            let (input, output) = if rising_input {
+                (thresholds.input_rise, thresholds.output_fall)
+            } else {
+                (thresholds.input_fall, thresholds.output_rise)
+            };
+            let bench_conditions = BenchConditions {
+                vdd: conditions.vdd,
+                temp: conditions.temp,
+                input_threshold: input / 100.0,
+                output_threshold: output / 100.0,
+                ramp_ps: conditions.ramp_ps(5.0, rising_input),
+            };
+            eprintln!("stack: R {} benches of heights 1, 2 and 3", polarity.name());
+            let factors = stack_factors(root, &simulator, Flavour::R, polarity, &bench_conditions, &fit.device(polarity).law)
+                .unwrap_or_else(|error| panic!("{error:#}"));
+            for factor in &factors {
+                eprintln!(
+                    "stack: R {} height {}: slope {:.4} ps/fF, measured factor {:.4}, square law {:.4}",
+                    polarity.name(),
+                    factor.height,
+                    factor.slope_ps_per_ff,
+                    factor.measured,
+                    factor.square_law
+                );
+            }
+            for factor in &factors[1..] {
+                assert!(
+                    factor.measured > 1.0 && factor.measured < (factor.height + 1) as f64,
+                    "height {} factor {}",
+                    factor.height,
+                    factor.measured
+                );
+            }
+
+            // 0.69 Req C with Req of one R n fin about 15 kΩ, shared by 3 fins
+            if polarity == Polarity::N {
+                let expected = 0.69 * 15.0 / 3.0;
+                assert!(relative(factors[0].slope_ps_per_ff, expected) < 0.3, "{}", factors[0].slope_ps_per_ff);
+            }
+        }
+    }
+}

@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# Shift of the model tables under the Kp and Kn swap
+# Writes reports/kp_kn_shift.md from a patched copy of the project and the project's own build.
+set -euo pipefail
+root=$(cd "$(dirname "$0")/../.." && pwd)
+cd "$root"
+[ -f build/lib/errors.csv ] || { echo "kp_kn_shift: run prinvo run --cells ci first" >&2; exit 1; }
+copy=$(mktemp -d)
+trap 'rm -rf "$copy"' EXIT
+
+# plant the fault in a copy that shares the measurements
+echo "kp_kn_shift: copying the project to $copy"
+cp -r Cargo.toml Cargo.lock src decks cells.toml signoff tests "$copy"/
+mkdir -p "$copy/build"
+cp -r build/cache build/measure "$copy/build/"
+(cd "$copy" && patch -s -p1 -i tests/faults/kp_kn_swap.patch)
+
+# rebuild the fits and tables with the fault
+echo "kp_kn_shift: building and fitting with Kp and Kn swapped"
+(cd "$copy" && CARGO_TARGET_DIR="$copy/target" cargo build --release -q \
+  && ./target/release/prinvo devices && ./target/release/prinvo library --cells ci) >/dev/null 2>&1
+
+# compare the model's value at every unseen point
+echo "kp_kn_shift: comparing unseen points"
+commit=$(git rev-parse --short HEAD)
+[ -z "$(git status --porcelain --untracked-files=no)" ] || commit="$commit with uncommitted changes"
+{
+  echo "# Model tables under the Kp and Kn swap"
+  echo
+  echo "This report was written by \`tests/faults/kp_kn_shift.sh\`, which applies \`tests/faults/kp_kn_swap.patch\` to a copy of commit $commit. The copy reuses the project's measurements, fits the devices with Kp and Kn swapped and fits the arc models again. Each row gives the largest change of the model's value over the unseen points of one table, and the worst share of the bound against ngspice before and after the swap."
+  echo
+  echo "The transition tables of INVx1 do not move, because the transition factor T is measured on INVx1 as its transition slope over the fitted R, so T absorbs any error of R on that cell. On other cells the same T meets their own R, and the swap will show there."
+  echo
+  echo "| cell | table | largest shift (%) | worst share, clean | worst share, swapped |"
+  echo "|---|---|---|---|---|"
+  join -t, <(awk -F, 'NR>1 && $6=="unseen" {print $1":"$5":"$7":"$8","$9","$11}' build/lib/errors.csv | sort) \
+           <(awk -F, 'NR>1 && $6=="unseen" {print $1":"$5":"$7":"$8","$9","$11}' "$copy/build/lib/errors.csv" | sort) |
+  awk -F, '{split($1,k,":"); key=k[1]" | "k[2]; s=100*($4-$2)/$2; if (s<0) s=-s;
+            if (!(key in shift) || s>shift[key]) shift[key]=s;
+            if ($3>clean[key]) clean[key]=$3; if ($5>swapped[key]) swapped[key]=$5}
+       END {for (key in shift) printf "| %s | %.2f | %.3f | %.3f |\n", key, shift[key], clean[key], swapped[key]}' | sort
+} > reports/kp_kn_shift.md
+echo "kp_kn_shift: wrote reports/kp_kn_shift.md"
