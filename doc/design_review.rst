@@ -35,8 +35,8 @@ Before design work, the plan went to reviewers who had only the requirements and
    * - DR-5
      - The planted Kp and Kn swap, rebuilt with ``prinvo library`` alone, reads the clean fit and never runs the patched code. With Kn/Kp between 0.93 and 1.17, R moves only 0 to 7 % even when the swap does run.
      - high
-     - The fault is rebuilt with ``cargo build``, ``prinvo devices`` and ``prinvo library``, and caught by the on-current check.
-     - later step: device fits in every flavour.
+     - The fault is rebuilt with ``cargo build``, ``prinvo devices``, ``prinvo sweep`` (all from the cache) and ``prinvo library``, and caught by the on-current check of ``prinvo devices --check``, which reads the written law.
+     - ``tests/fault_builds.rs`` (the build exits 0 on a copy and the check fails), the faults check of ``signoff run ... -D library=model``, and ``reports/kp_kn_shift.md`` (the INVx1 delay tables move 21 to 39 %; the XOR2 shift waits for XOR2xp5).
    * - DR-6
      - CL read in pF, planted in the deck rendering, left the simulation window sized for fF. INVx1 at 46.08 "pF" needs about 157 ns and got 7 ns after two doublings, every measure failed and the build crashed, which does not count as a catch.
      - high
