@@ -21,7 +21,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - A square-law stack acts as one device with K/n, which gives a stack term of 3.0 (3.27 with λ). Three devices in series measure 2.38 to 2.54 and two measure 1.76, so NAND3 fall would be 26 to 29 % slow.
      - high
      - Stack factors per flavour, polarity and stack height from stacked transient benches.
-     - later step: stacked cells. INVx1 needs no stack factor.
+     - ``prinvo devices`` (stack benches of 2 and 3 devices of 3 fins per flavour and polarity, beside the square-law value; unit tests in ``src/device/stack.rs``) and ``reports/inverter.md``. The nmos_rvt stack of three measures 2.54 against 3.37 for the fitted square law. The stacked cells that use them are a later step.
    * - DR-3
      - A slope term in s alone gives the same delay slope against load at every input transition. INVx1 fall needs 3.19 to 3.63 ps/fF at 5 ps and at least 6.03 ps/fF at 320 ps, and the best fit of that form is 38 % off at 320 ps and 11.52 fF.
      - high
@@ -56,7 +56,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - A level-1 playback held to 1 % of the closed forms fails on a clean tree. An inverter with KP 280 µA/V², VTO 0.183 V and 5.76 fF gives tpHL 54.83 ps, while 0.69 Req CL on the same law gives 56.50 ps (3.0 %).
      - medium
      - The playback is held to 1 % of a numerical integration of the same square law with the same stimulus. The closed forms are reported with their errors and not gated.
-     - later step: device fits in every flavour. The square-law step integration in ``src/device/discharge.rs`` exists and has unit tests against the closed forms.
+     - ``prinvo devices --check`` (the level-1 card of each flavour played back within 1 % of the integrated law in V_M and in tpHL and tpLH at 5 and 100 ps ramps and three loads; worst 0.0003 % in ``reports/inverter.md``) and the unit tests in ``src/device/playback.rs``, one of which flips the sign of the p VTO and sees the bound fail.
    * - DR-10
      - Sized chains into a load of 64 INVx1 inputs need x16, x22 and x32 inverters, which the kit lacks, so only a stage ratio of 8 can be built.
      - medium

@@ -26,12 +26,13 @@ const LENGTH: f64 = 20e-9;
 const START_PS: f64 = 2.0;
 
 /// Window after the edge: time constants of a 40 kΩ fin, scaled by the stack height.
-const WINDOW_TIME_CONSTANTS: f64 = 10.0;
+const WINDOW_TIME_CONSTANTS: f64 = 4.0;
 const WINDOW_KOHM_PER_FIN: f64 = 40.0;
 
 /// Time step: a share of the time constant of a 6 kΩ fin, scaled by the stack height.
 const STEP_KOHM_PER_FIN: f64 = 6.0;
 const STEPS_PER_EDGE: f64 = 60.0;
+const STEPS_PER_RAMP: f64 = 10.0;
 
 /// Output node capacitance beside the load, in fF.
 const INTERNAL_FF: f64 = 0.5;
@@ -85,8 +86,14 @@ pub struct StackBench {
 pub fn stack_current(law: &SquareLaw, vdd: f64, nfin: f64, height: u32, vout: f64) -> Result<f64> {
     check_law(law)?;
     ensure!(height >= 1, "stack: height is 0");
-    ensure!(vdd.is_finite() && vdd > 0.0, "stack: vdd is {vdd}, expected a positive finite value");
-    ensure!(nfin.is_finite() && nfin > 0.0, "stack: fin count is {nfin}, expected a positive finite value");
+    ensure!(
+        vdd.is_finite() && vdd > 0.0,
+        "stack: vdd is {vdd}, expected a positive finite value"
+    );
+    ensure!(
+        nfin.is_finite() && nfin > 0.0,
+        "stack: fin count is {nfin}, expected a positive finite value"
+    );
     ensure!(
         vout.is_finite() && (0.0..=vdd).contains(&vout),
         "stack: output at {vout} V is outside 0..{vdd} V"
@@ -192,9 +199,21 @@ pub fn bench_job(
     height: u32,
     conditions: &BenchConditions,
 ) -> Result<StackBench> {
-    let BenchConditions { vdd, temp, input_threshold, output_threshold, ramp_ps } = *conditions;
-    ensure!(HEIGHTS.contains(&height), "stack height {height} is not one of {HEIGHTS:?}");
-    ensure!(vdd.is_finite() && vdd > 0.0, "stack bench: vdd is {vdd}, expected a positive finite value");
+    let BenchConditions {
+        vdd,
+        temp,
+        input_threshold,
+        output_threshold,
+        ramp_ps,
+    } = *conditions;
+    ensure!(
+        HEIGHTS.contains(&height),
+        "stack height {height} is not one of {HEIGHTS:?}"
+    );
+    ensure!(
+        vdd.is_finite() && vdd > 0.0,
+        "stack bench: vdd is {vdd}, expected a positive finite value"
+    );
     ensure!(temp.is_finite(), "stack bench: temperature is {temp}");
     for (name, fraction) in [("input", input_threshold), ("output", output_threshold)] {
         ensure!(
@@ -202,23 +221,28 @@ pub fn bench_job(
             "stack bench: {name} threshold {fraction} is not a fraction of vdd inside (0, 1)"
         );
     }
-    ensure!(ramp_ps.is_finite() && ramp_ps > 0.0, "stack bench: ramp of {ramp_ps} ps");
+    ensure!(
+        ramp_ps.is_finite() && ramp_ps > 0.0,
+        "stack bench: input ramp of {ramp_ps} ps is not a positive time"
+    );
     let template = read_template(root, "stack.sp")?;
     let devices = stack_netlist(flavour, polarity, height);
 
-    // per-load vectors, in seconds and farads
+    // Build the per-load vectors in seconds and farads
     let scale = height as f64 / NFIN as f64;
     let (mut load, mut step, mut stop, mut end) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
     for &load_ff in &LOADS_FF {
         let total = load_farads(load_ff) + load_farads(INTERNAL_FF);
         let window = WINDOW_TIME_CONSTANTS * WINDOW_KOHM_PER_FIN * 1e3 * scale * total;
-        let time_step = STEP_KOHM_PER_FIN * 1e3 * scale * total / STEPS_PER_EDGE;
+        // Bound the step by the input ramp too, because the internal nodes of a bare stack carry no
+        // parasitic capacitance and ngspice loses the time step on a fast edge into a large load.
+        let time_step = (STEP_KOHM_PER_FIN * 1e3 * scale * total / STEPS_PER_EDGE).min(ramp_ps * 1e-12 / STEPS_PER_RAMP);
         let last = (START_PS + ramp_ps) * 1e-12 + window;
         load.push(load_farads(load_ff));
         step.push(time_step);
         stop.push(last);
 
-        // read the final level two steps before the end, so rounding of the last time point can't miss it
+        // Read the final level two steps before the end, so rounding of the last time point can't miss it.
         end.push(last - 2.0 * time_step);
     }
     let mut vectors = String::new();
@@ -226,7 +250,8 @@ pub fn bench_job(
         vectors.push_str(&compose(name, values));
     }
 
-    // n stacks pull the output down on a rising input, p stacks pull it up on a falling one
+    // Choose the edges
+    // An n stack pulls the output down on a rising input, a p stack pulls it up on a falling one.
     let (in_from, in_to, in_edge, out_edge) = match polarity {
         Polarity::N => ("0", "'vdd'", "rise", "fall"),
         Polarity::P => ("'vdd'", "0", "fall", "rise"),
@@ -243,7 +268,10 @@ pub fn bench_job(
     values.insert("IN_TO", in_to.to_string());
     values.insert("DEVICES", devices.clone());
     values.insert("VECTORS", vectors);
-    values.insert("INDICES", (0..LOADS_FF.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "));
+    values.insert(
+        "INDICES",
+        (0..LOADS_FF.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "),
+    );
     values.insert("VIN", number(input_threshold * vdd));
     values.insert("VOUT", number(output_threshold * vdd));
     values.insert("IN_EDGE", in_edge.to_string());
@@ -376,7 +404,11 @@ pub fn stack_factors(
 
 fn check_law(law: &SquareLaw) -> Result<()> {
     ensure!(
-        law.k_per_fin.is_finite() && law.k_per_fin > 0.0 && law.vth.is_finite() && law.lambda.is_finite() && law.lambda >= 0.0,
+        law.k_per_fin.is_finite()
+            && law.k_per_fin > 0.0
+            && law.vth.is_finite()
+            && law.lambda.is_finite()
+            && law.lambda >= 0.0,
         "stack: law K = {}, Vth = {}, lambda = {} is not a conducting square law",
         law.k_per_fin,
         law.vth,
@@ -397,7 +429,11 @@ mod tests {
     const FINS: f64 = 3.0;
 
     fn law(lambda: f64) -> SquareLaw {
-        SquareLaw { k_per_fin: 2.3e-4, vth: 0.2, lambda }
+        SquareLaw {
+            k_per_fin: 2.3e-4,
+            vth: 0.2,
+            lambda,
+        }
     }
 
     fn relative(a: f64, b: f64) -> f64 {
@@ -437,11 +473,19 @@ mod tests {
     #[test]
     fn two_devices_are_half_k() {
         let full = law(0.0);
-        let half = SquareLaw { k_per_fin: 0.5 * full.k_per_fin, ..full };
+        let half = SquareLaw {
+            k_per_fin: 0.5 * full.k_per_fin,
+            ..full
+        };
         let overdrive = VDD - full.vth;
 
         // The pair saturates once the output passes the overdrive, as one device with K/2 does.
-        for (region, vout) in [("linear", 0.3 * overdrive), ("linear", 0.9 * overdrive), ("saturated", 1.1 * overdrive), ("saturated", VDD)] {
+        for (region, vout) in [
+            ("linear", 0.3 * overdrive),
+            ("linear", 0.9 * overdrive),
+            ("saturated", 1.1 * overdrive),
+            ("saturated", VDD),
+        ] {
             let stacked = stack_current(&full, VDD, FINS, 2, vout).unwrap();
             let single = half.current(VDD, vout, FINS);
             eprintln!("stack: two devices at {vout:.3} V ({region}): {stacked:.6e} A, K/2 device {single:.6e} A");
@@ -457,13 +501,26 @@ mod tests {
         assert!(stack_current(&modulated, VDD, FINS, 2, -1e-9).is_err());
         assert!(stack_current(&modulated, VDD, FINS, 0, 0.3).is_err());
         assert!(stack_current(&modulated, VDD, FINS, 2, f64::NAN).is_err());
-        assert!(stack_current(&SquareLaw { k_per_fin: 0.0, ..modulated }, VDD, FINS, 2, 0.3).is_err());
+        assert!(stack_current(
+            &SquareLaw {
+                k_per_fin: 0.0,
+                ..modulated
+            },
+            VDD,
+            FINS,
+            2,
+            0.3
+        )
+        .is_err());
     }
 
     #[test]
     fn device_that_never_conducts_fails() {
         eprintln!("stack: Vth above vdd gives no current and no factor");
-        let off = SquareLaw { vth: VDD + 0.01, ..law(0.4) };
+        let off = SquareLaw {
+            vth: VDD + 0.01,
+            ..law(0.4)
+        };
         assert_eq!(stack_current(&off, VDD, FINS, 3, 0.5).unwrap(), 0.0);
         let error = square_law_factor(&off, VDD, FINS, 2).unwrap_err();
         eprintln!("stack: {error:#}");
@@ -472,7 +529,12 @@ mod tests {
 
     fn bench(polarity: Polarity) -> StackBench {
         StackBench {
-            job: Job { name: "stack_test".into(), deck: "* stack test".into(), cell_text: String::new(), points: 2 },
+            job: Job {
+                name: "stack_test".into(),
+                deck: "* stack test".into(),
+                cell_text: String::new(),
+                points: 2,
+            },
             polarity,
             height: 2,
             vdd: VDD,
@@ -488,7 +550,11 @@ mod tests {
         eprintln!("stack: slope of two settled points, falling and rising output");
         let falling = slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), point(50.36e-12, 0.001)]).unwrap();
         assert!(relative(falling, 1.0) < 1e-12, "{falling}");
-        let rising = slope(&bench(Polarity::P), &vec![point(5e-12, VDD), point(95.72e-12, VDD - 0.001)]).unwrap();
+        let rising = slope(
+            &bench(Polarity::P),
+            &vec![point(5e-12, VDD), point(95.72e-12, VDD - 0.001)],
+        )
+        .unwrap();
         assert!(relative(rising, 2.0) < 1e-12, "{rising}");
     }
 
@@ -499,8 +565,16 @@ mod tests {
         let outside = 0.0101 * VDD;
         assert!(slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), point(50e-12, inside)]).is_ok());
         assert!(slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), point(50e-12, outside)]).is_err());
-        assert!(slope(&bench(Polarity::P), &vec![point(5e-12, VDD - inside), point(50e-12, VDD)]).is_ok());
-        let error = slope(&bench(Polarity::P), &vec![point(5e-12, VDD - outside), point(50e-12, VDD)]).unwrap_err();
+        assert!(slope(
+            &bench(Polarity::P),
+            &vec![point(5e-12, VDD - inside), point(50e-12, VDD)]
+        )
+        .is_ok());
+        let error = slope(
+            &bench(Polarity::P),
+            &vec![point(5e-12, VDD - outside), point(50e-12, VDD)],
+        )
+        .unwrap_err();
         eprintln!("stack: {error:#}");
         assert!(format!("{error:#}").contains("stack_test at 0.72 fF"));
     }
@@ -567,8 +641,15 @@ mod tests {
                 ramp_ps: conditions.ramp_ps(5.0, rising_input),
             };
             eprintln!("stack: R {} benches of heights 1, 2 and 3", polarity.name());
-            let factors = stack_factors(root, &simulator, Flavour::R, polarity, &bench_conditions, &fit.device(polarity).law)
-                .unwrap_or_else(|error| panic!("{error:#}"));
+            let factors = stack_factors(
+                root,
+                &simulator,
+                Flavour::R,
+                polarity,
+                &bench_conditions,
+                &fit.device(polarity).law,
+            )
+            .unwrap_or_else(|error| panic!("{error:#}"));
             for factor in &factors {
                 eprintln!(
                     "stack: R {} height {}: slope {:.4} ps/fF, measured factor {:.4}, square law {:.4}",
@@ -588,10 +669,14 @@ mod tests {
                 );
             }
 
-            // 0.69 Req C with Req of one R n fin about 15 kΩ, shared by 3 fins
+            // First-order slope 0.69·Req with Req of one R n fin about 15 kΩ, shared by 3 fins
             if polarity == Polarity::N {
                 let expected = 0.69 * 15.0 / 3.0;
-                assert!(relative(factors[0].slope_ps_per_ff, expected) < 0.3, "{}", factors[0].slope_ps_per_ff);
+                assert!(
+                    relative(factors[0].slope_ps_per_ff, expected) < 0.3,
+                    "{}",
+                    factors[0].slope_ps_per_ff
+                );
             }
         }
     }

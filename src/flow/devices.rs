@@ -5,6 +5,8 @@ use super::sweep::{measure_points, Measured};
 use crate::arc::points::Point;
 use crate::cells::CellTable;
 use crate::device::discharge::step_response;
+use crate::device::playback::{compare, play, write_card, PlaybackReport, PLAYBACK_LIMIT_PCT};
+use crate::device::stack::{stack_factors, BenchConditions, StackFactor};
 use crate::device::fit::{fit_lambda, fit_square_law, on_current, req_average_curve, req_average_law, SquareLaw};
 use crate::kit::{Flavour, Polarity};
 use crate::spice::deck::{number, read_template, render};
@@ -26,6 +28,10 @@ const STEP_V: f64 = 0.005;
 
 /// Output curves are taken at these shares of VDD.
 const OUTPUT_GATES: [f64; 4] = [0.55, 0.7, 0.85, 1.0];
+
+/// Input ramps (full swing, ps) and loads (fF) of the level-1 playback.
+pub const PLAYBACK_POINTS: [(f64, f64); 6] =
+    [(5.0, 0.72), (5.0, 5.76), (5.0, 46.08), (100.0, 0.72), (100.0, 5.76), (100.0, 46.08)];
 
 /// Largest share by which a fitted on-current may differ from the simulation.
 pub const ON_CURRENT_LIMIT_PCT: f64 = 0.5;
@@ -72,6 +78,23 @@ pub struct DeviceFit {
     pub t_square_law: f64,
     /// 50 % delay over R·C of the square-law step discharge (ln 2 for an RC).
     pub delay_square_law: f64,
+    /// Delay slope of devices in series over that of one, measured and from the square law.
+    #[serde(default)]
+    pub stack: Vec<StackFactor>,
+}
+
+impl DeviceFit {
+    /// Measured stack factor of `height` devices in series (1 for a single device).
+    pub fn stack_factor(&self, height: u32) -> Result<f64> {
+        if height == 1 {
+            return Ok(1.0);
+        }
+        self.stack
+            .iter()
+            .find(|s| s.height == height)
+            .map(|s| s.measured)
+            .with_context(|| format!("{}: no stack factor for {height} devices in series", self.device))
+    }
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -82,6 +105,8 @@ pub struct FlavourFit {
     pub temp: f64,
     pub n: DeviceFit,
     pub p: DeviceFit,
+    /// The fitted laws played back as a level-1 card, against the integrated square law.
+    pub playback: PlaybackReport,
 }
 
 impl FlavourFit {
@@ -305,8 +330,32 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
             let device = flavour.device(polarity);
             inverter_figures(device, law, fins, req_law, req_curve, polarity, inverter.fins, &transient, conditions.vdd)
         };
-        let n = figures(Polarity::N, n_law, n_fins, n_curve)?;
-        let p = figures(Polarity::P, p_law, p_fins, p_curve)?;
+        let mut n = figures(Polarity::N, n_law, n_fins, n_curve)?;
+        let mut p = figures(Polarity::P, p_law, p_fins, p_curve)?;
+
+        // stack benches of each polarity
+        let t = &conditions.thresholds;
+        for (device, polarity, input, output, rising) in [
+            (&mut n, Polarity::N, t.input_rise, t.output_fall, true),
+            (&mut p, Polarity::P, t.input_fall, t.output_rise, false),
+        ] {
+            let bench = BenchConditions {
+                vdd: conditions.vdd,
+                temp: conditions.temp,
+                input_threshold: input / 100.0,
+                output_threshold: output / 100.0,
+                ramp_ps: conditions.ramp_ps(TRANSIENT_INPUT_PS, rising),
+            };
+            let law = device.law;
+            device.stack = stack_factors(root, simulator, *flavour, polarity, &bench, &law)?;
+        }
+        // level-1 card of the written laws, played back
+        let path = fit_path(build, &conditions.corner.name, *flavour);
+        std::fs::create_dir_all(path.parent().unwrap())?;
+        let card_path = path.with_extension("lvl1.sp");
+        let card = write_card(&card_path, *flavour, &conditions.corner.name, conditions.temp, &n.law, &p.law)?;
+        let playback = play(root, simulator, &card_path, &card, &n.law, &p.law, conditions.vdd, conditions.temp, &PLAYBACK_POINTS)?;
+
         let fit = FlavourFit {
             flavour: flavour.name().into(),
             corner: conditions.corner.name.clone(),
@@ -314,9 +363,8 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
             temp: conditions.temp,
             n,
             p,
+            playback,
         };
-        let path = fit_path(build, &conditions.corner.name, *flavour);
-        std::fs::create_dir_all(path.parent().unwrap())?;
         std::fs::write(&path, toml::to_string(&fit)?)?;
         fits.push(fit);
     }
@@ -364,6 +412,7 @@ fn inverter_figures(
         t_factor,
         t_square_law: step.transition,
         delay_square_law: step.delay,
+        stack: Vec::new(),
     })
 }
 
@@ -387,6 +436,20 @@ pub fn check(fits: &[FlavourFit]) -> Result<Vec<String>> {
                 eprintln!("devices: {line}");
             }
         }
+
+        // playback of the card against the integrated law
+        let playback_misses = compare(&fit.playback);
+        eprintln!(
+            "devices: {} level-1 playback V_M {:+.4} %, worst delay {:+.4} % (limit {PLAYBACK_LIMIT_PCT} %)",
+            fit.flavour,
+            fit.playback.vm_error_pct(),
+            fit.playback
+                .points
+                .iter()
+                .flat_map(|p| { let (a, b) = p.errors_pct(); [a, b] })
+                .fold(0.0_f64, |worst, e| if e.abs() > worst.abs() { e } else { worst })
+        );
+        misses.extend(playback_misses.into_iter().map(|m| format!("{} playback: {m}", fit.flavour)));
     }
     Ok(misses)
 }
@@ -407,6 +470,7 @@ mod tests {
             t_factor: 1.0,
             t_square_law: 1.0,
             delay_square_law: 1.0,
+            stack: Vec::new(),
         }
     }
 
@@ -421,6 +485,7 @@ mod tests {
             temp: 25.0,
             n: device("nmos_rvt", n, on_current(&n, vdd, 1.0) * n_scale),
             p: device("pmos_rvt", p, on_current(&p, vdd, 1.0) * p_scale),
+            playback: PlaybackReport { vm_spice: 0.34, vm_integrated: 0.34, points: Vec::new() },
         }
     }
 
@@ -439,6 +504,14 @@ mod tests {
         let mut fit = flavour(1.0, 1.0);
         std::mem::swap(&mut fit.n.law.k_per_fin, &mut fit.p.law.k_per_fin);
         assert_eq!(check(&[fit]).unwrap().len(), 2);
+    }
+
+    #[test]
+    fn playback_miss_fails_the_gate() {
+        eprintln!("devices: a playback V_M 1.1 % off the integration fails the device gate");
+        let mut fit = flavour(1.0, 1.0);
+        fit.playback.vm_spice = 0.34 * 1.011;
+        assert_eq!(check(&[fit]).unwrap().len(), 1);
     }
 
     #[test]

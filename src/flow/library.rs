@@ -11,7 +11,7 @@ use crate::kit::{lef, Corner, Kit, Polarity};
 use crate::liberty::header::read_cell_index;
 use crate::liberty::table::Table;
 use crate::liberty::writer::{self, InputPin, OutputPin, TimingArc};
-use anyhow::{bail, ensure, Context, Result};
+use anyhow::{ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -103,10 +103,8 @@ pub fn resistance(fit: &FlavourFit, arc: &Arc, kind: Kind, fins: u32) -> Result<
         Polarity::N => arc.stack_n,
         Polarity::P => arc.stack_p,
     };
-    if stack != 1 {
-        bail!("stack factor for {stack} devices in series is not measured yet");
-    }
-    Ok(fit.device(polarity).req_law_kohm / fins as f64)
+    let device = fit.device(polarity);
+    Ok(device.req_law_kohm / fins as f64 * device.stack_factor(stack)?)
 }
 
 /// One fitted table of one arc, with its error at every point that it was checked on.

@@ -83,6 +83,54 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     }
     writeln!(text, "\nKn/Kp: {}.\n", ratios.join(", "))?;
 
+    // stack factors
+    writeln!(text, "## Stack factors\n")?;
+    writeln!(text, "A stack factor is the delay slope against load of devices in series over that of one device, all of 3 fins, from transient benches with a 5 ps input at 0.72 and 46.08 fF. The square-law value integrates the same step discharge on the fitted law, where a stack of N equal devices with λ = 0 gives exactly N.\n")?;
+    writeln!(text, "| device | one device (ps/fF) | 2 in series | 2, square law | 3 in series | 3, square law |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for flavour in Flavour::ALL {
+        let fit = read_fit(build, &corner.name, flavour)?;
+        for polarity in [Polarity::N, Polarity::P] {
+            let d = fit.device(polarity);
+            let find = |height: u32| d.stack.iter().find(|s| s.height == height).with_context(|| format!("{}: no stack of {height}", d.device));
+            let (one, two, three) = (find(1)?, find(2)?, find(3)?);
+            writeln!(
+                text,
+                "| {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} |",
+                d.device, one.slope_ps_per_ff, two.measured, two.square_law, three.measured, three.square_law
+            )?;
+        }
+    }
+
+    // level-1 playback
+    writeln!(text, "\n## Level-1 playback\n")?;
+    writeln!(text, "Each flavour's fitted laws are written as an ngspice level-1 card (`build/devices/tt/FLAVOUR.lvl1.sp`) and played back in an inverter of 3 fins a side. V_M and every delay must lie within 1 % of a numerical integration of the same square law under the same ramp and load, which catches a factor of 2 in the K convention. `prinvo devices --check` holds this bound.\n")?;
+    writeln!(text, "| flavour | V_M, ngspice (V) | V_M, integrated (V) | worst delay error (%) | at ramp (ps) | at C (fF) |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for flavour in Flavour::ALL {
+        let fit = read_fit(build, &corner.name, flavour)?;
+        let mut worst = (0.0_f64, 0.0, 0.0);
+        for point in &fit.playback.points {
+            let (fall, rise) = point.errors_pct();
+            for error in [fall, rise] {
+                if !(error.abs() <= worst.0.abs()) {
+                    worst = (error, point.ramp_ps, point.load_ff);
+                }
+            }
+        }
+        writeln!(
+            text,
+            "| {} | {:.5} | {:.5} | {:+.4} | {} | {} |",
+            flavour.name(),
+            fit.playback.vm_spice,
+            fit.playback.vm_integrated,
+            worst.0,
+            worst.1,
+            worst.2
+        )?;
+    }
+    writeln!(text)?;
+
     // slope forms
     writeln!(text, "## Arc models\n")?;
     writeln!(text, "Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slope term with two coefficients, fitted on nine training points. R and T come from the device fit and are never scaled by the arc fit. The share is the worst error at the unseen points as a share of the bound (5 % or 2 ps); a share above 1 misses.\n")?;

@@ -50,7 +50,7 @@ The main job builds the program and runs all steps on the CI cell set:
 
 `SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them).
 
-With `--check`, `prinvo devices` fails when a fitted on-current is more than 0.5 % from the simulated one. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless each unseen point of each arc in the model library is within 5 % or 2 ps of ngspice (whichever is larger), bilinear interpolation on the fixed grid stays within 1 % of the model, and every cell left out of the model library is named in `signoff/pending`.
+`prinvo devices` also measures stack factors of two and three devices in series and writes each flavour's laws as a level-1 card (`build/devices/tt/FLAVOUR.lvl1.sp`), which it plays back in an inverter. With `--check`, it fails when a fitted on-current is more than 0.5 % from the simulated one, or when the playback's V_M or a delay is more than 1 % from a numerical integration of the same law. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless each unseen point of each arc in the model library is within 5 % or 2 ps of ngspice (whichever is larger), bilinear interpolation on the fixed grid stays within 1 % of the model, and every cell left out of the model library is named in `signoff/pending`.
 
 Measurements are cached in `build/cache/`. The key is the SHA-256 of the rendered deck, the text of the cell's own subcircuits, the model file, the simulator options and the ngspice version line. Nothing from a fit enters a deck, and a changed fit reuses the measurements. A failed job is never cached.
 

@@ -1,6 +1,6 @@
 # Inverter fits and models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 8444b1b with uncommitted changes.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit d236cb6 with uncommitted changes.
 
 ## Devices
 
@@ -16,6 +16,29 @@ K is per fin and fitted to sqrt(Id) over Vgs from VDD/2 to VDD at |Vds| = VDD, t
 | pmos_slvt | 91.9 | -0.0297 | 1.1891 | 14.477 | 12.947 | 29.058, 14.928, 13.019 | 12.764 | 1.388 | 2.145 | -0.000 / -0.000 / +0.000 |
 
 Kn/Kp: R 1.416, L 1.291, SL 1.297.
+
+## Stack factors
+
+A stack factor is the delay slope against load of devices in series over that of one device, all of 3 fins, from transient benches with a 5 ps input at 0.72 and 46.08 fF. The square-law value integrates the same step discharge on the fitted law, where a stack of N equal devices with λ = 0 gives exactly N.
+
+| device | one device (ps/fF) | 2 in series | 2, square law | 3 in series | 3, square law |
+|---|---|---|---|---|---|
+| nmos_rvt | 3.404 | 1.765 | 2.181 | 2.538 | 3.370 |
+| pmos_rvt | 4.042 | 1.969 | 2.412 | 2.947 | 3.871 |
+| nmos_lvt | 2.835 | 1.693 | 2.210 | 2.389 | 3.434 |
+| pmos_lvt | 3.339 | 1.889 | 2.448 | 2.791 | 3.959 |
+| nmos_slvt | 2.517 | 1.641 | 2.240 | 2.285 | 3.498 |
+| pmos_slvt | 2.922 | 1.812 | 2.468 | 2.642 | 4.010 |
+
+## Level-1 playback
+
+Each flavour's fitted laws are written as an ngspice level-1 card (`build/devices/tt/FLAVOUR.lvl1.sp`) and played back in an inverter of 3 fins a side. V_M and every delay must lie within 1 % of a numerical integration of the same square law under the same ramp and load, which catches a factor of 2 in the K convention. `prinvo devices --check` holds this bound.
+
+| flavour | V_M, ngspice (V) | V_M, integrated (V) | worst delay error (%) | at ramp (ps) | at C (fF) |
+|---|---|---|---|---|---|
+| R | 0.33774 | 0.33774 | -0.0003 | 100 | 0.72 |
+| L | 0.32454 | 0.32454 | -0.0003 | 5 | 5.76 |
+| SL | 0.32375 | 0.32375 | +0.0003 | 5 | 46.08 |
 
 ## Arc models
 
