@@ -53,14 +53,16 @@ fn quoted_numbers(text: &str, key: &str) -> Vec<f64> {
         .collect()
 }
 
-/// Copy the sources, plant `patch`, build and fit as signoff's faults check does, then run the
-/// fault's own build string from `listing`. Every step must exit 0, since a crash is not a catch.
+/// Copy the sources, fit the devices with the clean program (signoff's copy carries the clean
+/// build), plant `patch`, build, then run the fault's own build string from `listing`. Every step
+/// must exit 0, since a crash is not a catch.
 fn planted_copy(root: &Path, temp: &Path, patch: &str, listing: &str) -> (std::path::PathBuf, toml::Value) {
     let copy = temp.join("copy");
     eprintln!("fault: copying the sources to {}", copy.display());
     for item in SOURCES {
         copy_tree(&root.join(item), &copy.join(item));
     }
+    shell(&copy, &format!("{} devices", env!("CARGO_BIN_EXE_prinvo")));
 
     eprintln!("fault: patch -p1 -i {patch}");
     let patched = Command::new("patch").args(["-p1", "-i", patch]).current_dir(&copy).output().expect("starting patch");
@@ -72,7 +74,6 @@ fn planted_copy(root: &Path, temp: &Path, patch: &str, listing: &str) -> (std::p
     );
 
     shell(&copy, "cargo build --release");
-    shell(&copy, "./target/release/prinvo devices");
 
     // run the build string that signoff lists for the fault
     let text = std::fs::read_to_string(copy.join(listing)).unwrap();
