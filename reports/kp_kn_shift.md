@@ -1,6 +1,6 @@
 # Model tables under the Kp and Kn swap
 
-This report was written by `tests/faults/kp_kn_shift.sh`, which applies `tests/faults/kp_kn_swap.patch` to a copy of commit 8444b1b. The copy reuses the project's measurements, fits the devices with Kp and Kn swapped and fits the arc models again. Each row gives the largest change of the model's value over the unseen points of one table, and the worst share of the bound against ngspice before and after the swap.
+This report was written by `tests/faults/kp_kn_shift.sh`, which applies `tests/faults/kp_kn_swap.patch` to a copy of commit bfcc5e2. The copy reuses the project's measurements, fits the devices with Kp and Kn swapped and fits the arc models again. Each row gives the largest change of the model's value over the unseen points of one table, and the worst share of the bound against ngspice before and after the swap.
 
 The transition tables of INVx1 do not move, because the transition factor T is measured on INVx1 as its transition slope over the fitted R, so T absorbs any error of R on that cell. On other cells the same T meets their own R, and the swap will show there.
 
