@@ -23,6 +23,13 @@ impl Conditions {
             .with_context(|| format!("reading the shipped header {}", header_path.display()))?;
         header.required()?;
         let thresholds = header.thresholds()?;
+
+        // The decks ramp both input edges alike, so both edges must share their slew thresholds.
+        if (thresholds.slew_lower_rise - thresholds.slew_lower_fall).abs() > 1e-9
+            || (thresholds.slew_upper_rise - thresholds.slew_upper_fall).abs() > 1e-9
+        {
+            bail!("{} gives rise and fall different slew thresholds, which the decks do not support", header_path.display());
+        }
         let (vdd, temp) = header.nominal()?;
         if (vdd - corner.vdd).abs() > 1e-9 || (temp - corner.temp).abs() > 1e-9 {
             bail!(

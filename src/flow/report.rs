@@ -2,6 +2,7 @@
 
 use super::check::{parse_errors, worst_per_table};
 use super::devices::read_fit;
+use super::histogram;
 use crate::cells::{CellTable, Instance};
 use crate::kit::{Corner, Flavour, Kit, Polarity};
 use anyhow::{Context, Result};
@@ -171,6 +172,10 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
 
     let folder = root.join("reports");
     std::fs::create_dir_all(&folder)?;
+
+    // error histograms
+    writeln!(text)?;
+    text.push_str(&histogram::write_section(&folder, &rows, instances)?);
     std::fs::write(folder.join("inverter.md"), text)?;
     eprintln!("report: wrote reports/inverter.md");
     Ok(())

@@ -1,6 +1,6 @@
 # Inverter fits and models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 1b6d95a.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 9feb1d8 with uncommitted changes.
 
 ## Devices
 
@@ -101,3 +101,13 @@ Delay uses `ln2·τ + k1·s·τ/(τ + k2·s)` and transition `T·τ·(1 + (k1·s
 | INVx1_ASAP7_75t_SL | A | cell_rise | 2.5802 | 7.07 | 32.583 | 111.646 | 98.888 | left out |
 | INVx1_ASAP7_75t_SL | A | fall_transition | 1.1515 | 226.27 | 16.292 | 125.441 | 133.104 | left out |
 | INVx1_ASAP7_75t_SL | A | rise_transition | 0.9355 | 226.27 | 16.292 | 141.920 | 148.884 | left out |
+
+## Error histograms
+
+Each histogram holds the signed error (model − ngspice) / ngspice of the fitted model at every unseen point of the selected cells, for one flavour and one arc class. The class follows the stack on the switching side, so a falling table takes the n stack and a rising table the p stack. Bins are 1 % wide from −10 % to +10 %, and each bin holds its lower edge. Points below −10 % and from +10 % up are counted in the outer bars. A miss is a point whose share of the bound exceeds 1.
+
+| flavour | class | model library | points | misses | median \|error\| (%) | worst \|error\| (%) | histogram |
+|---|---|---|---|---|---|---|---|
+| R | single stage | written | 192 | 0 | 1.262 | 4.827 | [R_single_stage.svg](histograms/R_single_stage.svg) |
+| L | single stage | left out | 192 | 22 | 1.527 | 8.922 | [L_single_stage.svg](histograms/L_single_stage.svg) |
+| SL | single stage | left out | 192 | 43 | 3.979 | 19.543 | [SL_single_stage.svg](histograms/SL_single_stage.svg) |
