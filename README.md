@@ -42,11 +42,11 @@ The main job builds the program and runs all steps on the CI cell set:
 
 | command | reads | writes |
 |---|---|---|
-| `prinvo devices [--check]` | kit models and INVx1 netlists, `decks/` | `build/devices/tt/FLAVOUR.toml` |
+| `prinvo devices [--check]` | kit models and INVx1 netlists, `decks/` | `build/devices/tt/FLAVOUR.toml`, `build/devices/tt/FLAVOUR.lvl1.sp` |
 | `prinvo sweep --cells SEL` | kit netlists, `cells.toml`, `decks/` | `build/measure/tt/CELL.json`, `build/cache/` |
 | `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF | `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv` |
 | `prinvo check --cells SEL` | `build/lib/`, `cells.toml`, `signoff/pending` | exit status, with each miss named |
-| `prinvo report` | device fits, `build/lib/forms.csv`, `build/lib/errors.csv` | `reports/inverter.md` |
+| `prinvo report` | device fits, `build/lib/forms.csv`, `build/lib/errors.csv` | `reports/inverter.md`, `reports/histograms/*.svg` |
 
 `SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them).
 
