@@ -31,6 +31,22 @@ pub struct SquareLaw {
 }
 
 impl SquareLaw {
+    /// Fail unless K is positive and every parameter finite; `what` names the law in the message.
+    pub fn validate(&self, what: &str) -> Result<()> {
+        ensure!(
+            self.k_per_fin.is_finite() && self.k_per_fin > 0.0,
+            "{what} K is {} A/V², expected a positive finite value",
+            self.k_per_fin
+        );
+        ensure!(
+            self.vth.is_finite() && self.lambda.is_finite(),
+            "{what} law is not finite (Vth {} V, lambda {} 1/V)",
+            self.vth,
+            self.lambda
+        );
+        Ok(())
+    }
+
     /// Drain current in amperes for `nfin` fins.
     pub fn current(&self, vgs: f64, vds: f64, nfin: f64) -> f64 {
         let overdrive = vgs - self.vth;

@@ -190,17 +190,7 @@ impl Inverter {
                 fins.is_finite() && fins > 0.0,
                 "inverter: {name} fin count is {fins}, expected a positive finite value"
             );
-            ensure!(
-                law.k_per_fin.is_finite() && law.k_per_fin > 0.0,
-                "inverter: {name} K is {} A/V², expected a positive finite value",
-                law.k_per_fin
-            );
-            ensure!(
-                law.vth.is_finite() && law.lambda.is_finite(),
-                "inverter: {name} law is not finite (Vth {} V, lambda {} 1/V)",
-                law.vth,
-                law.lambda
-            );
+            law.validate(&format!("inverter: {name}"))?;
         }
         Ok(())
     }

@@ -96,8 +96,8 @@ pub fn write_card(
         "level-1 card: corner name '{corner}' is not a plain word"
     );
     ensure!(temp.is_finite(), "level-1 card: temperature is {temp}");
-    check_law("n", n)?;
-    check_law("p", p)?;
+    n.validate("level-1 card: n")?;
+    p.validate("level-1 card: p")?;
 
     let law_text = |law: &SquareLaw| {
         format!(
@@ -137,21 +137,6 @@ pub fn write_card(
     }
     std::fs::write(path, &text).with_context(|| format!("writing {}", path.display()))?;
     Ok(text)
-}
-
-fn check_law(name: &str, law: &SquareLaw) -> Result<()> {
-    ensure!(
-        law.k_per_fin.is_finite() && law.k_per_fin > 0.0,
-        "level-1 card: {name} K is {} A/V², expected a positive finite value",
-        law.k_per_fin
-    );
-    ensure!(
-        law.vth.is_finite() && law.lambda.is_finite(),
-        "level-1 card: {name} law is not finite (Vth {} V, lambda {} 1/V)",
-        law.vth,
-        law.lambda
-    );
-    Ok(())
 }
 
 fn hold_ps(load_ff: f64) -> f64 {

@@ -1,6 +1,7 @@
 //! Series stack factors
 
 use super::fit::SquareLaw;
+use crate::cells::Simulation;
 use crate::kit::{Flavour, Polarity};
 use crate::spice::deck::{compose, load_farads, number, read_template, render};
 use crate::spice::runner::{Job, PointResults, Simulator, OPTIONS};
@@ -25,20 +26,8 @@ const LENGTH: f64 = 20e-9;
 /// Time before the input edge, in ps.
 const START_PS: f64 = 2.0;
 
-/// Window after the edge: time constants of a 40 kΩ fin, scaled by the stack height.
-const WINDOW_TIME_CONSTANTS: f64 = 4.0;
-const WINDOW_KOHM_PER_FIN: f64 = 40.0;
-
-/// Time step: a share of the time constant of a 6 kΩ fin, scaled by the stack height.
-const STEP_KOHM_PER_FIN: f64 = 6.0;
-const STEPS_PER_EDGE: f64 = 60.0;
+/// Largest time step as a share of the input ramp.
 const STEPS_PER_RAMP: f64 = 10.0;
-
-/// Output node capacitance beside the load, in fF.
-const INTERNAL_FF: f64 = 0.5;
-
-/// Farthest the output may end from its rail, as a fraction of vdd.
-const SETTLE_FRACTION: f64 = 0.01;
 
 /// Bisection steps allowed before a solve counts as failed (about 50 are needed).
 const MAX_BISECTIONS: usize = 200;
@@ -72,6 +61,8 @@ pub struct BenchConditions {
     pub output_threshold: f64,
     /// Full swing time of the input ramp, in ps.
     pub ramp_ps: f64,
+    /// Window, step and settling bounds of the cell table, scaled here by the stack height.
+    pub simulation: Simulation,
 }
 
 /// A rendered stack bench and what its RES points are checked against.
@@ -80,6 +71,7 @@ pub struct StackBench {
     pub polarity: Polarity,
     pub height: u32,
     pub vdd: f64,
+    pub settle_fraction: f64,
 }
 
 /// Stack current of `height` equal devices with the output at `vout` and every gate at vdd (A).
@@ -205,6 +197,7 @@ pub fn bench_job(
         input_threshold,
         output_threshold,
         ramp_ps,
+        simulation,
     } = *conditions;
     ensure!(
         HEIGHTS.contains(&height),
@@ -232,11 +225,11 @@ pub fn bench_job(
     let scale = height as f64 / NFIN as f64;
     let (mut load, mut step, mut stop, mut end) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
     for &load_ff in &LOADS_FF {
-        let total = load_farads(load_ff) + load_farads(INTERNAL_FF);
-        let window = WINDOW_TIME_CONSTANTS * WINDOW_KOHM_PER_FIN * 1e3 * scale * total;
+        let total = load_farads(load_ff) + load_farads(simulation.internal_ff);
+        let window = simulation.window_time_constants * simulation.window_kohm_per_fin * 1e3 * scale * total;
         // Bound the step by the input ramp too, because the internal nodes of a bare stack carry no
         // parasitic capacitance and ngspice loses the time step on a fast edge into a large load.
-        let time_step = (STEP_KOHM_PER_FIN * 1e3 * scale * total / STEPS_PER_EDGE).min(ramp_ps * 1e-12 / STEPS_PER_RAMP);
+        let time_step = (simulation.step_kohm_per_fin * 1e3 * scale * total / simulation.steps_per_edge).min(ramp_ps * 1e-12 / STEPS_PER_RAMP);
         let last = (START_PS + ramp_ps) * 1e-12 + window;
         load.push(load_farads(load_ff));
         step.push(time_step);
@@ -293,6 +286,7 @@ pub fn bench_job(
         polarity,
         height,
         vdd,
+        settle_fraction: simulation.settle_fraction,
     })
 }
 
@@ -351,9 +345,9 @@ pub fn slope(bench: &StackBench, results: &PointResults) -> Result<f64> {
         };
         let (delay, end) = (get("tp")?, get("vend")?);
         ensure!(
-            end.is_finite() && (end - rail).abs() <= SETTLE_FRACTION * bench.vdd,
+            end.is_finite() && (end - rail).abs() <= bench.settle_fraction * bench.vdd,
             "{name} at {load_ff} fF: output ends at {end} V, more than {} % of vdd from its {rail} V rail",
-            100.0 * SETTLE_FRACTION
+            100.0 * bench.settle_fraction
         );
         ensure!(
             delay.is_finite() && delay > 0.0,
@@ -403,17 +397,8 @@ pub fn stack_factors(
 }
 
 fn check_law(law: &SquareLaw) -> Result<()> {
-    ensure!(
-        law.k_per_fin.is_finite()
-            && law.k_per_fin > 0.0
-            && law.vth.is_finite()
-            && law.lambda.is_finite()
-            && law.lambda >= 0.0,
-        "stack: law K = {}, Vth = {}, lambda = {} is not a conducting square law",
-        law.k_per_fin,
-        law.vth,
-        law.lambda
-    );
+    law.validate("stack")?;
+    ensure!(law.lambda >= 0.0, "stack: lambda is {} 1/V, expected no less than 0", law.lambda);
     Ok(())
 }
 
@@ -538,6 +523,7 @@ mod tests {
             polarity,
             height: 2,
             vdd: VDD,
+            settle_fraction: 0.01,
         }
     }
 
@@ -639,6 +625,7 @@ mod tests {
                 input_threshold: input / 100.0,
                 output_threshold: output / 100.0,
                 ramp_ps: conditions.ramp_ps(5.0, rising_input),
+                simulation: table.simulation,
             };
             eprintln!("stack: R {} benches of heights 1, 2 and 3", polarity.name());
             let factors = stack_factors(

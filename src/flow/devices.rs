@@ -345,6 +345,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
                 input_threshold: input / 100.0,
                 output_threshold: output / 100.0,
                 ramp_ps: conditions.ramp_ps(TRANSIENT_INPUT_PS, rising),
+                simulation: table.simulation,
             };
             let law = device.law;
             device.stack = stack_factors(root, simulator, *flavour, polarity, &bench, &law)?;
