@@ -71,6 +71,21 @@ impl PlaybackReport {
     pub fn vm_error_pct(&self) -> f64 {
         error_pct(self.vm_spice, self.vm_integrated)
     }
+
+    /// The delay error of largest magnitude, in percent, with its ramp (ps) and load (fF).
+    /// A NaN error counts as the worst; ties keep the first.
+    pub fn worst_delay_error(&self) -> (f64, f64, f64) {
+        let mut worst = (0.0_f64, 0.0, 0.0);
+        for point in &self.points {
+            let (fall, rise) = point.errors_pct();
+            for error in [fall, rise] {
+                if !(error.abs() <= worst.0.abs()) && !worst.0.is_nan() {
+                    worst = (error, point.ramp_ps, point.load_ff);
+                }
+            }
+        }
+        worst
+    }
 }
 
 /// False for a NaN error as well as for one past the limit.
@@ -477,6 +492,26 @@ pub fn compare(report: &PlaybackReport) -> Vec<String> {
 
 #[cfg(test)]
 mod tests {
+    #[test]
+    fn worst_delay_error_in_both_orders() {
+        eprintln!("playback: the worst delay error is found whichever point comes first");
+        let point = |load_ff: f64, spice: f64| super::Playback {
+            ramp_ps: 5.0,
+            load_ff,
+            tphl_spice: spice,
+            tplh_spice: 10.0,
+            tphl_integrated: 10.0,
+            tplh_integrated: 10.0,
+        };
+        let report = |points| super::PlaybackReport { vm_spice: 0.3, vm_integrated: 0.3, points };
+        let forward = report(vec![point(1.0, 10.05), point(2.0, 9.8)]).worst_delay_error();
+        let backward = report(vec![point(2.0, 9.8), point(1.0, 10.05)]).worst_delay_error();
+        assert_eq!(forward, backward);
+        assert_eq!(forward.2, 2.0);
+        assert!((forward.0 + 2.0).abs() < 1e-9, "{forward:?}");
+        assert!(report(vec![point(1.0, f64::NAN), point(2.0, 9.8)]).worst_delay_error().0.is_nan());
+    }
+
     use super::*;
     use crate::kit::{Corner, Kit};
 

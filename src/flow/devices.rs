@@ -444,11 +444,7 @@ pub fn check(fits: &[FlavourFit]) -> Result<Vec<String>> {
             "devices: {} level-1 playback V_M {:+.4} %, worst delay {:+.4} % (limit {PLAYBACK_LIMIT_PCT} %)",
             fit.flavour,
             fit.playback.vm_error_pct(),
-            fit.playback
-                .points
-                .iter()
-                .flat_map(|p| { let (a, b) = p.errors_pct(); [a, b] })
-                .fold(0.0_f64, |worst, e| if e.abs() > worst.abs() { e } else { worst })
+            fit.playback.worst_delay_error().0
         );
         misses.extend(playback_misses.into_iter().map(|m| format!("{} playback: {m}", fit.flavour)));
     }

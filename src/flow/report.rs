@@ -59,9 +59,12 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     writeln!(text, "K is per fin and fitted to sqrt(Id) over Vgs from VDD/2 to VDD at |Vds| = VDD, through the simulated on-current. Req is per fin, in kΩ. The averaged Req of the fitted law is the one the arc models use.\n")?;
     writeln!(text, "| device | K (µA/V²) | Vth (V) | λ (1/V) | Req, law | Req, curve | Req, tp/(0.69 CL) at 0.72, 5.76, 46.08 fF | Req, slope | T | T, square law | on-current error, nfin 1/2/3 (%) |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
+    let fits = Flavour::ALL
+        .iter()
+        .map(|flavour| Ok((*flavour, read_fit(build, &corner.name, *flavour)?)))
+        .collect::<Result<Vec<_>>>()?;
     let mut ratios = Vec::new();
-    for flavour in Flavour::ALL {
-        let fit = read_fit(build, &corner.name, flavour)?;
+    for (flavour, fit) in &fits {
         ratios.push(format!("{} {:.3}", flavour.name(), fit.kn_over_kp()));
         for polarity in [Polarity::N, Polarity::P] {
             let d = fit.device(polarity);
@@ -89,8 +92,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     writeln!(text, "A stack factor is the delay slope against load of devices in series over that of one device, all of 3 fins, from transient benches with a 5 ps input at 0.72 and 46.08 fF. The square-law value integrates the same step discharge on the fitted law, where a stack of N equal devices with λ = 0 gives exactly N.\n")?;
     writeln!(text, "| device | one device (ps/fF) | 2 in series | 2, square law | 3 in series | 3, square law |")?;
     writeln!(text, "|---|---|---|---|---|---|")?;
-    for flavour in Flavour::ALL {
-        let fit = read_fit(build, &corner.name, flavour)?;
+    for (_, fit) in &fits {
         for polarity in [Polarity::N, Polarity::P] {
             let d = fit.device(polarity);
             let find = |height: u32| d.stack.iter().find(|s| s.height == height).with_context(|| format!("{}: no stack of {height}", d.device));
@@ -108,17 +110,8 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     writeln!(text, "Each flavour's fitted laws are written as an ngspice level-1 card (`build/devices/tt/FLAVOUR.lvl1.sp`) and played back in an inverter of 3 fins a side. V_M and every delay must lie within 1 % of a numerical integration of the same square law under the same ramp and load, which catches a factor of 2 in the K convention. `prinvo devices --check` holds this bound.\n")?;
     writeln!(text, "| flavour | V_M, ngspice (V) | V_M, integrated (V) | worst delay error (%) | at ramp (ps) | at C (fF) |")?;
     writeln!(text, "|---|---|---|---|---|---|")?;
-    for flavour in Flavour::ALL {
-        let fit = read_fit(build, &corner.name, flavour)?;
-        let mut worst = (0.0_f64, 0.0, 0.0);
-        for point in &fit.playback.points {
-            let (fall, rise) = point.errors_pct();
-            for error in [fall, rise] {
-                if !(error.abs() <= worst.0.abs()) {
-                    worst = (error, point.ramp_ps, point.load_ff);
-                }
-            }
-        }
+    for (flavour, fit) in &fits {
+        let worst = fit.playback.worst_delay_error();
         writeln!(
             text,
             "| {} | {:.5} | {:.5} | {:+.4} | {} | {} |",
