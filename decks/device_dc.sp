@@ -1,4 +1,4 @@
-* Prinvo device bench: one FinFET, transfer curve at |Vds| = VDD and output curves
+* Prinvo device bench: one FinFET, transfer curves at |Vds| = VDD and at a small |Vds|, and output curves
 .include "{{MODEL}}"
 {{OPTIONS}}
 .temp {{TEMP}}
@@ -25,6 +25,23 @@ while j < count
   let j = j + 1
 end
 destroy all
+
+* transfer curve in the linear region
+alter Vd dc = {{DRAIN_LINEAR}}
+dc Vg {{GATE_FROM}} {{GATE_TO}} {{GATE_STEP}}
+let id = abs(i(Vd))
+let vg = abs(v(g) - {{SOURCE}})
+let vd_lin = abs({{DRAIN_LINEAR}} - {{SOURCE}})
+let count = length(vg)
+let j = 0
+while j < count
+  let vg_now = vg[j]
+  let id_now = id[j]
+  echo "RES curve=2 vgs=$&vg_now vds=$&vd_lin id=$&id_now"
+  let j = j + 1
+end
+destroy all
+alter Vd dc = {{DRAIN}}
 
 * output curves, one gate voltage at a time
 foreach gate {{OUTPUT_GATES}}

@@ -4,4 +4,6 @@ pub mod discharge;
 pub mod fit;
 pub mod inverter;
 pub mod playback;
+pub mod procedure;
 pub mod stack;
+pub mod vtc;

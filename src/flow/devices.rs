@@ -23,11 +23,15 @@ pub const FINS: [u32; 3] = [1, 2, 3];
 /// Gate length of every ASAP7 cell device, in metres.
 const LENGTH: f64 = 20e-9;
 
-/// Gate voltage step of the transfer and output curves, in volts.
-const STEP_V: f64 = 0.005;
+/// Gate voltage step of the transfer curves and drain step of the output curves, in volts.
+const GATE_STEP_V: f64 = 0.001;
+const DRAIN_STEP_V: f64 = 0.005;
 
-/// Output curves are taken at these shares of VDD.
-const OUTPUT_GATES: [f64; 4] = [0.55, 0.7, 0.85, 1.0];
+/// Drain voltage of the linear-region transfer curve, in volts.
+pub const LINEAR_VDS: f64 = 0.05;
+
+/// Gate voltages of the output curves, in volts; VDD is added where it is not among them.
+const OUTPUT_GATES_V: [f64; 11] = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7];
 
 /// Input ramps (full swing, ps) and loads (fF) of the level-1 playback.
 pub const PLAYBACK_POINTS: [(f64, f64); 6] =
@@ -133,10 +137,12 @@ pub fn read_fit(build: &Path, corner: &str, flavour: Flavour) -> Result<FlavourF
     toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
 }
 
-/// One simulated curve: (|Vgs|, |Vds|, |Id|) samples.
-#[derive(Clone, Debug, Default)]
+/// Simulated curves of one device in magnitudes: transfer curves (|Vgs|, |Id|) at |Vds| = VDD and in
+/// the linear region, and output curves (|Vds|, |Id|) keyed by |Vgs|.
+#[derive(Clone, Debug, Default, Serialize, Deserialize)]
 pub struct Curves {
     pub transfer: Vec<(f64, f64)>,
+    pub transfer_linear: Vec<(f64, f64)>,
     pub output: BTreeMap<String, Vec<(f64, f64)>>,
 }
 
@@ -149,37 +155,42 @@ fn bench_job(
     nfin: u32,
 ) -> Result<Job> {
     let vdd = conditions.vdd;
-    let (source, drain, gate_from, gate_to, gate_step, drain_from, drain_to, drain_step, gates) = match polarity {
+    let mut magnitudes: Vec<f64> = OUTPUT_GATES_V.iter().copied().filter(|g| *g < vdd - 1e-9).collect();
+    magnitudes.push(vdd);
+    let (source, drain, linear, gate_from, gate_to, gate_step, drain_from, drain_to, drain_step, gates) = match polarity {
         Polarity::N => (
             0.0,
             vdd,
+            LINEAR_VDS,
             0.0,
             vdd,
-            STEP_V,
+            GATE_STEP_V,
             0.0,
             vdd,
-            STEP_V,
-            OUTPUT_GATES.iter().map(|g| g * vdd).collect::<Vec<f64>>(),
+            DRAIN_STEP_V,
+            magnitudes.clone(),
         ),
         Polarity::P => (
             vdd,
             0.0,
+            vdd - LINEAR_VDS,
             vdd,
             0.0,
-            -STEP_V,
+            -GATE_STEP_V,
             vdd,
             0.0,
-            -STEP_V,
-            OUTPUT_GATES.iter().map(|g| vdd - g * vdd).collect::<Vec<f64>>(),
+            -DRAIN_STEP_V,
+            magnitudes.iter().map(|g| vdd - g).collect::<Vec<f64>>(),
         ),
     };
-    let samples = (vdd / STEP_V).round() as usize + 1;
+    let samples = 2 * ((vdd / GATE_STEP_V).round() as usize + 1) + gates.len() * ((vdd / DRAIN_STEP_V).round() as usize + 1);
     let mut values = BTreeMap::new();
     values.insert("MODEL", simulator.model_path().display().to_string());
     values.insert("OPTIONS", OPTIONS.to_string());
     values.insert("TEMP", number(conditions.temp));
     values.insert("SOURCE", number(source));
     values.insert("DRAIN", number(drain));
+    values.insert("DRAIN_LINEAR", number(linear));
     values.insert("GATE", number(vdd - source));
     values.insert("DEVICE", flavour.device(polarity).to_string());
     values.insert("LENGTH", number(LENGTH));
@@ -200,7 +211,7 @@ fn bench_job(
         name: format!("device_{}_{}_{}_nfin{nfin}", conditions.corner.name, flavour.name(), polarity.name()),
         deck,
         cell_text: String::new(),
-        points: samples * (1 + OUTPUT_GATES.len()),
+        points: samples,
     })
 }
 
@@ -212,6 +223,8 @@ pub fn split_curves(records: &[BTreeMap<String, f64>]) -> Result<Curves> {
         let (curve, vgs, vds, id) = (get("curve")?, get("vgs")?, get("vds")?, get("id")?);
         if curve == 0.0 {
             curves.transfer.push((vgs, id));
+        } else if curve == 2.0 {
+            curves.transfer_linear.push((vgs, id));
         } else {
             curves.output.entry(format!("{vgs:.4}")).or_default().push((vds, id));
         }
@@ -221,6 +234,7 @@ pub fn split_curves(records: &[BTreeMap<String, f64>]) -> Result<Curves> {
         samples.sort_by(|a, b| a.0.total_cmp(&b.0));
     }
     curves.transfer.sort_by(|a, b| a.0.total_cmp(&b.0));
+    curves.transfer_linear.sort_by(|a, b| a.0.total_cmp(&b.0));
     Ok(curves)
 }
 
@@ -293,8 +307,13 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
         })
         .collect();
     let mut curves: BTreeMap<(Flavour, Polarity), Vec<(u32, Curves)>> = BTreeMap::new();
+    let curve_folder = build.join("devices").join(&conditions.corner.name).join("curves");
+    std::fs::create_dir_all(&curve_folder)?;
     for ((flavour, polarity, nfin, _), output) in jobs.iter().zip(outputs) {
-        curves.entry((*flavour, *polarity)).or_default().push((*nfin, output?));
+        let output = output?;
+        let path = curve_folder.join(format!("{}_nfin{nfin}.json", flavour.device(*polarity)));
+        std::fs::write(&path, serde_json::to_string(&output)?)?;
+        curves.entry((*flavour, *polarity)).or_default().push((*nfin, output));
     }
 
     // inverter transients for Req and T

@@ -1,0 +1,1 @@
+//! Fit procedures of the square law

@@ -1,0 +1,1 @@
+//! DC transfer benches of cell stages
