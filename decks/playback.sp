@@ -1,4 +1,4 @@
-* Prinvo playback bench: level-1 inverter from the fitted square law, V_M and both 50 % delays
+* Prinvo playback bench: level-1 inverter from the fitted square law, static levels and both 50 % delays
 .include "{{CARD}}"
 {{OPTIONS}}
 .temp {{TEMP}}
@@ -20,7 +20,19 @@ echo RES_START
 * switching threshold
 dc Vin 0 {{VDD}} {{DC_STEP}}
 meas dc vm when v(out)=v(in)
-echo "RES vm=$&vm"
+
+* unity-gain points
+* The gain falls through -1 at V_IL and rises back through it at V_IH, so a curve that starts
+* steeper than -1 leaves one of them unmeasured instead of naming the wrong crossing.
+let gain = deriv(v(out))
+meas dc vil when gain=-1 fall=1
+meas dc vih when gain=-1 rise=1
+
+* output levels at the ends of the sweep
+* Read by index, because meas at the sweep end point reports it out of interval.
+let vol = v(out)[length(v(out)) - 1]
+let voh = v(out)[0]
+echo "RES vm=$&vm vil=$&vil vih=$&vih vol=$&vol voh=$&voh"
 destroy all
 
 * one transient a point, input rising then falling

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan. The last column names the test or run that covers each fix, or the later step that will cover it.
+Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, and rows DR-13 to DR-17 from a second review of the changed plan. The last column names the test or run that covers each fix, or the later step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -80,10 +80,35 @@ Before design work, the plan went to reviewers who had only the requirements and
    * - SR-2
      - A missed device figure (V_M, NM_L, NM_H, tpHL or tpLH) could stand on the pending list while the same K and Vth still feed every table.
      - high
-     - ``prinvo devices --check`` will fail on any of the five figures beyond 5 %, and no pending row is accepted for them.
-     - later step: device fits in every flavour. Until then the five figures stand in ``signoff/pending`` as not built, with this rule in the row.
+     - ``prinvo devices --check`` fails on any of the five figures beyond 5 % at an unseen size or load of a published flavour. A flavour that misses is not published (no level-1 card) and is listed by name in ``cells.toml`` and ``signoff/pending`` with each miss, and the check fails when such a flavour passes or has no pending row.
+     - ``prinvo devices --check`` in CI and the unit tests ``figure_gate_edges`` and ``unpublished_flavour_rules`` in ``src/flow/devices.rs``.
    * - SR-3
      - The direct grid depended on a model that is fitted only after the sweep, so a changed fit would need points that were never measured.
      - high
      - A fixed grid per cell in ``cells.toml`` (the kit's index, its geometric midpoints and two more points in the slowest transition intervals, 15 by 13 for x1 cells), used by both ``prinvo sweep`` and ``prinvo library``. ``prinvo check`` fails when bilinear interpolation of the model on it is more than 1 % from the model.
      - ``prinvo check`` and its unit tests in ``src/flow/check.rs``.
+   * - DR-13
+     - CI could not close. A direct sample of one cell of every arc class in three flavours, the model library at 48 unseen points and fault rebuilds that re-sweep every deck they touch add up to about 10,400 core-seconds, 86 minutes on 2 cores. Input charge at 30 steps per edge is projected at 0.56 %, past the step test's 0.5 %.
+     - high
+     - A smaller direct sample (INVx1 in three flavours, NAND2xp33, NOR2xp33 and NAND3xp33 in R), 24 unseen points per arc, the sense-flip fault in the model variant, faults that rebuild only their own cells, pin capacitance from its own fine-step bench, and no fault rebuilds in the tests.
+     - later step: simulation cost (``reports/budget.md`` measured from ``.ci/run``).
+   * - DR-14
+     - SL misses NM_H by 6.0 % with the chosen procedure, so the plan took every SL cell out of the model library, although with K pinned to the on-current the saturated Req depends on the on-current and λ alone and Vth enters no table.
+     - high
+     - A flavour whose law misses a device figure loses its level-1 card and is listed with each miss. Its cells stay in the model library while their own arcs pass ``prinvo check``. The gate still fails CI for every published flavour.
+     - ``prinvo devices --check`` and the unit test ``unpublished_flavour_rules`` in ``src/flow/devices.rs``. ``reports/devices.md`` lists every figure of every flavour.
+   * - DR-15
+     - With Cp fitted on all three training loads, the predicted inverter delay missed by up to 8.8 % at small loads on INVx2 and INVx4, even with the transient Req.
+     - high
+     - Cp per fin is fitted on INVx1 at 0.72 and 5.76 fF only, with R held at the law's saturated Req, and the ramp correction is reported with and without.
+     - ``prinvo devices --check`` on INVx2, INVx4 and INVx8, the unit test ``cp_fit_recovers_a_known_load`` in ``src/flow/inverters.rs`` and ``reports/devices.md``.
+   * - DR-16
+     - A CI direct sample of study cells only gives ABC no two-input gate, so the mapping check of the direct library would fail every landing.
+     - high
+     - Mapping runs on each library that holds INVx1, NAND2xp33 and NOR2xp33 of a flavour, and the direct sample holds all three in R.
+     - later step: stacked cells and mapping.
+   * - DR-17
+     - A grid that gains points until the model interpolates within 1 % would need direct points that were never measured after a refit.
+     - medium
+     - The grid is fixed per cell in ``cells.toml``, and ``prinvo check`` fails when the model interpolates more than 1 % off on it.
+     - ``prinvo check`` and its unit tests in ``src/flow/check.rs`` (as SR-3).

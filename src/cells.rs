@@ -61,6 +61,14 @@ pub struct LeftOut {
     pub reason: String,
 }
 
+/// A flavour whose fitted law misses a device figure, so its level-1 card is not published.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct UnpublishedDevice {
+    pub flavour: String,
+    pub reason: String,
+}
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Cell {
@@ -98,6 +106,8 @@ pub struct CellTable {
     pub simulation: Simulation,
     pub unseen: Unseen,
     pub grids: BTreeMap<String, Grid>,
+    #[serde(default, rename = "unpublished_device")]
+    pub unpublished_devices: Vec<UnpublishedDevice>,
     #[serde(rename = "cell")]
     pub cells: Vec<Cell>,
 }
@@ -137,7 +147,14 @@ impl CellTable {
             }
             cell.flavours()?;
         }
+        for device in &table.unpublished_devices {
+            Flavour::parse(&device.flavour)?;
+        }
         Ok(table)
+    }
+
+    pub fn unpublished_device(&self, flavour: Flavour) -> Option<&UnpublishedDevice> {
+        self.unpublished_devices.iter().find(|u| u.flavour == flavour.name())
     }
 
     pub fn grid(&self, name: &str) -> Result<&Grid> {

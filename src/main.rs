@@ -121,7 +121,9 @@ fn run() -> Result<()> {
 fn devices(context: &Context_, simulator: &Simulator, conditions: &Conditions, gate: bool) -> Result<()> {
     eprintln!("devices: fitting n and p devices of R, L and SL at {}", context.corner.name);
     let fits = flow::devices::run(&context.root, &context.build, &context.table, simulator, conditions)?;
-    let misses = flow::devices::check(&fits)?;
+    let pending_path = context.root.join("signoff/pending");
+    let pending = std::fs::read_to_string(&pending_path).with_context(|| format!("reading {}", pending_path.display()))?;
+    let misses = flow::devices::check(&fits, &context.table, &pending)?;
     if gate && !misses.is_empty() {
         bail!("device gate failed:\n  {}", misses.join("\n  "));
     }
@@ -148,5 +150,6 @@ fn check(context: &Context_, cells: &str) -> Result<()> {
 
 fn report(context: &Context_, cells: &str) -> Result<()> {
     let instances = context.table.select(cells)?;
+    flow::device_report::run(&context.root, &context.build, &context.corner)?;
     flow::report::run(&context.root, &context.build, &context.table, &context.kit, &context.corner, &instances)
 }

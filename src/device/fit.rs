@@ -5,13 +5,16 @@ use nalgebra::{DMatrix, DVector};
 use serde::{Deserialize, Serialize};
 
 /// Samples closer than this to a window edge or to Vgs = vdd count as on it (V).
-const EDGE_TOLERANCE: f64 = 1e-9;
+pub const EDGE_TOLERANCE: f64 = 1e-9;
 
 /// Fewest samples accepted inside a fit window.
 const MIN_WINDOW_SAMPLES: usize = 5;
 
 /// Number of Vds values in the Req average.
 const REQ_SAMPLES: usize = 101;
+
+/// Largest |x| at which (x - ln(1 + x)) / x² is summed as a series, to avoid cancellation.
+const SERIES_LIMIT: f64 = 1e-2;
 
 /// First Vth search step, as a fraction of vdd.
 const SEARCH_STEP_FRACTION: f64 = 0.05;
@@ -76,6 +79,22 @@ pub fn fit_square_law(
     nfin: f64,
     lambda: f64,
 ) -> Result<SquareLaw> {
+    fit_square_law_over(vgs, id, vdd, nfin, lambda, 0.5 * vdd, vdd)
+}
+
+/// The fit of [`fit_square_law`] over low <= Vgs <= high, edges included.
+///
+/// The line still passes through the sample at Vgs = vdd, in the window or not. That sample has no
+/// residual, so it makes no difference whether the window holds it.
+pub fn fit_square_law_over(
+    vgs: &[f64],
+    id: &[f64],
+    vdd: f64,
+    nfin: f64,
+    lambda: f64,
+    low: f64,
+    high: f64,
+) -> Result<SquareLaw> {
     check_curve("transfer curve", vgs, id)?;
     check_positive("vdd", vdd)?;
     check_positive("fin count", nfin)?;
@@ -84,25 +103,25 @@ pub fn fit_square_law(
         "transfer curve: lambda is not finite ({lambda})"
     );
 
-    let window = window_indices(vgs, 0.5 * vdd, vdd);
+    let window = window_indices(vgs, low, high);
     ensure!(
         window.len() >= MIN_WINDOW_SAMPLES,
-        "transfer curve: {} samples in {:.4}..{:.4} V, at least {MIN_WINDOW_SAMPLES} needed",
-        window.len(),
-        0.5 * vdd,
-        vdd
+        "transfer curve: {} samples in {low:.4}..{high:.4} V, at least {MIN_WINDOW_SAMPLES} needed",
+        window.len()
     );
     check_increasing("transfer curve", &window, id)?;
 
     // Locate the on-current sample
-    let end = *window.last().context("transfer curve: empty window")?;
+    let end = (0..vgs.len())
+        .find(|&i| (vgs[i] - vdd).abs() <= EDGE_TOLERANCE)
+        .with_context(|| format!("transfer curve: no sample at Vgs = vdd = {vdd} V"))?;
     ensure!(
-        (vgs[end] - vdd).abs() <= EDGE_TOLERANCE,
-        "transfer curve: no sample at Vgs = vdd = {vdd} V (last sample in the window is {} V)",
-        vgs[end]
+        id[end] > 0.0,
+        "transfer curve: on-current at Vgs = vdd = {vdd} V is {} A, expected a positive value",
+        id[end]
     );
 
-    let line = fit_saturated(vgs, id, &window, vdd, nfin, lambda)?;
+    let line = fit_saturated(vgs, id, &window, end, vdd, nfin, lambda)?;
 
     // Keep the line while the law is saturated at Vgs = Vds = vdd
     if vdd - line.vth <= vdd {
@@ -128,11 +147,11 @@ fn fit_saturated(
     vgs: &[f64],
     id: &[f64],
     window: &[usize],
+    end: usize,
     vdd: f64,
     nfin: f64,
     lambda: f64,
 ) -> Result<SquareLaw> {
-    let end = *window.last().context("transfer curve: empty window")?;
     let root_on = id[end].sqrt();
 
     // Fit the slope through the on-current point
@@ -160,7 +179,13 @@ fn fit_saturated(
 }
 
 /// Law with the given Vth whose current at Vgs = Vds = vdd equals `on_current` for `nfin` fins.
-fn pinned_law(vth: f64, on_current: f64, vdd: f64, nfin: f64, lambda: f64) -> Result<SquareLaw> {
+pub fn pinned_law(
+    vth: f64,
+    on_current: f64,
+    vdd: f64,
+    nfin: f64,
+    lambda: f64,
+) -> Result<SquareLaw> {
     let unit = SquareLaw {
         k_per_fin: 1.0,
         vth,
@@ -270,16 +295,19 @@ fn minimise(
 ///
 /// Id = I0·(1 + λ·Vds) is fitted over vdd/2 <= Vds <= vdd and λ is the slope over the intercept.
 pub fn fit_lambda(vds: &[f64], id: &[f64], vdd: f64) -> Result<f64> {
-    check_curve("output curve", vds, id)?;
     check_positive("vdd", vdd)?;
+    fit_lambda_over(vds, id, 0.5 * vdd, vdd)
+}
 
-    let window = window_indices(vds, 0.5 * vdd, vdd);
+/// The fit of [`fit_lambda`] over low <= Vds <= high, edges included.
+pub fn fit_lambda_over(vds: &[f64], id: &[f64], low: f64, high: f64) -> Result<f64> {
+    check_curve("output curve", vds, id)?;
+
+    let window = window_indices(vds, low, high);
     ensure!(
         window.len() >= MIN_WINDOW_SAMPLES,
-        "output curve: {} samples in {:.4}..{:.4} V, at least {MIN_WINDOW_SAMPLES} needed",
-        window.len(),
-        0.5 * vdd,
-        vdd
+        "output curve: {} samples in {low:.4}..{high:.4} V, at least {MIN_WINDOW_SAMPLES} needed",
+        window.len()
     );
 
     // Fit intercept and slope
@@ -304,9 +332,11 @@ pub fn fit_lambda(vds: &[f64], id: &[f64], vdd: f64) -> Result<f64> {
     Ok(lambda)
 }
 
-/// Mean of Vds/Id at Vgs = vdd over 101 Vds values from vdd down to vdd/2.
+/// Mean of Vds/Id at Vgs = vdd over 101 Vds values from vdd down to vdd/2, linear region included.
 ///
-/// The result is infinite when the law does not conduct at Vgs = vdd (vth >= vdd).
+/// The tests hold the curve average to it. The result is infinite when the law does not conduct at
+/// Vgs = vdd (vth >= vdd).
+#[cfg(test)]
 pub fn req_average_law(law: &SquareLaw, vdd: f64, nfin: f64) -> f64 {
     let total: f64 = req_points(vdd)
         .map(|vds| vds / law.current(vdd, vds, nfin))
@@ -314,7 +344,42 @@ pub fn req_average_law(law: &SquareLaw, vdd: f64, nfin: f64) -> f64 {
     total / REQ_SAMPLES as f64
 }
 
-/// The same mean as [`req_average_law`], taken on a simulated output curve at Vgs = vdd.
+/// Req of the law held in saturation at Vgs = vdd, averaged over Vds from vdd/2 to vdd.
+///
+/// Req = (2/vdd) ∫ V / Isat(V) dV with Isat(V) = nfin·K/2·(vdd - Vth)²·(1 + λV), in closed form. The
+/// result is infinite when the law carries no current in that range (Vth >= vdd, or 1 + λV <= 0).
+pub fn req_saturated_law(law: &SquareLaw, vdd: f64, nfin: f64) -> f64 {
+    let overdrive = vdd - law.vth;
+    let low = 0.5 * vdd;
+    let (near, far) = (1.0 + law.lambda * low, 1.0 + law.lambda * vdd);
+    if overdrive <= 0.0 || near <= 0.0 || far <= 0.0 {
+        return f64::INFINITY;
+    }
+
+    // Integrate V / (1 + λV) over low..vdd
+    // V/λ - ln(1 + λV)/λ² cancels as λ goes to 0, so it is rewritten with x = λ·span/near as
+    // low·span/near + (span/near)²·(x - ln(1 + x))/x², whose last factor tends to 1/2.
+    let span = vdd - low;
+    let x = law.lambda * span / near;
+    let integral = low * span / near + (span / near).powi(2) * log_remainder(x);
+
+    let current = 0.5 * nfin * law.k_per_fin * overdrive * overdrive;
+    2.0 * integral / (vdd * current)
+}
+
+/// (x - ln(1 + x)) / x², taken from its series near 0.
+fn log_remainder(x: f64) -> f64 {
+    if x.abs() < SERIES_LIMIT {
+        // Sum 1/2 - x/3 + x²/4 - ... to x⁹
+        (0..10)
+            .rev()
+            .fold(0.0, |sum, power| sum * -x + 1.0 / (power as f64 + 2.0))
+    } else {
+        (x - x.ln_1p()) / (x * x)
+    }
+}
+
+/// Mean of Vds/Id over 101 Vds values from vdd down to vdd/2, on a simulated output curve at Vgs = vdd.
 pub fn req_average_curve(vds: &[f64], id: &[f64], vdd: f64) -> Result<f64> {
     check_curve("output curve", vds, id)?;
     check_positive("vdd", vdd)?;
@@ -392,7 +457,8 @@ fn least_squares(design: DMatrix<f64>, target: DVector<f64>) -> Result<DVector<f
         .map_err(|message| anyhow::anyhow!("least squares: {message}"))
 }
 
-fn window_indices(x: &[f64], low: f64, high: f64) -> Vec<usize> {
+/// Indices of the samples in low..high, edges included within [`EDGE_TOLERANCE`].
+pub fn window_indices(x: &[f64], low: f64, high: f64) -> Vec<usize> {
     (0..x.len())
         .filter(|&i| x[i] >= low - EDGE_TOLERANCE && x[i] <= high + EDGE_TOLERANCE)
         .collect()
@@ -579,7 +645,7 @@ mod tests {
         eprintln!("device fit: Vth = -0.08 V, law in its linear region at Vgs = Vds = vdd");
         let (vgs, id) = transfer_of(&LINEAR_TOP, 1.0);
         let window = window_indices(&vgs, 0.5 * VDD, VDD);
-        let line = fit_saturated(&vgs, &id, &window, VDD, 1.0, LINEAR_TOP.lambda).unwrap();
+        let line = fit_saturated(&vgs, &id, &window, 140, VDD, 1.0, LINEAR_TOP.lambda).unwrap();
         let line_miss = relative(on_current(&line, VDD, 1.0), id[140]);
         eprintln!(
             "device fit: line alone gives K = {:e}, Vth = {}, on-current off by {:.3} %",
@@ -695,6 +761,97 @@ mod tests {
             - values.iter().cloned().fold(f64::MAX, f64::min);
         eprintln!("device fit: Req law {law_req:.2} ohm, trapezoid {trapezoid_req:.2} ohm, spread {spread:.2} ohm");
         assert!((law_req - trapezoid_req).abs() <= spread / 100.0);
+    }
+
+    #[test]
+    fn req_saturated_matches_integral() {
+        eprintln!("device fit: saturated Req against a Simpson integral of V / Isat(V)");
+        let saturated = 0.5 * NFIN * LAW.k_per_fin * (VDD - LAW.vth).powi(2);
+        let intervals = 1000;
+        let width = 0.5 * VDD / intervals as f64;
+        let mut sum = 0.0;
+        for i in 0..=intervals {
+            let v = 0.5 * VDD + width * i as f64;
+            let weight = match i {
+                0 => 1.0,
+                _ if i == intervals => 1.0,
+                _ if i % 2 == 1 => 4.0,
+                _ => 2.0,
+            };
+            sum += weight * v / (saturated * (1.0 + LAW.lambda * v));
+        }
+        let simpson = 2.0 / VDD * sum * width / 3.0;
+        let closed = req_saturated_law(&LAW, VDD, NFIN);
+        eprintln!("device fit: closed form {closed:.6} ohm, Simpson {simpson:.6} ohm");
+        assert!(relative(closed, simpson) < 1e-9);
+
+        eprintln!("device fit: the linear region of the law is left out, so Req is below the whole-law mean");
+        assert!(closed < req_average_law(&LAW, VDD, NFIN));
+    }
+
+    #[test]
+    fn req_saturated_without_modulation() {
+        eprintln!("device fit: saturated Req at lambda = 0 is 3/4 vdd / I0");
+        let flat = SquareLaw { lambda: 0.0, ..LAW };
+        let current = 0.5 * NFIN * flat.k_per_fin * (VDD - flat.vth).powi(2);
+        let expected = 0.75 * VDD / current;
+        assert!(relative(req_saturated_law(&flat, VDD, NFIN), expected) < 1e-12);
+
+        for lambda in [1e-12, -1e-12, 1e-7] {
+            eprintln!("device fit: lambda = {lambda:e} stays on the lambda = 0 value");
+            let near_zero = req_saturated_law(&SquareLaw { lambda, ..flat }, VDD, NFIN);
+            assert!(relative(near_zero, expected) < 10.0 * lambda.abs());
+        }
+
+        // x = λ·span/(1 + λ·low) meets the series limit at λ = x / (span - x·low)
+        let (low, span) = (0.5 * VDD, 0.5 * VDD);
+        for x in [SERIES_LIMIT, -SERIES_LIMIT] {
+            eprintln!("device fit: closed form and series agree either side of x = {x}");
+            let lambda = x / (span - x * low);
+            let below = req_saturated_law(
+                &SquareLaw {
+                    lambda: lambda * (1.0 - 1e-12),
+                    ..flat
+                },
+                VDD,
+                NFIN,
+            );
+            let above = req_saturated_law(
+                &SquareLaw {
+                    lambda: lambda * (1.0 + 1e-12),
+                    ..flat
+                },
+                VDD,
+                NFIN,
+            );
+            eprintln!("device fit: {below:.9} ohm against {above:.9} ohm");
+            assert!(relative(below, above) < 1e-12);
+        }
+    }
+
+    #[test]
+    fn req_saturated_without_current() {
+        eprintln!("device fit: saturated Req is infinite from Vth = vdd up and finite just below");
+        for vth in [VDD, VDD + 0.1] {
+            let req = req_saturated_law(&SquareLaw { vth, ..LAW }, VDD, NFIN);
+            assert!(req.is_infinite() && req > 0.0, "Vth = {vth} V gave {req}");
+        }
+        assert!(req_saturated_law(
+            &SquareLaw {
+                vth: VDD - 1e-3,
+                ..LAW
+            },
+            VDD,
+            NFIN
+        )
+        .is_finite());
+
+        eprintln!("device fit: saturated Req is infinite where 1 + lambda V reaches 0");
+        let reversed = SquareLaw {
+            lambda: -2.0 / VDD,
+            ..LAW
+        };
+        assert!(req_saturated_law(&reversed, VDD, NFIN).is_infinite());
     }
 
     #[test]

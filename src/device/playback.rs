@@ -29,7 +29,7 @@ const HOLD_PS_PER_FF: f64 = 100.0;
 const STEP_PS_PER_FF: f64 = 1.0;
 const STEPS_PER_EDGE: f64 = 200.0;
 
-/// DC sweep step of the V_M search, in volts.
+/// DC sweep step of the static levels, in volts.
 const DC_STEP_V: f64 = 1e-4;
 
 /// RK4 steps in each straight piece of the input.
@@ -59,17 +59,43 @@ impl Playback {
     }
 }
 
-/// The playback of one flavour: V_M in volts and every transient point.
+/// The playback of one flavour: the static levels in volts and every transient point.
+///
+/// Only V_M and the delays are held to the limit, while the noise margins are reported beside them.
 #[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct PlaybackReport {
     pub vm_spice: f64,
     pub vm_integrated: f64,
+    pub vil_spice: f64,
+    pub vih_spice: f64,
+    pub vol_spice: f64,
+    pub voh_spice: f64,
+    pub vil_integrated: f64,
+    pub vih_integrated: f64,
+    pub vol_integrated: f64,
+    pub voh_integrated: f64,
     pub points: Vec<Playback>,
 }
 
 impl PlaybackReport {
     pub fn vm_error_pct(&self) -> f64 {
         error_pct(self.vm_spice, self.vm_integrated)
+    }
+
+    /// NM_L = V_IL - V_OL in ngspice against the integration, in percent.
+    pub fn nm_l_error_pct(&self) -> f64 {
+        error_pct(
+            self.vil_spice - self.vol_spice,
+            self.vil_integrated - self.vol_integrated,
+        )
+    }
+
+    /// NM_H = V_OH - V_IH in ngspice against the integration, in percent.
+    pub fn nm_h_error_pct(&self) -> f64 {
+        error_pct(
+            self.voh_spice - self.vih_spice,
+            self.voh_integrated - self.vih_integrated,
+        )
     }
 
     /// The delay error of largest magnitude, in percent, with its ramp (ps) and load (fF).
@@ -166,7 +192,7 @@ fn check_point(ramp_ps: f64, load_ff: f64) -> Result<()> {
     Ok(())
 }
 
-/// Playback bench of one card: V_M first, then one RES line per (ramp_ps, load_ff) point.
+/// Playback bench of one card: the static levels first, then one RES line per (ramp_ps, load_ff) point.
 pub fn bench_job(
     root: &Path,
     simulator: &Simulator,
@@ -249,11 +275,24 @@ pub fn bench_job(
     })
 }
 
-/// V_M in volts and (tpHL, tpLH) in ps of every point, from the bench's results.
-pub fn read_bench(results: PointResults, points: &[(f64, f64)]) -> Result<(f64, Vec<(f64, f64)>)> {
+/// Levels of the DC sweep of the playback bench, in volts.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct StaticLevels {
+    pub vm: f64,
+    pub vil: f64,
+    pub vih: f64,
+    pub vol: f64,
+    pub voh: f64,
+}
+
+/// The static levels and (tpHL, tpLH) in ps of every point, from the bench's results.
+pub fn read_bench(
+    results: PointResults,
+    points: &[(f64, f64)],
+) -> Result<(StaticLevels, Vec<(f64, f64)>)> {
     ensure!(
         results.len() == points.len() + 1,
-        "playback bench gave {} results for V_M and {} points",
+        "playback bench gave {} results for the DC sweep and {} points",
         results.len(),
         points.len()
     );
@@ -263,7 +302,7 @@ pub fn read_bench(results: PointResults, points: &[(f64, f64)]) -> Result<(f64, 
         .map(|(index, result)| {
             result.map_err(|reason| {
                 if index == 0 {
-                    anyhow::anyhow!("playback V_M failed: {reason}")
+                    anyhow::anyhow!("playback DC sweep failed: {reason}")
                 } else {
                     let (ramp_ps, load_ff) = points[index - 1];
                     anyhow::anyhow!("playback at {ramp_ps} ps and {load_ff} fF failed: {reason}")
@@ -278,7 +317,21 @@ pub fn read_bench(results: PointResults, points: &[(f64, f64)]) -> Result<(f64, 
             .with_context(|| format!("playback RES line has no {key}"))
     };
 
-    let vm = get(&records[0], "vm")?;
+    let levels = StaticLevels {
+        vm: get(&records[0], "vm")?,
+        vil: get(&records[0], "vil")?,
+        vih: get(&records[0], "vih")?,
+        vol: get(&records[0], "vol")?,
+        voh: get(&records[0], "voh")?,
+    };
+    ensure!(
+        levels.vil < levels.vm && levels.vm < levels.vih,
+        "playback DC sweep gave V_IL {} V, V_M {} V and V_IH {} V, out of order",
+        levels.vil,
+        levels.vm,
+        levels.vih
+    );
+
     let mut delays = Vec::new();
     for (index, record) in records[1..].iter().enumerate() {
         let k = get(record, "k")?;
@@ -288,7 +341,7 @@ pub fn read_bench(results: PointResults, points: &[(f64, f64)]) -> Result<(f64, 
         );
         delays.push((get(record, "tphl")? * 1e12, get(record, "tplh")? * 1e12));
     }
-    Ok((vm, delays))
+    Ok((levels, delays))
 }
 
 fn inverter(n: &SquareLaw, p: &SquareLaw, vdd: f64) -> Inverter {
@@ -424,7 +477,7 @@ fn rk4(
     (value, crossing)
 }
 
-/// Run the bench of one card and pair V_M and every delay with the integration.
+/// Run the bench of one card and pair the static levels and every delay with the integration.
 #[allow(clippy::too_many_arguments)]
 pub fn play(
     root: &Path,
@@ -439,10 +492,10 @@ pub fn play(
 ) -> Result<PlaybackReport> {
     let job = bench_job(root, simulator, card_path, card_text, vdd, temp, points)?;
     let results = simulator.run(&job)?;
-    let (vm_spice, delays) = read_bench(results, points).with_context(|| job.name.clone())?;
-    let vm_integrated = inverter(n, p, vdd)
-        .switching_threshold()
-        .context("playback: V_M of the law inverter")?;
+    let (levels, delays) = read_bench(results, points).with_context(|| job.name.clone())?;
+    let law = inverter(n, p, vdd)
+        .noise_margins()
+        .context("playback: static levels of the law inverter")?;
 
     let mut played = Vec::new();
     for (&(ramp_ps, load_ff), (tphl_spice, tplh_spice)) in points.iter().zip(delays) {
@@ -457,8 +510,16 @@ pub fn play(
         });
     }
     Ok(PlaybackReport {
-        vm_spice,
-        vm_integrated,
+        vm_spice: levels.vm,
+        vm_integrated: law.vm,
+        vil_spice: levels.vil,
+        vih_spice: levels.vih,
+        vol_spice: levels.vol,
+        voh_spice: levels.voh,
+        vil_integrated: law.vil,
+        vih_integrated: law.vih,
+        vol_integrated: law.vol,
+        voh_integrated: law.voh,
         points: played,
     })
 }
@@ -503,7 +564,7 @@ mod tests {
             tphl_integrated: 10.0,
             tplh_integrated: 10.0,
         };
-        let report = |points| super::PlaybackReport { vm_spice: 0.3, vm_integrated: 0.3, points };
+        let report = |points| super::PlaybackReport { points, ..levels_report() };
         let forward = report(vec![point(1.0, 10.05), point(2.0, 9.8)]).worst_delay_error();
         let backward = report(vec![point(2.0, 9.8), point(1.0, 10.05)]).worst_delay_error();
         assert_eq!(forward, backward);
@@ -514,6 +575,23 @@ mod tests {
 
     use super::*;
     use crate::kit::{Corner, Kit};
+
+    /// A report with made-up static levels and no transient points.
+    fn levels_report() -> PlaybackReport {
+        PlaybackReport {
+            vm_spice: 0.33,
+            vm_integrated: 0.33,
+            vil_spice: 0.29,
+            vih_spice: 0.38,
+            vol_spice: 0.001,
+            voh_spice: 0.699,
+            vil_integrated: 0.28,
+            vih_integrated: 0.39,
+            vol_integrated: 0.0,
+            voh_integrated: 0.7,
+            points: Vec::new(),
+        }
+    }
 
     const VDD: f64 = 0.7;
     const LOADS: [f64; 3] = [0.72, 5.76, 46.08];
@@ -687,15 +765,25 @@ mod tests {
     fn bench_results_read_and_checked() {
         eprintln!("playback: V_M and two points read from their records");
         let points = [(5.0, 0.72), (100.0, 5.76)];
+        let sweep = [
+            ("vm", 0.33),
+            ("vil", 0.28),
+            ("vih", 0.39),
+            ("vol", 2e-9),
+            ("voh", 0.7),
+        ];
         let results = || {
             vec![
-                record(&[("vm", 0.33)]),
+                record(&sweep),
                 record(&[("k", 0.0), ("tphl", 2e-12), ("tplh", 3e-12)]),
                 record(&[("k", 1.0), ("tphl", 4e-12), ("tplh", 5e-12)]),
             ]
         };
-        let (vm, delays) = read_bench(results(), &points).unwrap();
-        assert_eq!(vm, 0.33);
+        let (levels, delays) = read_bench(results(), &points).unwrap();
+        assert_eq!(
+            (levels.vm, levels.vil, levels.vih, levels.vol, levels.voh),
+            (0.33, 0.28, 0.39, 2e-9, 0.7)
+        );
         assert!((delays[1].0 - 4.0).abs() < 1e-12 && (delays[1].1 - 5.0).abs() < 1e-12);
 
         eprintln!("playback: a failed point, a missing field, a short and a misordered list");
@@ -709,16 +797,68 @@ mod tests {
         let error = read_bench(missing, &points).unwrap_err();
         eprintln!("playback: {error:#}");
         assert!(format!("{error:#}").contains("no vm"));
+
+        eprintln!("playback: a DC sweep line without vil, and one with V_IL and V_IH swapped");
+        let mut no_vil = results();
+        no_vil[0] = record(&[sweep[0], sweep[2], sweep[3], sweep[4]]);
+        let error = read_bench(no_vil, &points).unwrap_err();
+        eprintln!("playback: {error:#}");
+        assert!(format!("{error:#}").contains("has no vil"));
+        let mut swapped = results();
+        swapped[0] = record(&[sweep[0], ("vil", 0.39), ("vih", 0.28), sweep[3], sweep[4]]);
+        let error = read_bench(swapped, &points).unwrap_err();
+        eprintln!("playback: {error:#}");
+        assert!(format!("{error:#}").contains("out of order"));
         assert!(read_bench(results()[..2].to_vec(), &points).is_err());
         let mut misordered = results();
         misordered.swap(1, 2);
         assert!(read_bench(misordered, &points).is_err());
     }
 
+    #[test]
+    fn noise_margin_errors() {
+        eprintln!("playback: NM_L and NM_H errors at one made-up point");
+        let report = levels_report();
+        let (nm_l, nm_h) = (report.nm_l_error_pct(), report.nm_h_error_pct());
+        eprintln!("playback: NM_L {nm_l:+.6} %, NM_H {nm_h:+.6} %");
+        // NM_L is 0.289 V against 0.28 V and NM_H 0.319 V against 0.31 V
+        assert!((nm_l - 100.0 * 0.009 / 0.28).abs() < 1e-9);
+        assert!((nm_h - 100.0 * 0.009 / 0.31).abs() < 1e-9);
+
+        eprintln!("playback: V_IL and V_IH swapped on the ngspice side");
+        let swapped = PlaybackReport {
+            vil_spice: report.vih_spice,
+            vih_spice: report.vil_spice,
+            ..levels_report()
+        };
+        let (nm_l, nm_h) = (swapped.nm_l_error_pct(), swapped.nm_h_error_pct());
+        eprintln!("playback: NM_L {nm_l:+.3} %, NM_H {nm_h:+.3} %");
+        assert!((nm_l - 100.0 * (0.379 - 0.28) / 0.28).abs() < 1e-9);
+        assert!((nm_h - 100.0 * (0.409 - 0.31) / 0.31).abs() < 1e-9);
+
+        eprintln!("playback: the noise margins are reported and leave the gate alone");
+        let far = PlaybackReport {
+            vil_spice: 0.2,
+            vih_spice: 0.5,
+            ..levels_report()
+        };
+        assert!(far.nm_l_error_pct() < -25.0 && far.nm_h_error_pct() < -35.0);
+        assert!(compare(&far).is_empty());
+    }
+
+    #[test]
+    fn report_round_trips_through_toml() {
+        eprintln!("playback: a report with static levels and one point written to TOML and read back");
+        let written = report(1.0, 1.0, 1.0);
+        let text = toml::to_string(&written).unwrap();
+        assert!(text.contains("vil_spice") && text.contains("voh_integrated"));
+        let read: PlaybackReport = toml::from_str(&text).unwrap();
+        assert_eq!(read, written);
+    }
+
     fn report(vm_scale: f64, tphl_scale: f64, tplh_scale: f64) -> PlaybackReport {
         PlaybackReport {
             vm_spice: 0.33 * vm_scale,
-            vm_integrated: 0.33,
             points: vec![Playback {
                 ramp_ps: 5.0,
                 load_ff: 5.76,
@@ -727,6 +867,7 @@ mod tests {
                 tphl_integrated: 10.0,
                 tplh_integrated: -2.0,
             }],
+            ..levels_report()
         }
     }
 
@@ -808,6 +949,21 @@ mod tests {
                 played.vm_spice,
                 played.vm_integrated,
                 played.vm_error_pct()
+            );
+            eprintln!(
+                "playback: {} V_IL {:.5}/{:.5} V, V_IH {:.5}/{:.5} V, V_OL {:.3e}/{:.3e} V, V_OH {:.5}/{:.5} V, \
+                 NM_L {:+.4} %, NM_H {:+.4} %",
+                flavour.name(),
+                played.vil_spice,
+                played.vil_integrated,
+                played.vih_spice,
+                played.vih_integrated,
+                played.vol_spice,
+                played.vol_integrated,
+                played.voh_spice,
+                played.voh_integrated,
+                played.nm_l_error_pct(),
+                played.nm_h_error_pct()
             );
             for point in &played.points {
                 let (tphl_error, tplh_error) = point.errors_pct();

@@ -1,13 +1,13 @@
 //! Device benches and fits
 
 use super::conditions::Conditions;
-use super::sweep::{measure_points, Measured};
-use crate::arc::points::Point;
 use crate::cells::CellTable;
 use crate::device::discharge::step_response;
 use crate::device::playback::{compare, play, write_card, PlaybackReport, PLAYBACK_LIMIT_PCT};
 use crate::device::stack::{stack_factors, BenchConditions, StackFactor};
-use crate::device::fit::{fit_lambda, fit_square_law, on_current, req_average_curve, req_average_law, SquareLaw};
+use crate::device::fit::{on_current, req_average_curve, req_saturated_law, SquareLaw};
+use crate::device::procedure::{self, Procedure};
+use super::inverters::{self, CandidateResult, DelayPoint, DirectInverter, FlavourFigures, FlavourInverters};
 use crate::kit::{Flavour, Polarity};
 use crate::spice::deck::{number, read_template, render};
 use crate::spice::runner::{Job, Simulator, OPTIONS};
@@ -70,7 +70,7 @@ pub struct DeviceFit {
     pub device: String,
     pub law: SquareLaw,
     pub fins: Vec<FinFit>,
-    /// Averaged Req of one fin over Vds from VDD to VDD/2, on the fitted law and on the simulated curve, in kΩ.
+    /// Averaged Req of one fin over Vds from VDD to VDD/2, on the saturated law and on the simulated curve, in kΩ.
     pub req_law_kohm: f64,
     pub req_curve_kohm: f64,
     /// Req of one fin back-computed as tp / (0.69 CL) from INVx1 transients, one per training load, in kΩ.
@@ -107,10 +107,16 @@ pub struct FlavourFit {
     pub corner: String,
     pub vdd: f64,
     pub temp: f64,
+    /// Name of the fit procedure that the rule chose.
+    pub procedure: String,
+    /// False for a flavour that cells.toml lists as unpublished: its law missed a device figure.
+    pub published: bool,
     pub n: DeviceFit,
     pub p: DeviceFit,
-    /// The fitted laws played back as a level-1 card, against the integrated square law.
-    pub playback: PlaybackReport,
+    /// The five inverter figures of the law against ngspice, on INVx1 and on the unseen inverters.
+    pub figures: FlavourFigures,
+    /// The fitted laws played back as a level-1 card, against the integrated square law (published flavours).
+    pub playback: Option<PlaybackReport>,
 }
 
 impl FlavourFit {
@@ -245,28 +251,26 @@ fn output_at_vdd<'a>(curves: &'a Curves, vdd: f64) -> Result<&'a Vec<(f64, f64)>
         .with_context(|| format!("no output curve at Vgs = {vdd} V"))
 }
 
-/// Fit one polarity of one flavour from its benches at every fin count.
-pub fn fit_device(device: &str, vdd: f64, benches: &[(u32, Curves)]) -> Result<(SquareLaw, Vec<FinFit>, f64)> {
+/// Fit one polarity of one flavour by one procedure from its benches at every fin count.
+pub fn fit_device(procedure: Procedure, device: &str, vdd: f64, benches: &[(u32, Curves)]) -> Result<(SquareLaw, Vec<FinFit>, f64)> {
     let mut laws = Vec::new();
     for (nfin, curves) in benches {
-        let output = output_at_vdd(curves, vdd)?;
-        let (vds, id): (Vec<f64>, Vec<f64>) = output.iter().copied().unzip();
-        let lambda = fit_lambda(&vds, &id, vdd).with_context(|| format!("{device} nfin={nfin}"))?;
-        let (vgs, id): (Vec<f64>, Vec<f64>) = curves.transfer.iter().copied().unzip();
-        let law = fit_square_law(&vgs, &id, vdd, *nfin as f64, lambda).with_context(|| format!("{device} nfin={nfin}"))?;
-        laws.push((*nfin, law, *id.last().context("empty transfer curve")?, lambda));
+        let law = procedure::fit(procedure, curves, vdd, *nfin as f64)
+            .with_context(|| format!("{device} nfin={nfin}, {} procedure", procedure.name()))?;
+        let on_current = curves.transfer.last().context("empty transfer curve")?.1;
+        laws.push((*nfin, law, on_current));
     }
 
-    // one law a flavour and polarity: K per fin and Vth averaged over the fin counts
+    // one law a flavour and polarity: K per fin, Vth and λ averaged over the fin counts
     let count = laws.len() as f64;
     let law = SquareLaw {
         k_per_fin: laws.iter().map(|l| l.1.k_per_fin).sum::<f64>() / count,
         vth: laws.iter().map(|l| l.1.vth).sum::<f64>() / count,
-        lambda: laws.iter().map(|l| l.3).sum::<f64>() / count,
+        lambda: laws.iter().map(|l| l.1.lambda).sum::<f64>() / count,
     };
     let fins = laws
         .iter()
-        .map(|(nfin, fin_law, on_sim, _)| FinFit {
+        .map(|(nfin, fin_law, on_sim)| FinFit {
             nfin: *nfin,
             k_per_fin: fin_law.k_per_fin,
             vth: fin_law.vth,
@@ -282,6 +286,25 @@ pub fn fit_device(device: &str, vdd: f64, benches: &[(u32, Curves)]) -> Result<(
     let (vds, id): (Vec<f64>, Vec<f64>) = output_at_vdd(&one.1, vdd)?.iter().copied().unzip();
     let req_curve = req_average_curve(&vds, &id, vdd)?;
     Ok((law, fins, req_curve))
+}
+
+/// Device step output beside the flavour fits: every candidate procedure, the rule's choice and the measured inverters.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct InverterStudy {
+    pub candidates: Vec<CandidateResult>,
+    pub chosen: String,
+    pub measured: Vec<FlavourInverters>,
+}
+
+pub fn study_path(build: &Path, corner: &str) -> PathBuf {
+    build.join("devices").join(corner).join("inverters.json")
+}
+
+pub fn read_study(build: &Path, corner: &str) -> Result<InverterStudy> {
+    let path = study_path(build, corner);
+    let text = std::fs::read_to_string(&path)
+        .with_context(|| format!("reading {} (run prinvo devices first)", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
 }
 
 /// Run the benches, fit every flavour and write `build/devices/CORNER/FLAVOUR.toml`.
@@ -316,41 +339,51 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
         curves.entry((*flavour, *polarity)).or_default().push((*nfin, output));
     }
 
-    // inverter transients for Req and T
-    let inverter = table
-        .cells
-        .iter()
-        .find(|c| c.name == "INVx1")
-        .context("cells.toml has no INVx1, which the device fit needs")?;
-    let points: Vec<Point> = TRANSIENT_LOADS
-        .iter()
-        .map(|c| Point { s_ps: TRANSIENT_INPUT_PS, c_ff: *c })
-        .collect();
-    let transients: Vec<Result<Vec<Measured>>> = Flavour::ALL
-        .par_iter()
-        .map(|flavour| {
-            let instance = crate::cells::Instance { cell: inverter.clone(), flavour: *flavour };
-            measure_points(root, build, table, &instance, 0, &points, simulator, conditions)
-        })
-        .collect();
+    // kit inverters in ngspice: INVx1 for the fit, INVx2, INVx4 and INVx8 unseen
+    eprintln!("devices: DC transfer curves and delays of INVx1, INVx2, INVx4 and INVx8");
+    let measured = inverters::measure_all(root, build, table, simulator, conditions)?;
+
+    // every candidate procedure on INVx1, then the rule
+    let mut candidates = Vec::new();
+    for procedure in Procedure::ALL {
+        let mut laws = BTreeMap::new();
+        for flavour in Flavour::ALL {
+            let fit_polarity = |polarity: Polarity| {
+                fit_device(procedure, flavour.device(polarity), conditions.vdd, &curves[&(flavour, polarity)]).map(|f| f.0)
+            };
+            let pair = fit_polarity(Polarity::N)
+                .and_then(|n| Ok((n, fit_polarity(Polarity::P)?)))
+                .map_err(|e| format!("{e:#}"));
+            laws.insert(flavour.name().to_string(), pair);
+        }
+        let candidate = inverters::evaluate_candidate(procedure, &laws, &measured, conditions.vdd);
+        eprintln!("devices: procedure {} gives a worst INVx1 figure of {:.2} %", procedure.name(), candidate.worst_pct);
+        candidates.push(candidate);
+    }
+    let chosen = Procedure::ALL[inverters::choose(&candidates)?];
+    eprintln!("devices: the rule chooses the {} procedure", chosen.name());
+    let study = InverterStudy { candidates, chosen: chosen.name().into(), measured: measured.clone() };
+    let study_file = study_path(build, &conditions.corner.name);
+    std::fs::create_dir_all(study_file.parent().unwrap())?;
+    std::fs::write(&study_file, serde_json::to_string_pretty(&study)?)?;
 
     let mut fits = Vec::new();
-    for (flavour, transient) in Flavour::ALL.iter().zip(transients) {
-        let transient = transient?;
+    for (flavour, inverters_measured) in Flavour::ALL.iter().zip(&measured) {
         let fit_polarity = |polarity: Polarity| {
-            fit_device(flavour.device(polarity), conditions.vdd, &curves[&(*flavour, polarity)])
+            fit_device(chosen, flavour.device(polarity), conditions.vdd, &curves[&(*flavour, polarity)])
         };
         let (n_law, n_fins, n_curve) = fit_polarity(Polarity::N)?;
         let (p_law, p_fins, p_curve) = fit_polarity(Polarity::P)?;
 
         // figures of each polarity from its law
         let figures = |polarity: Polarity, law: SquareLaw, fins: Vec<FinFit>, req_curve: f64| {
-            let req_law = req_average_law(&law, conditions.vdd, 1.0);
+            let req_law = req_saturated_law(&law, conditions.vdd, 1.0);
             let device = flavour.device(polarity);
-            inverter_figures(device, law, fins, req_law, req_curve, polarity, inverter.fins, &transient, conditions.vdd)
+            inverter_figures(device, law, fins, req_law, req_curve, polarity, &inverters_measured.training, conditions.vdd)
         };
         let mut n = figures(Polarity::N, n_law, n_fins, n_curve)?;
         let mut p = figures(Polarity::P, p_law, p_fins, p_curve)?;
+        let flavour_figures = inverters::figures(&n.law, &p.law, inverters_measured, conditions.vdd)?;
 
         // stack benches of each polarity
         let t = &conditions.thresholds;
@@ -369,20 +402,34 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
             let law = device.law;
             device.stack = stack_factors(root, simulator, *flavour, polarity, &bench, &law)?;
         }
-        // level-1 card of the written laws, played back
+
+        // level-1 card of a published flavour's laws, played back
         let path = fit_path(build, &conditions.corner.name, *flavour);
         std::fs::create_dir_all(path.parent().unwrap())?;
         let card_path = path.with_extension("lvl1.sp");
-        let card = write_card(&card_path, *flavour, &conditions.corner.name, conditions.temp, &n.law, &p.law)?;
-        let playback = play(root, simulator, &card_path, &card, &n.law, &p.law, conditions.vdd, conditions.temp, &PLAYBACK_POINTS)?;
+        let published = table.unpublished_device(*flavour).is_none();
+        let playback = if published {
+            let card = write_card(&card_path, *flavour, &conditions.corner.name, conditions.temp, &n.law, &p.law)?;
+            let mut points = PLAYBACK_POINTS.to_vec();
+            points.extend(inverters::playback_points(&flavour_figures.delays, conditions.ramp_ps(inverters::INPUT_PS, true)));
+            Some(play(root, simulator, &card_path, &card, &n.law, &p.law, conditions.vdd, conditions.temp, &points)?)
+        } else {
+            if card_path.exists() {
+                std::fs::remove_file(&card_path)?;
+            }
+            None
+        };
 
         let fit = FlavourFit {
             flavour: flavour.name().into(),
             corner: conditions.corner.name.clone(),
             vdd: conditions.vdd,
             temp: conditions.temp,
+            procedure: chosen.name().into(),
+            published,
             n,
             p,
+            figures: flavour_figures,
             playback,
         };
         std::fs::write(&path, toml::to_string(&fit)?)?;
@@ -399,24 +446,27 @@ fn inverter_figures(
     req_law_ohm: f64,
     req_curve_ohm: f64,
     polarity: Polarity,
-    inverter_fins: u32,
-    transient: &[Measured],
+    invx1: &DirectInverter,
     vdd: f64,
 ) -> Result<DeviceFit> {
     // n pulls the output down, p pulls it up
-    let delay = |m: &Measured| if polarity == Polarity::N { m.cell_fall } else { m.cell_rise };
-    let transition = |m: &Measured| if polarity == Polarity::N { m.fall_transition } else { m.rise_transition };
-    ensure!(transient.len() == TRANSIENT_LOADS.len(), "inverter transients incomplete");
-    let fins_f = inverter_fins as f64;
-    let req_transient: Vec<f64> = transient
+    let delay = |d: &DelayPoint| if polarity == Polarity::N { d.tphl_ps } else { d.tplh_ps };
+    let transition = |t: &(f64, f64)| if polarity == Polarity::N { t.0 } else { t.1 };
+    ensure!(
+        invx1.delays.len() == TRANSIENT_LOADS.len() && invx1.transitions.len() == TRANSIENT_LOADS.len(),
+        "inverter transients incomplete"
+    );
+    let fins_f = inverters::FINS_PER_SIZE as f64;
+    let req_transient: Vec<f64> = invx1
+        .delays
         .iter()
-        .map(|m| delay(m) / (0.69 * m.c_ff) * fins_f)
+        .map(|d| delay(d) / (0.69 * d.c_ff) * fins_f)
         .collect();
-    let (first, last) = (&transient[0], &transient[transient.len() - 1]);
-    let span = last.c_ff - first.c_ff;
-    let req_slope = (delay(last) - delay(first)) / (0.69 * span) * fins_f;
+    let last = invx1.delays.len() - 1;
+    let span = invx1.delays[last].c_ff - invx1.delays[0].c_ff;
+    let req_slope = (delay(&invx1.delays[last]) - delay(&invx1.delays[0])) / (0.69 * span) * fins_f;
     let r_cell = req_law_ohm / 1e3 / fins_f;
-    let t_factor = (transition(last) - transition(first)) / span / r_cell;
+    let t_factor = (transition(&invx1.transitions[last]) - transition(&invx1.transitions[0])) / span / r_cell;
     let step = step_response(&law, vdd, 1.0, req_law_ohm, 200_000)?;
     if !(t_factor > 0.0 && t_factor.is_finite()) {
         bail!("{device}: transition factor {t_factor} is not positive");
@@ -436,8 +486,16 @@ fn inverter_figures(
     })
 }
 
-/// The device gate: every fitted on-current within its limit of the simulation.
-pub fn check(fits: &[FlavourFit]) -> Result<Vec<String>> {
+/// Key of the pending row that an unpublished flavour needs.
+pub fn unpublished_key(flavour: &str) -> String {
+    format!("project:devices:unpublished_{flavour}")
+}
+
+/// The device gate: fitted on-currents, the playback of published flavours, and the five inverter
+/// figures at every unseen size and load. A flavour listed as unpublished must miss and must stand
+/// in the pending list; a published one must not miss.
+pub fn check(fits: &[FlavourFit], table: &CellTable, pending: &str) -> Result<Vec<String>> {
+    let keys = super::check::pending_keys(pending);
     let mut misses = Vec::new();
     for fit in fits {
         for polarity in [Polarity::N, Polarity::P] {
@@ -458,14 +516,54 @@ pub fn check(fits: &[FlavourFit]) -> Result<Vec<String>> {
         }
 
         // playback of the card against the integrated law
-        let playback_misses = compare(&fit.playback);
-        eprintln!(
-            "devices: {} level-1 playback V_M {:+.4} %, worst delay {:+.4} % (limit {PLAYBACK_LIMIT_PCT} %)",
-            fit.flavour,
-            fit.playback.vm_error_pct(),
-            fit.playback.worst_delay_error().0
-        );
-        misses.extend(playback_misses.into_iter().map(|m| format!("{} playback: {m}", fit.flavour)));
+        match &fit.playback {
+            Some(playback) => {
+                let playback_misses = compare(playback);
+                eprintln!(
+                    "devices: {} level-1 playback V_M {:+.4} %, worst delay {:+.4} % (limit {PLAYBACK_LIMIT_PCT} %)",
+                    fit.flavour,
+                    playback.vm_error_pct(),
+                    playback.worst_delay_error().0
+                );
+                misses.extend(playback_misses.into_iter().map(|m| format!("{} playback: {m}", fit.flavour)));
+            }
+            None if fit.published => misses.push(format!("{}: published flavour without a level-1 playback", fit.flavour)),
+            None => eprintln!("devices: {} is unpublished, so its level-1 card is not written or played back", fit.flavour),
+        }
+
+        // five inverter figures at the unseen sizes and loads
+        let figure_misses = inverters::miss_lines(&fit.figures);
+        if let Some(worst) = inverters::worst(&fit.figures.unseen) {
+            eprintln!(
+                "devices: {} worst unseen figure {} of INVx{} {:+.2} % (limit {} %)",
+                fit.flavour,
+                worst.figure,
+                worst.size,
+                worst.error_pct,
+                inverters::FIGURE_LIMIT_PCT
+            );
+        } else {
+            misses.push(format!("{}: no unseen inverter figures", fit.flavour));
+        }
+        let flavour = Flavour::parse(&fit.flavour)?;
+        let listed = table.unpublished_device(flavour).is_some();
+        ensure!(listed != fit.published, "{}: published flag disagrees with cells.toml", fit.flavour);
+        match (listed, figure_misses.is_empty()) {
+            (false, false) => misses.extend(figure_misses),
+            (true, true) => misses.push(format!(
+                "{}: cells.toml lists the flavour as unpublished, but its law meets every figure; remove the entry and its pending row",
+                fit.flavour
+            )),
+            (true, false) => {
+                for line in &figure_misses {
+                    eprintln!("devices: unpublished {line}");
+                }
+                if !keys.contains(&unpublished_key(&fit.flavour)) {
+                    misses.push(format!("{}: unpublished flavour without the pending row {}", fit.flavour, unpublished_key(&fit.flavour)));
+                }
+            }
+            (false, true) => {}
+        }
     }
     Ok(misses)
 }
@@ -490,6 +588,23 @@ mod tests {
         }
     }
 
+    fn figures(error_pct: f64) -> FlavourFigures {
+        FlavourFigures {
+            flavour: "R".into(),
+            statics: inverters::LawStatics { vm: 0.34, vil: 0.3, vih: 0.38, nm_l: 0.3, nm_h: 0.32 },
+            delays: inverters::DelayModel { req_n_kohm: 15.0, req_p_kohm: 18.0, cp_fall_ff_per_fin: 0.2, cp_rise_ff_per_fin: 0.2 },
+            training: Vec::new(),
+            unseen: vec![inverters::FigureError {
+                figure: "NM_H".into(),
+                size: 2,
+                c_ff: 0.0,
+                model: 0.32,
+                spice: 0.32 / (1.0 + error_pct / 100.0),
+                error_pct,
+            }],
+        }
+    }
+
     fn flavour(n_scale: f64, p_scale: f64) -> FlavourFit {
         let vdd = 0.7;
         let n = SquareLaw { k_per_fin: 2e-4, vth: 0.2, lambda: 0.3 };
@@ -499,19 +614,51 @@ mod tests {
             corner: "tt".into(),
             vdd,
             temp: 25.0,
+            procedure: "tangent".into(),
+            published: true,
             n: device("nmos_rvt", n, on_current(&n, vdd, 1.0) * n_scale),
             p: device("pmos_rvt", p, on_current(&p, vdd, 1.0) * p_scale),
-            playback: PlaybackReport { vm_spice: 0.34, vm_integrated: 0.34, points: Vec::new() },
+            figures: figures(1.0),
+            playback: Some(PlaybackReport {
+                vm_spice: 0.34,
+                vm_integrated: 0.34,
+                vil_spice: 0.29,
+                vih_spice: 0.39,
+                vol_spice: 0.0,
+                voh_spice: 0.7,
+                vil_integrated: 0.29,
+                vih_integrated: 0.39,
+                vol_integrated: 0.0,
+                voh_integrated: 0.7,
+                points: Vec::new(),
+            }),
         }
+    }
+
+    fn table(unpublished_r: bool) -> CellTable {
+        let mut text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        let start = text.find("[[unpublished_device]]");
+        if let Some(start) = start {
+            let end = text[start..].find("\n\n").map_or(text.len(), |e| start + e);
+            text.replace_range(start..end, "");
+        }
+        if unpublished_r {
+            text.push_str("\n[[unpublished_device]]\nflavour = \"R\"\nreason = \"test\"\n");
+        }
+        CellTable::parse(&text).unwrap()
+    }
+
+    fn gate(fits: &[FlavourFit]) -> Vec<String> {
+        check(fits, &table(false), "").unwrap()
     }
 
     #[test]
     fn on_current_limit_edges() {
         eprintln!("devices: fitted on-current 0.49 % off passes, 0.51 % off fails, in either polarity");
-        assert!(check(&[flavour(1.0 / 1.0049, 1.0)]).unwrap().is_empty());
-        assert_eq!(check(&[flavour(1.0 / 1.0051, 1.0)]).unwrap().len(), 1);
-        assert_eq!(check(&[flavour(1.0, 1.0 / 0.9949)]).unwrap().len(), 1);
-        assert!(check(&[flavour(1.0, 1.0 / 0.9951)]).unwrap().is_empty());
+        assert!(gate(&[flavour(1.0 / 1.0049, 1.0)]).is_empty());
+        assert_eq!(gate(&[flavour(1.0 / 1.0051, 1.0)]).len(), 1);
+        assert_eq!(gate(&[flavour(1.0, 1.0 / 0.9949)]).len(), 1);
+        assert!(gate(&[flavour(1.0, 1.0 / 0.9951)]).is_empty());
     }
 
     #[test]
@@ -519,15 +666,44 @@ mod tests {
         eprintln!("devices: a law with Kn and Kp swapped misses both on-currents");
         let mut fit = flavour(1.0, 1.0);
         std::mem::swap(&mut fit.n.law.k_per_fin, &mut fit.p.law.k_per_fin);
-        assert_eq!(check(&[fit]).unwrap().len(), 2);
+        assert_eq!(gate(&[fit]).len(), 2);
     }
 
     #[test]
     fn playback_miss_fails_the_gate() {
         eprintln!("devices: a playback V_M 1.1 % off the integration fails the device gate");
         let mut fit = flavour(1.0, 1.0);
-        fit.playback.vm_spice = 0.34 * 1.011;
-        assert_eq!(check(&[fit]).unwrap().len(), 1);
+        fit.playback.as_mut().unwrap().vm_spice = 0.34 * 1.011;
+        assert_eq!(gate(&[fit]).len(), 1);
+        let mut fit = flavour(1.0, 1.0);
+        fit.playback = None;
+        assert_eq!(gate(&[fit]).len(), 1, "a published flavour needs its playback");
+    }
+
+    #[test]
+    fn figure_gate_edges() {
+        eprintln!("devices: an unseen figure 5.01 % off fails a published flavour, 4.99 % passes");
+        let mut fit = flavour(1.0, 1.0);
+        fit.figures = figures(4.99);
+        assert!(gate(&[fit.clone()]).is_empty());
+        fit.figures = figures(-5.01);
+        assert_eq!(gate(&[fit]).len(), 1);
+    }
+
+    #[test]
+    fn unpublished_flavour_rules() {
+        eprintln!("devices: an unpublished flavour must miss and must stand in the pending list");
+        let mut fit = flavour(1.0, 1.0);
+        fit.published = false;
+        fit.playback = None;
+        fit.figures = figures(6.0);
+        let listed = table(true);
+        let row = format!("{}  law misses NM_H\n", unpublished_key("R"));
+        assert!(check(&[fit.clone()], &listed, &row).unwrap().is_empty());
+        assert_eq!(check(&[fit.clone()], &listed, "").unwrap().len(), 1, "no pending row");
+        fit.figures = figures(1.0);
+        assert_eq!(check(&[fit.clone()], &listed, &row).unwrap().len(), 1, "it passes, so the entry must go");
+        assert!(check(&[fit], &table(false), &row).is_err(), "the flag disagrees with cells.toml");
     }
 
     #[test]

@@ -1,10 +1,9 @@
 //! Reports
 
 use super::check::{parse_errors, worst_per_table};
-use super::devices::read_fit;
 use super::histogram;
 use crate::cells::{CellTable, Instance};
-use crate::kit::{Corner, Flavour, Kit, Polarity};
+use crate::kit::{Corner, Kit};
 use anyhow::{Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -42,7 +41,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
         .filter(|c| c.name != corner.name)
         .map(|c| format!("`{}`", c.model_file))
         .collect();
-    writeln!(text, "# Inverter fits and models\n")?;
+    writeln!(text, "# Inverter arc models\n")?;
     writeln!(
         text,
         "Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`{}`) at {} V and a simulated temperature of {} °C. The model files {} were not run. This report was written by {}.\n",
@@ -53,77 +52,6 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
         run_name(root, "prinvo report")
     )?;
     let _ = kit;
-
-    // device figures
-    writeln!(text, "## Devices\n")?;
-    writeln!(text, "K is per fin and fitted to sqrt(Id) over Vgs from VDD/2 to VDD at |Vds| = VDD, through the simulated on-current. Req is per fin, in kΩ. The averaged Req of the fitted law is the one the arc models use.\n")?;
-    writeln!(text, "| device | K (µA/V²) | Vth (V) | λ (1/V) | Req, law | Req, curve | Req, tp/(0.69 CL) at 0.72, 5.76, 46.08 fF | Req, slope | T | T, square law | on-current error, nfin 1/2/3 (%) |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
-    let fits = Flavour::ALL
-        .iter()
-        .map(|flavour| Ok((*flavour, read_fit(build, &corner.name, *flavour)?)))
-        .collect::<Result<Vec<_>>>()?;
-    let mut ratios = Vec::new();
-    for (flavour, fit) in &fits {
-        ratios.push(format!("{} {:.3}", flavour.name(), fit.kn_over_kp()));
-        for polarity in [Polarity::N, Polarity::P] {
-            let d = fit.device(polarity);
-            writeln!(
-                text,
-                "| {} | {:.1} | {:.4} | {:.4} | {:.3} | {:.3} | {} | {:.3} | {:.3} | {:.3} | {} |",
-                d.device,
-                d.law.k_per_fin * 1e6,
-                d.law.vth,
-                d.law.lambda,
-                d.req_law_kohm,
-                d.req_curve_kohm,
-                d.req_transient_kohm.iter().map(|r| format!("{r:.3}")).collect::<Vec<_>>().join(", "),
-                d.req_slope_kohm,
-                d.t_factor,
-                d.t_square_law,
-                d.on_current_errors_pct(fit.vdd).iter().map(|(_, e)| format!("{e:+.3}")).collect::<Vec<_>>().join(" / ")
-            )?;
-        }
-    }
-    writeln!(text, "\nKn/Kp: {}.\n", ratios.join(", "))?;
-
-    // stack factors
-    writeln!(text, "## Stack factors\n")?;
-    writeln!(text, "A stack factor is the delay slope against load of devices in series over that of one device, all of 3 fins, from transient benches with a 5 ps input at 0.72 and 46.08 fF. The square-law value integrates the same step discharge on the fitted law, where a stack of N equal devices with λ = 0 gives exactly N.\n")?;
-    writeln!(text, "| device | one device (ps/fF) | 2 in series | 2, square law | 3 in series | 3, square law |")?;
-    writeln!(text, "|---|---|---|---|---|---|")?;
-    for (_, fit) in &fits {
-        for polarity in [Polarity::N, Polarity::P] {
-            let d = fit.device(polarity);
-            let find = |height: u32| d.stack.iter().find(|s| s.height == height).with_context(|| format!("{}: no stack of {height}", d.device));
-            let (one, two, three) = (find(1)?, find(2)?, find(3)?);
-            writeln!(
-                text,
-                "| {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} |",
-                d.device, one.slope_ps_per_ff, two.measured, two.square_law, three.measured, three.square_law
-            )?;
-        }
-    }
-
-    // level-1 playback
-    writeln!(text, "\n## Level-1 playback\n")?;
-    writeln!(text, "Each flavour's fitted laws are written as an ngspice level-1 card (`build/devices/tt/FLAVOUR.lvl1.sp`) and played back in an inverter of 3 fins a side. V_M and every delay must lie within 1 % of a numerical integration of the same square law under the same ramp and load, which catches a factor of 2 in the K convention. `prinvo devices --check` holds this bound.\n")?;
-    writeln!(text, "| flavour | V_M, ngspice (V) | V_M, integrated (V) | worst delay error (%) | at ramp (ps) | at C (fF) |")?;
-    writeln!(text, "|---|---|---|---|---|---|")?;
-    for (flavour, fit) in &fits {
-        let worst = fit.playback.worst_delay_error();
-        writeln!(
-            text,
-            "| {} | {:.5} | {:.5} | {:+.4} | {} | {} |",
-            flavour.name(),
-            fit.playback.vm_spice,
-            fit.playback.vm_integrated,
-            worst.0,
-            worst.1,
-            worst.2
-        )?;
-    }
-    writeln!(text)?;
 
     // slope forms
     writeln!(text, "## Arc models\n")?;

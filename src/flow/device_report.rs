@@ -1,0 +1,337 @@
+//! Device report
+
+use super::devices::{read_fit, read_study, FlavourFit, InverterStudy, PLAYBACK_POINTS};
+use super::inverters::{self, DirectInverter, FigureError, FINS_PER_SIZE, FIGURE_LIMIT_PCT};
+use super::report::run_name;
+use crate::device::inverter::Inverter;
+use crate::device::procedure::Procedure;
+use crate::kit::{Corner, Flavour, Polarity};
+use anyhow::{Context, Result};
+use std::fmt::Write as _;
+use std::path::Path;
+
+fn percent(model: f64, spice: f64) -> f64 {
+    100.0 * (model - spice) / spice.abs()
+}
+
+fn figure_row(text: &mut String, flavour: &str, error: &FigureError) -> Result<()> {
+    let (unit, scale, digits) = if error.figure.starts_with('t') { ("ps", 1.0, 2) } else { ("mV", 1e3, 1) };
+    let at = if error.c_ff > 0.0 { format!("{:.2} fF", error.c_ff) } else { "DC".into() };
+    writeln!(
+        text,
+        "| {flavour} | INVx{} | {at} | {} | {:.digits$} {unit} | {:.digits$} {unit} | {:+.2} | {} |",
+        error.size,
+        error.figure,
+        error.model * scale,
+        error.spice * scale,
+        error.error_pct,
+        if error.error_pct.abs() <= FIGURE_LIMIT_PCT { "" } else { "miss" }
+    )?;
+    Ok(())
+}
+
+fn inverter_of(fit: &FlavourFit, size: u32) -> Inverter {
+    let fins = (FINS_PER_SIZE * size) as f64;
+    Inverter { n: fit.n.law, p: fit.p.law, n_fins: fins, p_fins: fins, vdd: fit.vdd }
+}
+
+/// Textbook estimates of one inverter against its ngspice transients.
+fn estimates(text: &mut String, fit: &FlavourFit, direct: &DirectInverter) -> Result<()> {
+    let inverter = inverter_of(fit, direct.size);
+    let fins = (FINS_PER_SIZE * direct.size) as f64;
+    for (point, (fall_ps, rise_ps)) in direct.delays.iter().zip(&direct.transitions) {
+        for (polarity, edge, delay, transition, cp) in [
+            (Polarity::N, "fall", point.tphl_ps, *fall_ps, fit.figures.delays.cp_fall_ff_per_fin),
+            (Polarity::P, "rise", point.tplh_ps, *rise_ps, fit.figures.delays.cp_rise_ff_per_fin),
+        ] {
+            let load = (point.c_ff + cp * fins) * 1e-15;
+            let tpd = inverter.tpd_estimate(polarity, load) * 1e12;
+            let average = inverter.average_current_delay(polarity, load) * 1e12;
+            let closed = inverter.transition_closed_form(polarity, load) * 1e12;
+            let predicted = fit.figures.delays.delay(polarity, direct.size, point.c_ff);
+            let ramp = fit.figures.delays.delay_with_ramp(polarity, direct.size, point.c_ff, inverters::INPUT_PS / 0.8);
+            writeln!(
+                text,
+                "| {} | INVx{} | {:.2} | {edge} | {delay:.2} | {predicted:.2} ({:+.1}) | {ramp:.2} ({:+.1}) | {tpd:.2} ({:+.1}) | {average:.2} ({:+.1}) | {transition:.2} | {closed:.2} ({:+.1}) |",
+                fit.flavour,
+                direct.size,
+                point.c_ff,
+                percent(predicted, delay),
+                percent(ramp, delay),
+                percent(tpd, delay),
+                percent(average, delay),
+                percent(closed, transition),
+            )?;
+        }
+    }
+    Ok(())
+}
+
+pub fn run(root: &Path, build: &Path, corner: &Corner) -> Result<()> {
+    let fits = Flavour::ALL
+        .iter()
+        .map(|flavour| read_fit(build, &corner.name, *flavour))
+        .collect::<Result<Vec<_>>>()?;
+    let study = read_study(build, &corner.name)?;
+    let text = render(root, corner, &fits, &study)?;
+    let folder = root.join("reports");
+    std::fs::create_dir_all(&folder)?;
+    std::fs::write(folder.join("devices.md"), text)?;
+    eprintln!("report: wrote reports/devices.md");
+    Ok(())
+}
+
+fn render(root: &Path, corner: &Corner, fits: &[FlavourFit], study: &InverterStudy) -> Result<String> {
+    let mut text = String::new();
+    let not_run: Vec<String> = [Corner::tt(), Corner::ff(), Corner::ss()]
+        .iter()
+        .filter(|c| c.name != corner.name)
+        .map(|c| format!("`{}`", c.model_file))
+        .collect();
+    writeln!(text, "# Device fits and inverter figures\n")?;
+    writeln!(
+        text,
+        "Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`{}`) at {} V and a simulated temperature of {} °C. The model files {} were not run. This report was written by {}.\n",
+        corner.model_file,
+        corner.vdd,
+        corner.temp,
+        not_run.join(" and "),
+        run_name(root, "prinvo report")
+    )?;
+
+    // candidate procedures and the rule
+    writeln!(text, "## Fit procedure\n")?;
+    writeln!(text, "Each device has one square law, with K per fin pinned so that the law gives the simulated on-current at |Vgs| = |Vds| = VDD. The procedure that sets Vth and λ is chosen by one rule, fixed before the comparison: the candidate with the smallest worst error over V_M, NM_L, NM_H, tpHL and tpLH of INVx1, over all three flavours. INVx1 is measured at 0.72, 5.76 and 46.08 fF with a 5 ps input, and its DC transfer curve is taken with the output unloaded.\n")?;
+    writeln!(text, "| procedure | method | worst INVx1 error (%) | where |")?;
+    writeln!(text, "|---|---|---|---|")?;
+    for candidate in &study.candidates {
+        let method = Procedure::ALL
+            .iter()
+            .find(|p| p.name() == candidate.procedure)
+            .map(|p| p.describe().replace('|', "\\|"))
+            .unwrap_or_default();
+        let errors: Vec<(String, FigureError)> = candidate
+            .flavours
+            .iter()
+            .flat_map(|f| f.errors.iter().map(move |e| (f.flavour.clone(), e.clone())))
+            .collect();
+        let plain: Vec<FigureError> = errors.iter().map(|(_, e)| e.clone()).collect();
+        let place = match inverters::worst(&plain) {
+            Some(worst) => {
+                let flavour = &errors.iter().find(|(_, e)| e == worst).context("worst figure")?.0;
+                let at = if worst.c_ff > 0.0 { format!(" at {:.2} fF", worst.c_ff) } else { String::new() };
+                format!("{} of {flavour}{at}", worst.figure)
+            }
+            None => candidate
+                .flavours
+                .iter()
+                .filter_map(|f| f.failure.as_ref().map(|r| format!("{}: {r}", f.flavour)))
+                .collect::<Vec<_>>()
+                .join("; "),
+        };
+        writeln!(text, "| {} | {method} | {:.2} | {place} |", candidate.procedure, candidate.worst_pct)?;
+    }
+    writeln!(text, "\nThe rule chose the {} procedure.\n", study.chosen)?;
+    writeln!(text, "| procedure | flavour | V_M | NM_L | NM_H | tpHL, worst | tpLH, worst |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|")?;
+    for candidate in &study.candidates {
+        for flavour in &candidate.flavours {
+            let cell = |name: &str| {
+                let matching: Vec<FigureError> = flavour.errors.iter().filter(|e| e.figure == name).cloned().collect();
+                inverters::worst(&matching).map_or("failed".to_string(), |e| format!("{:+.2} %", e.error_pct))
+            };
+            writeln!(
+                text,
+                "| {} | {} | {} | {} | {} | {} | {} |",
+                candidate.procedure,
+                flavour.flavour,
+                cell("V_M"),
+                cell("NM_L"),
+                cell("NM_H"),
+                cell("tpHL"),
+                cell("tpLH")
+            )?;
+        }
+    }
+
+    // device parameters
+    writeln!(text, "\n## Devices\n")?;
+    writeln!(text, "K is per fin. Req is per fin, in kΩ: the saturated average `(2/VDD) ∫ V / Isat(V) dV` over VDD/2 to VDD on the law, which the model library uses, the same average on the simulated output curve at Vgs = VDD, the transient value `tp / (0.69 CL)` of INVx1 at 0.72, 5.76 and 46.08 fF, and the slope of delay against load. T is the transition slope over R, beside the square-law 10 to 90 % value.\n")?;
+    writeln!(text, "| device | K (µA/V²) | Vth (V) | λ (1/V) | Req, law | Req, curve | Req, tp/(0.69 CL) | Req, slope | T | T, square law | on-current error, nfin 1/2/3 (%) |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
+    let mut ratios = Vec::new();
+    for fit in fits {
+        ratios.push(format!("{} {:.3}", fit.flavour, fit.kn_over_kp()));
+        for polarity in [Polarity::N, Polarity::P] {
+            let d = fit.device(polarity);
+            writeln!(
+                text,
+                "| {} | {:.1} | {:.4} | {:.4} | {:.3} | {:.3} | {} | {:.3} | {:.3} | {:.3} | {} |",
+                d.device,
+                d.law.k_per_fin * 1e6,
+                d.law.vth,
+                d.law.lambda,
+                d.req_law_kohm,
+                d.req_curve_kohm,
+                d.req_transient_kohm.iter().map(|r| format!("{r:.3}")).collect::<Vec<_>>().join(", "),
+                d.req_slope_kohm,
+                d.t_factor,
+                d.t_square_law,
+                d.on_current_errors_pct(fit.vdd).iter().map(|(_, e)| format!("{e:+.3}")).collect::<Vec<_>>().join(" / ")
+            )?;
+        }
+    }
+    writeln!(text, "\nKn/Kp: {}. The p devices of this kit are nearly as strong as the n devices, unlike the planar devices of the reference documents.\n", ratios.join(", "))?;
+
+    // stack factors
+    writeln!(text, "## Stack factors\n")?;
+    writeln!(text, "A stack factor is the delay slope against load of devices in series over that of one device, all of 3 fins, from transient benches with a 5 ps input at 0.72 and 46.08 fF. The square-law value integrates the same step discharge on the fitted law, where a stack of N equal devices with λ = 0 gives exactly N.\n")?;
+    writeln!(text, "| device | one device (ps/fF) | 2 in series | 2, square law | 3 in series | 3, square law |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for fit in fits {
+        for polarity in [Polarity::N, Polarity::P] {
+            let d = fit.device(polarity);
+            let find = |height: u32| d.stack.iter().find(|s| s.height == height).with_context(|| format!("{}: no stack of {height}", d.device));
+            let (one, two, three) = (find(1)?, find(2)?, find(3)?);
+            writeln!(
+                text,
+                "| {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} |",
+                d.device, one.slope_ps_per_ff, two.measured, two.square_law, three.measured, three.square_law
+            )?;
+        }
+    }
+
+    // inverter figures at unseen sizes
+    writeln!(text, "\n## Inverter figures\n")?;
+    writeln!(text, "The law's V_M, V_IL and V_IH come from current balance of the fitted devices, with V_OL and V_OH read at the rails. ngspice's come from the DC transfer curve of the kit's inverter with its extracted parasitics and the output unloaded, read the same way. The delay is `0.69 · Req / fins · (CL + Cp)`, with Cp per fin fitted on INVx1 at 0.72 and 5.76 fF. `prinvo devices --check` holds every published flavour to {FIGURE_LIMIT_PCT} % on INVx2, INVx4 and INVx8 at 1.3, 9.1 and 31 fF per unit of drive, which the fit never saw.\n")?;
+    writeln!(text, "| flavour | status | V_M, law (mV) | V_M, ngspice INVx1 (mV) | Cp fall / rise (fF per fin) | worst unseen figure |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for (fit, measured) in fits.iter().zip(&study.measured) {
+        let worst = inverters::worst(&fit.figures.unseen)
+            .map(|e| format!("{} of INVx{} {:+.2} %", e.figure, e.size, e.error_pct))
+            .unwrap_or_else(|| "none".into());
+        writeln!(
+            text,
+            "| {} | {} | {:.1} | {:.1} | {:.4} / {:.4} | {worst} |",
+            fit.flavour,
+            if fit.published { "published" } else { "unpublished" },
+            fit.figures.statics.vm * 1e3,
+            measured.training.statics.vm * 1e3,
+            fit.figures.delays.cp_fall_ff_per_fin,
+            fit.figures.delays.cp_rise_ff_per_fin
+        )?;
+    }
+    writeln!(text, "\n| flavour | inverter | load | figure | model | ngspice | error (%) | |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    for fit in fits {
+        for error in fit.figures.training.iter().chain(&fit.figures.unseen) {
+            figure_row(&mut text, &fit.flavour, error)?;
+        }
+    }
+
+    // measured static levels
+    writeln!(text, "\n## Measured transfer curves\n")?;
+    writeln!(text, "Each DC sweep is run at two steps, and the figures are those of the finer one. The shift is the larger move of V_IL or V_IH between them, which must stay under 0.1 mV.\n")?;
+    writeln!(text, "| flavour | inverter | V_M (mV) | V_IL (mV) | V_IH (mV) | V_OL (mV) | V_OH (mV) | NM_L (mV) | NM_H (mV) | gain at V_M | shift (mV) |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
+    for measured in &study.measured {
+        for inverter in std::iter::once(&measured.training).chain(&measured.unseen) {
+            let s = &inverter.statics;
+            writeln!(
+                text,
+                "| {} | INVx{} | {:.2} | {:.2} | {:.2} | {:.3} | {:.3} | {:.2} | {:.2} | {:.2} | {:.4} |",
+                measured.flavour,
+                inverter.size,
+                s.vm * 1e3,
+                s.vil * 1e3,
+                s.vih * 1e3,
+                s.vol * 1e3,
+                s.voh * 1e3,
+                s.nm_l * 1e3,
+                s.nm_h * 1e3,
+                s.gain,
+                inverter.halving_shift_v * 1e3
+            )?;
+        }
+    }
+
+    // level-1 playback
+    writeln!(text, "\n## Level-1 playback\n")?;
+    writeln!(text, "Each published flavour's laws are written as an ngspice level-1 card (`build/devices/tt/FLAVOUR.lvl1.sp`) and played back in an inverter of 3 fins a side. V_M and every delay must lie within 1 % of a numerical integration of the same square law under the same ramp and load, which catches a factor of 2 in the K convention. An unpublished flavour has no card.\n")?;
+    writeln!(text, "| flavour | V_M, ngspice (V) | V_M, integrated (V) | worst delay error (%) | at ramp (ps) | at C (fF) |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for fit in fits {
+        match &fit.playback {
+            Some(playback) => {
+                let worst = playback.worst_delay_error();
+                writeln!(
+                    text,
+                    "| {} | {:.5} | {:.5} | {:+.4} | {} | {} |",
+                    fit.flavour, playback.vm_spice, playback.vm_integrated, worst.0, worst.1, worst.2
+                )?;
+            }
+            None => writeln!(text, "| {} | not written | | | | |", fit.flavour)?,
+        }
+    }
+
+    // five figures of the playback at the unseen points
+    writeln!(text, "\n### Playback at the unseen inverters\n")?;
+    writeln!(text, "The level-1 inverter has the fins of INVx1. A square-law inverter of N times the fins driving N times the load has the same delays, so each unseen inverter and load is played back at `(CL + Cp) / N` with the Cp of the edge and the 6.25 ps ramp of a 5 ps input. The playback's static figures do not change with size. Each error is against the kit inverter in ngspice.\n")?;
+    writeln!(text, "| flavour | V_M (mV) | NM_L (mV) | NM_H (mV) | V_M error (%) against INVx2, 4, 8 | NM_L error (%) | NM_H error (%) |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|")?;
+    for (fit, measured) in fits.iter().zip(&study.measured) {
+        let Some(playback) = &fit.playback else { continue };
+        let nm_l = playback.vil_spice - playback.vol_spice;
+        let nm_h = playback.voh_spice - playback.vih_spice;
+        let list = |value: f64, pick: &dyn Fn(&DirectInverter) -> f64| {
+            measured.unseen.iter().map(|i| format!("{:+.2}", percent(value, pick(i)))).collect::<Vec<_>>().join(", ")
+        };
+        writeln!(
+            text,
+            "| {} | {:.2} | {:.2} | {:.2} | {} | {} | {} |",
+            fit.flavour,
+            playback.vm_spice * 1e3,
+            nm_l * 1e3,
+            nm_h * 1e3,
+            list(playback.vm_spice, &|i| i.statics.vm),
+            list(nm_l, &|i| i.statics.nm_l),
+            list(nm_h, &|i| i.statics.nm_h)
+        )?;
+    }
+    writeln!(text, "\n| flavour | inverter | CL (fF) | tpHL, playback (ps) | tpHL, ngspice (ps) | error (%) | tpLH, playback (ps) | tpLH, ngspice (ps) | error (%) |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+    for (fit, measured) in fits.iter().zip(&study.measured) {
+        let Some(playback) = &fit.playback else { continue };
+        let unseen_points = &playback.points[PLAYBACK_POINTS.len()..];
+        let mut pairs = unseen_points.chunks(2);
+        for inverter in &measured.unseen {
+            for point in &inverter.delays {
+                let pair = pairs.next().context("playback holds fewer unseen points than the inverters")?;
+                let (fall, rise) = (pair[0].tphl_spice, pair[1].tplh_spice);
+                writeln!(
+                    text,
+                    "| {} | INVx{} | {:.2} | {fall:.2} | {:.2} | {:+.2} | {rise:.2} | {:.2} | {:+.2} |",
+                    fit.flavour,
+                    inverter.size,
+                    point.c_ff,
+                    point.tphl_ps,
+                    percent(fall, point.tphl_ps),
+                    point.tplh_ps,
+                    percent(rise, point.tplh_ps)
+                )?;
+            }
+        }
+    }
+
+    // textbook estimates
+    writeln!(text, "\n## Textbook estimates\n")?;
+    writeln!(text, "These closed forms are reported and not gated. Each uses the fitted law and the load `CL + Cp`. The error against ngspice is in parentheses, in percent. The model column is the gated prediction, and the next one adds the textbook correction `sqrt(t_step² + (t_r/2)²)` for the input ramp (t_r is the full 6.25 ps ramp of the 5 ps input). The rise and fall time is the saturation and linear split of the square-law discharge for a step input, derived in `doc/derivations.md`.\n")?;
+    writeln!(text, "| flavour | inverter | CL (fF) | output | ngspice delay (ps) | 0.69 Req (CL + Cp) | with ramp correction | CL VDD / (2 Ion) | average current | ngspice 10-90 % (ps) | rise or fall time |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
+    for (fit, measured) in fits.iter().zip(&study.measured) {
+        for inverter in std::iter::once(&measured.training).chain(&measured.unseen) {
+            estimates(&mut text, fit, inverter)?;
+        }
+    }
+    Ok(text)
+}

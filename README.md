@@ -2,16 +2,18 @@
 
 Prinvo is a Rust program that measures ASAP7 standard cells in ngspice, fits first-order CMOS models to the measurements and writes NLDM Liberty from the fitted models. It shows how far the textbook models carry on a 7 nm FinFET kit.
 
-The n and p devices of each flavour (R, L and SL) are fitted with a square law (K and Vth) and an equivalent resistance Req averaged over Vds from VDD to VDD/2. A cell arc is then modelled from the device fit alone, with C the output load and Cp a fitted parasitic load:
+The n and p devices of each flavour (R, L and SL) are fitted with a square law (K, Vth and λ per fin, with K pinned to the simulated on-current) and an equivalent resistance Req averaged over Vds from VDD to VDD/2 with the device held in saturation. A cell arc is then modelled from the device fit alone, with C the output load and Cp a fitted parasitic load:
 
     delay      = ln 2 · R · (C + Cp) + slope term
     transition = T · R · (C + Cp) + slope term
 
-R is the averaged Req divided by the fins of the switching devices, and T is a transition factor measured per flavour and polarity on INVx1. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with two coefficients per table. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
+R is the saturated Req divided by the fins of the switching devices, and T is a transition factor measured per flavour and polarity on INVx1. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with two coefficients per table. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
 
 Two libraries are written for each flavour and corner. The model library holds the fitted model evaluated on the cell's grid, and the direct library holds the measured tables on the same grid. The direct library separates the error of the model from the error of NLDM timing itself. Both grids are fixed per cell in `cells.toml`. The numbers in both libraries come from the project's ngspice runs, and no table of a shipped library is copied.
 
-The tt corner is built, and the cell table holds INVx1 in all three flavours. Its model meets the accuracy gate in R only. In L and SL the averaged Req of the fitted square law lies 9 % and 18 % above the transient Req, so those flavours are left out of the model library by `cells.toml` and stand in `signoff/pending` with their measured error, while their direct libraries are written. `reports/inverter.md` gives the fitted parameters and every error. The other cells, the FF and SS corners, the path study and the remaining planted faults stand in `signoff/pending` until they are built.
+The procedure that sets Vth and λ is chosen on INVx1 by a fixed rule among three candidates, and the fitted law is then judged on INVx2, INVx4 and INVx8 of the kit at loads the fit never saw. It must predict V_M, both noise margins and both inverter delays within 5 % of ngspice. R and L meet this. SL misses NM_H by up to 5.9 %, so its law is not published as a level-1 card and stands in `signoff/pending`. `reports/devices.md` gives every candidate, every figure and its error.
+
+The tt corner is built, and the libraries hold INVx1 in all three flavours. Its model meets the accuracy gate in R only. In L and SL the slope term misses at slow inputs, so those flavours are left out of the model library by `cells.toml` and stand in `signoff/pending` with their measured error, while their direct libraries are written. `reports/inverter.md` gives the arc models and every error. The other cells, the FF and SS corners, the path study and the remaining planted faults stand in `signoff/pending` until they are built.
 
 ## Requirements
 
@@ -42,15 +44,15 @@ The main job builds the program and runs all steps on the CI cell set:
 
 | command | reads | writes |
 |---|---|---|
-| `prinvo devices [--check]` | kit models and INVx1 netlists, `decks/` | `build/devices/tt/FLAVOUR.toml`, `build/devices/tt/FLAVOUR.lvl1.sp` |
+| `prinvo devices [--check]` | kit models, the INVx1, INVx2, INVx4 and INVx8 netlists, `decks/` | `build/devices/tt/FLAVOUR.toml`, `build/devices/tt/FLAVOUR.lvl1.sp` (published flavours), `build/devices/tt/inverters.json` |
 | `prinvo sweep --cells SEL` | kit netlists, `cells.toml`, `decks/` | `build/measure/tt/CELL.json`, `build/cache/` |
 | `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF | `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv` |
 | `prinvo check --cells SEL` | `build/lib/`, `cells.toml`, `signoff/pending` | exit status, with each miss named |
-| `prinvo report` | device fits, `build/lib/forms.csv`, `build/lib/errors.csv` | `reports/inverter.md`, `reports/histograms/*.svg` |
+| `prinvo report` | device fits, `build/devices/tt/inverters.json`, `build/lib/forms.csv`, `build/lib/errors.csv` | `reports/devices.md`, `reports/inverter.md`, `reports/histograms/*.svg` |
 
 `SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them).
 
-`prinvo devices` also measures stack factors of two and three devices in series and writes each flavour's laws as a level-1 card (`build/devices/tt/FLAVOUR.lvl1.sp`), which it plays back in an inverter. With `--check`, it fails when a fitted on-current is more than 0.5 % from the simulated one, or when the playback's V_M or a delay is more than 1 % from a numerical integration of the same law. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless each unseen point of each arc in the model library is within 5 % or 2 ps of ngspice (whichever is larger), bilinear interpolation on the fixed grid stays within 1 % of the model, and every cell left out of the model library is named in `signoff/pending`.
+`prinvo devices` sweeps one device of each flavour and polarity at 1, 2 and 3 fins, fits the square law by each candidate procedure, measures the kit's inverters (a DC transfer curve with the output unloaded and delays with a 5 ps input) and keeps the procedure that the rule chooses. It also measures stack factors of two and three devices in series and writes each published flavour's laws as a level-1 card, which it plays back in an inverter. With `--check`, it fails when a fitted on-current is more than 0.5 % from the simulated one, when the playback's V_M or a delay is more than 1 % from a numerical integration of the same law, or when a published flavour misses V_M, NM_L, NM_H, tpHL or tpLH by more than 5 % at an unseen inverter or load. A flavour listed under `unpublished_device` in `cells.toml` must miss and must stand in `signoff/pending`. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless each unseen point of each arc in the model library is within 5 % or 2 ps of ngspice (whichever is larger), bilinear interpolation on the fixed grid stays within 1 % of the model, and every cell left out of the model library is named in `signoff/pending`.
 
 Measurements are cached in `build/cache/`. The key is the SHA-256 of the rendered deck, the text of the cell's own subcircuits, the model file, the simulator options and the ngspice version line. Nothing from a fit enters a deck, and a changed fit reuses the measurements. A failed job is never cached.
 
