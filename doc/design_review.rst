@@ -30,8 +30,8 @@ Before design work, the plan went to reviewers who had only the requirements and
    * - DR-4
      - The square root of Id has no straight part on these devices, so K and Vth move with the fit window (R flavour K per fin 363/310 µA/V² on 0.3 to 0.7 V against 250/252 µA/V² on 0.5 to 0.7 V). Req from the fit moved from 21 % below to 2 % above the transient figure.
      - high
-     - A fixed window of Vgs from VDD/2 to VDD at \|Vds\| = VDD, with the fit passing through the simulated on-current.
-     - Unit tests in ``src/device/fit.rs`` (the window with one point more and one less at each end, a device with a negative threshold recovered with its on-current exact) and ``prinvo devices --check`` (fitted on-current within 0.5 %).
+     - K is pinned to the simulated on-current in every procedure, and Req is the saturated average of the law. Three candidate procedures for Vth and λ are compared on INVx1 by a rule fixed in the code (the smallest worst error over V_M, NM_L, NM_H, tpHL and tpLH in every flavour), and the chosen one is judged on INVx2, INVx4 and INVx8.
+     - Unit tests in ``src/device/procedure.rs`` (each window with one sample more and one less at each end, a known law recovered) and ``src/device/fit.rs`` (the saturated Req against its closed form and a Simpson integral), ``rule_in_both_orders`` in ``src/flow/inverters.rs``, and ``prinvo devices --check`` (on-current within 0.5 %, five figures within 5 % at unseen inverters). ``reports/devices.md`` lists every candidate.
    * - DR-5
      - The planted Kp and Kn swap, rebuilt with ``prinvo library`` alone, reads the clean fit and never runs the patched code. With Kn/Kp between 0.93 and 1.17, R moves only 0 to 7 % even when the swap does run.
      - high
