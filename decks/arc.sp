@@ -42,7 +42,8 @@ foreach k {{INDICES}}
   meas tran q2 integ i(Vin) from=$&edge_now to=$&end_now
   meas tran v1 find v(out) at=$&edge_now
   meas tran v2 find v(out) at=$&end_now
-  echo "RES k=$k d1=$&d1 t1=$&t1 d2=$&d2 t2=$&t2 q1=$&q1 q2=$&q2 v1=$&v1 v2=$&v2"
+  let time_points = length(time)
+  echo "RES k=$k d1=$&d1 t1=$&t1 d2=$&d2 t2=$&t2 q1=$&q1 q2=$&q2 v1=$&v1 v2=$&v2 time_points=$&time_points"
   destroy all
 end
 .endc

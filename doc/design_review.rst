@@ -36,12 +36,12 @@ Before design work, the plan went to reviewers who had only the requirements and
      - The planted Kp and Kn swap, rebuilt with ``prinvo library`` alone, reads the clean fit and never runs the patched code. With Kn/Kp between 0.93 and 1.17, R moves only 0 to 7 % even when the swap does run.
      - high
      - The fault is rebuilt with ``cargo build``, ``prinvo devices``, ``prinvo sweep`` (all from the cache) and ``prinvo library``, and caught by the on-current check of ``prinvo devices --check``, which reads the written law.
-     - ``tests/fault_builds.rs`` (the build exits 0 on a copy and the check fails), the faults check of ``signoff run ... -D library=model``, and ``reports/kp_kn_shift.md`` (the INVx1 delay tables move 21 to 39 %; the XOR2 shift waits for XOR2xp5).
+     - The faults check of ``signoff run signoff/prinvo.toml -D library=model``, which builds the fault in a copy (a build that stops counts as no catch) and expects ``prinvo devices --check`` to fail, and ``reports/kp_kn_shift.md`` (the XOR2 shift waits for XOR2xp5). The project's tests no longer rebuild the faults themselves (DR-13).
    * - DR-6
      - CL read in pF, planted in the deck rendering, left the simulation window sized for fF. INVx1 at 46.08 "pF" needs about 157 ns and got 7 ns after two doublings, every measure failed and the build crashed, which does not count as a catch.
      - high
      - One function (``load_farads`` in ``src/spice/deck.rs``) feeds both the deck and the window, and the fault is planted there.
-     - ``tests/fault_builds.rs`` (the fault's build exits 0 on a copy) and the faults check of ``signoff run signoff/prinvo.toml -D library=direct``.
+     - The faults check of ``signoff run signoff/prinvo.toml -D library=direct``, which builds the fault in a copy and counts a build that stops as no catch.
    * - DR-7
      - With all faults in one configuration, the direct run planted a model fault (the Kp and Kn swap), which cannot change a measured table, and its faults check failed on a clean tree.
      - high
@@ -112,3 +112,18 @@ Before design work, the plan went to reviewers who had only the requirements and
      - medium
      - The grid is fixed per cell in ``cells.toml``, and ``prinvo check`` fails when the model interpolates more than 1 % off on it.
      - ``prinvo check`` and its unit tests in ``src/flow/check.rs`` (as SR-3).
+   * - DR-18
+     - The sign of the switching-threshold term was tied to the output edge. BUFx8 SL with a falling output at 320 ps has a falling input at its first stage, which crosses V_M late, so the delay gains about 5.6 ps, while the rule gave -5.6 ps, 8 to 11 ps off at an unseen centre against a 2 ps bound.
+     - high
+     - The sign follows the input edge at the first stage (``arc::model::input_rises``), and each arc takes the form chosen for that input edge.
+     - The unit tests of ``threshold_shift`` and ``input_rises`` in ``src/arc/model.rs`` (hand value at one point, and a buffer against an inverter with the same output edge). BUFx8 itself is a later step.
+   * - DR-19
+     - The term uses V_M, but the device gate allows 5 %. SL's law V_M is 2.3 % from ngspice, which moves the ln form's SL fall from 1.02 to 1.84 of the bound, and an unpublished SL law would still feed every SL table through V_M.
+     - high
+     - A DC transfer sweep of the first stage in its side state is a second V_M source, chosen on selection points that are neither training nor unseen points. An unpublished flavour takes V_M from the sweep only.
+     - ``prinvo library`` (``build/lib/forms.csv`` holds every form with each V_M source), the rule's unit test ``rule_in_both_orders`` in ``src/flow/library.rs``, the disjointness test of ``src/arc/points.rs``, and ``reports/inverter.md`` (V_M of the law and of the sweep side by side). SL chose the sweep.
+   * - DR-20
+     - SL fall transition has no form under the bound (1.15 with the power law), and the form is fixed for every SL cell.
+     - medium
+     - A transition form whose slow-input limit is the input edge over the stage's gain near V_M, with the gain from the same sweep. A table that stays over the bound leaves its cell out and is listed, and no bound is widened.
+     - ``prinvo check`` on INVx1 SL and the unit tests of the gain-limited form in ``src/arc/model.rs``. ``reports/inverter.md`` gives both transition forms per flavour.

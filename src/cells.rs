@@ -10,9 +10,17 @@ use std::path::Path;
 #[serde(deny_unknown_fields)]
 pub struct Simulation {
     pub window_kohm_per_fin: f64,
+    /// Settle window of the stack bench, in time constants of the window bound.
     pub window_time_constants: f64,
+    /// Settle window of an arc sweep whose switching path holds one device, or a stack.
+    pub window_time_constants_single: f64,
+    pub window_time_constants_stack: f64,
+    /// Time constants added for every stage of an arc past the first.
+    pub window_time_constants_per_stage: f64,
     pub step_kohm_per_fin: f64,
     pub steps_per_edge: f64,
+    /// The output edge at a slow input lasts about the full input ramp over this ratio.
+    pub ramp_to_edge_ratio: f64,
     pub internal_ff: f64,
     pub settle_fraction: f64,
     pub points_per_job: usize,
@@ -24,6 +32,14 @@ pub struct Simulation {
 pub struct Unseen {
     pub seed: u64,
     pub random_points: usize,
+}
+
+/// Selection points, on which the forms of a flavour are chosen, drawn on the cells that choose them.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Selection {
+    pub seed: u64,
+    pub points: usize,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -85,6 +101,9 @@ pub struct Cell {
     pub flavours: Option<Vec<String>>,
     #[serde(default)]
     pub model_left_out: Vec<LeftOut>,
+    /// The cell on which each flavour's slope forms and V_M source are chosen.
+    #[serde(default)]
+    pub chooses_forms: bool,
 }
 
 impl Cell {
@@ -105,6 +124,7 @@ impl Cell {
 pub struct CellTable {
     pub simulation: Simulation,
     pub unseen: Unseen,
+    pub selection: Selection,
     pub grids: BTreeMap<String, Grid>,
     #[serde(default, rename = "unpublished_device")]
     pub unpublished_devices: Vec<UnpublishedDevice>,
@@ -212,7 +232,7 @@ mod tests {
     #[test]
     fn bad_grid_fails() {
         eprintln!("cells: a falling grid is rejected");
-        let text = "[simulation]\nwindow_kohm_per_fin=1.0\nwindow_time_constants=1.0\nstep_kohm_per_fin=1.0\nsteps_per_edge=1.0\ninternal_ff=1.0\nsettle_fraction=0.01\npoints_per_job=1\nwindow_doublings=2\n[unseen]\nseed=1\nrandom_points=1\n[grids.g]\ntransitions=[2.0,1.0]\nloads=[1.0,2.0]\n[[cell]]\nname=\"X\"\nfamily=\"F\"\ninputs=[\"A\"]\noutput=\"Y\"\nfunction=\"!A\"\ngrid=\"g\"\nfins=1\nsets=[]\narcs=[]\n";
+        let text = "[simulation]\nwindow_kohm_per_fin=1.0\nwindow_time_constants=1.0\nwindow_time_constants_single=1.0\nwindow_time_constants_stack=1.0\nwindow_time_constants_per_stage=1.0\nstep_kohm_per_fin=1.0\nsteps_per_edge=1.0\nramp_to_edge_ratio=1.0\ninternal_ff=1.0\nsettle_fraction=0.01\npoints_per_job=1\nwindow_doublings=2\n[unseen]\nseed=1\nrandom_points=1\n[selection]\nseed=2\npoints=1\n[grids.g]\ntransitions=[2.0,1.0]\nloads=[1.0,2.0]\n[[cell]]\nname=\"X\"\nfamily=\"F\"\ninputs=[\"A\"]\noutput=\"Y\"\nfunction=\"!A\"\ngrid=\"g\"\nfins=1\nsets=[]\narcs=[]\n";
         assert!(CellTable::parse(text).is_err());
     }
 }

@@ -1,9 +1,9 @@
 //! ngspice jobs and time step
 
 use prinvo::arc::points::Point;
-use prinvo::cells::CellTable;
+use prinvo::cells::{Arc, CellTable, Sense};
 use prinvo::flow::conditions::Conditions;
-use prinvo::flow::sweep::{measure_points, same, Measured};
+use prinvo::flow::sweep::{measure_points, same, timing, Measured};
 use prinvo::kit::{Corner, Kit};
 use prinvo::spice::deck::render;
 use prinvo::spice::runner::{Job, Simulator};
@@ -124,24 +124,161 @@ fn step_matches_ten_times_finer_step() {
         || measure(&kit, &fine_table, fine_build.path(), &corners),
     );
 
-    let mut worst = (0.0, String::new());
+    // Gate delay and transition, and print the input charge beside them
+    let mut worst: BTreeMap<&str, (f64, String)> = BTreeMap::new();
     for (a, b) in coarse.iter().zip(&fine) {
         assert!(same(a.s_ps, b.s_ps) && same(a.c_ff, b.c_ff));
-        for (name, value, finer) in [
-            ("cell_rise", a.cell_rise, b.cell_rise),
-            ("cell_fall", a.cell_fall, b.cell_fall),
-            ("rise_transition", a.rise_transition, b.rise_transition),
-            ("fall_transition", a.fall_transition, b.fall_transition),
+        for (name, value, finer, unit) in [
+            ("cell_rise", a.cell_rise, b.cell_rise, "ps"),
+            ("cell_fall", a.cell_fall, b.cell_fall, "ps"),
+            ("rise_transition", a.rise_transition, b.rise_transition, "ps"),
+            ("fall_transition", a.fall_transition, b.fall_transition, "ps"),
+            ("charge_rise", a.charge_rise_fc, b.charge_rise_fc, "fC"),
+            ("charge_fall", a.charge_fall_fc, b.charge_fall_fc, "fC"),
         ] {
             let difference = 100.0 * (value - finer).abs() / finer;
-            let label = format!("{name} at {} ps and {} fF: {value:.4} ps against {finer:.4} ps", a.s_ps, a.c_ff);
+            let label = format!("{name} at {} ps and {} fF: {value:.4} {unit} against {finer:.4} {unit}", a.s_ps, a.c_ff);
             eprintln!("simulation: {label} ({difference:.4} %)");
             assert!(difference.is_finite(), "{label}");
-            if difference > worst.0 {
-                worst = (difference, label);
+            let entry = worst.entry(name).or_insert((-1.0, String::new()));
+            if difference > entry.0 {
+                *entry = (difference, label);
             }
         }
     }
-    eprintln!("simulation: worst difference {:.4} % ({})", worst.0, worst.1);
-    assert!(worst.0 <= 0.5, "step changes {} by {:.4} %", worst.1, worst.0);
+    for (name, (difference, label)) in &worst {
+        eprintln!("simulation: worst {name} difference {difference:.4} % ({label})");
+    }
+    for (name, (difference, label)) in &worst {
+        if !name.starts_with("charge") {
+            assert!(*difference <= 0.5, "step changes {label} by {difference:.4} %");
+        }
+    }
+}
+
+fn inverter_arc(stack_n: u32, stack_p: u32) -> Arc {
+    Arc {
+        pin: "A".into(),
+        sense: Sense::NegativeUnate,
+        stack_n,
+        stack_p,
+        side: BTreeMap::new(),
+    }
+}
+
+fn close(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
+}
+
+/// Project table with round numbers in place of the step and window bounds.
+fn round_table() -> CellTable {
+    let mut table = CellTable::read(&root().join("cells.toml")).unwrap();
+    let simulation = &mut table.simulation;
+    simulation.step_kohm_per_fin = 6.0;
+    simulation.window_kohm_per_fin = 40.0;
+    simulation.internal_ff = 0.5;
+    simulation.steps_per_edge = 40.0;
+    simulation.ramp_to_edge_ratio = 10.0;
+    simulation.window_time_constants_single = 1.5;
+    simulation.window_time_constants_stack = 3.0;
+    simulation.window_time_constants_per_stage = 2.0;
+    table
+}
+
+#[test]
+fn step_follows_longer_edge_bound() {
+    eprintln!("simulation: step from the fast time constant or the ramp, whichever is longer, on both sides of the crossing");
+    let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
+    let conditions = Conditions::read(&kit, &Corner::tt()).unwrap_or_else(|error| panic!("{error:#}"));
+    let table = round_table();
+    let arc = inverter_arc(1, 1);
+
+    // Place loads on both sides of the crossing, where 2 kohm times the total load meets the ramp bound
+    let ramp_bound = conditions.ramp_ps(320.0, true) / 10.0;
+    let crossing_ff = ramp_bound / 2.0 - 0.5;
+    for (c_ff, expected) in [
+        (0.72, ramp_bound / 40.0),
+        (46.08, 2.0 * 46.58 / 40.0),
+        (crossing_ff * 0.999, ramp_bound / 40.0),
+        (crossing_ff * 1.001, 2.0 * (crossing_ff * 1.001 + 0.5) / 40.0),
+    ] {
+        let point = Point { s_ps: 320.0, c_ff };
+        let step = timing(&table, &conditions, 3, &arc, 1, &point, 0).unwrap().step_ps;
+        eprintln!("simulation: 320 ps and {c_ff:.4} fF step {step:.5} ps, expected {expected:.5} ps");
+        assert!(close(step, expected), "{step} against {expected}");
+    }
+
+    // Check that the time constant decides at a fast input, even at the smallest load
+    let fast = timing(&table, &conditions, 3, &arc, 1, &Point { s_ps: 5.0, c_ff: 0.72 }, 0).unwrap();
+    assert!(close(fast.step_ps, 2.0 * 1.22 / 40.0), "{}", fast.step_ps);
+    assert!(close(fast.ramp_ps, conditions.ramp_ps(5.0, true)));
+}
+
+#[test]
+fn window_grows_with_stack_and_stages() {
+    eprintln!("simulation: window from the deeper stack in both orders, one addition per extra stage, doublings");
+    let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
+    let conditions = Conditions::read(&kit, &Corner::tt()).unwrap_or_else(|error| panic!("{error:#}"));
+    let table = round_table();
+    let point = Point { s_ps: 20.0, c_ff: 5.76 };
+
+    // Compare with 40 kohm a fin over 3 fins times 6.26 fF
+    let constant_ps = 40.0 / 3.0 * 6.26;
+    for (stack_n, stack_p, stages, doublings, constants) in [
+        (1, 1, 1, 0, 1.5),
+        (2, 1, 1, 0, 3.0),
+        (1, 2, 1, 0, 3.0),
+        (3, 1, 1, 0, 3.0),
+        (1, 1, 2, 0, 3.5),
+        (2, 1, 3, 0, 7.0),
+        (1, 1, 1, 1, 3.0),
+        (1, 2, 1, 2, 12.0),
+    ] {
+        let arc = inverter_arc(stack_n, stack_p);
+        let window = timing(&table, &conditions, 3, &arc, stages, &point, doublings).unwrap().window_ps;
+        eprintln!(
+            "simulation: stacks {stack_n}/{stack_p}, {stages} stages, {doublings} doublings: window {window:.3} ps"
+        );
+        assert!(close(window, constants * constant_ps), "{window} against {}", constants * constant_ps);
+    }
+}
+
+#[test]
+fn garbled_bounds_fail() {
+    eprintln!("simulation: zero, negative and missing step and window bounds fail with their name");
+    let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
+    let conditions = Conditions::read(&kit, &Corner::tt()).unwrap_or_else(|error| panic!("{error:#}"));
+    let point = Point { s_ps: 20.0, c_ff: 5.76 };
+    let fails = |table: &CellTable, fins: u32, arc: &Arc, stages: u32, expected: &str| {
+        let error = match timing(table, &conditions, fins, arc, stages, &point, 0) {
+            Ok(_) => panic!("{expected}: timing passed"),
+            Err(error) => format!("{error:#}"),
+        };
+        eprintln!("simulation: {error}");
+        assert!(error.contains(expected), "{error}");
+    };
+
+    let table = round_table();
+    fails(&table, 3, &inverter_arc(0, 0), 1, "no device on its switching path");
+    fails(&table, 3, &inverter_arc(1, 1), 0, "no stage");
+    fails(&table, 0, &inverter_arc(1, 1), 1, "0 fins");
+    let mut zero_steps = round_table();
+    zero_steps.simulation.steps_per_edge = 0.0;
+    fails(&zero_steps, 3, &inverter_arc(1, 1), 1, "steps_per_edge");
+    let mut no_ratio = round_table();
+    no_ratio.simulation.ramp_to_edge_ratio = f64::NAN;
+    fails(&no_ratio, 3, &inverter_arc(1, 1), 1, "ramp_to_edge_ratio");
+    let mut negative_stage = round_table();
+    negative_stage.simulation.window_time_constants_per_stage = -0.5;
+    fails(&negative_stage, 3, &inverter_arc(1, 1), 2, "window_time_constants_per_stage");
+    let mut negative_internal = round_table();
+    negative_internal.simulation.internal_ff = -0.1;
+    fails(&negative_internal, 3, &inverter_arc(1, 1), 1, "internal_ff");
+
+    // Drop the stack window from the table, which must then fail to parse
+    let text = std::fs::read_to_string(root().join("cells.toml")).unwrap();
+    let missing: String = text.lines().filter(|l| !l.starts_with("window_time_constants_stack")).collect::<Vec<_>>().join("\n");
+    let error = format!("{:#}", CellTable::parse(&missing).unwrap_err());
+    eprintln!("simulation: {error}");
+    assert!(error.contains("window_time_constants_stack"), "{error}");
 }

@@ -12,6 +12,10 @@ const CP_RANGE: (f64, f64) = (0.0, 10.0);
 const K1_RANGE: (f64, f64) = (1e-3, 1e2);
 const K2_RANGE: (f64, f64) = (1e-3, 1e2);
 
+/// k2 of the gain-limited form stays below 1/2, so its power-law part grows slower than s and the
+/// slow-input limit is s/G.
+const GAIN_K2_RANGE: (f64, f64) = (1e-3, 0.45);
+
 /// Fixed starting values of the fit.
 const CP_STARTS: [f64; 1] = [1.0];
 const K1_STARTS: [f64; 2] = [0.3, 1.0];
@@ -24,6 +28,11 @@ const RESTARTS: usize = 4;
 /// Simplex size of every run, in the reparametrised coordinates (rad).
 const SIMPLEX_STEP: f64 = 0.3;
 
+/// A start has settled when a restart lowers its sum of squared relative errors by no more than
+/// this share of the sum plus this floor.
+const SETTLE_RELATIVE: f64 = 1e-9;
+const SETTLE_FLOOR: f64 = 1e-16;
+
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub enum DelayForm {
     /// ln2·τ + k1·s·τ/(τ + k2·s)
@@ -32,6 +41,8 @@ pub enum DelayForm {
     PowerLaw,
     /// ln2·τ + k1·s·sqrt(τ/(τ + k2·s))
     RootSaturating,
+    /// ln2·τ + k1·τ·ln(1 + k2·s/τ)
+    Logarithmic,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -42,6 +53,10 @@ pub enum TransitionForm {
     Saturating,
     /// hypot(T·τ, k1·s) + k2·s
     Hypot,
+    /// T·τ·(1 + (k1·s/τ)^2)^k2 + s/G. A fast input gives T·τ. A slow input makes the output
+    /// follow the DC transfer curve, which takes s/G, while the output's own slewing (the power-law
+    /// part, k2 below 1/2) grows slower than s and adds to it.
+    GainLimited,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -56,6 +71,7 @@ impl Table {
             Table::Delay(DelayForm::Saturating),
             Table::Delay(DelayForm::PowerLaw),
             Table::Delay(DelayForm::RootSaturating),
+            Table::Delay(DelayForm::Logarithmic),
         ]
     }
 
@@ -64,6 +80,7 @@ impl Table {
             Table::Transition(TransitionForm::PowerLaw),
             Table::Transition(TransitionForm::Saturating),
             Table::Transition(TransitionForm::Hypot),
+            Table::Transition(TransitionForm::GainLimited),
         ]
     }
 
@@ -72,15 +89,74 @@ impl Table {
             Table::Delay(DelayForm::Saturating) => "delay-saturating",
             Table::Delay(DelayForm::PowerLaw) => "delay-power-law",
             Table::Delay(DelayForm::RootSaturating) => "delay-root-saturating",
+            Table::Delay(DelayForm::Logarithmic) => "delay-logarithmic",
             Table::Transition(TransitionForm::PowerLaw) => "transition-power-law",
             Table::Transition(TransitionForm::Saturating) => "transition-saturating",
             Table::Transition(TransitionForm::Hypot) => "transition-hypot",
+            Table::Transition(TransitionForm::GainLimited) => "transition-gain-limited",
         }
     }
 
-    fn uses_t_factor(&self) -> bool {
-        matches!(self, Table::Transition(_))
+    fn is_delay(&self) -> bool {
+        matches!(self, Table::Delay(_))
     }
+
+    fn uses_gain(&self) -> bool {
+        matches!(self, Table::Transition(TransitionForm::GainLimited))
+    }
+
+    fn k_ranges(&self) -> [(f64, f64); 2] {
+        if self.uses_gain() {
+            [K1_RANGE, GAIN_K2_RANGE]
+        } else {
+            [K1_RANGE, K2_RANGE]
+        }
+    }
+}
+
+/// Delay added per ps of input transition because the stage switches at its own V_M rather than
+/// at VDD/2. `ramp_per_transition` is the full input ramp over the slew span (1/0.8 for 10 to 90 %).
+pub fn threshold_shift(
+    vm: f64,
+    vdd: f64,
+    input_rising: bool,
+    ramp_per_transition: f64,
+) -> Result<f64> {
+    ensure!(
+        vdd.is_finite() && vdd > 0.0,
+        "threshold shift: VDD is {vdd} V, expected a positive finite value"
+    );
+    ensure!(
+        vm.is_finite() && vm > 0.0 && vm < vdd,
+        "threshold shift: V_M is {vm} V, expected a value between 0 and VDD ({vdd} V)"
+    );
+    ensure!(
+        ramp_per_transition.is_finite() && ramp_per_transition >= 1.0,
+        "threshold shift: ramp per transition is {ramp_per_transition}, expected at least 1"
+    );
+
+    let offset = vm / vdd - 0.5;
+    let sign = if input_rising { 1.0 } else { -1.0 };
+    Ok(sign * offset * ramp_per_transition)
+}
+
+/// Input edge of a single-stage arc, from its output edge and unateness. A multi-stage arc passes
+/// the input edge of its first stage to `threshold_shift` instead.
+pub fn input_rises(output_rises: bool, negative_unate: bool) -> bool {
+    output_rises != negative_unate
+}
+
+/// Parts of an arc model taken from the device level, never fitted.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Fixed {
+    /// Output resistance (kΩ)
+    pub r_kohm: f64,
+    /// Transition factor
+    pub t_factor: f64,
+    /// Threshold shift of a delay table (ps per ps of input transition), zero without the term
+    pub shift: f64,
+    /// Small-signal gain of the stage at V_M, needed by the gain-limited form only
+    pub gain: Option<f64>,
 }
 
 /// Arc model with τ = R·(C + Cp). R in kΩ, C and Cp in fF, values in ps.
@@ -89,6 +165,9 @@ pub struct ArcModel {
     pub table: Table,
     pub r_kohm: f64,
     pub t_factor: f64,
+    /// Added to a delay as shift·s. Zero on every transition table.
+    pub shift: f64,
+    pub gain: Option<f64>,
     pub cp_ff: f64,
     pub k1: f64,
     pub k2: f64,
@@ -96,11 +175,13 @@ pub struct ArcModel {
 
 impl ArcModel {
     /// Delay or output transition in ps for input transition `s_ps` and load `c_ff`.
+    ///
+    /// The gain-limited form gives NaN when the model holds no gain.
     pub fn eval(&self, s_ps: f64, c_ff: f64) -> f64 {
         let tau = self.r_kohm * (c_ff + self.cp_ff);
         let s = s_ps;
         let (k1, k2) = (self.k1, self.k2);
-        match self.table {
+        let value = match self.table {
             Table::Delay(DelayForm::Saturating) => LN_2 * tau + k1 * s * tau / (tau + k2 * s),
             Table::Delay(DelayForm::PowerLaw) => {
                 LN_2 * tau * (1.0 + (k1 * s / tau).powi(2)).powf(k2)
@@ -108,6 +189,7 @@ impl ArcModel {
             Table::Delay(DelayForm::RootSaturating) => {
                 LN_2 * tau + k1 * s * (tau / (tau + k2 * s)).sqrt()
             }
+            Table::Delay(DelayForm::Logarithmic) => LN_2 * tau + k1 * tau * (k2 * s / tau).ln_1p(),
             Table::Transition(TransitionForm::PowerLaw) => {
                 self.t_factor * tau * (1.0 + (k1 * s / tau).powi(2)).powf(k2)
             }
@@ -117,7 +199,14 @@ impl ArcModel {
             Table::Transition(TransitionForm::Hypot) => {
                 (self.t_factor * tau).hypot(k1 * s) + k2 * s
             }
-        }
+            Table::Transition(TransitionForm::GainLimited) => match self.gain {
+                Some(gain) => {
+                    self.t_factor * tau * (1.0 + (k1 * s / tau).powi(2)).powf(k2) + s / gain
+                }
+                None => f64::NAN,
+            },
+        };
+        value + self.shift * s
     }
 
     pub fn describe(&self) -> String {
@@ -125,11 +214,17 @@ impl ArcModel {
             Table::Delay(DelayForm::Saturating) => "ln2·τ + k1·s·τ/(τ + k2·s)",
             Table::Delay(DelayForm::PowerLaw) => "ln2·τ·(1 + (k1·s/τ)^2)^k2",
             Table::Delay(DelayForm::RootSaturating) => "ln2·τ + k1·s·sqrt(τ/(τ + k2·s))",
+            Table::Delay(DelayForm::Logarithmic) => "ln2·τ + k1·τ·ln(1 + k2·s/τ)",
             Table::Transition(TransitionForm::PowerLaw) => "T·τ·(1 + (k1·s/τ)^2)^k2",
             Table::Transition(TransitionForm::Saturating) => "T·τ + k1·s·τ/(τ + k2·s)",
             Table::Transition(TransitionForm::Hypot) => "hypot(T·τ, k1·s) + k2·s",
+            Table::Transition(TransitionForm::GainLimited) => "T·τ·(1 + (k1·s/τ)^2)^k2 + s/G",
         };
-        formula.to_string()
+        if self.shift != 0.0 {
+            format!("{formula} + m·s (m = {:.5})", self.shift)
+        } else {
+            formula.to_string()
+        }
     }
 }
 
@@ -141,30 +236,23 @@ pub struct Sample {
     pub value_ps: f64,
 }
 
-/// Fit Cp, k1 and k2 of `table` to the samples with R and T held fixed.
+/// Fit Cp, k1 and k2 of `table` to the samples with the device parts held fixed.
 ///
 /// The sum of squared relative errors is minimised from a fixed set of starts, and equal sums are
 /// broken by the smaller maximum relative error.
-pub fn fit(table: Table, r_kohm: f64, t_factor: f64, samples: &[Sample]) -> Result<ArcModel> {
-    ensure!(!samples.is_empty(), "{}: no samples to fit", table.label());
-    ensure!(
-        r_kohm.is_finite() && r_kohm > 0.0,
-        "{}: R is {r_kohm} kΩ, expected a positive finite value",
-        table.label()
-    );
-    if table.uses_t_factor() {
-        ensure!(
-            t_factor.is_finite() && t_factor > 0.0,
-            "{}: T is {t_factor}, expected a positive finite value",
-            table.label()
-        );
-    } else {
-        ensure!(
-            t_factor.is_finite(),
-            "{}: T is not finite ({t_factor})",
-            table.label()
-        );
-    }
+pub fn fit(table: Table, fixed: Fixed, samples: &[Sample]) -> Result<ArcModel> {
+    fit_with_restarts(table, fixed, samples, RESTARTS)
+}
+
+fn fit_with_restarts(
+    table: Table,
+    fixed: Fixed,
+    samples: &[Sample],
+    restarts: usize,
+) -> Result<ArcModel> {
+    let label = table.label();
+    ensure!(!samples.is_empty(), "{label}: no samples to fit");
+    check_fixed(table, &fixed)?;
     for (i, sample) in samples.iter().enumerate() {
         let valid = sample.s_ps.is_finite()
             && sample.s_ps >= 0.0
@@ -173,17 +261,20 @@ pub fn fit(table: Table, r_kohm: f64, t_factor: f64, samples: &[Sample]) -> Resu
             && sample.value_ps.is_finite()
             && sample.value_ps > 0.0;
         if !valid {
-            bail!("{}: sample {i} is out of range: {sample:?}", table.label());
+            bail!("{label}: sample {i} is out of range: {sample:?}");
         }
     }
 
+    let [k1_range, k2_range] = table.k_ranges();
     let model_at = |u: &[f64]| ArcModel {
         table,
-        r_kohm,
-        t_factor,
+        r_kohm: fixed.r_kohm,
+        t_factor: fixed.t_factor,
+        shift: fixed.shift,
+        gain: fixed.gain,
         cp_ff: bounded(u[0], CP_RANGE),
-        k1: log_bounded(u[1], K1_RANGE),
-        k2: log_bounded(u[2], K2_RANGE),
+        k1: log_bounded(u[1], k1_range),
+        k2: log_bounded(u[2], k2_range),
     };
     let squared_error = |u: &[f64]| {
         let model = model_at(u);
@@ -193,21 +284,22 @@ pub fn fit(table: Table, r_kohm: f64, t_factor: f64, samples: &[Sample]) -> Resu
             .sum::<f64>()
     };
 
-    // Run every start, restarting each from its own result
-    let mut best: Option<(f64, f64, ArcModel)> = None;
+    // Run every start, restarting each from its own result until a restart gains nothing
+    let mut best: Option<(f64, f64, bool, ArcModel)> = None;
     for &cp in &CP_STARTS {
         for &k1 in &K1_STARTS {
             for &k2 in &K2_STARTS {
                 let mut point = vec![
                     unbounded(cp, CP_RANGE),
-                    log_unbounded(k1, K1_RANGE),
-                    log_unbounded(k2, K2_RANGE),
+                    log_unbounded(k1, k1_range),
+                    log_unbounded(k2, k2_range),
                 ];
                 let mut value = f64::INFINITY;
-                for _ in 0..=RESTARTS {
+                let mut settled = false;
+                for _ in 0..=restarts {
                     let (next, next_value) =
                         nelder_mead(squared_error, &point, &[SIMPLEX_STEP; 3], ITERATIONS);
-                    let settled = next_value >= value;
+                    settled = next_value >= value - (SETTLE_RELATIVE * value + SETTLE_FLOOR);
                     point = next;
                     value = next_value;
                     if settled {
@@ -222,21 +314,68 @@ pub fn fit(table: Table, r_kohm: f64, t_factor: f64, samples: &[Sample]) -> Resu
                     .fold(0.0, f64::max);
                 let better = match &best {
                     None => true,
-                    Some((best_value, best_largest, _)) => {
+                    Some((best_value, best_largest, _, _)) => {
                         value < *best_value || (value == *best_value && largest < *best_largest)
                     }
                 };
                 if value.is_finite() && better {
-                    best = Some((value, largest, model));
+                    best = Some((value, largest, settled, model));
                 }
             }
         }
     }
 
     match best {
-        Some((_, _, model)) => Ok(model),
-        None => bail!("{}: no start gave a finite fit error", table.label()),
+        None => bail!("{label}: the model is not finite at every sample from any start"),
+        Some((value, _, false, _)) => bail!(
+            "{label}: the fit did not settle within {restarts} restarts (sum of squared relative errors {value:.3e})"
+        ),
+        Some((_, _, true, model)) => Ok(model),
     }
+}
+
+// Check the device parts against the needs of the form
+fn check_fixed(table: Table, fixed: &Fixed) -> Result<()> {
+    let label = table.label();
+    ensure!(
+        fixed.r_kohm.is_finite() && fixed.r_kohm > 0.0,
+        "{label}: R is {} kΩ, expected a positive finite value",
+        fixed.r_kohm
+    );
+    if table.is_delay() {
+        ensure!(
+            fixed.t_factor.is_finite(),
+            "{label}: T is not finite ({})",
+            fixed.t_factor
+        );
+        ensure!(
+            fixed.shift.is_finite(),
+            "{label}: threshold shift is not finite ({})",
+            fixed.shift
+        );
+    } else {
+        ensure!(
+            fixed.t_factor.is_finite() && fixed.t_factor > 0.0,
+            "{label}: T is {}, expected a positive finite value",
+            fixed.t_factor
+        );
+        ensure!(
+            fixed.shift == 0.0,
+            "{label}: a transition table takes no threshold shift, got {}",
+            fixed.shift
+        );
+    }
+    match fixed.gain {
+        Some(gain) => ensure!(
+            gain.is_finite() && gain > 1.0,
+            "{label}: stage gain is {gain}, expected a finite value above 1"
+        ),
+        None => ensure!(
+            !table.uses_gain(),
+            "{label}: the form needs the stage gain at V_M"
+        ),
+    }
+    Ok(())
 }
 
 fn relative_error(model: &ArcModel, sample: &Sample) -> f64 {
@@ -270,22 +409,38 @@ mod tests {
     const TRANSITIONS: [f64; 7] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0];
     const LOADS: [f64; 7] = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08];
 
+    /// Ramp over the 10 to 90 % transition.
+    const RAMP: f64 = 1.0 / 0.8;
+
     fn known(table: Table) -> ArcModel {
         let (cp_ff, k1, k2) = match table {
             Table::Delay(DelayForm::Saturating) => (1.2, 0.35, 0.8),
             Table::Delay(DelayForm::PowerLaw) => (0.9, 0.9, 0.45),
             Table::Delay(DelayForm::RootSaturating) => (1.6, 0.3, 1.5),
+            Table::Delay(DelayForm::Logarithmic) => (0.5, 0.9, 0.35),
             Table::Transition(TransitionForm::PowerLaw) => (1.1, 0.6, 0.4),
             Table::Transition(TransitionForm::Saturating) => (0.7, 0.5, 0.7),
             Table::Transition(TransitionForm::Hypot) => (1.4, 0.45, 0.05),
+            Table::Transition(TransitionForm::GainLimited) => (0.3, 0.3, 0.3),
         };
         ArcModel {
             table,
             r_kohm: 1.8,
             t_factor: 2.1,
+            shift: 0.0,
+            gain: Some(16.9),
             cp_ff,
             k1,
             k2,
+        }
+    }
+
+    fn fixed_of(model: &ArcModel) -> Fixed {
+        Fixed {
+            r_kohm: model.r_kohm,
+            t_factor: model.t_factor,
+            shift: model.shift,
+            gain: model.gain,
         }
     }
 
@@ -301,34 +456,68 @@ mod tests {
             .collect()
     }
 
+    fn refit(truth: &ArcModel) -> ArcModel {
+        let samples = samples_of(truth);
+        let fitted = fit(truth.table, fixed_of(truth), &samples).unwrap();
+        let largest = samples
+            .iter()
+            .map(|sample| relative_error(&fitted, sample).abs())
+            .fold(0.0, f64::max);
+        eprintln!(
+            "arc fit: {} shift {} Cp {:.4} k1 {:.4} k2 {:.4}, max error {:.2e}",
+            truth.table.label(),
+            truth.shift,
+            fitted.cp_ff,
+            fitted.k1,
+            fitted.k2,
+            largest
+        );
+        assert!(
+            largest < 1e-3,
+            "{} refit misses by {largest}",
+            truth.table.label()
+        );
+        assert_eq!(fitted.r_kohm, truth.r_kohm);
+        assert_eq!(fitted.t_factor, truth.t_factor);
+        assert_eq!(fitted.shift, truth.shift);
+        assert_eq!(fitted.gain, truth.gain);
+        fitted
+    }
+
     #[test]
     fn forms_recovered() {
+        eprintln!("arc fit: every form refitted from samples of known coefficients");
         for table in Table::all_delay()
             .into_iter()
             .chain(Table::all_transition())
         {
-            let truth = known(table);
-            let samples = samples_of(&truth);
-            let fitted = fit(table, truth.r_kohm, truth.t_factor, &samples).unwrap();
-            let largest = samples
-                .iter()
-                .map(|sample| relative_error(&fitted, sample).abs())
-                .fold(0.0, f64::max);
-            eprintln!(
-                "arc fit: {} Cp {:.4} k1 {:.4} k2 {:.4}, max error {:.2e}",
-                table.label(),
-                fitted.cp_ff,
-                fitted.k1,
-                fitted.k2,
-                largest
-            );
-            assert!(
-                largest < 1e-3,
-                "{} refit misses by {largest}",
-                table.label()
-            );
-            assert_eq!(fitted.r_kohm, truth.r_kohm);
-            assert_eq!(fitted.t_factor, truth.t_factor);
+            refit(&known(table));
+        }
+    }
+
+    #[test]
+    fn delay_forms_recovered_with_shift() {
+        eprintln!("arc fit: every delay form refitted with the threshold shift of V_M 0.3324 V, rising input");
+        let shift = threshold_shift(0.3324, 0.7, true, RAMP).unwrap();
+
+        // Use coefficients near an SL fall, which keep every delay positive under the shift
+        for (table, cp_ff, k1, k2) in [
+            (DelayForm::Saturating, 0.55, 0.23, 0.07),
+            (DelayForm::PowerLaw, 0.46, 2.7, 0.16),
+            (DelayForm::RootSaturating, 0.42, 0.47, 1.6),
+            (DelayForm::Logarithmic, 0.47, 0.93, 0.32),
+        ] {
+            let truth = ArcModel {
+                table: Table::Delay(table),
+                r_kohm: 3.7,
+                t_factor: 1.45,
+                shift,
+                gain: None,
+                cp_ff,
+                k1,
+                k2,
+            };
+            refit(&truth);
         }
     }
 
@@ -342,7 +531,7 @@ mod tests {
             .filter(|sample| [0.72, 5.76, 46.08].contains(&sample.c_ff))
             .collect();
         assert_eq!(samples.len(), 9);
-        let fitted = fit(truth.table, truth.r_kohm, truth.t_factor, &samples).unwrap();
+        let fitted = fit(truth.table, fixed_of(&truth), &samples).unwrap();
         for s_ps in TRANSITIONS {
             for c_ff in LOADS {
                 let error = (fitted.eval(s_ps, c_ff) / truth.eval(s_ps, c_ff) - 1.0).abs();
@@ -356,38 +545,206 @@ mod tests {
         eprintln!("arc fit: data needing Cp above 10 fF stops at the bound");
         let mut truth = known(Table::Delay(DelayForm::Saturating));
         truth.cp_ff = 25.0;
-        let fitted = fit(
-            truth.table,
-            truth.r_kohm,
-            truth.t_factor,
-            &samples_of(&truth),
-        )
-        .unwrap();
+        let fitted = fit(truth.table, fixed_of(&truth), &samples_of(&truth)).unwrap();
         eprintln!("arc fit: Cp {:.4}", fitted.cp_ff);
         assert!(fitted.cp_ff <= 10.0 && fitted.cp_ff >= 0.0);
         assert!(fitted.k1 > 0.0 && fitted.k2 > 0.0);
     }
 
     #[test]
+    fn threshold_shift_hand_value() {
+        eprintln!("threshold shift: V_M 0.3324 V at VDD 0.7 V and s = 320 ps gives -10.06 ps rising, +10.06 ps falling");
+        let rising = 320.0 * threshold_shift(0.3324, 0.7, true, RAMP).unwrap();
+        let falling = 320.0 * threshold_shift(0.3324, 0.7, false, RAMP).unwrap();
+        eprintln!("threshold shift: {rising:.4} ps rising, {falling:.4} ps falling");
+        assert!((rising + 10.06).abs() < 0.005, "{rising}");
+        assert!((falling - 10.06).abs() < 0.005, "{falling}");
+
+        eprintln!("threshold shift: eval adds shift·s to a delay");
+        let plain = known(Table::Delay(DelayForm::Logarithmic));
+        let shifted = ArcModel {
+            shift: rising / 320.0,
+            ..plain
+        };
+        let added = shifted.eval(320.0, 0.72) - plain.eval(320.0, 0.72);
+        assert!((added - rising).abs() < 1e-9, "{added}");
+        assert_eq!(shifted.eval(0.0, 0.72), plain.eval(0.0, 0.72));
+    }
+
+    #[test]
+    fn threshold_sign_follows_input_edge() {
+        eprintln!("threshold shift: buffer cell_rise and inverter cell_fall share the sign, inverter cell_rise takes the other");
+        let buffer_rise = input_rises(true, false);
+        let inverter_fall = input_rises(false, true);
+        let inverter_rise = input_rises(true, true);
+        assert!(buffer_rise && inverter_fall && !inverter_rise);
+        assert!(!input_rises(false, false));
+
+        let shift = |input_rising| threshold_shift(0.3324, 0.7, input_rising, RAMP).unwrap();
+        assert!(shift(buffer_rise) < 0.0);
+        assert_eq!(shift(buffer_rise), shift(inverter_fall));
+        assert_eq!(shift(buffer_rise), -shift(inverter_rise));
+
+        eprintln!("threshold shift: V_M above VDD/2 turns every sign over");
+        let high = threshold_shift(0.4, 0.7, buffer_rise, RAMP).unwrap();
+        assert!(high > 0.0);
+    }
+
+    #[test]
+    fn threshold_shift_limits() {
+        eprintln!("threshold shift: V_M just inside and just outside 0 and VDD, bad VDD and ramp");
+        assert!(threshold_shift(1e-6, 0.7, true, RAMP).is_ok());
+        assert!(threshold_shift(0.7 - 1e-6, 0.7, true, RAMP).is_ok());
+        for vm in [0.0, -1e-6, 0.7, 0.7 + 1e-6, f64::NAN, f64::INFINITY] {
+            let error = threshold_shift(vm, 0.7, true, RAMP).unwrap_err();
+            eprintln!("{error:#}");
+            assert!(format!("{error:#}").contains("V_M"), "{error:#}");
+        }
+        assert!(threshold_shift(0.3, 0.0, true, RAMP).is_err());
+        assert!(threshold_shift(0.3, f64::NAN, true, RAMP).is_err());
+        assert!(threshold_shift(0.3, 0.7, true, 1.0).is_ok());
+        assert!(threshold_shift(0.3, 0.7, true, 0.999).is_err());
+        assert!(threshold_shift(0.3, 0.7, true, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn gain_limited_limits() {
+        eprintln!("gain-limited form: T·τ at s = 0, s/G at a slow input");
+        let model = known(Table::Transition(TransitionForm::GainLimited));
+        let tau = 1.8 * (10.0 + 0.3);
+        assert!((model.eval(0.0, 10.0) - 2.1 * tau).abs() < 1e-12);
+        let ratios: Vec<f64> = [1e6, 1e10, 1e14]
+            .iter()
+            .map(|&s| model.eval(s, 10.0) / (s / 16.9))
+            .collect();
+        eprintln!("gain-limited form: value over s/G {ratios:?} at 1e6, 1e10 and 1e14 ps");
+        assert!(ratios.windows(2).all(|pair| pair[1] < pair[0]));
+        assert!(ratios[2] > 1.0 && ratios[2] < 1.0 + 1e-3, "{ratios:?}");
+
+        eprintln!("gain-limited form: data made with k2 = 0.6 stops at the 0.45 bound");
+        let truth = ArcModel { k2: 0.6, ..model };
+        let fitted = fit(truth.table, fixed_of(&truth), &samples_of(&truth)).unwrap();
+        eprintln!("gain-limited form: k2 {:.4}", fitted.k2);
+        assert!(fitted.k2 <= 0.45 * (1.0 + 1e-12));
+    }
+
+    #[test]
     fn bad_input_fails() {
-        eprintln!("arc fit: empty list, NaN sample, zero R");
-        let table = Table::Delay(DelayForm::Saturating);
-        let error = fit(table, 1.8, 2.1, &[]).unwrap_err();
-        eprintln!("arc fit: {error:#}");
-        assert!(format!("{error:#}").contains("no samples"));
-        let garbled = [Sample {
-            s_ps: 5.0,
-            c_ff: 0.72,
-            value_ps: f64::NAN,
-        }];
-        assert!(fit(table, 1.8, 2.1, &garbled).is_err());
+        eprintln!("arc fit: empty list, NaN sample, zero R fail for every form, naming it");
         let sample = [Sample {
             s_ps: 5.0,
             c_ff: 0.72,
             value_ps: 3.0,
         }];
-        assert!(fit(table, 0.0, 2.1, &sample).is_err());
-        assert!(fit(Table::Transition(TransitionForm::Hypot), 1.8, 0.0, &sample).is_err());
+        let garbled = [Sample {
+            value_ps: f64::NAN,
+            ..sample[0]
+        }];
+        for table in Table::all_delay()
+            .into_iter()
+            .chain(Table::all_transition())
+        {
+            let fixed = fixed_of(&known(table));
+            let zero_r = Fixed {
+                r_kohm: 0.0,
+                ..fixed
+            };
+            for (case, result) in [
+                ("empty", fit(table, fixed, &[])),
+                ("NaN sample", fit(table, fixed, &garbled)),
+                ("zero R", fit(table, zero_r, &sample)),
+            ] {
+                let error = format!("{:#}", result.unwrap_err());
+                eprintln!("arc fit: {case}: {error}");
+                assert!(error.starts_with(table.label()), "{error}");
+            }
+        }
+        let error = fit(
+            Table::Delay(DelayForm::Saturating),
+            fixed_of(&known(Table::Delay(DelayForm::Saturating))),
+            &[],
+        )
+        .unwrap_err();
+        assert!(format!("{error:#}").contains("no samples"));
+
+        eprintln!("arc fit: zero T, a shift on a transition, NaN shift on a delay");
+        let hypot = Table::Transition(TransitionForm::Hypot);
+        let zero_t = Fixed {
+            t_factor: 0.0,
+            ..fixed_of(&known(hypot))
+        };
+        assert!(fit(hypot, zero_t, &sample).is_err());
+        let shifted = Fixed {
+            shift: -0.03,
+            ..fixed_of(&known(hypot))
+        };
+        assert!(
+            format!("{:#}", fit(hypot, shifted, &sample).unwrap_err()).contains("threshold shift")
+        );
+        let delay = Table::Delay(DelayForm::Logarithmic);
+        let nan_shift = Fixed {
+            shift: f64::NAN,
+            ..fixed_of(&known(delay))
+        };
+        assert!(fit(delay, nan_shift, &sample).is_err());
+    }
+
+    #[test]
+    fn gain_form_needs_gain() {
+        eprintln!("arc fit: gain-limited form without G, with zero, NaN or unit G, and with G just above 1");
+        let table = Table::Transition(TransitionForm::GainLimited);
+        let truth = known(table);
+        let samples = samples_of(&truth);
+        for gain in [None, Some(0.0), Some(f64::NAN), Some(1.0)] {
+            let fixed = Fixed {
+                gain,
+                ..fixed_of(&truth)
+            };
+            let error = format!("{:#}", fit(table, fixed, &samples).unwrap_err());
+            eprintln!("arc fit: G {gain:?}: {error}");
+            assert!(error.starts_with("transition-gain-limited"), "{error}");
+        }
+        let barely = Fixed {
+            gain: Some(1.001),
+            ..fixed_of(&truth)
+        };
+        assert!(fit(table, barely, &samples).is_ok());
+
+        eprintln!("arc model: the gain-limited form without G evaluates to NaN");
+        let missing = ArcModel {
+            gain: None,
+            ..truth
+        };
+        assert!(missing.eval(40.0, 5.76).is_nan());
+    }
+
+    #[test]
+    fn unsettled_and_non_finite_fits_fail() {
+        eprintln!("arc fit: a fit without restarts never settles, and fails naming the form");
+        let truth = known(Table::Delay(DelayForm::Logarithmic));
+        let error =
+            fit_with_restarts(truth.table, fixed_of(&truth), &samples_of(&truth), 0).unwrap_err();
+        eprintln!("arc fit: {error:#}");
+        let text = format!("{error:#}");
+        assert!(
+            text.starts_with("delay-logarithmic") && text.contains("did not settle"),
+            "{text}"
+        );
+
+        eprintln!("arc fit: a sample at 1e300 ps and 1e300 fF overflows every start");
+        let huge = [Sample {
+            s_ps: 1e300,
+            c_ff: 1e300,
+            value_ps: 1.0,
+        }];
+        let table = Table::Delay(DelayForm::Saturating);
+        let error = fit(table, fixed_of(&known(table)), &huge).unwrap_err();
+        eprintln!("arc fit: {error:#}");
+        let text = format!("{error:#}");
+        assert!(
+            text.starts_with("delay-saturating") && text.contains("not finite"),
+            "{text}"
+        );
     }
 
     #[test]
@@ -396,10 +753,21 @@ mod tests {
         let model = known(Table::Delay(DelayForm::PowerLaw));
         let tau = 1.8 * (10.0 + 0.9);
         assert!((model.eval(0.0, 10.0) - LN_2 * tau).abs() < 1e-12);
+        let model = known(Table::Delay(DelayForm::Logarithmic));
+        let tau = 1.8 * (10.0 + 0.5);
+        assert!((model.eval(0.0, 10.0) - LN_2 * tau).abs() < 1e-12);
         let model = known(Table::Transition(TransitionForm::Hypot));
         let tau = 1.8 * (10.0 + 1.4);
         assert!((model.eval(0.0, 10.0) - 2.1 * tau).abs() < 1e-12);
         assert_eq!(model.describe(), "hypot(T·τ, k1·s) + k2·s");
+        let shifted = ArcModel {
+            shift: -0.03143,
+            ..known(Table::Delay(DelayForm::Logarithmic))
+        };
+        assert_eq!(
+            shifted.describe(),
+            "ln2·τ + k1·τ·ln(1 + k2·s/τ) + m·s (m = -0.03143)"
+        );
 
         let labels: Vec<&str> = Table::all_delay()
             .iter()
@@ -409,6 +777,6 @@ mod tests {
         let mut unique = labels.clone();
         unique.sort();
         unique.dedup();
-        assert_eq!(unique.len(), 6);
+        assert_eq!(unique.len(), 8);
     }
 }

@@ -1,4 +1,4 @@
-//! Training and unseen points
+//! Training, unseen and selection points
 
 use rand::{Rng, SeedableRng};
 use rand_chacha::ChaCha8Rng;
@@ -11,6 +11,9 @@ const LOAD_SNAP: f64 = 0.01;
 
 /// Relative distance under which two points coincide.
 const SAME_POINT: f64 = 1e-9;
+
+/// Stream of the selection draws, apart from the stream of the unseen draws.
+const SELECTION_STREAM: u64 = 1;
 
 /// One (input transition, load) pair.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -84,18 +87,40 @@ pub fn unseen(
     }
 
     // Draw the random points
-    let (s_first, s_last) = ends(transition_index);
-    let (c_first, c_last) = ends(load_index);
     let mut rng = ChaCha8Rng::seed_from_u64(seed);
-    let mut draw = |first: f64, last: f64| {
-        let fraction: f64 = rng.gen();
-        (first.ln() + fraction * (last / first).ln()).exp()
-    };
     while points.len() < total {
-        let s_ps = draw(s_first, s_last);
-        let c_ff = draw(c_first, c_last);
-        let candidate = Point { s_ps, c_ff };
+        let candidate = draw(&mut rng, transition_index, load_index);
         if !train.iter().any(|point| coincide(point, &candidate)) {
+            points.push(candidate);
+        }
+    }
+    points
+}
+
+/// `count` log-uniform draws over the grid for choosing a form, none of them a training point, a
+/// point of `unseen` or an earlier draw.
+pub fn selection(
+    transition_index: &[f64],
+    load_index: &[f64],
+    seed: u64,
+    count: usize,
+    unseen: &[Point],
+) -> Vec<Point> {
+    let train = training(transition_index, load_index);
+
+    // Draw on a stream of its own, so a seed shared with the unseen set still gives new points
+    let mut rng = ChaCha8Rng::seed_from_u64(seed);
+    rng.set_stream(SELECTION_STREAM);
+
+    let mut points: Vec<Point> = Vec::with_capacity(count);
+    while points.len() < count {
+        let candidate = draw(&mut rng, transition_index, load_index);
+        let taken = train
+            .iter()
+            .chain(unseen)
+            .chain(&points)
+            .any(|point| coincide(point, &candidate));
+        if !taken {
             points.push(candidate);
         }
     }
@@ -116,6 +141,17 @@ pub fn refine(index: &[f64], levels: usize) -> Vec<f64> {
         grid = finer;
     }
     grid
+}
+
+// Draw the transition first, then the load, each log-uniform between the ends of its index
+fn draw(rng: &mut ChaCha8Rng, transition_index: &[f64], load_index: &[f64]) -> Point {
+    let mut between = |(first, last): (f64, f64)| {
+        let fraction: f64 = rng.gen();
+        (first.ln() + fraction * (last / first).ln()).exp()
+    };
+    let s_ps = between(ends(transition_index));
+    let c_ff = between(ends(load_index));
+    Point { s_ps, c_ff }
 }
 
 fn coincide(a: &Point, b: &Point) -> bool {
@@ -216,6 +252,57 @@ mod tests {
         let other = unseen(&TRANSITIONS, &LOADS, 8, 12);
         assert_eq!(other[..36], points[..36]);
         assert_ne!(other[36..], points[36..]);
+    }
+
+    #[test]
+    fn selection_points() {
+        eprintln!("points: 24 selection draws apart from the training and unseen sets on the ASAP7 x1 index");
+        let train = training(&TRANSITIONS, &LOADS);
+        let check = unseen(&TRANSITIONS, &LOADS, 7, 12);
+        let points = selection(&TRANSITIONS, &LOADS, 11, 24, &check);
+        assert_eq!(points.len(), 24);
+        for (i, point) in points.iter().enumerate() {
+            assert!(
+                !train.iter().any(|known| coincide(known, point)),
+                "{point:?} is a training point"
+            );
+            assert!(
+                !check.iter().any(|known| coincide(known, point)),
+                "{point:?} is an unseen point"
+            );
+            assert!(
+                !points[..i].iter().any(|known| coincide(known, point)),
+                "{point:?} is drawn twice"
+            );
+            assert!(point.s_ps >= 5.0 && point.s_ps <= 320.0);
+            assert!(point.c_ff >= 0.72 && point.c_ff <= 46.08);
+        }
+
+        eprintln!("points: the selection draw repeats for one seed and differs for another");
+        assert_eq!(selection(&TRANSITIONS, &LOADS, 11, 24, &check), points);
+        assert_ne!(selection(&TRANSITIONS, &LOADS, 12, 24, &check), points);
+
+        eprintln!(
+            "points: the unseen seed, with nothing to avoid, still draws none of the unseen points"
+        );
+        let shared = selection(&TRANSITIONS, &LOADS, 7, 12, &[]);
+        assert!(shared
+            .iter()
+            .all(|point| !check.iter().any(|known| coincide(known, point))));
+    }
+
+    #[test]
+    fn selection_redraws() {
+        eprintln!("points: a selection draw that lands on an unseen point is drawn again");
+        let free = selection(&TRANSITIONS, &LOADS, 11, 4, &[]);
+        let blocked = selection(&TRANSITIONS, &LOADS, 11, 3, &free[..1]);
+        assert_eq!(blocked, free[1..]);
+        let nudged = Point {
+            s_ps: free[0].s_ps * (1.0 + 2.0 * SAME_POINT),
+            c_ff: free[0].c_ff,
+        };
+        let kept = selection(&TRANSITIONS, &LOADS, 11, 3, &[nudged]);
+        assert_eq!(kept, free[..3]);
     }
 
     #[test]

@@ -40,7 +40,10 @@ pub fn parse_errors(text: &str) -> Result<Vec<ErrorRow>> {
         let fields: Vec<&str> = line.split(',').collect();
         ensure!(fields.len() == 11, "errors.csv line {number_of_line}: {} fields, expected 11", fields.len());
         let set = fields[5].to_string();
-        ensure!(set == "training" || set == "unseen", "errors.csv line {number_of_line}: unknown set '{set}'");
+        ensure!(
+            set == "training" || set == "unseen" || set == "selection",
+            "errors.csv line {number_of_line}: unknown set '{set}'"
+        );
         rows.push(ErrorRow {
             cell: fields[0].into(),
             pin: fields[3].into(),

@@ -2,24 +2,20 @@
 
 use super::conditions::Conditions;
 use super::devices::{read_fit, FlavourFit};
-use super::sweep::{read_measurements, same, ArcMeasurements, Measured};
+use super::sweep::{charge_point, read_measurements, same, ArcMeasurements, Measured};
 use crate::arc::error::{share, Bound};
-use crate::arc::model::{fit, ArcModel, DelayForm, Sample, Table as Form, TransitionForm};
+use crate::arc::model::{fit, input_rises, threshold_shift, ArcModel, Fixed, Sample, Table as Form};
 use crate::arc::points::{self, Point};
 use crate::cells::{Arc, CellTable, Instance, Sense};
-use crate::kit::{lef, Corner, Kit, Polarity};
+use crate::kit::{lef, Corner, Flavour, Kit, Polarity};
 use crate::liberty::header::read_cell_index;
 use crate::liberty::table::Table;
 use crate::liberty::writer::{self, InputPin, OutputPin, TimingArc};
-use anyhow::{ensure, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
-use std::path::Path;
-
-/// Forms of the written model, fixed after the comparison on INVx1 that the report prints.
-pub const DELAY_FORM: Form = Form::Delay(DelayForm::Saturating);
-pub const TRANSITION_FORM: Form = Form::Transition(TransitionForm::PowerLaw);
+use std::path::{Path, PathBuf};
 
 /// Accuracy bound of an arc against ngspice, from the specification's limits.
 pub fn bound(root: &Path) -> Result<Bound> {
@@ -78,6 +74,10 @@ impl Kind {
         matches!(self, Kind::CellRise | Kind::CellFall)
     }
 
+    pub fn output_rises(self) -> bool {
+        matches!(self, Kind::CellRise | Kind::RiseTransition)
+    }
+
     /// The device that drives the output edge of this table.
     pub fn polarity(self) -> Polarity {
         match self {
@@ -107,20 +107,106 @@ pub fn resistance(fit: &FlavourFit, arc: &Arc, kind: Kind, fins: u32) -> Result<
     Ok(device.req_law_kohm / fins as f64 * device.stack_factor(stack)?)
 }
 
+/// Where the switching threshold of an arc's first stage comes from.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum VmSource {
+    /// No switching-threshold term.
+    None,
+    /// Current balance of the fitted laws.
+    Law,
+    /// DC transfer sweep of the first stage in its side state.
+    Sweep,
+}
+
+impl VmSource {
+    pub const ALL: [VmSource; 3] = [VmSource::None, VmSource::Law, VmSource::Sweep];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            VmSource::None => "none",
+            VmSource::Law => "law",
+            VmSource::Sweep => "sweep",
+        }
+    }
+}
+
 /// One fitted table of one arc, with its error at every point that it was checked on.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct FittedTable {
     pub kind: Kind,
+    pub source: VmSource,
     pub model: ArcModel,
     pub worst_unseen_share: f64,
     pub worst_training_share: f64,
 }
 
+/// One candidate form and V_M source of one table, with its worst shares.
 pub struct Candidate {
     pub form: Form,
+    pub source: VmSource,
     pub model: Option<ArcModel>,
     pub worst_unseen_share: f64,
+    /// Worst share on the selection points; only cells that choose forms have them.
+    pub worst_selection_share: Option<f64>,
     pub failure: Option<String>,
+}
+
+/// The form and V_M source that a flavour's tables of one kind take for one input edge.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Choice {
+    pub delay: bool,
+    pub input_rising: bool,
+    pub form: Form,
+    pub source: VmSource,
+    pub worst_selection_share: f64,
+}
+
+#[derive(Clone, Debug, Default, Serialize, Deserialize)]
+pub struct Choices {
+    pub choice: Vec<Choice>,
+}
+
+impl Choices {
+    pub fn find(&self, delay: bool, input_rising: bool) -> Result<&Choice> {
+        self.choice
+            .iter()
+            .find(|c| c.delay == delay && c.input_rising == input_rising)
+            .with_context(|| {
+                format!(
+                    "no choice of {} form for a {} input",
+                    if delay { "delay" } else { "transition" },
+                    if input_rising { "rising" } else { "falling" }
+                )
+            })
+    }
+}
+
+pub fn choices_path(build: &Path, corner: &str, flavour: Flavour) -> PathBuf {
+    build.join("lib").join("choices").join(corner).join(format!("{}.toml", flavour.name()))
+}
+
+pub fn read_choices(build: &Path, corner: &str, flavour: Flavour) -> Result<Choices> {
+    let path = choices_path(build, corner, flavour);
+    let text = std::fs::read_to_string(&path)
+        .with_context(|| format!("reading {} (run prinvo library on the cell that chooses forms first)", path.display()))?;
+    toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+/// The rule, fixed before the comparison: the candidate with the smallest worst share on the
+/// selection points. Failed candidates never win, and ties keep the earlier candidate.
+pub fn choose(candidates: &[&Candidate]) -> Result<usize> {
+    let mut best: Option<(usize, f64)> = None;
+    for (index, candidate) in candidates.iter().enumerate() {
+        let Some(share) = candidate.worst_selection_share else { continue };
+        if candidate.model.is_none() || !share.is_finite() {
+            continue;
+        }
+        if best.map_or(true, |(_, b)| share < b) {
+            best = Some((index, share));
+        }
+    }
+    best.map(|(index, _)| index).context("no candidate form fitted with a finite share on the selection points")
 }
 
 fn samples(arc: &ArcMeasurements, kind: Kind, chosen: &[Point]) -> Result<Vec<Sample>> {
@@ -136,30 +222,59 @@ fn samples(arc: &ArcMeasurements, kind: Kind, chosen: &[Point]) -> Result<Vec<Sa
 fn worst_share(model: &ArcModel, data: &[Sample], bound: &Bound) -> Result<f64> {
     let mut worst: f64 = 0.0;
     for sample in data {
-        worst = worst.max(share(model.eval(sample.s_ps, sample.c_ff), sample.value_ps, bound)?);
+        let point = share(model.eval(sample.s_ps, sample.c_ff), sample.value_ps, bound)?;
+        if !(point <= worst) {
+            worst = point;
+        }
     }
     Ok(worst)
 }
 
-/// Rows of errors.csv and the fitted tables of one cell.
+/// Rows of errors.csv, the fitted tables and every candidate of one cell.
 pub struct CellFit {
     pub tables: Vec<(usize, FittedTable)>,
     pub candidates: Vec<(usize, Kind, Candidate)>,
     pub rows: Vec<String>,
+    /// The choices this cell made, when it is the cell that chooses forms.
+    pub choices: Option<Choices>,
 }
 
+pub const FORMS_HEADER: &str = "cell,flavour,corner,pin,table,form,vm_source,worst_selection_share,worst_unseen_share,written,note";
+
 pub const ERRORS_HEADER: &str = "cell,flavour,corner,pin,table,set,s_ps,c_ff,model_ps,ngspice_ps,share";
+
+/// V_M of an arc's first stage from the fitted laws: the inverter's current balance.
+pub fn law_vm(fit: &FlavourFit, arc: &Arc) -> Result<f64> {
+    ensure!(
+        arc.stack_n == 1 && arc.stack_p == 1,
+        "the law's V_M of a stack of {} n and {} p devices is not built",
+        arc.stack_n,
+        arc.stack_p
+    );
+    Ok(fit.figures.statics.vm)
+}
+
+/// What the arc fit needs beyond the measurements: the device fit, the bound and the supply.
+pub struct FitContext<'a> {
+    pub device: &'a FlavourFit,
+    pub bound: &'a Bound,
+    pub vdd: f64,
+    /// Full input ramp per ps of table transition.
+    pub ramp_per_transition: f64,
+    pub corner: &'a str,
+}
 
 #[allow(clippy::too_many_arguments)]
 pub fn fit_cell(
     instance: &Instance,
     measurements: &[ArcMeasurements],
-    fit_device: &FlavourFit,
+    context: &FitContext,
     index: &(Vec<f64>, Vec<f64>),
     table: &CellTable,
-    bound: &Bound,
-    corner: &str,
+    given: Option<&Choices>,
 ) -> Result<CellFit> {
+    let corner = context.corner;
+    let bound = context.bound;
     let training = points::training(&index.0, &index.1);
     let unseen = points::unseen(&index.0, &index.1, table.unseen.seed, table.unseen.random_points);
     for point in &unseen {
@@ -168,40 +283,107 @@ pub fn fit_cell(
             "unseen point {point:?} is a training point"
         );
     }
-    let mut result = CellFit { tables: Vec::new(), candidates: Vec::new(), rows: Vec::new() };
+    let chooses = instance.cell.chooses_forms;
+    let selection = if chooses {
+        points::selection(&index.0, &index.1, table.selection.seed, table.selection.points, &unseen)
+    } else {
+        Vec::new()
+    };
+    let published = context.device.published;
+    let mut result = CellFit { tables: Vec::new(), candidates: Vec::new(), rows: Vec::new(), choices: None };
+    let mut made = Choices::default();
     for (arc_index, arc) in instance.cell.arcs.iter().enumerate() {
         let measured = &measurements[arc_index];
+        let transfer = &measured.transfer.figures;
+        let law = if published { law_vm(context.device, arc).ok() } else { None };
         for kind in Kind::ALL {
-            let r_kohm = resistance(fit_device, arc, kind, instance.cell.fins)?;
-            let t_factor = fit_device.device(kind.polarity()).t_factor;
+            let r_kohm = resistance(context.device, arc, kind, instance.cell.fins)?;
+            let t_factor = context.device.device(kind.polarity()).t_factor;
+            let input_rising = input_rises(kind.output_rises(), arc.sense == Sense::NegativeUnate);
             let train = samples(measured, kind, &training)?;
             let check = samples(measured, kind, &unseen)?;
+            let select = samples(measured, kind, &selection)?;
+            let what = format!("{} {} {}", instance.full_name(), arc.pin, kind.name());
 
-            // every form of this table kind, for the report
+            // every form and V_M source of this table kind
             let forms = if kind.is_delay() { Form::all_delay() } else { Form::all_transition() };
+            let sources: Vec<VmSource> = if kind.is_delay() { VmSource::ALL.to_vec() } else { vec![VmSource::None] };
+            let mut candidates = Vec::new();
             for form in forms {
-                let candidate = match fit(form, r_kohm, t_factor, &train) {
-                    Ok(model) => Candidate {
-                        form,
-                        worst_unseen_share: worst_share(&model, &check, bound)?,
-                        model: Some(model),
-                        failure: None,
-                    },
-                    Err(error) => Candidate {
-                        form,
-                        model: None,
-                        worst_unseen_share: f64::INFINITY,
-                        failure: Some(format!("{error:#}")),
-                    },
-                };
-                result.candidates.push((arc_index, kind, candidate));
+                for &source in &sources {
+                    let vm = match source {
+                        VmSource::None => None,
+                        VmSource::Law => match law {
+                            Some(vm) => Some(vm),
+                            None => continue,
+                        },
+                        VmSource::Sweep => Some(transfer.vm),
+                    };
+                    let shift = match vm {
+                        Some(vm) => threshold_shift(vm, context.vdd, input_rising, context.ramp_per_transition)
+                            .with_context(|| format!("{what}: switching-threshold term"))?,
+                        None => 0.0,
+                    };
+                    let gain = if kind.is_delay() { None } else { Some(transfer.gain) };
+                    let fixed = Fixed { r_kohm, t_factor, shift, gain };
+                    let candidate = match fit(form, fixed, &train) {
+                        Ok(model) => Candidate {
+                            form,
+                            source,
+                            worst_unseen_share: worst_share(&model, &check, bound)?,
+                            worst_selection_share: if chooses { Some(worst_share(&model, &select, bound)?) } else { None },
+                            model: Some(model),
+                            failure: None,
+                        },
+                        Err(error) => Candidate {
+                            form,
+                            source,
+                            model: None,
+                            worst_unseen_share: f64::INFINITY,
+                            worst_selection_share: None,
+                            failure: Some(format!("{error:#}")),
+                        },
+                    };
+                    candidates.push(candidate);
+                }
             }
 
-            // the written form
-            let form = if kind.is_delay() { DELAY_FORM } else { TRANSITION_FORM };
-            let model = fit(form, r_kohm, t_factor, &train)
-                .with_context(|| format!("{} {} {}", instance.full_name(), arc.pin, kind.name()))?;
-            for (set, data) in [("training", &train), ("unseen", &check)] {
+            // the written form: chosen here on the selection points, or taken from the flavour's choices
+            let written = if chooses {
+                let index = choose(&candidates.iter().collect::<Vec<_>>()).with_context(|| what.clone())?;
+                let chosen = &candidates[index];
+                let choice = Choice {
+                    delay: kind.is_delay(),
+                    input_rising,
+                    form: chosen.form,
+                    source: chosen.source,
+                    worst_selection_share: chosen.worst_selection_share.context("chosen without a selection share")?,
+                };
+                ensure!(
+                    made.find(choice.delay, input_rising).is_err(),
+                    "{what}: a second table of the same kind and input edge on the cell that chooses forms"
+                );
+                made.choice.push(choice);
+                index
+            } else {
+                let choices = given.with_context(|| format!("{what}: the flavour's forms are not chosen yet"))?;
+                let choice = choices.find(kind.is_delay(), input_rising).with_context(|| what.clone())?;
+                candidates
+                    .iter()
+                    .position(|c| c.form == choice.form && c.source == choice.source)
+                    .with_context(|| format!("{what}: the chosen {} with V_M from {} is no candidate here", choice.form.label(), choice.source.name()))?
+            };
+            let chosen = &candidates[written];
+            let model = match (&chosen.model, &chosen.failure) {
+                (Some(model), _) => *model,
+                (None, failure) => bail!(
+                    "{what}: the chosen form {} with V_M from {} did not fit: {}",
+                    chosen.form.label(),
+                    chosen.source.name(),
+                    failure.clone().unwrap_or_default()
+                ),
+            };
+            for (set, data) in [("training", &train), ("unseen", &check), ("selection", &select)] {
                 for sample in data.iter() {
                     let value = model.eval(sample.s_ps, sample.c_ff);
                     let point_share = share(value, sample.value_ps, bound)?;
@@ -223,12 +405,19 @@ pub fn fit_cell(
                 arc_index,
                 FittedTable {
                     kind,
+                    source: chosen.source,
                     worst_unseen_share: worst_share(&model, &check, bound)?,
                     worst_training_share: worst_share(&model, &train, bound)?,
                     model,
                 },
             ));
+            for candidate in candidates {
+                result.candidates.push((arc_index, kind, candidate));
+            }
         }
+    }
+    if chooses {
+        result.choices = Some(made);
     }
     Ok(result)
 }
@@ -266,13 +455,30 @@ pub fn interpolation_error_pct(model: &ArcModel, written: &Table) -> (f64, f64, 
     worst
 }
 
-/// Input capacitance of a pin from the charge at the middle training point, in fF.
+/// Largest difference between the charge bench and the sweep's charge at the same point, in percent.
+pub const CHARGE_CROSS_CHECK_PCT: f64 = 1.0;
+
+/// Input capacitance of a pin from its fine-step charge bench, in fF, after holding both charges
+/// against the sweep's own at the same point.
 fn input_pin(pin: &str, measured: &ArcMeasurements, index: &(Vec<f64>, Vec<f64>), vdd: f64) -> Result<InputPin> {
-    let training = points::training(&index.0, &index.1);
-    let middle = training[training.len() / 2];
-    let m = measured.at(middle.s_ps, middle.c_ff)?;
-    let rise = m.charge_rise_fc / vdd;
-    let fall = m.charge_fall_fc / vdd;
+    let point = charge_point(index);
+    let fine = &measured.pin_charge;
+    ensure!(
+        same(fine.s_ps, point.s_ps) && same(fine.c_ff, point.c_ff),
+        "{pin}: the charge bench ran at {} ps and {} fF, not at the middle training point",
+        fine.s_ps,
+        fine.c_ff
+    );
+    let sweep = measured.at(point.s_ps, point.c_ff)?;
+    for (edge, bench, swept) in [("rise", fine.charge_rise_fc, sweep.charge_rise_fc), ("fall", fine.charge_fall_fc, sweep.charge_fall_fc)] {
+        let difference = 100.0 * (swept - bench).abs() / bench.abs();
+        ensure!(
+            difference <= CHARGE_CROSS_CHECK_PCT,
+            "{pin}: {edge} charge {bench:.5} fC on the charge bench and {swept:.5} fC in the sweep differ by {difference:.3} %, more than {CHARGE_CROSS_CHECK_PCT} %"
+        );
+    }
+    let rise = fine.charge_rise_fc / vdd;
+    let fall = fine.charge_fall_fc / vdd;
     ensure!(rise > 0.0 && fall > 0.0, "input charge of {pin} is not positive");
     Ok(InputPin {
         name: pin.into(),
@@ -296,28 +502,55 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
     let indices = kit_indices(kit, corner, instances)?;
     let lib_root = build.join("lib");
     let mut rows = vec![ERRORS_HEADER.to_string()];
-    let mut forms = vec!["cell,flavour,corner,pin,table,form,worst_unseen_share,note".to_string()];
+    let mut forms = vec![FORMS_HEADER.to_string()];
     let mut interpolation = vec!["cell,flavour,corner,pin,table,worst_interpolation_pct,s_ps,c_ff".to_string()];
     let mut fitted = BTreeMap::new();
 
-    for instance in instances {
+    // the cells that choose forms go first, so every later cell of the flavour finds its choices
+    let mut ordered: Vec<&Instance> = instances.iter().collect();
+    ordered.sort_by_key(|instance| !instance.cell.chooses_forms);
+    let mut choices: BTreeMap<Flavour, Choices> = BTreeMap::new();
+
+    for instance in ordered {
         let cell = instance.full_name();
         eprintln!("library: {cell}");
         let measured = read_measurements(build, &corner.name, &cell)?;
         ensure!(measured.arcs.len() == instance.cell.arcs.len(), "{cell}: measurements hold {} arcs, cells.toml {}", measured.arcs.len(), instance.cell.arcs.len());
         let device = read_fit(build, &corner.name, instance.flavour)?;
         let index = &indices[&cell];
-        let cell_fit = fit_cell(instance, &measured.arcs, &device, index, table, &bound, &corner.name)?;
+        if !instance.cell.chooses_forms && !choices.contains_key(&instance.flavour) {
+            choices.insert(instance.flavour, read_choices(build, &corner.name, instance.flavour)?);
+        }
+        let context = FitContext {
+            device: &device,
+            bound: &bound,
+            vdd: conditions.vdd,
+            ramp_per_transition: conditions.ramp_ps(1.0, true),
+            corner: &corner.name,
+        };
+        let cell_fit = fit_cell(instance, &measured.arcs, &context, index, table, choices.get(&instance.flavour))?;
+        if let Some(made) = &cell_fit.choices {
+            let path = choices_path(build, &corner.name, instance.flavour);
+            std::fs::create_dir_all(path.parent().unwrap())?;
+            std::fs::write(&path, toml::to_string(made)?)?;
+            choices.insert(instance.flavour, made.clone());
+        }
         rows.extend(cell_fit.rows.iter().cloned());
         for (arc_index, kind, candidate) in &cell_fit.candidates {
+            let written = cell_fit.tables.iter().any(|(a, t)| {
+                a == arc_index && t.kind == *kind && candidate.model.map_or(false, |m| m.table == t.model.table) && t.source == candidate.source
+            });
             forms.push(format!(
-                "{cell},{},{},{},{},{},{:.4},{}",
+                "{cell},{},{},{},{},{},{},{},{:.4},{},{}",
                 instance.flavour.name(),
                 corner.name,
                 instance.cell.arcs[*arc_index].pin,
                 kind.name(),
                 candidate.form.label(),
+                candidate.source.name(),
+                candidate.worst_selection_share.map_or("".to_string(), |s| format!("{s:.4}")),
                 candidate.worst_unseen_share,
+                if written { "written" } else { "" },
                 candidate.failure.clone().unwrap_or_default().replace(',', ";")
             ));
         }
@@ -431,4 +664,116 @@ fn write_lines(path: &Path, lines: &[String]) -> Result<()> {
         writeln!(text, "{line}")?;
     }
     std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::arc::model::DelayForm;
+
+    fn candidate(selection: Option<f64>, fitted: bool) -> Candidate {
+        let form = Form::Delay(DelayForm::Saturating);
+        let model = ArcModel { table: form, r_kohm: 5.0, t_factor: 1.4, cp_ff: 0.5, k1: 0.3, k2: 1.0, shift: 0.0, gain: None };
+        Candidate {
+            form,
+            source: VmSource::Sweep,
+            model: fitted.then_some(model),
+            worst_unseen_share: 0.5,
+            worst_selection_share: selection,
+            failure: None,
+        }
+    }
+
+    #[test]
+    fn rule_in_both_orders() {
+        eprintln!("library: the rule takes the smaller selection share in either order");
+        let (a, b) = (candidate(Some(0.96), true), candidate(Some(0.80), true));
+        assert_eq!(choose(&[&a, &b]).unwrap(), 1);
+        assert_eq!(choose(&[&b, &a]).unwrap(), 0);
+
+        eprintln!("library: a failed fit, a NaN share or a missing share never wins");
+        let failed = candidate(Some(0.1), false);
+        let nan = candidate(Some(f64::NAN), true);
+        let unscored = candidate(None, true);
+        assert_eq!(choose(&[&failed, &nan, &unscored, &a]).unwrap(), 3);
+        assert!(choose(&[&failed, &nan, &unscored]).is_err());
+        assert!(choose(&[]).is_err());
+
+        eprintln!("library: equal shares keep the earlier candidate");
+        let same = candidate(Some(0.96), true);
+        assert_eq!(choose(&[&a, &same]).unwrap(), 0);
+    }
+
+    #[test]
+    fn choices_by_kind_and_edge() {
+        eprintln!("library: a flavour's choices are found by table kind and input edge, and a missing one fails");
+        let choice = |delay: bool, input_rising: bool, source: VmSource| Choice {
+            delay,
+            input_rising,
+            form: Form::Delay(DelayForm::Logarithmic),
+            source,
+            worst_selection_share: 0.8,
+        };
+        let choices = Choices { choice: vec![choice(true, true, VmSource::Sweep), choice(true, false, VmSource::Law)] };
+        assert_eq!(choices.find(true, true).unwrap().source, VmSource::Sweep);
+        assert_eq!(choices.find(true, false).unwrap().source, VmSource::Law);
+        assert!(choices.find(false, true).is_err());
+        let text = toml::to_string(&choices).unwrap();
+        let back: Choices = toml::from_str(&text).unwrap();
+        assert_eq!(back.choice, choices.choice);
+        assert!(toml::from_str::<Choices>("[[choice]]\ndelay = true\n").is_err());
+    }
+
+    fn pin_measurements(bench_rise: f64, sweep_rise: f64) -> (ArcMeasurements, (Vec<f64>, Vec<f64>)) {
+        let index = (vec![5.0, 40.0, 320.0], vec![0.72, 5.76, 46.08]);
+        let point = charge_point(&index);
+        let measured = |rise: f64| Measured {
+            s_ps: point.s_ps,
+            c_ff: point.c_ff,
+            cell_rise: 10.0,
+            cell_fall: 9.0,
+            rise_transition: 12.0,
+            fall_transition: 11.0,
+            charge_rise_fc: rise,
+            charge_fall_fc: 0.40,
+        };
+        let figures = crate::device::vtc::StaticFigures { vm: 0.34, vil: 0.3, vih: 0.38, vol: 0.0, voh: 0.7, nm_l: 0.3, nm_h: 0.32, gain: 30.0 };
+        let arc = ArcMeasurements {
+            pin: "A".into(),
+            side: BTreeMap::new(),
+            points: vec![measured(sweep_rise)],
+            transfer: crate::device::vtc::TransferFigures { figures, step: 5e-4, shift_vil: 0.0, shift_vih: 0.0 },
+            pin_charge: measured(bench_rise),
+        };
+        (arc, index)
+    }
+
+    #[test]
+    fn charge_cross_check_edges() {
+        eprintln!("library: a sweep charge 0.99 % off the charge bench passes, 1.01 % off fails, in either direction");
+        for (sweep, passes) in [(0.5 * 1.0099, true), (0.5 * 0.9901, true), (0.5 * 1.0101, false), (0.5 * 0.9899, false)] {
+            let (arc, index) = pin_measurements(0.5, sweep);
+            assert_eq!(input_pin("A", &arc, &index, 0.7).is_ok(), passes, "sweep charge {sweep}");
+        }
+
+        eprintln!("library: the pin takes the charge bench's value, 0.5 fC over 0.7 V");
+        let (arc, index) = pin_measurements(0.5, 0.5 * 1.005);
+        let pin = input_pin("A", &arc, &index, 0.7).unwrap();
+        assert!((pin.rise_capacitance - 0.5 / 0.7).abs() < 1e-12);
+
+        eprintln!("library: a charge bench at another point or without the sweep's point fails");
+        let (mut arc, index) = pin_measurements(0.5, 0.5);
+        arc.pin_charge.c_ff *= 2.0;
+        assert!(input_pin("A", &arc, &index, 0.7).is_err());
+        let (mut arc, index) = pin_measurements(0.5, 0.5);
+        arc.points.clear();
+        assert!(input_pin("A", &arc, &index, 0.7).is_err());
+    }
+
+    #[test]
+    fn output_edge_to_table() {
+        eprintln!("library: rise tables have a rising output, fall tables a falling one");
+        assert!(Kind::CellRise.output_rises() && Kind::RiseTransition.output_rises());
+        assert!(!Kind::CellFall.output_rises() && !Kind::FallTransition.output_rises());
+    }
 }

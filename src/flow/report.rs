@@ -1,7 +1,10 @@
 //! Reports
 
 use super::check::{parse_errors, worst_per_table};
+use super::devices::read_fit;
 use super::histogram;
+use super::library::law_vm;
+use super::sweep::read_measurements;
 use crate::cells::{CellTable, Instance};
 use crate::kit::{Corner, Kit};
 use anyhow::{Context, Result};
@@ -53,21 +56,42 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     )?;
     let _ = kit;
 
-    // slope forms
-    writeln!(text, "## Arc models\n")?;
-    writeln!(text, "Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slope term with two coefficients, fitted on nine training points. R and T come from the device fit and are never scaled by the arc fit. The share is the worst error at the unseen points as a share of the bound (5 % or 2 ps); a share above 1 misses.\n")?;
-    writeln!(text, "| cell | pin | table | form | worst unseen share |")?;
+    // switching thresholds
+    writeln!(text, "## Switching threshold\n")?;
+    writeln!(text, "At a slow input the output switches while the input passes the switching threshold V_M of the stage it drives, so a delay table may add `(V_M/VDD - 1/2) · s / 0.8` for a rising input and `(1/2 - V_M/VDD) · s / 0.8` for a falling input, with no fitted coefficient. V_M comes from the fitted law's current balance or from a DC transfer sweep of the first stage in its side state. A flavour whose law is not published has only the sweep. The gain is the slope of the sweep at V_M, which the gain-limited transition form uses.\n")?;
+    writeln!(text, "| cell | pin | V_M, law (mV) | V_M, sweep (mV) | gain at V_M |")?;
     writeln!(text, "|---|---|---|---|---|")?;
+    for instance in instances {
+        let fit = read_fit(build, &corner.name, instance.flavour)?;
+        let measured = read_measurements(build, &corner.name, &instance.full_name())?;
+        for (arc, arc_measured) in instance.cell.arcs.iter().zip(&measured.arcs) {
+            let law = if fit.published {
+                law_vm(&fit, arc).map_or_else(|e| format!("{e:#}"), |v| format!("{:.2}", v * 1e3))
+            } else {
+                "not published".to_string()
+            };
+            let transfer = &arc_measured.transfer.figures;
+            writeln!(text, "| {} | {} | {law} | {:.2} | {:.2} |", instance.full_name(), arc.pin, transfer.vm * 1e3, transfer.gain)?;
+        }
+    }
+
+    // candidates and the rule
+    writeln!(text, "\n## Forms\n")?;
+    writeln!(text, "Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slope term with at most two coefficients, fitted on nine training points with R and T fixed by the device fit. Every delay form is tried without the switching-threshold term and with it from each V_M source. The form and the V_M source are chosen per flavour and input edge on INVx1 by one rule, fixed before the comparison: the smallest worst share on the selection points, which are neither training nor unseen points. Every later cell of the flavour takes the choice of its first stage's input edge, and no choice is made on the unseen points. A share is the worst error as a share of the bound (5 % or 2 ps); above 1 misses.\n")?;
+    writeln!(text, "| cell | pin | table | form | V_M | worst selection share | worst unseen share | |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
     let names: Vec<String> = instances.iter().map(|i| i.full_name()).collect();
     for row in csv_rows(&build.join("lib/forms.csv"))? {
-        if row.len() >= 7 && names.contains(&row[0]) {
-            writeln!(text, "| {} | {} | {} | {} | {} |", row[0], row[3], row[4], row[5], row[6])?;
+        anyhow::ensure!(row.len() >= 11, "forms.csv row with {} fields: {}", row.len(), row.join(","));
+        if names.contains(&row[0]) {
+            let note = if row[10].is_empty() { row[9].clone() } else { format!("failed: {}", row[10]) };
+            writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {note} |", row[0], row[3], row[4], row[5], row[6], row[7], row[8])?;
         }
     }
 
     // written model
     writeln!(text, "\n## Written model\n")?;
-    writeln!(text, "Delay uses `ln2·τ + k1·s·τ/(τ + k2·s)` and transition `T·τ·(1 + (k1·s/τ)^2)^k2`, with three coefficients per table (Cp, k1, k2).\n")?;
+    writeln!(text, "The worst unseen point of each written table, with the form and V_M source that its flavour chose.\n")?;
     writeln!(text, "| cell | pin | table | worst unseen share | at s (ps) | at C (fF) | model (ps) | ngspice (ps) | model library |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
     let left_out: Vec<String> = instances

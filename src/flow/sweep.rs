@@ -3,6 +3,7 @@
 use super::conditions::Conditions;
 use crate::arc::points::{self, Point};
 use crate::cells::{Arc, CellTable, Instance, Sense};
+use crate::device::vtc::{self, TransferFigures};
 use crate::netlist;
 use crate::spice::deck::{compose, load_farads, number, read_template, render};
 use crate::spice::runner::{Job, Simulator, OPTIONS};
@@ -11,6 +12,18 @@ use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+
+/// Steps per edge of the pin charge bench, as a multiple of the sweep's.
+pub const CHARGE_STEP_FACTOR: f64 = 10.0;
+
+/// Chunk number that names the charge bench's jobs apart from the sweep's.
+const CHARGE_CHUNK: usize = 999;
+
+/// The point of the pin charge bench: the middle training point of the kit's index.
+pub fn charge_point(index: &(Vec<f64>, Vec<f64>)) -> Point {
+    let training = points::training(&index.0, &index.1);
+    training[training.len() / 2]
+}
 
 /// Time before the first input edge, in ps.
 const START_PS: f64 = 2.0;
@@ -34,6 +47,10 @@ pub struct ArcMeasurements {
     pub pin: String,
     pub side: BTreeMap<String, bool>,
     pub points: Vec<Measured>,
+    /// DC transfer curve of the arc's first stage in its side state (V_M and the gain near it).
+    pub transfer: TransferFigures,
+    /// The middle training point again with a finer step, for the input charge of the pin.
+    pub pin_charge: Measured,
 }
 
 impl ArcMeasurements {
@@ -60,7 +77,7 @@ pub fn same(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1e-30)
 }
 
-/// Every point that an arc needs: its grid, its training points and its unseen points.
+/// Every point that an arc needs: its grid, its training and unseen points, and the selection points of a cell that chooses forms.
 pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>, Vec<f64>)) -> Result<Vec<Point>> {
     let grid = table.grid(&instance.cell.grid)?;
     let mut all: Vec<Point> = Vec::new();
@@ -77,8 +94,14 @@ pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>,
     for point in points::training(&kit_index.0, &kit_index.1) {
         add(point);
     }
-    for point in points::unseen(&kit_index.0, &kit_index.1, table.unseen.seed, table.unseen.random_points) {
-        add(point);
+    let unseen = points::unseen(&kit_index.0, &kit_index.1, table.unseen.seed, table.unseen.random_points);
+    for point in &unseen {
+        add(*point);
+    }
+    if instance.cell.chooses_forms {
+        for point in points::selection(&kit_index.0, &kit_index.1, table.selection.seed, table.selection.points, &unseen) {
+            add(point);
+        }
     }
     Ok(all)
 }
@@ -158,16 +181,43 @@ pub fn run(
         .collect();
     progress.finish();
 
+    // DC transfer curve of each arc's first stage
+    let transfers: Vec<Result<TransferFigures>> = tasks
+        .par_iter()
+        .map(|task| {
+            let arc = &task.instance.cell.arcs[task.arc_index];
+            vtc::measure(root, build, simulator, conditions, task.instance, arc, None)
+                .with_context(|| format!("DC transfer curve of {} from {}", task.instance.full_name(), arc.pin))
+        })
+        .collect();
+
+    // input charge at the middle training point, with a finer step
+    let mut fine = table.clone();
+    fine.simulation.steps_per_edge *= CHARGE_STEP_FACTOR;
+    let charges: Vec<Result<Measured>> = tasks
+        .par_iter()
+        .map(|task| {
+            let index = kit_index
+                .get(&task.instance.full_name())
+                .with_context(|| format!("no kit index for {}", task.instance.full_name()))?;
+            let point = charge_point(index);
+            let mut measured = measure_chunk(&template, &fine, simulator, conditions, task, CHARGE_CHUNK, &[point])?;
+            measured.pop().context("the charge bench gave no point")
+        })
+        .collect();
+
     // gather per cell
     let mut per_task: Vec<Vec<Measured>> = vec![Vec::new(); tasks.len()];
     for result in results {
         let (task_index, measured) = result?;
         per_task[task_index].extend(measured);
     }
+    let transfers = transfers.into_iter().collect::<Result<Vec<_>>>()?;
+    let charges = charges.into_iter().collect::<Result<Vec<_>>>()?;
     for instance in instances {
         let cell = instance.full_name();
         let mut arcs = Vec::new();
-        for (task, measured) in tasks.iter().zip(&per_task) {
+        for (((task, measured), transfer), charge) in tasks.iter().zip(&per_task).zip(&transfers).zip(&charges) {
             if task.instance.full_name() != cell {
                 continue;
             }
@@ -176,6 +226,8 @@ pub fn run(
                 pin: arc.pin.clone(),
                 side: arc.side.clone(),
                 points: measured.clone(),
+                transfer: *transfer,
+                pin_charge: charge.clone(),
             });
         }
         let record = CellMeasurements {
@@ -201,19 +253,62 @@ pub struct Timing {
     pub step_ps: f64,
 }
 
-pub fn timing(table: &CellTable, conditions: &Conditions, fins: u32, point: &Point, doublings: usize) -> Timing {
+/// The step follows the output edge, which lasts at least the fast-drive time constant and, at a
+/// slow input, about the full ramp over `ramp_to_edge_ratio`. The window grows with the deepest
+/// switching stack of the arc and with its stages.
+pub fn timing(
+    table: &CellTable,
+    conditions: &Conditions,
+    fins: u32,
+    arc: &Arc,
+    stages: u32,
+    point: &Point,
+    doublings: usize,
+) -> Result<Timing> {
     let simulation = &table.simulation;
+    let depth = arc.stack_n.max(arc.stack_p);
+    anyhow::ensure!(fins >= 1, "{} fins cannot drive arc {}", fins, arc.pin);
+    anyhow::ensure!(depth >= 1, "arc {} has no device on its switching path", arc.pin);
+    anyhow::ensure!(stages >= 1, "arc {} has no stage", arc.pin);
+    for (name, value) in [
+        ("window_kohm_per_fin", simulation.window_kohm_per_fin),
+        ("window_time_constants_single", simulation.window_time_constants_single),
+        ("window_time_constants_stack", simulation.window_time_constants_stack),
+        ("step_kohm_per_fin", simulation.step_kohm_per_fin),
+        ("steps_per_edge", simulation.steps_per_edge),
+        ("ramp_to_edge_ratio", simulation.ramp_to_edge_ratio),
+    ] {
+        anyhow::ensure!(value.is_finite() && value > 0.0, "[simulation] {name} = {value} is not a positive number");
+    }
+    for (name, value) in [
+        ("window_time_constants_per_stage", simulation.window_time_constants_per_stage),
+        ("internal_ff", simulation.internal_ff),
+    ] {
+        anyhow::ensure!(value.is_finite() && value >= 0.0, "[simulation] {name} = {value} is not a number of at least 0");
+    }
+
     let load_ff = load_farads(point.c_ff) * 1e15;
     let total_ff = load_ff + simulation.internal_ff;
-    let fins = fins.max(1) as f64;
-    let window_ps = simulation.window_time_constants * simulation.window_kohm_per_fin / fins * total_ff
-        * 2f64.powi(doublings as i32);
-    let step_ps = simulation.step_kohm_per_fin / fins * total_ff / simulation.steps_per_edge;
-    Timing {
-        ramp_ps: conditions.ramp_ps(point.s_ps, true),
+    let fins = fins as f64;
+    let ramp_ps = conditions.ramp_ps(point.s_ps, true);
+
+    // Size the window on the slow bound
+    let depth_constants = if depth == 1 {
+        simulation.window_time_constants_single
+    } else {
+        simulation.window_time_constants_stack
+    };
+    let time_constants = depth_constants + simulation.window_time_constants_per_stage * (stages - 1) as f64;
+    let window_ps = time_constants * simulation.window_kohm_per_fin / fins * total_ff * 2f64.powi(doublings as i32);
+
+    // Step the output edge
+    let fast_ps = simulation.step_kohm_per_fin / fins * total_ff;
+    let edge_ps = fast_ps.max(ramp_ps / simulation.ramp_to_edge_ratio);
+    Ok(Timing {
+        ramp_ps,
         window_ps,
-        step_ps,
-    }
+        step_ps: edge_ps / simulation.steps_per_edge,
+    })
 }
 
 /// Measure chosen points of one arc, outside the grid sweep (device benches use this).
@@ -320,8 +415,9 @@ fn render_arc(
     let mut edge = Vec::new();
     let mut stop = Vec::new();
     let mut end = Vec::new();
+    // Arcs carry no stage count yet, and every cell of the table switches through one stage.
     for point in points {
-        let timing = timing(table, conditions, task.instance.cell.fins, point, doublings);
+        let timing = timing(table, conditions, task.instance.cell.fins, arc, 1, point, doublings)?;
         let second_edge = START_PS + timing.ramp_ps + timing.window_ps;
         ramp.push(timing.ramp_ps * 1e-12);
         load.push(load_farads(point.c_ff));

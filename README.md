@@ -7,13 +7,13 @@ The n and p devices of each flavour (R, L and SL) are fitted with a square law (
     delay      = ln 2 · R · (C + Cp) + slope term
     transition = T · R · (C + Cp) + slope term
 
-R is the saturated Req divided by the fins of the switching devices, and T is a transition factor measured per flavour and polarity on INVx1. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with two coefficients per table. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
+R is the saturated Req divided by the fins of the switching devices, and T is a transition factor measured per flavour and polarity on INVx1. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with at most two fitted coefficients per table. A delay may also carry the switching-threshold term `(V_M/VDD - 1/2) · s / 0.8`, signed by the input edge at the first stage, with V_M taken from the fitted law or from a DC transfer sweep and no fitted coefficient. The form and the V_M source of each flavour and input edge are chosen on INVx1 by the smallest worst error on a set of selection points, and every other cell of the flavour takes the same choice. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
 
 Two libraries are written for each flavour and corner. The model library holds the fitted model evaluated on the cell's grid, and the direct library holds the measured tables on the same grid. The direct library separates the error of the model from the error of NLDM timing itself. Both grids are fixed per cell in `cells.toml`. The numbers in both libraries come from the project's ngspice runs, and no table of a shipped library is copied.
 
 The procedure that sets Vth and λ is chosen on INVx1 by a fixed rule among three candidates, and the fitted law is then judged on INVx2, INVx4 and INVx8 of the kit at loads the fit never saw. It must predict V_M, both noise margins and both inverter delays within 5 % of ngspice. R and L meet this. SL misses NM_H by up to 5.9 %, so its law is not published as a level-1 card and stands in `signoff/pending`. `reports/devices.md` gives every candidate, every figure and its error.
 
-The tt corner is built, and the libraries hold INVx1 in all three flavours. Its model meets the accuracy gate in R only. In L and SL the slope term misses at slow inputs, so those flavours are left out of the model library by `cells.toml` and stand in `signoff/pending` with their measured error, while their direct libraries are written. `reports/inverter.md` gives the arc models and every error. The other cells, the FF and SS corners, the path study and the remaining planted faults stand in `signoff/pending` until they are built.
+The tt corner is built, and both libraries hold INVx1 in all three flavours, each within 5 % or 2 ps of ngspice at every unseen point. `reports/inverter.md` gives every candidate form with its error on the selection and the unseen points, and the choice of each flavour. The other cells, the FF and SS corners, the path study and the remaining planted faults stand in `signoff/pending` until they are built.
 
 ## Requirements
 
@@ -46,7 +46,7 @@ The main job builds the program and runs all steps on the CI cell set:
 |---|---|---|
 | `prinvo devices [--check]` | kit models, the INVx1, INVx2, INVx4 and INVx8 netlists, `decks/` | `build/devices/tt/FLAVOUR.toml`, `build/devices/tt/FLAVOUR.lvl1.sp` (published flavours), `build/devices/tt/inverters.json` |
 | `prinvo sweep --cells SEL` | kit netlists, `cells.toml`, `decks/` | `build/measure/tt/CELL.json`, `build/cache/` |
-| `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF | `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv` |
+| `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF | `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/choices/tt/FLAVOUR.toml`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv` |
 | `prinvo check --cells SEL` | `build/lib/`, `cells.toml`, `signoff/pending` | exit status, with each miss named |
 | `prinvo report` | device fits, `build/devices/tt/inverters.json`, `build/lib/forms.csv`, `build/lib/errors.csv` | `reports/devices.md`, `reports/inverter.md`, `reports/histograms/*.svg` |
 

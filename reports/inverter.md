@@ -1,68 +1,130 @@
 # Inverter arc models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 7d50f23 with uncommitted changes.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit fb99186 with uncommitted changes.
 
-## Arc models
+## Switching threshold
 
-Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slope term with two coefficients, fitted on nine training points. R and T come from the device fit and are never scaled by the arc fit. The share is the worst error at the unseen points as a share of the bound (5 % or 2 ps); a share above 1 misses.
+At a slow input the output switches while the input passes the switching threshold V_M of the stage it drives, so a delay table may add `(V_M/VDD - 1/2) · s / 0.8` for a rising input and `(1/2 - V_M/VDD) · s / 0.8` for a falling input, with no fitted coefficient. V_M comes from the fitted law's current balance or from a DC transfer sweep of the first stage in its side state. A flavour whose law is not published has only the sweep. The gain is the slope of the sweep at V_M, which the gain-limited transition form uses.
 
-| cell | pin | table | form | worst unseen share |
+| cell | pin | V_M, law (mV) | V_M, sweep (mV) | gain at V_M |
 |---|---|---|---|---|
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | 0.7988 |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | 1.0120 |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | 1.0373 |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | 0.8210 |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | 1.1247 |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | 1.1446 |
-| INVx1_ASAP7_75t_R | A | rise_transition | transition-power-law | 0.5405 |
-| INVx1_ASAP7_75t_R | A | rise_transition | transition-saturating | 2.1237 |
-| INVx1_ASAP7_75t_R | A | rise_transition | transition-hypot | 2.6533 |
-| INVx1_ASAP7_75t_R | A | fall_transition | transition-power-law | 0.2435 |
-| INVx1_ASAP7_75t_R | A | fall_transition | transition-saturating | 2.1434 |
-| INVx1_ASAP7_75t_R | A | fall_transition | transition-hypot | 2.6151 |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | 1.3724 |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | 1.0613 |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | 0.7210 |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | 0.6075 |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-power-law | 2.1206 |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-root-saturating | 2.9889 |
-| INVx1_ASAP7_75t_L | A | rise_transition | transition-power-law | 0.6377 |
-| INVx1_ASAP7_75t_L | A | rise_transition | transition-saturating | 1.8367 |
-| INVx1_ASAP7_75t_L | A | rise_transition | transition-hypot | 2.5696 |
-| INVx1_ASAP7_75t_L | A | fall_transition | transition-power-law | 0.6410 |
-| INVx1_ASAP7_75t_L | A | fall_transition | transition-saturating | 1.7724 |
-| INVx1_ASAP7_75t_L | A | fall_transition | transition-hypot | 2.4514 |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-saturating | 1.4592 |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-power-law | 1.0486 |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-root-saturating | 0.6600 |
-| INVx1_ASAP7_75t_SL | A | cell_fall | delay-saturating | 2.2871 |
-| INVx1_ASAP7_75t_SL | A | cell_fall | delay-power-law | 3.9860 |
-| INVx1_ASAP7_75t_SL | A | cell_fall | delay-root-saturating | 7.8226 |
-| INVx1_ASAP7_75t_SL | A | rise_transition | transition-power-law | 0.9355 |
-| INVx1_ASAP7_75t_SL | A | rise_transition | transition-saturating | 1.7299 |
-| INVx1_ASAP7_75t_SL | A | rise_transition | transition-hypot | 1.3793 |
-| INVx1_ASAP7_75t_SL | A | fall_transition | transition-power-law | 1.1515 |
-| INVx1_ASAP7_75t_SL | A | fall_transition | transition-saturating | 1.7339 |
-| INVx1_ASAP7_75t_SL | A | fall_transition | transition-hypot | 1.5045 |
+| INVx1_ASAP7_75t_R | A | 350.39 | 347.51 | 38.64 |
+| INVx1_ASAP7_75t_L | A | 343.78 | 337.37 | 27.05 |
+| INVx1_ASAP7_75t_SL | A | not published | 332.40 | 16.89 |
+
+## Forms
+
+Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slope term with at most two coefficients, fitted on nine training points with R and T fixed by the device fit. Every delay form is tried without the switching-threshold term and with it from each V_M source. The form and the V_M source are chosen per flavour and input edge on INVx1 by one rule, fixed before the comparison: the smallest worst share on the selection points, which are neither training nor unseen points. Every later cell of the flavour takes the choice of its first stage's input edge, and no choice is made on the unseen points. A share is the worst error as a share of the bound (5 % or 2 ps); above 1 misses.
+
+| cell | pin | table | form | V_M | worst selection share | worst unseen share | |
+|---|---|---|---|---|---|---|---|
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 0.6699 | 0.7988 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 0.6745 | 0.8106 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 0.6395 | 0.7208 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.0457 | 1.0080 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.0361 | 1.0126 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 1.1085 | 1.0679 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 1.0198 | 1.0376 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 1.0079 | 1.0262 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 1.0983 | 1.1135 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.4250 | 0.6655 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.4170 | 0.6653 | written |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.4784 | 0.6683 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 0.9056 | 0.8209 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 0.8999 | 0.8147 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 0.9414 | 0.8598 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 1.1544 | 1.1248 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 1.1656 | 1.1360 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 1.0834 | 1.0537 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 1.1197 | 1.1451 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 1.1341 | 1.1592 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 1.0287 | 1.0566 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.6367 | 0.7605 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.6326 | 0.7615 | written |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.6641 | 0.7559 |  |
+| INVx1_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 0.5127 | 0.5394 | written |
+| INVx1_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 2.2243 | 2.1237 |  |
+| INVx1_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.6916 | 2.6475 |  |
+| INVx1_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 0.7328 | 0.7348 |  |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 0.2223 | 0.2446 | written |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 2.1293 | 2.1436 |  |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.6685 | 2.6099 |  |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 0.4642 | 0.4856 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | none | 1.3651 | 1.3722 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | law | 1.2317 | 1.2323 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | sweep | 1.0600 | 1.0496 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | none | 1.0621 | 1.0591 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | law | 0.9680 | 0.9271 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | sweep | 0.8572 | 0.7976 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | none | 0.7046 | 0.7213 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | law | 0.7036 | 0.8494 | written |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | sweep | 0.9243 | 1.0607 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | none | 0.9834 | 0.9587 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | law | 0.8488 | 0.8065 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | sweep | 0.7205 | 0.6545 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | none | 0.6005 | 0.6098 | written |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | law | 0.9055 | 0.9202 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | sweep | 1.2305 | 1.2710 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-power-law | none | 2.1651 | 2.1227 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-power-law | law | 1.6469 | 1.6046 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-power-law | sweep | 1.1787 | 1.1429 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-root-saturating | none | 2.9473 | 2.9922 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-root-saturating | law | 2.2818 | 2.3007 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-root-saturating | sweep | 1.6314 | 1.6400 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | none | 1.3147 | 1.2814 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | law | 0.9159 | 0.9045 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | sweep | 0.7121 | 0.6704 |  |
+| INVx1_ASAP7_75t_L | A | rise_transition | transition-power-law | none | 0.6228 | 0.6401 |  |
+| INVx1_ASAP7_75t_L | A | rise_transition | transition-saturating | none | 1.7805 | 1.8363 |  |
+| INVx1_ASAP7_75t_L | A | rise_transition | transition-hypot | none | 2.5490 | 2.5636 |  |
+| INVx1_ASAP7_75t_L | A | rise_transition | transition-gain-limited | none | 0.3866 | 0.4019 | written |
+| INVx1_ASAP7_75t_L | A | fall_transition | transition-power-law | none | 0.6890 | 0.6420 |  |
+| INVx1_ASAP7_75t_L | A | fall_transition | transition-saturating | none | 1.6323 | 1.7728 |  |
+| INVx1_ASAP7_75t_L | A | fall_transition | transition-hypot | none | 2.3964 | 2.4455 |  |
+| INVx1_ASAP7_75t_L | A | fall_transition | transition-gain-limited | none | 0.4035 | 0.4381 | written |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-saturating | none | 1.3926 | 1.4592 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-saturating | sweep | 0.8776 | 0.9225 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-power-law | none | 0.9548 | 1.0475 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-power-law | sweep | 0.6229 | 0.6002 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-root-saturating | none | 0.6484 | 0.6600 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-root-saturating | sweep | 0.8482 | 0.8715 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-logarithmic | none | 1.0408 | 1.0912 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-logarithmic | sweep | 0.5389 | 0.5271 | written |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-saturating | none | 2.3095 | 2.2922 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-saturating | sweep | 1.1190 | 1.1047 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-power-law | none | 3.7978 | 3.9932 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-power-law | sweep | 1.0783 | 1.1197 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-root-saturating | none | 6.8984 | 7.8332 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-root-saturating | sweep | 2.1871 | 2.3613 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-logarithmic | none | 3.2805 | 3.4059 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-logarithmic | sweep | 0.8611 | 0.8347 | written |
+| INVx1_ASAP7_75t_SL | A | rise_transition | transition-power-law | none | 0.9643 | 0.9347 |  |
+| INVx1_ASAP7_75t_SL | A | rise_transition | transition-saturating | none | 1.6267 | 1.7297 |  |
+| INVx1_ASAP7_75t_SL | A | rise_transition | transition-hypot | none | 1.2770 | 1.3788 |  |
+| INVx1_ASAP7_75t_SL | A | rise_transition | transition-gain-limited | none | 0.6730 | 0.6899 | written |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-power-law | none | 1.1154 | 1.1511 |  |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-saturating | none | 1.6697 | 1.7335 |  |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-hypot | none | 1.4662 | 1.5035 |  |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-gain-limited | none | 0.8328 | 0.8012 | written |
 
 ## Written model
 
-Delay uses `ln2·τ + k1·s·τ/(τ + k2·s)` and transition `T·τ·(1 + (k1·s/τ)^2)^k2`, with three coefficients per table (Cp, k1, k2).
+The worst unseen point of each written table, with the form and V_M source that its flavour chose.
 
 | cell | pin | table | worst unseen share | at s (ps) | at C (fF) | model (ps) | ngspice (ps) | model library |
 |---|---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_L | A | cell_fall | 0.6075 | 56.57 | 32.583 | 112.016 | 108.714 | left out |
-| INVx1_ASAP7_75t_L | A | cell_rise | 1.3724 | 226.27 | 16.292 | 108.969 | 116.998 | left out |
-| INVx1_ASAP7_75t_L | A | fall_transition | 0.6410 | 226.27 | 16.292 | 130.231 | 134.543 | left out |
-| INVx1_ASAP7_75t_L | A | rise_transition | 0.6377 | 226.27 | 2.036 | 57.437 | 55.662 | left out |
-| INVx1_ASAP7_75t_R | A | cell_fall | 0.8210 | 226.27 | 16.292 | 123.274 | 128.551 | written |
-| INVx1_ASAP7_75t_R | A | cell_rise | 0.7988 | 226.27 | 1.018 | 41.348 | 39.750 | written |
-| INVx1_ASAP7_75t_R | A | fall_transition | 0.2435 | 226.27 | 8.146 | 95.079 | 96.251 | written |
-| INVx1_ASAP7_75t_R | A | rise_transition | 0.5405 | 60.95 | 3.209 | 39.720 | 38.639 | written |
-| INVx1_ASAP7_75t_SL | A | cell_fall | 2.2871 | 226.27 | 4.073 | 26.865 | 31.439 | left out |
-| INVx1_ASAP7_75t_SL | A | cell_rise | 1.4592 | 226.27 | 16.292 | 91.082 | 98.251 | left out |
-| INVx1_ASAP7_75t_SL | A | fall_transition | 1.1515 | 226.27 | 16.292 | 125.441 | 133.104 | left out |
-| INVx1_ASAP7_75t_SL | A | rise_transition | 0.9355 | 226.27 | 16.292 | 141.920 | 148.884 | left out |
+| INVx1_ASAP7_75t_L | A | cell_fall | 0.6098 | 56.57 | 32.583 | 112.019 | 108.705 | written |
+| INVx1_ASAP7_75t_L | A | cell_rise | 0.8494 | 226.27 | 8.146 | 77.276 | 80.704 | written |
+| INVx1_ASAP7_75t_L | A | fall_transition | 0.4381 | 113.14 | 4.073 | 46.138 | 47.171 | written |
+| INVx1_ASAP7_75t_L | A | rise_transition | 0.4019 | 113.14 | 32.583 | 255.343 | 250.313 | written |
+| INVx1_ASAP7_75t_R | A | cell_fall | 0.7615 | 226.27 | 8.146 | 88.844 | 92.361 | written |
+| INVx1_ASAP7_75t_R | A | cell_rise | 0.6653 | 226.27 | 8.146 | 99.022 | 102.429 | written |
+| INVx1_ASAP7_75t_R | A | fall_transition | 0.2446 | 226.27 | 8.146 | 95.081 | 96.258 | written |
+| INVx1_ASAP7_75t_R | A | rise_transition | 0.5394 | 60.95 | 3.209 | 39.719 | 38.640 | written |
+| INVx1_ASAP7_75t_SL | A | cell_fall | 0.8347 | 113.14 | 32.583 | 110.937 | 106.493 | written |
+| INVx1_ASAP7_75t_SL | A | cell_rise | 0.5271 | 226.27 | 16.292 | 95.662 | 98.251 | written |
+| INVx1_ASAP7_75t_SL | A | fall_transition | 0.8012 | 113.14 | 8.146 | 64.439 | 67.128 | written |
+| INVx1_ASAP7_75t_SL | A | rise_transition | 0.6899 | 226.27 | 2.036 | 62.304 | 60.227 | written |
 
 ## Error histograms
 
@@ -70,6 +132,6 @@ Each histogram holds the signed error (model − ngspice) / ngspice of the fitte
 
 | flavour | class | model library | points | misses | median \|error\| (%) | worst \|error\| (%) | histogram |
 |---|---|---|---|---|---|---|---|
-| R | single stage | written | 192 | 0 | 0.875 | 5.090 | [R_single_stage.svg](histograms/R_single_stage.svg) |
-| L | single stage | left out | 192 | 3 | 1.157 | 8.840 | [L_single_stage.svg](histograms/L_single_stage.svg) |
-| SL | single stage | left out | 192 | 23 | 2.747 | 18.918 | [SL_single_stage.svg](histograms/SL_single_stage.svg) |
+| R | single stage | written | 192 | 0 | 1.133 | 3.807 | [R_single_stage.svg](histograms/R_single_stage.svg) |
+| L | single stage | written | 192 | 0 | 1.251 | 4.247 | [L_single_stage.svg](histograms/L_single_stage.svg) |
+| SL | single stage | written | 192 | 0 | 1.392 | 5.041 | [SL_single_stage.svg](histograms/SL_single_stage.svg) |
