@@ -31,6 +31,7 @@ pub struct Simulation {
 #[serde(deny_unknown_fields)]
 pub struct Unseen {
     pub seed: u64,
+    pub centres: usize,
     pub random_points: usize,
 }
 
@@ -95,7 +96,11 @@ pub struct Cell {
     pub function: String,
     pub grid: String,
     pub fins: u32,
-    pub sets: Vec<String>,
+    /// Flavours of the model and of the direct library in each named set (`ci`, `all`).
+    #[serde(default)]
+    pub model: BTreeMap<String, Vec<String>>,
+    #[serde(default)]
+    pub direct: BTreeMap<String, Vec<String>>,
     pub arcs: Vec<Arc>,
     #[serde(default)]
     pub flavours: Option<Vec<String>>,
@@ -132,11 +137,13 @@ pub struct CellTable {
     pub cells: Vec<Cell>,
 }
 
-/// One cell in one flavour.
+/// One cell in one flavour, with the libraries that it is written into.
 #[derive(Clone, Debug)]
 pub struct Instance {
     pub cell: Cell,
     pub flavour: Flavour,
+    pub model: bool,
+    pub direct: bool,
 }
 
 impl Instance {
@@ -165,7 +172,17 @@ impl CellTable {
                     bail!("arc pin {} of {} is not an input", arc.pin, cell.name);
                 }
             }
-            cell.flavours()?;
+            let flavours = cell.flavours()?;
+            for (kind, sets) in [("model", &cell.model), ("direct", &cell.direct)] {
+                for (set, names) in sets {
+                    for name in names {
+                        let flavour = Flavour::parse(name).with_context(|| format!("{kind} set {set} of {}", cell.name))?;
+                        if !flavours.contains(&flavour) {
+                            bail!("{kind} set {set} of {} names flavour {name}, which the cell does not have", cell.name);
+                        }
+                    }
+                }
+            }
         }
         for device in &table.unpublished_devices {
             Flavour::parse(&device.flavour)?;
@@ -181,14 +198,25 @@ impl CellTable {
         self.grids.get(name).with_context(|| format!("grid '{name}' is not defined"))
     }
 
-    /// Cells of a named set (`ci`, `all`) or a comma list of cell names, with or without the flavour suffix.
+    /// Whether `name` is a cell set of either library.
+    pub fn is_set(&self, name: &str) -> bool {
+        self.cells.iter().any(|c| c.model.contains_key(name) || c.direct.contains_key(name))
+    }
+
+    /// Cells of a named set (`ci`, `all`), each in the libraries that the set gives it, or a comma
+    /// list of cell names, with or without the flavour suffix, in both libraries.
     pub fn select(&self, selection: &str) -> Result<Vec<Instance>> {
         let mut chosen = Vec::new();
-        let by_set: Vec<&Cell> = self.cells.iter().filter(|c| c.sets.iter().any(|s| s == selection)).collect();
-        if !by_set.is_empty() {
-            for cell in by_set {
+        if self.is_set(selection) {
+            for cell in &self.cells {
+                let listed = |sets: &BTreeMap<String, Vec<String>>, flavour: Flavour| {
+                    sets.get(selection).map_or(false, |names| names.iter().any(|n| n == flavour.name()))
+                };
                 for flavour in cell.flavours()? {
-                    chosen.push(Instance { cell: cell.clone(), flavour });
+                    let (model, direct) = (listed(&cell.model, flavour), listed(&cell.direct, flavour));
+                    if model || direct {
+                        chosen.push(Instance { cell: cell.clone(), flavour, model, direct });
+                    }
                 }
             }
             return Ok(chosen);
@@ -198,7 +226,7 @@ impl CellTable {
             for cell in &self.cells {
                 for flavour in cell.flavours()? {
                     if name == cell.name || name == flavour.cell_name(&cell.name) {
-                        chosen.push(Instance { cell: cell.clone(), flavour });
+                        chosen.push(Instance { cell: cell.clone(), flavour, model: true, direct: true });
                         matched = true;
                     }
                 }
@@ -229,10 +257,66 @@ mod tests {
         assert!(table.select("NOCELL").is_err());
     }
 
+    /// Cell names of a sign-off cell list.
+    fn signoff_cells(library: &str, set: &str) -> Vec<String> {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("signoff/cells-{library}-{set}.toml"));
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("reading {}: {e}", path.display()));
+        let value: toml::Value = toml::from_str(&text).unwrap();
+        let mut cells: Vec<String> = value["library"]["cells"]
+            .as_array()
+            .unwrap()
+            .iter()
+            .map(|v| v.as_str().unwrap().to_string())
+            .collect();
+        cells.sort();
+        cells
+    }
+
+    #[test]
+    fn signoff_lists_follow_the_table() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml");
+        let table = CellTable::read(&path).unwrap();
+        for set in ["ci", "all"] {
+            for library in ["model", "direct"] {
+                eprintln!("cells: signoff/cells-{library}-{set}.toml holds exactly the {library} library of set {set}");
+                let mut expected: Vec<String> = table
+                    .select(set)
+                    .unwrap()
+                    .into_iter()
+                    .filter(|i| if library == "model" { i.model } else { i.direct })
+                    .map(|i| i.full_name())
+                    .collect();
+                expected.sort();
+                assert_eq!(signoff_cells(library, set), expected);
+            }
+        }
+    }
+
+    #[test]
+    fn sets_pick_libraries() {
+        eprintln!("cells: a set gives each flavour its libraries, and a name gives both");
+        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        let extra = "\n[[cell]]\nname = \"NAND2xp33\"\nfamily = \"SIMPLE\"\ninputs = [\"A\", \"B\"]\noutput = \"Y\"\nfunction = \"!(A & B)\"\ngrid = \"x1\"\nfins = 3\nmodel = { ci = [\"R\", \"L\"] }\ndirect = { ci = [\"R\"] }\narcs = []\n";
+        let table = CellTable::parse(&format!("{text}{extra}")).unwrap();
+        let chosen: Vec<(String, bool, bool)> = table
+            .select("ci")
+            .unwrap()
+            .into_iter()
+            .filter(|i| i.cell.name == "NAND2xp33")
+            .map(|i| (i.flavour.name().to_string(), i.model, i.direct))
+            .collect();
+        assert_eq!(chosen, vec![("R".to_string(), true, true), ("L".to_string(), true, false)]);
+        assert!(table.select("NAND2xp33_ASAP7_75t_SL").unwrap().iter().all(|i| i.model && i.direct));
+
+        eprintln!("cells: a set that names a flavour that does not exist fails");
+        let bad = extra.replace("direct = { ci = [\"R\"] }", "direct = { ci = [\"nokit\"] }");
+        assert!(CellTable::parse(&format!("{text}{bad}")).is_err());
+    }
+
     #[test]
     fn bad_grid_fails() {
         eprintln!("cells: a falling grid is rejected");
-        let text = "[simulation]\nwindow_kohm_per_fin=1.0\nwindow_time_constants=1.0\nwindow_time_constants_single=1.0\nwindow_time_constants_stack=1.0\nwindow_time_constants_per_stage=1.0\nstep_kohm_per_fin=1.0\nsteps_per_edge=1.0\nramp_to_edge_ratio=1.0\ninternal_ff=1.0\nsettle_fraction=0.01\npoints_per_job=1\nwindow_doublings=2\n[unseen]\nseed=1\nrandom_points=1\n[selection]\nseed=2\npoints=1\n[grids.g]\ntransitions=[2.0,1.0]\nloads=[1.0,2.0]\n[[cell]]\nname=\"X\"\nfamily=\"F\"\ninputs=[\"A\"]\noutput=\"Y\"\nfunction=\"!A\"\ngrid=\"g\"\nfins=1\nsets=[]\narcs=[]\n";
+        let text = "[simulation]\nwindow_kohm_per_fin=1.0\nwindow_time_constants=1.0\nwindow_time_constants_single=1.0\nwindow_time_constants_stack=1.0\nwindow_time_constants_per_stage=1.0\nstep_kohm_per_fin=1.0\nsteps_per_edge=1.0\nramp_to_edge_ratio=1.0\ninternal_ff=1.0\nsettle_fraction=0.01\npoints_per_job=1\nwindow_doublings=2\n[unseen]\nseed=1\ncentres=1\nrandom_points=1\n[selection]\nseed=2\npoints=1\n[grids.g]\ntransitions=[2.0,1.0]\nloads=[1.0,2.0]\n[[cell]]\nname=\"X\"\nfamily=\"F\"\ninputs=[\"A\"]\noutput=\"Y\"\nfunction=\"!A\"\ngrid=\"g\"\nfins=1\narcs=[]\n";
         assert!(CellTable::parse(text).is_err());
     }
 }

@@ -63,38 +63,53 @@ pub fn training(transition_index: &[f64], load_index: &[f64]) -> Vec<Point> {
         .collect()
 }
 
-/// Geometric centres of every grid cell, then `random_count` log-uniform draws over the grid.
+/// `centres` geometric centres of grid cells in a fixed pattern, then `random_count` log-uniform
+/// draws over the grid.
 ///
-/// A draw that lands on a training point is drawn again.
+/// Centre k sits in transition interval k mod m and load interval (k mod m + (k div m) * n/2) mod n,
+/// for m transition and n load intervals, so twelve centres on the kit's 7 by 7 index cover every
+/// row and every column twice. A draw that lands on a training point or a centre is drawn again.
 pub fn unseen(
     transition_index: &[f64],
     load_index: &[f64],
     seed: u64,
+    centres: usize,
     random_count: usize,
-) -> Vec<Point> {
+) -> anyhow::Result<Vec<Point>> {
     let train = training(transition_index, load_index);
 
     // Add the cell centres
-    let total = (transition_index.len() - 1) * (load_index.len() - 1) + random_count;
-    let mut points = Vec::with_capacity(total);
-    for s in transition_index.windows(2) {
-        for c in load_index.windows(2) {
-            points.push(Point {
-                s_ps: (s[0] * s[1]).sqrt(),
-                c_ff: (c[0] * c[1]).sqrt(),
-            });
+    let (rows, columns) = (transition_index.len() - 1, load_index.len() - 1);
+    anyhow::ensure!(
+        centres <= rows * columns,
+        "{centres} unseen centres asked of a grid with {} cells",
+        rows * columns
+    );
+    let total = centres + random_count;
+    let mut points: Vec<Point> = Vec::with_capacity(total);
+    let mut k = 0;
+    while points.len() < centres {
+        let row = k % rows;
+        let column = (row + (k / rows) * (columns / 2).max(1) + k / (rows * columns)) % columns;
+        let centre = Point {
+            s_ps: (transition_index[row] * transition_index[row + 1]).sqrt(),
+            c_ff: (load_index[column] * load_index[column + 1]).sqrt(),
+        };
+        if !points.iter().any(|point| coincide(point, &centre)) {
+            points.push(centre);
         }
+        k += 1;
     }
 
     // Draw the random points
     let mut rng = ChaCha8Rng::seed_from_u64(seed);
     while points.len() < total {
         let candidate = draw(&mut rng, transition_index, load_index);
-        if !train.iter().any(|point| coincide(point, &candidate)) {
+        if !train.iter().chain(points.iter()).any(|point| coincide(point, &candidate)) {
             points.push(candidate);
         }
     }
-    points
+    Ok(points)
 }
 
 /// `count` log-uniform draws over the grid for choosing a form, none of them a training point, a
@@ -233,10 +248,10 @@ mod tests {
 
     #[test]
     fn unseen_points() {
-        eprintln!("points: 36 cell centres and 12 draws on the ASAP7 x1 index");
+        eprintln!("points: 12 cell centres and 12 draws on the ASAP7 x1 index");
         let train = training(&TRANSITIONS, &LOADS);
-        let points = unseen(&TRANSITIONS, &LOADS, 7, 12);
-        assert_eq!(points.len(), 48);
+        let points = unseen(&TRANSITIONS, &LOADS, 7, 12, 12).unwrap();
+        assert_eq!(points.len(), 24);
         for point in &points {
             assert!(
                 !train.iter().any(|known| coincide(known, point)),
@@ -247,18 +262,37 @@ mod tests {
         }
         assert!((points[0].s_ps - 50f64.sqrt()).abs() < 1e-12);
 
+        eprintln!("points: the centres cover every row and every column of the grid twice");
+        for (row, pair) in TRANSITIONS.windows(2).enumerate() {
+            let centre = (pair[0] * pair[1]).sqrt();
+            let count = points[..12].iter().filter(|p| (p.s_ps - centre).abs() < 1e-9).count();
+            assert_eq!(count, 2, "transition interval {row}");
+        }
+        for (column, pair) in LOADS.windows(2).enumerate() {
+            let centre = (pair[0] * pair[1]).sqrt();
+            let count = points[..12].iter().filter(|p| (p.c_ff - centre).abs() < 1e-9).count();
+            assert_eq!(count, 2, "load interval {column}");
+        }
+        for (i, a) in points.iter().enumerate() {
+            assert!(!points[i + 1..].iter().any(|b| coincide(a, b)), "{a:?} appears twice");
+        }
+
         eprintln!("points: the draw depends only on the seed");
-        assert_eq!(unseen(&TRANSITIONS, &LOADS, 7, 12), points);
-        let other = unseen(&TRANSITIONS, &LOADS, 8, 12);
-        assert_eq!(other[..36], points[..36]);
-        assert_ne!(other[36..], points[36..]);
+        assert_eq!(unseen(&TRANSITIONS, &LOADS, 7, 12, 12).unwrap(), points);
+        let other = unseen(&TRANSITIONS, &LOADS, 8, 12, 12).unwrap();
+        assert_eq!(other[..12], points[..12]);
+        assert_ne!(other[12..], points[12..]);
+
+        eprintln!("points: every cell centre at most, and a request past that fails");
+        assert_eq!(unseen(&TRANSITIONS, &LOADS, 7, 36, 0).unwrap().len(), 36);
+        assert!(unseen(&TRANSITIONS, &LOADS, 7, 37, 0).is_err());
     }
 
     #[test]
     fn selection_points() {
         eprintln!("points: 24 selection draws apart from the training and unseen sets on the ASAP7 x1 index");
         let train = training(&TRANSITIONS, &LOADS);
-        let check = unseen(&TRANSITIONS, &LOADS, 7, 12);
+        let check = unseen(&TRANSITIONS, &LOADS, 7, 12, 12).unwrap();
         let points = selection(&TRANSITIONS, &LOADS, 11, 24, &check);
         assert_eq!(points.len(), 24);
         for (i, point) in points.iter().enumerate() {

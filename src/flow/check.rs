@@ -1,6 +1,6 @@
 //! Accuracy gate of the model library
 
-use super::library::ERRORS_HEADER;
+use super::library::{CHARGES_HEADER, ERRORS_HEADER};
 use crate::cells::{CellTable, Instance};
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::BTreeMap;
@@ -183,6 +183,41 @@ fn parse_interpolation(text: &str) -> Result<Vec<(String, f64)>> {
     Ok(rows)
 }
 
+/// Largest difference between a pin's charge bench and the sweep's charge at the same point, in percent.
+pub const CHARGE_CROSS_CHECK_PCT: f64 = 1.0;
+
+/// Every pin edge of charges.csv whose bench and sweep charges differ past the limit, for the given cells.
+pub fn charge_misses(text: &str, cells: &[String]) -> Result<Vec<String>> {
+    let mut lines = text.lines();
+    let header = lines.next().context("charges.csv is empty")?;
+    ensure!(header == CHARGES_HEADER, "charges.csv header is '{header}', expected '{CHARGES_HEADER}'");
+    let mut misses = Vec::new();
+    let mut seen = Vec::new();
+    for (offset, line) in lines.enumerate() {
+        let fields: Vec<&str> = line.split(',').collect();
+        ensure!(fields.len() == 7, "charges.csv line {}: {} fields, expected 7", offset + 2, fields.len());
+        if !cells.iter().any(|c| c == fields[0]) {
+            continue;
+        }
+        seen.push(fields[0].to_string());
+        let bench = number(fields[5], "bench_fc", offset + 2)?;
+        let sweep = number(fields[6], "sweep_fc", offset + 2)?;
+        let difference = 100.0 * (sweep - bench).abs() / bench.abs();
+        if !(difference <= CHARGE_CROSS_CHECK_PCT) {
+            misses.push(format!(
+                "{} pin {} {} charge {bench:.5} fC on the charge bench and {sweep:.5} fC in the sweep differ by {difference:.3} %, more than {CHARGE_CROSS_CHECK_PCT} %",
+                fields[0], fields[3], fields[4]
+            ));
+        }
+    }
+    for cell in cells {
+        if !seen.contains(cell) {
+            misses.push(format!("{cell}: no pin charge in charges.csv"));
+        }
+    }
+    Ok(misses)
+}
+
 pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance]) -> Result<()> {
     let corner = "tt";
     let lib = build.join("lib");
@@ -196,8 +231,10 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance])
     let pending = pending_keys(
         &std::fs::read_to_string(&pending_path).with_context(|| format!("reading {}", pending_path.display()))?,
     );
-    let names: Vec<String> = instances.iter().map(|i| i.full_name()).collect();
-    let states: Vec<CellState> = instances
+    // only cells that the selection puts in the model library are gated
+    let modelled: Vec<&Instance> = instances.iter().filter(|i| i.model).collect();
+    let names: Vec<String> = modelled.iter().map(|i| i.full_name()).collect();
+    let states: Vec<CellState> = modelled
         .iter()
         .zip(&names)
         .map(|(instance, name)| CellState {
@@ -208,7 +245,9 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance])
         })
         .collect();
     let _ = table;
-    let misses = evaluate(&rows, &interpolation, &states, &pending, corner);
+    let mut misses = evaluate(&rows, &interpolation, &states, &pending, corner);
+    let every: Vec<String> = instances.iter().map(|i| i.full_name()).collect();
+    misses.extend(charge_misses(&read("charges.csv")?, &every)?);
     for state in &states {
         eprintln!("check: {} {}", state.cell, if state.left_out { "left out, pending row checked" } else { "model checked" });
     }
@@ -239,6 +278,24 @@ mod tests {
 
     fn state(cell: &str) -> CellState<'_> {
         CellState { cell, left_out: false, model_written: true, recorded_share: None }
+    }
+
+    #[test]
+    fn charge_cross_check_edges() {
+        eprintln!("check: a sweep charge 0.99 % off the charge bench passes, 1.01 % off fails, in either direction");
+        let cells = vec!["X".to_string()];
+        for (sweep, passes) in [(0.5 * 1.0099, true), (0.5 * 0.9901, true), (0.5 * 1.0101, false), (0.5 * 0.9899, false)] {
+            let text = format!("{CHARGES_HEADER}\nX,R,tt,A,rise,0.500000,{sweep:.6}\n");
+            assert_eq!(charge_misses(&text, &cells).unwrap().is_empty(), passes, "sweep charge {sweep}");
+        }
+
+        eprintln!("check: a cell without charges, a garbled line or a wrong header fails");
+        let other = format!("{CHARGES_HEADER}\nY,R,tt,A,rise,0.5,0.5\n");
+        assert_eq!(charge_misses(&other, &cells).unwrap().len(), 1);
+        assert!(charge_misses(&format!("{CHARGES_HEADER}\nX,R,tt,A,rise,0.5\n"), &cells).is_err());
+        assert!(charge_misses(&format!("{CHARGES_HEADER}\nX,R,tt,A,rise,0.5,abc\n"), &cells).is_err());
+        assert!(charge_misses("cell,pin\n", &cells).is_err());
+        assert!(charge_misses("", &cells).is_err());
     }
 
     #[test]

@@ -289,7 +289,7 @@ pub fn measure_inverter(
         cell.fins,
         FINS_PER_SIZE * size
     );
-    let instance = Instance { cell: cell.clone(), flavour };
+    let instance = Instance { cell: cell.clone(), flavour, model: false, direct: false };
     let arc = cell.arcs.first().with_context(|| format!("{name} has no arc in cells.toml"))?;
     let transfer = vtc::measure(root, build, simulator, conditions, &instance, arc, None)
         .with_context(|| format!("DC transfer curve of {}", instance.full_name()))?;

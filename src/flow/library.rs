@@ -276,7 +276,7 @@ pub fn fit_cell(
     let corner = context.corner;
     let bound = context.bound;
     let training = points::training(&index.0, &index.1);
-    let unseen = points::unseen(&index.0, &index.1, table.unseen.seed, table.unseen.random_points);
+    let unseen = points::unseen(&index.0, &index.1, table.unseen.seed, table.unseen.centres, table.unseen.random_points)?;
     for point in &unseen {
         ensure!(
             !training.iter().any(|t| same(t.s_ps, point.s_ps) && same(t.c_ff, point.c_ff)),
@@ -455,12 +455,11 @@ pub fn interpolation_error_pct(model: &ArcModel, written: &Table) -> (f64, f64, 
     worst
 }
 
-/// Largest difference between the charge bench and the sweep's charge at the same point, in percent.
-pub const CHARGE_CROSS_CHECK_PCT: f64 = 1.0;
+pub const CHARGES_HEADER: &str = "cell,flavour,corner,pin,edge,bench_fc,sweep_fc";
 
-/// Input capacitance of a pin from its fine-step charge bench, in fF, after holding both charges
-/// against the sweep's own at the same point.
-fn input_pin(pin: &str, measured: &ArcMeasurements, index: &(Vec<f64>, Vec<f64>), vdd: f64) -> Result<InputPin> {
+/// Input capacitance of a pin from its fine-step charge bench, in fF, and the rows of charges.csv
+/// that pair each edge's charge with the sweep's own at the same point, for `prinvo check`.
+fn input_pin(pin: &str, measured: &ArcMeasurements, index: &(Vec<f64>, Vec<f64>), vdd: f64) -> Result<(InputPin, Vec<String>)> {
     let point = charge_point(index);
     let fine = &measured.pin_charge;
     ensure!(
@@ -470,22 +469,22 @@ fn input_pin(pin: &str, measured: &ArcMeasurements, index: &(Vec<f64>, Vec<f64>)
         fine.c_ff
     );
     let sweep = measured.at(point.s_ps, point.c_ff)?;
-    for (edge, bench, swept) in [("rise", fine.charge_rise_fc, sweep.charge_rise_fc), ("fall", fine.charge_fall_fc, sweep.charge_fall_fc)] {
-        let difference = 100.0 * (swept - bench).abs() / bench.abs();
-        ensure!(
-            difference <= CHARGE_CROSS_CHECK_PCT,
-            "{pin}: {edge} charge {bench:.5} fC on the charge bench and {swept:.5} fC in the sweep differ by {difference:.3} %, more than {CHARGE_CROSS_CHECK_PCT} %"
-        );
-    }
+    let rows = [("rise", fine.charge_rise_fc, sweep.charge_rise_fc), ("fall", fine.charge_fall_fc, sweep.charge_fall_fc)]
+        .iter()
+        .map(|(edge, bench, swept)| format!("{pin},{edge},{bench:.6},{swept:.6}"))
+        .collect();
     let rise = fine.charge_rise_fc / vdd;
     let fall = fine.charge_fall_fc / vdd;
     ensure!(rise > 0.0 && fall > 0.0, "input charge of {pin} is not positive");
-    Ok(InputPin {
-        name: pin.into(),
-        capacitance: 0.5 * (rise + fall),
-        rise_capacitance: rise,
-        fall_capacitance: fall,
-    })
+    Ok((
+        InputPin {
+            name: pin.into(),
+            capacitance: 0.5 * (rise + fall),
+            rise_capacitance: rise,
+            fall_capacitance: fall,
+        },
+        rows,
+    ))
 }
 
 fn timing_sense(sense: Sense) -> writer::Sense {
@@ -503,6 +502,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
     let lib_root = build.join("lib");
     let mut rows = vec![ERRORS_HEADER.to_string()];
     let mut forms = vec![FORMS_HEADER.to_string()];
+    let mut charges = vec![CHARGES_HEADER.to_string()];
     let mut interpolation = vec!["cell,flavour,corner,pin,table,worst_interpolation_pct,s_ps,c_ff".to_string()];
     let mut fitted = BTreeMap::new();
 
@@ -607,23 +607,25 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
                 .iter()
                 .position(|a| &a.pin == pin)
                 .with_context(|| format!("{cell}: no arc from {pin}"))?;
-            inputs.push(input_pin(pin, &measured.arcs[arc_index], index, conditions.vdd)?);
+            let (input, pin_rows) = input_pin(pin, &measured.arcs[arc_index], index, conditions.vdd)?;
+            inputs.push(input);
+            charges.extend(pin_rows.iter().map(|row| format!("{cell},{},{},{row}", instance.flavour.name(), corner.name)));
         }
         let (width, height) = lef::cell_size(&kit.lef(instance.flavour), &cell)?;
         let max_capacitance = *grid.loads.last().context("empty load grid")?;
 
-        for (kind, arcs, skip) in [
-            ("model", model_arcs, instance.cell.left_out(instance.flavour).is_some()),
-            ("direct", direct_arcs, false),
-        ] {
+        let left_out = instance.cell.left_out(instance.flavour).is_some();
+        for (kind, arcs, written) in [("model", model_arcs, instance.model && !left_out), ("direct", direct_arcs, instance.direct)] {
             let folder = lib_root.join(kind).join(&corner.name);
             std::fs::create_dir_all(&folder)?;
             let path = folder.join(format!("{cell}.lib"));
-            if skip {
+            if !written {
                 if path.exists() {
                     std::fs::remove_file(&path)?;
                 }
-                eprintln!("library: {cell} left out of the model library by cells.toml");
+                if kind == "model" && left_out {
+                    eprintln!("library: {cell} left out of the model library by cells.toml");
+                }
                 continue;
             }
             let library_name = format!("prinvo_{kind}_{}_{cell}", corner.name);
@@ -653,6 +655,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
     write_lines(&lib_root.join("errors.csv"), &rows)?;
     write_lines(&lib_root.join("forms.csv"), &forms)?;
     write_lines(&lib_root.join("interpolation.csv"), &interpolation)?;
+    write_lines(&lib_root.join("charges.csv"), &charges)?;
     std::fs::write(lib_root.join("models.json"), serde_json::to_string_pretty(&fitted)?)?;
     eprintln!("library: wrote {} and errors.csv", lib_root.display());
     Ok(())
@@ -749,17 +752,12 @@ mod tests {
     }
 
     #[test]
-    fn charge_cross_check_edges() {
-        eprintln!("library: a sweep charge 0.99 % off the charge bench passes, 1.01 % off fails, in either direction");
-        for (sweep, passes) in [(0.5 * 1.0099, true), (0.5 * 0.9901, true), (0.5 * 1.0101, false), (0.5 * 0.9899, false)] {
-            let (arc, index) = pin_measurements(0.5, sweep);
-            assert_eq!(input_pin("A", &arc, &index, 0.7).is_ok(), passes, "sweep charge {sweep}");
-        }
-
-        eprintln!("library: the pin takes the charge bench's value, 0.5 fC over 0.7 V");
+    fn pin_takes_the_charge_bench() {
+        eprintln!("library: the pin takes the charge bench's value, 0.5 fC over 0.7 V, and lists the sweep's beside it");
         let (arc, index) = pin_measurements(0.5, 0.5 * 1.005);
-        let pin = input_pin("A", &arc, &index, 0.7).unwrap();
+        let (pin, rows) = input_pin("A", &arc, &index, 0.7).unwrap();
         assert!((pin.rise_capacitance - 0.5 / 0.7).abs() < 1e-12);
+        assert_eq!(rows[0], "A,rise,0.500000,0.502500");
 
         eprintln!("library: a charge bench at another point or without the sweep's point fails");
         let (mut arc, index) = pin_measurements(0.5, 0.5);

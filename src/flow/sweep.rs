@@ -94,7 +94,7 @@ pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>,
     for point in points::training(&kit_index.0, &kit_index.1) {
         add(point);
     }
-    let unseen = points::unseen(&kit_index.0, &kit_index.1, table.unseen.seed, table.unseen.random_points);
+    let unseen = points::unseen(&kit_index.0, &kit_index.1, table.unseen.seed, table.unseen.centres, table.unseen.random_points)?;
     for point in &unseen {
         add(*point);
     }

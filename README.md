@@ -50,7 +50,7 @@ The main job builds the program and runs all steps on the CI cell set:
 | `prinvo check --cells SEL` | `build/lib/`, `cells.toml`, `signoff/pending` | exit status, with each miss named |
 | `prinvo report` | device fits, `build/devices/tt/inverters.json`, `build/lib/forms.csv`, `build/lib/errors.csv` | `reports/devices.md`, `reports/inverter.md`, `reports/histograms/*.svg` |
 
-`SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them).
+`SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them). Each cell lists, per set, the flavours of its model library and of its direct library, so CI can build the model library of every built cell and the direct library of a fixed sample. A list of names builds both libraries. `signoff/cells-LIBRARY-SET.toml` gives `signoff` the same cells, and a unit test holds the two to each other.
 
 `prinvo devices` sweeps one device of each flavour and polarity at 1, 2 and 3 fins, fits the square law by each candidate procedure, measures the kit's inverters (a DC transfer curve with the output unloaded and delays with a 5 ps input) and keeps the procedure that the rule chooses. It also measures stack factors of two and three devices in series and writes each published flavour's laws as a level-1 card, which it plays back in an inverter. With `--check`, it fails when a fitted on-current is more than 0.5 % from the simulated one, when the playback's V_M or a delay is more than 1 % from a numerical integration of the same law, or when a published flavour misses V_M, NM_L, NM_H, tpHL or tpLH by more than 5 % at an unseen inverter or load. A flavour listed under `unpublished_device` in `cells.toml` must miss and must stand in `signoff/pending`. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless each unseen point of each arc in the model library is within 5 % or 2 ps of ngspice (whichever is larger), bilinear interpolation on the fixed grid stays within 1 % of the model, and every cell left out of the model library is named in `signoff/pending`.
 
@@ -64,7 +64,9 @@ The tests are run with
 
     cargo test --release
 
-CI runs `bash .ci/run`. It checks that the tools and both environment variables are present, runs the tests and `prinvo run --cells ci`, then signs off both libraries with `signoff run signoff/prinvo.toml -D library=model` and `signoff run signoff/prinvo.toml -D library=direct`, and prints `signoff/pending`.
+CI runs `bash .ci/run`. It checks that the tools and both environment variables are present, runs the tests and `prinvo run --cells ci`, then signs off both libraries with `signoff run signoff/prinvo.toml -D library=model -D set=ci` and `signoff run signoff/prinvo.toml -D library=direct -D set=ci`, and prints `signoff/pending`.
+
+The cost of the sweep is shown by a benchmark, not by a timed test. `cargo bench --bench sweep_cost` sweeps every point of INVx1 in R with an empty cache on 2 workers and prints the core-seconds and the ngspice time points per point. The time point count is exact, so it compares across machines. `reports/budget.md` gives its figures.
 
 ## Sign-off
 

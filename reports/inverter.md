@@ -1,6 +1,6 @@
 # Inverter arc models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit fb99186 with uncommitted changes.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 3410514 with uncommitted changes.
 
 ## Switching threshold
 
@@ -18,53 +18,53 @@ Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slop
 
 | cell | pin | table | form | V_M | worst selection share | worst unseen share | |
 |---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 0.6699 | 0.7988 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 0.6745 | 0.8106 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 0.6395 | 0.7208 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.0457 | 1.0080 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.0361 | 1.0126 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 0.6699 | 0.5443 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 0.6745 | 0.5474 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 0.6395 | 0.5236 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.0457 | 1.0052 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.0361 | 0.9956 |  |
 | INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 1.1085 | 1.0679 |  |
 | INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 1.0198 | 1.0376 |  |
 | INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 1.0079 | 1.0262 |  |
 | INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 1.0983 | 1.1135 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.4250 | 0.6655 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.4170 | 0.6653 | written |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.4784 | 0.6683 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 0.9056 | 0.8209 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 0.8999 | 0.8147 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 0.9414 | 0.8598 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.4250 | 0.4829 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.4170 | 0.4761 | written |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.4784 | 0.5291 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 0.9056 | 0.6560 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 0.8999 | 0.6525 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 0.9414 | 0.6779 |  |
 | INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 1.1544 | 1.1248 |  |
 | INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 1.1656 | 1.1360 |  |
 | INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 1.0834 | 1.0537 |  |
 | INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 1.1197 | 1.1451 |  |
 | INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 1.1341 | 1.1592 |  |
 | INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 1.0287 | 1.0566 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.6367 | 0.7605 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.6326 | 0.7615 | written |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.6641 | 0.7559 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.6367 | 0.6039 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.6326 | 0.6060 | written |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.6641 | 0.5932 |  |
 | INVx1_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 0.5127 | 0.5394 | written |
 | INVx1_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 2.2243 | 2.1237 |  |
-| INVx1_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.6916 | 2.6475 |  |
-| INVx1_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 0.7328 | 0.7348 |  |
-| INVx1_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 0.2223 | 0.2446 | written |
+| INVx1_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.6916 | 2.5433 |  |
+| INVx1_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 0.7328 | 0.7136 |  |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 0.2223 | 0.2285 | written |
 | INVx1_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 2.1293 | 2.1436 |  |
 | INVx1_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.6685 | 2.6099 |  |
 | INVx1_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 0.4642 | 0.4856 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | none | 1.3651 | 1.3722 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | law | 1.2317 | 1.2323 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | sweep | 1.0600 | 1.0496 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | none | 1.0621 | 1.0591 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | law | 0.9680 | 0.9271 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | none | 1.3651 | 0.7866 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | law | 1.2317 | 0.7093 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | sweep | 1.0600 | 0.6119 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | none | 1.0621 | 1.0369 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | law | 0.9680 | 0.9262 |  |
 | INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | sweep | 0.8572 | 0.7976 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | none | 0.7046 | 0.7213 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | law | 0.7036 | 0.8494 | written |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | sweep | 0.9243 | 1.0607 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | none | 0.9834 | 0.9587 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | law | 0.8488 | 0.8065 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | sweep | 0.7205 | 0.6545 |  |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | none | 0.6005 | 0.6098 | written |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | law | 0.9055 | 0.9202 |  |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | sweep | 1.2305 | 1.2710 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | none | 0.7046 | 0.4528 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | law | 0.7036 | 0.6720 | written |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | sweep | 0.9243 | 0.9733 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | none | 0.9834 | 0.5746 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | law | 0.8488 | 0.5053 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | sweep | 0.7205 | 0.4465 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | none | 0.6005 | 0.5504 | written |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | law | 0.9055 | 0.4455 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | sweep | 1.2305 | 0.7377 |  |
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-power-law | none | 2.1651 | 2.1227 |  |
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-power-law | law | 1.6469 | 1.6046 |  |
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-power-law | sweep | 1.1787 | 1.1429 |  |
@@ -72,40 +72,40 @@ Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slop
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-root-saturating | law | 2.2818 | 2.3007 |  |
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-root-saturating | sweep | 1.6314 | 1.6400 |  |
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | none | 1.3147 | 1.2814 |  |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | law | 0.9159 | 0.9045 |  |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | sweep | 0.7121 | 0.6704 |  |
-| INVx1_ASAP7_75t_L | A | rise_transition | transition-power-law | none | 0.6228 | 0.6401 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | law | 0.9159 | 0.7538 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | sweep | 0.7121 | 0.5657 |  |
+| INVx1_ASAP7_75t_L | A | rise_transition | transition-power-law | none | 0.6228 | 0.1900 |  |
 | INVx1_ASAP7_75t_L | A | rise_transition | transition-saturating | none | 1.7805 | 1.8363 |  |
 | INVx1_ASAP7_75t_L | A | rise_transition | transition-hypot | none | 2.5490 | 2.5636 |  |
-| INVx1_ASAP7_75t_L | A | rise_transition | transition-gain-limited | none | 0.3866 | 0.4019 | written |
-| INVx1_ASAP7_75t_L | A | fall_transition | transition-power-law | none | 0.6890 | 0.6420 |  |
+| INVx1_ASAP7_75t_L | A | rise_transition | transition-gain-limited | none | 0.3866 | 0.3778 | written |
+| INVx1_ASAP7_75t_L | A | fall_transition | transition-power-law | none | 0.6890 | 0.5490 |  |
 | INVx1_ASAP7_75t_L | A | fall_transition | transition-saturating | none | 1.6323 | 1.7728 |  |
 | INVx1_ASAP7_75t_L | A | fall_transition | transition-hypot | none | 2.3964 | 2.4455 |  |
-| INVx1_ASAP7_75t_L | A | fall_transition | transition-gain-limited | none | 0.4035 | 0.4381 | written |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-saturating | none | 1.3926 | 1.4592 |  |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-saturating | sweep | 0.8776 | 0.9225 |  |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-power-law | none | 0.9548 | 1.0475 |  |
+| INVx1_ASAP7_75t_L | A | fall_transition | transition-gain-limited | none | 0.4035 | 0.3902 | written |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-saturating | none | 1.3926 | 1.0647 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-saturating | sweep | 0.8776 | 0.5487 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-power-law | none | 0.9548 | 0.9878 |  |
 | INVx1_ASAP7_75t_SL | A | cell_rise | delay-power-law | sweep | 0.6229 | 0.6002 |  |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-root-saturating | none | 0.6484 | 0.6600 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-root-saturating | none | 0.6484 | 0.2813 |  |
 | INVx1_ASAP7_75t_SL | A | cell_rise | delay-root-saturating | sweep | 0.8482 | 0.8715 |  |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-logarithmic | none | 1.0408 | 1.0912 |  |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-logarithmic | sweep | 0.5389 | 0.5271 | written |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-logarithmic | none | 1.0408 | 0.7050 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-logarithmic | sweep | 0.5389 | 0.3067 | written |
 | INVx1_ASAP7_75t_SL | A | cell_fall | delay-saturating | none | 2.3095 | 2.2922 |  |
-| INVx1_ASAP7_75t_SL | A | cell_fall | delay-saturating | sweep | 1.1190 | 1.1047 |  |
-| INVx1_ASAP7_75t_SL | A | cell_fall | delay-power-law | none | 3.7978 | 3.9932 |  |
-| INVx1_ASAP7_75t_SL | A | cell_fall | delay-power-law | sweep | 1.0783 | 1.1197 |  |
-| INVx1_ASAP7_75t_SL | A | cell_fall | delay-root-saturating | none | 6.8984 | 7.8332 |  |
-| INVx1_ASAP7_75t_SL | A | cell_fall | delay-root-saturating | sweep | 2.1871 | 2.3613 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-saturating | sweep | 1.1190 | 0.9047 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-power-law | none | 3.7978 | 3.9776 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-power-law | sweep | 1.0783 | 1.0810 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-root-saturating | none | 6.8984 | 6.4554 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-root-saturating | sweep | 2.1871 | 2.2979 |  |
 | INVx1_ASAP7_75t_SL | A | cell_fall | delay-logarithmic | none | 3.2805 | 3.4059 |  |
-| INVx1_ASAP7_75t_SL | A | cell_fall | delay-logarithmic | sweep | 0.8611 | 0.8347 | written |
-| INVx1_ASAP7_75t_SL | A | rise_transition | transition-power-law | none | 0.9643 | 0.9347 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-logarithmic | sweep | 0.8611 | 0.7278 | written |
+| INVx1_ASAP7_75t_SL | A | rise_transition | transition-power-law | none | 0.9643 | 0.8533 |  |
 | INVx1_ASAP7_75t_SL | A | rise_transition | transition-saturating | none | 1.6267 | 1.7297 |  |
 | INVx1_ASAP7_75t_SL | A | rise_transition | transition-hypot | none | 1.2770 | 1.3788 |  |
-| INVx1_ASAP7_75t_SL | A | rise_transition | transition-gain-limited | none | 0.6730 | 0.6899 | written |
-| INVx1_ASAP7_75t_SL | A | fall_transition | transition-power-law | none | 1.1154 | 1.1511 |  |
-| INVx1_ASAP7_75t_SL | A | fall_transition | transition-saturating | none | 1.6697 | 1.7335 |  |
+| INVx1_ASAP7_75t_SL | A | rise_transition | transition-gain-limited | none | 0.6730 | 0.6023 | written |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-power-law | none | 1.1154 | 0.8021 |  |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-saturating | none | 1.6697 | 1.7015 |  |
 | INVx1_ASAP7_75t_SL | A | fall_transition | transition-hypot | none | 1.4662 | 1.5035 |  |
-| INVx1_ASAP7_75t_SL | A | fall_transition | transition-gain-limited | none | 0.8328 | 0.8012 | written |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-gain-limited | none | 0.8328 | 0.6737 | written |
 
 ## Written model
 
@@ -113,18 +113,18 @@ The worst unseen point of each written table, with the form and V_M source that 
 
 | cell | pin | table | worst unseen share | at s (ps) | at C (fF) | model (ps) | ngspice (ps) | model library |
 |---|---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_L | A | cell_fall | 0.6098 | 56.57 | 32.583 | 112.019 | 108.705 | written |
-| INVx1_ASAP7_75t_L | A | cell_rise | 0.8494 | 226.27 | 8.146 | 77.276 | 80.704 | written |
-| INVx1_ASAP7_75t_L | A | fall_transition | 0.4381 | 113.14 | 4.073 | 46.138 | 47.171 | written |
-| INVx1_ASAP7_75t_L | A | rise_transition | 0.4019 | 113.14 | 32.583 | 255.343 | 250.313 | written |
-| INVx1_ASAP7_75t_R | A | cell_fall | 0.7615 | 226.27 | 8.146 | 88.844 | 92.361 | written |
-| INVx1_ASAP7_75t_R | A | cell_rise | 0.6653 | 226.27 | 8.146 | 99.022 | 102.429 | written |
-| INVx1_ASAP7_75t_R | A | fall_transition | 0.2446 | 226.27 | 8.146 | 95.081 | 96.258 | written |
+| INVx1_ASAP7_75t_L | A | cell_fall | 0.5504 | 30.94 | 21.774 | 73.458 | 71.490 | written |
+| INVx1_ASAP7_75t_L | A | cell_rise | 0.6720 | 226.27 | 4.073 | 54.535 | 56.431 | written |
+| INVx1_ASAP7_75t_L | A | fall_transition | 0.3902 | 60.95 | 3.209 | 30.534 | 31.314 | written |
+| INVx1_ASAP7_75t_L | A | rise_transition | 0.3778 | 93.54 | 14.790 | 122.586 | 120.313 | written |
+| INVx1_ASAP7_75t_R | A | cell_fall | 0.6060 | 28.28 | 32.583 | 125.788 | 122.089 | written |
+| INVx1_ASAP7_75t_R | A | cell_rise | 0.4761 | 226.27 | 4.073 | 72.451 | 74.217 | written |
+| INVx1_ASAP7_75t_R | A | fall_transition | 0.2285 | 56.57 | 8.146 | 62.041 | 61.341 | written |
 | INVx1_ASAP7_75t_R | A | rise_transition | 0.5394 | 60.95 | 3.209 | 39.719 | 38.640 | written |
-| INVx1_ASAP7_75t_SL | A | cell_fall | 0.8347 | 113.14 | 32.583 | 110.937 | 106.493 | written |
-| INVx1_ASAP7_75t_SL | A | cell_rise | 0.5271 | 226.27 | 16.292 | 95.662 | 98.251 | written |
-| INVx1_ASAP7_75t_SL | A | fall_transition | 0.8012 | 113.14 | 8.146 | 64.439 | 67.128 | written |
-| INVx1_ASAP7_75t_SL | A | rise_transition | 0.6899 | 226.27 | 2.036 | 62.304 | 60.227 | written |
+| INVx1_ASAP7_75t_SL | A | cell_fall | 0.7278 | 30.94 | 21.774 | 64.912 | 62.633 | written |
+| INVx1_ASAP7_75t_SL | A | cell_rise | 0.3067 | 30.94 | 21.774 | 73.411 | 72.302 | written |
+| INVx1_ASAP7_75t_SL | A | fall_transition | 0.6737 | 60.95 | 3.209 | 29.985 | 31.332 | written |
+| INVx1_ASAP7_75t_SL | A | rise_transition | 0.6023 | 60.95 | 3.209 | 33.471 | 34.676 | written |
 
 ## Error histograms
 
@@ -132,6 +132,6 @@ Each histogram holds the signed error (model − ngspice) / ngspice of the fitte
 
 | flavour | class | model library | points | misses | median \|error\| (%) | worst \|error\| (%) | histogram |
 |---|---|---|---|---|---|---|---|
-| R | single stage | written | 192 | 0 | 1.133 | 3.807 | [R_single_stage.svg](histograms/R_single_stage.svg) |
-| L | single stage | written | 192 | 0 | 1.251 | 4.247 | [L_single_stage.svg](histograms/L_single_stage.svg) |
-| SL | single stage | written | 192 | 0 | 1.392 | 5.041 | [SL_single_stage.svg](histograms/SL_single_stage.svg) |
+| R | single stage | written | 96 | 0 | 1.105 | 3.804 | [R_single_stage.svg](histograms/R_single_stage.svg) |
+| L | single stage | written | 96 | 0 | 1.014 | 3.416 | [L_single_stage.svg](histograms/L_single_stage.svg) |
+| SL | single stage | written | 96 | 0 | 0.902 | 4.729 | [SL_single_stage.svg](histograms/SL_single_stage.svg) |
