@@ -51,7 +51,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - With INVx1 left out of a flavour's model library, ABC fails, OpenSTA cannot link a path and the catch of the flipped timing sense is lost.
      - high
      - Mapping runs per library, and a left-out cell is a listed miss instead of a crash.
-     - later step: mapping with the stacked cells.
+     - ``prinvo map`` in ``prinvo run`` (each library kind and flavour that holds INVx1, NAND2xp33 and NOR2xp33 is mapped and proved; the others must stand in ``signoff/pending``) and ``tests/mapping.rs`` (the three-cell rule, the pending rule both ways, planted wrong netlists that fail the proof). The sense-flip catch through paths is a later step.
    * - DR-9
      - A level-1 playback held to 1 % of the closed forms fails on a clean tree. An inverter with KP 280 µA/V², VTO 0.183 V and 5.76 fF gives tpHL 54.83 ps, while 0.69 Req CL on the same law gives 56.50 ps (3.0 %).
      - medium
@@ -106,7 +106,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - A CI direct sample of study cells only gives ABC no two-input gate, so the mapping check of the direct library would fail every landing.
      - high
      - Mapping runs on each library that holds INVx1, NAND2xp33 and NOR2xp33 of a flavour, and the direct sample holds all three in R.
-     - later step: stacked cells and mapping.
+     - ``cells.toml`` (NAND2xp33, NOR2xp33 and NAND3xp33 in the direct set ``ci`` in R) and ``prinvo map`` in CI, which maps and proves the direct library of R.
    * - DR-17
      - A grid that gains points until the model interpolates within 1 % would need direct points that were never measured after a refit.
      - medium

@@ -1,6 +1,8 @@
 //! Cell table
 
-use crate::kit::Flavour;
+use crate::arc::logic;
+use crate::kit::{Flavour, Polarity};
+use crate::liberty::writer;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -95,7 +97,12 @@ pub struct Cell {
     pub output: String,
     pub function: String,
     pub grid: String,
+    /// Fins of each switching device; `fins_n` and `fins_p` override it for one polarity.
     pub fins: u32,
+    #[serde(default)]
+    pub fins_n: Option<u32>,
+    #[serde(default)]
+    pub fins_p: Option<u32>,
     /// Flavours of the model and of the direct library in each named set (`ci`, `all`).
     #[serde(default)]
     pub model: BTreeMap<String, Vec<String>>,
@@ -117,6 +124,42 @@ impl Cell {
             None => Ok(Flavour::ALL.to_vec()),
             Some(names) => names.iter().map(|n| Flavour::parse(n)).collect(),
         }
+    }
+
+    /// Fins of the n or p devices.
+    pub fn fins_of(&self, polarity: Polarity) -> u32 {
+        match polarity {
+            Polarity::N => self.fins_n.unwrap_or(self.fins),
+            Polarity::P => self.fins_p.unwrap_or(self.fins),
+        }
+    }
+
+    /// Every arc in every side state that lets its pin switch the output, with the index of its
+    /// entry in the table. An entry with an explicit side state stands alone.
+    pub fn arc_states(&self) -> Result<Vec<(usize, Arc)>> {
+        let function = logic::parse(&self.function).with_context(|| format!("function of {}", self.name))?;
+        let mut states = Vec::new();
+        for (index, arc) in self.arcs.iter().enumerate() {
+            if !arc.side.is_empty() {
+                states.push((index, arc.clone()));
+                continue;
+            }
+            for state in logic::side_states(&function, &self.inputs, &arc.pin).with_context(|| format!("{} pin {}", self.name, arc.pin))? {
+                let sense = match state.sense {
+                    writer::Sense::PositiveUnate => Sense::PositiveUnate,
+                    writer::Sense::NegativeUnate => Sense::NegativeUnate,
+                    writer::Sense::NonUnate => bail!("{} pin {}: a side state cannot be non-unate", self.name, arc.pin),
+                };
+                if sense != arc.sense {
+                    bail!("{} pin {}: cells.toml says {:?}, the function gives {:?} in a side state", self.name, arc.pin, arc.sense, sense);
+                }
+                states.push((
+                    index,
+                    Arc { side: state.levels.into_iter().collect(), ..arc.clone() },
+                ));
+            }
+        }
+        Ok(states)
     }
 
     pub fn left_out(&self, flavour: Flavour) -> Option<&LeftOut> {
@@ -172,6 +215,7 @@ impl CellTable {
                     bail!("arc pin {} of {} is not an input", arc.pin, cell.name);
                 }
             }
+            cell.arc_states()?;
             let flavours = cell.flavours()?;
             for (kind, sets) in [("model", &cell.model), ("direct", &cell.direct)] {
                 for (set, names) in sets {
@@ -182,6 +226,11 @@ impl CellTable {
                         }
                     }
                 }
+            }
+        }
+        for (index, cell) in table.cells.iter().enumerate() {
+            if table.cells[..index].iter().any(|earlier| earlier.name == cell.name) {
+                bail!("cell {} is listed twice", cell.name);
             }
         }
         for device in &table.unpublished_devices {
@@ -296,21 +345,24 @@ mod tests {
     fn sets_pick_libraries() {
         eprintln!("cells: a set gives each flavour its libraries, and a name gives both");
         let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
-        let extra = "\n[[cell]]\nname = \"NAND2xp33\"\nfamily = \"SIMPLE\"\ninputs = [\"A\", \"B\"]\noutput = \"Y\"\nfunction = \"!(A & B)\"\ngrid = \"x1\"\nfins = 3\nmodel = { ci = [\"R\", \"L\"] }\ndirect = { ci = [\"R\"] }\narcs = []\n";
+        let extra = "\n[[cell]]\nname = \"NOR3xp33\"\nfamily = \"SIMPLE\"\ninputs = [\"A\", \"B\", \"C\"]\noutput = \"Y\"\nfunction = \"!(A + B + C)\"\ngrid = \"x1\"\nfins = 3\nmodel = { ci = [\"R\", \"L\"] }\ndirect = { ci = [\"R\"] }\narcs = []\n";
         let table = CellTable::parse(&format!("{text}{extra}")).unwrap();
         let chosen: Vec<(String, bool, bool)> = table
             .select("ci")
             .unwrap()
             .into_iter()
-            .filter(|i| i.cell.name == "NAND2xp33")
+            .filter(|i| i.cell.name == "NOR3xp33")
             .map(|i| (i.flavour.name().to_string(), i.model, i.direct))
             .collect();
         assert_eq!(chosen, vec![("R".to_string(), true, true), ("L".to_string(), true, false)]);
-        assert!(table.select("NAND2xp33_ASAP7_75t_SL").unwrap().iter().all(|i| i.model && i.direct));
+        assert!(table.select("NOR3xp33_ASAP7_75t_SL").unwrap().iter().all(|i| i.model && i.direct));
 
         eprintln!("cells: a set that names a flavour that does not exist fails");
         let bad = extra.replace("direct = { ci = [\"R\"] }", "direct = { ci = [\"nokit\"] }");
         assert!(CellTable::parse(&format!("{text}{bad}")).is_err());
+
+        eprintln!("cells: a cell listed twice fails");
+        assert!(CellTable::parse(&format!("{text}{extra}{extra}")).is_err());
     }
 
     #[test]

@@ -49,7 +49,12 @@ enum Command {
         #[arg(long, default_value = "ci")]
         cells: String,
     },
-    /// Devices, sweep, library, check and report for a cell set
+    /// Map the adder and parity design with each written library and prove it equal to the source
+    Map {
+        #[arg(long, default_value = "ci")]
+        cells: String,
+    },
+    /// Devices, sweep, library, check, report and map for a cell set
     Run {
         #[arg(long, default_value = "ci")]
         cells: String,
@@ -106,6 +111,7 @@ fn run() -> Result<()> {
         Command::Library { cells } => library(&context, &conditions()?, cells),
         Command::Check { cells } => check(&context, cells),
         Command::Report { cells } => report(&context, cells),
+        Command::Map { cells } => map(&context, cells),
         Command::Run { cells } => {
             let simulator = simulator()?;
             let conditions = conditions()?;
@@ -113,7 +119,8 @@ fn run() -> Result<()> {
             sweep(&context, &simulator, &conditions, cells)?;
             library(&context, &conditions, cells)?;
             check(&context, cells)?;
-            report(&context, cells)
+            report(&context, cells)?;
+            map(&context, cells)
         }
     }
 }
@@ -152,4 +159,9 @@ fn report(context: &Context_, cells: &str) -> Result<()> {
     let instances = context.table.select(cells)?;
     flow::device_report::run(&context.root, &context.build, &context.corner)?;
     flow::report::run(&context.root, &context.build, &context.table, &context.kit, &context.corner, &instances)
+}
+
+fn map(context: &Context_, cells: &str) -> Result<()> {
+    let instances = context.table.select(cells)?;
+    flow::mapping::run(&context.root, &context.build, &instances)
 }

@@ -203,13 +203,13 @@ fn step_follows_longer_edge_bound() {
         (crossing_ff * 1.001, 2.0 * (crossing_ff * 1.001 + 0.5) / 40.0),
     ] {
         let point = Point { s_ps: 320.0, c_ff };
-        let step = timing(&table, &conditions, 3, &arc, 1, &point, 0).unwrap().step_ps;
+        let step = timing(&table, &conditions, (3, 3), &arc, 1, &point, 0).unwrap().step_ps;
         eprintln!("simulation: 320 ps and {c_ff:.4} fF step {step:.5} ps, expected {expected:.5} ps");
         assert!(close(step, expected), "{step} against {expected}");
     }
 
     // Check that the time constant decides at a fast input, even at the smallest load
-    let fast = timing(&table, &conditions, 3, &arc, 1, &Point { s_ps: 5.0, c_ff: 0.72 }, 0).unwrap();
+    let fast = timing(&table, &conditions, (3, 3), &arc, 1, &Point { s_ps: 5.0, c_ff: 0.72 }, 0).unwrap();
     assert!(close(fast.step_ps, 2.0 * 1.22 / 40.0), "{}", fast.step_ps);
     assert!(close(fast.ramp_ps, conditions.ramp_ps(5.0, true)));
 }
@@ -235,7 +235,7 @@ fn window_grows_with_stack_and_stages() {
         (1, 2, 1, 2, 12.0),
     ] {
         let arc = inverter_arc(stack_n, stack_p);
-        let window = timing(&table, &conditions, 3, &arc, stages, &point, doublings).unwrap().window_ps;
+        let window = timing(&table, &conditions, (3, 3), &arc, stages, &point, doublings).unwrap().window_ps;
         eprintln!(
             "simulation: stacks {stack_n}/{stack_p}, {stages} stages, {doublings} doublings: window {window:.3} ps"
         );
@@ -249,7 +249,7 @@ fn garbled_bounds_fail() {
     let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
     let conditions = Conditions::read(&kit, &Corner::tt()).unwrap_or_else(|error| panic!("{error:#}"));
     let point = Point { s_ps: 20.0, c_ff: 5.76 };
-    let fails = |table: &CellTable, fins: u32, arc: &Arc, stages: u32, expected: &str| {
+    let fails = |table: &CellTable, fins: (u32, u32), arc: &Arc, stages: u32, expected: &str| {
         let error = match timing(table, &conditions, fins, arc, stages, &point, 0) {
             Ok(_) => panic!("{expected}: timing passed"),
             Err(error) => format!("{error:#}"),
@@ -259,21 +259,22 @@ fn garbled_bounds_fail() {
     };
 
     let table = round_table();
-    fails(&table, 3, &inverter_arc(0, 0), 1, "no device on its switching path");
-    fails(&table, 3, &inverter_arc(1, 1), 0, "no stage");
-    fails(&table, 0, &inverter_arc(1, 1), 1, "0 fins");
+    fails(&table, (3, 3), &inverter_arc(0, 0), 1, "no device on its switching path");
+    fails(&table, (3, 3), &inverter_arc(1, 1), 0, "no stage");
+    fails(&table, (0, 3), &inverter_arc(1, 1), 1, "0 to 3 fins");
+    fails(&table, (3, 2), &inverter_arc(1, 1), 1, "3 to 2 fins");
     let mut zero_steps = round_table();
     zero_steps.simulation.steps_per_edge = 0.0;
-    fails(&zero_steps, 3, &inverter_arc(1, 1), 1, "steps_per_edge");
+    fails(&zero_steps, (3, 3), &inverter_arc(1, 1), 1, "steps_per_edge");
     let mut no_ratio = round_table();
     no_ratio.simulation.ramp_to_edge_ratio = f64::NAN;
-    fails(&no_ratio, 3, &inverter_arc(1, 1), 1, "ramp_to_edge_ratio");
+    fails(&no_ratio, (3, 3), &inverter_arc(1, 1), 1, "ramp_to_edge_ratio");
     let mut negative_stage = round_table();
     negative_stage.simulation.window_time_constants_per_stage = -0.5;
-    fails(&negative_stage, 3, &inverter_arc(1, 1), 2, "window_time_constants_per_stage");
+    fails(&negative_stage, (3, 3), &inverter_arc(1, 1), 2, "window_time_constants_per_stage");
     let mut negative_internal = round_table();
     negative_internal.simulation.internal_ff = -0.1;
-    fails(&negative_internal, 3, &inverter_arc(1, 1), 1, "internal_ff");
+    fails(&negative_internal, (3, 3), &inverter_arc(1, 1), 1, "internal_ff");
 
     // Drop the stack window from the table, which must then fail to parse
     let text = std::fs::read_to_string(root().join("cells.toml")).unwrap();

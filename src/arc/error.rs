@@ -20,10 +20,6 @@ pub fn share(model_ps: f64, spice_ps: f64, bound: &Bound) -> Result<f64> {
         "simulated value is not finite ({spice_ps} ps)"
     );
     ensure!(
-        spice_ps > 0.0,
-        "simulated value is {spice_ps} ps, expected a positive value"
-    );
-    ensure!(
         bound.pct.is_finite()
             && bound.floor_ps.is_finite()
             && bound.pct >= 0.0
@@ -116,11 +112,14 @@ mod tests {
 
     #[test]
     fn share_rejects_bad_values() {
-        eprintln!("arc error: NaN, infinite and non-positive simulation values");
+        eprintln!("arc error: NaN and infinite values fail");
         assert!(share(f64::NAN, 10.0, &BOUND).is_err());
         assert!(share(10.0, f64::INFINITY, &BOUND).is_err());
-        assert!(share(10.0, 0.0, &BOUND).is_err());
-        assert!(share(10.0, -5.0, &BOUND).is_err());
+
+        eprintln!("arc error: a zero or negative delay is held to the floor or to 5 % of its magnitude");
+        assert!((share(1.0, 0.0, &BOUND).unwrap() - 0.5).abs() < 1e-12);
+        assert!((share(-44.0, -40.0, &BOUND).unwrap() - 2.0).abs() < 1e-12);
+        assert!((share(-5.0, -4.0, &BOUND).unwrap() - 0.5).abs() < 1e-12);
         assert!(share(
             10.0,
             10.0,

@@ -259,7 +259,7 @@ fn fit_with_restarts(
             && sample.c_ff.is_finite()
             && sample.c_ff >= 0.0
             && sample.value_ps.is_finite()
-            && sample.value_ps > 0.0;
+            && (sample.value_ps > 0.0 || matches!(table, Table::Delay(_)));
         if !valid {
             bail!("{label}: sample {i} is out of range: {sample:?}");
         }
@@ -378,8 +378,12 @@ fn check_fixed(table: Table, fixed: &Fixed) -> Result<()> {
     Ok(())
 }
 
+/// Smallest magnitude that a relative error is taken against, in ps. A slow input into a light
+/// load can give a delay near zero or below it, where a plain relative error has no scale.
+pub const RELATIVE_FLOOR_PS: f64 = 1.0;
+
 fn relative_error(model: &ArcModel, sample: &Sample) -> f64 {
-    (model.eval(sample.s_ps, sample.c_ff) - sample.value_ps) / sample.value_ps
+    (model.eval(sample.s_ps, sample.c_ff) - sample.value_ps) / sample.value_ps.abs().max(RELATIVE_FLOOR_PS)
 }
 
 // Map an unconstrained coordinate onto a closed range through a sine, so the simplex never

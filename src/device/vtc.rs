@@ -16,6 +16,9 @@ pub const STEP_V: f64 = 0.5e-3;
 /// V_IL and V_IH may move by less than this between the two sweeps, in volts.
 pub const SHIFT_LIMIT_V: f64 = 0.1e-3;
 
+/// Times the step may be halved again on a stage whose slope -1 points have not settled.
+pub const STEP_HALVINGS: usize = 2;
+
 /// Three inner samples for the central differences, the fewest that can hold both slope -1 points.
 pub const MIN_SAMPLES: usize = 5;
 
@@ -371,7 +374,8 @@ fn interpolate(x: &[f64], y: &[f64], at: f64) -> Option<f64> {
 }
 
 /// Sweep the first stage of an arc at `STEP_V` and at half of it, and return the figures of the
-/// finer sweep. Fails when V_IL or V_IH moves by `SHIFT_LIMIT_V` or more under the halving.
+/// finer sweep. Where V_IL or V_IH moves by `SHIFT_LIMIT_V` or more under the halving, the pair of
+/// sweeps is run again at half the step, at most `STEP_HALVINGS` times, and then the bench fails.
 pub fn measure(
     root: &Path,
     build: &Path,
@@ -394,14 +398,24 @@ pub fn measure(
         probe,
     };
     let what = stage.describe();
-    let job = transfer_job(&template, simulator, conditions, &stage, STEP_V)?;
-    let results = simulator.run(&job).with_context(|| format!("transfer bench of {what}"))?;
-    let (coarse, fine) = read_curves(results).with_context(|| format!("transfer bench of {what}"))?;
-    let coarse = figures(&coarse, conditions.vdd, &format!("{what}, step {} mV", STEP_V * 1e3))?;
-    let fine = figures(&fine, conditions.vdd, &format!("{what}, step {} mV", STEP_V * 0.5e3))?;
-    let measured = TransferFigures::new(&coarse, &fine, STEP_V);
-    measured.check_step(&what)?;
-    Ok(measured)
+    let mut step = STEP_V;
+    let mut halvings = 0;
+    loop {
+        let job = transfer_job(&template, simulator, conditions, &stage, step)?;
+        let results = simulator.run(&job).with_context(|| format!("transfer bench of {what}"))?;
+        let (coarse, fine) = read_curves(results).with_context(|| format!("transfer bench of {what}"))?;
+        let coarse = figures(&coarse, conditions.vdd, &format!("{what}, step {} mV", step * 1e3))?;
+        let fine = figures(&fine, conditions.vdd, &format!("{what}, step {} mV", step * 0.5e3))?;
+        let measured = TransferFigures::new(&coarse, &fine, step);
+        match measured.check_step(&what) {
+            Ok(()) => return Ok(measured),
+            Err(error) if halvings >= STEP_HALVINGS => return Err(error),
+            Err(_) => {
+                halvings += 1;
+                step *= 0.5;
+            }
+        }
+    }
 }
 
 #[cfg(test)]

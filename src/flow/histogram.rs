@@ -1,5 +1,6 @@
 //! Error histograms
 
+use crate::arc::model::RELATIVE_FLOOR_PS;
 use super::check::ErrorRow;
 use super::library::Kind;
 use crate::cells::{Arc, Instance};
@@ -114,16 +115,17 @@ pub fn histogram(points: &[(f64, f64)]) -> Result<Histogram> {
 /// Signed error of the model against ngspice at one point, in percent.
 pub fn error_pct(row: &ErrorRow) -> Result<f64> {
     ensure!(
-        row.ngspice_ps > 0.0,
-        "{} {} {}: ngspice value {} ps at {} ps and {} fF is not positive",
+        row.ngspice_ps.is_finite() && row.model_ps.is_finite(),
+        "{} {} {}: value at {} ps and {} fF is not a number (model {} ps, ngspice {} ps)",
         row.cell,
         row.pin,
         row.table,
-        row.ngspice_ps,
         row.s_ps,
-        row.c_ff
+        row.c_ff,
+        row.model_ps,
+        row.ngspice_ps
     );
-    Ok(100.0 * (row.model_ps - row.ngspice_ps) / row.ngspice_ps)
+    Ok(100.0 * (row.model_ps - row.ngspice_ps) / row.ngspice_ps.abs().max(RELATIVE_FLOOR_PS))
 }
 
 /// Bar chart of one histogram, with the outer bars for underflow and overflow.

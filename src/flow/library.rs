@@ -3,10 +3,11 @@
 use super::conditions::Conditions;
 use super::devices::{read_fit, FlavourFit};
 use super::sweep::{charge_point, read_measurements, same, ArcMeasurements, Measured};
-use crate::arc::error::{share, Bound};
+use crate::arc::error::{share, slowest, Bound};
 use crate::arc::model::{fit, input_rises, threshold_shift, ArcModel, Fixed, Sample, Table as Form};
 use crate::arc::points::{self, Point};
-use crate::cells::{Arc, CellTable, Instance, Sense};
+use crate::cells::{Arc, Cell, CellTable, Instance, Sense};
+use crate::device::inverter::Inverter;
 use crate::kit::{lef, Corner, Flavour, Kit, Polarity};
 use crate::liberty::header::read_cell_index;
 use crate::liberty::table::Table;
@@ -96,9 +97,11 @@ impl Kind {
     }
 }
 
-/// Output resistance of an arc edge from the device fit: averaged Req per fin over the fins, times the stack factor.
-pub fn resistance(fit: &FlavourFit, arc: &Arc, kind: Kind, fins: u32) -> Result<f64> {
+/// Output resistance of an arc edge from the device fit: saturated Req per fin over the fins of the
+/// switching devices, times the stack factor.
+pub fn resistance(fit: &FlavourFit, arc: &Arc, kind: Kind, cell: &Cell) -> Result<f64> {
     let polarity = kind.polarity();
+    let fins = cell.fins_of(polarity);
     let stack = match polarity {
         Polarity::N => arc.stack_n,
         Polarity::P => arc.stack_p,
@@ -209,14 +212,37 @@ pub fn choose(candidates: &[&Candidate]) -> Result<usize> {
     best.map(|(index, _)| index).context("no candidate form fitted with a finite share on the selection points")
 }
 
-fn samples(arc: &ArcMeasurements, kind: Kind, chosen: &[Point]) -> Result<Vec<Sample>> {
+/// Index of the side state whose delay to `output_rises` is the largest at one point. An arc
+/// without a `when` must carry the slowest state, and its transition is taken from the same state.
+pub fn slowest_state(states: &[&ArcMeasurements], s_ps: f64, c_ff: f64, output_rises: bool) -> Result<usize> {
+    let delays = states
+        .iter()
+        .map(|state| {
+            let m = state.at(s_ps, c_ff)?;
+            Ok(if output_rises { m.cell_rise } else { m.cell_fall })
+        })
+        .collect::<Result<Vec<f64>>>()?;
+    slowest(&delays)
+}
+
+/// The value of one table at one point: the slowest side state's.
+pub fn slowest_value(states: &[&ArcMeasurements], kind: Kind, s_ps: f64, c_ff: f64) -> Result<f64> {
+    let index = slowest_state(states, s_ps, c_ff, kind.output_rises())?;
+    Ok(kind.value(states[index].at(s_ps, c_ff)?))
+}
+
+fn samples(states: &[&ArcMeasurements], kind: Kind, chosen: &[Point]) -> Result<Vec<Sample>> {
     chosen
         .iter()
-        .map(|p| {
-            let m = arc.at(p.s_ps, p.c_ff)?;
-            Ok(Sample { s_ps: p.s_ps, c_ff: p.c_ff, value_ps: kind.value(m) })
-        })
+        .map(|p| Ok(Sample { s_ps: p.s_ps, c_ff: p.c_ff, value_ps: slowest_value(states, kind, p.s_ps, p.c_ff)? }))
         .collect()
+}
+
+/// Side states of one cell-table arc, as measured.
+pub fn states_of<'a>(measurements: &'a [ArcMeasurements], arc: &Arc) -> Result<Vec<&'a ArcMeasurements>> {
+    let states: Vec<&ArcMeasurements> = measurements.iter().filter(|m| m.pin == arc.pin).collect();
+    ensure!(!states.is_empty(), "no measurement of an arc from {}", arc.pin);
+    Ok(states)
 }
 
 fn worst_share(model: &ArcModel, data: &[Sample], bound: &Bound) -> Result<f64> {
@@ -243,15 +269,20 @@ pub const FORMS_HEADER: &str = "cell,flavour,corner,pin,table,form,vm_source,wor
 
 pub const ERRORS_HEADER: &str = "cell,flavour,corner,pin,table,set,s_ps,c_ff,model_ps,ngspice_ps,share";
 
-/// V_M of an arc's first stage from the fitted laws: the inverter's current balance.
-pub fn law_vm(fit: &FlavourFit, arc: &Arc) -> Result<f64> {
-    ensure!(
-        arc.stack_n == 1 && arc.stack_p == 1,
-        "the law's V_M of a stack of {} n and {} p devices is not built",
-        arc.stack_n,
-        arc.stack_p
-    );
-    Ok(fit.figures.statics.vm)
+/// V_M of an arc's first stage from the fitted laws, by current balance of its two networks.
+///
+/// A stack of h equal square-law devices with one gate driven is taken as one device of K/h, so the
+/// networks are the n and p laws with `fins / stack` fins. For an inverter this is the law's V_M.
+pub fn law_vm(fit: &FlavourFit, arc: &Arc, cell: &Cell) -> Result<f64> {
+    ensure!(arc.stack_n >= 1 && arc.stack_p >= 1, "arc from {} has an empty stack", arc.pin);
+    let inverter = Inverter {
+        n: fit.n.law,
+        p: fit.p.law,
+        n_fins: cell.fins_of(Polarity::N) as f64 / arc.stack_n as f64,
+        p_fins: cell.fins_of(Polarity::P) as f64 / arc.stack_p as f64,
+        vdd: fit.vdd,
+    };
+    inverter.switching_threshold().with_context(|| format!("law V_M of {} from {}", cell.name, arc.pin))
 }
 
 /// What the arc fit needs beyond the measurements: the device fit, the bound and the supply.
@@ -292,17 +323,19 @@ pub fn fit_cell(
     let published = context.device.published;
     let mut result = CellFit { tables: Vec::new(), candidates: Vec::new(), rows: Vec::new(), choices: None };
     let mut made = Choices::default();
+    let middle = charge_point(index);
     for (arc_index, arc) in instance.cell.arcs.iter().enumerate() {
-        let measured = &measurements[arc_index];
-        let transfer = &measured.transfer.figures;
-        let law = if published { law_vm(context.device, arc).ok() } else { None };
+        let states = states_of(measurements, arc).with_context(|| instance.full_name())?;
+        let law = if published { Some(law_vm(context.device, arc, &instance.cell)?) } else { None };
         for kind in Kind::ALL {
-            let r_kohm = resistance(context.device, arc, kind, instance.cell.fins)?;
+            // V_M and gain of the state that is slowest at the middle training point
+            let transfer = &states[slowest_state(&states, middle.s_ps, middle.c_ff, kind.output_rises())?].transfer.figures;
+            let r_kohm = resistance(context.device, arc, kind, &instance.cell)?;
             let t_factor = context.device.device(kind.polarity()).t_factor;
             let input_rising = input_rises(kind.output_rises(), arc.sense == Sense::NegativeUnate);
-            let train = samples(measured, kind, &training)?;
-            let check = samples(measured, kind, &unseen)?;
-            let select = samples(measured, kind, &selection)?;
+            let train = samples(&states, kind, &training)?;
+            let check = samples(&states, kind, &unseen)?;
+            let select = samples(&states, kind, &selection)?;
             let what = format!("{} {} {}", instance.full_name(), arc.pin, kind.name());
 
             // every form and V_M source of this table kind
@@ -515,7 +548,8 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
         let cell = instance.full_name();
         eprintln!("library: {cell}");
         let measured = read_measurements(build, &corner.name, &cell)?;
-        ensure!(measured.arcs.len() == instance.cell.arcs.len(), "{cell}: measurements hold {} arcs, cells.toml {}", measured.arcs.len(), instance.cell.arcs.len());
+        let expected = instance.cell.arc_states()?.len();
+        ensure!(measured.arcs.len() == expected, "{cell}: measurements hold {} arcs and side states, cells.toml gives {expected}", measured.arcs.len());
         let device = read_fit(build, &corner.name, instance.flavour)?;
         let index = &indices[&cell];
         if !instance.cell.chooses_forms && !choices.contains_key(&instance.flavour) {
@@ -560,7 +594,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
         let mut model_arcs = Vec::new();
         let mut direct_arcs = Vec::new();
         for (arc_index, arc) in instance.cell.arcs.iter().enumerate() {
-            let arc_measured = &measured.arcs[arc_index];
+            let states = states_of(&measured.arcs, arc)?;
             let mut model_tables = BTreeMap::new();
             let mut direct_tables = BTreeMap::new();
             for (fit_arc, fitted_table) in cell_fit.tables.iter().filter(|(a, _)| *a == arc_index) {
@@ -576,15 +610,21 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
                 ));
                 model_tables.insert(fitted_table.kind.name(), written);
                 let kind = fitted_table.kind;
-                direct_tables.insert(
-                    kind.name(),
-                    table_from(&grid.transitions, &grid.loads, |s, c| Ok(kind.value(arc_measured.at(s, c)?)))?,
-                );
+                if instance.direct {
+                    direct_tables.insert(
+                        kind.name(),
+                        table_from(&grid.transitions, &grid.loads, |s, c| slowest_value(&states, kind, s, c))?,
+                    );
+                }
             }
             let take = |tables: &mut BTreeMap<&str, Table>, name: &str| {
                 tables.remove(name).with_context(|| format!("{cell}: no {name} table"))
             };
-            for (tables, out) in [(&mut model_tables, &mut model_arcs), (&mut direct_tables, &mut direct_arcs)] {
+            let mut kinds = vec![(&mut model_tables, &mut model_arcs)];
+            if instance.direct {
+                kinds.push((&mut direct_tables, &mut direct_arcs));
+            }
+            for (tables, out) in kinds {
                 out.push(TimingArc {
                     related_pin: arc.pin.clone(),
                     sense: timing_sense(arc.sense),
@@ -607,7 +647,12 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
                 .iter()
                 .position(|a| &a.pin == pin)
                 .with_context(|| format!("{cell}: no arc from {pin}"))?;
-            let (input, pin_rows) = input_pin(pin, &measured.arcs[arc_index], index, conditions.vdd)?;
+            let states = states_of(&measured.arcs, &instance.cell.arcs[arc_index])?;
+            let largest = states
+                .iter()
+                .map(|state| state.pin_charge.charge_rise_fc + state.pin_charge.charge_fall_fc)
+                .collect::<Vec<f64>>();
+            let (input, pin_rows) = input_pin(pin, states[slowest(&largest)?], index, conditions.vdd)?;
             inputs.push(input);
             charges.extend(pin_rows.iter().map(|row| format!("{cell},{},{},{row}", instance.flavour.name(), corner.name)));
         }

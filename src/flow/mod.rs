@@ -7,5 +7,6 @@ pub mod devices;
 pub mod histogram;
 pub mod inverters;
 pub mod library;
+pub mod mapping;
 pub mod report;
 pub mod sweep;

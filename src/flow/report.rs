@@ -6,7 +6,8 @@ use super::histogram;
 use super::library::law_vm;
 use super::sweep::read_measurements;
 use crate::cells::{CellTable, Instance};
-use crate::kit::{Corner, Kit};
+use super::library::Kind;
+use crate::kit::{relative_to, Corner, Kit, Polarity};
 use anyhow::{Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -31,13 +32,145 @@ pub fn run_name(root: &Path, command: &str) -> String {
     )
 }
 
+fn not_run(corner: &Corner) -> String {
+    [Corner::tt(), Corner::ff(), Corner::ss()]
+        .iter()
+        .filter(|c| c.name != corner.name)
+        .map(|c| format!("`{}`", c.model_file))
+        .collect::<Vec<_>>()
+        .join(" and ")
+}
+
+/// Median error against the kit's tables from a sign-off run's report, or why there is none.
+fn kit_median(build: &Path, library: &str, corner: &Corner) -> String {
+    let path = build.join("signoff").join(format!("prinvo-{library}")).join("report.json");
+    let figure = format!("kit_median_error_{}_plain_pct", corner.name);
+    let Ok(text) = std::fs::read_to_string(&path) else {
+        return "not available: signoff has not run on this build".into();
+    };
+    match serde_json::from_str::<serde_json::Value>(&text).ok().and_then(|v| v["figures"][&figure].as_f64()) {
+        Some(value) => format!("{value:.2} % (from `{}`)", relative_to(&path, build.parent().unwrap_or(build)).display()),
+        None => format!("not available: `{}` holds no {figure}", path.display()),
+    }
+}
+
+/// `reports/cells.md`: every cell's worst unseen error per table, its stack factor and form, and the histograms.
+fn cells(root: &Path, build: &Path, corner: &Corner, instances: &[Instance]) -> Result<()> {
+    let mut text = String::new();
+    writeln!(text, "# Cell models
+")?;
+    writeln!(
+        text,
+        "Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`{}`) at {} V and a simulated temperature of {} °C, on the kit's `.sp` netlists with their extracted parasitics. The model files {} were not run. This report was written by {}.\n",
+        corner.model_file,
+        corner.vdd,
+        corner.temp,
+        not_run(corner),
+        run_name(root, "prinvo report")
+    )?;
+    writeln!(text, "Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term and form that its flavour chose on INVx1 for the input edge of its first stage. R is the saturated Req of the fitted law over the fins of the switching devices, times the measured stack factor of the stack height. Every side state that lets the pin switch the output is simulated, and each table takes the slowest state at every point. A share is the worst error at the 24 unseen points as a share of the bound (5 % or 2 ps); above 1 misses, and the cell is left out of the model library.\n")?;
+    writeln!(text, "## Median error against the kit's tables\n")?;
+    writeln!(text, "| library | median error |")?;
+    writeln!(text, "|---|---|")?;
+    for library in ["model", "direct"] {
+        writeln!(text, "| {library} | {} |", kit_median(build, library, corner))?;
+    }
+
+    // worst unseen point of every table
+    writeln!(text, "\n## Worst unseen error\n")?;
+    writeln!(text, "| cell | pin | table | stack | stack factor | form | V_M | worst unseen share | at s (ps) | at C (fF) | model (ps) | ngspice (ps) | model library |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
+    let errors_path = build.join("lib/errors.csv");
+    let errors = std::fs::read_to_string(&errors_path).with_context(|| format!("reading {}", errors_path.display()))?;
+    let names: Vec<String> = instances.iter().map(|i| i.full_name()).collect();
+    let rows: Vec<_> = parse_errors(&errors)?.into_iter().filter(|r| names.contains(&r.cell)).collect();
+    let forms = csv_rows(&build.join("lib/forms.csv"))?;
+    let worst = worst_per_table(&rows);
+    for instance in instances {
+        let cell = instance.full_name();
+        let fit = read_fit(build, &corner.name, instance.flavour)?;
+        for arc in &instance.cell.arcs {
+            for kind in Kind::ALL {
+                let row = worst
+                    .get(&(cell.clone(), arc.pin.clone(), kind.name().to_string()))
+                    .with_context(|| format!("{cell} {} {}: no unseen point in errors.csv", arc.pin, kind.name()))?;
+                let height = match kind.polarity() {
+                    Polarity::N => arc.stack_n,
+                    Polarity::P => arc.stack_p,
+                };
+                let written = forms
+                    .iter()
+                    .find(|f| f.len() >= 10 && f[0] == cell && f[3] == arc.pin && f[4] == kind.name() && f[9] == "written")
+                    .with_context(|| format!("{cell} {} {}: no written form in forms.csv", arc.pin, kind.name()))?;
+                writeln!(
+                    text,
+                    "| {cell} | {} | {} | {height} {} | {:.3} | {} | {} | {:.4} | {:.2} | {:.3} | {:.3} | {:.3} | {} |",
+                    arc.pin,
+                    kind.name(),
+                    kind.polarity().name(),
+                    fit.device(kind.polarity()).stack_factor(height)?,
+                    written[5],
+                    written[6],
+                    row.share,
+                    row.s_ps,
+                    row.c_ff,
+                    row.model_ps,
+                    row.ngspice_ps,
+                    if instance.cell.left_out(instance.flavour).is_some() { "left out" } else { "written" }
+                )?;
+            }
+        }
+    }
+
+    // what the other candidates would have given on the left-out cells
+    writeln!(text, "\n## Left-out cells against the other candidates\n")?;
+    writeln!(text, "Each missed table of a left-out cell, with the written form and the candidate of smallest worst unseen share. The candidates are only reported: the choice stays the flavour's choice on INVx1, and no form is picked on unseen points.\n")?;
+    writeln!(text, "| cell | pin | table | written | share | best candidate | share |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|")?;
+    for instance in instances.iter().filter(|i| i.cell.left_out(i.flavour).is_some()) {
+        let cell = instance.full_name();
+        let own: Vec<&Vec<String>> = forms.iter().filter(|f| f.len() >= 10 && f[0] == cell).collect();
+        for written in own.iter().filter(|f| f[9] == "written") {
+            let share: f64 = written[8].parse().with_context(|| format!("forms.csv share '{}'", written[8]))?;
+            if share <= 1.0 {
+                continue;
+            }
+            let mut best: Option<(f64, String)> = None;
+            for other in own.iter().filter(|f| f[3] == written[3] && f[4] == written[4]) {
+                let Ok(value) = other[8].parse::<f64>() else { continue };
+                if best.as_ref().map_or(true, |(b, _)| value < *b) {
+                    best = Some((value, format!("{}, V_M {}", other[5], other[6])));
+                }
+            }
+            let (best_share, best_name) = best.context("no candidate share")?;
+            writeln!(
+                text,
+                "| {cell} | {} | {} | {}, V_M {} | {share:.3} | {best_name} | {best_share:.3} |",
+                written[3], written[4], written[5], written[6]
+            )?;
+        }
+    }
+
+    // error histograms
+    let folder = root.join("reports");
+    std::fs::create_dir_all(&folder)?;
+    writeln!(text)?;
+    text.push_str(&histogram::write_section(&folder, &rows, instances)?);
+    std::fs::write(folder.join("cells.md"), text)?;
+    eprintln!("report: wrote reports/cells.md");
+    Ok(())
+}
+
 fn csv_rows(path: &Path) -> Result<Vec<Vec<String>>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     Ok(text.lines().skip(1).map(|l| l.split(',').map(String::from).collect()).collect())
 }
 
 pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Corner, instances: &[Instance]) -> Result<()> {
+    cells(root, build, corner, instances)?;
     let _ = table;
+    let instances: Vec<Instance> = instances.iter().filter(|i| i.cell.chooses_forms).cloned().collect();
+    let instances = &instances[..];
     let mut text = String::new();
     let not_run: Vec<String> = [Corner::ff(), Corner::ss()]
         .iter()
@@ -59,19 +192,34 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     // switching thresholds
     writeln!(text, "## Switching threshold\n")?;
     writeln!(text, "At a slow input the output switches while the input passes the switching threshold V_M of the stage it drives, so a delay table may add `(V_M/VDD - 1/2) · s / 0.8` for a rising input and `(1/2 - V_M/VDD) · s / 0.8` for a falling input, with no fitted coefficient. V_M comes from the fitted law's current balance or from a DC transfer sweep of the first stage in its side state. A flavour whose law is not published has only the sweep. The gain is the slope of the sweep at V_M, which the gain-limited transition form uses.\n")?;
-    writeln!(text, "| cell | pin | V_M, law (mV) | V_M, sweep (mV) | gain at V_M |")?;
+    writeln!(text, "| cell | pin and side state | V_M, law (mV) | V_M, sweep (mV) | gain at V_M |")?;
     writeln!(text, "|---|---|---|---|---|")?;
     for instance in instances {
         let fit = read_fit(build, &corner.name, instance.flavour)?;
         let measured = read_measurements(build, &corner.name, &instance.full_name())?;
-        for (arc, arc_measured) in instance.cell.arcs.iter().zip(&measured.arcs) {
+        for arc_measured in &measured.arcs {
+            let arc = instance
+                .cell
+                .arcs
+                .iter()
+                .find(|a| a.pin == arc_measured.pin)
+                .with_context(|| format!("{}: no arc from {}", instance.full_name(), arc_measured.pin))?;
             let law = if fit.published {
-                law_vm(&fit, arc).map_or_else(|e| format!("{e:#}"), |v| format!("{:.2}", v * 1e3))
+                format!("{:.2}", law_vm(&fit, arc, &instance.cell)? * 1e3)
             } else {
                 "not published".to_string()
             };
+            let side: Vec<String> = arc_measured.side.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect();
             let transfer = &arc_measured.transfer.figures;
-            writeln!(text, "| {} | {} | {law} | {:.2} | {:.2} |", instance.full_name(), arc.pin, transfer.vm * 1e3, transfer.gain)?;
+            writeln!(
+                text,
+                "| {} | {} {} | {law} | {:.2} | {:.2} |",
+                instance.full_name(),
+                arc.pin,
+                side.join(" "),
+                transfer.vm * 1e3,
+                transfer.gain
+            )?;
         }
     }
 
@@ -118,9 +266,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     let folder = root.join("reports");
     std::fs::create_dir_all(&folder)?;
 
-    // error histograms
-    writeln!(text)?;
-    text.push_str(&histogram::write_section(&folder, &rows, instances)?);
+    writeln!(text, "\nThe other cells of each flavour take these choices. `reports/cells.md` gives their errors and the histograms.")?;
     std::fs::write(folder.join("inverter.md"), text)?;
     eprintln!("report: wrote reports/inverter.md");
     Ok(())

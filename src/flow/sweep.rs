@@ -3,6 +3,7 @@
 use super::conditions::Conditions;
 use crate::arc::points::{self, Point};
 use crate::cells::{Arc, CellTable, Instance, Sense};
+use crate::kit::Polarity;
 use crate::device::vtc::{self, TransferFigures};
 use crate::netlist;
 use crate::spice::deck::{compose, load_farads, number, read_template, render};
@@ -77,7 +78,8 @@ pub fn same(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1e-30)
 }
 
-/// Every point that an arc needs: its grid, its training and unseen points, and the selection points of a cell that chooses forms.
+/// Every point that an arc needs: its grid where the direct library is written, its training and
+/// unseen points, and the selection points of a cell that chooses forms.
 pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>, Vec<f64>)) -> Result<Vec<Point>> {
     let grid = table.grid(&instance.cell.grid)?;
     let mut all: Vec<Point> = Vec::new();
@@ -86,9 +88,12 @@ pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>,
             all.push(point);
         }
     };
-    for &s_ps in &grid.transitions {
-        for &c_ff in &grid.loads {
-            add(Point { s_ps, c_ff });
+    // the grid only where the direct library is written; the model library is evaluated on it
+    if instance.direct {
+        for &s_ps in &grid.transitions {
+            for &c_ff in &grid.loads {
+                add(Point { s_ps, c_ff });
+            }
         }
     }
     for point in points::training(&kit_index.0, &kit_index.1) {
@@ -119,7 +124,8 @@ pub fn read_measurements(build: &Path, corner: &str, cell: &str) -> Result<CellM
 
 struct Task<'a> {
     instance: &'a Instance,
-    arc_index: usize,
+    /// The arc in one side state.
+    arc: Arc,
     netlist_path: PathBuf,
     cell_text: String,
     points: Vec<Point>,
@@ -146,10 +152,10 @@ pub fn run(
             .get(&cell)
             .with_context(|| format!("no kit index for {cell}"))?;
         let points = arc_points(table, instance, index)?;
-        for arc_index in 0..instance.cell.arcs.len() {
+        for (_, arc) in instance.cell.arc_states()? {
             tasks.push(Task {
                 instance,
-                arc_index,
+                arc,
                 netlist_path: netlist_path.clone(),
                 cell_text: cell_text.clone(),
                 points: points.clone(),
@@ -185,9 +191,8 @@ pub fn run(
     let transfers: Vec<Result<TransferFigures>> = tasks
         .par_iter()
         .map(|task| {
-            let arc = &task.instance.cell.arcs[task.arc_index];
-            vtc::measure(root, build, simulator, conditions, task.instance, arc, None)
-                .with_context(|| format!("DC transfer curve of {} from {}", task.instance.full_name(), arc.pin))
+            vtc::measure(root, build, simulator, conditions, task.instance, &task.arc, None)
+                .with_context(|| format!("DC transfer curve of {} from {}{}", task.instance.full_name(), task.arc.pin, state_label(&task.arc)))
         })
         .collect();
 
@@ -221,7 +226,7 @@ pub fn run(
             if task.instance.full_name() != cell {
                 continue;
             }
-            let arc = &instance.cell.arcs[task.arc_index];
+            let arc = &task.arc;
             arcs.push(ArcMeasurements {
                 pin: arc.pin.clone(),
                 side: arc.side.clone(),
@@ -246,6 +251,15 @@ pub fn run(
     Ok(())
 }
 
+/// Side levels of an arc as a short label for job names and messages (`_B1C0`), empty without side pins.
+pub fn state_label(arc: &Arc) -> String {
+    if arc.side.is_empty() {
+        return String::new();
+    }
+    let levels: String = arc.side.iter().map(|(pin, high)| format!("{pin}{}", u8::from(*high))).collect();
+    format!("_{levels}")
+}
+
 /// Window and step of one point, from the fixed bounds of the cell table.
 pub struct Timing {
     pub ramp_ps: f64,
@@ -255,11 +269,12 @@ pub struct Timing {
 
 /// The step follows the output edge, which lasts at least the fast-drive time constant and, at a
 /// slow input, about the full ramp over `ramp_to_edge_ratio`. The window grows with the deepest
-/// switching stack of the arc and with its stages.
+/// switching stack of the arc and with its stages. `fins` holds the fewest and the most fins of a
+/// switching device: the window is sized on the weaker, the step on the stronger.
 pub fn timing(
     table: &CellTable,
     conditions: &Conditions,
-    fins: u32,
+    fins: (u32, u32),
     arc: &Arc,
     stages: u32,
     point: &Point,
@@ -267,7 +282,8 @@ pub fn timing(
 ) -> Result<Timing> {
     let simulation = &table.simulation;
     let depth = arc.stack_n.max(arc.stack_p);
-    anyhow::ensure!(fins >= 1, "{} fins cannot drive arc {}", fins, arc.pin);
+    let (fewest, most) = fins;
+    anyhow::ensure!(fewest >= 1 && most >= fewest, "{fewest} to {most} fins cannot drive arc {}", arc.pin);
     anyhow::ensure!(depth >= 1, "arc {} has no device on its switching path", arc.pin);
     anyhow::ensure!(stages >= 1, "arc {} has no stage", arc.pin);
     for (name, value) in [
@@ -289,7 +305,6 @@ pub fn timing(
 
     let load_ff = load_farads(point.c_ff) * 1e15;
     let total_ff = load_ff + simulation.internal_ff;
-    let fins = fins as f64;
     let ramp_ps = conditions.ramp_ps(point.s_ps, true);
 
     // Size the window on the slow bound
@@ -299,10 +314,10 @@ pub fn timing(
         simulation.window_time_constants_stack
     };
     let time_constants = depth_constants + simulation.window_time_constants_per_stage * (stages - 1) as f64;
-    let window_ps = time_constants * simulation.window_kohm_per_fin / fins * total_ff * 2f64.powi(doublings as i32);
+    let window_ps = time_constants * simulation.window_kohm_per_fin / fewest as f64 * total_ff * 2f64.powi(doublings as i32);
 
     // Step the output edge
-    let fast_ps = simulation.step_kohm_per_fin / fins * total_ff;
+    let fast_ps = simulation.step_kohm_per_fin / most as f64 * total_ff;
     let edge_ps = fast_ps.max(ramp_ps / simulation.ramp_to_edge_ratio);
     Ok(Timing {
         ramp_ps,
@@ -327,7 +342,7 @@ pub fn measure_points(
     let (netlist_path, cell_text) = netlist::prepare(&simulator.kit.netlist(instance.flavour), &cell, build)?;
     let task = Task {
         instance,
-        arc_index,
+        arc: instance.cell.arcs.get(arc_index).with_context(|| format!("{cell} has no arc {arc_index}"))?.clone(),
         netlist_path,
         cell_text,
         points: points.to_vec(),
@@ -352,12 +367,13 @@ fn measure_chunk(
             break;
         }
         let points: Vec<Point> = open.iter().map(|i| chunk[*i].clone()).collect();
-        let arc = &task.instance.cell.arcs[task.arc_index];
+        let arc = &task.arc;
         let name = format!(
-            "arc_{}_{}_{}_c{chunk_index}_w{doublings}",
+            "arc_{}_{}_{}{}_c{chunk_index}_w{doublings}",
             conditions.corner.name,
             task.instance.full_name(),
-            arc.pin
+            arc.pin,
+            state_label(arc)
         );
         let deck = render_arc(template, table, simulator, conditions, task, arc, &points, doublings)?;
         let job = Job {
@@ -380,9 +396,10 @@ fn measure_chunk(
         match result {
             Some(m) => measured.push(m),
             None => bail!(
-                "{} pin {} at {} ps and {} fF failed after {} window doublings: {}",
+                "{} pin {}{} at {} ps and {} fF failed after {} window doublings: {}",
                 task.instance.full_name(),
-                task.instance.cell.arcs[task.arc_index].pin,
+                task.arc.pin,
+                state_label(&task.arc),
                 chunk[slot].s_ps,
                 chunk[slot].c_ff,
                 table.simulation.window_doublings,
@@ -417,7 +434,9 @@ fn render_arc(
     let mut end = Vec::new();
     // Arcs carry no stage count yet, and every cell of the table switches through one stage.
     for point in points {
-        let timing = timing(table, conditions, task.instance.cell.fins, arc, 1, point, doublings)?;
+        let cell = &task.instance.cell;
+        let fins = (cell.fins_of(Polarity::N).min(cell.fins_of(Polarity::P)), cell.fins_of(Polarity::N).max(cell.fins_of(Polarity::P)));
+        let timing = timing(table, conditions, fins, arc, 1, point, doublings)?;
         let second_edge = START_PS + timing.ramp_ps + timing.window_ps;
         ramp.push(timing.ramp_ps * 1e-12);
         load.push(load_farads(point.c_ff));
@@ -532,7 +551,14 @@ fn interpret(
     let t2 = conditions.table_transition(get("t2")? * 1e12);
     let q1 = get("q1")?.abs() * 1e15;
     let q2 = get("q2")?.abs() * 1e15;
-    for (name, value) in [("d1", d1), ("t1", t1), ("d2", d2), ("t2", t2)] {
+    // A slow input into a light load can switch the output before the input crosses its own
+    // threshold, so a delay may be negative; a transition may not.
+    for (name, value) in [("d1", d1), ("d2", d2)] {
+        if !value.is_finite() {
+            return Err(format!("{name} = {value} ps is not a number"));
+        }
+    }
+    for (name, value) in [("t1", t1), ("t2", t2)] {
         if !(value > 0.0) {
             return Err(format!("{name} = {value} ps is not positive"));
         }

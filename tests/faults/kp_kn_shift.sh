@@ -10,7 +10,7 @@ trap 'rm -rf "$copy"' EXIT
 
 # plant the fault in a copy that shares the measurements
 echo "kp_kn_shift: copying the project to $copy"
-cp -r Cargo.toml Cargo.lock src decks cells.toml signoff tests "$copy"/
+cp -r Cargo.toml Cargo.lock src benches decks cells.toml signoff tests "$copy"/
 mkdir -p "$copy/build"
 cp -r build/cache build/measure "$copy/build/"
 (cd "$copy" && patch -s -p1 -i tests/faults/kp_kn_swap.patch)

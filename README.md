@@ -13,7 +13,7 @@ Two libraries are written for each flavour and corner. The model library holds t
 
 The procedure that sets Vth and λ is chosen on INVx1 by a fixed rule among three candidates, and the fitted law is then judged on INVx2, INVx4 and INVx8 of the kit at loads the fit never saw. It must predict V_M, both noise margins and both inverter delays within 5 % of ngspice. R and L meet this. SL misses NM_H by up to 5.9 %, so its law is not published as a level-1 card and stands in `signoff/pending`. `reports/devices.md` gives every candidate, every figure and its error.
 
-The tt corner is built, and both libraries hold INVx1 in all three flavours, each within 5 % or 2 ps of ngspice at every unseen point. `reports/inverter.md` gives every candidate form with its error on the selection and the unseen points, and the choice of each flavour. The other cells, the FF and SS corners, the path study and the remaining planted faults stand in `signoff/pending` until they are built.
+The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5 and MAJIxp5 in R, L and SL, and every side state that lets a pin switch the output is simulated, each table taking the slowest state. INVx1 passes in every flavour. Of the stacked cells, R passes but for NAND3xp33, while most L and SL cells miss at slow inputs or in their fall transition; they are left out of the model library by `cells.toml` and stand in `signoff/pending` with their measured error. `reports/inverter.md` gives every candidate form on INVx1 and the choice of each flavour, and `reports/cells.md` every cell's worst error, its stack factor and the error histograms. XOR2xp5, BUFx8, the path study, the FF and SS corners and the remaining planted faults stand in `signoff/pending` until they are built.
 
 ## Requirements
 
@@ -40,7 +40,7 @@ The main job builds the program and runs all steps on the CI cell set:
 
     cargo build --release && ./target/release/prinvo run --cells ci
 
-`prinvo run` fits the devices with the device gate, sweeps the cells, writes both libraries, applies the accuracy gate and writes the report. It stops at the first step that fails. You can also run the steps one at a time.
+`prinvo run` fits the devices with the device gate, sweeps the cells, writes both libraries, applies the accuracy gate, writes the reports and maps a small design with each library. It stops at the first step that fails. You can also run the steps one at a time.
 
 | command | reads | writes |
 |---|---|---|
@@ -48,11 +48,14 @@ The main job builds the program and runs all steps on the CI cell set:
 | `prinvo sweep --cells SEL` | kit netlists, `cells.toml`, `decks/` | `build/measure/tt/CELL.json`, `build/cache/` |
 | `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF | `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/choices/tt/FLAVOUR.toml`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv` |
 | `prinvo check --cells SEL` | `build/lib/`, `cells.toml`, `signoff/pending` | exit status, with each miss named |
-| `prinvo report` | device fits, `build/devices/tt/inverters.json`, `build/lib/forms.csv`, `build/lib/errors.csv` | `reports/devices.md`, `reports/inverter.md`, `reports/histograms/*.svg` |
+| `prinvo map --cells SEL` | written libraries, `tests/cases/mapping/` | `build/mapping/KIND-FLAVOUR.v`, `build/mapping/summary.csv` |
+| `prinvo report` | device fits, `build/devices/tt/inverters.json`, `build/lib/forms.csv`, `build/lib/errors.csv`, `build/signoff/*/report.json` where signoff has run | `reports/devices.md`, `reports/inverter.md`, `reports/cells.md`, `reports/histograms/*.svg` |
 
 `SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them). Each cell lists, per set, the flavours of its model library and of its direct library, so CI can build the model library of every built cell and the direct library of a fixed sample. A list of names builds both libraries. `signoff/cells-LIBRARY-SET.toml` gives `signoff` the same cells, and a unit test holds the two to each other.
 
 `prinvo devices` sweeps one device of each flavour and polarity at 1, 2 and 3 fins, fits the square law by each candidate procedure, measures the kit's inverters (a DC transfer curve with the output unloaded and delays with a 5 ps input) and keeps the procedure that the rule chooses. It also measures stack factors of two and three devices in series and writes each published flavour's laws as a level-1 card, which it plays back in an inverter. With `--check`, it fails when a fitted on-current is more than 0.5 % from the simulated one, when the playback's V_M or a delay is more than 1 % from a numerical integration of the same law, or when a published flavour misses V_M, NM_L, NM_H, tpHL or tpLH by more than 5 % at an unseen inverter or load. A flavour listed under `unpublished_device` in `cells.toml` must miss and must stand in `signoff/pending`. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless each unseen point of each arc in the model library is within 5 % or 2 ps of ngspice (whichever is larger), bilinear interpolation on the fixed grid stays within 1 % of the model, and every cell left out of the model library is named in `signoff/pending`.
+
+`prinvo map` synthesises a 4-bit adder and an 8-input parity tree (`tests/cases/mapping/adder_parity.v`) in Yosys with `abc -liberty` over the written files of each library kind and flavour, merged into one file because ABC refuses a library of one cell, and proves the mapped netlist equal to the source with a SAT miter. ABC's default mapper crashes on a library without a buffer, so the script maps with `amap`. A kind and flavour whose written files lack INVx1, NAND2xp33 or NOR2xp33 is not mapped, and the command fails unless `signoff/pending` lists it as `project:mapping:KIND_FLAVOUR`.
 
 Measurements are cached in `build/cache/`. The key is the SHA-256 of the rendered deck, the text of the cell's own subcircuits, the model file, the simulator options and the ngspice version line. Nothing from a fit enters a deck, and a changed fit reuses the measurements. A failed job is never cached.
 

@@ -1,16 +1,16 @@
 # Inverter arc models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 3410514 with uncommitted changes.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 3cec3d1 with uncommitted changes.
 
 ## Switching threshold
 
 At a slow input the output switches while the input passes the switching threshold V_M of the stage it drives, so a delay table may add `(V_M/VDD - 1/2) · s / 0.8` for a rising input and `(1/2 - V_M/VDD) · s / 0.8` for a falling input, with no fitted coefficient. V_M comes from the fitted law's current balance or from a DC transfer sweep of the first stage in its side state. A flavour whose law is not published has only the sweep. The gain is the slope of the sweep at V_M, which the gain-limited transition form uses.
 
-| cell | pin | V_M, law (mV) | V_M, sweep (mV) | gain at V_M |
+| cell | pin and side state | V_M, law (mV) | V_M, sweep (mV) | gain at V_M |
 |---|---|---|---|---|
-| INVx1_ASAP7_75t_R | A | 350.39 | 347.51 | 38.64 |
-| INVx1_ASAP7_75t_L | A | 343.78 | 337.37 | 27.05 |
-| INVx1_ASAP7_75t_SL | A | not published | 332.40 | 16.89 |
+| INVx1_ASAP7_75t_R | A  | 350.39 | 347.51 | 38.64 |
+| INVx1_ASAP7_75t_L | A  | 343.78 | 337.37 | 27.05 |
+| INVx1_ASAP7_75t_SL | A  | not published | 332.40 | 16.89 |
 
 ## Forms
 
@@ -126,12 +126,4 @@ The worst unseen point of each written table, with the form and V_M source that 
 | INVx1_ASAP7_75t_SL | A | fall_transition | 0.6737 | 60.95 | 3.209 | 29.985 | 31.332 | written |
 | INVx1_ASAP7_75t_SL | A | rise_transition | 0.6023 | 60.95 | 3.209 | 33.471 | 34.676 | written |
 
-## Error histograms
-
-Each histogram holds the signed error (model − ngspice) / ngspice of the fitted model at every unseen point of the selected cells, for one flavour and one arc class. The class follows the stack on the switching side, so a falling table takes the n stack and a rising table the p stack. Bins are 1 % wide from −10 % to +10 %, and each bin holds its lower edge. Points below −10 % and from +10 % up are counted in the outer bars. A miss is a point whose share of the bound exceeds 1.
-
-| flavour | class | model library | points | misses | median \|error\| (%) | worst \|error\| (%) | histogram |
-|---|---|---|---|---|---|---|---|
-| R | single stage | written | 96 | 0 | 1.105 | 3.804 | [R_single_stage.svg](histograms/R_single_stage.svg) |
-| L | single stage | written | 96 | 0 | 1.014 | 3.416 | [L_single_stage.svg](histograms/L_single_stage.svg) |
-| SL | single stage | written | 96 | 0 | 0.902 | 4.729 | [SL_single_stage.svg](histograms/SL_single_stage.svg) |
+The other cells of each flavour take these choices. `reports/cells.md` gives their errors and the histograms.
