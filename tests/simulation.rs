@@ -88,20 +88,22 @@ fn failed_measure_is_failed_point() {
     assert!(!cache_entry(build.path(), &simulator, &failing).exists());
 }
 
-fn measure(kit: &Kit, table: &CellTable, build: &Path, points: &[Point]) -> Vec<Measured> {
+fn measure(kit: &Kit, table: &CellTable, cell: &str, arc_index: usize, build: &Path, points: &[Point]) -> Vec<Measured> {
     let corner = Corner::tt();
     let conditions = Conditions::read(kit, &corner).unwrap_or_else(|error| panic!("{error:#}"));
     let simulator = Simulator::new(kit, &corner, build).unwrap_or_else(|error| panic!("{error:#}"));
-    let instance = table.select("INVx1_ASAP7_75t_R").unwrap().remove(0);
-    measure_points(root(), build, table, &instance, 0, points, &simulator, &conditions)
+    let instance = table.select(cell).unwrap().remove(0);
+    measure_points(root(), build, table, &instance, arc_index, points, &simulator, &conditions)
         .unwrap_or_else(|error| panic!("{error:#}"))
 }
 
-#[test]
-fn step_matches_ten_times_finer_step() {
+/// The chosen step and window against ten times more steps per edge at the four corners of a cell's
+/// grid, for the first side state of one arc. A delay is compared against its magnitude, or 1 ps
+/// where it is smaller, because a slow input into a light load can give a delay near zero.
+fn finer_step_case(cell: &str, arc_index: usize) {
     let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
     let table = CellTable::read(&root().join("cells.toml")).unwrap();
-    let instance = table.select("INVx1_ASAP7_75t_R").unwrap().remove(0);
+    let instance = table.select(cell).unwrap().remove(0);
     let grid = table.grid(&instance.cell.grid).unwrap();
     let (transitions, loads) = (&grid.transitions, &grid.loads);
     let mut corners = Vec::new();
@@ -113,15 +115,15 @@ fn step_matches_ten_times_finer_step() {
     let mut fine_table = table.clone();
     fine_table.simulation.steps_per_edge *= 10.0;
     eprintln!(
-        "simulation: INVx1_ASAP7_75t_R grid corners at {} and {} steps per edge",
+        "simulation: {cell} arc {arc_index} grid corners at {} and {} steps per edge",
         table.simulation.steps_per_edge, fine_table.simulation.steps_per_edge
     );
 
     // run both step sizes at once, each in its own build folder
     let (coarse_build, fine_build) = (tempfile::tempdir().unwrap(), tempfile::tempdir().unwrap());
     let (coarse, fine) = rayon::join(
-        || measure(&kit, &table, coarse_build.path(), &corners),
-        || measure(&kit, &fine_table, fine_build.path(), &corners),
+        || measure(&kit, &table, cell, arc_index, coarse_build.path(), &corners),
+        || measure(&kit, &fine_table, cell, arc_index, fine_build.path(), &corners),
     );
 
     // Gate delay and transition, and print the input charge beside them
@@ -136,7 +138,7 @@ fn step_matches_ten_times_finer_step() {
             ("charge_rise", a.charge_rise_fc, b.charge_rise_fc, "fC"),
             ("charge_fall", a.charge_fall_fc, b.charge_fall_fc, "fC"),
         ] {
-            let difference = 100.0 * (value - finer).abs() / finer;
+            let difference = 100.0 * (value - finer).abs() / finer.abs().max(1.0);
             let label = format!("{name} at {} ps and {} fF: {value:.4} {unit} against {finer:.4} {unit}", a.s_ps, a.c_ff);
             eprintln!("simulation: {label} ({difference:.4} %)");
             assert!(difference.is_finite(), "{label}");
@@ -154,6 +156,21 @@ fn step_matches_ten_times_finer_step() {
             assert!(*difference <= 0.5, "step changes {label} by {difference:.4} %");
         }
     }
+}
+
+#[test]
+fn step_matches_ten_times_finer_step() {
+    finer_step_case("INVx1_ASAP7_75t_R", 0);
+}
+
+#[test]
+fn stack_of_two_step_matches_ten_times_finer_step() {
+    finer_step_case("NAND2xp33_ASAP7_75t_R", 0);
+}
+
+#[test]
+fn stack_of_three_step_matches_ten_times_finer_step() {
+    finer_step_case("NAND3xp33_ASAP7_75t_R", 0);
 }
 
 fn inverter_arc(stack_n: u32, stack_p: u32) -> Arc {

@@ -814,6 +814,41 @@ mod tests {
     }
 
     #[test]
+    fn slowest_state_in_both_orders() {
+        eprintln!("library: each table takes the side state with the larger delay, in either order, and its transition with it");
+        let (mut slow, index) = pin_measurements(0.5, 0.5);
+        let (mut fast, _) = pin_measurements(0.5, 0.5);
+        let point = charge_point(&index);
+        slow.points[0].cell_fall = 12.0;
+        slow.points[0].fall_transition = 20.0;
+        fast.points[0].cell_fall = 9.0;
+        fast.points[0].fall_transition = 25.0;
+        for states in [vec![&slow, &fast], vec![&fast, &slow]] {
+            assert_eq!(slowest_value(&states, Kind::CellFall, point.s_ps, point.c_ff).unwrap(), 12.0);
+            assert_eq!(slowest_value(&states, Kind::FallTransition, point.s_ps, point.c_ff).unwrap(), 20.0);
+        }
+
+        eprintln!("library: a state without the point, or with a NaN delay, fails");
+        let (mut missing, _) = pin_measurements(0.5, 0.5);
+        missing.points.clear();
+        assert!(slowest_value(&[&slow, &missing], Kind::CellFall, point.s_ps, point.c_ff).is_err());
+        let (mut broken, _) = pin_measurements(0.5, 0.5);
+        broken.points[0].cell_fall = f64::NAN;
+        assert!(slowest_value(&[&slow, &broken], Kind::CellFall, point.s_ps, point.c_ff).is_err());
+    }
+
+    #[test]
+    fn stack_vm_of_an_inverter_is_the_law_vm() {
+        eprintln!("library: the stack current balance of a one-device stack is the inverter's V_M, and a taller n stack raises it");
+        let n = crate::device::fit::SquareLaw { k_per_fin: 3.1e-4, vth: 0.26, lambda: 0.27 };
+        let p = crate::device::fit::SquareLaw { k_per_fin: 2.2e-4, vth: 0.25, lambda: 0.58 };
+        let inverter = Inverter { n, p, n_fins: 3.0, p_fins: 3.0, vdd: 0.7 };
+        let balance = |stack_n: f64| Inverter { n_fins: 3.0 / stack_n, ..inverter }.switching_threshold().unwrap();
+        assert!((balance(1.0) - inverter.switching_threshold().unwrap()).abs() < 1e-12);
+        assert!(balance(3.0) > balance(2.0) && balance(2.0) > balance(1.0));
+    }
+
+    #[test]
     fn output_edge_to_table() {
         eprintln!("library: rise tables have a rising output, fall tables a falling one");
         assert!(Kind::CellRise.output_rises() && Kind::RiseTransition.output_rises());

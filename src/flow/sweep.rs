@@ -326,7 +326,7 @@ pub fn timing(
     })
 }
 
-/// Measure chosen points of one arc, outside the grid sweep (device benches use this).
+/// Measure chosen points of one arc in its first side state, outside the grid sweep (device benches use this).
 pub fn measure_points(
     root: &Path,
     build: &Path,
@@ -342,7 +342,13 @@ pub fn measure_points(
     let (netlist_path, cell_text) = netlist::prepare(&simulator.kit.netlist(instance.flavour), &cell, build)?;
     let task = Task {
         instance,
-        arc: instance.cell.arcs.get(arc_index).with_context(|| format!("{cell} has no arc {arc_index}"))?.clone(),
+        arc: instance
+            .cell
+            .arc_states()?
+            .into_iter()
+            .find(|(index, _)| *index == arc_index)
+            .map(|(_, arc)| arc)
+            .with_context(|| format!("{cell} has no arc {arc_index}"))?,
         netlist_path,
         cell_text,
         points: points.to_vec(),

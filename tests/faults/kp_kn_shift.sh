@@ -29,12 +29,12 @@ commit=$(git rev-parse --short HEAD)
   echo
   echo "This report was written by \`tests/faults/kp_kn_shift.sh\`, which applies \`tests/faults/kp_kn_swap.patch\` to a copy of commit $commit. The copy reuses the project's measurements, fits the devices with Kp and Kn swapped and fits the arc models again. Each row gives the largest change of the model's value over the unseen points of one table, and the worst share of the bound against ngspice before and after the swap."
   echo
-  echo "The transition tables of INVx1 do not move, because the transition factor T is measured on INVx1 as its transition slope over the fitted R, so T absorbs any error of R on that cell. On other cells the same T meets their own R, and the swap will show there."
+  echo "The transition tables do not move on any cell. T is measured on INVx1 as its transition slope over the fitted R, and the R of every other cell is the same Req scaled by its fins and stack factor, so T·R does not change under the swap. The delay tables carry the swap, and \`prinvo devices --check\` catches it through the fitted on-currents. XOR2xp5, whose two stages move in opposite directions, is not built yet."
   echo
   echo "| cell | table | largest shift (%) | worst share, clean | worst share, swapped |"
   echo "|---|---|---|---|---|"
-  join -t, <(awk -F, 'NR>1 && $6=="unseen" {print $1":"$5":"$7":"$8","$9","$11}' build/lib/errors.csv | sort) \
-           <(awk -F, 'NR>1 && $6=="unseen" {print $1":"$5":"$7":"$8","$9","$11}' "$copy/build/lib/errors.csv" | sort) |
+  join -t, <(awk -F, 'NR>1 && $6=="unseen" {print $1":"$5" from "$4":"$7":"$8","$9","$11}' build/lib/errors.csv | sort) \
+           <(awk -F, 'NR>1 && $6=="unseen" {print $1":"$5" from "$4":"$7":"$8","$9","$11}' "$copy/build/lib/errors.csv" | sort) |
   awk -F, '{split($1,k,":"); key=k[1]" | "k[2]; s=100*($4-$2)/$2; if (s<0) s=-s;
             if (!(key in shift) || s>shift[key]) shift[key]=s;
             if ($3>clean[key]) clean[key]=$3; if ($5>swapped[key]) swapped[key]=$5}
