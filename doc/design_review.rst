@@ -16,17 +16,17 @@ Before design work, the plan went to reviewers who had only the requirements and
      - A transition of ln 9 · R · (C + Cp) fixes the transition slope at ln 9 / ln 2 = 3.17 times the delay slope, but the measured ratio is 2.0 to 2.2. With R right for delay, INVx1 fall transition at 160 ps and 46.08 fF comes out 509 ps against 322 ps.
      - high
      - A transition factor T per flavour and polarity, taken from INVx1 training transients and reported beside the square-law value.
-     - ``prinvo devices`` (T in ``build/devices/tt/FLAVOUR.toml``), ``reports/inverter.md`` and the unseen-point gate of ``prinvo check`` on the transition tables.
+     - ``prinvo devices`` (T in ``build/devices/tt/FLAVOUR.toml``), ``reports/devices.md`` and the unseen-point gate of ``prinvo check`` on the transition tables. On the stacked cells of SL the transition factor of INVx1 leaves the fall transition up to 1.58 of the bound, and those cells are listed in ``signoff/pending``.
    * - DR-2
      - A square-law stack acts as one device with K/n, which gives a stack term of 3.0 (3.27 with λ). Three devices in series measure 2.38 to 2.54 and two measure 1.76, so NAND3 fall would be 26 to 29 % slow.
      - high
      - Stack factors per flavour, polarity and stack height from stacked transient benches.
-     - ``prinvo devices`` (stack benches of 2 and 3 devices of 3 fins per flavour and polarity, beside the square-law value; unit tests in ``src/device/stack.rs``) and ``reports/inverter.md``. The nmos_rvt stack of three measures 2.54 against 3.37 for the fitted square law. The stacked cells that use them are a later step.
+     - ``prinvo devices`` (stack benches of 2 and 3 devices of 3 fins per flavour and polarity, beside the square-law value; unit tests in ``src/device/stack.rs``) and ``reports/devices.md``. The nmos_rvt stack of three measures 2.54 against 3.27 for the fitted square law. ``reports/cells.md`` gives the stack factor that each table of the stacked cells uses.
    * - DR-3
      - A slope term in s alone gives the same delay slope against load at every input transition. INVx1 fall needs 3.19 to 3.63 ps/fF at 5 ps and at least 6.03 ps/fF at 320 ps, and the best fit of that form is 38 % off at 320 ps and 11.52 fF.
      - high
      - A slope term in s and s/τ with two coefficients per table, its form chosen on INVx1 data.
-     - ``prinvo library`` (``build/lib/forms.csv`` holds three delay forms and three transition forms with their worst unseen share) and ``reports/inverter.md``.
+     - ``prinvo library`` (``build/lib/forms.csv`` holds four delay forms, each with and without the switching-threshold term, and four transition forms, with their worst selection and unseen shares) and ``reports/inverter.md``.
    * - DR-4
      - The square root of Id has no straight part on these devices, so K and Vth move with the fit window (R flavour K per fin 363/310 µA/V² on 0.3 to 0.7 V against 250/252 µA/V² on 0.5 to 0.7 V). Req from the fit moved from 21 % below to 2 % above the transient figure.
      - high
@@ -56,7 +56,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - A level-1 playback held to 1 % of the closed forms fails on a clean tree. An inverter with KP 280 µA/V², VTO 0.183 V and 5.76 fF gives tpHL 54.83 ps, while 0.69 Req CL on the same law gives 56.50 ps (3.0 %).
      - medium
      - The playback is held to 1 % of a numerical integration of the same square law with the same stimulus. The closed forms are reported with their errors and not gated.
-     - ``prinvo devices --check`` (the level-1 card of each flavour played back within 1 % of the integrated law in V_M and in tpHL and tpLH at 5 and 100 ps ramps and three loads; worst 0.0003 % in ``reports/inverter.md``) and the unit tests in ``src/device/playback.rs``, one of which flips the sign of the p VTO and sees the bound fail.
+     - ``prinvo devices --check`` (the level-1 card of each flavour played back within 1 % of the integrated law in V_M and in tpHL and tpLH at 5 and 100 ps ramps and three loads; ``reports/devices.md``) and the unit tests in ``src/device/playback.rs``, one of which flips the sign of the p VTO and sees the bound fail.
    * - DR-10
      - Sized chains into a load of 64 INVx1 inputs need x16, x22 and x32 inverters, which the kit lacks, so only a stage ratio of 8 can be built.
      - medium
@@ -91,7 +91,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - CI could not close. A direct sample of one cell of every arc class in three flavours, the model library at 48 unseen points and fault rebuilds that re-sweep every deck they touch add up to about 10,400 core-seconds, 86 minutes on 2 cores. Input charge at 30 steps per edge is projected at 0.56 %, past the step test's 0.5 %.
      - high
      - A smaller direct sample (INVx1 in three flavours, NAND2xp33, NOR2xp33 and NAND3xp33 in R), 24 unseen points per arc, the sense-flip fault in the model variant, faults that rebuild only their own cells, pin capacitance from its own fine-step bench, and no fault rebuilds in the tests.
-     - later step: simulation cost (``reports/budget.md`` measured from ``.ci/run``).
+     - ``cells.toml`` (the per-library sets, 12 cell centres and 12 draws per arc), ``tests/simulation.rs`` (the finer-step test for the single stage and the stacks of two and three), ``benches/sweep_cost.rs`` and ``reports/budget.md``, measured from ``.ci/run`` on a clean clone.
    * - DR-14
      - SL misses NM_H by 6.0 % with the chosen procedure, so the plan took every SL cell out of the model library, although with K pinned to the on-current the saturated Req depends on the on-current and λ alone and Vth enters no table.
      - high
