@@ -1,80 +1,188 @@
 # Model tables under the Kp and Kn swap
 
-This report was written by `tests/faults/kp_kn_shift.sh`, which applies `tests/faults/kp_kn_swap.patch` to a copy of commit 67cd3d2 with uncommitted changes. The copy reuses the project's measurements, fits the devices with Kp and Kn swapped and fits the arc models again. Each row gives the largest change of the model's value over the unseen points of one table, and the worst share of the bound against ngspice before and after the swap.
+This report was written by `tests/faults/kp_kn_shift.sh`, which applies `tests/faults/kp_kn_swap.patch` to a copy of commit 33907f4 with uncommitted changes. The copy reuses the project's measurements, fits the devices with Kp and Kn swapped and fits the arc models again. Each row gives the largest change of the model's value over the unseen points of one table, and the worst share of the bound against ngspice before and after the swap.
 
-The transition tables of INVx1 do not move, because the transition factor T is measured on INVx1 as its transition slope over the fitted R, so T absorbs any error of R on that cell. On other cells the same T meets their own R, and the swap will show there.
+The transition tables do not move on any cell. T is measured on INVx1 as its transition slope over the fitted R, and the R of every other cell is the same Req scaled by its fins and stack factor, so T·R does not change under the swap. The delay tables carry the swap, and `prinvo devices --check` catches it through the fitted on-currents. XOR2xp5, whose two stages move in opposite directions, is not built yet.
 
 | cell | table | largest shift (%) | worst share, clean | worst share, swapped |
 |---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_L | cell_fall | 57.40 | 1.402 | 7.115 |
-| AOI22xp5_ASAP7_75t_L | cell_rise | 25.36 | 0.802 | 3.246 |
-| AOI22xp5_ASAP7_75t_L | fall_transition | 13.88 | 0.820 | 0.820 |
-| AOI22xp5_ASAP7_75t_L | rise_transition | 14.05 | 0.411 | 0.411 |
-| AOI22xp5_ASAP7_75t_R | cell_fall | 36.59 | 0.647 | 7.507 |
-| AOI22xp5_ASAP7_75t_R | cell_rise | 16.18 | 0.615 | 3.102 |
-| AOI22xp5_ASAP7_75t_R | fall_transition | 16.57 | 0.504 | 0.504 |
-| AOI22xp5_ASAP7_75t_R | rise_transition | 14.27 | 0.599 | 0.599 |
-| AOI22xp5_ASAP7_75t_SL | cell_fall | 91.40 | 0.629 | 7.767 |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | 38.07 | 0.430 | 3.665 |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | 12.09 | 1.540 | 1.540 |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | 12.85 | 0.510 | 0.510 |
-| INVx1_ASAP7_75t_L | cell_fall | 34.45 | 0.550 | 7.452 |
-| INVx1_ASAP7_75t_L | cell_rise | 11.47 | 0.672 | 2.267 |
-| INVx1_ASAP7_75t_L | fall_transition | 0.00 | 0.390 | 0.390 |
-| INVx1_ASAP7_75t_L | rise_transition | 0.00 | 0.378 | 0.378 |
-| INVx1_ASAP7_75t_R | cell_fall | 35.88 | 0.606 | 7.916 |
-| INVx1_ASAP7_75t_R | cell_rise | 11.86 | 0.476 | 2.681 |
-| INVx1_ASAP7_75t_R | fall_transition | 0.00 | 0.229 | 0.229 |
-| INVx1_ASAP7_75t_R | rise_transition | 0.00 | 0.539 | 0.539 |
-| INVx1_ASAP7_75t_SL | cell_fall | 37.24 | 0.728 | 7.978 |
-| INVx1_ASAP7_75t_SL | cell_rise | 13.04 | 0.307 | 2.509 |
-| INVx1_ASAP7_75t_SL | fall_transition | 0.00 | 0.674 | 0.674 |
-| INVx1_ASAP7_75t_SL | rise_transition | 0.00 | 0.602 | 0.602 |
-| MAJIxp5_ASAP7_75t_L | cell_fall | 35.07 | 0.532 | 6.672 |
-| MAJIxp5_ASAP7_75t_L | cell_rise | 25.36 | 0.537 | 3.211 |
-| MAJIxp5_ASAP7_75t_L | fall_transition | 17.64 | 1.159 | 1.159 |
-| MAJIxp5_ASAP7_75t_L | rise_transition | 7.80 | 0.709 | 0.709 |
-| MAJIxp5_ASAP7_75t_R | cell_fall | 36.35 | 0.667 | 7.090 |
-| MAJIxp5_ASAP7_75t_R | cell_rise | 23.18 | 0.734 | 3.235 |
-| MAJIxp5_ASAP7_75t_R | fall_transition | 20.31 | 0.955 | 0.955 |
-| MAJIxp5_ASAP7_75t_R | rise_transition | 9.00 | 0.790 | 0.790 |
-| MAJIxp5_ASAP7_75t_SL | cell_fall | 69.31 | 0.644 | 7.295 |
-| MAJIxp5_ASAP7_75t_SL | cell_rise | 32.84 | 0.363 | 3.407 |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | 12.79 | 1.449 | 1.449 |
-| MAJIxp5_ASAP7_75t_SL | rise_transition | 9.26 | 0.738 | 0.738 |
-| NAND2xp33_ASAP7_75t_L | cell_fall | 68.45 | 4.960 | 7.658 |
-| NAND2xp33_ASAP7_75t_L | cell_rise | 19.94 | 0.446 | 2.825 |
-| NAND2xp33_ASAP7_75t_L | fall_transition | 14.01 | 0.761 | 0.761 |
-| NAND2xp33_ASAP7_75t_L | rise_transition | 12.36 | 0.532 | 0.532 |
-| NAND2xp33_ASAP7_75t_R | cell_fall | 36.63 | 0.983 | 8.095 |
-| NAND2xp33_ASAP7_75t_R | cell_rise | 16.72 | 0.543 | 3.173 |
-| NAND2xp33_ASAP7_75t_R | fall_transition | 16.25 | 0.387 | 0.387 |
-| NAND2xp33_ASAP7_75t_R | rise_transition | 10.25 | 0.401 | 0.401 |
-| NAND2xp33_ASAP7_75t_SL | cell_fall | 59.92 | 0.787 | 8.199 |
-| NAND2xp33_ASAP7_75t_SL | cell_rise | 23.02 | 0.471 | 3.143 |
-| NAND2xp33_ASAP7_75t_SL | fall_transition | 10.42 | 1.072 | 1.072 |
-| NAND2xp33_ASAP7_75t_SL | rise_transition | 15.20 | 0.502 | 0.502 |
-| NAND3xp33_ASAP7_75t_L | cell_fall | 72.94 | 2.316 | 7.516 |
-| NAND3xp33_ASAP7_75t_L | cell_rise | 31.19 | 0.504 | 2.367 |
-| NAND3xp33_ASAP7_75t_L | fall_transition | 20.66 | 1.130 | 1.130 |
-| NAND3xp33_ASAP7_75t_L | rise_transition | 31.51 | 0.421 | 0.421 |
-| NAND3xp33_ASAP7_75t_R | cell_fall | 37.10 | 1.284 | 7.878 |
-| NAND3xp33_ASAP7_75t_R | cell_rise | 28.11 | 0.424 | 2.351 |
-| NAND3xp33_ASAP7_75t_R | fall_transition | 23.51 | 0.607 | 0.607 |
-| NAND3xp33_ASAP7_75t_R | rise_transition | 25.08 | 0.588 | 0.588 |
-| NAND3xp33_ASAP7_75t_SL | cell_fall | 114.95 | 0.811 | 8.187 |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | 31.61 | 0.417 | 2.493 |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | 13.85 | 1.583 | 1.583 |
-| NAND3xp33_ASAP7_75t_SL | rise_transition | 38.62 | 0.560 | 0.560 |
-| NOR2xp33_ASAP7_75t_L | cell_fall | 35.98 | 0.607 | 7.607 |
-| NOR2xp33_ASAP7_75t_L | cell_rise | 27.18 | 2.067 | 3.849 |
-| NOR2xp33_ASAP7_75t_L | fall_transition | 13.79 | 0.456 | 0.456 |
-| NOR2xp33_ASAP7_75t_L | rise_transition | 10.38 | 0.486 | 0.486 |
-| NOR2xp33_ASAP7_75t_R | cell_fall | 37.13 | 0.597 | 8.026 |
-| NOR2xp33_ASAP7_75t_R | cell_rise | 17.13 | 0.881 | 3.301 |
-| NOR2xp33_ASAP7_75t_R | fall_transition | 11.56 | 0.368 | 0.368 |
-| NOR2xp33_ASAP7_75t_R | rise_transition | 10.77 | 0.719 | 0.719 |
-| NOR2xp33_ASAP7_75t_SL | cell_fall | 38.86 | 0.637 | 8.123 |
-| NOR2xp33_ASAP7_75t_SL | cell_rise | 38.25 | 0.549 | 4.745 |
-| NOR2xp33_ASAP7_75t_SL | fall_transition | 16.83 | 0.450 | 0.450 |
-| NOR2xp33_ASAP7_75t_SL | rise_transition | 6.90 | 0.398 | 0.398 |
+| AOI22xp5_ASAP7_75t_L | cell_fall from A1 | 33.30 | 0.480 | 7.115 |
+| AOI22xp5_ASAP7_75t_L | cell_fall from A2 | 32.61 | 0.431 | 6.982 |
+| AOI22xp5_ASAP7_75t_L | cell_fall from B1 | 33.54 | 1.402 | 7.082 |
+| AOI22xp5_ASAP7_75t_L | cell_fall from B2 | 33.03 | 0.472 | 6.947 |
+| AOI22xp5_ASAP7_75t_L | cell_rise from A1 | 15.30 | 0.190 | 3.016 |
+| AOI22xp5_ASAP7_75t_L | cell_rise from A2 | 16.20 | 0.802 | 3.246 |
+| AOI22xp5_ASAP7_75t_L | cell_rise from B1 | 12.31 | 0.330 | 2.395 |
+| AOI22xp5_ASAP7_75t_L | cell_rise from B2 | 12.86 | 0.527 | 2.562 |
+| AOI22xp5_ASAP7_75t_L | fall_transition from A1 | 0.00 | 0.805 | 0.805 |
+| AOI22xp5_ASAP7_75t_L | fall_transition from A2 | 0.00 | 0.820 | 0.820 |
+| AOI22xp5_ASAP7_75t_L | fall_transition from B1 | 0.00 | 0.791 | 0.791 |
+| AOI22xp5_ASAP7_75t_L | fall_transition from B2 | 0.00 | 0.791 | 0.791 |
+| AOI22xp5_ASAP7_75t_L | rise_transition from A1 | 0.00 | 0.209 | 0.209 |
+| AOI22xp5_ASAP7_75t_L | rise_transition from A2 | 0.00 | 0.256 | 0.256 |
+| AOI22xp5_ASAP7_75t_L | rise_transition from B1 | 0.00 | 0.327 | 0.327 |
+| AOI22xp5_ASAP7_75t_L | rise_transition from B2 | 0.00 | 0.411 | 0.411 |
+| AOI22xp5_ASAP7_75t_R | cell_fall from A1 | 34.37 | 0.553 | 7.507 |
+| AOI22xp5_ASAP7_75t_R | cell_fall from A2 | 33.92 | 0.587 | 7.420 |
+| AOI22xp5_ASAP7_75t_R | cell_fall from B1 | 35.06 | 0.647 | 7.497 |
+| AOI22xp5_ASAP7_75t_R | cell_fall from B2 | 34.62 | 0.577 | 7.407 |
+| AOI22xp5_ASAP7_75t_R | cell_rise from A1 | 15.88 | 0.313 | 3.089 |
+| AOI22xp5_ASAP7_75t_R | cell_rise from A2 | 15.70 | 0.427 | 3.102 |
+| AOI22xp5_ASAP7_75t_R | cell_rise from B1 | 14.55 | 0.446 | 2.812 |
+| AOI22xp5_ASAP7_75t_R | cell_rise from B2 | 14.35 | 0.615 | 2.822 |
+| AOI22xp5_ASAP7_75t_R | fall_transition from A1 | 0.00 | 0.504 | 0.504 |
+| AOI22xp5_ASAP7_75t_R | fall_transition from A2 | 0.00 | 0.456 | 0.456 |
+| AOI22xp5_ASAP7_75t_R | fall_transition from B1 | 0.00 | 0.437 | 0.437 |
+| AOI22xp5_ASAP7_75t_R | fall_transition from B2 | 0.00 | 0.431 | 0.431 |
+| AOI22xp5_ASAP7_75t_R | rise_transition from A1 | 0.00 | 0.427 | 0.427 |
+| AOI22xp5_ASAP7_75t_R | rise_transition from A2 | 0.00 | 0.437 | 0.437 |
+| AOI22xp5_ASAP7_75t_R | rise_transition from B1 | 0.00 | 0.557 | 0.557 |
+| AOI22xp5_ASAP7_75t_R | rise_transition from B2 | 0.00 | 0.599 | 0.599 |
+| AOI22xp5_ASAP7_75t_SL | cell_fall from A1 | 36.26 | 0.602 | 7.767 |
+| AOI22xp5_ASAP7_75t_SL | cell_fall from A2 | 35.23 | 0.629 | 7.469 |
+| AOI22xp5_ASAP7_75t_SL | cell_fall from B1 | 36.92 | 0.381 | 7.636 |
+| AOI22xp5_ASAP7_75t_SL | cell_fall from B2 | 35.78 | 0.549 | 7.432 |
+| AOI22xp5_ASAP7_75t_SL | cell_rise from A1 | 16.32 | 0.311 | 3.175 |
+| AOI22xp5_ASAP7_75t_SL | cell_rise from A2 | 18.39 | 0.430 | 3.665 |
+| AOI22xp5_ASAP7_75t_SL | cell_rise from B1 | 13.45 | 0.349 | 2.729 |
+| AOI22xp5_ASAP7_75t_SL | cell_rise from B2 | 13.27 | 0.315 | 2.607 |
+| AOI22xp5_ASAP7_75t_SL | fall_transition from A1 | 0.00 | 1.095 | 1.095 |
+| AOI22xp5_ASAP7_75t_SL | fall_transition from A2 | 0.00 | 1.119 | 1.119 |
+| AOI22xp5_ASAP7_75t_SL | fall_transition from B1 | 0.00 | 1.103 | 1.103 |
+| AOI22xp5_ASAP7_75t_SL | fall_transition from B2 | 0.00 | 1.540 | 1.540 |
+| AOI22xp5_ASAP7_75t_SL | rise_transition from A1 | 0.00 | 0.381 | 0.381 |
+| AOI22xp5_ASAP7_75t_SL | rise_transition from A2 | 0.00 | 0.414 | 0.414 |
+| AOI22xp5_ASAP7_75t_SL | rise_transition from B1 | 0.00 | 0.510 | 0.510 |
+| AOI22xp5_ASAP7_75t_SL | rise_transition from B2 | 0.00 | 0.467 | 0.467 |
+| INVx1_ASAP7_75t_L | cell_fall from A | 34.45 | 0.550 | 7.452 |
+| INVx1_ASAP7_75t_L | cell_rise from A | 11.47 | 0.672 | 2.267 |
+| INVx1_ASAP7_75t_L | fall_transition from A | 0.00 | 0.390 | 0.390 |
+| INVx1_ASAP7_75t_L | rise_transition from A | 0.00 | 0.378 | 0.378 |
+| INVx1_ASAP7_75t_R | cell_fall from A | 35.88 | 0.606 | 7.916 |
+| INVx1_ASAP7_75t_R | cell_rise from A | 11.86 | 0.476 | 2.681 |
+| INVx1_ASAP7_75t_R | fall_transition from A | 0.00 | 0.229 | 0.229 |
+| INVx1_ASAP7_75t_R | rise_transition from A | 0.00 | 0.539 | 0.539 |
+| INVx1_ASAP7_75t_SL | cell_fall from A | 37.24 | 0.728 | 7.978 |
+| INVx1_ASAP7_75t_SL | cell_rise from A | 13.04 | 0.307 | 2.509 |
+| INVx1_ASAP7_75t_SL | fall_transition from A | 0.00 | 0.674 | 0.674 |
+| INVx1_ASAP7_75t_SL | rise_transition from A | 0.00 | 0.602 | 0.602 |
+| MAJIxp5_ASAP7_75t_L | cell_fall from A | 32.58 | 0.336 | 6.558 |
+| MAJIxp5_ASAP7_75t_L | cell_fall from B | 31.96 | 0.355 | 6.602 |
+| MAJIxp5_ASAP7_75t_L | cell_fall from C | 32.91 | 0.532 | 6.672 |
+| MAJIxp5_ASAP7_75t_L | cell_rise from A | 12.77 | 0.537 | 2.747 |
+| MAJIxp5_ASAP7_75t_L | cell_rise from B | 13.06 | 0.382 | 2.703 |
+| MAJIxp5_ASAP7_75t_L | cell_rise from C | 15.39 | 0.238 | 3.211 |
+| MAJIxp5_ASAP7_75t_L | fall_transition from A | 0.00 | 1.115 | 1.115 |
+| MAJIxp5_ASAP7_75t_L | fall_transition from B | 0.00 | 0.791 | 0.791 |
+| MAJIxp5_ASAP7_75t_L | fall_transition from C | 0.00 | 1.159 | 1.159 |
+| MAJIxp5_ASAP7_75t_L | rise_transition from A | 0.00 | 0.289 | 0.289 |
+| MAJIxp5_ASAP7_75t_L | rise_transition from B | 0.00 | 0.443 | 0.443 |
+| MAJIxp5_ASAP7_75t_L | rise_transition from C | 0.00 | 0.709 | 0.709 |
+| MAJIxp5_ASAP7_75t_R | cell_fall from A | 34.06 | 0.534 | 7.047 |
+| MAJIxp5_ASAP7_75t_R | cell_fall from B | 33.24 | 0.667 | 7.055 |
+| MAJIxp5_ASAP7_75t_R | cell_fall from C | 33.93 | 0.504 | 7.090 |
+| MAJIxp5_ASAP7_75t_R | cell_rise from A | 14.23 | 0.599 | 2.983 |
+| MAJIxp5_ASAP7_75t_R | cell_rise from B | 15.20 | 0.734 | 3.082 |
+| MAJIxp5_ASAP7_75t_R | cell_rise from C | 15.95 | 0.247 | 3.235 |
+| MAJIxp5_ASAP7_75t_R | fall_transition from A | 0.00 | 0.729 | 0.729 |
+| MAJIxp5_ASAP7_75t_R | fall_transition from B | 0.00 | 0.566 | 0.566 |
+| MAJIxp5_ASAP7_75t_R | fall_transition from C | 0.00 | 0.955 | 0.955 |
+| MAJIxp5_ASAP7_75t_R | rise_transition from A | 0.00 | 0.447 | 0.447 |
+| MAJIxp5_ASAP7_75t_R | rise_transition from B | 0.00 | 0.683 | 0.683 |
+| MAJIxp5_ASAP7_75t_R | rise_transition from C | 0.00 | 0.790 | 0.790 |
+| MAJIxp5_ASAP7_75t_SL | cell_fall from A | 35.06 | 0.502 | 7.005 |
+| MAJIxp5_ASAP7_75t_SL | cell_fall from B | 34.37 | 0.644 | 7.154 |
+| MAJIxp5_ASAP7_75t_SL | cell_fall from C | 35.92 | 0.494 | 7.295 |
+| MAJIxp5_ASAP7_75t_SL | cell_rise from A | 13.18 | 0.286 | 2.804 |
+| MAJIxp5_ASAP7_75t_SL | cell_rise from B | 12.98 | 0.359 | 2.653 |
+| MAJIxp5_ASAP7_75t_SL | cell_rise from C | 16.42 | 0.363 | 3.407 |
+| MAJIxp5_ASAP7_75t_SL | fall_transition from A | 0.00 | 1.449 | 1.449 |
+| MAJIxp5_ASAP7_75t_SL | fall_transition from B | 0.00 | 1.092 | 1.092 |
+| MAJIxp5_ASAP7_75t_SL | fall_transition from C | 0.00 | 1.405 | 1.405 |
+| MAJIxp5_ASAP7_75t_SL | rise_transition from A | 0.00 | 0.671 | 0.671 |
+| MAJIxp5_ASAP7_75t_SL | rise_transition from B | 0.00 | 0.416 | 0.416 |
+| MAJIxp5_ASAP7_75t_SL | rise_transition from C | 0.00 | 0.738 | 0.738 |
+| NAND2xp33_ASAP7_75t_L | cell_fall from A | 33.88 | 4.960 | 7.658 |
+| NAND2xp33_ASAP7_75t_L | cell_fall from B | 34.61 | 2.020 | 7.561 |
+| NAND2xp33_ASAP7_75t_L | cell_rise from A | 14.09 | 0.313 | 2.816 |
+| NAND2xp33_ASAP7_75t_L | cell_rise from B | 14.28 | 0.446 | 2.825 |
+| NAND2xp33_ASAP7_75t_L | fall_transition from A | 0.00 | 0.752 | 0.752 |
+| NAND2xp33_ASAP7_75t_L | fall_transition from B | 0.00 | 0.761 | 0.761 |
+| NAND2xp33_ASAP7_75t_L | rise_transition from A | 0.00 | 0.488 | 0.488 |
+| NAND2xp33_ASAP7_75t_L | rise_transition from B | 0.00 | 0.532 | 0.532 |
+| NAND2xp33_ASAP7_75t_R | cell_fall from A | 36.63 | 0.817 | 8.095 |
+| NAND2xp33_ASAP7_75t_R | cell_fall from B | 36.36 | 0.983 | 8.037 |
+| NAND2xp33_ASAP7_75t_R | cell_rise from A | 16.34 | 0.444 | 3.152 |
+| NAND2xp33_ASAP7_75t_R | cell_rise from B | 16.24 | 0.543 | 3.173 |
+| NAND2xp33_ASAP7_75t_R | fall_transition from A | 0.00 | 0.387 | 0.387 |
+| NAND2xp33_ASAP7_75t_R | fall_transition from B | 0.00 | 0.387 | 0.387 |
+| NAND2xp33_ASAP7_75t_R | rise_transition from A | 0.00 | 0.363 | 0.363 |
+| NAND2xp33_ASAP7_75t_R | rise_transition from B | 0.00 | 0.401 | 0.401 |
+| NAND2xp33_ASAP7_75t_SL | cell_fall from A | 38.51 | 0.787 | 8.199 |
+| NAND2xp33_ASAP7_75t_SL | cell_fall from B | 37.56 | 0.776 | 8.056 |
+| NAND2xp33_ASAP7_75t_SL | cell_rise from A | 15.05 | 0.329 | 3.143 |
+| NAND2xp33_ASAP7_75t_SL | cell_rise from B | 15.46 | 0.471 | 3.017 |
+| NAND2xp33_ASAP7_75t_SL | fall_transition from A | 0.00 | 1.061 | 1.061 |
+| NAND2xp33_ASAP7_75t_SL | fall_transition from B | 0.00 | 1.072 | 1.072 |
+| NAND2xp33_ASAP7_75t_SL | rise_transition from A | 0.00 | 0.502 | 0.502 |
+| NAND2xp33_ASAP7_75t_SL | rise_transition from B | 0.00 | 0.488 | 0.488 |
+| NAND3xp33_ASAP7_75t_L | cell_fall from A | 34.58 | 0.450 | 7.388 |
+| NAND3xp33_ASAP7_75t_L | cell_fall from B | 34.56 | 0.995 | 7.410 |
+| NAND3xp33_ASAP7_75t_L | cell_fall from C | 34.30 | 2.316 | 7.516 |
+| NAND3xp33_ASAP7_75t_L | cell_rise from A | 10.30 | 0.316 | 1.879 |
+| NAND3xp33_ASAP7_75t_L | cell_rise from B | 12.06 | 0.383 | 2.121 |
+| NAND3xp33_ASAP7_75t_L | cell_rise from C | 13.32 | 0.504 | 2.367 |
+| NAND3xp33_ASAP7_75t_L | fall_transition from A | 0.00 | 1.127 | 1.127 |
+| NAND3xp33_ASAP7_75t_L | fall_transition from B | 0.00 | 1.123 | 1.123 |
+| NAND3xp33_ASAP7_75t_L | fall_transition from C | 0.00 | 1.130 | 1.130 |
+| NAND3xp33_ASAP7_75t_L | rise_transition from A | 0.00 | 0.421 | 0.421 |
+| NAND3xp33_ASAP7_75t_L | rise_transition from B | 0.00 | 0.337 | 0.337 |
+| NAND3xp33_ASAP7_75t_L | rise_transition from C | 0.00 | 0.363 | 0.363 |
+| NAND3xp33_ASAP7_75t_R | cell_fall from A | 35.77 | 1.197 | 7.844 |
+| NAND3xp33_ASAP7_75t_R | cell_fall from B | 35.61 | 1.284 | 7.828 |
+| NAND3xp33_ASAP7_75t_R | cell_fall from C | 35.60 | 1.119 | 7.878 |
+| NAND3xp33_ASAP7_75t_R | cell_rise from A | 11.87 | 0.424 | 2.349 |
+| NAND3xp33_ASAP7_75t_R | cell_rise from B | 11.51 | 0.383 | 2.351 |
+| NAND3xp33_ASAP7_75t_R | cell_rise from C | 11.09 | 0.385 | 2.306 |
+| NAND3xp33_ASAP7_75t_R | fall_transition from A | 0.00 | 0.591 | 0.591 |
+| NAND3xp33_ASAP7_75t_R | fall_transition from B | 0.00 | 0.593 | 0.593 |
+| NAND3xp33_ASAP7_75t_R | fall_transition from C | 0.00 | 0.607 | 0.607 |
+| NAND3xp33_ASAP7_75t_R | rise_transition from A | 0.00 | 0.430 | 0.430 |
+| NAND3xp33_ASAP7_75t_R | rise_transition from B | 0.00 | 0.513 | 0.513 |
+| NAND3xp33_ASAP7_75t_R | rise_transition from C | 0.00 | 0.588 | 0.588 |
+| NAND3xp33_ASAP7_75t_SL | cell_fall from A | 37.32 | 0.563 | 7.879 |
+| NAND3xp33_ASAP7_75t_SL | cell_fall from B | 37.56 | 0.605 | 8.021 |
+| NAND3xp33_ASAP7_75t_SL | cell_fall from C | 37.98 | 0.811 | 8.187 |
+| NAND3xp33_ASAP7_75t_SL | cell_rise from A | 12.50 | 0.417 | 2.439 |
+| NAND3xp33_ASAP7_75t_SL | cell_rise from B | 11.13 | 0.389 | 2.134 |
+| NAND3xp33_ASAP7_75t_SL | cell_rise from C | 12.69 | 0.340 | 2.493 |
+| NAND3xp33_ASAP7_75t_SL | fall_transition from A | 0.00 | 1.583 | 1.583 |
+| NAND3xp33_ASAP7_75t_SL | fall_transition from B | 0.00 | 1.568 | 1.568 |
+| NAND3xp33_ASAP7_75t_SL | fall_transition from C | 0.00 | 1.572 | 1.572 |
+| NAND3xp33_ASAP7_75t_SL | rise_transition from A | 0.00 | 0.560 | 0.560 |
+| NAND3xp33_ASAP7_75t_SL | rise_transition from B | 0.00 | 0.432 | 0.432 |
+| NAND3xp33_ASAP7_75t_SL | rise_transition from C | 0.00 | 0.398 | 0.398 |
+| NOR2xp33_ASAP7_75t_L | cell_fall from A | 35.23 | 0.607 | 7.607 |
+| NOR2xp33_ASAP7_75t_L | cell_fall from B | 35.43 | 0.607 | 7.578 |
+| NOR2xp33_ASAP7_75t_L | cell_rise from A | 19.99 | 2.067 | 3.849 |
+| NOR2xp33_ASAP7_75t_L | cell_rise from B | 16.82 | 1.580 | 3.239 |
+| NOR2xp33_ASAP7_75t_L | fall_transition from A | 0.00 | 0.416 | 0.416 |
+| NOR2xp33_ASAP7_75t_L | fall_transition from B | 0.00 | 0.456 | 0.456 |
+| NOR2xp33_ASAP7_75t_L | rise_transition from A | 0.00 | 0.307 | 0.307 |
+| NOR2xp33_ASAP7_75t_L | rise_transition from B | 0.00 | 0.486 | 0.486 |
+| NOR2xp33_ASAP7_75t_R | cell_fall from A | 36.47 | 0.587 | 8.026 |
+| NOR2xp33_ASAP7_75t_R | cell_fall from B | 36.68 | 0.597 | 8.026 |
+| NOR2xp33_ASAP7_75t_R | cell_rise from A | 17.13 | 0.648 | 3.301 |
+| NOR2xp33_ASAP7_75t_R | cell_rise from B | 16.11 | 0.881 | 3.099 |
+| NOR2xp33_ASAP7_75t_R | fall_transition from A | 0.00 | 0.367 | 0.367 |
+| NOR2xp33_ASAP7_75t_R | fall_transition from B | 0.00 | 0.368 | 0.368 |
+| NOR2xp33_ASAP7_75t_R | rise_transition from A | 0.00 | 0.542 | 0.542 |
+| NOR2xp33_ASAP7_75t_R | rise_transition from B | 0.00 | 0.719 | 0.719 |
+| NOR2xp33_ASAP7_75t_SL | cell_fall from A | 38.12 | 0.488 | 8.123 |
+| NOR2xp33_ASAP7_75t_SL | cell_fall from B | 38.28 | 0.637 | 8.079 |
+| NOR2xp33_ASAP7_75t_SL | cell_rise from A | 24.31 | 0.549 | 4.745 |
+| NOR2xp33_ASAP7_75t_SL | cell_rise from B | 18.17 | 0.515 | 3.503 |
+| NOR2xp33_ASAP7_75t_SL | fall_transition from A | 0.00 | 0.450 | 0.450 |
+| NOR2xp33_ASAP7_75t_SL | fall_transition from B | 0.00 | 0.395 | 0.395 |
+| NOR2xp33_ASAP7_75t_SL | rise_transition from A | 0.00 | 0.341 | 0.341 |
+| NOR2xp33_ASAP7_75t_SL | rise_transition from B | 0.00 | 0.398 | 0.398 |
