@@ -13,7 +13,7 @@ use std::fmt::Write as _;
 use std::path::Path;
 use std::process::Command;
 
-/// Which run made the figures: the command, the commit and whether the tree was clean.
+/// Which run made the figures: the command, the commit and whether the tree outside `reports/` was clean.
 pub fn run_name(root: &Path, command: &str) -> String {
     let git = |args: &[&str]| {
         Command::new("git")
@@ -25,7 +25,7 @@ pub fn run_name(root: &Path, command: &str) -> String {
             .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
     };
     let commit = git(&["rev-parse", "--short", "HEAD"]).unwrap_or_else(|| "no commit".into());
-    let dirty = git(&["status", "--porcelain", "--untracked-files=no"]).map(|s| !s.is_empty()).unwrap_or(true);
+    let dirty = git(&["status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"]).map(|s| !s.is_empty()).unwrap_or(true);
     format!(
         "`{command}` on commit {commit}{}",
         if dirty { " with uncommitted changes" } else { "" }

@@ -23,7 +23,7 @@ echo "kp_kn_shift: building and fitting with Kp and Kn swapped"
 # compare the model's value at every unseen point
 echo "kp_kn_shift: comparing unseen points"
 commit=$(git rev-parse --short HEAD)
-[ -z "$(git status --porcelain --untracked-files=no)" ] || commit="$commit with uncommitted changes"
+[ -z "$(git status --porcelain --untracked-files=no -- . ':(exclude)reports')" ] || commit="$commit with uncommitted changes"
 {
   echo "# Model tables under the Kp and Kn swap"
   echo

@@ -24,7 +24,7 @@ echo "nand3_shift: sweeping $cell with one gate length doubled"
 # compare every table entry of the direct library
 echo "nand3_shift: comparing the direct tables"
 commit=$(git rev-parse --short HEAD)
-[ -z "$(git status --porcelain --untracked-files=no)" ] || commit="$commit with uncommitted changes"
+[ -z "$(git status --porcelain --untracked-files=no -- . ':(exclude)reports')" ] || commit="$commit with uncommitted changes"
 python3 - "build/lib/direct/tt/$cell.lib" "$copy/build/lib/direct/tt/$cell.lib" "$commit" > reports/nand3_length_shift.md <<'PY'
 import re, sys
 clean_path, faulty_path, commit = sys.argv[1:4]
