@@ -2,7 +2,7 @@
 
 use super::devices::{read_fit, read_study, FlavourFit, InverterStudy, PLAYBACK_POINTS};
 use super::inverters::{self, DirectInverter, FigureError, FINS_PER_SIZE, FIGURE_LIMIT_PCT};
-use super::report::run_name;
+use super::report::{not_run, run_name};
 use crate::device::inverter::Inverter;
 use crate::device::procedure::Procedure;
 use crate::kit::{Corner, Flavour, Polarity};
@@ -83,11 +83,6 @@ pub fn run(root: &Path, build: &Path, corner: &Corner) -> Result<()> {
 
 fn render(root: &Path, corner: &Corner, fits: &[FlavourFit], study: &InverterStudy) -> Result<String> {
     let mut text = String::new();
-    let not_run: Vec<String> = [Corner::tt(), Corner::ff(), Corner::ss()]
-        .iter()
-        .filter(|c| c.name != corner.name)
-        .map(|c| format!("`{}`", c.model_file))
-        .collect();
     writeln!(text, "# Device fits and inverter figures\n")?;
     writeln!(
         text,
@@ -95,7 +90,7 @@ fn render(root: &Path, corner: &Corner, fits: &[FlavourFit], study: &InverterStu
         corner.model_file,
         corner.vdd,
         corner.temp,
-        not_run.join(" and "),
+        not_run(corner),
         run_name(root, "prinvo report")
     )?;
 
@@ -109,7 +104,7 @@ fn render(root: &Path, corner: &Corner, fits: &[FlavourFit], study: &InverterStu
             .iter()
             .find(|p| p.name() == candidate.procedure)
             .map(|p| p.describe().replace('|', "\\|"))
-            .unwrap_or_default();
+            .with_context(|| format!("inverters.json names an unknown procedure {}", candidate.procedure))?;
         let errors: Vec<(String, FigureError)> = candidate
             .flavours
             .iter()

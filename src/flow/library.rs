@@ -409,12 +409,12 @@ pub fn fit_cell(
             let chosen = &candidates[written];
             let model = match (&chosen.model, &chosen.failure) {
                 (Some(model), _) => *model,
-                (None, failure) => bail!(
-                    "{what}: the chosen form {} with V_M from {} did not fit: {}",
+                (None, Some(failure)) => bail!(
+                    "{what}: the chosen form {} with V_M from {} did not fit: {failure}",
                     chosen.form.label(),
-                    chosen.source.name(),
-                    failure.clone().unwrap_or_default()
+                    chosen.source.name()
                 ),
+                (None, None) => bail!("{what}: the chosen form {} has neither a model nor a reason", chosen.form.label()),
             };
             for (set, data) in [("training", &train), ("unseen", &check), ("selection", &select)] {
                 for sample in data.iter() {

@@ -373,8 +373,10 @@ pub fn yosys(script: &Path, log: &Path) -> Result<String> {
         .stdin(Stdio::null())
         .output()
         .context("starting yosys (it must be on PATH)")?;
-    let text = std::fs::read_to_string(log).unwrap_or_default();
+    let read = std::fs::read_to_string(log);
     if !output.status.success() {
+        // A run that stopped early may leave no log, so its messages come from stderr alone.
+        let text = read.as_deref().unwrap_or("");
         let stderr = String::from_utf8_lossy(&output.stderr);
         // Take ABC's own complaints too, because Yosys only says that the ABC script failed.
         let mut errors: Vec<&str> = Vec::new();
@@ -389,7 +391,7 @@ pub fn yosys(script: &Path, log: &Path) -> Result<String> {
         }
         bail!("yosys {} ({}): {}", script.display(), output.status, errors.join(" | "));
     }
-    Ok(text)
+    read.with_context(|| format!("reading the yosys log {}", log.display()))
 }
 
 /// Map the design onto one Liberty file and write the netlist. Returns its cells with their counts.

@@ -32,7 +32,8 @@ pub fn run_name(root: &Path, command: &str) -> String {
     )
 }
 
-fn not_run(corner: &Corner) -> String {
+/// The model files of the corners that were not run, for a report's first paragraph.
+pub fn not_run(corner: &Corner) -> String {
     [Corner::tt(), Corner::ff(), Corner::ss()]
         .iter()
         .filter(|c| c.name != corner.name)
@@ -172,11 +173,6 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     let instances: Vec<Instance> = instances.iter().filter(|i| i.cell.chooses_forms).cloned().collect();
     let instances = &instances[..];
     let mut text = String::new();
-    let not_run: Vec<String> = [Corner::ff(), Corner::ss()]
-        .iter()
-        .filter(|c| c.name != corner.name)
-        .map(|c| format!("`{}`", c.model_file))
-        .collect();
     writeln!(text, "# Inverter arc models\n")?;
     writeln!(
         text,
@@ -184,7 +180,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
         corner.model_file,
         corner.vdd,
         corner.temp,
-        not_run.join(" and "),
+        not_run(corner),
         run_name(root, "prinvo report")
     )?;
     let _ = kit;
