@@ -1,14 +1,26 @@
 # CI budget
 
-The figures below were measured by `.ci/run` on a clean clone of commit dfb46d0, with an empty `HOME` and `CI=true`, on this machine with 8 cores. Each step prints its wall time and the user and system time of all its processes. The core-seconds are the sum of user and system time. The estimate for 2 cores assumes that every step keeps both cores busy, which holds for the ngspice sweeps (one job per worker) and nearly holds for the Rust builds, so it is the core-seconds divided by 2, or the measured wall time where that is larger.
+CI must end within 60 minutes on a 2-core machine, and `.ci/run` is planned for 40. The figures below were measured by `.ci/run` on a clean clone of commit 67cd3d2, with an empty `HOME` and `CI=true`, on this machine with 8 cores and an empty build folder. Each step prints its wall time and the user and system time of all its processes. The core-seconds are the sum of user and system time. The estimate for 2 cores is the core-seconds divided by 2, or the measured wall time where that is larger, because the sweeps keep every worker busy with one single-threaded ngspice each.
 
 | step | wall on 8 cores (s) | core-seconds | estimate on 2 cores (s) |
 |---|---|---|---|
-| `cargo build --release` (from clean, crates fetched) | 61 | 307 | 154 |
-| `cargo test --release` (unit tests with the stack and playback benches, the finer-step test, both fault builds on copies) | 258 | 1092 | 546 |
-| `prinvo run --cells ci` (devices with stack benches and playback, sweep of INVx1 in R, L and SL, library, check, report) | 89 | 374 | 187 |
-| `signoff run`, model library (with the Kp and Kn fault rebuild) | 109 | 255 | 128 |
-| `signoff run`, direct library (with the CL fault rebuild) | 41 | 153 | 77 |
-| whole `.ci/run` | 560 | 2181 | 1092 |
+| `cargo build --release` (from clean, crates fetched) | 70 | 304 | 152 |
+| `cargo test --release` (unit tests with the stack and playback benches, the finer-step tests, the transfer bench, mapping) | 114 | 250 | 125 |
+| `prinvo run --cells ci` (devices with the inverter study, sweep, library, check, report, map) | 367 | 2,277 | 1,138 |
+| `signoff run`, model library (with the Kp and Kn fault rebuild) | 122 | 252 | 126 |
+| `signoff run`, direct library (with the CL and NAND3 gate-length fault rebuilds) | 85 | 479 | 240 |
+| whole `.ci/run` | 758 | 3,562 | 1,781 |
 
-On 2 cores CI is therefore expected to take about 18 minutes, against the 40 minutes that the architecture allows the CI cell set. The two fault builds in the tests are the largest item: each compiles a patched copy of the crate and sweeps INVx1 in R without a cache. The sweep costs about 0.55 core-seconds per transient point of INVx1 (207 points per flavour: the 15 by 13 grid, which holds the training points and the 36 unseen cell centres, and 12 unseen points drawn at random), with the time step bounded by the output transition and checked against a ten times finer step (worst difference 0.14 %).
+On 2 cores CI is therefore expected to take about 30 minutes, against the 40 minutes planned for `.ci/run`. The sweep of the CI cell set is the largest item. It measures, in every flavour, INVx1 on its full grid and 48 more points (training, unseen and selection), the five stacked cells of the model library at their 33 training and unseen points in every side state (25 arcs and side states a flavour), and NAND2xp33, NOR2xp33 and NAND3xp33 of R on their full 15 by 13 grid. Each arc and side state also gets a DC transfer sweep (about 1.5 core-seconds) and a pin charge bench at ten times the step.
+
+## Sweep cost per point
+
+The benchmark `cargo bench --bench sweep_cost` sweeps every point of INVx1 in R with an empty cache on 2 workers. The time point count is exact, so it compares across machines, while core-seconds vary with the load of the machine.
+
+| policy | run | points | core-seconds per point | ngspice time points per point |
+|---|---|---|---|---|
+| step from the fast time constant over 60, window 4 time constants (first build) | the plan's measurement on 20 points | 20 | 0.475 | 5,866 |
+| the same | the benchmark on the sweep code of commit fb99186 in a scratch copy | 243 | 0.342 to 0.385 | 5,086 |
+| step from the larger of the fast time constant and the ramp over 10, 40 steps per edge, window 1.5 time constants for one device and 3 for a stack | the benchmark on commit 33907f4 | 243 | 0.086 | 1,095 |
+
+The issue's limits of 0.15 core-seconds and 1,600 time points per INVx1 point are met. With 60 steps per edge the new step would take 1,634 time points per point on the same 243 points, which is why 40 was chosen. The finer-step tests hold the chosen step to 0.5 % of ten times as many steps on delay and transition at the four corners of the grid of INVx1, NAND2xp33 and NAND3xp33 in R (worst 0.23 %).

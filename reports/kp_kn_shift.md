@@ -1,6 +1,6 @@
 # Model tables under the Kp and Kn swap
 
-This report was written by `tests/faults/kp_kn_shift.sh`, which applies `tests/faults/kp_kn_swap.patch` to a copy of commit 33907f4 with uncommitted changes. The copy reuses the project's measurements, fits the devices with Kp and Kn swapped and fits the arc models again. Each row gives the largest change of the model's value over the unseen points of one table, and the worst share of the bound against ngspice before and after the swap.
+This report was written by `tests/faults/kp_kn_shift.sh`, which applies `tests/faults/kp_kn_swap.patch` to a copy of commit 2a5a787. The copy reuses the project's measurements, fits the devices with Kp and Kn swapped and fits the arc models again. Each row gives the largest change of the model's value over the unseen points of one table, and the worst share of the bound against ngspice before and after the swap.
 
 The transition tables do not move on any cell. T is measured on INVx1 as its transition slope over the fitted R, and the R of every other cell is the same Req scaled by its fins and stack factor, so T·R does not change under the swap. The delay tables carry the swap, and `prinvo devices --check` catches it through the fitted on-currents. XOR2xp5, whose two stages move in opposite directions, is not built yet.
 

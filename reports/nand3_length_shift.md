@@ -1,6 +1,6 @@
 # NAND3xp33 tables under the gate-length fault
 
-This report was written by `tests/faults/nand3_shift.sh`, which applies `tests/faults/nand3_length.patch` to a copy of commit 3cec3d1 with uncommitted changes, sweeps NAND3xp33_ASAP7_75t_R with the gate length of its device M0 doubled, and compares every entry of the direct library's tables with the clean build. The bound of the arcs check is 5 % or 2 ps, whichever is larger.
+This report was written by `tests/faults/nand3_shift.sh`, which applies `tests/faults/nand3_length.patch` to a copy of commit 2a5a787, sweeps NAND3xp33_ASAP7_75t_R with the gate length of its device M0 doubled, and compares every entry of the direct library's tables with the clean build. The bound of the arcs check is 5 % or 2 ps, whichever is larger.
 
 | pin | table | largest shift (%) | largest shift (ps) | entries past the bound |
 |---|---|---|---|---|
