@@ -121,7 +121,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - The term uses V_M, but the device gate allows 5 %. SL's law V_M is 2.3 % from ngspice, which moves the ln form's SL fall from 1.02 to 1.84 of the bound, and an unpublished SL law would still feed every SL table through V_M.
      - high
      - A DC transfer sweep of the first stage in its side state is a second V_M source, chosen on selection points that are neither training nor unseen points. An unpublished flavour takes V_M from the sweep only.
-     - ``prinvo library`` (``build/lib/forms.csv`` holds every form with each V_M source), the rule's unit test ``rule_in_both_orders`` in ``src/flow/library.rs``, the disjointness test of ``src/arc/points.rs``, and ``reports/inverter.md`` (V_M of the law and of the sweep side by side). SL chose the sweep.
+     - ``prinvo library`` (``build/lib/forms.csv`` holds every form with each V_M source), the rule's unit test ``rule_in_both_orders`` in ``src/flow/library.rs``, the disjointness test of ``src/arc/points.rs``, and ``reports/inverter.md`` (V_M of the law and of the sweep side by side). SL chose the sweep. For a stack the law's V_M is the current balance of the series devices (``src/device/series.rs`` and its tests), averaged over the driven device's place, because a single device of K over the height put NAND3xp33 R at 1.28 of the bound where the series balance gives 0.72.
    * - DR-20
      - SL fall transition has no form under the bound (1.15 with the power law), and the form is fixed for every SL cell.
      - medium

@@ -229,7 +229,7 @@ pub fn transition_time(k_total: f64, vth: f64, vdd: f64, load: f64) -> f64 {
 }
 
 /// Root of `function` between `low` and `high`, whose values there must lie on opposite sides of zero.
-fn bisect(function: impl Fn(f64) -> Result<f64>, low: f64, high: f64, vdd: f64) -> Result<f64> {
+pub(crate) fn bisect(function: impl Fn(f64) -> Result<f64>, low: f64, high: f64, vdd: f64) -> Result<f64> {
     let evaluate = |x: f64| -> Result<f64> {
         let value = function(x)?;
         ensure!(value.is_finite(), "bisection: function is {value} at {x} V");

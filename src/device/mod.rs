@@ -5,5 +5,6 @@ pub mod fit;
 pub mod inverter;
 pub mod playback;
 pub mod procedure;
+pub mod series;
 pub mod stack;
 pub mod vtc;

@@ -7,6 +7,8 @@ use crate::arc::error::{share, slowest, Bound};
 use crate::arc::model::{fit, input_rises, threshold_shift, ArcModel, Fixed, Sample, Table as Form};
 use crate::arc::points::{self, Point};
 use crate::cells::{Arc, Cell, CellTable, Instance, Sense};
+use crate::device::series::{self, Series};
+#[cfg(test)]
 use crate::device::inverter::Inverter;
 use crate::kit::{lef, Corner, Flavour, Kit, Polarity};
 use crate::liberty::header::read_cell_index;
@@ -271,18 +273,21 @@ pub const ERRORS_HEADER: &str = "cell,flavour,corner,pin,table,set,s_ps,c_ff,mod
 
 /// V_M of an arc's first stage from the fitted laws, by current balance of its two networks.
 ///
-/// A stack of h equal square-law devices with one gate driven is taken as one device of K/h, so the
-/// networks are the n and p laws with `fins / stack` fins. For an inverter this is the law's V_M.
+/// Each network is taken as the arc's stack in series, the driven device at one position and the
+/// others fully on; parallel devices of a side state are left out. The cell table does not give
+/// the driven device's place in the stack, so the result is the mean over every position.
 pub fn law_vm(fit: &FlavourFit, arc: &Arc, cell: &Cell) -> Result<f64> {
     ensure!(arc.stack_n >= 1 && arc.stack_p >= 1, "arc from {} has an empty stack", arc.pin);
-    let inverter = Inverter {
-        n: fit.n.law,
-        p: fit.p.law,
-        n_fins: cell.fins_of(Polarity::N) as f64 / arc.stack_n as f64,
-        p_fins: cell.fins_of(Polarity::P) as f64 / arc.stack_p as f64,
-        vdd: fit.vdd,
-    };
-    inverter.switching_threshold().with_context(|| format!("law V_M of {} from {}", cell.name, arc.pin))
+    let mut total = 0.0;
+    for position_n in 0..arc.stack_n {
+        for position_p in 0..arc.stack_p {
+            let pull_down = Series { fins: cell.fins_of(Polarity::N) as f64, height: arc.stack_n, position: position_n };
+            let pull_up = Series { fins: cell.fins_of(Polarity::P) as f64, height: arc.stack_p, position: position_p };
+            total += series::switching_threshold(&fit.n.law, &fit.p.law, pull_down, pull_up, fit.vdd)
+                .with_context(|| format!("law V_M of {} from {}", cell.name, arc.pin))?;
+        }
+    }
+    Ok(total / (arc.stack_n * arc.stack_p) as f64)
 }
 
 /// What the arc fit needs beyond the measurements: the device fit, the bound and the supply.
@@ -839,13 +844,30 @@ mod tests {
 
     #[test]
     fn stack_vm_of_an_inverter_is_the_law_vm() {
-        eprintln!("library: the stack current balance of a one-device stack is the inverter's V_M, and a taller n stack raises it");
+        eprintln!("library: the law V_M of a one-device arc is the inverter's, and a NAND3's is the mean over the driven device's place");
         let n = crate::device::fit::SquareLaw { k_per_fin: 3.1e-4, vth: 0.26, lambda: 0.27 };
         let p = crate::device::fit::SquareLaw { k_per_fin: 2.2e-4, vth: 0.25, lambda: 0.58 };
-        let inverter = Inverter { n, p, n_fins: 3.0, p_fins: 3.0, vdd: 0.7 };
-        let balance = |stack_n: f64| Inverter { n_fins: 3.0 / stack_n, ..inverter }.switching_threshold().unwrap();
-        assert!((balance(1.0) - inverter.switching_threshold().unwrap()).abs() < 1e-12);
-        assert!(balance(3.0) > balance(2.0) && balance(2.0) > balance(1.0));
+        let table = CellTable::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        let cell = |name: &str| table.cells.iter().find(|c| c.name == name).unwrap().clone();
+        let mut fit: FlavourFit = toml::from_str(&std::fs::read_to_string(
+            Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/devices/R.toml"),
+        ).unwrap())
+        .unwrap();
+        fit.n.law = n;
+        fit.p.law = p;
+        let inverter = cell("INVx1");
+        let expected = Inverter { n, p, n_fins: 3.0, p_fins: 3.0, vdd: fit.vdd }.switching_threshold().unwrap();
+        assert_eq!(law_vm(&fit, &inverter.arcs[0], &inverter).unwrap(), expected);
+
+        let nand3 = cell("NAND3xp33");
+        let positions: Vec<f64> = (0..3)
+            .map(|position| {
+                series::switching_threshold(&n, &p, Series { fins: 3.0, height: 3, position }, Series { fins: 2.0, height: 1, position: 0 }, fit.vdd).unwrap()
+            })
+            .collect();
+        let mean = positions.iter().sum::<f64>() / 3.0;
+        assert!((law_vm(&fit, &nand3.arcs[0], &nand3).unwrap() - mean).abs() < 1e-12);
+        assert!(positions[0] < positions[2], "{positions:?}");
     }
 
     #[test]

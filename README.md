@@ -7,13 +7,13 @@ The n and p devices of each flavour (R, L and SL) are fitted with a square law (
     delay      = ln 2 · R · (C + Cp) + slope term
     transition = T · R · (C + Cp) + slope term
 
-R is the saturated Req divided by the fins of the switching devices, and T is a transition factor measured per flavour and polarity on INVx1. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with at most two fitted coefficients per table. A delay may also carry the switching-threshold term `(V_M/VDD - 1/2) · s / 0.8`, signed by the input edge at the first stage, with V_M taken from the fitted law or from a DC transfer sweep and no fitted coefficient. The form and the V_M source of each flavour and input edge are chosen on INVx1 by the smallest worst error on a set of selection points, and every other cell of the flavour takes the same choice. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
+R is the saturated Req divided by the fins of the switching devices, and T is a transition factor measured per flavour and polarity on INVx1. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with at most two fitted coefficients per table. A delay may also carry the switching-threshold term `(V_M/VDD - 1/2) · s / 0.8`, signed by the input edge at the first stage, with V_M taken from the fitted law (by current balance of the arc's stacks, the driven device's place in the stack averaged) or from a DC transfer sweep, and no fitted coefficient. The form and the V_M source of each flavour and input edge are chosen on INVx1 by the smallest worst error on a set of selection points, and every other cell of the flavour takes the same choice. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
 
 Two libraries are written for each flavour and corner. The model library holds the fitted model evaluated on the cell's grid, and the direct library holds the measured tables on the same grid. The direct library separates the error of the model from the error of NLDM timing itself. Both grids are fixed per cell in `cells.toml`. The numbers in both libraries come from the project's ngspice runs, and no table of a shipped library is copied.
 
 The procedure that sets Vth and λ is chosen on INVx1 by a fixed rule among three candidates, and the fitted law is then judged on INVx2, INVx4 and INVx8 of the kit at loads the fit never saw. It must predict V_M, both noise margins and both inverter delays within 5 % of ngspice. R and L meet this. SL misses NM_H by up to 5.9 %, so its law is not published as a level-1 card and stands in `signoff/pending`. `reports/devices.md` gives every candidate, every figure and its error.
 
-The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5 and MAJIxp5 in R, L and SL, and every side state that lets a pin switch the output is simulated, each table taking the slowest state. INVx1 passes in every flavour. Of the stacked cells, R passes but for NAND3xp33, while most L and SL cells miss at slow inputs or in their fall transition; they are left out of the model library by `cells.toml` and stand in `signoff/pending` with their measured error. `reports/inverter.md` gives every candidate form on INVx1 and the choice of each flavour, and `reports/cells.md` every cell's worst error, its stack factor and the error histograms. XOR2xp5, BUFx8, the path study, the FF and SS corners and the remaining planted faults stand in `signoff/pending` until they are built.
+The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5 and MAJIxp5 in R, L and SL, and every side state that lets a pin switch the output is simulated, each table taking the slowest state. INVx1 passes in every flavour, and so do the five stacked cells in R and NOR2xp33 in L and SL. The other stacked cells of L and SL miss, at slow inputs where their flavour's choice on INVx1 takes no switching-threshold term, or in their fall transition, where the transition factor of INVx1 does not carry over to a stack. They are left out of the model library by `cells.toml` and stand in `signoff/pending` with their measured error. `reports/inverter.md` gives every candidate form on INVx1 and the choice of each flavour, and `reports/cells.md` every cell's worst error, its stack factor and the error histograms. XOR2xp5, BUFx8, the path study, the FF and SS corners and the remaining planted faults stand in `signoff/pending` until they are built.
 
 ## Requirements
 
