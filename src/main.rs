@@ -163,5 +163,6 @@ fn report(context: &Context_, cells: &str) -> Result<()> {
 
 fn map(context: &Context_, cells: &str) -> Result<()> {
     let instances = context.table.select(cells)?;
-    flow::mapping::run(&context.root, &context.build, &instances)
+    let set = if context.table.is_set(cells) { cells } else { "cells" };
+    flow::mapping::run(&context.root, &context.build, set, &instances)
 }

@@ -52,7 +52,7 @@ fn mapped(folder: &Path) -> (Design, PathBuf, PathBuf) {
 fn test_library_maps_and_proves() {
     eprintln!("mapping: the design maps onto INVx1, NAND2xp33 and NOR2xp33 of R and is proved equal to the source");
     let build = build_with_test_library();
-    let outcomes = mapping::run_targets(&root(), build.path(), &[(Kind::Model, Flavour::R)], &[]).unwrap();
+    let outcomes = mapping::run_targets(&root(), build.path(), "ci", &[(Kind::Model, Flavour::R)], &[]).unwrap();
     let Outcome::Proved(used) = &outcomes[0].2 else {
         panic!("{:?}", outcomes[0])
     };
@@ -84,9 +84,9 @@ fn pending_rule_on_a_run() {
     ];
 
     eprintln!("mapping: model L and direct R have no cells, so the run fails without their pending rows");
-    let error = error_text(mapping::run_targets(&root(), build.path(), &targets, &[]));
+    let error = error_text(mapping::run_targets(&root(), build.path(), "ci", &targets, &[]));
     assert!(
-        error.contains("project:mapping:model_L") && error.contains("project:mapping:direct_R"),
+        error.contains("project:mapping:ci:model_L") && error.contains("project:mapping:ci:direct_R"),
         "{error}"
     );
     assert!(error.contains("INVx1_ASAP7_75t_L"), "{error}");
@@ -98,15 +98,15 @@ fn pending_rule_on_a_run() {
 
     eprintln!("mapping: with both rows the run passes");
     let rows = vec![
-        "project:mapping:model_L".to_string(),
-        "project:mapping:direct_R".to_string(),
+        "project:mapping:ci:model_L".to_string(),
+        "project:mapping:ci:direct_R".to_string(),
     ];
-    mapping::run_targets(&root(), build.path(), &targets, &rows).unwrap();
+    mapping::run_targets(&root(), build.path(), "ci", &targets, &rows).unwrap();
 
     eprintln!("mapping: a row for model R, which maps, fails the run");
     let mut stale = rows.clone();
-    stale.push("project:mapping:model_R".to_string());
-    let error = error_text(mapping::run_targets(&root(), build.path(), &targets, &stale));
+    stale.push("project:mapping:ci:model_R".to_string());
+    let error = error_text(mapping::run_targets(&root(), build.path(), "ci", &targets, &stale));
     assert!(error.contains("model R") && error.contains("must leave"), "{error}");
 }
 
@@ -196,6 +196,7 @@ fn garbled_liberty_fails() {
         let error = error_text(mapping::run_targets(
             &root(),
             build.path(),
+            "ci",
             &[(Kind::Model, Flavour::R)],
             &[],
         ));

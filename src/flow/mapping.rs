@@ -36,8 +36,10 @@ impl Kind {
     }
 }
 
-pub fn pending_key(kind: Kind, flavour: Flavour) -> String {
-    format!("project:mapping:{}_{}", kind.name(), flavour.name())
+/// Pending key of one library kind and flavour in one cell set. The set is part of the key,
+/// because a library that a set leaves short (the CI direct sample) can map in another.
+pub fn pending_key(set: &str, kind: Kind, flavour: Flavour) -> String {
+    format!("project:mapping:{set}:{}_{}", kind.name(), flavour.name())
 }
 
 /// Library kinds and flavours into which the selection writes at least one cell.
@@ -78,10 +80,10 @@ pub fn missing_cells(cells: &[String], flavour: Flavour) -> Vec<String> {
 
 /// Every breach of the pending rule: a flavour that misses a required cell needs its pending row,
 /// and a flavour that maps must have none.
-pub fn pending_misses(missing: &[(Kind, Flavour, Vec<String>)], pending: &[String]) -> Vec<String> {
+pub fn pending_misses(set: &str, missing: &[(Kind, Flavour, Vec<String>)], pending: &[String]) -> Vec<String> {
     let mut misses = Vec::new();
     for (kind, flavour, cells) in missing {
-        let key = pending_key(*kind, *flavour);
+        let key = pending_key(set, *kind, *flavour);
         let listed = pending.contains(&key);
         if !cells.is_empty() && !listed {
             misses.push(format!(
@@ -523,6 +525,7 @@ pub fn summary_line(kind: Kind, flavour: Flavour, outcome: &Outcome) -> String {
 pub fn run_targets(
     root: &Path,
     build: &Path,
+    set: &str,
     targets: &[(Kind, Flavour)],
     pending: &[String],
 ) -> Result<Vec<(Kind, Flavour, Outcome)>> {
@@ -598,21 +601,23 @@ pub fn run_targets(
             (*kind, *flavour, cells)
         })
         .collect();
-    failures.extend(pending_misses(&missing, pending));
+    failures.extend(pending_misses(set, &missing, pending));
     if !failures.is_empty() {
         bail!("mapping failed:\n  {}", failures.join("\n  "));
     }
     Ok(outcomes)
 }
 
-pub fn run(root: &Path, build: &Path, instances: &[Instance]) -> Result<()> {
+/// Map every library that the selection writes. `set` names the cell set of the selection, or
+/// `cells` for a list of cell names, and scopes the pending rows.
+pub fn run(root: &Path, build: &Path, set: &str, instances: &[Instance]) -> Result<()> {
     let pending_path = root.join("signoff/pending");
     let pending = pending_keys(
         &std::fs::read_to_string(&pending_path).with_context(|| format!("reading {}", pending_path.display()))?,
     );
     let chosen = targets(instances);
     ensure!(!chosen.is_empty(), "the selection writes no library to map");
-    let outcomes = run_targets(root, build, &chosen, &pending)?;
+    let outcomes = run_targets(root, build, set, &chosen, &pending)?;
     let proved = outcomes
         .iter()
         .filter(|(_, _, o)| matches!(o, Outcome::Proved(_)))
@@ -671,29 +676,32 @@ mod tests {
     fn pending_rule_both_ways() {
         eprintln!("mapping: a miss without its pending row fails, with it passes");
         let miss = vec![(Kind::Model, Flavour::L, vec!["NOR2xp33_ASAP7_75t_L".to_string()])];
-        let failures = pending_misses(&miss, &[]);
+        let failures = pending_misses("ci", &miss, &[]);
         assert_eq!(failures.len(), 1);
         assert!(
-            failures[0].contains("project:mapping:model_L") && failures[0].contains("NOR2xp33"),
+            failures[0].contains("project:mapping:ci:model_L") && failures[0].contains("NOR2xp33"),
             "{}",
             failures[0]
         );
-        assert!(pending_misses(&miss, &["project:mapping:model_L".to_string()]).is_empty());
+        assert!(pending_misses("ci", &miss, &["project:mapping:ci:model_L".to_string()]).is_empty());
 
         eprintln!("mapping: the row of another kind or flavour does not stand for it");
         assert_eq!(
-            pending_misses(&miss, &["project:mapping:direct_L".to_string()]).len(),
+            pending_misses("ci", &miss, &["project:mapping:ci:direct_L".to_string()]).len(),
             1
         );
         assert_eq!(
-            pending_misses(&miss, &["project:mapping:model_SL".to_string()]).len(),
+            pending_misses("ci", &miss, &["project:mapping:ci:model_SL".to_string()]).len(),
             1
         );
 
+        eprintln!("mapping: the row of another set does not stand for it");
+        assert_eq!(pending_misses("all", &miss, &["project:mapping:ci:model_L".to_string()]).len(), 1);
+
         eprintln!("mapping: a pending row for a flavour that maps fails");
         let maps = vec![(Kind::Direct, Flavour::R, Vec::new())];
-        assert!(pending_misses(&maps, &[]).is_empty());
-        let stale = pending_misses(&maps, &["project:mapping:direct_R".to_string()]);
+        assert!(pending_misses("ci", &maps, &[]).is_empty());
+        let stale = pending_misses("ci", &maps, &["project:mapping:ci:direct_R".to_string()]);
         assert_eq!(stale.len(), 1);
         assert!(stale[0].contains("must leave"), "{}", stale[0]);
     }
