@@ -77,7 +77,7 @@ The cost of the sweep is shown by a benchmark, not by a timed test. `cargo bench
 
 `signoff/prinvo.toml` selects the library through the variable `library` (`model` or `direct`). The limits of the specification are a locked copy in `signoff/prinvo.limits.toml`, which must not be edited. Because the `.sp` netlists carry extracted parasitics, a goal holds the median error against the kit's tables to the specification's 10 %, although the reference check counts the ASAP7 `.sp` as plain and allows 25 %.
 
-Small samples of the written libraries are committed under `lib/model/tt/` and `lib/direct/tt/`. The rebuilt check of `signoff` compares them with the libraries just built, so copy `build/lib/KIND/tt/*.lib` there after a change that moves a table.
+Small samples of the written libraries are committed under `lib/model/tt/` and `lib/direct/tt/` for the CI set, and under `lib/all/` for the full set. The rebuilt check of `signoff` compares the samples of the set it runs on with the libraries just built, so copy `build/lib/KIND/tt/*.lib` to the set's folder after a change that moves a table.
 
 ## Open items
 

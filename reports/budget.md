@@ -11,6 +11,8 @@ CI must end within 60 minutes on a 2-core machine, and `.ci/run` is planned for 
 | `signoff run`, direct library (with the CL and NAND3 gate-length fault rebuilds) | 85 | 479 | 240 |
 | whole `.ci/run` | 758 | 3,562 | 1,781 |
 
+Before the stacked cells were added, the same measurement on commit 3cec3d1, with INVx1 alone in three flavours, took 391 s wall and 870 core-seconds, about 7 minutes on 2 cores.
+
 On 2 cores CI is therefore expected to take about 30 minutes, against the 40 minutes planned for `.ci/run`. The sweep of the CI cell set is the largest item. It measures, in every flavour, INVx1 on its full grid and 48 more points (training, unseen and selection), the five stacked cells of the model library at their 33 training and unseen points in every side state (25 arcs and side states a flavour), and NAND2xp33, NOR2xp33 and NAND3xp33 of R on their full 15 by 13 grid. Each arc and side state also gets a DC transfer sweep (about 1.5 core-seconds) and a pin charge bench at ten times the step.
 
 ## Sweep cost per point
@@ -24,3 +26,7 @@ The benchmark `cargo bench --bench sweep_cost` sweeps every point of INVx1 in R 
 | step from the larger of the fast time constant and the ramp over 10, 40 steps per edge, window 1.5 time constants for one device and 3 for a stack | the benchmark on commit 33907f4 | 243 | 0.086 | 1,095 |
 
 The issue's limits of 0.15 core-seconds and 1,600 time points per INVx1 point are met. With 60 steps per edge the new step would take 1,634 time points per point on the same 243 points, which is why 40 was chosen. The finer-step tests hold the chosen step to 0.5 % of ten times as many steps on delay and transition at the four corners of the grid of INVx1, NAND2xp33 and NAND3xp33 in R (worst 0.23 %).
+
+## The full cell set
+
+`prinvo run --cells all` writes the direct library of every built cell in every flavour, which CI does not. On this machine with 8 cores and a cache that held the CI set, on commit d1e35e4, it took 865 s wall and 6,710 core-seconds, about 56 minutes on 2 cores, so it stays out of CI. `signoff run -D set=all` then took 106 s wall for the direct library and 128 s for the model library, on the same build with the sign-off configuration of the commit that followed (the rebuilt samples of each set in its own cell list). Both ended OPEN with only pending rows open: the direct library of all 18 cells passed 405 of 405 arcs items and both of its faults, with a kit median of 2.37 %, and the model library passed 189 of 189 arcs items, with a kit median of 2.72 %. The mapping step of that run mapped and proved the direct libraries of R, L and SL and the model library of R.
