@@ -12,6 +12,7 @@ use anyhow::{Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
 use std::process::Command;
+use sha2::{Digest, Sha256};
 
 /// Which run made the figures: the command, the commit and whether the tree outside `reports/` was clean.
 pub fn run_name(root: &Path, command: &str) -> String {
@@ -49,10 +50,46 @@ fn kit_median(build: &Path, library: &str, corner: &Corner) -> String {
     let Ok(text) = std::fs::read_to_string(&path) else {
         return "not available: signoff has not run on this build".into();
     };
-    match serde_json::from_str::<serde_json::Value>(&text).ok().and_then(|v| v["figures"][&figure].as_f64()) {
-        Some(value) => format!("{value:.2} % (from `{}`)", relative_to(&path, build.parent().unwrap_or(build)).display()),
-        None => format!("not available: `{}` holds no {figure}", path.display()),
+    let Ok(report) = serde_json::from_str::<serde_json::Value>(&text) else {
+        return format!("not available: `{}` is not JSON", path.display());
+    };
+    let Some(value) = report["figures"][&figure].as_f64() else {
+        return format!("not available: `{}` holds no {figure}", path.display());
+    };
+    match judged_these_libraries(build, library, &report) {
+        Ok(true) => format!("{value:.2} %, from the sign-off run on the libraries of this build"),
+        Ok(false) => "not available: the last sign-off run judged other libraries than this build's".into(),
+        Err(error) => format!("not available: {error:#}"),
     }
+}
+
+/// Whether a sign-off report's inputs are exactly the written files of one library kind, by SHA-256.
+fn judged_these_libraries(build: &Path, library: &str, report: &serde_json::Value) -> Result<bool> {
+    let inputs = report["inputs"].as_object().context("the sign-off report lists no inputs")?;
+    let folder = build.join("lib").join(library);
+    let mut written = Vec::new();
+    for corner in std::fs::read_dir(&folder).with_context(|| format!("reading {}", folder.display()))? {
+        for entry in std::fs::read_dir(corner?.path())? {
+            let path = entry?.path();
+            if path.extension().is_some_and(|e| e == "lib") {
+                written.push(path);
+            }
+        }
+    }
+    let root = build.parent().unwrap_or(build);
+    let judged: Vec<&String> = inputs.keys().filter(|k| k.starts_with(&format!("build/lib/{library}/"))).collect();
+    if judged.len() != written.len() {
+        return Ok(false);
+    }
+    for path in &written {
+        let key = relative_to(path, root).display().to_string();
+        let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
+        let hash: String = Sha256::digest(&bytes).iter().map(|byte| format!("{byte:02x}")).collect();
+        if inputs.get(&key).and_then(|v| v.as_str()) != Some(hash.as_str()) {
+            return Ok(false);
+        }
+    }
+    Ok(true)
 }
 
 /// `reports/cells.md`: every cell's worst unseen error per table, its stack factor and form, and the histograms.
@@ -266,4 +303,28 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     std::fs::write(folder.join("inverter.md"), text)?;
     eprintln!("report: wrote reports/inverter.md");
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn sign_off_report_must_match_the_build() {
+        eprintln!("report: a sign-off report counts only for the very libraries it judged");
+        let root = tempfile::tempdir().unwrap();
+        let build = root.path().join("build");
+        let folder = build.join("lib/model/tt");
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("X.lib"), "library (x) { }\n").unwrap();
+        let hash: String = Sha256::digest(b"library (x) { }\n").iter().map(|b| format!("{b:02x}")).collect();
+        let report = |hash: &str| serde_json::json!({ "inputs": { "build/lib/model/tt/X.lib": hash } });
+        assert!(judged_these_libraries(&build, "model", &report(&hash)).unwrap());
+        assert!(!judged_these_libraries(&build, "model", &report("0000")).unwrap());
+
+        eprintln!("report: a written file the report did not judge, or a report without inputs, does not count");
+        std::fs::write(folder.join("Y.lib"), "library (y) { }\n").unwrap();
+        assert!(!judged_these_libraries(&build, "model", &report(&hash)).unwrap());
+        assert!(judged_these_libraries(&build, "model", &serde_json::json!({})).is_err());
+    }
 }
