@@ -2,7 +2,7 @@
 
 use super::devices::{read_fit, read_study, FlavourFit, InverterStudy, PLAYBACK_POINTS};
 use super::inverters::{self, DirectInverter, FigureError, FINS_PER_SIZE, FIGURE_LIMIT_PCT};
-use super::report::{not_run, run_name};
+use super::report::provenance;
 use crate::device::inverter::Inverter;
 use crate::device::procedure::Procedure;
 use crate::kit::{Corner, Flavour, Polarity};
@@ -84,15 +84,7 @@ pub fn run(root: &Path, build: &Path, corner: &Corner) -> Result<()> {
 fn render(root: &Path, corner: &Corner, fits: &[FlavourFit], study: &InverterStudy) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Device fits and inverter figures\n")?;
-    writeln!(
-        text,
-        "Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`{}`) at {} V and a simulated temperature of {} °C. The model files {} were not run. This report was written by {}.\n",
-        corner.model_file,
-        corner.vdd,
-        corner.temp,
-        not_run(corner),
-        run_name(root, "prinvo report")
-    )?;
+    writeln!(text, "{}", provenance(root, corner, ""))?;
 
     // candidate procedures and the rule
     writeln!(text, "## Fit procedure\n")?;

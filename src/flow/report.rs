@@ -33,8 +33,21 @@ pub fn run_name(root: &Path, command: &str) -> String {
     )
 }
 
+/// First paragraph of a report: the models, conditions and files simulated, the model files not
+/// run and the run that wrote it. `simulated` names what was simulated, if anything beyond the models.
+pub fn provenance(root: &Path, corner: &Corner, simulated: &str) -> String {
+    format!(
+        "Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`{}`) at {} V and a simulated temperature of {} °C{simulated}. The model files {} were not run. This report was written by {}.\n",
+        corner.model_file,
+        corner.vdd,
+        corner.temp,
+        not_run(corner),
+        run_name(root, "prinvo report")
+    )
+}
+
 /// The model files of the corners that were not run, for a report's first paragraph.
-pub fn not_run(corner: &Corner) -> String {
+fn not_run(corner: &Corner) -> String {
     [Corner::tt(), Corner::ff(), Corner::ss()]
         .iter()
         .filter(|c| c.name != corner.name)
@@ -97,15 +110,7 @@ fn cells(root: &Path, build: &Path, corner: &Corner, instances: &[Instance]) -> 
     let mut text = String::new();
     writeln!(text, "# Cell models
 ")?;
-    writeln!(
-        text,
-        "Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`{}`) at {} V and a simulated temperature of {} °C, on the kit's `.sp` netlists with their extracted parasitics. The model files {} were not run. This report was written by {}.\n",
-        corner.model_file,
-        corner.vdd,
-        corner.temp,
-        not_run(corner),
-        run_name(root, "prinvo report")
-    )?;
+    writeln!(text, "{}", provenance(root, corner, ", on the kit's `.sp` netlists with their extracted parasitics"))?;
     writeln!(text, "Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term and form that its flavour chose on INVx1 for the input edge of its first stage. R is the saturated Req of the fitted law over the fins of the switching devices, times the measured stack factor of the stack height. Every side state that lets the pin switch the output is simulated, and each table takes the slowest state at every point. A share is the worst error at the 24 unseen points as a share of the bound (5 % or 2 ps); above 1 misses, and the cell is left out of the model library.\n")?;
     writeln!(text, "## Median error against the kit's tables\n")?;
     writeln!(text, "| library | median error |")?;
@@ -211,15 +216,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     let instances = &instances[..];
     let mut text = String::new();
     writeln!(text, "# Inverter arc models\n")?;
-    writeln!(
-        text,
-        "Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`{}`) at {} V and a simulated temperature of {} °C. The model files {} were not run. This report was written by {}.\n",
-        corner.model_file,
-        corner.vdd,
-        corner.temp,
-        not_run(corner),
-        run_name(root, "prinvo report")
-    )?;
+    writeln!(text, "{}", provenance(root, corner, ""))?;
     let _ = kit;
 
     // switching thresholds
