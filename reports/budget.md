@@ -1,19 +1,19 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine, and `.ci/run` is planned for 40. The figures below were measured by `.ci/run` on a clean clone of commit 67cd3d2, with an empty `HOME` and `CI=true`, on this machine with 8 cores and an empty build folder. Each step prints its wall time and the user and system time of all its processes. The core-seconds are the sum of user and system time. The estimate for 2 cores is the core-seconds divided by 2, or the measured wall time where that is larger, because the sweeps keep every worker busy with one single-threaded ngspice each.
+CI must end within 60 minutes on a 2-core machine, and `.ci/run` is planned for 40. The figures below were measured by `.ci/run` on a clean clone of commit 0e138df, with an empty `HOME` and `CI=true`, on this machine with 8 cores and an empty build folder. Each step prints its wall time and the user and system time of all its processes. The core-seconds are the sum of user and system time. The estimate for 2 cores is the core-seconds divided by 2, or the measured wall time where that is larger, because the sweeps keep every worker busy with one single-threaded ngspice each.
 
 | step | wall on 8 cores (s) | core-seconds | estimate on 2 cores (s) |
 |---|---|---|---|
-| `cargo build --release` (from clean, crates fetched) | 70 | 304 | 152 |
-| `cargo test --release` (unit tests with the stack and playback benches, the finer-step tests, the transfer bench, mapping) | 114 | 250 | 125 |
-| `prinvo run --cells ci` (devices with the inverter study, sweep, library, check, report, map) | 367 | 2,277 | 1,138 |
-| `signoff run`, model library (with the Kp and Kn fault rebuild) | 122 | 252 | 126 |
-| `signoff run`, direct library (with the CL and NAND3 gate-length fault rebuilds) | 85 | 479 | 240 |
-| whole `.ci/run` | 758 | 3,562 | 1,781 |
+| `cargo build --release` (from clean, crates fetched) | 50 | 257 | 129 |
+| `cargo test --release` (217 tests: unit tests with the stack and playback benches, the finer-step tests of the single stage and the stacks of two and three, the transfer bench, mapping) | 125 | 292 | 146 |
+| `prinvo run --cells ci` (devices with the inverter study, sweep, library, check, report, map) | 337 | 2,178 | 1,089 |
+| `signoff run`, model library (with the Kp and Kn fault rebuild) | 130 | 269 | 135 |
+| `signoff run`, direct library (with the CL and NAND3 gate-length fault rebuilds) | 87 | 507 | 253 |
+| whole `.ci/run` | 730 | 3,503 | 1,752 |
+
+On 2 cores CI is therefore expected to take about 30 minutes, against the 40 minutes planned for `.ci/run`. The sweep of the CI cell set is the largest item. It measures, in every flavour, INVx1 on its full grid with its training, unseen and selection points (243 points), the five stacked cells of the model library at their 33 training and unseen points in every side state (25 arcs and side states a flavour), and NAND2xp33, NOR2xp33 and NAND3xp33 of R on their full 15 by 13 grid. Each arc and side state also gets a DC transfer sweep (about 1.5 core-seconds) and a pin charge bench at ten times the step.
 
 Before the stacked cells were added, the same measurement on commit 3cec3d1, with INVx1 alone in three flavours, took 391 s wall and 870 core-seconds, about 7 minutes on 2 cores.
-
-On 2 cores CI is therefore expected to take about 30 minutes, against the 40 minutes planned for `.ci/run`. The sweep of the CI cell set is the largest item. It measures, in every flavour, INVx1 on its full grid and 48 more points (training, unseen and selection), the five stacked cells of the model library at their 33 training and unseen points in every side state (25 arcs and side states a flavour), and NAND2xp33, NOR2xp33 and NAND3xp33 of R on their full 15 by 13 grid. Each arc and side state also gets a DC transfer sweep (about 1.5 core-seconds) and a pin charge bench at ten times the step.
 
 ## Sweep cost per point
 

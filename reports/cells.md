@@ -1,6 +1,6 @@
 # Cell models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C, on the kit's `.sp` netlists with their extracted parasitics. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 124b676.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C, on the kit's `.sp` netlists with their extracted parasitics. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 0e138df.
 
 Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term and form that its flavour chose on INVx1 for the input edge of its first stage. R is the saturated Req of the fitted law over the fins of the switching devices, times the measured stack factor of the stack height. Every side state that lets the pin switch the output is simulated, and each table takes the slowest state at every point. A share is the worst error at the 24 unseen points as a share of the bound (5 % or 2 ps); above 1 misses, and the cell is left out of the model library.
 
