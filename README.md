@@ -7,7 +7,7 @@ The n and p devices of each flavour (R, L and SL) are fitted with a square law (
     delay      = ln 2 · R · (C + Cp) + slope term
     transition = T · R · (C + Cp) + slope term
 
-R is the saturated Req divided by the fins of the switching devices, and T is a transition factor measured per flavour and polarity on INVx1. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with at most two fitted coefficients per table. A delay may also carry the switching-threshold term `(V_M/VDD - 1/2) · s / 0.8`, signed by the input edge at the first stage, with V_M taken from the fitted law (by current balance of the arc's stacks, the driven device's place in the stack averaged) or from a DC transfer sweep, and no fitted coefficient. The form and the V_M source of each flavour and input edge are chosen on INVx1 by the smallest worst error on a set of selection points, and every other cell of the flavour takes the same choice. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
+R is the saturated Req divided by the fins of the switching devices and multiplied by the measured stack factor of their stack height, and T is a transition factor measured per flavour and polarity on INVx1. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with at most two fitted coefficients per table. A delay may also carry the switching-threshold term `(V_M/VDD - 1/2) · s / 0.8`, signed by the input edge at the first stage, with V_M taken from the fitted law (by current balance of the arc's stacks, the driven device's place in the stack averaged) or from a DC transfer sweep, and no fitted coefficient. The form and the V_M source of each flavour and input edge are chosen on INVx1 by the smallest worst error on a set of selection points, and every other cell of the flavour takes the same choice. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
 
 Two libraries are written for each flavour and corner. The model library holds the fitted model evaluated on the cell's grid, and the direct library holds the measured tables on the same grid. The direct library separates the error of the model from the error of NLDM timing itself. Both grids are fixed per cell in `cells.toml`. The numbers in both libraries come from the project's ngspice runs, and no table of a shipped library is copied.
 
