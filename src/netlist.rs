@@ -62,6 +62,39 @@ pub fn ports(block: &str, cell: &str) -> Result<Vec<String>> {
     Ok(line[header.len()..].split_whitespace().map(String::from).collect())
 }
 
+/// Bench nets of a cell's ports in port order: supplies, `in` for the switching pin, `out` for the
+/// output and a `side_PIN` net for each side pin, with the sources that hold the side pins at their
+/// levels (0 or `vdd`). A port with no role fails.
+pub fn bench_nets(
+    ports: &[String],
+    pin: &str,
+    output: &str,
+    side: &std::collections::BTreeMap<String, bool>,
+    vdd: f64,
+) -> Result<(Vec<String>, String)> {
+    let mut nets = Vec::new();
+    let mut sources = String::new();
+    for port in ports {
+        let net = if port == "VDD" {
+            "vdd".to_string()
+        } else if port == "VSS" {
+            "vss".to_string()
+        } else if port == pin {
+            "in".to_string()
+        } else if port == output {
+            "out".to_string()
+        } else if let Some(level) = side.get(port) {
+            let net = format!("side_{}", port.to_ascii_lowercase());
+            sources.push_str(&format!("V{net} {net} 0 {}\n", if *level { crate::spice::deck::number(vdd) } else { "0".into() }));
+            net
+        } else {
+            anyhow::bail!("port {port} has no level in the side state of pin {pin}");
+        };
+        nets.push(net);
+    }
+    Ok((nets, sources))
+}
+
 /// Write the rewritten block of `cell` under `build/netlists/` and return its path and text.
 pub fn prepare(kit_netlist: &Path, cell: &str, build: &Path) -> Result<(PathBuf, String)> {
     let text = std::fs::read_to_string(kit_netlist)
@@ -89,6 +122,17 @@ mod tests {
         assert!(block.contains("PM_ONE_X%A"));
         assert!(!block.contains("TWO_X"));
         assert!(extract(SAMPLE, "THREE_X").is_err());
+    }
+
+    #[test]
+    fn bench_nets_follow_port_order() {
+        eprintln!("netlist: ports map to supply, input, output and side nets, and a port without a level fails");
+        let ports: Vec<String> = ["VSS", "VDD", "A", "B", "Y"].iter().map(|p| p.to_string()).collect();
+        let side = std::collections::BTreeMap::from([("B".to_string(), true)]);
+        let (nets, sources) = bench_nets(&ports, "A", "Y", &side, 0.7).unwrap();
+        assert_eq!(nets, vec!["vss", "vdd", "in", "side_b", "out"]);
+        assert_eq!(sources, "Vside_b side_b 0 7.000000e-1\n");
+        assert!(bench_nets(&ports, "A", "Y", &std::collections::BTreeMap::new(), 0.7).is_err());
     }
 
     #[test]

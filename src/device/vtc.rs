@@ -177,26 +177,8 @@ fn render_deck(template: &str, model: &Path, vdd: f64, temp: f64, stage: &Stage,
             stage.cell
         );
     }
-    let mut nets = Vec::new();
-    let mut sides = String::new();
-    for port in &ports {
-        let net = if port == "VDD" {
-            "vdd".to_string()
-        } else if port == "VSS" {
-            "vss".to_string()
-        } else if port == stage.pin {
-            "in".to_string()
-        } else if port == stage.output {
-            "out".to_string()
-        } else if let Some(level) = stage.side.get(port) {
-            let net = format!("side_{}", port.to_ascii_lowercase());
-            sides.push_str(&format!("V{net} {net} 0 {}\n", if *level { number(vdd) } else { "0".into() }));
-            net
-        } else {
-            bail!("{what}: port {port} has no side level");
-        };
-        nets.push(net);
-    }
+    let (nets, sides) = netlist::bench_nets(&ports, stage.pin, stage.output, stage.side, vdd)
+        .with_context(|| format!("{what}: {}", stage.cell))?;
 
     // probe on the output pin or on an inner net of X1
     let probe = match stage.probe {
@@ -672,8 +654,8 @@ mod tests {
         assert!(rendered.contains("v(x1.N_M0_d)"), "{rendered}");
         let error = deck(&high, Some("a b")).unwrap_err().to_string();
         assert!(error.contains("probe net"), "{error}");
-        let error = deck(&none, None).unwrap_err().to_string();
-        assert!(error.contains("port B has no side level"), "{error}");
+        let error = format!("{:#}", deck(&none, None).unwrap_err());
+        assert!(error.contains("port B has no level"), "{error}");
 
         assert_eq!(sample_count(0.7, STEP_V).unwrap() + sample_count(0.7, STEP_V / 2.0).unwrap(), 1401 + 2801);
         assert!(sample_count(0.7, 0.3e-3).is_err());

@@ -471,26 +471,8 @@ fn render_arc(
     // ports: supplies, the switching pin, static side pins, the output
     let cell = task.instance.full_name();
     let ports = netlist::ports(&task.cell_text, &cell)?;
-    let mut mapped = Vec::new();
-    let mut sides = String::new();
-    for port in &ports {
-        let net = if port == "VDD" {
-            "vdd".to_string()
-        } else if port == "VSS" {
-            "vss".to_string()
-        } else if *port == arc.pin {
-            "in".to_string()
-        } else if *port == task.instance.cell.output {
-            "out".to_string()
-        } else if let Some(level) = arc.side.get(port) {
-            let net = format!("side_{}", port.to_ascii_lowercase());
-            sides.push_str(&format!("V{net} {net} 0 {}\n", if *level { number(vdd) } else { "0".into() }));
-            net
-        } else {
-            bail!("port {port} of {cell} has no level in arc {}", arc.pin);
-        };
-        mapped.push(net);
-    }
+    let (mapped, sides) = netlist::bench_nets(&ports, &arc.pin, &task.instance.cell.output, &arc.side, vdd)
+        .with_context(|| format!("arc bench of {cell}"))?;
 
     let level = |pct: f64| number(vdd * pct / 100.0);
     let (out_edge1, out_edge2) = if rising_output_first { ("rise", "fall") } else { ("fall", "rise") };
