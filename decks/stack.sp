@@ -27,8 +27,9 @@ foreach k {{INDICES}}
   * the analysis made a new plot, so read the end time again
   let end_now = end_v[$k]
   meas tran tp trig v(in) val={{VIN}} {{IN_EDGE}}=1 targ v(out) val={{VOUT}} {{OUT_EDGE}}=1
+  meas tran tslew trig v(out) val={{SLEW_FROM}} {{OUT_EDGE}}=1 targ v(out) val={{SLEW_TO}} {{OUT_EDGE}}=1
   meas tran vend find v(out) at=$&end_now
-  echo "RES k=$k tp=$&tp vend=$&vend"
+  echo "RES k=$k tp=$&tp tslew=$&tslew vend=$&vend"
   destroy all
 end
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, and rows DR-13 to DR-17 from a second review of the changed plan. The last column names the test or run that covers each fix, or the later step that will cover it.
+Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, rows DR-13 to DR-20 from a second review of the changed plan, and rows DR-22 to DR-24 from a third review after the stacked cells were built. The last column names the test or run that covers each fix, or the later step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -121,9 +121,24 @@ Before design work, the plan went to reviewers who had only the requirements and
      - The term uses V_M, but the device gate allows 5 %. SL's law V_M is 2.3 % from ngspice, which moves the ln form's SL fall from 1.02 to 1.84 of the bound, and an unpublished SL law would still feed every SL table through V_M.
      - high
      - A DC transfer sweep of the first stage in its side state is a second V_M source, chosen on selection points that are neither training nor unseen points. An unpublished flavour takes V_M from the sweep only.
-     - ``prinvo library`` (``build/lib/forms.csv`` holds every form with each V_M source), the rule's unit test ``rule_in_both_orders`` in ``src/flow/library.rs``, the disjointness test of ``src/arc/points.rs``, and ``reports/inverter.md`` (V_M of the law and of the sweep side by side). SL chose the sweep. For a stack the law's V_M is the current balance of the series devices (``src/device/series.rs`` and its tests), averaged over the driven device's place, because a single device of K over the height put NAND3xp33 R at 1.28 of the bound where the series balance gives 0.72.
+     - ``prinvo library`` (``build/lib/forms.csv`` holds every form with each V_M source), the pooled ranking's unit tests ``pooled_ranking_in_both_orders`` and ``a_table_that_misses_everywhere_takes_no_part`` in ``src/flow/library.rs`` (see DR-23), the disjointness test of ``src/arc/points.rs``, and ``reports/inverter.md`` (V_M of the law and of the sweep side by side). SL chose the sweep. For a stack the law's V_M is the current balance of the series devices (``src/device/series.rs`` and its tests), averaged over the driven device's place, because a single device of K over the height put NAND3xp33 R at 1.28 of the bound where the series balance gives 0.72.
    * - DR-20
      - SL fall transition has no form under the bound (1.15 with the power law), and the form is fixed for every SL cell.
      - medium
      - A transition form whose slow-input limit is the input edge over the stage's gain near V_M, with the gain from the same sweep. A table that stays over the bound leaves its cell out and is listed, and no bound is widened.
      - ``prinvo check`` on INVx1 SL and the unit tests of the gain-limited form in ``src/arc/model.rs``. ``reports/inverter.md`` gives both transition forms per flavour.
+   * - DR-22
+     - A group without ``when`` is timed by ``signoff`` in the slowest state that it allows. At AOI22xp5 SL from B2 (113 ps, 1.02 fF) two states give 17.39 and 17.33 ps of delay but 37.95 and 40.79 ps of fall transition, so a default group holding the second state's arc is judged 2.84 ps off (1.42 of the bound), a miss that cannot be pending.
+     - high
+     - Each enabling side state has its own timing group with its ``when`` and its own model. The default group holds one state's whole arc per output edge (the state whose delay is the largest at the most training points), and ``signoff/prinvo.toml`` declares ``[models] differs.side_states`` with that reason. ``prinvo check`` judges the default group's delay against the slowest state at every unseen point, and every ``when`` group in its own state.
+     - ``prinvo check`` in CI on every group, the unit tests ``default_state_in_both_orders_and_on_a_tie``, ``slowest_delay_in_both_orders`` and ``missing_when_state_fails`` in ``src/flow/library.rs``, and the arcs items of both ``signoff run`` variants, which judge every ``when`` group.
+   * - DR-23
+     - A choice that minimises the worst share over the pool is set by a table that misses under every candidate. NAND3xp33 SL rise at 1.583 (gain-limited) against 1.565 (hypot) could choose hypot and move INVx1 SL fall transition from 0.67 to 1.50. A rebuild of one named cell would also choose on that cell alone.
+     - high
+     - Candidates rank by the number of pooled tables within the bound, then by the worst share among those tables. A table that misses under every candidate takes no part and is listed in ``build/lib/pool_misses.csv``. The pool is the flavour's cells of the full set, a build of a whole set stores the choice in ``build/lib/choices/``, and a build of named cells reuses it. A changed choice fails a set build that does not check every cell of the flavour.
+     - The unit tests ``pooled_ranking_in_both_orders``, ``a_table_that_misses_everywhere_takes_no_part`` (the case above) and ``named_cells_reuse_the_stored_choice`` in ``src/flow/library.rs``, and ``reports/inverter.md`` and ``reports/cells.md``, which give every candidate's standing.
+   * - DR-24
+     - The grid rule of a fifth of the bound, added to a model that may use the whole bound, lets the written table sit 1.2 bounds from ngspice. MAJIxp5 R C fall transition is at 0.955 of the bound with bilinear chords on the same side as its error, and NAND2xp33 SL misses the old 1 % rule at 0.44 ps, where a delay crosses zero.
+     - medium
+     - ``prinvo check`` judges the written table, interpolated bilinearly as OpenSTA reads it, at every unseen and review point as well as the model's formula. The grid rule is the larger of 1 % of the model's magnitude and 0.4 ps at the midpoints of every grid cell and of its edges.
+     - ``prinvo check`` in CI (the ``table`` and ``review_table`` rows of ``build/lib/errors.csv`` and the grid shares of ``build/lib/interpolation.csv``), and the unit tests of ``src/arc/grid.rs`` (just past 1 % and just past 0.4 ps, a negative model value) and of ``src/flow/check.rs`` (a written table just past the bound at an unseen point).

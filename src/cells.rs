@@ -37,12 +37,13 @@ pub struct Unseen {
     pub random_points: usize,
 }
 
-/// Selection points, on which the forms of a flavour are chosen, drawn on the cells that choose them.
+/// Selection points, on which the forms of a flavour are chosen, drawn on every cell of the flavour's pool.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Selection {
     pub seed: u64,
-    pub points: usize,
+    /// Points of every arc and side state of a pooled cell, unless the cell sets its own count.
+    pub points_per_state: usize,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -80,6 +81,18 @@ pub struct LeftOut {
     pub reason: String,
 }
 
+/// A point that a review draw found beyond the bound, judged like the unseen points.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ReviewCase {
+    pub flavour: String,
+    pub pin: String,
+    pub table: String,
+    pub s_ps: f64,
+    pub c_ff: f64,
+    pub found: String,
+}
+
 /// A flavour whose fitted law misses a device figure, so its level-1 card is not published.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -113,9 +126,15 @@ pub struct Cell {
     pub flavours: Option<Vec<String>>,
     #[serde(default)]
     pub model_left_out: Vec<LeftOut>,
-    /// The cell on which each flavour's slope forms and V_M source are chosen.
+    /// Series-parallel form of the transistor networks, for a cell where a side state turns on
+    /// devices in parallel with the switching path. It must have the cell's function.
     #[serde(default)]
-    pub chooses_forms: bool,
+    pub network: Option<String>,
+    /// Selection points of this cell's arcs, where it differs from `points_per_state`.
+    #[serde(default)]
+    pub selection_points: Option<usize>,
+    #[serde(default)]
+    pub review: Vec<ReviewCase>,
 }
 
 impl Cell {
@@ -165,7 +184,24 @@ impl Cell {
     pub fn left_out(&self, flavour: Flavour) -> Option<&LeftOut> {
         self.model_left_out.iter().find(|l| l.flavour == flavour.name())
     }
+
+    /// Whether the flavour's model library of the full set builds this cell, which puts it in the
+    /// pool on which the flavour's forms are chosen.
+    pub fn in_pool(&self, flavour: Flavour) -> bool {
+        self.model.get(FULL_SET).map_or(false, |names| names.iter().any(|n| n == flavour.name()))
+    }
+
+    pub fn selection_count(&self, selection: &Selection) -> usize {
+        self.selection_points.unwrap_or(selection.points_per_state)
+    }
+
+    pub fn review_cases(&self, flavour: Flavour) -> Vec<&ReviewCase> {
+        self.review.iter().filter(|r| r.flavour == flavour.name()).collect()
+    }
 }
+
+/// The cell set that holds every built cell.
+pub const FULL_SET: &str = "all";
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -216,7 +252,28 @@ impl CellTable {
                 }
             }
             cell.arc_states()?;
+            if let Some(network) = &cell.network {
+                let (function, form) = (logic::parse(&cell.function)?, logic::parse(network).with_context(|| format!("network of {}", cell.name))?);
+                for code in 0..1u32 << cell.inputs.len() {
+                    let levels: Vec<bool> = (0..cell.inputs.len()).map(|bit| code >> bit & 1 == 1).collect();
+                    if function.evaluate(&cell.inputs, &levels)? != form.evaluate(&cell.inputs, &levels)? {
+                        bail!("network of {} differs from its function at inputs {levels:?}", cell.name);
+                    }
+                }
+            }
             let flavours = cell.flavours()?;
+            for case in &cell.review {
+                let flavour = Flavour::parse(&case.flavour).with_context(|| format!("review case of {}", cell.name))?;
+                if !flavours.contains(&flavour) || !cell.arcs.iter().any(|a| a.pin == case.pin) {
+                    bail!("review case of {} names {} pin {}, which the cell does not have", cell.name, case.flavour, case.pin);
+                }
+                if !["cell_rise", "cell_fall", "rise_transition", "fall_transition"].contains(&case.table.as_str()) {
+                    bail!("review case of {} names table {}, which is no timing table", cell.name, case.table);
+                }
+                if !(case.s_ps > 0.0 && case.c_ff > 0.0) {
+                    bail!("review case of {} at {} ps and {} fF is not a positive point", cell.name, case.s_ps, case.c_ff);
+                }
+            }
             for (kind, sets) in [("model", &cell.model), ("direct", &cell.direct)] {
                 for (set, names) in sets {
                     for name in names {
@@ -368,7 +425,7 @@ mod tests {
     #[test]
     fn bad_grid_fails() {
         eprintln!("cells: a falling grid is rejected");
-        let text = "[simulation]\nwindow_kohm_per_fin=1.0\nwindow_time_constants=1.0\nwindow_time_constants_single=1.0\nwindow_time_constants_stack=1.0\nwindow_time_constants_per_stage=1.0\nstep_kohm_per_fin=1.0\nsteps_per_edge=1.0\nramp_to_edge_ratio=1.0\ninternal_ff=1.0\nsettle_fraction=0.01\npoints_per_job=1\nwindow_doublings=2\n[unseen]\nseed=1\ncentres=1\nrandom_points=1\n[selection]\nseed=2\npoints=1\n[grids.g]\ntransitions=[2.0,1.0]\nloads=[1.0,2.0]\n[[cell]]\nname=\"X\"\nfamily=\"F\"\ninputs=[\"A\"]\noutput=\"Y\"\nfunction=\"!A\"\ngrid=\"g\"\nfins=1\narcs=[]\n";
+        let text = "[simulation]\nwindow_kohm_per_fin=1.0\nwindow_time_constants=1.0\nwindow_time_constants_single=1.0\nwindow_time_constants_stack=1.0\nwindow_time_constants_per_stage=1.0\nstep_kohm_per_fin=1.0\nsteps_per_edge=1.0\nramp_to_edge_ratio=1.0\ninternal_ff=1.0\nsettle_fraction=0.01\npoints_per_job=1\nwindow_doublings=2\n[unseen]\nseed=1\ncentres=1\nrandom_points=1\n[selection]\nseed=2\npoints_per_state=1\n[grids.g]\ntransitions=[2.0,1.0]\nloads=[1.0,2.0]\n[[cell]]\nname=\"X\"\nfamily=\"F\"\ninputs=[\"A\"]\noutput=\"Y\"\nfunction=\"!A\"\ngrid=\"g\"\nfins=1\narcs=[]\n";
         assert!(CellTable::parse(text).is_err());
     }
 }

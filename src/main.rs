@@ -147,7 +147,7 @@ fn sweep(context: &Context_, simulator: &Simulator, conditions: &Conditions, cel
 
 fn library(context: &Context_, conditions: &Conditions, cells: &str) -> Result<()> {
     let instances = context.table.select(cells)?;
-    flow::library::run(&context.root, &context.build, &context.table, &context.kit, &instances, conditions)
+    flow::library::run(&context.root, &context.build, &context.table, &context.kit, &instances, conditions, context.table.is_set(cells))
 }
 
 fn check(context: &Context_, cells: &str) -> Result<()> {

@@ -13,6 +13,7 @@ use nom::{
 };
 
 use crate::liberty::writer::Sense;
+use std::collections::BTreeMap;
 
 /// Largest input count that `side_states` enumerates.
 pub const MAX_INPUTS: usize = 16;
@@ -163,6 +164,46 @@ pub fn side_states<S: AsRef<str>>(
 
     ensure!(!states.is_empty(), "output does not depend on pin {pin}");
     Ok(states)
+}
+
+/// Resistance of the network that conducts once `pin` has switched, in units of one device, for a
+/// single-stage cell whose function is the complement of an And/Or tree. The pull-down network
+/// follows the tree (And in series, Or in parallel) and conducts where a pin is high; the pull-up
+/// network is its dual and conducts where a pin is low. The switching pin counts as on, and a side
+/// pin as on or off by its level in `side`.
+pub fn path_resistance(function: &Expr, pin: &str, side: &BTreeMap<String, bool>, pull_up: bool) -> Result<f64> {
+    let Expr::Not(tree) = function else {
+        bail!("the function is not the complement of an And/Or tree, so it has no single-stage network");
+    };
+    let resistance = network(tree, pin, side, pull_up)?;
+    ensure!(resistance.is_finite(), "no path conducts through {pin} in this side state");
+    Ok(resistance)
+}
+
+fn network(node: &Expr, pin: &str, side: &BTreeMap<String, bool>, pull_up: bool) -> Result<f64> {
+    let series = |a: f64, b: f64| a + b;
+    let parallel = |a: f64, b: f64| {
+        if a.is_infinite() {
+            b
+        } else if b.is_infinite() {
+            a
+        } else {
+            a * b / (a + b)
+        }
+    };
+    match node {
+        Expr::Pin(name) if name == pin => Ok(1.0),
+        Expr::Pin(name) => {
+            let Some(&high) = side.get(name) else { bail!("side pin {name} has no level") };
+            Ok(if high != pull_up { 1.0 } else { f64::INFINITY })
+        }
+        Expr::And(left, right) | Expr::Or(left, right) => {
+            let (left, right) = (network(left, pin, side, pull_up)?, network(right, pin, side, pull_up)?);
+            let in_series = matches!(node, Expr::And(..)) != pull_up;
+            Ok(if in_series { series(left, right) } else { parallel(left, right) })
+        }
+        Expr::Not(_) | Expr::Xor(..) => bail!("an inner Not or Xor has no single-stage network"),
+    }
 }
 
 /// Liberty `timing_sense` of a pin from its side states.
@@ -321,6 +362,35 @@ fn join<S: AsRef<str>>(inputs: &[S]) -> String {
 
 #[cfg(test)]
 mod tests {
+    #[test]
+    fn path_resistance_of_series_and_parallel() {
+        eprintln!("logic: AOI22 pull-up from A1 with both B devices on is one device and a parallel pair, 1.5");
+        let aoi22 = super::parse("!((A1 * A2) + (B1 * B2))").unwrap();
+        let side = |levels: &[(&str, bool)]| levels.iter().map(|(pin, high)| (pin.to_string(), *high)).collect::<super::BTreeMap<String, bool>>();
+        let both_on = side(&[("A2", true), ("B1", false), ("B2", false)]);
+        assert_eq!(super::path_resistance(&aoi22, "A1", &both_on, true).unwrap(), 1.5);
+        let one_on = side(&[("A2", true), ("B1", false), ("B2", true)]);
+        assert_eq!(super::path_resistance(&aoi22, "A1", &one_on, true).unwrap(), 2.0);
+
+        eprintln!("logic: the AOI22 pull-down from A1 is the series pair whatever the B side does");
+        assert_eq!(super::path_resistance(&aoi22, "A1", &both_on, false).unwrap(), 2.0);
+
+        eprintln!("logic: NAND3 pull-down is three in series and its pull-up one device");
+        let nand3 = super::parse("!(A * B * C)").unwrap();
+        let high = side(&[("B", true), ("C", true)]);
+        assert_eq!(super::path_resistance(&nand3, "A", &high, false).unwrap(), 3.0);
+        assert_eq!(super::path_resistance(&nand3, "A", &high, true).unwrap(), 1.0);
+
+        eprintln!("logic: a state that blocks the path, a missing side level, an Xor or a non-inverting function fail");
+        let low = side(&[("B", false), ("C", true)]);
+        assert!(super::path_resistance(&nand3, "A", &low, false).is_err());
+        assert!(super::path_resistance(&nand3, "A", &side(&[("B", true)]), false).is_err());
+        let xor = super::parse("!(A ^ B)").unwrap();
+        assert!(super::path_resistance(&xor, "A", &side(&[("B", true)]), false).is_err());
+        let and = super::parse("A * B").unwrap();
+        assert!(super::path_resistance(&and, "A", &side(&[("B", true)]), false).is_err());
+    }
+
     use super::*;
 
     // Output pin functions of the study cells in the kit's TT libraries

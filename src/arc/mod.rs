@@ -1,6 +1,7 @@
 //! Arc timing models
 
 pub mod error;
+pub mod grid;
 pub mod logic;
 pub mod model;
 pub mod optimize;

@@ -41,7 +41,7 @@ const VOLTAGE_TOLERANCE: f64 = 1e-14;
 /// Simpson intervals over the half swing.
 const QUADRATURE_INTERVALS: usize = 2000;
 
-/// Delay slope of one stack height against the single device, from the bench and from the law.
+/// Delay and transition slopes of one stack height against the single device, from the bench and from the law.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct StackFactor {
     pub height: u32,
@@ -49,6 +49,17 @@ pub struct StackFactor {
     pub square_law: f64,
     /// Delay slope of this height's bench, in ps/fF.
     pub slope_ps_per_ff: f64,
+    /// Output transition slope of this height over that of the single device.
+    pub transition_measured: f64,
+    /// Slope of the time between the slew thresholds of the output edge, in ps/fF.
+    pub transition_slope_ps_per_ff: f64,
+}
+
+/// Slopes against load of one bench, in ps/fF.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct BenchSlopes {
+    pub delay: f64,
+    pub transition: f64,
 }
 
 /// Supply, temperature and input edge of a stack bench.
@@ -59,6 +70,9 @@ pub struct BenchConditions {
     /// Delay thresholds of the switching input and of the output, as fractions of vdd.
     pub input_threshold: f64,
     pub output_threshold: f64,
+    /// Slew thresholds of the output edge, as fractions of vdd.
+    pub slew_lower_threshold: f64,
+    pub slew_upper_threshold: f64,
     /// Full swing time of the input ramp, in ps.
     pub ramp_ps: f64,
     /// Window, step and settling bounds of the cell table, scaled here by the stack height.
@@ -196,6 +210,8 @@ pub fn bench_job(
         temp,
         input_threshold,
         output_threshold,
+        slew_lower_threshold,
+        slew_upper_threshold,
         ramp_ps,
         simulation,
     } = *conditions;
@@ -208,12 +224,21 @@ pub fn bench_job(
         "stack bench: vdd is {vdd}, expected a positive finite value"
     );
     ensure!(temp.is_finite(), "stack bench: temperature is {temp}");
-    for (name, fraction) in [("input", input_threshold), ("output", output_threshold)] {
+    for (name, fraction) in [
+        ("input", input_threshold),
+        ("output", output_threshold),
+        ("lower slew", slew_lower_threshold),
+        ("upper slew", slew_upper_threshold),
+    ] {
         ensure!(
             fraction > 0.0 && fraction < 1.0,
             "stack bench: {name} threshold {fraction} is not a fraction of vdd inside (0, 1)"
         );
     }
+    ensure!(
+        slew_lower_threshold < slew_upper_threshold,
+        "stack bench: lower slew threshold {slew_lower_threshold} is not below the upper one {slew_upper_threshold}"
+    );
     ensure!(
         ramp_ps.is_finite() && ramp_ps > 0.0,
         "stack bench: input ramp of {ramp_ps} ps is not a positive time"
@@ -249,6 +274,10 @@ pub fn bench_job(
         Polarity::N => ("0", "'vdd'", "rise", "fall"),
         Polarity::P => ("'vdd'", "0", "fall", "rise"),
     };
+    let (slew_from, slew_to) = match polarity {
+        Polarity::N => (slew_upper_threshold, slew_lower_threshold),
+        Polarity::P => (slew_lower_threshold, slew_upper_threshold),
+    };
 
     let mut values = BTreeMap::new();
     values.insert("MODEL", simulator.model_path().display().to_string());
@@ -269,6 +298,8 @@ pub fn bench_job(
     values.insert("VOUT", number(output_threshold * vdd));
     values.insert("IN_EDGE", in_edge.to_string());
     values.insert("OUT_EDGE", out_edge.to_string());
+    values.insert("SLEW_FROM", number(slew_from * vdd));
+    values.insert("SLEW_TO", number(slew_to * vdd));
     let deck = render(&template, &values)?;
 
     Ok(StackBench {
@@ -318,8 +349,8 @@ fn stack_netlist(flavour: Flavour, polarity: Polarity, height: u32) -> String {
     text
 }
 
-/// Delay slope of a bench from its RES points at [`LOADS_FF`], in ps/fF.
-pub fn slope(bench: &StackBench, results: &PointResults) -> Result<f64> {
+/// Delay and transition slopes of a bench from its RES points at [`LOADS_FF`].
+pub fn slopes(bench: &StackBench, results: &PointResults) -> Result<BenchSlopes> {
     let name = &bench.job.name;
     ensure!(
         results.len() == LOADS_FF.len(),
@@ -332,7 +363,7 @@ pub fn slope(bench: &StackBench, results: &PointResults) -> Result<f64> {
         Polarity::P => bench.vdd,
     };
 
-    let mut delays = Vec::new();
+    let (mut delays, mut transitions) = (Vec::new(), Vec::new());
     for (result, load_ff) in results.iter().zip(LOADS_FF) {
         let values = result
             .as_ref()
@@ -343,7 +374,7 @@ pub fn slope(bench: &StackBench, results: &PointResults) -> Result<f64> {
                 .copied()
                 .with_context(|| format!("{name} at {load_ff} fF: RES line has no {key}"))
         };
-        let (delay, end) = (get("tp")?, get("vend")?);
+        let (delay, transition, end) = (get("tp")?, get("tslew")?, get("vend")?);
         ensure!(
             end.is_finite() && (end - rail).abs() <= bench.settle_fraction * bench.vdd,
             "{name} at {load_ff} fF: output ends at {end} V, more than {} % of vdd from its {rail} V rail",
@@ -353,15 +384,24 @@ pub fn slope(bench: &StackBench, results: &PointResults) -> Result<f64> {
             delay.is_finite() && delay > 0.0,
             "{name} at {load_ff} fF: delay is {delay} s, expected a positive finite value"
         );
+        ensure!(
+            transition.is_finite() && transition > 0.0,
+            "{name} at {load_ff} fF: output transition is {transition} s, expected a positive finite value"
+        );
         delays.push(delay * 1e12);
+        transitions.push(transition * 1e12);
     }
 
-    let slope = (delays[1] - delays[0]) / (LOADS_FF[1] - LOADS_FF[0]);
-    ensure!(
-        slope.is_finite() && slope > 0.0,
-        "{name}: delay slope is {slope} ps/fF, expected a positive value"
-    );
-    Ok(slope)
+    let span = LOADS_FF[1] - LOADS_FF[0];
+    let delay = (delays[1] - delays[0]) / span;
+    let transition = (transitions[1] - transitions[0]) / span;
+    for (kind, slope) in [("delay", delay), ("transition", transition)] {
+        ensure!(
+            slope.is_finite() && slope > 0.0,
+            "{name}: {kind} slope is {slope} ps/fF, expected a positive value"
+        );
+    }
+    Ok(BenchSlopes { delay, transition })
 }
 
 /// Bench every height of one flavour and polarity, and set each factor beside the law's.
@@ -377,20 +417,22 @@ pub fn stack_factors(
         .iter()
         .map(|&height| bench_job(root, simulator, flavour, polarity, height, conditions))
         .collect::<Result<Vec<_>>>()?;
-    let slopes = benches
+    let measured = benches
         .par_iter()
-        .map(|bench| slope(bench, &simulator.run(&bench.job)?))
-        .collect::<Result<Vec<f64>>>()?;
+        .map(|bench| slopes(bench, &simulator.run(&bench.job)?))
+        .collect::<Result<Vec<BenchSlopes>>>()?;
 
-    let reference = slopes[0];
+    let reference = measured[0];
     let mut factors = Vec::new();
-    for (bench, slope_ps_per_ff) in benches.iter().zip(slopes) {
+    for (bench, slope) in benches.iter().zip(measured) {
         factors.push(StackFactor {
             height: bench.height,
-            measured: slope_ps_per_ff / reference,
+            measured: slope.delay / reference.delay,
             square_law: square_law_factor(law, conditions.vdd, NFIN as f64, bench.height)
                 .with_context(|| format!("{} {} stack", flavour.name(), polarity.name()))?,
-            slope_ps_per_ff,
+            slope_ps_per_ff: slope.delay,
+            transition_measured: slope.transition / reference.transition,
+            transition_slope_ps_per_ff: slope.transition,
         });
     }
     Ok(factors)
@@ -527,21 +569,30 @@ mod tests {
         }
     }
 
+    fn timed(tp: f64, tslew: f64, vend: f64) -> std::result::Result<BTreeMap<String, f64>, String> {
+        Ok(BTreeMap::from([
+            ("tp".to_string(), tp),
+            ("tslew".to_string(), tslew),
+            ("vend".to_string(), vend),
+        ]))
+    }
+
     fn point(tp: f64, vend: f64) -> std::result::Result<BTreeMap<String, f64>, String> {
-        Ok(BTreeMap::from([("tp".to_string(), tp), ("vend".to_string(), vend)]))
+        timed(tp, 2.0 * tp, vend)
     }
 
     #[test]
     fn slope_from_two_points() {
         eprintln!("stack: slope of two settled points, falling and rising output");
-        let falling = slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), point(50.36e-12, 0.001)]).unwrap();
-        assert!(relative(falling, 1.0) < 1e-12, "{falling}");
-        let rising = slope(
+        let falling = slopes(&bench(Polarity::N), &vec![point(5e-12, 0.0), point(50.36e-12, 0.001)]).unwrap();
+        assert!(relative(falling.delay, 1.0) < 1e-12, "{falling:?}");
+        assert!(relative(falling.transition, 2.0) < 1e-12, "{falling:?}");
+        let rising = slopes(
             &bench(Polarity::P),
             &vec![point(5e-12, VDD), point(95.72e-12, VDD - 0.001)],
         )
         .unwrap();
-        assert!(relative(rising, 2.0) < 1e-12, "{rising}");
+        assert!(relative(rising.delay, 2.0) < 1e-12, "{rising:?}");
     }
 
     #[test]
@@ -549,14 +600,14 @@ mod tests {
         eprintln!("stack: output 0.99 % of vdd from its rail passes, 1.01 % fails, on either rail");
         let inside = 0.0099 * VDD;
         let outside = 0.0101 * VDD;
-        assert!(slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), point(50e-12, inside)]).is_ok());
-        assert!(slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), point(50e-12, outside)]).is_err());
-        assert!(slope(
+        assert!(slopes(&bench(Polarity::N), &vec![point(5e-12, 0.0), point(50e-12, inside)]).is_ok());
+        assert!(slopes(&bench(Polarity::N), &vec![point(5e-12, 0.0), point(50e-12, outside)]).is_err());
+        assert!(slopes(
             &bench(Polarity::P),
             &vec![point(5e-12, VDD - inside), point(50e-12, VDD)]
         )
         .is_ok());
-        let error = slope(
+        let error = slopes(
             &bench(Polarity::P),
             &vec![point(5e-12, VDD - outside), point(50e-12, VDD)],
         )
@@ -569,17 +620,40 @@ mod tests {
     fn failed_or_garbled_point_fails() {
         eprintln!("stack: a failed point, a missing field, a NaN delay, a falling slope, one point only");
         let failed = Err("RES field tp has no number ('')".to_string());
-        let error = slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), failed]).unwrap_err();
+        let error = slopes(&bench(Polarity::N), &vec![point(5e-12, 0.0), failed]).unwrap_err();
         eprintln!("stack: {error:#}");
         assert!(format!("{error:#}").contains("46.08 fF failed"));
 
-        let missing = Ok(BTreeMap::from([("tp".to_string(), 50e-12)]));
-        let error = slope(&bench(Polarity::N), &vec![point(5e-12, 0.0), missing]).unwrap_err();
+        let missing = Ok(BTreeMap::from([("tp".to_string(), 50e-12), ("tslew".to_string(), 90e-12)]));
+        let error = slopes(&bench(Polarity::N), &vec![point(5e-12, 0.0), missing]).unwrap_err();
         assert!(format!("{error:#}").contains("no vend"));
-        assert!(slope(&bench(Polarity::N), &vec![point(f64::NAN, 0.0), point(50e-12, 0.0)]).is_err());
-        assert!(slope(&bench(Polarity::N), &vec![point(-5e-12, 0.0), point(50e-12, 0.0)]).is_err());
-        assert!(slope(&bench(Polarity::N), &vec![point(50e-12, 0.0), point(5e-12, 0.0)]).is_err());
-        assert!(slope(&bench(Polarity::N), &vec![point(5e-12, 0.0)]).is_err());
+        assert!(slopes(&bench(Polarity::N), &vec![point(f64::NAN, 0.0), point(50e-12, 0.0)]).is_err());
+        assert!(slopes(&bench(Polarity::N), &vec![point(-5e-12, 0.0), point(50e-12, 0.0)]).is_err());
+        assert!(slopes(&bench(Polarity::N), &vec![point(50e-12, 0.0), point(5e-12, 0.0)]).is_err());
+        assert!(slopes(&bench(Polarity::N), &vec![point(5e-12, 0.0)]).is_err());
+    }
+
+    #[test]
+    fn garbled_transition_fails() {
+        eprintln!("stack: a missing, failed, NaN, zero or shrinking output transition fails with the bench name");
+        let no_transition = Ok(BTreeMap::from([("tp".to_string(), 50e-12), ("vend".to_string(), 0.0)]));
+        let error = slopes(&bench(Polarity::N), &vec![point(5e-12, 0.0), no_transition]).unwrap_err();
+        eprintln!("stack: {error:#}");
+        assert!(format!("{error:#}").contains("stack_test at 46.08 fF: RES line has no tslew"));
+
+        let failed = Err("RES field tslew has no number ('')".to_string());
+        let error = slopes(&bench(Polarity::P), &vec![failed, point(50e-12, VDD)]).unwrap_err();
+        eprintln!("stack: {error:#}");
+        assert!(format!("{error:#}").contains("stack_test at 0.72 fF failed"));
+
+        for bad in [f64::NAN, 0.0, -1e-12] {
+            let error = slopes(&bench(Polarity::N), &vec![timed(5e-12, bad, 0.0), point(50e-12, 0.0)]).unwrap_err();
+            eprintln!("stack: transition {bad} s: {error:#}");
+            assert!(format!("{error:#}").contains("output transition"));
+        }
+        let error = slopes(&bench(Polarity::N), &vec![timed(5e-12, 90e-12, 0.0), timed(50e-12, 80e-12, 0.0)]).unwrap_err();
+        eprintln!("stack: {error:#}");
+        assert!(format!("{error:#}").contains("transition slope"));
     }
 
     #[test]
@@ -614,16 +688,18 @@ mod tests {
         let thresholds = &conditions.thresholds;
         for polarity in [Polarity::N, Polarity::P] {
             let rising_input = polarity == Polarity::N;
-            let (input, output) = if rising_input {
-                (thresholds.input_rise, thresholds.output_fall)
+            let (input, output, lower, upper) = if rising_input {
+                (thresholds.input_rise, thresholds.output_fall, thresholds.slew_lower_fall, thresholds.slew_upper_fall)
             } else {
-                (thresholds.input_fall, thresholds.output_rise)
+                (thresholds.input_fall, thresholds.output_rise, thresholds.slew_lower_rise, thresholds.slew_upper_rise)
             };
             let bench_conditions = BenchConditions {
                 vdd: conditions.vdd,
                 temp: conditions.temp,
                 input_threshold: input / 100.0,
                 output_threshold: output / 100.0,
+                slew_lower_threshold: lower / 100.0,
+                slew_upper_threshold: upper / 100.0,
                 ramp_ps: conditions.ramp_ps(5.0, rising_input),
                 simulation: table.simulation,
             };
@@ -639,13 +715,49 @@ mod tests {
             .unwrap_or_else(|error| panic!("{error:#}"));
             for factor in &factors {
                 eprintln!(
-                    "stack: R {} height {}: slope {:.4} ps/fF, measured factor {:.4}, square law {:.4}",
+                    "stack: R {} height {}: slope {:.4} ps/fF, measured factor {:.4}, square law {:.4}, transition slope {:.4} ps/fF, transition factor {:.4}",
                     polarity.name(),
                     factor.height,
                     factor.slope_ps_per_ff,
                     factor.measured,
-                    factor.square_law
+                    factor.square_law,
+                    factor.transition_slope_ps_per_ff,
+                    factor.transition_measured
                 );
+            }
+            assert_eq!(factors, fit.device(polarity).stack, "the device step stores the same factors");
+
+            // Recompute the transition factors from the raw RES transitions
+            let transitions = |height: u32| {
+                let bench = bench_job(root, &simulator, Flavour::R, polarity, height, &bench_conditions)
+                    .unwrap_or_else(|error| panic!("{error:#}"));
+                let results = simulator.run(&bench.job).unwrap_or_else(|error| panic!("{error:#}"));
+                let values: Vec<f64> = results
+                    .iter()
+                    .map(|result| result.as_ref().unwrap().get("tslew").copied().expect("a tslew field"))
+                    .collect();
+                (values[0], values[1])
+            };
+            let (first_single, last_single) = transitions(1);
+            for height in [2, 3] {
+                let (first, last) = transitions(height);
+                let hand = (last - first) / (last_single - first_single);
+                let stored = fit
+                    .device(polarity)
+                    .stack
+                    .iter()
+                    .find(|s| s.height == height)
+                    .expect("a stored stack factor")
+                    .transition_measured;
+                eprintln!(
+                    "stack: R {} height {height}: transitions {:.4} and {:.4} ps against {:.4} and {:.4} ps, by hand {hand:.9}, stored {stored:.9}",
+                    polarity.name(),
+                    first * 1e12,
+                    last * 1e12,
+                    first_single * 1e12,
+                    last_single * 1e12
+                );
+                assert!(relative(stored, hand) < 1e-9, "stored {stored}, by hand {hand}");
             }
             for factor in &factors[1..] {
                 assert!(

@@ -1,18 +1,28 @@
 //! Accuracy gate of the model library
 
-use super::library::{CHARGES_HEADER, ERRORS_HEADER};
+use super::library::{Kind, CHARGES_HEADER, ERRORS_HEADER, INTERPOLATION_HEADER};
 use crate::cells::{CellTable, Instance};
 use anyhow::{bail, ensure, Context, Result};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
-/// Worst share of the interpolation bound: model tables must follow the model within this, in percent.
-pub const INTERPOLATION_LIMIT_PCT: f64 = 1.0;
+/// Every set of errors.csv. `table` and `review_table` hold the written table, the others the model's formula.
+pub const SETS: [&str; 6] = ["training", "unseen", "selection", "table", "review", "review_table"];
+
+/// Sets that the gate judges against the bound.
+pub const JUDGED_SETS: [&str; 4] = ["unseen", "table", "review", "review_table"];
+
+/// Pairs of sets that must be taken at the same points: the model's formula and the written table.
+const PAIRED_SETS: [(&str, &str); 2] = [("unseen", "table"), ("review", "review_table")];
+
+/// Cell, pin, timing group (`default` or its `when`) and table.
+pub type TableKey = (String, String, String, String);
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct ErrorRow {
     pub cell: String,
     pub pin: String,
+    pub group: String,
     pub table: String,
     pub set: String,
     pub s_ps: f64,
@@ -22,38 +32,122 @@ pub struct ErrorRow {
     pub share: f64,
 }
 
-fn number(field: &str, name: &str, line: usize) -> Result<f64> {
+impl ErrorRow {
+    pub fn key(&self) -> TableKey {
+        (self.cell.clone(), self.pin.clone(), self.group.clone(), self.table.clone())
+    }
+
+    pub fn judged(&self) -> bool {
+        JUDGED_SETS.contains(&self.set.as_str())
+    }
+
+    /// Name of the value in `model_ps`: the written table's for the table sets, the formula's otherwise.
+    fn value_name(&self) -> &'static str {
+        if self.set.ends_with("table") {
+            "table"
+        } else {
+            "model"
+        }
+    }
+}
+
+/// One written table's worst point under the grid rule, from interpolation.csv.
+#[derive(Clone, Debug, PartialEq)]
+pub struct GridRow {
+    pub cell: String,
+    pub pin: String,
+    pub group: String,
+    pub table: String,
+    pub share: f64,
+    pub s_ps: f64,
+    pub c_ff: f64,
+    pub model_ps: f64,
+    pub table_ps: f64,
+}
+
+impl GridRow {
+    pub fn key(&self) -> TableKey {
+        (self.cell.clone(), self.pin.clone(), self.group.clone(), self.table.clone())
+    }
+}
+
+fn number(file: &str, field: &str, name: &str, line: usize) -> Result<f64> {
     let value: f64 = field
         .parse()
-        .with_context(|| format!("errors.csv line {line}: {name} '{field}' is not a number"))?;
-    ensure!(value.is_finite(), "errors.csv line {line}: {name} is not finite");
+        .with_context(|| format!("{file} line {line}: {name} '{field}' is not a number"))?;
+    ensure!(value.is_finite(), "{file} line {line}: {name} is not finite");
     Ok(value)
 }
 
-pub fn parse_errors(text: &str) -> Result<Vec<ErrorRow>> {
+/// Header check and the fields of each further line, numbered from 2.
+fn records<'a>(file: &str, text: &'a str, header: &str, count: usize) -> Result<Vec<(usize, Vec<&'a str>)>> {
     let mut lines = text.lines();
-    let header = lines.next().context("errors.csv is empty")?;
-    ensure!(header == ERRORS_HEADER, "errors.csv header is '{header}', expected '{ERRORS_HEADER}'");
-    let mut rows = Vec::new();
+    let first = lines.next().with_context(|| format!("{file} is empty"))?;
+    ensure!(first == header, "{file} line 1: header is '{first}', expected '{header}'");
+    let mut records = Vec::new();
     for (offset, line) in lines.enumerate() {
         let number_of_line = offset + 2;
         let fields: Vec<&str> = line.split(',').collect();
-        ensure!(fields.len() == 11, "errors.csv line {number_of_line}: {} fields, expected 11", fields.len());
-        let set = fields[5].to_string();
         ensure!(
-            set == "training" || set == "unseen" || set == "selection",
-            "errors.csv line {number_of_line}: unknown set '{set}'"
+            fields.len() == count,
+            "{file} line {number_of_line}: {} fields, expected {count}",
+            fields.len()
         );
+        records.push((number_of_line, fields));
+    }
+    Ok(records)
+}
+
+/// Cell, pin, group and table of a line, each present and the table one of the four.
+fn names(file: &str, line: usize, cell: &str, pin: &str, group: &str, table: &str) -> Result<[String; 4]> {
+    for (name, value) in [("cell", cell), ("pin", pin), ("group", group), ("table", table)] {
+        ensure!(!value.is_empty(), "{file} line {line}: empty {name}");
+    }
+    ensure!(
+        Kind::ALL.iter().any(|kind| kind.name() == table),
+        "{file} line {line}: unknown table '{table}'"
+    );
+    Ok([cell.into(), pin.into(), group.into(), table.into()])
+}
+
+pub fn parse_errors(text: &str) -> Result<Vec<ErrorRow>> {
+    let file = "errors.csv";
+    let mut rows = Vec::new();
+    for (line, fields) in records(file, text, ERRORS_HEADER, 12)? {
+        let [cell, pin, group, table] = names(file, line, fields[0], fields[3], fields[4], fields[5])?;
+        let set = fields[6];
+        ensure!(SETS.contains(&set), "{file} line {line}: unknown set '{set}'");
         rows.push(ErrorRow {
-            cell: fields[0].into(),
-            pin: fields[3].into(),
-            table: fields[4].into(),
-            set,
-            s_ps: number(fields[6], "s_ps", number_of_line)?,
-            c_ff: number(fields[7], "c_ff", number_of_line)?,
-            model_ps: number(fields[8], "model_ps", number_of_line)?,
-            ngspice_ps: number(fields[9], "ngspice_ps", number_of_line)?,
-            share: number(fields[10], "share", number_of_line)?,
+            cell,
+            pin,
+            group,
+            table,
+            set: set.into(),
+            s_ps: number(file, fields[7], "s_ps", line)?,
+            c_ff: number(file, fields[8], "c_ff", line)?,
+            model_ps: number(file, fields[9], "model_ps", line)?,
+            ngspice_ps: number(file, fields[10], "ngspice_ps", line)?,
+            share: number(file, fields[11], "share", line)?,
+        });
+    }
+    Ok(rows)
+}
+
+pub fn parse_interpolation(text: &str) -> Result<Vec<GridRow>> {
+    let file = "interpolation.csv";
+    let mut rows = Vec::new();
+    for (line, fields) in records(file, text, INTERPOLATION_HEADER, 11)? {
+        let [cell, pin, group, table] = names(file, line, fields[0], fields[3], fields[4], fields[5])?;
+        rows.push(GridRow {
+            cell,
+            pin,
+            group,
+            table,
+            share: number(file, fields[6], "worst_grid_share", line)?,
+            s_ps: number(file, fields[7], "s_ps", line)?,
+            c_ff: number(file, fields[8], "c_ff", line)?,
+            model_ps: number(file, fields[9], "model_ps", line)?,
+            table_ps: number(file, fields[10], "table_ps", line)?,
         });
     }
     Ok(rows)
@@ -77,50 +171,106 @@ pub struct CellState<'a> {
     pub cell: &'a str,
     pub left_out: bool,
     pub model_written: bool,
-    /// Worst unseen share that cells.toml records for a left-out flavour.
+    /// Worst judged share that cells.toml records for a left-out flavour.
     pub recorded_share: Option<f64>,
 }
 
 /// How far the worst share recorded for a left-out flavour may lie from the measured one.
 pub const RECORDED_SHARE_TOLERANCE: f64 = 0.01;
 
-/// The worst unseen point of each (cell, pin, table); ties keep the first.
-pub fn worst_per_table(rows: &[ErrorRow]) -> BTreeMap<(String, String, String), &ErrorRow> {
-    let mut worst: BTreeMap<(String, String, String), &ErrorRow> = BTreeMap::new();
-    for row in rows.iter().filter(|r| r.set == "unseen") {
-        let key = (row.cell.clone(), row.pin.clone(), row.table.clone());
-        let keep = match worst.get(&key) {
-            Some(current) => row.share > current.share,
+/// The worst judged point of each (cell, pin, group, table) over every judged set; ties keep the first.
+pub fn worst_per_table(rows: &[ErrorRow]) -> BTreeMap<TableKey, &ErrorRow> {
+    let mut worst: BTreeMap<TableKey, &ErrorRow> = BTreeMap::new();
+    for row in rows.iter().filter(|r| r.judged()) {
+        // a NaN share replaces the current worst, so it shows as a miss
+        let keep = match worst.get(&row.key()) {
+            Some(current) => !(row.share <= current.share),
             None => true,
         };
         if keep {
-            worst.insert(key, row);
+            worst.insert(row.key(), row);
         }
     }
     worst
 }
 
+/// Largest share of the rows, NaN if any share is NaN.
+fn largest_share<'a>(rows: impl Iterator<Item = &'a ErrorRow>) -> f64 {
+    rows.map(|r| r.share)
+        .fold(f64::NEG_INFINITY, |largest, share| if share.is_nan() || share > largest { share } else { largest })
+}
+
+fn point_order(a: &(f64, f64), b: &(f64, f64)) -> std::cmp::Ordering {
+    a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1))
+}
+
+/// Every table of a cell's judged rows that lacks a table of its group or the points of a paired set.
+fn coverage(cell: &str, own: &[&ErrorRow]) -> Vec<String> {
+    let mut misses = Vec::new();
+    let mut points: BTreeMap<(&str, &str, &str), BTreeMap<&str, Vec<(f64, f64)>>> = BTreeMap::new();
+    for row in own.iter().filter(|r| r.judged()) {
+        points
+            .entry((row.pin.as_str(), row.group.as_str(), row.table.as_str()))
+            .or_default()
+            .entry(row.set.as_str())
+            .or_default()
+            .push((row.s_ps, row.c_ff));
+    }
+
+    // four tables in every group
+    let groups: BTreeSet<(&str, &str)> = points.keys().map(|(pin, group, _)| (*pin, *group)).collect();
+    for (pin, group) in groups {
+        for kind in Kind::ALL {
+            if !points.contains_key(&(pin, group, kind.name())) {
+                misses.push(format!("{cell} {pin} {group} {}: no judged points in errors.csv", kind.name()));
+            }
+        }
+    }
+
+    // the written table at the formula's own points
+    for ((pin, group, table), sets) in &points {
+        if !sets.contains_key("unseen") {
+            misses.push(format!("{cell} {pin} {group} {table}: no unseen points in errors.csv"));
+        }
+        for (formula, written) in PAIRED_SETS {
+            let mut at_formula = sets.get(formula).cloned().unwrap_or_default();
+            let mut at_table = sets.get(written).cloned().unwrap_or_default();
+            at_formula.sort_by(point_order);
+            at_table.sort_by(point_order);
+            if at_formula == at_table {
+                continue;
+            }
+            let without_table = at_formula.iter().find(|point| !at_table.contains(point)).map(|point| (formula, written, point));
+            let without_formula = at_table.iter().find(|point| !at_formula.contains(point)).map(|point| (written, formula, point));
+            misses.push(match without_table.or(without_formula) {
+                Some((has, lacks, (s, c))) => {
+                    format!("{cell} {pin} {group} {table}: a {has} point at {s} ps and {c} fF has no {lacks} point")
+                }
+                None => format!(
+                    "{cell} {pin} {group} {table}: {} {formula} points but {} {written} points",
+                    at_formula.len(),
+                    at_table.len()
+                ),
+            });
+        }
+    }
+    misses
+}
+
 /// Every miss of the gate, each named. An empty list passes.
-pub fn evaluate(
-    rows: &[ErrorRow],
-    interpolation: &[(String, f64)],
-    cells: &[CellState],
-    pending: &[String],
-    corner: &str,
-) -> Vec<String> {
+pub fn evaluate(rows: &[ErrorRow], grid: &[GridRow], cells: &[CellState], pending: &[String], corner: &str) -> Vec<String> {
     let mut misses = Vec::new();
     for state in cells {
         let own: Vec<&ErrorRow> = rows.iter().filter(|r| r.cell == state.cell).collect();
-        if own.iter().filter(|r| r.set == "unseen").count() == 0 {
+        if !own.iter().any(|r| r.set == "unseen") {
             misses.push(format!("{}: no unseen points in errors.csv", state.cell));
             continue;
         }
+        misses.extend(coverage(state.cell, &own));
+        let judged: Vec<&ErrorRow> = own.iter().copied().filter(|r| r.judged()).collect();
+
         if state.left_out {
-            let measured = own
-                .iter()
-                .filter(|r| r.set == "unseen")
-                .map(|r| r.share)
-                .fold(f64::NEG_INFINITY, f64::max);
+            let measured = largest_share(judged.iter().copied());
             match state.recorded_share {
                 Some(recorded) if (recorded - measured).abs() <= RECORDED_SHARE_TOLERANCE => {}
                 Some(recorded) => misses.push(format!(
@@ -131,7 +281,7 @@ pub fn evaluate(
             }
             if measured <= 1.0 {
                 misses.push(format!(
-                    "{}: left out of the model library but every unseen point passes (worst {measured:.4})",
+                    "{}: left out of the model library but every judged point passes (worst {measured:.4})",
                     state.cell
                 ));
             }
@@ -151,36 +301,57 @@ pub fn evaluate(
             misses.push(format!("{}: missing from the model library", state.cell));
         }
 
-        // worst unseen point of each table
-        let own_rows: Vec<ErrorRow> = own.iter().map(|r| (*r).clone()).collect();
-        for ((_, pin, table), row) in worst_per_table(&own_rows) {
-            if !(row.share <= 1.0) {
-                misses.push(format!(
-                    "{} {pin} {table}: {:.3} of the bound at {} ps and {} fF (model {:.3} ps, ngspice {:.3} ps)",
-                    state.cell, row.share, row.s_ps, row.c_ff, row.model_ps, row.ngspice_ps
-                ));
+        // every judged point, named by its table and set at the worst one
+        let mut missed: BTreeMap<(TableKey, String), (usize, &ErrorRow)> = BTreeMap::new();
+        for row in judged.iter().copied().filter(|row| !(row.share <= 1.0)) {
+            let entry = missed.entry((row.key(), row.set.clone())).or_insert((0, row));
+            entry.0 += 1;
+            if !(entry.1.share >= row.share) {
+                entry.1 = row;
             }
         }
-        for (name, error) in interpolation.iter().filter(|(name, _)| name.starts_with(&format!("{} ", state.cell))) {
-            if !(*error <= INTERPOLATION_LIMIT_PCT) {
-                misses.push(format!("{name}: interpolation between grid points {error:.3} % from the model"));
+        for ((_, set), (count, row)) in missed {
+            misses.push(format!(
+                "{} {} {} {} {set}: {count} points miss, the worst {:.3} of the bound at {} ps and {} fF ({} {:.3} ps, ngspice {:.3} ps)",
+                row.cell,
+                row.pin,
+                row.group,
+                row.table,
+                row.share,
+                row.s_ps,
+                row.c_ff,
+                row.value_name(),
+                row.model_ps,
+                row.ngspice_ps
+            ));
+        }
+
+        // grid rule of every written table
+        let tables: BTreeSet<TableKey> = judged.iter().filter(|r| r.set == "unseen").map(|r| r.key()).collect();
+        let own_grid: Vec<&GridRow> = grid.iter().filter(|g| g.cell == state.cell).collect();
+        for key in &tables {
+            let count = own_grid.iter().filter(|g| &g.key() == key).count();
+            if count != 1 {
+                let (cell, pin, group, table) = key;
+                misses.push(format!("{cell} {pin} {group} {table}: {count} rows in interpolation.csv, expected 1"));
+            }
+        }
+        for row in own_grid {
+            if !tables.contains(&row.key()) {
+                misses.push(format!(
+                    "{} {} {} {}: interpolation.csv holds a table without unseen points",
+                    row.cell, row.pin, row.group, row.table
+                ));
+            }
+            if !(row.share <= 1.0) {
+                misses.push(format!(
+                    "{} {} {} {}: the written table is {:.3} of the grid rule from the model at {} ps and {} fF (model {:.3} ps, table {:.3} ps)",
+                    row.cell, row.pin, row.group, row.table, row.share, row.s_ps, row.c_ff, row.model_ps, row.table_ps
+                ));
             }
         }
     }
     misses
-}
-
-fn parse_interpolation(text: &str) -> Result<Vec<(String, f64)>> {
-    let mut lines = text.lines();
-    lines.next().context("interpolation.csv is empty")?;
-    let mut rows = Vec::new();
-    for line in lines {
-        let fields: Vec<&str> = line.split(',').collect();
-        ensure!(fields.len() == 8, "interpolation.csv: garbled line '{line}'");
-        let error: f64 = fields[5].parse().with_context(|| format!("interpolation.csv: '{line}'"))?;
-        rows.push((format!("{} {} {}", fields[0], fields[3], fields[4]), error));
-    }
-    Ok(rows)
 }
 
 /// Largest difference between a pin's charge bench and the sweep's charge at the same point, in percent.
@@ -200,8 +371,8 @@ pub fn charge_misses(text: &str, cells: &[String]) -> Result<Vec<String>> {
             continue;
         }
         seen.push(fields[0].to_string());
-        let bench = number(fields[5], "bench_fc", offset + 2)?;
-        let sweep = number(fields[6], "sweep_fc", offset + 2)?;
+        let bench = number("charges.csv", fields[5], "bench_fc", offset + 2)?;
+        let sweep = number("charges.csv", fields[6], "sweep_fc", offset + 2)?;
         let difference = 100.0 * (sweep - bench).abs() / bench.abs();
         if !(difference <= CHARGE_CROSS_CHECK_PCT) {
             misses.push(format!(
@@ -226,7 +397,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance])
         std::fs::read_to_string(&path).with_context(|| format!("reading {} (run prinvo library first)", path.display()))
     };
     let rows = parse_errors(&read("errors.csv")?)?;
-    let interpolation = parse_interpolation(&read("interpolation.csv")?)?;
+    let grid = parse_interpolation(&read("interpolation.csv")?)?;
     let pending_path = root.join("signoff/pending");
     let pending = pending_keys(
         &std::fs::read_to_string(&pending_path).with_context(|| format!("reading {}", pending_path.display()))?,
@@ -245,7 +416,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance])
         })
         .collect();
     let _ = table;
-    let mut misses = evaluate(&rows, &interpolation, &states, &pending, corner);
+    let mut misses = evaluate(&rows, &grid, &states, &pending, corner);
     let every: Vec<String> = instances.iter().map(|i| i.full_name()).collect();
     misses.extend(charge_misses(&read("charges.csv")?, &every)?);
     for state in &states {
@@ -262,12 +433,13 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance])
 mod tests {
     use super::*;
 
-    fn row(cell: &str, share: f64) -> ErrorRow {
+    fn row(cell: &str, group: &str, table: &str, set: &str, share: f64) -> ErrorRow {
         ErrorRow {
             cell: cell.into(),
             pin: "A".into(),
-            table: "cell_fall".into(),
-            set: "unseen".into(),
+            group: group.into(),
+            table: table.into(),
+            set: set.into(),
             s_ps: 10.0,
             c_ff: 1.0,
             model_ps: 10.0,
@@ -276,8 +448,45 @@ mod tests {
         }
     }
 
+    // Pin A in one group: every table at one unseen point, by formula and by written table
+    fn arc(cell: &str, group: &str) -> Vec<ErrorRow> {
+        Kind::ALL
+            .iter()
+            .flat_map(|kind| ["unseen", "table"].map(|set| row(cell, group, kind.name(), set, 0.5)))
+            .collect()
+    }
+
+    fn grid_row(cell: &str, group: &str, table: &str, share: f64) -> GridRow {
+        GridRow {
+            cell: cell.into(),
+            pin: "A".into(),
+            group: group.into(),
+            table: table.into(),
+            share,
+            s_ps: 20.0,
+            c_ff: 2.0,
+            model_ps: 10.0,
+            table_ps: 10.01,
+        }
+    }
+
+    // One passing grid row for every table with unseen points
+    fn grid_of(rows: &[ErrorRow]) -> Vec<GridRow> {
+        let keys: BTreeSet<TableKey> = rows.iter().filter(|r| r.set == "unseen").map(|r| r.key()).collect();
+        keys.iter().map(|(cell, _, group, table)| grid_row(cell, group, table, 0.5)).collect()
+    }
+
+    fn with_share(mut rows: Vec<ErrorRow>, table: &str, set: &str, share: f64) -> Vec<ErrorRow> {
+        rows.iter_mut().find(|r| r.table == table && r.set == set).expect("no such row").share = share;
+        rows
+    }
+
     fn state(cell: &str) -> CellState<'_> {
         CellState { cell, left_out: false, model_written: true, recorded_share: None }
+    }
+
+    fn gate(rows: &[ErrorRow]) -> Vec<String> {
+        evaluate(rows, &grid_of(rows), &[state("X")], &[], "tt")
     }
 
     #[test]
@@ -300,62 +509,241 @@ mod tests {
 
     #[test]
     fn share_just_past_bound_fails() {
-        eprintln!("check: share 1.0001 fails, 0.9999 and 1.0 pass");
-        let cells = [state("X")];
-        assert_eq!(evaluate(&[row("X", 1.0001)], &[], &cells, &[], "tt").len(), 1);
-        assert!(evaluate(&[row("X", 0.9999)], &[], &cells, &[], "tt").is_empty());
-        assert!(evaluate(&[row("X", 1.0)], &[], &cells, &[], "tt").is_empty());
+        eprintln!("check: an unseen share of 1.0001 fails, 0.9999 and 1.0 pass");
+        assert!(gate(&arc("X", "default")).is_empty());
+        assert_eq!(gate(&with_share(arc("X", "default"), "cell_fall", "unseen", 1.0001)).len(), 1);
+        assert!(gate(&with_share(arc("X", "default"), "cell_fall", "unseen", 0.9999)).is_empty());
+        assert!(gate(&with_share(arc("X", "default"), "cell_fall", "unseen", 1.0)).is_empty());
+    }
+
+    #[test]
+    fn written_table_judged_at_unseen_points() {
+        eprintln!("check: the written table at an unseen point fails at 1.0001 of the bound and passes at 0.9999");
+        let misses = gate(&with_share(arc("X", "default"), "cell_rise", "table", 1.0001));
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].contains("X A default cell_rise table: 1 points miss, the worst 1.000 of the bound"), "{}", misses[0]);
+        assert!(misses[0].contains("table 10.000 ps, ngspice 10.000 ps"), "{}", misses[0]);
+        assert!(gate(&with_share(arc("X", "default"), "cell_rise", "table", 0.9999)).is_empty());
+
+        eprintln!("check: an unseen point without the written table there, or a table point moved, fails");
+        let mut rows = arc("X", "default");
+        rows.retain(|r| !(r.table == "cell_fall" && r.set == "table"));
+        let misses = gate(&rows);
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].contains("unseen point at 10 ps and 1 fF has no table point"), "{}", misses[0]);
+        let mut rows = arc("X", "default");
+        rows.iter_mut().find(|r| r.table == "cell_fall" && r.set == "table").unwrap().c_ff = 1.5;
+        assert_eq!(gate(&rows).len(), 1);
+
+        eprintln!("check: a group without one of its four tables fails");
+        let mut rows = arc("X", "default");
+        rows.retain(|r| r.table != "fall_transition");
+        assert!(gate(&rows).iter().any(|m| m.contains("fall_transition: no judged points")));
+    }
+
+    #[test]
+    fn review_points_judged() {
+        let reviewed = |formula: f64, table: f64| {
+            let mut rows = arc("X", "default");
+            for (set, share) in [("review", formula), ("review_table", table)] {
+                rows.push(ErrorRow { s_ps: 100.0, c_ff: 3.0, ..row("X", "default", "cell_fall", set, share) });
+            }
+            rows
+        };
+
+        eprintln!("check: a review point past the bound fails, by formula or by written table");
+        let misses = gate(&reviewed(1.2, 0.9));
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].contains("cell_fall review: 1 points miss, the worst 1.200 of the bound at 100 ps and 3 fF (model"), "{}", misses[0]);
+        assert_eq!(gate(&reviewed(0.9, 1.2)).len(), 1);
+        assert!(gate(&reviewed(0.9, 0.9)).is_empty());
+
+        eprintln!("check: a review point without the written table there fails");
+        let mut rows = reviewed(0.9, 0.9);
+        rows.pop();
+        assert_eq!(gate(&rows).len(), 1);
+    }
+
+    #[test]
+    fn missed_points_named_once_by_the_worst() {
+        eprintln!("check: two missed points of one table and set give one line with the worse, in either order");
+        for shares in [[1.2, 1.7], [1.7, 1.2]] {
+            let mut rows = arc("X", "default");
+            for (index, share) in shares.iter().enumerate() {
+                rows.push(ErrorRow { s_ps: 20.0 + index as f64, ..row("X", "default", "cell_fall", "unseen", *share) });
+                rows.push(ErrorRow { s_ps: 20.0 + index as f64, ..row("X", "default", "cell_fall", "table", 0.5) });
+            }
+            let misses = gate(&rows);
+            assert_eq!(misses.len(), 1, "{misses:?}");
+            assert!(misses[0].contains("cell_fall unseen: 2 points miss, the worst 1.700 of the bound"), "{}", misses[0]);
+        }
+    }
+
+    #[test]
+    fn groups_judged_apart() {
+        eprintln!("check: two groups of pin A keep their own worst and their own misses");
+        let when = "B&!C";
+        let rows = [arc("X", "default"), with_share(arc("X", when), "cell_fall", "unseen", 1.5)].concat();
+        let worst = worst_per_table(&rows);
+        assert_eq!(worst.len(), 8);
+        let key = |group: &str| ("X".to_string(), "A".to_string(), group.to_string(), "cell_fall".to_string());
+        assert_eq!(worst[&key("default")].share, 0.5);
+        assert_eq!(worst[&key(when)].share, 1.5);
+        let misses = gate(&rows);
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].starts_with("X A B&!C cell_fall unseen: 1 points miss, the worst 1.500"), "{}", misses[0]);
     }
 
     #[test]
     fn worst_found_in_both_orders() {
-        eprintln!("check: the worst unseen point is found whichever comes first");
-        let cells = [state("X")];
-        let forward = evaluate(&[row("X", 0.5), row("X", 1.5)], &[], &cells, &[], "tt");
-        let backward = evaluate(&[row("X", 1.5), row("X", 0.5)], &[], &cells, &[], "tt");
-        assert_eq!(forward.len(), 1);
-        assert_eq!(forward, backward);
-        assert!(forward[0].contains("1.500"), "{}", forward[0]);
+        eprintln!("check: the worst judged point is found whichever comes first, and training or selection rows do not count");
+        let lower = row("X", "default", "cell_fall", "unseen", 0.5);
+        let higher = row("X", "default", "cell_fall", "table", 0.7);
+        let ignored = [row("X", "default", "cell_fall", "training", 5.0), row("X", "default", "cell_fall", "selection", 4.0)];
+        for rows in [
+            [ignored.to_vec(), vec![lower.clone(), higher.clone()]].concat(),
+            [vec![higher.clone(), lower.clone()], ignored.to_vec()].concat(),
+        ] {
+            let worst = worst_per_table(&rows);
+            assert_eq!(worst.len(), 1);
+            let found = worst.values().next().unwrap();
+            assert_eq!((found.share, found.set.as_str()), (0.7, "table"));
+        }
     }
 
     #[test]
     fn left_out_needs_pending_row() {
         eprintln!("check: a left-out cell needs its pending row");
+        let rows = with_share(arc("X", "default"), "cell_fall", "unseen", 3.0);
         let cells = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(3.0) }];
-        assert_eq!(evaluate(&[row("X", 3.0)], &[], &cells, &[], "tt").len(), 1);
+        assert_eq!(evaluate(&rows, &[], &cells, &[], "tt").len(), 1);
         let pending = vec![left_out_key("X", "tt")];
-        assert!(evaluate(&[row("X", 3.0)], &[], &cells, &pending, "tt").is_empty());
+        assert!(evaluate(&rows, &[], &cells, &pending, "tt").is_empty());
     }
 
     #[test]
     fn left_out_record_must_match_the_run() {
         eprintln!("check: a left-out flavour's recorded worst share must match the run, and it must still miss");
         let pending = vec![left_out_key("X", "tt")];
-        let stale = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(2.0) }];
-        assert_eq!(evaluate(&[row("X", 3.0)], &[], &stale, &pending, "tt").len(), 1);
-        let near = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(3.009) }];
-        assert!(evaluate(&[row("X", 3.0)], &[], &near, &pending, "tt").is_empty());
-        let passing = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(0.9) }];
-        assert_eq!(evaluate(&[row("X", 0.9)], &[], &passing, &pending, "tt").len(), 1);
+        let left_out = |recorded: f64| [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(recorded) }];
+        let rows = with_share(arc("X", "default"), "cell_fall", "unseen", 3.0);
+        assert_eq!(evaluate(&rows, &[], &left_out(2.0), &pending, "tt").len(), 1);
+        assert!(evaluate(&rows, &[], &left_out(3.009), &pending, "tt").is_empty());
+        let passing = with_share(arc("X", "default"), "cell_fall", "unseen", 0.9);
+        assert_eq!(evaluate(&passing, &[], &left_out(0.9), &pending, "tt").len(), 1);
+
+        eprintln!("check: the record is compared with the worst over every judged set");
+        let worse_table = with_share(rows.clone(), "cell_rise", "table", 3.5);
+        assert_eq!(evaluate(&worse_table, &[], &left_out(3.0), &pending, "tt").len(), 1);
+        assert!(evaluate(&worse_table, &[], &left_out(3.5), &pending, "tt").is_empty());
     }
 
     #[test]
-    fn missing_rows_and_interpolation_fail() {
-        eprintln!("check: a cell with no rows, and interpolation past 1 %, fail");
+    fn missing_rows_and_grid_rule_fail() {
         let cells = [state("X")];
+        let rows = arc("X", "default");
+
+        eprintln!("check: a cell with no rows fails");
         assert_eq!(evaluate(&[], &[], &cells, &[], "tt").len(), 1);
-        let interpolation = vec![("X A cell_fall".to_string(), 1.01)];
-        assert_eq!(evaluate(&[row("X", 0.1)], &interpolation, &cells, &[], "tt").len(), 1);
+
+        eprintln!("check: a grid share of 1.01 fails and names the point, 1.0 passes");
+        let mut grid = grid_of(&rows);
+        grid[1].share = 1.01;
+        let misses = evaluate(&rows, &grid, &cells, &[], "tt");
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].contains("1.010 of the grid rule from the model at 20 ps and 2 fF"), "{}", misses[0]);
+        assert!(misses[0].contains("(model 10.000 ps, table 10.010 ps)"), "{}", misses[0]);
+        grid[1].share = 1.0;
+        assert!(evaluate(&rows, &grid, &cells, &[], "tt").is_empty());
+
+        eprintln!("check: a written table with no grid row, or with two, fails");
+        let short = &grid[1..];
+        assert_eq!(evaluate(&rows, short, &cells, &[], "tt").len(), 1);
+        let doubled = [grid.clone(), grid[..1].to_vec()].concat();
+        assert_eq!(evaluate(&rows, &doubled, &cells, &[], "tt").len(), 1);
+    }
+
+    #[test]
+    fn errors_file_parsed() {
+        eprintln!("check: a row of errors.csv with a when group is read field by field");
+        let text = format!("{ERRORS_HEADER}\nX,R,tt,A1,A2&!B1&!B2,cell_fall,review_table,5,0.72,7.5,7.4,0.05\n");
+        let rows = parse_errors(&text).unwrap();
+        assert_eq!(
+            rows,
+            vec![ErrorRow {
+                cell: "X".into(),
+                pin: "A1".into(),
+                group: "A2&!B1&!B2".into(),
+                table: "cell_fall".into(),
+                set: "review_table".into(),
+                s_ps: 5.0,
+                c_ff: 0.72,
+                model_ps: 7.5,
+                ngspice_ps: 7.4,
+                share: 0.05,
+            }]
+        );
     }
 
     #[test]
     fn garbled_errors_file_fails() {
-        eprintln!("check: garbled errors.csv is an error");
-        assert!(parse_errors("").is_err());
-        assert!(parse_errors("wrong,header\n").is_err());
-        let bad = format!("{ERRORS_HEADER}\nX,R,tt,A,cell_fall,unseen,5,0.72,1.0,abc,0.1\n");
-        assert!(parse_errors(&bad).is_err());
-        let short = format!("{ERRORS_HEADER}\nX,R,tt,A\n");
-        assert!(parse_errors(&short).is_err());
+        let fails = |body: &str, expected: &str| {
+            let message = parse_errors(&format!("{ERRORS_HEADER}\n{body}\n")).unwrap_err().to_string();
+            eprintln!("check: {message}");
+            assert!(message.contains(expected), "'{message}' lacks '{expected}'");
+        };
+        eprintln!("check: an empty file or a wrong header fails");
+        assert!(parse_errors("").unwrap_err().to_string().contains("errors.csv is empty"));
+        let old = "cell,flavour,corner,pin,table,set,s_ps,c_ff,model_ps,ngspice_ps,share\n";
+        assert!(parse_errors(old).unwrap_err().to_string().contains("line 1: header"));
+
+        eprintln!("check: a wrong field count, a non-number, an unknown set or table and an empty group fail with the line");
+        fails("X,R,tt,A,default,cell_fall,unseen,5,0.72,1.0,0.1", "line 2: 11 fields, expected 12");
+        fails("X,R,tt,A,default,cell_fall,unseen,5,0.72,1.0,abc,0.1", "line 2: ngspice_ps 'abc' is not a number");
+        fails("X,R,tt,A,default,cell_fall,unseen,5,0.72,1.0,NaN,0.1", "line 2: ngspice_ps is not finite");
+        fails("X,R,tt,A,default,cell_fall,hidden,5,0.72,1.0,1.0,0.1", "line 2: unknown set 'hidden'");
+        fails("X,R,tt,A,default,cell_slew,unseen,5,0.72,1.0,1.0,0.1", "line 2: unknown table 'cell_slew'");
+        fails("X,R,tt,A,,cell_fall,unseen,5,0.72,1.0,1.0,0.1", "line 2: empty group");
+        let third = format!("{ERRORS_HEADER}\nX,R,tt,A,default,cell_fall,unseen,5,0.72,1.0,1.0,0.1\n\n");
+        assert!(parse_errors(&third).unwrap_err().to_string().contains("line 3"));
+    }
+
+    #[test]
+    fn interpolation_file_parsed() {
+        eprintln!("check: a row of interpolation.csv is read field by field");
+        let text = format!("{INTERPOLATION_HEADER}\nX,R,tt,B,!A,cell_rise,0.42,56.6,2.04,12.5,12.52\n");
+        let rows = parse_interpolation(&text).unwrap();
+        assert_eq!(rows.len(), 1);
+        assert_eq!(rows[0].key(), ("X".into(), "B".into(), "!A".into(), "cell_rise".into()));
+        assert_eq!((rows[0].share, rows[0].s_ps, rows[0].c_ff, rows[0].model_ps, rows[0].table_ps), (0.42, 56.6, 2.04, 12.5, 12.52));
+
+        eprintln!("check: an empty interpolation.csv, the old header, a garbled line or a NaN fails");
+        assert!(parse_interpolation("").is_err());
+        let old = "cell,flavour,corner,pin,table,worst_interpolation_pct,s_ps,c_ff\n";
+        assert!(parse_interpolation(old).is_err());
+        for body in ["X,R,tt,B,!A,cell_rise,0.42,56.6,2.04,12.5", "X,R,tt,B,!A,cell_rise,NaN,56.6,2.04,12.5,12.52"] {
+            let message = parse_interpolation(&format!("{INTERPOLATION_HEADER}\n{body}\n")).unwrap_err().to_string();
+            eprintln!("check: {message}");
+            assert!(message.contains("interpolation.csv line 2"), "{message}");
+        }
+    }
+
+    #[test]
+    fn missing_files_fail() {
+        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        let table = CellTable::parse(&text).unwrap();
+        let instances = table.select("INVx1_ASAP7_75t_R").unwrap();
+        let root = tempfile::tempdir().unwrap();
+        let build = root.path().join("build");
+
+        eprintln!("check: the gate fails without errors.csv");
+        let message = format!("{:#}", run(root.path(), &build, &table, &instances).unwrap_err());
+        assert!(message.contains("errors.csv"), "{message}");
+
+        eprintln!("check: the gate fails without interpolation.csv");
+        std::fs::create_dir_all(build.join("lib")).unwrap();
+        std::fs::write(build.join("lib/errors.csv"), format!("{ERRORS_HEADER}\n")).unwrap();
+        let message = format!("{:#}", run(root.path(), &build, &table, &instances).unwrap_err());
+        assert!(message.contains("interpolation.csv"), "{message}");
     }
 }

@@ -1,8 +1,9 @@
 //! Device report
 
 use super::devices::{read_fit, read_study, FlavourFit, InverterStudy, PLAYBACK_POINTS};
-use super::inverters::{self, DirectInverter, FigureError, FINS_PER_SIZE, FIGURE_LIMIT_PCT};
+use super::inverters::{self, DirectInverter, FigureError, FINS_PER_SIZE, FIGURE_LIMIT_PCT, UNSEEN_SIZES};
 use super::report::provenance;
+use crate::cells::CellTable;
 use crate::device::inverter::Inverter;
 use crate::device::procedure::Procedure;
 use crate::kit::{Corner, Flavour, Polarity};
@@ -67,13 +68,42 @@ fn estimates(text: &mut String, fit: &FlavourFit, direct: &DirectInverter) -> Re
     Ok(())
 }
 
+/// Which inverter's T the cells of the model and direct libraries take.
+fn built_fins_sentence(fits: &[FlavourFit], table: &CellTable) -> Result<String> {
+    let device = &fits.first().context("no device fits")?.n;
+    let mut taken: Vec<(u32, u32)> = Vec::new();
+    for cell in &table.cells {
+        let built = cell.model.values().chain(cell.direct.values()).any(|flavours| !flavours.is_empty());
+        if !built {
+            continue;
+        }
+        for polarity in [Polarity::N, Polarity::P] {
+            let fins = cell.fins_of(polarity);
+            let nearest = device.nearest_drive(fins)?.fins;
+            if !taken.contains(&(fins, nearest)) {
+                taken.push((fins, nearest));
+            }
+        }
+    }
+    taken.sort_unstable();
+    let most = taken.iter().map(|t| t.0).max().context("cells.toml builds no cell")?;
+    if taken.iter().all(|t| t.1 == FINS_PER_SIZE) {
+        return Ok(format!(
+            "Every built cell has at most {most} fins per device and takes the T of INVx1, so no table of a built cell changes with the larger inverters."
+        ));
+    }
+    let list: Vec<String> = taken.iter().map(|(fins, nearest)| format!("{fins} fins take INVx{}", nearest / FINS_PER_SIZE)).collect();
+    Ok(format!("The built cells take the T of the nearest inverter: {}.", list.join(", ")))
+}
+
 pub fn run(root: &Path, build: &Path, corner: &Corner) -> Result<()> {
     let fits = Flavour::ALL
         .iter()
         .map(|flavour| read_fit(build, &corner.name, *flavour))
         .collect::<Result<Vec<_>>>()?;
     let study = read_study(build, &corner.name)?;
-    let text = render(root, corner, &fits, &study)?;
+    let table = CellTable::read(&root.join("cells.toml"))?;
+    let text = render(root, corner, &fits, &study, &table)?;
     let folder = root.join("reports");
     std::fs::create_dir_all(&folder)?;
     std::fs::write(folder.join("devices.md"), text)?;
@@ -81,7 +111,7 @@ pub fn run(root: &Path, build: &Path, corner: &Corner) -> Result<()> {
     Ok(())
 }
 
-fn render(root: &Path, corner: &Corner, fits: &[FlavourFit], study: &InverterStudy) -> Result<String> {
+fn render(root: &Path, corner: &Corner, fits: &[FlavourFit], study: &InverterStudy, table: &CellTable) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Device fits and inverter figures\n")?;
     writeln!(text, "{}", provenance(root, corner, ""))?;
@@ -172,24 +202,57 @@ fn render(root: &Path, corner: &Corner, fits: &[FlavourFit], study: &InverterStu
 
     // stack factors
     writeln!(text, "## Stack factors\n")?;
-    writeln!(text, "A stack factor is the delay slope against load of devices in series over that of one device, all of 3 fins, from transient benches with a 5 ps input at 0.72 and 46.08 fF. The square-law value integrates the same step discharge on the fitted law, where a stack of N equal devices with λ = 0 gives exactly N.\n")?;
-    writeln!(text, "| device | one device (ps/fF) | 2 in series | 2, square law | 3 in series | 3, square law |")?;
-    writeln!(text, "|---|---|---|---|---|---|")?;
+    writeln!(text, "A stack factor is the delay slope against load of devices in series over that of one device, all of 3 fins, from transient benches with a 5 ps input at 0.72 and 46.08 fF. The transition stack factor is the slope of the 10 to 90 % output transition over that of one device, from the same runs. The square-law value integrates the same step discharge on the fitted law, where a stack of N equal devices with λ = 0 gives exactly N.\n")?;
+    writeln!(text, "The transition and the delay of a stack do not grow alike with height, because the lower devices of a stack spend part of the edge in their linear region. A stacked arc therefore takes T times the ratio of the transition stack factor to the stack factor.\n")?;
+    writeln!(text, "| device | in series | delay slope (ps/fF) | stack factor | square law | transition slope (ps/fF) | transition stack factor | ratio |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
     for fit in fits {
         for polarity in [Polarity::N, Polarity::P] {
             let d = fit.device(polarity);
-            let find = |height: u32| d.stack.iter().find(|s| s.height == height).with_context(|| format!("{}: no stack of {height}", d.device));
-            let (one, two, three) = (find(1)?, find(2)?, find(3)?);
-            writeln!(
-                text,
-                "| {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} |",
-                d.device, one.slope_ps_per_ff, two.measured, two.square_law, three.measured, three.square_law
-            )?;
+            for height in [1, 2, 3] {
+                let stack = d.stack.iter().find(|s| s.height == height).with_context(|| format!("{}: no stack of {height}", d.device))?;
+                writeln!(
+                    text,
+                    "| {} | {height} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} |",
+                    d.device,
+                    stack.slope_ps_per_ff,
+                    stack.measured,
+                    stack.square_law,
+                    stack.transition_slope_ps_per_ff,
+                    stack.transition_measured,
+                    d.transition_stack_ratio(height)?
+                )?;
+            }
         }
     }
 
+    // transition factor per drive size
+    writeln!(text, "\n## Transition factors\n")?;
+    writeln!(text, "T is the slope of the 10 to 90 % output transition against load over R, where R is the saturated Req per fin divided by the fins of the inverter. Each kit inverter gives its own T from its transients with a 5 ps input at its smallest and largest load (0.72 and 46.08 fF for INVx1, 1.3 and 31 fF per unit of drive for the others). An arc takes the T of the inverter nearest to its fin count in ratio, and a tie takes the smaller inverter.\n")?;
+    let sizes: Vec<u32> = std::iter::once(1).chain(UNSEEN_SIZES).collect();
+    let heads: Vec<String> = sizes.iter().map(|size| format!("INVx{size} ({} fins)", FINS_PER_SIZE * size)).collect();
+    writeln!(text, "| device | {} | square law |", heads.join(" | "))?;
+    writeln!(text, "|---|{}---|", "---|".repeat(sizes.len()))?;
+    for fit in fits {
+        for polarity in [Polarity::N, Polarity::P] {
+            let d = fit.device(polarity);
+            let mut row = format!("| {} |", d.device);
+            for size in &sizes {
+                let fins = FINS_PER_SIZE * size;
+                let entry = d
+                    .drive_t_factors
+                    .iter()
+                    .find(|e| e.fins == fins)
+                    .with_context(|| format!("{}: no transition factor of INVx{size}", d.device))?;
+                write!(row, " {:.3} |", entry.factor)?;
+            }
+            writeln!(text, "{row} {:.3} |", d.t_square_law)?;
+        }
+    }
+    writeln!(text, "\n{}\n", built_fins_sentence(fits, table)?)?;
+
     // inverter figures at unseen sizes
-    writeln!(text, "\n## Inverter figures\n")?;
+    writeln!(text, "## Inverter figures\n")?;
     writeln!(text, "The law's V_M, V_IL and V_IH come from current balance of the fitted devices, with V_OL and V_OH read at the rails. ngspice's come from the DC transfer curve of the kit's inverter with its extracted parasitics and the output unloaded, read the same way. The delay is `0.69 · Req / fins · (CL + Cp)`, with Cp per fin fitted on INVx1 at 0.72 and 5.76 fF. `prinvo devices --check` holds every published flavour to {FIGURE_LIMIT_PCT} % on INVx2, INVx4 and INVx8 at 1.3, 9.1 and 31 fF per unit of drive, which the fit never saw.\n")?;
     writeln!(text, "| flavour | status | V_M, law (mV) | V_M, ngspice INVx1 (mV) | Cp fall / rise (fF per fin) | worst unseen figure |")?;
     writeln!(text, "|---|---|---|---|---|---|")?;

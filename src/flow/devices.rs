@@ -80,11 +80,20 @@ pub struct DeviceFit {
     /// Transition slope over R, from INVx1 transients, and the square-law 10 to 90 % value.
     pub t_factor: f64,
     pub t_square_law: f64,
+    /// Transition slope over R of every kit inverter, INVx1 included, by fins a side.
+    pub drive_t_factors: Vec<DriveFactor>,
     /// 50 % delay over R·C of the square-law step discharge (ln 2 for an RC).
     pub delay_square_law: f64,
     /// Delay slope of devices in series over that of one, measured and from the square law.
     #[serde(default)]
     pub stack: Vec<StackFactor>,
+}
+
+/// Transition factor of one kit inverter.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct DriveFactor {
+    pub fins: u32,
+    pub factor: f64,
 }
 
 impl DeviceFit {
@@ -98,6 +107,52 @@ impl DeviceFit {
             .find(|s| s.height == height)
             .map(|s| s.measured)
             .with_context(|| format!("{}: no stack factor for {height} devices in series", self.device))
+    }
+
+    /// Transition stack factor over stack factor of `height` devices in series (1 for a single device).
+    pub fn transition_stack_ratio(&self, height: u32) -> Result<f64> {
+        if height == 1 {
+            return Ok(1.0);
+        }
+        let stack = self
+            .stack
+            .iter()
+            .find(|s| s.height == height)
+            .with_context(|| format!("{}: no transition stack factor for {height} devices in series", self.device))?;
+        let ratio = stack.transition_measured / stack.measured;
+        ensure!(
+            ratio.is_finite() && ratio > 0.0,
+            "{}: transition stack ratio of {height} devices is {ratio}",
+            self.device
+        );
+        Ok(ratio)
+    }
+
+    /// Transition factor of the kit inverter nearest to `fins` in ratio; a tie takes the smaller inverter.
+    pub fn t_factor_for_fins(&self, fins: u32) -> Result<f64> {
+        self.nearest_drive(fins).map(|entry| entry.factor)
+    }
+
+    /// The kit inverter nearest to `fins` in ratio, as [`DeviceFit::t_factor_for_fins`] takes it.
+    pub fn nearest_drive(&self, fins: u32) -> Result<&DriveFactor> {
+        ensure!(fins > 0, "{}: no transition factor for 0 fins", self.device);
+
+        // Compare the ratios as integer products, so a tie such as 6 fins between 3 and 12 is exact.
+        let spread = |size: u32| (u64::from(size.max(fins)), u64::from(size.min(fins)));
+        let mut best: Option<&DriveFactor> = None;
+        for entry in &self.drive_t_factors {
+            ensure!(entry.fins > 0, "{}: transition factor listed for 0 fins", self.device);
+            let closer = best.map_or(true, |current| {
+                let (high, low) = spread(entry.fins);
+                let (best_high, best_low) = spread(current.fins);
+                let (this, other) = (high * best_low, best_high * low);
+                this < other || (this == other && entry.fins < current.fins)
+            });
+            if closer {
+                best = Some(entry);
+            }
+        }
+        best.with_context(|| format!("{}: no transition factor of any inverter size", self.device))
     }
 }
 
@@ -379,7 +434,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
         let figures = |polarity: Polarity, law: SquareLaw, fins: Vec<FinFit>, req_curve: f64| {
             let req_law = req_saturated_law(&law, conditions.vdd, 1.0);
             let device = flavour.device(polarity);
-            inverter_figures(device, law, fins, req_law, req_curve, polarity, &inverters_measured.training, conditions.vdd)
+            inverter_figures(device, law, fins, req_law, req_curve, polarity, inverters_measured, conditions.vdd)
         };
         let mut n = figures(Polarity::N, n_law, n_fins, n_curve)?;
         let mut p = figures(Polarity::P, p_law, p_fins, p_curve)?;
@@ -387,15 +442,17 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
 
         // stack benches of each polarity
         let t = &conditions.thresholds;
-        for (device, polarity, input, output, rising) in [
-            (&mut n, Polarity::N, t.input_rise, t.output_fall, true),
-            (&mut p, Polarity::P, t.input_fall, t.output_rise, false),
+        for (device, polarity, input, output, lower, upper, rising) in [
+            (&mut n, Polarity::N, t.input_rise, t.output_fall, t.slew_lower_fall, t.slew_upper_fall, true),
+            (&mut p, Polarity::P, t.input_fall, t.output_rise, t.slew_lower_rise, t.slew_upper_rise, false),
         ] {
             let bench = BenchConditions {
                 vdd: conditions.vdd,
                 temp: conditions.temp,
                 input_threshold: input / 100.0,
                 output_threshold: output / 100.0,
+                slew_lower_threshold: lower / 100.0,
+                slew_upper_threshold: upper / 100.0,
                 ramp_ps: conditions.ramp_ps(TRANSIENT_INPUT_PS, rising),
                 simulation: table.simulation,
             };
@@ -446,12 +503,13 @@ fn inverter_figures(
     req_law_ohm: f64,
     req_curve_ohm: f64,
     polarity: Polarity,
-    invx1: &DirectInverter,
+    measured: &FlavourInverters,
     vdd: f64,
 ) -> Result<DeviceFit> {
+    let invx1 = &measured.training;
+
     // n pulls the output down, p pulls it up
     let delay = |d: &DelayPoint| if polarity == Polarity::N { d.tphl_ps } else { d.tplh_ps };
-    let transition = |t: &(f64, f64)| if polarity == Polarity::N { t.0 } else { t.1 };
     ensure!(
         invx1.delays.len() == TRANSIENT_LOADS.len() && invx1.transitions.len() == TRANSIENT_LOADS.len(),
         "inverter transients incomplete"
@@ -465,25 +523,52 @@ fn inverter_figures(
     let last = invx1.delays.len() - 1;
     let span = invx1.delays[last].c_ff - invx1.delays[0].c_ff;
     let req_slope = (delay(&invx1.delays[last]) - delay(&invx1.delays[0])) / (0.69 * span) * fins_f;
-    let r_cell = req_law_ohm / 1e3 / fins_f;
-    let t_factor = (transition(&invx1.transitions[last]) - transition(&invx1.transitions[0])) / span / r_cell;
+    let req_law_kohm = req_law_ohm / 1e3;
+    let t_factor = transition_factor(device, polarity, invx1, req_law_kohm)?;
+    let drive_t_factors = std::iter::once(invx1)
+        .chain(&measured.unseen)
+        .map(|inverter| {
+            Ok(DriveFactor {
+                fins: inverters::FINS_PER_SIZE * inverter.size,
+                factor: transition_factor(device, polarity, inverter, req_law_kohm)?,
+            })
+        })
+        .collect::<Result<Vec<_>>>()?;
     let step = step_response(&law, vdd, 1.0, req_law_ohm, 200_000)?;
-    if !(t_factor > 0.0 && t_factor.is_finite()) {
-        bail!("{device}: transition factor {t_factor} is not positive");
-    }
     Ok(DeviceFit {
         device: device.into(),
         law,
         fins,
-        req_law_kohm: req_law_ohm / 1e3,
+        req_law_kohm,
         req_curve_kohm: req_curve_ohm / 1e3,
         req_transient_kohm: req_transient,
         req_slope_kohm: req_slope,
         t_factor,
         t_square_law: step.transition,
+        drive_t_factors,
         delay_square_law: step.delay,
         stack: Vec::new(),
     })
+}
+
+/// Transition slope against load of one kit inverter over its R, the saturated Req per fin over its fins.
+fn transition_factor(device: &str, polarity: Polarity, inverter: &DirectInverter, req_law_kohm: f64) -> Result<f64> {
+    let name = format!("{device} in INVx{}", inverter.size);
+    ensure!(
+        inverter.delays.len() >= 2 && inverter.transitions.len() == inverter.delays.len(),
+        "{name}: {} delays and {} transitions, expected two or more of each",
+        inverter.delays.len(),
+        inverter.transitions.len()
+    );
+    let transition = |t: &(f64, f64)| if polarity == Polarity::N { t.0 } else { t.1 };
+    let last = inverter.delays.len() - 1;
+    let span = inverter.delays[last].c_ff - inverter.delays[0].c_ff;
+    let r_cell = req_law_kohm / (inverters::FINS_PER_SIZE * inverter.size) as f64;
+    let factor = (transition(&inverter.transitions[last]) - transition(&inverter.transitions[0])) / span / r_cell;
+    if !(factor > 0.0 && factor.is_finite()) {
+        bail!("{name}: transition factor {factor} is not positive");
+    }
+    Ok(factor)
 }
 
 /// Key of the pending row that an unpublished flavour needs.
@@ -583,9 +668,27 @@ mod tests {
             req_slope_kohm: 1.0,
             t_factor: 1.0,
             t_square_law: 1.0,
+            drive_t_factors: vec![DriveFactor { fins: 3, factor: 1.0 }],
             delay_square_law: 1.0,
             stack: Vec::new(),
         }
+    }
+
+    fn stack_entry(height: u32, measured: f64, transition_measured: f64) -> StackFactor {
+        StackFactor {
+            height,
+            measured,
+            square_law: height as f64,
+            slope_ps_per_ff: 3.4 * measured,
+            transition_measured,
+            transition_slope_ps_per_ff: 7.0 * transition_measured,
+        }
+    }
+
+    fn sized(entries: &[(u32, f64)]) -> DeviceFit {
+        let mut fit = device("nmos_rvt", SquareLaw { k_per_fin: 2e-4, vth: 0.2, lambda: 0.3 }, 1e-5);
+        fit.drive_t_factors = entries.iter().map(|&(fins, factor)| DriveFactor { fins, factor }).collect();
+        fit
     }
 
     fn figures(error_pct: f64) -> FlavourFigures {
@@ -704,6 +807,81 @@ mod tests {
         fit.figures = figures(1.0);
         assert_eq!(check(&[fit.clone()], &listed, &row).unwrap().len(), 1, "it passes, so the entry must go");
         assert!(check(&[fit], &table(false), &row).is_err(), "the flag disagrees with cells.toml");
+    }
+
+    #[test]
+    fn transition_stack_ratio_by_height() {
+        eprintln!("devices: transition stack ratio is 1 for one device, T2/S2 and T3/S3 for stacks, and fails on a missing height");
+        let mut fit = device("nmos_rvt", SquareLaw { k_per_fin: 2e-4, vth: 0.2, lambda: 0.3 }, 1e-5);
+        fit.stack = vec![stack_entry(1, 1.0, 1.0), stack_entry(2, 1.76, 1.90), stack_entry(3, 2.54, 2.79)];
+        assert_eq!(fit.transition_stack_ratio(1).unwrap(), 1.0);
+        let two = fit.transition_stack_ratio(2).unwrap();
+        let three = fit.transition_stack_ratio(3).unwrap();
+        eprintln!("devices: ratio of 2 is {two:.6}, of 3 is {three:.6}");
+        assert!((two - 1.90 / 1.76).abs() < 1e-15, "{two}");
+        assert!((three - 2.79 / 2.54).abs() < 1e-15, "{three}");
+        let error = fit.transition_stack_ratio(4).unwrap_err();
+        eprintln!("devices: {error:#}");
+        assert!(format!("{error:#}").contains("nmos_rvt: no transition stack factor for 4 devices"));
+        fit.stack.clear();
+        assert!(fit.transition_stack_ratio(2).is_err());
+        assert_eq!(fit.transition_stack_ratio(1).unwrap(), 1.0);
+    }
+
+    #[test]
+    fn t_factor_of_nearest_inverter() {
+        eprintln!("devices: transition factor of the inverter nearest in ratio, in both list orders");
+        let sizes = [(3, 1.36), (6, 1.40), (12, 1.45), (24, 1.50)];
+        let mut reversed = sizes;
+        reversed.reverse();
+        for entries in [sizes, reversed] {
+            let fit = sized(&entries);
+
+            // 17 fins lies nearer 12 on a linear scale but nearer 24 in ratio (24/17 < 17/12)
+            for (fins, expected) in [(1, 1.36), (2, 1.36), (3, 1.36), (4, 1.36), (5, 1.40), (8, 1.40), (17, 1.50), (24, 1.50), (100, 1.50)] {
+                let factor = fit.t_factor_for_fins(fins).unwrap();
+                eprintln!("devices: {fins} fins take {factor}");
+                assert_eq!(factor, expected, "{fins} fins, list {entries:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn t_factor_tie_takes_smaller_inverter() {
+        eprintln!("devices: 6 fins between 3 and 12, and between 4 and 9, take the smaller inverter in either order");
+        for entries in [[(3, 1.36), (12, 1.45)], [(12, 1.45), (3, 1.36)]] {
+            assert_eq!(sized(&entries).t_factor_for_fins(6).unwrap(), 1.36, "{entries:?}");
+        }
+        for entries in [[(4, 1.38), (9, 1.42)], [(9, 1.42), (4, 1.38)]] {
+            assert_eq!(sized(&entries).t_factor_for_fins(6).unwrap(), 1.38, "{entries:?}");
+        }
+    }
+
+    #[test]
+    fn t_factor_without_inverters_fails() {
+        eprintln!("devices: an empty list of inverter sizes, or 0 fins, gives no transition factor");
+        let error = sized(&[]).t_factor_for_fins(3).unwrap_err();
+        eprintln!("devices: {error:#}");
+        assert!(format!("{error:#}").contains("no transition factor of any inverter size"));
+        assert!(sized(&[(3, 1.36)]).t_factor_for_fins(0).is_err());
+    }
+
+    #[test]
+    fn fixture_without_new_fields_fails() {
+        eprintln!("devices: the R fixture parses, and fails without a transition stack factor or the drive factors");
+        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/devices/R.toml")).unwrap();
+        let fit: FlavourFit = toml::from_str(&text).unwrap();
+        assert_eq!(fit.n.drive_t_factors[0], DriveFactor { fins: 3, factor: fit.n.t_factor });
+        assert_eq!(fit.p.drive_t_factors[0], DriveFactor { fins: 3, factor: fit.p.t_factor });
+        for field in ["transition_measured = ", "transition_slope_ps_per_ff = "] {
+            let line = text.lines().find(|line| line.starts_with(field)).unwrap();
+            let broken = text.replacen(&format!("{line}\n"), "", 1);
+            let error = toml::from_str::<FlavourFit>(&broken).unwrap_err();
+            eprintln!("devices: without '{line}': {}", error.message());
+            assert!(error.message().contains(field.trim_end_matches(" = ")), "{error}");
+        }
+        let broken = text.replace("drive_t_factors", "drive_factors_renamed");
+        assert!(toml::from_str::<FlavourFit>(&broken).is_err());
     }
 
     #[test]

@@ -116,9 +116,10 @@ pub fn histogram(points: &[(f64, f64)]) -> Result<Histogram> {
 pub fn error_pct(row: &ErrorRow) -> Result<f64> {
     ensure!(
         row.ngspice_ps.is_finite() && row.model_ps.is_finite(),
-        "{} {} {}: value at {} ps and {} fF is not a number (model {} ps, ngspice {} ps)",
+        "{} {} {} {}: value at {} ps and {} fF is not a number (model {} ps, ngspice {} ps)",
         row.cell,
         row.pin,
+        row.group,
         row.table,
         row.s_ps,
         row.c_ff,

@@ -2,8 +2,9 @@
 
 use super::conditions::Conditions;
 use super::devices::{read_fit, FlavourFit};
-use super::sweep::{charge_point, read_measurements, same, ArcMeasurements, Measured};
+use super::sweep::{charge_point, read_measurements, same, ArcMeasurements, CellMeasurements, Measured};
 use crate::arc::error::{share, slowest, Bound};
+use crate::arc::grid;
 use crate::arc::model::{fit, input_rises, threshold_shift, ArcModel, Fixed, Sample, Table as Form};
 use crate::arc::points::{self, Point};
 use crate::cells::{Arc, Cell, CellTable, Instance, Sense};
@@ -15,6 +16,7 @@ use crate::liberty::header::read_cell_index;
 use crate::liberty::table::Table;
 use crate::liberty::writer::{self, InputPin, OutputPin, TimingArc};
 use anyhow::{bail, ensure, Context, Result};
+use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -99,8 +101,9 @@ impl Kind {
     }
 }
 
-/// Output resistance of an arc edge from the device fit: saturated Req per fin over the fins of the
-/// switching devices, times the stack factor.
+/// Output resistance of an arc edge in one side state from the device fit: saturated Req per fin
+/// over the fins of the switching devices, times the stack factor of the stack height, times the
+/// share of that height that the state's network presents.
 pub fn resistance(fit: &FlavourFit, arc: &Arc, kind: Kind, cell: &Cell) -> Result<f64> {
     let polarity = kind.polarity();
     let fins = cell.fins_of(polarity);
@@ -109,7 +112,26 @@ pub fn resistance(fit: &FlavourFit, arc: &Arc, kind: Kind, cell: &Cell) -> Resul
         Polarity::P => arc.stack_p,
     };
     let device = fit.device(polarity);
-    Ok(device.req_law_kohm / fins as f64 * device.stack_factor(stack)?)
+    Ok(device.req_law_kohm / fins as f64 * device.stack_factor(stack)? * network_share(cell, arc, polarity, stack)?)
+}
+
+/// Resistance of the state's conducting network over the stack height, by first-order series and
+/// parallel sums of equal devices, for a cell whose table gives its network. A side state that
+/// turns a parallel device on beside a series one (AOI22xp5 rising with both devices of the other
+/// pair on) lowers it below 1; a cell without a network gives exactly 1.
+pub fn network_share(cell: &Cell, arc: &Arc, polarity: Polarity, height: u32) -> Result<f64> {
+    let Some(network) = &cell.network else { return Ok(1.0) };
+    let function = crate::arc::logic::parse(network)?;
+    let path = crate::arc::logic::path_resistance(&function, &arc.pin, &arc.side, polarity == Polarity::P)
+        .with_context(|| format!("{} from {} when {}", cell.name, arc.pin, when_of(cell, &arc.side)))?;
+    ensure!(
+        path <= height as f64 + 1e-9,
+        "{} from {}: the function's {} network holds {path} devices in series where cells.toml gives a stack of {height}",
+        cell.name,
+        arc.pin,
+        polarity.name()
+    );
+    Ok(path / height as f64)
 }
 
 /// Where the switching threshold of an arc's first stage comes from.
@@ -136,7 +158,7 @@ impl VmSource {
     }
 }
 
-/// One fitted table of one arc, with its error at every point that it was checked on.
+/// One fitted table of one timing group, as written into the model library.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct FittedTable {
     pub kind: Kind,
@@ -152,18 +174,21 @@ pub struct Candidate {
     pub source: VmSource,
     pub model: Option<ArcModel>,
     pub worst_unseen_share: f64,
-    /// Worst share on the selection points; only cells that choose forms have them.
+    /// Worst share on the selection points, infinite where the fit failed; None without selection points.
     pub worst_selection_share: Option<f64>,
     pub failure: Option<String>,
 }
 
-/// The form and V_M source that a flavour's tables of one kind take for one input edge.
+/// The form and V_M source that a flavour's tables of one kind take for one input edge, with the
+/// standing that chose it on the pooled selection points.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Choice {
     pub delay: bool,
     pub input_rising: bool,
     pub form: Form,
     pub source: VmSource,
+    pub tables_pooled: usize,
+    pub tables_within: usize,
     pub worst_selection_share: f64,
 }
 
@@ -185,6 +210,16 @@ impl Choices {
                 )
             })
     }
+
+    /// Whether both hold the same form and V_M source for every table kind and input edge.
+    pub fn same_forms(&self, other: &Choices) -> bool {
+        self.choice.len() == other.choice.len()
+            && self.choice.iter().all(|mine| {
+                other
+                    .find(mine.delay, mine.input_rising)
+                    .map_or(false, |theirs| theirs.form == mine.form && theirs.source == mine.source)
+            })
+    }
 }
 
 pub fn choices_path(build: &Path, corner: &str, flavour: Flavour) -> PathBuf {
@@ -193,30 +228,148 @@ pub fn choices_path(build: &Path, corner: &str, flavour: Flavour) -> PathBuf {
 
 pub fn read_choices(build: &Path, corner: &str, flavour: Flavour) -> Result<Choices> {
     let path = choices_path(build, corner, flavour);
-    let text = std::fs::read_to_string(&path)
-        .with_context(|| format!("reading {} (run prinvo library on the cell that chooses forms first)", path.display()))?;
+    let text = std::fs::read_to_string(&path).with_context(|| {
+        format!("reading {} (a build of the whole cell set stores the flavour's choice first)", path.display())
+    })?;
     toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
 }
 
-/// The rule, fixed before the comparison: the candidate with the smallest worst share on the
-/// selection points. Failed candidates never win, and ties keep the earlier candidate.
-pub fn choose(candidates: &[&Candidate]) -> Result<usize> {
-    let mut best: Option<(usize, f64)> = None;
-    for (index, candidate) in candidates.iter().enumerate() {
-        let Some(share) = candidate.worst_selection_share else { continue };
-        if candidate.model.is_none() || !share.is_finite() {
-            continue;
-        }
-        if best.map_or(true, |(_, b)| share < b) {
-            best = Some((index, share));
-        }
-    }
-    best.map(|(index, _)| index).context("no candidate form fitted with a finite share on the selection points")
+/// How one candidate stands over the pooled tables that take part in the ranking.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Standing {
+    /// Tables whose worst selection share is at most 1 under this candidate.
+    pub within: usize,
+    /// The worst share among those tables, 0 where there are none.
+    pub worst_within: f64,
 }
 
-/// Index of the side state whose delay to `output_rises` is the largest at one point. An arc
-/// without a `when` must carry the slowest state, and its transition is taken from the same state.
-pub fn slowest_state(states: &[&ArcMeasurements], s_ps: f64, c_ff: f64, output_rises: bool) -> Result<usize> {
+/// The pooled ranking: the index of the chosen candidate, every candidate's standing, and the
+/// tables that miss under every candidate.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Ranking {
+    pub chosen: usize,
+    pub standings: Vec<Standing>,
+    pub excluded: Vec<usize>,
+}
+
+/// Rank candidates over pooled tables, `shares[table][candidate]` being a table's worst selection
+/// share under a candidate (infinite where it did not fit). Candidates are ranked by the number of
+/// tables within the bound, then by the worst share among those tables; equal standings keep the
+/// earlier candidate. A table that misses under every candidate takes no part, because its share
+/// would let every passing table rise to its level without changing the choice.
+pub fn rank_pooled(shares: &[Vec<f64>]) -> Result<Ranking> {
+    let candidates = shares.first().map_or(0, Vec::len);
+    ensure!(candidates > 0, "no pooled table or no candidate to rank");
+    for (index, row) in shares.iter().enumerate() {
+        ensure!(row.len() == candidates, "pooled table {index} has {} shares for {candidates} candidates", row.len());
+        if let Some(position) = row.iter().position(|share| share.is_nan() || *share < 0.0) {
+            bail!("pooled table {index}: the share of candidate {position} is {}", row[position]);
+        }
+    }
+
+    // set aside the tables that no candidate passes
+    let excluded: Vec<usize> = (0..shares.len()).filter(|&t| shares[t].iter().all(|share| *share > 1.0)).collect();
+    ensure!(excluded.len() < shares.len(), "every one of the {} pooled tables misses under every candidate", shares.len());
+
+    // count and worst of each candidate
+    let standings: Vec<Standing> = (0..candidates)
+        .map(|candidate| {
+            let passing: Vec<f64> = (0..shares.len())
+                .filter(|table| !excluded.contains(table))
+                .map(|table| shares[table][candidate])
+                .filter(|share| *share <= 1.0)
+                .collect();
+            Standing { within: passing.len(), worst_within: passing.iter().copied().fold(0.0, f64::max) }
+        })
+        .collect();
+
+    // rank
+    let mut chosen = 0;
+    for (index, standing) in standings.iter().enumerate().skip(1) {
+        let best = standings[chosen];
+        if standing.within > best.within || (standing.within == best.within && standing.worst_within < best.worst_within) {
+            chosen = index;
+        }
+    }
+    Ok(Ranking { chosen, standings, excluded })
+}
+
+/// The side state that a default group holds for one output edge: the state whose delay is the
+/// largest at the most training points. `delays[state][point]`; equal delays at a point count for
+/// the earlier state, and equal counts keep the earlier state.
+pub fn default_state(delays: &[Vec<f64>]) -> Result<usize> {
+    ensure!(!delays.is_empty(), "no side state to take the default group from");
+    let points = delays[0].len();
+    ensure!(points > 0, "no training point to choose the default group's state on");
+    ensure!(delays.iter().all(|d| d.len() == points), "side states hold different numbers of training points");
+    let mut counts = vec![0usize; delays.len()];
+    for point in 0..points {
+        let column: Vec<f64> = delays.iter().map(|d| d[point]).collect();
+        counts[slowest(&column)?] += 1;
+    }
+    let mut chosen = 0;
+    for (state, count) in counts.iter().enumerate() {
+        if *count > counts[chosen] {
+            chosen = state;
+        }
+    }
+    Ok(chosen)
+}
+
+/// One enabling side state of one arc, with its measurement and its Liberty `when` (none for a pin
+/// that has only this state).
+#[derive(Clone, Debug)]
+pub struct StateRef {
+    pub arc_index: usize,
+    pub measurement: usize,
+    pub when: Option<String>,
+}
+
+/// `when` of a side state, its pins in the cell's input order.
+pub fn when_of(cell: &Cell, side: &BTreeMap<String, bool>) -> String {
+    cell.inputs
+        .iter()
+        .filter_map(|pin| side.get(pin).map(|high| if *high { pin.clone() } else { format!("!{pin}") }))
+        .collect::<Vec<_>>()
+        .join(" * ")
+}
+
+/// Every enabling side state that the cell's function gives, matched to its measurement. A state
+/// without a measurement, or a measurement of no such state, fails.
+pub fn measured_states(cell: &Cell, measurements: &[ArcMeasurements]) -> Result<Vec<StateRef>> {
+    let expected = cell.arc_states()?;
+    ensure!(
+        measurements.len() == expected.len(),
+        "{}: the measurements hold {} arcs and side states, the function gives {}",
+        cell.name,
+        measurements.len(),
+        expected.len()
+    );
+    let mut states = Vec::new();
+    for (arc_index, arc) in &expected {
+        let measurement = measurements
+            .iter()
+            .position(|m| m.pin == arc.pin && m.side == arc.side)
+            .with_context(|| format!("{}: no measurement of pin {} when {}", cell.name, arc.pin, when_of(cell, &arc.side)))?;
+        let alone = expected.iter().filter(|(index, _)| index == arc_index).count() == 1;
+        states.push(StateRef {
+            arc_index: *arc_index,
+            measurement,
+            when: if alone { None } else { Some(when_of(cell, &arc.side)) },
+        });
+    }
+    Ok(states)
+}
+
+fn own_samples(state: &ArcMeasurements, kind: Kind, chosen: &[Point]) -> Result<Vec<Sample>> {
+    chosen
+        .iter()
+        .map(|p| Ok(Sample { s_ps: p.s_ps, c_ff: p.c_ff, value_ps: kind.value(state.at(p.s_ps, p.c_ff)?) }))
+        .collect()
+}
+
+/// The slowest side state's delay at one point.
+pub fn slowest_delay(states: &[&ArcMeasurements], output_rises: bool, s_ps: f64, c_ff: f64) -> Result<f64> {
     let delays = states
         .iter()
         .map(|state| {
@@ -224,27 +377,7 @@ pub fn slowest_state(states: &[&ArcMeasurements], s_ps: f64, c_ff: f64, output_r
             Ok(if output_rises { m.cell_rise } else { m.cell_fall })
         })
         .collect::<Result<Vec<f64>>>()?;
-    slowest(&delays)
-}
-
-/// The value of one table at one point: the slowest side state's.
-pub fn slowest_value(states: &[&ArcMeasurements], kind: Kind, s_ps: f64, c_ff: f64) -> Result<f64> {
-    let index = slowest_state(states, s_ps, c_ff, kind.output_rises())?;
-    Ok(kind.value(states[index].at(s_ps, c_ff)?))
-}
-
-fn samples(states: &[&ArcMeasurements], kind: Kind, chosen: &[Point]) -> Result<Vec<Sample>> {
-    chosen
-        .iter()
-        .map(|p| Ok(Sample { s_ps: p.s_ps, c_ff: p.c_ff, value_ps: slowest_value(states, kind, p.s_ps, p.c_ff)? }))
-        .collect()
-}
-
-/// Side states of one cell-table arc, as measured.
-pub fn states_of<'a>(measurements: &'a [ArcMeasurements], arc: &Arc) -> Result<Vec<&'a ArcMeasurements>> {
-    let states: Vec<&ArcMeasurements> = measurements.iter().filter(|m| m.pin == arc.pin).collect();
-    ensure!(!states.is_empty(), "no measurement of an arc from {}", arc.pin);
-    Ok(states)
+    Ok(delays[slowest(&delays)?])
 }
 
 fn worst_share(model: &ArcModel, data: &[Sample], bound: &Bound) -> Result<f64> {
@@ -258,18 +391,17 @@ fn worst_share(model: &ArcModel, data: &[Sample], bound: &Bound) -> Result<f64> 
     Ok(worst)
 }
 
-/// Rows of errors.csv, the fitted tables and every candidate of one cell.
-pub struct CellFit {
-    pub tables: Vec<(usize, FittedTable)>,
-    pub candidates: Vec<(usize, Kind, Candidate)>,
-    pub rows: Vec<String>,
-    /// The choices this cell made, when it is the cell that chooses forms.
-    pub choices: Option<Choices>,
-}
+pub const FORMS_HEADER: &str =
+    "cell,flavour,corner,pin,state,table,form,vm_source,worst_selection_share,worst_unseen_share,written,note";
 
-pub const FORMS_HEADER: &str = "cell,flavour,corner,pin,table,form,vm_source,worst_selection_share,worst_unseen_share,written,note";
+pub const ERRORS_HEADER: &str = "cell,flavour,corner,pin,group,table,set,s_ps,c_ff,model_ps,ngspice_ps,share";
 
-pub const ERRORS_HEADER: &str = "cell,flavour,corner,pin,table,set,s_ps,c_ff,model_ps,ngspice_ps,share";
+pub const INTERPOLATION_HEADER: &str = "cell,flavour,corner,pin,group,table,worst_grid_share,s_ps,c_ff,model_ps,table_ps";
+
+pub const CHOICES_HEADER: &str =
+    "flavour,corner,table,input_edge,form,vm_source,tables_pooled,tables_within,worst_within,chosen";
+
+pub const POOL_MISSES_HEADER: &str = "flavour,corner,cell,pin,state,table,input_edge,best_form,best_vm_source,best_selection_share";
 
 /// V_M of an arc's first stage from the fitted laws, by current balance of its two networks.
 ///
@@ -290,6 +422,18 @@ pub fn law_vm(fit: &FlavourFit, arc: &Arc, cell: &Cell) -> Result<f64> {
     Ok(total / (arc.stack_n * arc.stack_p) as f64)
 }
 
+/// Transition factor of an arc edge: the factor of the inverter nearest in fins, times the
+/// transition stack factor over the stack factor of the switching stack.
+pub fn transition_factor(fit: &FlavourFit, arc: &Arc, kind: Kind, cell: &Cell) -> Result<f64> {
+    let polarity = kind.polarity();
+    let height = match polarity {
+        Polarity::N => arc.stack_n,
+        Polarity::P => arc.stack_p,
+    };
+    let device = fit.device(polarity);
+    Ok(device.t_factor_for_fins(cell.fins_of(polarity))? * device.transition_stack_ratio(height)?)
+}
+
 /// What the arc fit needs beyond the measurements: the device fit, the bound and the supply.
 pub struct FitContext<'a> {
     pub device: &'a FlavourFit,
@@ -297,51 +441,91 @@ pub struct FitContext<'a> {
     pub vdd: f64,
     /// Full input ramp per ps of table transition.
     pub ramp_per_transition: f64,
-    pub corner: &'a str,
 }
 
-#[allow(clippy::too_many_arguments)]
-pub fn fit_cell(
-    instance: &Instance,
-    measurements: &[ArcMeasurements],
-    context: &FitContext,
-    index: &(Vec<f64>, Vec<f64>),
-    table: &CellTable,
-    given: Option<&Choices>,
-) -> Result<CellFit> {
-    let corner = context.corner;
-    let bound = context.bound;
+/// The points of one cell: training, unseen, selection (cells of the pool only) and review cases.
+#[derive(Clone, Debug)]
+pub struct PointSets {
+    pub training: Vec<Point>,
+    pub unseen: Vec<Point>,
+    pub selection: Vec<Point>,
+    pub review: Vec<Point>,
+}
+
+pub fn point_sets(instance: &Instance, index: &(Vec<f64>, Vec<f64>), table: &CellTable) -> Result<PointSets> {
     let training = points::training(&index.0, &index.1);
     let unseen = points::unseen(&index.0, &index.1, table.unseen.seed, table.unseen.centres, table.unseen.random_points)?;
-    for point in &unseen {
-        ensure!(
-            !training.iter().any(|t| same(t.s_ps, point.s_ps) && same(t.c_ff, point.c_ff)),
-            "unseen point {point:?} is a training point"
-        );
-    }
-    let chooses = instance.cell.chooses_forms;
-    let selection = if chooses {
-        points::selection(&index.0, &index.1, table.selection.seed, table.selection.points, &unseen)
+    let selection = if instance.cell.in_pool(instance.flavour) {
+        points::selection(&index.0, &index.1, table.selection.seed, instance.cell.selection_count(&table.selection), &unseen)
     } else {
         Vec::new()
     };
+    for point in unseen.iter().chain(&selection) {
+        ensure!(
+            !training.iter().any(|t| same(t.s_ps, point.s_ps) && same(t.c_ff, point.c_ff)),
+            "{}: point {point:?} is a training point",
+            instance.full_name()
+        );
+    }
+    for point in &selection {
+        ensure!(
+            !unseen.iter().any(|u| same(u.s_ps, point.s_ps) && same(u.c_ff, point.c_ff)),
+            "{}: selection point {point:?} is an unseen point",
+            instance.full_name()
+        );
+    }
+    let review = instance
+        .cell
+        .review_cases(instance.flavour)
+        .iter()
+        .map(|case| Point { s_ps: case.s_ps, c_ff: case.c_ff })
+        .collect();
+    Ok(PointSets { training, unseen, selection, review })
+}
+
+/// Every candidate of one table of one side state.
+pub struct TableFit {
+    pub state: usize,
+    pub kind: Kind,
+    pub input_rising: bool,
+    pub candidates: Vec<Candidate>,
+}
+
+/// Every table of every side state of one cell, fitted under every candidate.
+pub struct CellFit {
+    pub instance: Instance,
+    pub measured: CellMeasurements,
+    pub points: PointSets,
+    pub states: Vec<StateRef>,
+    pub tables: Vec<TableFit>,
+}
+
+impl CellFit {
+    fn state(&self, index: usize) -> &ArcMeasurements {
+        &self.measured.arcs[self.states[index].measurement]
+    }
+}
+
+/// Fit every candidate form and V_M source on every table of every side state of one cell.
+pub fn fit_cell(instance: &Instance, measured: CellMeasurements, context: &FitContext, index: &(Vec<f64>, Vec<f64>), table: &CellTable) -> Result<CellFit> {
+    let cell = &instance.cell;
+    let name = instance.full_name();
+    let points = point_sets(instance, index, table)?;
+    let states = measured_states(cell, &measured.arcs).with_context(|| name.clone())?;
     let published = context.device.published;
-    let mut result = CellFit { tables: Vec::new(), candidates: Vec::new(), rows: Vec::new(), choices: None };
-    let mut made = Choices::default();
-    let middle = charge_point(index);
-    for (arc_index, arc) in instance.cell.arcs.iter().enumerate() {
-        let states = states_of(measurements, arc).with_context(|| instance.full_name())?;
-        let law = if published { Some(law_vm(context.device, arc, &instance.cell)?) } else { None };
+    let mut tables = Vec::new();
+    for (state_index, state) in states.iter().enumerate() {
+        let data = &measured.arcs[state.measurement];
+        let arc = &Arc { side: data.side.clone(), ..cell.arcs[state.arc_index].clone() };
+        let law = if published { Some(law_vm(context.device, arc, cell)?) } else { None };
         for kind in Kind::ALL {
-            // V_M and gain of the state that is slowest at the middle training point
-            let transfer = &states[slowest_state(&states, middle.s_ps, middle.c_ff, kind.output_rises())?].transfer.figures;
-            let r_kohm = resistance(context.device, arc, kind, &instance.cell)?;
-            let t_factor = context.device.device(kind.polarity()).t_factor;
+            let r_kohm = resistance(context.device, arc, kind, cell)?;
+            let t_factor = transition_factor(context.device, arc, kind, cell).with_context(|| name.clone())?;
             let input_rising = input_rises(kind.output_rises(), arc.sense == Sense::NegativeUnate);
-            let train = samples(&states, kind, &training)?;
-            let check = samples(&states, kind, &unseen)?;
-            let select = samples(&states, kind, &selection)?;
-            let what = format!("{} {} {}", instance.full_name(), arc.pin, kind.name());
+            let train = own_samples(data, kind, &points.training)?;
+            let check = own_samples(data, kind, &points.unseen)?;
+            let select = own_samples(data, kind, &points.selection)?;
+            let what = format!("{name} {} {}{}", arc.pin, kind.name(), state.when.as_ref().map_or(String::new(), |w| format!(" when {w}")));
 
             // every form and V_M source of this table kind
             let forms = if kind.is_delay() { Form::all_delay() } else { Form::all_transition() };
@@ -355,21 +539,21 @@ pub fn fit_cell(
                             Some(vm) => Some(vm),
                             None => continue,
                         },
-                        VmSource::Sweep => Some(transfer.vm),
+                        VmSource::Sweep => Some(data.transfer.figures.vm),
                     };
                     let shift = match vm {
                         Some(vm) => threshold_shift(vm, context.vdd, input_rising, context.ramp_per_transition)
                             .with_context(|| format!("{what}: switching-threshold term"))?,
                         None => 0.0,
                     };
-                    let gain = if kind.is_delay() { None } else { Some(transfer.gain) };
+                    let gain = if kind.is_delay() { None } else { Some(data.transfer.figures.gain) };
                     let fixed = Fixed { r_kohm, t_factor, shift, gain };
-                    let candidate = match fit(form, fixed, &train) {
+                    candidates.push(match fit(form, fixed, &train) {
                         Ok(model) => Candidate {
                             form,
                             source,
-                            worst_unseen_share: worst_share(&model, &check, bound)?,
-                            worst_selection_share: if chooses { Some(worst_share(&model, &select, bound)?) } else { None },
+                            worst_unseen_share: worst_share(&model, &check, context.bound)?,
+                            worst_selection_share: if select.is_empty() { None } else { Some(worst_share(&model, &select, context.bound)?) },
                             model: Some(model),
                             failure: None,
                         },
@@ -378,86 +562,187 @@ pub fn fit_cell(
                             source,
                             model: None,
                             worst_unseen_share: f64::INFINITY,
-                            worst_selection_share: None,
+                            worst_selection_share: if select.is_empty() { None } else { Some(f64::INFINITY) },
                             failure: Some(format!("{error:#}")),
                         },
-                    };
-                    candidates.push(candidate);
+                    });
                 }
+            }
+            tables.push(TableFit { state: state_index, kind, input_rising, candidates });
+        }
+    }
+    Ok(CellFit { instance: instance.clone(), measured, points, states, tables })
+}
+
+/// One pooled table as the choice sees it: where it comes from and its share under each candidate.
+struct Pooled<'a> {
+    fit: &'a CellFit,
+    table: &'a TableFit,
+}
+
+/// Choose a flavour's forms on the pooled selection points of its cells, and give the rows of
+/// choices.csv and pool_misses.csv.
+pub fn choose_pooled(fits: &[&CellFit], corner: &str) -> Result<(Choices, Vec<String>, Vec<String>)> {
+    let mut made = Choices::default();
+    let mut standing_rows = Vec::new();
+    let mut miss_rows = Vec::new();
+    let flavour = fits.first().context("an empty pool")?.instance.flavour;
+    for delay in [true, false] {
+        for input_rising in [true, false] {
+            let pooled: Vec<Pooled> = fits
+                .iter()
+                .flat_map(|fit| fit.tables.iter().map(move |table| Pooled { fit, table }))
+                .filter(|p| p.table.kind.is_delay() == delay && p.table.input_rising == input_rising)
+                .filter(|p| p.table.candidates.iter().any(|c| c.worst_selection_share.is_some()))
+                .collect();
+            let label = format!(
+                "{} {} with a {} input",
+                flavour.name(),
+                if delay { "delay" } else { "transition" },
+                if input_rising { "rising" } else { "falling" }
+            );
+            if pooled.is_empty() {
+                continue;
             }
 
-            // the written form: chosen here on the selection points, or taken from the flavour's choices
-            let written = if chooses {
-                let index = choose(&candidates.iter().collect::<Vec<_>>()).with_context(|| what.clone())?;
-                let chosen = &candidates[index];
-                let choice = Choice {
-                    delay: kind.is_delay(),
-                    input_rising,
-                    form: chosen.form,
-                    source: chosen.source,
-                    worst_selection_share: chosen.worst_selection_share.context("chosen without a selection share")?,
-                };
-                ensure!(
-                    made.find(choice.delay, input_rising).is_err(),
-                    "{what}: a second table of the same kind and input edge on the cell that chooses forms"
+            // every table holds the same candidates in the same order
+            let keys: Vec<(Form, VmSource)> = pooled[0].table.candidates.iter().map(|c| (c.form, c.source)).collect();
+            let mut shares = Vec::new();
+            for p in &pooled {
+                let own: Vec<(Form, VmSource)> = p.table.candidates.iter().map(|c| (c.form, c.source)).collect();
+                ensure!(own == keys, "{label}: {} holds other candidates than the pool", p.fit.instance.full_name());
+                shares.push(
+                    p.table
+                        .candidates
+                        .iter()
+                        .map(|c| c.worst_selection_share.context("a pooled table without selection points"))
+                        .collect::<Result<Vec<f64>>>()?,
                 );
-                made.choice.push(choice);
-                index
-            } else {
-                let choices = given.with_context(|| format!("{what}: the flavour's forms are not chosen yet"))?;
-                let choice = choices.find(kind.is_delay(), input_rising).with_context(|| what.clone())?;
-                candidates
-                    .iter()
-                    .position(|c| c.form == choice.form && c.source == choice.source)
-                    .with_context(|| format!("{what}: the chosen {} with V_M from {} is no candidate here", choice.form.label(), choice.source.name()))?
-            };
-            let chosen = &candidates[written];
-            let model = match (&chosen.model, &chosen.failure) {
-                (Some(model), _) => *model,
-                (None, Some(failure)) => bail!(
-                    "{what}: the chosen form {} with V_M from {} did not fit: {failure}",
-                    chosen.form.label(),
-                    chosen.source.name()
-                ),
-                (None, None) => bail!("{what}: the chosen form {} has neither a model nor a reason", chosen.form.label()),
-            };
-            for (set, data) in [("training", &train), ("unseen", &check), ("selection", &select)] {
-                for sample in data.iter() {
-                    let value = model.eval(sample.s_ps, sample.c_ff);
-                    let point_share = share(value, sample.value_ps, bound)?;
-                    result.rows.push(format!(
-                        "{},{},{corner},{},{},{set},{},{},{:.4},{:.4},{:.4}",
-                        instance.full_name(),
-                        instance.flavour.name(),
-                        arc.pin,
-                        kind.name(),
-                        sample.s_ps,
-                        sample.c_ff,
-                        value,
-                        sample.value_ps,
-                        point_share
-                    ));
-                }
             }
-            result.tables.push((
-                arc_index,
-                FittedTable {
-                    kind,
-                    source: chosen.source,
-                    worst_unseen_share: worst_share(&model, &check, bound)?,
-                    worst_training_share: worst_share(&model, &train, bound)?,
-                    model,
-                },
-            ));
-            for candidate in candidates {
-                result.candidates.push((arc_index, kind, candidate));
+            let ranking = rank_pooled(&shares).with_context(|| label.clone())?;
+            let chosen = ranking.chosen;
+            made.choice.push(Choice {
+                delay,
+                input_rising,
+                form: keys[chosen].0,
+                source: keys[chosen].1,
+                tables_pooled: pooled.len() - ranking.excluded.len(),
+                tables_within: ranking.standings[chosen].within,
+                worst_selection_share: ranking.standings[chosen].worst_within,
+            });
+            let edge = if input_rising { "rise" } else { "fall" };
+            for (index, ((form, source), standing)) in keys.iter().zip(&ranking.standings).enumerate() {
+                standing_rows.push(format!(
+                    "{},{corner},{},{edge},{},{},{},{},{:.4},{}",
+                    flavour.name(),
+                    if delay { "delay" } else { "transition" },
+                    form.label(),
+                    source.name(),
+                    pooled.len() - ranking.excluded.len(),
+                    standing.within,
+                    standing.worst_within,
+                    if index == chosen { "chosen" } else { "" }
+                ));
+            }
+            for &excluded in &ranking.excluded {
+                let p = &pooled[excluded];
+                let best = best_index(&shares[excluded]);
+                let state = &p.fit.states[p.table.state];
+                miss_rows.push(format!(
+                    "{},{corner},{},{},{},{},{edge},{},{},{:.4}",
+                    flavour.name(),
+                    p.fit.instance.full_name(),
+                    p.fit.instance.cell.arcs[state.arc_index].pin,
+                    state.when.clone().unwrap_or_default(),
+                    p.table.kind.name(),
+                    keys[best].0.label(),
+                    keys[best].1.name(),
+                    shares[excluded][best]
+                ));
+                eprintln!(
+                    "library: {} {} {}{} misses under every candidate (best {:.3}) and takes no part in the choice",
+                    p.fit.instance.full_name(),
+                    p.fit.instance.cell.arcs[state.arc_index].pin,
+                    p.table.kind.name(),
+                    state.when.as_ref().map_or(String::new(), |w| format!(" when {w}")),
+                    shares[excluded][best]
+                );
             }
         }
     }
-    if chooses {
-        result.choices = Some(made);
+    Ok((made, standing_rows, miss_rows))
+}
+
+// Index of the smallest share, the first of equal values
+fn best_index(shares: &[f64]) -> usize {
+    let mut best = 0;
+    for (index, share) in shares.iter().enumerate() {
+        if *share < shares[best] {
+            best = index;
+        }
     }
-    Ok(result)
+    best
+}
+
+/// A timing group of one pin: the side state that each output edge takes, and its `when`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Group {
+    pub arc_index: usize,
+    pub when: Option<String>,
+    pub rise_state: usize,
+    pub fall_state: usize,
+    /// A default group of a pin with several states: its delay is judged against the slowest state.
+    pub against_slowest: bool,
+}
+
+impl Group {
+    pub fn label(&self) -> String {
+        self.when.clone().unwrap_or_else(|| "default".to_string())
+    }
+
+    pub fn state_for(&self, kind: Kind) -> usize {
+        if kind.output_rises() {
+            self.rise_state
+        } else {
+            self.fall_state
+        }
+    }
+}
+
+/// The timing groups of a cell: one per side state with its `when` where a pin has several states,
+/// followed by the pin's default group.
+pub fn groups(fit: &CellFit) -> Result<Vec<Group>> {
+    let mut groups = Vec::new();
+    for arc_index in 0..fit.instance.cell.arcs.len() {
+        let states: Vec<usize> = (0..fit.states.len()).filter(|&s| fit.states[s].arc_index == arc_index).collect();
+        ensure!(!states.is_empty(), "{}: no side state of pin {}", fit.instance.full_name(), fit.instance.cell.arcs[arc_index].pin);
+        if states.len() == 1 {
+            groups.push(Group { arc_index, when: None, rise_state: states[0], fall_state: states[0], against_slowest: false });
+            continue;
+        }
+        for &state in &states {
+            groups.push(Group { arc_index, when: fit.states[state].when.clone(), rise_state: state, fall_state: state, against_slowest: false });
+        }
+        let mut default = [0usize; 2];
+        for (slot, output_rises) in [(0, true), (1, false)] {
+            let delays = states
+                .iter()
+                .map(|&state| {
+                    fit.points
+                        .training
+                        .iter()
+                        .map(|p| {
+                            let m = fit.state(state).at(p.s_ps, p.c_ff)?;
+                            Ok(if output_rises { m.cell_rise } else { m.cell_fall })
+                        })
+                        .collect::<Result<Vec<f64>>>()
+                })
+                .collect::<Result<Vec<_>>>()?;
+            default[slot] = states[default_state(&delays)?];
+        }
+        groups.push(Group { arc_index, when: None, rise_state: default[0], fall_state: default[1], against_slowest: true });
+    }
+    Ok(groups)
 }
 
 fn table_from(transitions: &[f64], loads: &[f64], value: impl Fn(f64, f64) -> Result<f64>) -> Result<Table> {
@@ -472,25 +757,327 @@ fn table_from(transitions: &[f64], loads: &[f64], value: impl Fn(f64, f64) -> Re
     Table::new(transitions.to_vec(), loads.to_vec(), values)
 }
 
-/// Worst error of bilinear interpolation of the model between grid points, in percent of the model,
-/// and where it occurs (ps, fF).
-pub fn interpolation_error_pct(model: &ArcModel, written: &Table) -> (f64, f64, f64) {
-    let mut worst = (0.0, 0.0, 0.0);
-    let (t, c) = (&written.index_1, &written.index_2);
-    for i in 0..t.len() - 1 {
-        for j in 0..c.len() - 1 {
-            for (fs, fc) in [(0.5, 0.5), (0.5, 0.0), (0.0, 0.5), (0.25, 0.75), (0.75, 0.25)] {
-                let s = t[i] * (t[i + 1] / t[i]).powf(fs);
-                let load = c[j] * (c[j + 1] / c[j]).powf(fc);
-                let exact = model.eval(s, load);
-                let error = 100.0 * (written.lookup(s, load) - exact).abs() / exact;
-                if !(error <= worst.0) {
-                    worst = (error, s, load);
+/// What one cell adds to the files of `build/lib`, and its timing groups for both libraries.
+struct Written {
+    rows: Vec<String>,
+    forms: Vec<String>,
+    interpolation: Vec<String>,
+    model_arcs: Vec<TimingArc>,
+    direct_arcs: Vec<TimingArc>,
+    fitted: Vec<(String, String, FittedTable)>,
+}
+
+/// Take the chosen candidate of every table, and judge and tabulate every timing group.
+fn write_cell(fit: &CellFit, choices: &Choices, grid: &crate::cells::Grid, bound: &Bound, corner: &str) -> Result<Written> {
+    let instance = &fit.instance;
+    let cell = instance.full_name();
+    let flavour = instance.flavour.name();
+    let mut written = Written { rows: Vec::new(), forms: Vec::new(), interpolation: Vec::new(), model_arcs: Vec::new(), direct_arcs: Vec::new(), fitted: Vec::new() };
+
+    // chosen model of every state table
+    let mut models: BTreeMap<(usize, &str), (ArcModel, VmSource)> = BTreeMap::new();
+    for table in &fit.tables {
+        let state = &fit.states[table.state];
+        let pin = &instance.cell.arcs[state.arc_index].pin;
+        let what = format!("{cell} {pin} {}{}", table.kind.name(), state.when.as_ref().map_or(String::new(), |w| format!(" when {w}")));
+        let choice = choices.find(table.kind.is_delay(), table.input_rising).with_context(|| what.clone())?;
+        let chosen = table
+            .candidates
+            .iter()
+            .position(|c| c.form == choice.form && c.source == choice.source)
+            .with_context(|| format!("{what}: the chosen {} with V_M from {} is no candidate here", choice.form.label(), choice.source.name()))?;
+        for (index, candidate) in table.candidates.iter().enumerate() {
+            written.forms.push(format!(
+                "{cell},{flavour},{corner},{pin},{},{},{},{},{},{:.4},{},{}",
+                state.when.clone().unwrap_or_default(),
+                table.kind.name(),
+                candidate.form.label(),
+                candidate.source.name(),
+                candidate.worst_selection_share.map_or(String::new(), |s| format!("{s:.4}")),
+                candidate.worst_unseen_share,
+                if index == chosen { "written" } else { "" },
+                candidate.failure.clone().unwrap_or_default().replace(',', ";")
+            ));
+        }
+        let candidate = &table.candidates[chosen];
+        let model = match (&candidate.model, &candidate.failure) {
+            (Some(model), _) => *model,
+            (None, Some(failure)) => bail!("{what}: the chosen form {} with V_M from {} did not fit: {failure}", candidate.form.label(), candidate.source.name()),
+            (None, None) => bail!("{what}: the chosen form {} has neither a model nor a reason", candidate.form.label()),
+        };
+        models.insert((table.state, table.kind.name()), (model, candidate.source));
+    }
+
+    // every group, judged and tabulated
+    for group in groups(fit)? {
+        let arc = &instance.cell.arcs[group.arc_index];
+        let siblings: Vec<&ArcMeasurements> =
+            (0..fit.states.len()).filter(|&s| fit.states[s].arc_index == group.arc_index).map(|s| fit.state(s)).collect();
+        let mut model_tables = BTreeMap::new();
+        let mut direct_tables = BTreeMap::new();
+        for kind in Kind::ALL {
+            let state = group.state_for(kind);
+            let own = fit.state(state);
+            let (model, source) = *models.get(&(state, kind.name())).context("a state table without a model")?;
+            let reference = |s_ps: f64, c_ff: f64| -> Result<f64> {
+                if group.against_slowest && kind.is_delay() {
+                    slowest_delay(&siblings, kind.output_rises(), s_ps, c_ff)
+                } else {
+                    Ok(kind.value(own.at(s_ps, c_ff)?))
+                }
+            };
+            let table_written = table_from(&grid.transitions, &grid.loads, |s, c| Ok(model.eval(s, c)))?;
+
+            // model formula and written table at each set of points
+            let mut sets: Vec<(&str, &[Point], bool)> = vec![("unseen", &fit.points.unseen, false), ("table", &fit.points.unseen, true)];
+            if !group.against_slowest {
+                sets.insert(0, ("training", &fit.points.training, false));
+                sets.push(("selection", &fit.points.selection, false));
+            }
+            sets.push(("review", &fit.points.review, false));
+            sets.push(("review_table", &fit.points.review, true));
+            let (mut worst_unseen, mut worst_training) = (0.0f64, 0.0f64);
+            for (set, chosen_points, from_table) in sets {
+                for point in chosen_points {
+                    let value = if from_table { table_written.lookup(point.s_ps, point.c_ff) } else { model.eval(point.s_ps, point.c_ff) };
+                    let simulated = reference(point.s_ps, point.c_ff)?;
+                    let point_share = share(value, simulated, bound)
+                        .with_context(|| format!("{cell} {} {} {} at {} ps and {} fF", arc.pin, group.label(), kind.name(), point.s_ps, point.c_ff))?;
+                    match set {
+                        "unseen" => worst_unseen = worst_unseen.max(point_share),
+                        "training" => worst_training = worst_training.max(point_share),
+                        _ => {}
+                    }
+                    written.rows.push(format!(
+                        "{cell},{flavour},{corner},{},{},{},{set},{},{},{value:.4},{simulated:.4},{point_share:.4}",
+                        arc.pin,
+                        group.label(),
+                        kind.name(),
+                        point.s_ps,
+                        point.c_ff
+                    ));
+                }
+            }
+
+            // grid rule between grid points
+            let rule = grid::grid_rule(|s, c| model.eval(s, c), &table_written, bound)
+                .with_context(|| format!("{cell} {} {} {}: grid rule", arc.pin, group.label(), kind.name()))?;
+            written.interpolation.push(format!(
+                "{cell},{flavour},{corner},{},{},{},{:.4},{:.3},{:.4},{:.4},{:.4}",
+                arc.pin,
+                group.label(),
+                kind.name(),
+                rule.share,
+                rule.s_ps,
+                rule.c_ff,
+                rule.model_ps,
+                rule.table_ps
+            ));
+            written.fitted.push((
+                arc.pin.clone(),
+                group.label(),
+                FittedTable { kind, source, model, worst_unseen_share: worst_unseen, worst_training_share: worst_training },
+            ));
+            model_tables.insert(kind.name(), table_written);
+            if instance.direct {
+                direct_tables.insert(kind.name(), table_from(&grid.transitions, &grid.loads, |s, c| Ok(kind.value(own.at(s, c)?)))?);
+            }
+        }
+
+        let take = |tables: &mut BTreeMap<&str, Table>, name: &str| tables.remove(name).with_context(|| format!("{cell}: no {name} table"));
+        let mut kinds = vec![(&mut model_tables, &mut written.model_arcs)];
+        if instance.direct {
+            kinds.push((&mut direct_tables, &mut written.direct_arcs));
+        }
+        for (tables, out) in kinds {
+            out.push(TimingArc {
+                related_pin: arc.pin.clone(),
+                sense: timing_sense(arc.sense),
+                when: group.when.clone(),
+                cell_rise: take(tables, "cell_rise")?,
+                cell_fall: take(tables, "cell_fall")?,
+                rise_transition: take(tables, "rise_transition")?,
+                fall_transition: take(tables, "fall_transition")?,
+            });
+        }
+    }
+    Ok(written)
+}
+
+/// The choice of each flavour: made on the pool where the whole set is built, else the stored one.
+pub fn flavour_choices(build: &Path, corner: &str, flavour: Flavour, pool: Option<&[&CellFit]>) -> Result<(Choices, Vec<String>, Vec<String>)> {
+    match pool {
+        Some(fits) => choose_pooled(fits, corner),
+        None => Ok((read_choices(build, corner, flavour)?, Vec::new(), Vec::new())),
+    }
+}
+
+/// Fit, write both libraries and the files of `build/lib` for the selected cells. A build of a
+/// whole cell set chooses each flavour's forms on the flavour's pool of the full set and stores the
+/// choice; a build of named cells (a fault's rebuild) takes the stored choice.
+pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &[Instance], conditions: &Conditions, whole_set: bool) -> Result<()> {
+    let bound = bound(root)?;
+    let corner = &conditions.corner;
+    let lib_root = build.join("lib");
+
+    // cells to fit: the selection, and the pool of each of its flavours for a whole set
+    let flavours: Vec<Flavour> = Flavour::ALL.iter().copied().filter(|f| instances.iter().any(|i| i.flavour == *f)).collect();
+    let mut to_fit: Vec<Instance> = instances.to_vec();
+    if whole_set {
+        for &flavour in &flavours {
+            for cell in table.cells.iter().filter(|c| c.in_pool(flavour)) {
+                if !to_fit.iter().any(|i| i.cell.name == cell.name && i.flavour == flavour) {
+                    to_fit.push(Instance { cell: cell.clone(), flavour, model: false, direct: false });
                 }
             }
         }
     }
-    worst
+    let indices = kit_indices(kit, corner, &to_fit)?;
+    let mut devices = BTreeMap::new();
+    for &flavour in &flavours {
+        devices.insert(flavour, read_fit(build, &corner.name, flavour)?);
+    }
+
+    // fit every candidate of every table
+    eprintln!("library: fitting {} cells", to_fit.len());
+    let fits: Vec<CellFit> = to_fit
+        .par_iter()
+        .map(|instance| {
+            let name = instance.full_name();
+            let measured = read_measurements(build, &corner.name, &name).with_context(|| {
+                if instance.model || instance.direct {
+                    String::new()
+                } else {
+                    format!("{name} is in the pool on which {} chooses its forms", instance.flavour.name())
+                }
+            })?;
+            let context = FitContext {
+                device: &devices[&instance.flavour],
+                bound: &bound,
+                vdd: conditions.vdd,
+                ramp_per_transition: conditions.ramp_ps(1.0, true),
+            };
+            fit_cell(instance, measured, &context, &indices[&name], table).with_context(|| name.clone())
+        })
+        .collect::<Result<Vec<_>>>()?;
+
+    // choose or reuse each flavour's forms
+    let mut choices: BTreeMap<Flavour, Choices> = BTreeMap::new();
+    let mut choice_rows = vec![CHOICES_HEADER.to_string()];
+    let mut miss_rows = vec![POOL_MISSES_HEADER.to_string()];
+    for &flavour in &flavours {
+        let pool: Vec<&CellFit> = fits.iter().filter(|f| f.instance.flavour == flavour && f.instance.cell.in_pool(flavour)).collect();
+        let (made, standings, misses) = flavour_choices(build, &corner.name, flavour, whole_set.then_some(pool.as_slice()))?;
+        if whole_set {
+            let path = choices_path(build, &corner.name, flavour);
+            let changed = match read_choices(build, &corner.name, flavour) {
+                Ok(stored) => !stored.same_forms(&made),
+                Err(_) => true,
+            };
+            if changed {
+                // a changed choice moves every cell of the flavour, so all of them must be checked again
+                let unchecked: Vec<String> =
+                    pool.iter().filter(|f| !instances.iter().any(|i| i.model && i.full_name() == f.instance.full_name())).map(|f| f.instance.full_name()).collect();
+                ensure!(
+                    unchecked.is_empty(),
+                    "the forms chosen for {} differ from {}, and this set does not check {}; build the full set",
+                    flavour.name(),
+                    path.display(),
+                    unchecked.join(", ")
+                );
+                eprintln!("library: {} chose its forms afresh on {} pooled cells", flavour.name(), pool.len());
+            }
+            std::fs::create_dir_all(path.parent().context("choices path")?)?;
+            std::fs::write(&path, toml::to_string(&made)?)?;
+        }
+        choice_rows.extend(standings);
+        miss_rows.extend(misses);
+        choices.insert(flavour, made);
+    }
+
+    // write each selected cell
+    let mut rows = vec![ERRORS_HEADER.to_string()];
+    let mut forms = vec![FORMS_HEADER.to_string()];
+    let mut charges = vec![CHARGES_HEADER.to_string()];
+    let mut interpolation = vec![INTERPOLATION_HEADER.to_string()];
+    let mut fitted = BTreeMap::new();
+    for instance in instances {
+        let cell = instance.full_name();
+        eprintln!("library: {cell}");
+        let fit = fits.iter().find(|f| f.instance.full_name() == cell).context("a selected cell was not fitted")?;
+        let index = &indices[&cell];
+        let grid = table.grid(&instance.cell.grid)?;
+        let out = write_cell(fit, &choices[&instance.flavour], grid, &bound, &corner.name)?;
+        rows.extend(out.rows);
+        forms.extend(out.forms);
+        interpolation.extend(out.interpolation);
+        fitted.insert(cell.clone(), out.fitted);
+
+        // pins, area
+        let mut inputs = Vec::new();
+        for pin in &instance.cell.inputs {
+            let states: Vec<&ArcMeasurements> = (0..fit.states.len())
+                .filter(|&s| &instance.cell.arcs[fit.states[s].arc_index].pin == pin)
+                .map(|s| fit.state(s))
+                .collect();
+            ensure!(!states.is_empty(), "{cell}: no arc from {pin}");
+            let largest = states.iter().map(|state| state.pin_charge.charge_rise_fc + state.pin_charge.charge_fall_fc).collect::<Vec<f64>>();
+            let (input, pin_rows) = input_pin(pin, states[slowest(&largest)?], index, conditions.vdd)?;
+            inputs.push(input);
+            charges.extend(pin_rows.iter().map(|row| format!("{cell},{},{},{row}", instance.flavour.name(), corner.name)));
+        }
+        let (width, height) = lef::cell_size(&kit.lef(instance.flavour), &cell)?;
+        let max_capacitance = *grid.loads.last().context("empty load grid")?;
+
+        let left_out = instance.cell.left_out(instance.flavour).is_some();
+        for (kind, arcs, written) in [("model", out.model_arcs, instance.model && !left_out), ("direct", out.direct_arcs, instance.direct)] {
+            let folder = lib_root.join(kind).join(&corner.name);
+            std::fs::create_dir_all(&folder)?;
+            let path = folder.join(format!("{cell}.lib"));
+            if !written {
+                if path.exists() {
+                    std::fs::remove_file(&path)?;
+                }
+                if kind == "model" && left_out {
+                    eprintln!("library: {cell} left out of the model library by cells.toml");
+                }
+                continue;
+            }
+            let library_name = format!("prinvo_{kind}_{}_{cell}", corner.name);
+            let comment = format!(
+                "Generated by prinvo library from its own ngspice runs ({} tables) at {} V and {} C",
+                if kind == "model" { "fitted first-order model" } else { "measured" },
+                conditions.vdd,
+                conditions.temp
+            );
+            let liberty_cell = writer::Cell {
+                name: cell.clone(),
+                area: width * height,
+                inputs: inputs.clone(),
+                output: OutputPin {
+                    name: instance.cell.output.clone(),
+                    function: instance.cell.function.clone(),
+                    max_capacitance,
+                    timing: arcs,
+                },
+            };
+            let text = writer::write_library(&conditions.header, &library_name, &comment, &liberty_cell)?;
+            std::fs::write(&path, text)?;
+        }
+    }
+
+    std::fs::create_dir_all(&lib_root)?;
+    write_lines(&lib_root.join("errors.csv"), &rows)?;
+    write_lines(&lib_root.join("forms.csv"), &forms)?;
+    write_lines(&lib_root.join("interpolation.csv"), &interpolation)?;
+    write_lines(&lib_root.join("charges.csv"), &charges)?;
+    if whole_set {
+        write_lines(&lib_root.join("choices.csv"), &choice_rows)?;
+        write_lines(&lib_root.join("pool_misses.csv"), &miss_rows)?;
+    }
+    std::fs::write(lib_root.join("models.json"), serde_json::to_string_pretty(&fitted)?)?;
+    eprintln!("library: wrote {} and errors.csv", lib_root.display());
+    Ok(())
 }
 
 pub const CHARGES_HEADER: &str = "cell,flavour,corner,pin,edge,bench_fc,sweep_fc";
@@ -532,184 +1119,6 @@ fn timing_sense(sense: Sense) -> writer::Sense {
     }
 }
 
-/// Fit, write both libraries and `build/lib/errors.csv` for the selected cells.
-pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &[Instance], conditions: &Conditions) -> Result<()> {
-    let bound = bound(root)?;
-    let corner = &conditions.corner;
-    let indices = kit_indices(kit, corner, instances)?;
-    let lib_root = build.join("lib");
-    let mut rows = vec![ERRORS_HEADER.to_string()];
-    let mut forms = vec![FORMS_HEADER.to_string()];
-    let mut charges = vec![CHARGES_HEADER.to_string()];
-    let mut interpolation = vec!["cell,flavour,corner,pin,table,worst_interpolation_pct,s_ps,c_ff".to_string()];
-    let mut fitted = BTreeMap::new();
-
-    // the cells that choose forms go first, so every later cell of the flavour finds its choices
-    let mut ordered: Vec<&Instance> = instances.iter().collect();
-    ordered.sort_by_key(|instance| !instance.cell.chooses_forms);
-    let mut choices: BTreeMap<Flavour, Choices> = BTreeMap::new();
-
-    for instance in ordered {
-        let cell = instance.full_name();
-        eprintln!("library: {cell}");
-        let measured = read_measurements(build, &corner.name, &cell)?;
-        let expected = instance.cell.arc_states()?.len();
-        ensure!(measured.arcs.len() == expected, "{cell}: measurements hold {} arcs and side states, cells.toml gives {expected}", measured.arcs.len());
-        let device = read_fit(build, &corner.name, instance.flavour)?;
-        let index = &indices[&cell];
-        if !instance.cell.chooses_forms && !choices.contains_key(&instance.flavour) {
-            choices.insert(instance.flavour, read_choices(build, &corner.name, instance.flavour)?);
-        }
-        let context = FitContext {
-            device: &device,
-            bound: &bound,
-            vdd: conditions.vdd,
-            ramp_per_transition: conditions.ramp_ps(1.0, true),
-            corner: &corner.name,
-        };
-        let cell_fit = fit_cell(instance, &measured.arcs, &context, index, table, choices.get(&instance.flavour))?;
-        if let Some(made) = &cell_fit.choices {
-            let path = choices_path(build, &corner.name, instance.flavour);
-            std::fs::create_dir_all(path.parent().unwrap())?;
-            std::fs::write(&path, toml::to_string(made)?)?;
-            choices.insert(instance.flavour, made.clone());
-        }
-        rows.extend(cell_fit.rows.iter().cloned());
-        for (arc_index, kind, candidate) in &cell_fit.candidates {
-            let written = cell_fit.tables.iter().any(|(a, t)| {
-                a == arc_index && t.kind == *kind && candidate.model.map_or(false, |m| m.table == t.model.table) && t.source == candidate.source
-            });
-            forms.push(format!(
-                "{cell},{},{},{},{},{},{},{},{:.4},{},{}",
-                instance.flavour.name(),
-                corner.name,
-                instance.cell.arcs[*arc_index].pin,
-                kind.name(),
-                candidate.form.label(),
-                candidate.source.name(),
-                candidate.worst_selection_share.map_or("".to_string(), |s| format!("{s:.4}")),
-                candidate.worst_unseen_share,
-                if written { "written" } else { "" },
-                candidate.failure.clone().unwrap_or_default().replace(',', ";")
-            ));
-        }
-
-        // tables on the cell's fixed grid
-        let grid = table.grid(&instance.cell.grid)?;
-        let mut model_arcs = Vec::new();
-        let mut direct_arcs = Vec::new();
-        for (arc_index, arc) in instance.cell.arcs.iter().enumerate() {
-            let states = states_of(&measured.arcs, arc)?;
-            let mut model_tables = BTreeMap::new();
-            let mut direct_tables = BTreeMap::new();
-            for (fit_arc, fitted_table) in cell_fit.tables.iter().filter(|(a, _)| *a == arc_index) {
-                let model = fitted_table.model;
-                let written = table_from(&grid.transitions, &grid.loads, |s, c| Ok(model.eval(s, c)))?;
-                let (error, at_s, at_c) = interpolation_error_pct(&model, &written);
-                interpolation.push(format!(
-                    "{cell},{},{},{},{},{error:.4},{at_s:.3},{at_c:.4}",
-                    instance.flavour.name(),
-                    corner.name,
-                    instance.cell.arcs[*fit_arc].pin,
-                    fitted_table.kind.name(),
-                ));
-                model_tables.insert(fitted_table.kind.name(), written);
-                let kind = fitted_table.kind;
-                if instance.direct {
-                    direct_tables.insert(
-                        kind.name(),
-                        table_from(&grid.transitions, &grid.loads, |s, c| slowest_value(&states, kind, s, c))?,
-                    );
-                }
-            }
-            let take = |tables: &mut BTreeMap<&str, Table>, name: &str| {
-                tables.remove(name).with_context(|| format!("{cell}: no {name} table"))
-            };
-            let mut kinds = vec![(&mut model_tables, &mut model_arcs)];
-            if instance.direct {
-                kinds.push((&mut direct_tables, &mut direct_arcs));
-            }
-            for (tables, out) in kinds {
-                out.push(TimingArc {
-                    related_pin: arc.pin.clone(),
-                    sense: timing_sense(arc.sense),
-                    when: None,
-                    cell_rise: take(tables, "cell_rise")?,
-                    cell_fall: take(tables, "cell_fall")?,
-                    rise_transition: take(tables, "rise_transition")?,
-                    fall_transition: take(tables, "fall_transition")?,
-                });
-            }
-        }
-        fitted.insert(cell.clone(), cell_fit.tables.iter().map(|(a, t)| (instance.cell.arcs[*a].pin.clone(), t.clone())).collect::<Vec<_>>());
-
-        // pins, area
-        let mut inputs = Vec::new();
-        for pin in &instance.cell.inputs {
-            let arc_index = instance
-                .cell
-                .arcs
-                .iter()
-                .position(|a| &a.pin == pin)
-                .with_context(|| format!("{cell}: no arc from {pin}"))?;
-            let states = states_of(&measured.arcs, &instance.cell.arcs[arc_index])?;
-            let largest = states
-                .iter()
-                .map(|state| state.pin_charge.charge_rise_fc + state.pin_charge.charge_fall_fc)
-                .collect::<Vec<f64>>();
-            let (input, pin_rows) = input_pin(pin, states[slowest(&largest)?], index, conditions.vdd)?;
-            inputs.push(input);
-            charges.extend(pin_rows.iter().map(|row| format!("{cell},{},{},{row}", instance.flavour.name(), corner.name)));
-        }
-        let (width, height) = lef::cell_size(&kit.lef(instance.flavour), &cell)?;
-        let max_capacitance = *grid.loads.last().context("empty load grid")?;
-
-        let left_out = instance.cell.left_out(instance.flavour).is_some();
-        for (kind, arcs, written) in [("model", model_arcs, instance.model && !left_out), ("direct", direct_arcs, instance.direct)] {
-            let folder = lib_root.join(kind).join(&corner.name);
-            std::fs::create_dir_all(&folder)?;
-            let path = folder.join(format!("{cell}.lib"));
-            if !written {
-                if path.exists() {
-                    std::fs::remove_file(&path)?;
-                }
-                if kind == "model" && left_out {
-                    eprintln!("library: {cell} left out of the model library by cells.toml");
-                }
-                continue;
-            }
-            let library_name = format!("prinvo_{kind}_{}_{cell}", corner.name);
-            let comment = format!(
-                "Generated by prinvo library from its own ngspice runs ({} tables) at {} V and {} C",
-                if kind == "model" { "fitted first-order model" } else { "measured" },
-                conditions.vdd,
-                conditions.temp
-            );
-            let liberty_cell = writer::Cell {
-                name: cell.clone(),
-                area: width * height,
-                inputs: inputs.clone(),
-                output: OutputPin {
-                    name: instance.cell.output.clone(),
-                    function: instance.cell.function.clone(),
-                    max_capacitance,
-                    timing: arcs,
-                },
-            };
-            let text = writer::write_library(&conditions.header, &library_name, &comment, &liberty_cell)?;
-            std::fs::write(&path, text)?;
-        }
-    }
-
-    std::fs::create_dir_all(&lib_root)?;
-    write_lines(&lib_root.join("errors.csv"), &rows)?;
-    write_lines(&lib_root.join("forms.csv"), &forms)?;
-    write_lines(&lib_root.join("interpolation.csv"), &interpolation)?;
-    write_lines(&lib_root.join("charges.csv"), &charges)?;
-    std::fs::write(lib_root.join("models.json"), serde_json::to_string_pretty(&fitted)?)?;
-    eprintln!("library: wrote {} and errors.csv", lib_root.display());
-    Ok(())
-}
 
 fn write_lines(path: &Path, lines: &[String]) -> Result<()> {
     let mut text = String::new();
@@ -719,42 +1128,133 @@ fn write_lines(path: &Path, lines: &[String]) -> Result<()> {
     std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
 }
 
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::arc::model::DelayForm;
 
-    fn candidate(selection: Option<f64>, fitted: bool) -> Candidate {
-        let form = Form::Delay(DelayForm::Saturating);
-        let model = ArcModel { table: form, r_kohm: 5.0, t_factor: 1.4, cp_ff: 0.5, k1: 0.3, k2: 1.0, shift: 0.0, gain: None };
-        Candidate {
-            form,
-            source: VmSource::Sweep,
-            model: fitted.then_some(model),
-            worst_unseen_share: 0.5,
-            worst_selection_share: selection,
-            failure: None,
-        }
+    #[test]
+    fn pooled_ranking_in_both_orders() {
+        eprintln!("library: more tables within the bound wins, in either order of the candidates");
+        let shares = vec![vec![0.5, 0.9], vec![1.2, 0.95], vec![0.4, 0.3]];
+        assert_eq!(rank_pooled(&shares).unwrap().chosen, 1);
+        let swapped: Vec<Vec<f64>> = shares.iter().map(|row| vec![row[1], row[0]]).collect();
+        assert_eq!(rank_pooled(&swapped).unwrap().chosen, 0);
+
+        eprintln!("library: on equal counts the smaller worst share among the passing tables wins, in either order");
+        let shares = vec![vec![0.8, 0.6], vec![0.7, 0.65]];
+        let ranking = rank_pooled(&shares).unwrap();
+        assert_eq!(ranking.chosen, 1);
+        assert_eq!(ranking.standings[0], Standing { within: 2, worst_within: 0.8 });
+        let swapped: Vec<Vec<f64>> = shares.iter().map(|row| vec![row[1], row[0]]).collect();
+        assert_eq!(rank_pooled(&swapped).unwrap().chosen, 0);
+
+        eprintln!("library: equal standings keep the earlier candidate");
+        assert_eq!(rank_pooled(&[vec![0.7, 0.7]]).unwrap().chosen, 0);
     }
 
     #[test]
-    fn rule_in_both_orders() {
-        eprintln!("library: the rule takes the smaller selection share in either order");
-        let (a, b) = (candidate(Some(0.96), true), candidate(Some(0.80), true));
-        assert_eq!(choose(&[&a, &b]).unwrap(), 1);
-        assert_eq!(choose(&[&b, &a]).unwrap(), 0);
+    fn a_table_that_misses_everywhere_takes_no_part() {
+        eprintln!("library: a table over the bound under every candidate is excluded and cannot move the choice");
+        // The last table misses everywhere; counted, its 1.583 against 1.565 would not change the
+        // counts, and a worst share over all tables would have chosen the second candidate.
+        let shares = vec![vec![0.67, 1.50], vec![0.90, 0.95], vec![1.583, 1.565]];
+        let ranking = rank_pooled(&shares).unwrap();
+        assert_eq!(ranking.excluded, vec![2]);
+        assert_eq!(ranking.chosen, 0);
+        assert_eq!(ranking.standings[0], Standing { within: 2, worst_within: 0.90 });
+        assert_eq!(ranking.standings[1], Standing { within: 1, worst_within: 0.95 });
 
-        eprintln!("library: a failed fit, a NaN share or a missing share never wins");
-        let failed = candidate(Some(0.1), false);
-        let nan = candidate(Some(f64::NAN), true);
-        let unscored = candidate(None, true);
-        assert_eq!(choose(&[&failed, &nan, &unscored, &a]).unwrap(), 3);
-        assert!(choose(&[&failed, &nan, &unscored]).is_err());
-        assert!(choose(&[]).is_err());
+        eprintln!("library: a failed fit counts as a miss, a NaN share or an empty pool fails");
+        assert_eq!(rank_pooled(&[vec![f64::INFINITY, 0.9]]).unwrap().chosen, 1);
+        assert!(rank_pooled(&[vec![f64::NAN, 0.9]]).is_err());
+        assert!(rank_pooled(&[]).is_err());
+        assert!(rank_pooled(&[vec![0.5, 0.6], vec![0.5]]).is_err());
+        assert!(rank_pooled(&[vec![1.5, 1.6]]).is_err());
+    }
 
-        eprintln!("library: equal shares keep the earlier candidate");
-        let same = candidate(Some(0.96), true);
-        assert_eq!(choose(&[&a, &same]).unwrap(), 0);
+    #[test]
+    fn default_state_in_both_orders_and_on_a_tie() {
+        eprintln!("library: the default group takes the state slowest at the most training points, in either order");
+        let slow = vec![12.0, 20.0, 31.0];
+        let fast = vec![11.0, 21.0, 30.0];
+        assert_eq!(default_state(&[slow.clone(), fast.clone()]).unwrap(), 0);
+        assert_eq!(default_state(&[fast.clone(), slow.clone()]).unwrap(), 1);
+
+        eprintln!("library: equal delays at every point and equal counts keep the earlier state");
+        assert_eq!(default_state(&[slow.clone(), slow.clone()]).unwrap(), 0);
+        let third = vec![13.0, 19.0, 29.0, 40.0];
+        let fourth = vec![12.0, 20.0, 28.0, 41.0];
+        assert_eq!(default_state(&[third.clone(), fourth.clone()]).unwrap(), 0);
+        assert_eq!(default_state(&[fourth, third]).unwrap(), 0);
+
+        eprintln!("library: no state, no point, unequal point counts or a NaN fail");
+        assert!(default_state(&[]).is_err());
+        assert!(default_state(&[vec![]]).is_err());
+        assert!(default_state(&[vec![1.0], vec![1.0, 2.0]]).is_err());
+        assert!(default_state(&[vec![f64::NAN], vec![1.0]]).is_err());
+    }
+
+    #[test]
+    fn named_cells_reuse_the_stored_choice() {
+        eprintln!("library: a build of named cells takes the stored choice, and fails where none is stored");
+        let build = tempfile::tempdir().unwrap();
+        assert!(flavour_choices(build.path(), "tt", Flavour::R, None).is_err());
+        let stored = Choices {
+            choice: vec![Choice {
+                delay: true,
+                input_rising: false,
+                form: Form::Delay(DelayForm::Logarithmic),
+                source: VmSource::Law,
+                tables_pooled: 30,
+                tables_within: 29,
+                worst_selection_share: 0.91,
+            }],
+        };
+        let path = choices_path(build.path(), "tt", Flavour::R);
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, toml::to_string(&stored).unwrap()).unwrap();
+        let (reused, standings, misses) = flavour_choices(build.path(), "tt", Flavour::R, None).unwrap();
+        assert!(reused.same_forms(&stored));
+        assert_eq!(reused.choice, stored.choice);
+        assert!(standings.is_empty() && misses.is_empty());
+        assert!(flavour_choices(build.path(), "tt", Flavour::L, None).is_err());
+    }
+
+    #[test]
+    fn missing_when_state_fails() {
+        eprintln!("library: every state that the function enables needs its measurement");
+        let table = CellTable::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        let cell = table.cells.iter().find(|c| c.name == "MAJIxp5").unwrap().clone();
+        let (template, _) = pin_measurements(0.5, 0.5);
+        let mut measured: Vec<ArcMeasurements> = cell
+            .arc_states()
+            .unwrap()
+            .into_iter()
+            .map(|(_, arc)| ArcMeasurements { pin: arc.pin.clone(), side: arc.side.clone(), ..template.clone() })
+            .collect();
+        let states = measured_states(&cell, &measured).unwrap();
+        assert_eq!(states.len(), 6);
+        assert_eq!(states[0].when.as_deref(), Some("!B * C"));
+        assert_eq!(states[1].when.as_deref(), Some("B * !C"));
+
+        eprintln!("library: a state measured under another side level, or one state fewer, fails");
+        measured[1].side.insert("C".into(), true);
+        let error = measured_states(&cell, &measured).unwrap_err();
+        assert!(format!("{error:#}").contains("when B * !C"), "{error:#}");
+        measured.pop();
+        assert!(measured_states(&cell, &measured).is_err());
+
+        eprintln!("library: a pin with one enabling state has one group and no when");
+        let nand = table.cells.iter().find(|c| c.name == "NAND2xp33").unwrap().clone();
+        let measured: Vec<ArcMeasurements> = nand
+            .arc_states()
+            .unwrap()
+            .into_iter()
+            .map(|(_, arc)| ArcMeasurements { pin: arc.pin.clone(), side: arc.side.clone(), ..template.clone() })
+            .collect();
+        assert!(measured_states(&nand, &measured).unwrap().iter().all(|s| s.when.is_none()));
     }
 
     #[test]
@@ -765,6 +1265,8 @@ mod tests {
             input_rising,
             form: Form::Delay(DelayForm::Logarithmic),
             source,
+            tables_pooled: 10,
+            tables_within: 9,
             worst_selection_share: 0.8,
         };
         let choices = Choices { choice: vec![choice(true, true, VmSource::Sweep), choice(true, false, VmSource::Law)] };
@@ -819,27 +1321,24 @@ mod tests {
     }
 
     #[test]
-    fn slowest_state_in_both_orders() {
-        eprintln!("library: each table takes the side state with the larger delay, in either order, and its transition with it");
+    fn slowest_delay_in_both_orders() {
+        eprintln!("library: the default group's delay is judged against the larger delay, in either order");
         let (mut slow, index) = pin_measurements(0.5, 0.5);
         let (mut fast, _) = pin_measurements(0.5, 0.5);
         let point = charge_point(&index);
         slow.points[0].cell_fall = 12.0;
-        slow.points[0].fall_transition = 20.0;
         fast.points[0].cell_fall = 9.0;
-        fast.points[0].fall_transition = 25.0;
         for states in [vec![&slow, &fast], vec![&fast, &slow]] {
-            assert_eq!(slowest_value(&states, Kind::CellFall, point.s_ps, point.c_ff).unwrap(), 12.0);
-            assert_eq!(slowest_value(&states, Kind::FallTransition, point.s_ps, point.c_ff).unwrap(), 20.0);
+            assert_eq!(slowest_delay(&states, false, point.s_ps, point.c_ff).unwrap(), 12.0);
         }
 
         eprintln!("library: a state without the point, or with a NaN delay, fails");
         let (mut missing, _) = pin_measurements(0.5, 0.5);
         missing.points.clear();
-        assert!(slowest_value(&[&slow, &missing], Kind::CellFall, point.s_ps, point.c_ff).is_err());
+        assert!(slowest_delay(&[&slow, &missing], false, point.s_ps, point.c_ff).is_err());
         let (mut broken, _) = pin_measurements(0.5, 0.5);
         broken.points[0].cell_fall = f64::NAN;
-        assert!(slowest_value(&[&slow, &broken], Kind::CellFall, point.s_ps, point.c_ff).is_err());
+        assert!(slowest_delay(&[&slow, &broken], false, point.s_ps, point.c_ff).is_err());
     }
 
     #[test]
@@ -868,6 +1367,25 @@ mod tests {
         let mean = positions.iter().sum::<f64>() / 3.0;
         assert!((law_vm(&fit, &nand3.arcs[0], &nand3).unwrap() - mean).abs() < 1e-12);
         assert!(positions[0] < positions[2], "{positions:?}");
+    }
+
+    #[test]
+    fn network_share_of_a_parallel_state() {
+        eprintln!("library: AOI22xp5 rising from B2 with both A devices on presents 1.5 of its stack of 2");
+        let table = CellTable::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        let cell = table.cells.iter().find(|c| c.name == "AOI22xp5").unwrap().clone();
+        let states = cell.arc_states().unwrap();
+        let shares: Vec<(String, f64)> = states
+            .iter()
+            .filter(|(_, arc)| arc.pin == "B2")
+            .map(|(_, arc)| (when_of(&cell, &arc.side), network_share(&cell, arc, Polarity::P, arc.stack_p).unwrap()))
+            .collect();
+        assert_eq!(shares, vec![("!A1 * !A2 * B1".to_string(), 0.75), ("!A1 * A2 * B1".to_string(), 1.0), ("A1 * !A2 * B1".to_string(), 1.0)]);
+
+        eprintln!("library: the falling edge of every state is the series pair, and a stack shorter than the path fails");
+        assert!(states.iter().all(|(_, arc)| network_share(&cell, arc, Polarity::N, arc.stack_n).unwrap() == 1.0));
+        let (_, arc) = &states[0];
+        assert!(network_share(&cell, arc, Polarity::N, 1).is_err());
     }
 
     #[test]

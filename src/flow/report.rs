@@ -1,6 +1,6 @@
 //! Reports
 
-use super::check::{parse_errors, worst_per_table};
+use super::check::{parse_errors, worst_per_table, ErrorRow};
 use super::devices::read_fit;
 use super::histogram;
 use super::library::law_vm;
@@ -8,7 +8,7 @@ use super::sweep::read_measurements;
 use crate::cells::{CellTable, Instance};
 use super::library::Kind;
 use crate::kit::{relative_to, Corner, Kit, Polarity};
-use anyhow::{Context, Result};
+use anyhow::{ensure, Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
 use std::process::Command;
@@ -111,7 +111,7 @@ fn cells(root: &Path, build: &Path, corner: &Corner, instances: &[Instance]) -> 
     writeln!(text, "# Cell models
 ")?;
     writeln!(text, "{}", provenance(root, corner, ", on the kit's `.sp` netlists with their extracted parasitics"))?;
-    writeln!(text, "Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term and form that its flavour chose on INVx1 for the input edge of its first stage. R is the saturated Req of the fitted law over the fins of the switching devices, times the measured stack factor of the stack height. Every side state that lets the pin switch the output is simulated, and each table takes the slowest state at every point. A share is the worst error at the 24 unseen points as a share of the bound (5 % or 2 ps); above 1 misses, and the cell is left out of the model library.\n")?;
+    writeln!(text, "Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term and form that its flavour chose on the pooled selection points for the input edge of its first stage. R is the saturated Req of the fitted law over the fins of the switching devices, times the measured stack factor of the stack height, and T is the transition factor of the inverter nearest in fins, times the transition stack factor over the stack factor. Every side state that lets the pin switch the output is simulated and has its own model. A pin with several states has a timing group per state with its `when`, and a default group that holds one state's whole arc per output edge (the state whose delay is the largest at the most training points). The default group's delay is judged against the slowest state. A share is the worst error at the judged points of a table as a share of the bound (5 % or 2 ps). The judged points are the unseen and review points, taken both by the model's formula and by the written table, and the set column tells which gave the worst. Above 1 misses, and the cell is left out of the model library.\n")?;
     writeln!(text, "## Median error against the kit's tables\n")?;
     writeln!(text, "| library | median error |")?;
     writeln!(text, "|---|---|")?;
@@ -119,10 +119,10 @@ fn cells(root: &Path, build: &Path, corner: &Corner, instances: &[Instance]) -> 
         writeln!(text, "| {library} | {} |", kit_median(build, library, corner))?;
     }
 
-    // worst unseen point of every table
-    writeln!(text, "\n## Worst unseen error\n")?;
-    writeln!(text, "| cell | pin | table | stack | stack factor | form | V_M | worst unseen share | at s (ps) | at C (fF) | model (ps) | ngspice (ps) | model library |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
+    // worst judged point of every table
+    writeln!(text, "\n## Worst judged error\n")?;
+    writeln!(text, "| cell | pin | group | table | stack | stack factor | form | V_M | worst share | set | at s (ps) | at C (fF) | model or table (ps) | ngspice (ps) | model library |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
     let errors_path = build.join("lib/errors.csv");
     let errors = std::fs::read_to_string(&errors_path).with_context(|| format!("reading {}", errors_path.display()))?;
     let names: Vec<String> = instances.iter().map(|i| i.full_name()).collect();
@@ -134,65 +134,73 @@ fn cells(root: &Path, build: &Path, corner: &Corner, instances: &[Instance]) -> 
         let fit = read_fit(build, &corner.name, instance.flavour)?;
         for arc in &instance.cell.arcs {
             for kind in Kind::ALL {
-                let row = worst
-                    .get(&(cell.clone(), arc.pin.clone(), kind.name().to_string()))
-                    .with_context(|| format!("{cell} {} {}: no unseen point in errors.csv", arc.pin, kind.name()))?;
+                let groups: Vec<(&str, &ErrorRow)> = worst
+                    .iter()
+                    .filter(|((c, p, _, t), _)| *c == cell && *p == arc.pin && t == kind.name())
+                    .map(|((_, _, group, _), row)| (group.as_str(), *row))
+                    .collect();
+                ensure!(!groups.is_empty(), "{cell} {} {}: no judged point in errors.csv", arc.pin, kind.name());
                 let height = match kind.polarity() {
                     Polarity::N => arc.stack_n,
                     Polarity::P => arc.stack_p,
                 };
                 let written = forms
                     .iter()
-                    .find(|f| f.len() >= 10 && f[0] == cell && f[3] == arc.pin && f[4] == kind.name() && f[9] == "written")
+                    .find(|f| f.len() >= 12 && f[0] == cell && f[3] == arc.pin && f[5] == kind.name() && f[10] == "written")
                     .with_context(|| format!("{cell} {} {}: no written form in forms.csv", arc.pin, kind.name()))?;
-                writeln!(
-                    text,
-                    "| {cell} | {} | {} | {height} {} | {:.3} | {} | {} | {:.4} | {:.2} | {:.3} | {:.3} | {:.3} | {} |",
-                    arc.pin,
-                    kind.name(),
-                    kind.polarity().name(),
-                    fit.device(kind.polarity()).stack_factor(height)?,
-                    written[5],
-                    written[6],
-                    row.share,
-                    row.s_ps,
-                    row.c_ff,
-                    row.model_ps,
-                    row.ngspice_ps,
-                    if instance.cell.left_out(instance.flavour).is_some() { "left out" } else { "written" }
-                )?;
+                for (group, row) in groups {
+                    writeln!(
+                        text,
+                        "| {cell} | {} | {group} | {} | {height} {} | {:.3} | {} | {} | {:.4} | {} | {:.2} | {:.3} | {:.3} | {:.3} | {} |",
+                        arc.pin,
+                        kind.name(),
+                        kind.polarity().name(),
+                        fit.device(kind.polarity()).stack_factor(height)?,
+                        written[6],
+                        written[7],
+                        row.share,
+                        row.set,
+                        row.s_ps,
+                        row.c_ff,
+                        row.model_ps,
+                        row.ngspice_ps,
+                        if instance.cell.left_out(instance.flavour).is_some() { "left out" } else { "written" }
+                    )?;
+                }
             }
         }
     }
 
     // what the other candidates would have given on the left-out cells
     writeln!(text, "\n## Left-out cells against the other candidates\n")?;
-    writeln!(text, "Each missed table of a left-out cell, with the written form and the candidate of smallest worst unseen share. The candidates are only reported: the choice stays the flavour's choice on INVx1, and no form is picked on unseen points.\n")?;
-    writeln!(text, "| cell | pin | table | written | share | best candidate | share |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|")?;
+    writeln!(text, "Each missed table of a left-out cell, with the written form and the candidate of smallest worst unseen share. The candidates are only reported: the choice stays the flavour's pooled choice, and no form is picked on unseen points.\n")?;
+    writeln!(text, "| cell | pin | side state | table | written | share | best candidate | share |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
     for instance in instances.iter().filter(|i| i.cell.left_out(i.flavour).is_some()) {
         let cell = instance.full_name();
-        let own: Vec<&Vec<String>> = forms.iter().filter(|f| f.len() >= 10 && f[0] == cell).collect();
-        for written in own.iter().filter(|f| f[9] == "written") {
-            let share: f64 = written[8].parse().with_context(|| format!("forms.csv share '{}'", written[8]))?;
+        let own: Vec<&Vec<String>> = forms.iter().filter(|f| f.len() >= 12 && f[0] == cell).collect();
+        for written in own.iter().filter(|f| f[10] == "written") {
+            let share: f64 = written[9].parse().with_context(|| format!("forms.csv share '{}'", written[9]))?;
             if share <= 1.0 {
                 continue;
             }
             let mut best: Option<(f64, String)> = None;
-            for other in own.iter().filter(|f| f[3] == written[3] && f[4] == written[4]) {
-                let Ok(value) = other[8].parse::<f64>() else { continue };
+            for other in own.iter().filter(|f| f[3] == written[3] && f[4] == written[4] && f[5] == written[5]) {
+                let Ok(value) = other[9].parse::<f64>() else { continue };
                 if best.as_ref().map_or(true, |(b, _)| value < *b) {
-                    best = Some((value, format!("{}, V_M {}", other[5], other[6])));
+                    best = Some((value, format!("{}, V_M {}", other[6], other[7])));
                 }
             }
             let (best_share, best_name) = best.context("no candidate share")?;
             writeln!(
                 text,
-                "| {cell} | {} | {} | {}, V_M {} | {share:.3} | {best_name} | {best_share:.3} |",
-                written[3], written[4], written[5], written[6]
+                "| {cell} | {} | {} | {} | {}, V_M {} | {share:.3} | {best_name} | {best_share:.3} |",
+                written[3], written[4], written[5], written[6], written[7]
             )?;
         }
     }
+
+    text.push_str(&choice_section(build)?);
 
     // error histograms
     let folder = root.join("reports");
@@ -204,6 +212,34 @@ fn cells(root: &Path, build: &Path, corner: &Corner, instances: &[Instance]) -> 
     Ok(())
 }
 
+/// The pooled choice of every flavour, each candidate's standing, and the tables that no candidate passes.
+fn choice_section(build: &Path) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "\n## Pooled choice of forms\n")?;
+    writeln!(text, "The form and V_M source of each flavour, table kind and input edge are chosen on the selection points of every arc and side state of the flavour's cells in the full set (24 on INVx1, 8 on each other state table). A candidate ranks first by the number of pooled tables whose worst selection share is at most 1, then by the worst share among those tables. A table that misses under every candidate takes no part and is listed below. The unseen points are not read by the choice.\n")?;
+    writeln!(text, "| flavour | table | input edge | form | V_M | tables pooled | within the bound | worst share among them | |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+    let rows = csv_rows(&build.join("lib/choices.csv"))?;
+    ensure!(!rows.is_empty(), "build/lib/choices.csv holds no standing (build a whole cell set first)");
+    for row in rows {
+        ensure!(row.len() == 10, "choices.csv row with {} fields: {}", row.len(), row.join(","));
+        writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {} | {} |", row[0], row[2], row[3], row[4], row[5], row[6], row[7], row[8], row[9])?;
+    }
+    writeln!(text, "\nTables that miss under every candidate:\n")?;
+    let misses = csv_rows(&build.join("lib/pool_misses.csv"))?;
+    if misses.is_empty() {
+        writeln!(text, "None.")?;
+    } else {
+        writeln!(text, "| flavour | cell | pin | side state | table | input edge | best candidate | best selection share |")?;
+        writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+        for row in misses {
+            ensure!(row.len() == 10, "pool_misses.csv row with {} fields: {}", row.len(), row.join(","));
+            writeln!(text, "| {} | {} | {} | {} | {} | {} | {}, V_M {} | {} |", row[0], row[2], row[3], row[4], row[5], row[6], row[7], row[8], row[9])?;
+        }
+    }
+    Ok(text)
+}
+
 fn csv_rows(path: &Path) -> Result<Vec<Vec<String>>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     Ok(text.lines().skip(1).map(|l| l.split(',').map(String::from).collect()).collect())
@@ -212,7 +248,12 @@ fn csv_rows(path: &Path) -> Result<Vec<Vec<String>>> {
 pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Corner, instances: &[Instance]) -> Result<()> {
     cells(root, build, corner, instances)?;
     let _ = table;
-    let instances: Vec<Instance> = instances.iter().filter(|i| i.cell.chooses_forms).cloned().collect();
+    // the inverters of the pool: one arc through single devices
+    let instances: Vec<Instance> = instances
+        .iter()
+        .filter(|i| i.cell.in_pool(i.flavour) && i.cell.arcs.iter().all(|a| a.stack_n == 1 && a.stack_p == 1))
+        .cloned()
+        .collect();
     let instances = &instances[..];
     let mut text = String::new();
     writeln!(text, "# Inverter arc models\n")?;
@@ -255,23 +296,23 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
 
     // candidates and the rule
     writeln!(text, "\n## Forms\n")?;
-    writeln!(text, "Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slope term with at most two coefficients, fitted on nine training points with R and T fixed by the device fit. Every delay form is tried without the switching-threshold term and with it from each V_M source. The form and the V_M source are chosen per flavour and input edge on INVx1 by one rule, fixed before the comparison: the smallest worst share on the selection points, which are neither training nor unseen points. Every later cell of the flavour takes the choice of its first stage's input edge, and no choice is made on the unseen points. A share is the worst error as a share of the bound (5 % or 2 ps); above 1 misses.\n")?;
+    writeln!(text, "Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slope term with at most two coefficients, fitted on nine training points with R and T fixed by the device fit. Every delay form is tried without the switching-threshold term and with it from each V_M source. The form and the V_M source are chosen per flavour, table kind and input edge on the selection points pooled over the flavour's cells (see the pooled choice below), which are neither training nor unseen points. Every cell of the flavour takes the choice of its first stage's input edge, and no choice is made on the unseen points. A share is the worst error as a share of the bound (5 % or 2 ps), and above 1 misses. The table gives every candidate on INVx1.\n")?;
     writeln!(text, "| cell | pin | table | form | V_M | worst selection share | worst unseen share | |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|")?;
     let names: Vec<String> = instances.iter().map(|i| i.full_name()).collect();
     for row in csv_rows(&build.join("lib/forms.csv"))? {
-        anyhow::ensure!(row.len() >= 11, "forms.csv row with {} fields: {}", row.len(), row.join(","));
+        anyhow::ensure!(row.len() >= 12, "forms.csv row with {} fields: {}", row.len(), row.join(","));
         if names.contains(&row[0]) {
-            let note = if row[10].is_empty() { row[9].clone() } else { format!("failed: {}", row[10]) };
-            writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {note} |", row[0], row[3], row[4], row[5], row[6], row[7], row[8])?;
+            let note = if row[11].is_empty() { row[10].clone() } else { format!("failed: {}", row[11]) };
+            writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {note} |", row[0], row[3], row[5], row[6], row[7], row[8], row[9])?;
         }
     }
 
     // written model
     writeln!(text, "\n## Written model\n")?;
-    writeln!(text, "The worst unseen point of each written table, with the form and V_M source that its flavour chose.\n")?;
-    writeln!(text, "| cell | pin | table | worst unseen share | at s (ps) | at C (fF) | model (ps) | ngspice (ps) | model library |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+    writeln!(text, "The worst judged point of each written table in each timing group, with the form and V_M source that its flavour chose. The set names the points and whether the model's formula or the written table gave the value.\n")?;
+    writeln!(text, "| cell | pin | group | table | worst share | set | at s (ps) | at C (fF) | model or table (ps) | ngspice (ps) | model library |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
     let left_out: Vec<String> = instances
         .iter()
         .filter(|i| i.cell.left_out(i.flavour).is_some())
@@ -280,11 +321,12 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     let errors_path = build.join("lib/errors.csv");
     let text_errors = std::fs::read_to_string(&errors_path).with_context(|| format!("reading {}", errors_path.display()))?;
     let rows: Vec<_> = parse_errors(&text_errors)?.into_iter().filter(|r| names.contains(&r.cell)).collect();
-    for ((cell, pin, table_name), row) in worst_per_table(&rows) {
+    for ((cell, pin, group, table_name), row) in worst_per_table(&rows) {
         writeln!(
             text,
-            "| {cell} | {pin} | {table_name} | {:.4} | {:.2} | {:.3} | {:.3} | {:.3} | {} |",
+            "| {cell} | {pin} | {group} | {table_name} | {:.4} | {} | {:.2} | {:.3} | {:.3} | {:.3} | {} |",
             row.share,
+            row.set,
             row.s_ps,
             row.c_ff,
             row.model_ps,
@@ -296,7 +338,8 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     let folder = root.join("reports");
     std::fs::create_dir_all(&folder)?;
 
-    writeln!(text, "\nThe other cells of each flavour take these choices. `reports/cells.md` gives their errors and the histograms.")?;
+    text.push_str(&choice_section(build)?);
+    writeln!(text, "\n`reports/cells.md` gives the errors of every other cell and the histograms.")?;
     std::fs::write(folder.join("inverter.md"), text)?;
     eprintln!("report: wrote reports/inverter.md");
     Ok(())

@@ -79,7 +79,8 @@ pub fn same(a: f64, b: f64) -> bool {
 }
 
 /// Every point that an arc needs: its grid where the direct library is written, its training and
-/// unseen points, and the selection points of a cell that chooses forms.
+/// unseen points, the selection points of a cell in its flavour's pool, and its review cases.
+/// Later kinds of point are appended, so adding one leaves the earlier jobs' decks as they were.
 pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>, Vec<f64>)) -> Result<Vec<Point>> {
     let grid = table.grid(&instance.cell.grid)?;
     let mut all: Vec<Point> = Vec::new();
@@ -103,10 +104,14 @@ pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>,
     for point in &unseen {
         add(*point);
     }
-    if instance.cell.chooses_forms {
-        for point in points::selection(&kit_index.0, &kit_index.1, table.selection.seed, table.selection.points, &unseen) {
+    if instance.cell.in_pool(instance.flavour) {
+        let count = instance.cell.selection_count(&table.selection);
+        for point in points::selection(&kit_index.0, &kit_index.1, table.selection.seed, count, &unseen) {
             add(point);
         }
+    }
+    for case in instance.cell.review_cases(instance.flavour) {
+        add(Point { s_ps: case.s_ps, c_ff: case.c_ff });
     }
     Ok(all)
 }

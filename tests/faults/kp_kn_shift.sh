@@ -22,6 +22,8 @@ echo "kp_kn_shift: building and fitting with Kp and Kn swapped"
 
 # compare the model's value at every unseen point
 echo "kp_kn_shift: comparing unseen points"
+# key each unseen point by cell, table, pin, timing group and point, then give model and share
+unseen='NR>1 && $7=="unseen" {print $1":"$6" from "$4" ("$5"):"$8":"$9","$10","$12}'
 commit=$(git rev-parse --short HEAD)
 [ -z "$(git status --porcelain --untracked-files=no -- . ':(exclude)reports')" ] || commit="$commit with uncommitted changes"
 {
@@ -33,8 +35,7 @@ commit=$(git rev-parse --short HEAD)
   echo
   echo "| cell | table | largest shift (%) | worst share, clean | worst share, swapped |"
   echo "|---|---|---|---|---|"
-  join -t, <(awk -F, 'NR>1 && $6=="unseen" {print $1":"$5" from "$4":"$7":"$8","$9","$11}' build/lib/errors.csv | sort) \
-           <(awk -F, 'NR>1 && $6=="unseen" {print $1":"$5" from "$4":"$7":"$8","$9","$11}' "$copy/build/lib/errors.csv" | sort) |
+  join -t, <(awk -F, "$unseen" build/lib/errors.csv | sort) <(awk -F, "$unseen" "$copy/build/lib/errors.csv" | sort) |
   awk -F, '{split($1,k,":"); key=k[1]" | "k[2]; s=100*($4-$2)/$2; if (s<0) s=-s;
             if (!(key in shift) || s>shift[key]) shift[key]=s;
             if ($3>clean[key]) clean[key]=$3; if ($5>swapped[key]) swapped[key]=$5}

@@ -39,23 +39,45 @@ k_per_fin = 0.0003125377614014334
 vth = 0.2605276600384415
 on_current_sim = 0.000107595
 
+[[n.drive_t_factors]]
+fins = 3
+factor = 1.3652345284173477
+
+[[n.drive_t_factors]]
+fins = 6
+factor = 1.3784562474976743
+
+[[n.drive_t_factors]]
+fins = 12
+factor = 1.4097091569427362
+
+[[n.drive_t_factors]]
+fins = 24
+factor = 1.4905621703195153
+
 [[n.stack]]
 height = 1
 measured = 1.0
 square_law = 1.0
 slope_ps_per_ff = 3.4037588183421517
+transition_measured = 1.0
+transition_slope_ps_per_ff = 6.857777116402116
 
 [[n.stack]]
 height = 2
 measured = 1.7646341676678894
 square_law = 2.133419297100829
 slope_ps_per_ff = 6.006389109347442
+transition_measured = 1.8073527599700867
+transition_slope_ps_per_ff = 12.394422398589066
 
 [[n.stack]]
 height = 3
 measured = 2.5379932575318422
 square_law = 3.270984846290138
 slope_ps_per_ff = 8.638716931216932
+transition_measured = 2.6281461813090403
+transition_slope_ps_per_ff = 18.023240740740743
 
 [p]
 device = "pmos_rvt"
@@ -90,23 +112,45 @@ k_per_fin = 0.00022156597237917678
 vth = 0.24783051160789002
 on_current_sim = 0.000095579
 
+[[p.drive_t_factors]]
+fins = 3
+factor = 1.5086521337920327
+
+[[p.drive_t_factors]]
+fins = 6
+factor = 1.5168630297906929
+
+[[p.drive_t_factors]]
+fins = 12
+factor = 1.5450183184869615
+
+[[p.drive_t_factors]]
+fins = 24
+factor = 1.6154826820209758
+
 [[p.stack]]
 height = 1
 measured = 1.0
 square_law = 1.0
 slope_ps_per_ff = 4.041893959435627
+transition_measured = 1.0
+transition_slope_ps_per_ff = 8.802729938271606
 
 [[p.stack]]
 height = 2
 measured = 1.9688332587634434
 square_law = 2.270299344436693
 slope_ps_per_ff = 7.957815255731923
+transition_measured = 1.9306325401148323
+transition_slope_ps_per_ff = 16.99483686067019
 
 [[p.stack]]
 height = 3
 measured = 2.947496379819582
 square_law = 3.5588192690119373
 slope_ps_per_ff = 11.913467813051147
+transition_measured = 2.8709625739149227
+transition_slope_ps_per_ff = 25.2723082010582
 
 [figures]
 flavour = "R"

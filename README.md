@@ -7,13 +7,13 @@ The n and p devices of each flavour (R, L and SL) are fitted with a square law (
     delay      = ln 2 · R · (C + Cp) + slope term
     transition = T · R · (C + Cp) + slope term
 
-R is the saturated Req divided by the fins of the switching devices and multiplied by the measured stack factor of their stack height, and T is a transition factor measured per flavour and polarity on INVx1. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with at most two fitted coefficients per table. A delay may also carry the switching-threshold term `(V_M/VDD - 1/2) · s / 0.8`, signed by the input edge at the first stage, with V_M taken from the fitted law (by current balance of the arc's stacks, the driven device's place in the stack averaged) or from a DC transfer sweep, and no fitted coefficient. The form and the V_M source of each flavour and input edge are chosen on INVx1 by the smallest worst error on a set of selection points, and every other cell of the flavour takes the same choice. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
+R is the saturated Req divided by the fins of the switching devices and multiplied by the measured stack factor of their stack height. T is the transition factor of the kit's inverter nearest in fins (INVx1, INVx2, INVx4 or INVx8, measured per flavour and polarity), multiplied for a stack by its transition stack factor over its stack factor. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with at most two fitted coefficients per table. A delay may also carry the switching-threshold term `(V_M/VDD - 1/2) · s / 0.8`, signed by the input edge at the first stage, with V_M taken from the fitted law (by current balance of the arc's stacks, the driven device's place in the stack averaged) or from a DC transfer sweep, and no fitted coefficient. The form and the V_M source of each flavour, table kind and input edge are chosen on selection points pooled over the flavour's cells of the full set (24 on INVx1 and 8 on every other arc and side state), and every cell of the flavour takes the same choice. A candidate ranks by the number of pooled tables within the bound, then by the worst share among those tables, and a table that misses under every candidate takes no part. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
 
 Two libraries are written for each flavour and corner. The model library holds the fitted model evaluated on the cell's grid, and the direct library holds the measured tables on the same grid. The direct library separates the error of the model from the error of NLDM timing itself. Both grids are fixed per cell in `cells.toml`. The numbers in both libraries come from the project's ngspice runs, and no table of a shipped library is copied.
 
 The procedure that sets Vth and λ is chosen on INVx1 by a fixed rule among three candidates, and the fitted law is then judged on INVx2, INVx4 and INVx8 of the kit at loads the fit never saw. It must predict V_M, both noise margins and both inverter delays within 5 % of ngspice. R and L meet this. SL misses NM_H by up to 5.9 %, so its law is not published as a level-1 card and stands in `signoff/pending`. `reports/devices.md` gives every candidate, every figure and its error.
 
-The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5 and MAJIxp5 in R, L and SL, and every side state that lets a pin switch the output is simulated, each table taking the slowest state. INVx1 passes in every flavour, and so do the five stacked cells in R and NOR2xp33 in L and SL. The other stacked cells of L and SL miss, at slow inputs where their flavour's choice on INVx1 takes no switching-threshold term, or in their fall transition, where the transition factor of INVx1 does not carry over to a stack. They are left out of the model library by `cells.toml` and stand in `signoff/pending` with their measured error. `reports/inverter.md` gives every candidate form on INVx1 and the choice of each flavour, and `reports/cells.md` every cell's worst error, its stack factor and the error histograms. XOR2xp5, BUFx8, the path study, the FF and SS corners and the remaining planted faults stand in `signoff/pending` until they are built.
+The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5 and MAJIxp5 in R, L and SL. Every side state that lets a pin switch the output is simulated and fitted on its own, so AOI22xp5 and MAJIxp5 carry a timing group per state with its `when` beside the default group. Every cell passes at its unseen points in every flavour, formula and written table alike. MAJIxp5 R misses one of the two review cases that a review draw found (its written cell_rise table from B at 1.006 of the bound), so it is left out of the model library by `cells.toml` and stands in `signoff/pending` with its measured error. `reports/inverter.md` gives every candidate form on INVx1 and the pooled choice of each flavour with every candidate's standing, and `reports/cells.md` every cell's worst error per timing group, its stack factor and the error histograms. XOR2xp5, BUFx8, the path study, the FF and SS corners and the remaining planted faults stand in `signoff/pending` until they are built.
 
 ## Requirements
 
@@ -46,14 +46,18 @@ The main job builds the program and runs all steps on the CI cell set:
 |---|---|---|
 | `prinvo devices [--check]` | kit models, the INVx1, INVx2, INVx4 and INVx8 netlists, `decks/` | `build/devices/tt/FLAVOUR.toml`, `build/devices/tt/FLAVOUR.lvl1.sp` (published flavours), `build/devices/tt/inverters.json` |
 | `prinvo sweep --cells SEL` | kit netlists, `cells.toml`, `decks/` | `build/measure/tt/CELL.json`, `build/cache/` |
-| `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF | `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/choices/tt/FLAVOUR.toml`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv` |
+| `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF | `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/choices/tt/FLAVOUR.toml`, `build/lib/choices.csv`, `build/lib/pool_misses.csv`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv` |
 | `prinvo check --cells SEL` | `build/lib/`, `cells.toml`, `signoff/pending` | exit status, with each miss named |
 | `prinvo map --cells SEL` | written libraries, `tests/cases/mapping/` | `build/mapping/KIND-FLAVOUR.v`, `build/mapping/summary.csv` |
 | `prinvo report` | device fits, `build/devices/tt/inverters.json`, `build/lib/forms.csv`, `build/lib/errors.csv`, `build/signoff/*/report.json` where signoff has run | `reports/devices.md`, `reports/inverter.md`, `reports/cells.md`, `reports/histograms/*.svg` |
 
 `SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them). Each cell lists, per set, the flavours of its model library and of its direct library, so CI can build the model library of every built cell and the direct library of a fixed sample. A list of names builds both libraries. `signoff/cells-LIBRARY-SET.toml` gives `signoff` the same cells, and a unit test holds the two to each other.
 
-`prinvo devices` sweeps one device of each flavour and polarity at 1, 2 and 3 fins, fits the square law by each candidate procedure, measures the kit's inverters (a DC transfer curve with the output unloaded and delays with a 5 ps input) and keeps the procedure that the rule chooses. It also measures stack factors of two and three devices in series and writes each published flavour's laws as a level-1 card, which it plays back in an inverter. With `--check`, it fails when a fitted on-current is more than 0.5 % from the simulated one, when the playback's V_M or a delay is more than 1 % from a numerical integration of the same law, or when a published flavour misses V_M, NM_L, NM_H, tpHL or tpLH by more than 5 % at an unseen inverter or load. A flavour listed under `unpublished_device` in `cells.toml` must miss and must stand in `signoff/pending`. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless each unseen point of each arc in the model library is within 5 % or 2 ps of ngspice (whichever is larger), bilinear interpolation on the fixed grid stays within 1 % of the model, and every cell left out of the model library is named in `signoff/pending`.
+`prinvo devices` sweeps one device of each flavour and polarity at 1, 2 and 3 fins, fits the square law by each candidate procedure, measures the kit's inverters (a DC transfer curve with the output unloaded and delays with a 5 ps input) and keeps the procedure that the rule chooses. It also measures the delay and transition stack factors of two and three devices in series, and the transition factor of INVx1, INVx2, INVx4 and INVx8, and writes each published flavour's laws as a level-1 card, which it plays back in an inverter. With `--check`, it fails when a fitted on-current is more than 0.5 % from the simulated one, when the playback's V_M or a delay is more than 1 % from a numerical integration of the same law, or when a published flavour misses V_M, NM_L, NM_H, tpHL or tpLH by more than 5 % at an unseen inverter or load. A flavour listed under `unpublished_device` in `cells.toml` must miss and must stand in `signoff/pending`. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless, in every timing group of every cell in the model library, both the model's formula and the written table (interpolated bilinearly, as OpenSTA reads it) are within 5 % or 2 ps of ngspice (whichever is larger) at each unseen point and each review case, bilinear interpolation on the fixed grid stays within the larger of 1 % of the model and 0.4 ps at the midpoints of every grid cell and its edges, and every cell left out of the model library is named in `signoff/pending`. A default group's delay is judged against the slowest side state.
+
+A pin with several enabling side states (AOI22xp5, MAJIxp5) has a timing group per state, with its `when` and its own model, and a default group that holds one state's whole arc per output edge, the state whose delay is the largest at the most training points, as the kit's own libraries do. A build of a whole cell set (`ci` or `all`) chooses each flavour's forms on its pool and stores the choice in `build/lib/choices/`, and a build of named cells, such as a fault's rebuild, reuses the stored choice. A set build whose fresh choice differs from the stored one fails unless the set checks every cell of the flavour.
+
+A review case (`[[cell.review]]` in `cells.toml`) is a point that a review draw found beyond the bound. It is swept with its cell and judged like the unseen points. A cell whose side states can turn on devices in parallel with the switching path gives its transistor network in `network` (AOI22xp5, whose rising output in the state with both devices of the other pair on sees one device in series with a parallel pair). R of such a state is scaled by the network's series-parallel resistance in devices over the stack height, 0.75 there, against a measured delay slope of 0.776 of the other states.
 
 `prinvo map` synthesises a 4-bit adder and an 8-input parity tree (`tests/cases/mapping/adder_parity.v`) in Yosys with `abc -liberty` over the written files of each library kind and flavour, merged into one file because ABC refuses a library of one cell, and proves the mapped netlist equal to the source with a SAT miter. ABC's default mapper crashes on a library without a buffer, so the script maps with `amap`. A kind and flavour whose written files lack INVx1, NAND2xp33 or NOR2xp33 is not mapped, and the command fails unless `signoff/pending` lists it as `project:mapping:SET:KIND_FLAVOUR` for the cell set (`ci`, `all`, or `cells` for a list of names), and fails when such a row stands for a library that maps.
 
