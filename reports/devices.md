@@ -1,6 +1,6 @@
 # Device fits and inverter figures
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 0e138df.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 31fe891.
 
 ## Fit procedure
 
@@ -43,16 +43,45 @@ Kn/Kp: R 1.411, L 1.396, SL 1.426. The p devices of this kit are nearly as stron
 
 ## Stack factors
 
-A stack factor is the delay slope against load of devices in series over that of one device, all of 3 fins, from transient benches with a 5 ps input at 0.72 and 46.08 fF. The square-law value integrates the same step discharge on the fitted law, where a stack of N equal devices with λ = 0 gives exactly N.
+A stack factor is the delay slope against load of devices in series over that of one device, all of 3 fins, from transient benches with a 5 ps input at 0.72 and 46.08 fF. The transition stack factor is the slope of the 10 to 90 % output transition over that of one device, from the same runs. The square-law value integrates the same step discharge on the fitted law, where a stack of N equal devices with λ = 0 gives exactly N.
 
-| device | one device (ps/fF) | 2 in series | 2, square law | 3 in series | 3, square law |
+The transition and the delay of a stack do not grow alike with height, because the lower devices of a stack spend part of the edge in their linear region. A stacked arc therefore takes T times the ratio of the transition stack factor to the stack factor.
+
+| device | in series | delay slope (ps/fF) | stack factor | square law | transition slope (ps/fF) | transition stack factor | ratio |
+|---|---|---|---|---|---|---|---|
+| nmos_rvt | 1 | 3.404 | 1.000 | 1.000 | 6.858 | 1.000 | 1.000 |
+| nmos_rvt | 2 | 6.006 | 1.765 | 2.133 | 12.394 | 1.807 | 1.024 |
+| nmos_rvt | 3 | 8.639 | 2.538 | 3.271 | 18.023 | 2.628 | 1.036 |
+| pmos_rvt | 1 | 4.042 | 1.000 | 1.000 | 8.803 | 1.000 | 1.000 |
+| pmos_rvt | 2 | 7.958 | 1.969 | 2.270 | 16.995 | 1.931 | 0.981 |
+| pmos_rvt | 3 | 11.913 | 2.947 | 3.559 | 25.272 | 2.871 | 0.974 |
+| nmos_lvt | 1 | 2.835 | 1.000 | 1.000 | 5.873 | 1.000 | 1.000 |
+| nmos_lvt | 2 | 4.799 | 1.693 | 2.134 | 10.408 | 1.772 | 1.047 |
+| nmos_lvt | 3 | 6.774 | 2.389 | 3.273 | 15.013 | 2.556 | 1.070 |
+| pmos_lvt | 1 | 3.339 | 1.000 | 1.000 | 7.446 | 1.000 | 1.000 |
+| pmos_lvt | 2 | 6.306 | 1.889 | 2.303 | 14.099 | 1.894 | 1.003 |
+| pmos_lvt | 3 | 9.321 | 2.791 | 3.630 | 20.850 | 2.800 | 1.003 |
+| nmos_slvt | 1 | 2.517 | 1.000 | 1.000 | 5.328 | 1.000 | 1.000 |
+| nmos_slvt | 2 | 4.130 | 1.641 | 2.145 | 9.324 | 1.750 | 1.067 |
+| nmos_slvt | 3 | 5.751 | 2.285 | 3.296 | 13.389 | 2.513 | 1.100 |
+| pmos_slvt | 1 | 2.922 | 1.000 | 1.000 | 6.619 | 1.000 | 1.000 |
+| pmos_slvt | 2 | 5.294 | 1.812 | 2.346 | 12.318 | 1.861 | 1.027 |
+| pmos_slvt | 3 | 7.719 | 2.642 | 3.726 | 18.125 | 2.738 | 1.036 |
+
+## Transition factors
+
+T is the slope of the 10 to 90 % output transition against load over R, where R is the saturated Req per fin divided by the fins of the inverter. Each kit inverter gives its own T from its transients with a 5 ps input at its smallest and largest load (0.72 and 46.08 fF for INVx1, 1.3 and 31 fF per unit of drive for the others). An arc takes the T of the inverter nearest to its fin count in ratio, and a tie takes the smaller inverter.
+
+| device | INVx1 (3 fins) | INVx2 (6 fins) | INVx4 (12 fins) | INVx8 (24 fins) | square law |
 |---|---|---|---|---|---|
-| nmos_rvt | 3.404 | 1.765 | 2.133 | 2.538 | 3.271 |
-| pmos_rvt | 4.042 | 1.969 | 2.270 | 2.947 | 3.559 |
-| nmos_lvt | 2.835 | 1.693 | 2.134 | 2.389 | 3.273 |
-| pmos_lvt | 3.339 | 1.889 | 2.303 | 2.791 | 3.630 |
-| nmos_slvt | 2.517 | 1.641 | 2.145 | 2.285 | 3.296 |
-| pmos_slvt | 2.922 | 1.812 | 2.346 | 2.642 | 3.726 |
+| nmos_rvt | 1.365 | 1.378 | 1.410 | 1.491 | 1.473 |
+| pmos_rvt | 1.509 | 1.517 | 1.545 | 1.615 | 1.584 |
+| nmos_lvt | 1.415 | 1.433 | 1.473 | 1.577 | 1.588 |
+| pmos_lvt | 1.551 | 1.561 | 1.597 | 1.687 | 1.719 |
+| nmos_slvt | 1.453 | 1.473 | 1.521 | 1.644 | 1.710 |
+| pmos_slvt | 1.572 | 1.585 | 1.627 | 1.733 | 1.881 |
+
+Every built cell has at most 3 fins per device and takes the T of INVx1, so no table of a built cell changes with the larger inverters.
 
 ## Inverter figures
 
