@@ -2,7 +2,7 @@
 
 use anyhow::{bail, ensure, Context, Result};
 use prinvo::cells::CellTable;
-use prinvo::flow::conditions::Conditions;
+use prinvo::kit::conditions::Conditions;
 use prinvo::flow::library::kit_indices;
 use prinvo::flow::sweep::{arc_points, measure_points};
 use prinvo::kit::{Corner, Kit};

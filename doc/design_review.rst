@@ -31,7 +31,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - The square root of Id has no straight part on these devices, so K and Vth move with the fit window (R flavour K per fin 363/310 µA/V² on 0.3 to 0.7 V against 250/252 µA/V² on 0.5 to 0.7 V). Req from the fit moved from 21 % below to 2 % above the transient figure.
      - high
      - K is pinned to the simulated on-current in every procedure, and Req is the saturated average of the law. Three candidate procedures for Vth and λ are compared on INVx1 by a rule fixed in the code (the smallest worst error over V_M, NM_L, NM_H, tpHL and tpLH in every flavour), and the chosen one is judged on INVx2, INVx4 and INVx8.
-     - Unit tests in ``src/device/procedure.rs`` (each window with one sample more and one less at each end, a known law recovered) and ``src/device/fit.rs`` (the saturated Req against its closed form and a Simpson integral), ``rule_in_both_orders`` in ``src/flow/inverters.rs``, and ``prinvo devices --check`` (on-current within 0.5 %, five figures within 5 % at unseen inverters). ``reports/devices.md`` lists every candidate.
+     - Unit tests in ``src/device/procedure.rs`` (each window with one sample more and one less at each end, a known law recovered) and ``src/device/fit.rs`` (the saturated Req against its closed form and a Simpson integral), ``rule_in_both_orders`` in ``src/device/figures.rs``, and ``prinvo devices --check`` (on-current within 0.5 %, five figures within 5 % at unseen inverters). ``reports/devices.md`` lists every candidate.
    * - DR-5
      - The planted Kp and Kn swap, rebuilt with ``prinvo library`` alone, reads the clean fit and never runs the patched code. With Kn/Kp between 0.93 and 1.17, R moves only 0 to 7 % even when the swap does run.
      - high
@@ -101,7 +101,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - With Cp fitted on all three training loads, the predicted inverter delay missed by up to 8.8 % at small loads on INVx2 and INVx4, even with the transient Req.
      - high
      - Cp per fin is fitted on INVx1 at 0.72 and 5.76 fF only, with R held at the law's saturated Req, and the ramp correction is reported with and without.
-     - ``prinvo devices --check`` on INVx2, INVx4 and INVx8, the unit test ``cp_fit_recovers_a_known_load`` in ``src/flow/inverters.rs`` and ``reports/devices.md``.
+     - ``prinvo devices --check`` on INVx2, INVx4 and INVx8, the unit test ``cp_fit_recovers_a_known_load`` in ``src/device/figures.rs`` and ``reports/devices.md``.
    * - DR-16
      - A CI direct sample of study cells only gives ABC no two-input gate, so the mapping check of the direct library would fail every landing.
      - high

@@ -3,7 +3,8 @@
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 use prinvo::cells::CellTable;
-use prinvo::flow::{self, conditions::Conditions};
+use prinvo::flow;
+use prinvo::kit::conditions::Conditions;
 use prinvo::kit::{project_root, Corner, Kit};
 use prinvo::spice::runner::Simulator;
 use std::path::PathBuf;
@@ -127,7 +128,11 @@ fn run() -> Result<()> {
 
 fn devices(context: &Context_, simulator: &Simulator, conditions: &Conditions, gate: bool) -> Result<()> {
     eprintln!("devices: fitting n and p devices of R, L and SL at {}", context.corner.name);
-    let fits = flow::devices::run(&context.root, &context.build, &context.table, simulator, conditions)?;
+
+    // kit inverters in ngspice: INVx1 for the fit, INVx2, INVx4 and INVx8 unseen
+    eprintln!("devices: DC transfer curves and delays of INVx1, INVx2, INVx4 and INVx8");
+    let inverters = flow::sweep::measure_inverters(&context.root, &context.build, &context.table, simulator, conditions)?;
+    let fits = flow::devices::run(&context.root, &context.build, &context.table, simulator, conditions, &inverters)?;
     let pending_path = context.root.join("signoff/pending");
     let pending = std::fs::read_to_string(&pending_path).with_context(|| format!("reading {}", pending_path.display()))?;
     let misses = flow::devices::check(&fits, &context.table, &pending)?;

@@ -2,7 +2,7 @@
 
 use prinvo::arc::points::Point;
 use prinvo::cells::CellTable;
-use prinvo::flow::conditions::Conditions;
+use prinvo::kit::conditions::Conditions;
 use prinvo::flow::sweep::measure_points;
 use prinvo::kit::{Corner, Kit};
 use prinvo::netlist;

@@ -2,7 +2,7 @@
 
 use prinvo::arc::points::Point;
 use prinvo::cells::{Arc, CellTable, Sense};
-use prinvo::flow::conditions::Conditions;
+use prinvo::kit::conditions::Conditions;
 use prinvo::flow::sweep::{measure_points, same, timing, Measured};
 use prinvo::kit::{Corner, Kit};
 use prinvo::spice::deck::render;

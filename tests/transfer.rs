@@ -2,7 +2,7 @@
 
 use prinvo::cells::{CellTable, Instance};
 use prinvo::device::vtc::{measure, TransferFigures, STEP_V};
-use prinvo::flow::conditions::Conditions;
+use prinvo::kit::conditions::Conditions;
 use prinvo::kit::{Corner, Flavour, Kit};
 use prinvo::spice::runner::Simulator;
 use std::path::Path;

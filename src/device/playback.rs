@@ -15,6 +15,10 @@ pub const PLAYBACK_LIMIT_PCT: f64 = 1.0;
 /// Fins of each device of the playback inverter, as in INVx1.
 pub const INVERTER_FINS: f64 = 3.0;
 
+/// Input ramps (full swing, ps) and loads (fF) of the level-1 playback.
+pub const PLAYBACK_POINTS: [(f64, f64); 6] =
+    [(5.0, 0.72), (5.0, 5.76), (5.0, 46.08), (100.0, 0.72), (100.0, 5.76), (100.0, 46.08)];
+
 /// Drawn length of the level-1 devices, whose width is the fin count times this, in metres.
 const LENGTH: f64 = 1e-6;
 

@@ -1,10 +1,10 @@
 //! Fit procedures of the square law
 
+use super::curves::{Curves, LINEAR_VDS};
 use super::fit::{
     fit_lambda_over, fit_square_law_over, pinned_law, window_indices, SquareLaw, EDGE_TOLERANCE,
 };
 use crate::arc::optimize::nelder_mead;
-use crate::flow::devices::{Curves, LINEAR_VDS};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 

@@ -2,6 +2,9 @@
 
 use super::fit::SquareLaw;
 use super::inverter::{bisect, Inverter};
+use super::record::FlavourFit;
+use crate::cells::{Arc, Cell};
+use crate::kit::Polarity;
 use anyhow::{ensure, Context, Result};
 
 /// Devices in series between a rail and the output. Every device is fully on but the one at
@@ -84,9 +87,30 @@ pub fn switching_threshold(n: &SquareLaw, p: &SquareLaw, pull_down: Series, pull
     bisect(balance, margin, vdd - margin, vdd).context("switching threshold of a series stage")
 }
 
+/// V_M of an arc's first stage from the fitted laws, by current balance of its two networks.
+///
+/// Each network is taken as the arc's stack in series, the driven device at one position and the
+/// others fully on; parallel devices of a side state are left out. The cell table does not give
+/// the driven device's place in the stack, so the result is the mean over every position.
+pub fn law_vm(fit: &FlavourFit, arc: &Arc, cell: &Cell) -> Result<f64> {
+    ensure!(arc.stack_n >= 1 && arc.stack_p >= 1, "arc from {} has an empty stack", arc.pin);
+    let mut total = 0.0;
+    for position_n in 0..arc.stack_n {
+        for position_p in 0..arc.stack_p {
+            let pull_down = Series { fins: cell.fins_of(Polarity::N) as f64, height: arc.stack_n, position: position_n };
+            let pull_up = Series { fins: cell.fins_of(Polarity::P) as f64, height: arc.stack_p, position: position_p };
+            total += switching_threshold(&fit.n.law, &fit.p.law, pull_down, pull_up, fit.vdd)
+                .with_context(|| format!("law V_M of {} from {}", cell.name, arc.pin))?;
+        }
+    }
+    Ok(total / (arc.stack_n * arc.stack_p) as f64)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cells::CellTable;
+    use std::path::Path;
 
     const N: SquareLaw = SquareLaw { k_per_fin: 3.1e-4, vth: 0.26, lambda: 0.27 };
     const P: SquareLaw = SquareLaw { k_per_fin: 2.2e-4, vth: 0.25, lambda: 0.58 };
@@ -148,5 +172,32 @@ mod tests {
         assert!(switching_threshold(&N, &P, series(3.0, 2, 3), series(3.0, 1, 0), VDD).is_err());
         eprintln!("series: an off device passes no current");
         assert_eq!(series_current(&N, series(3.0, 2, 0), 0.1, VDD, 0.3).unwrap(), 0.0);
+    }
+
+    #[test]
+    fn stack_vm_of_an_inverter_is_the_law_vm() {
+        eprintln!("series: the law V_M of a one-device arc is the inverter's, and a NAND3's is the mean over the driven device's place");
+        let (n, p) = (N, P);
+        let table = CellTable::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        let cell = |name: &str| table.cells.iter().find(|c| c.name == name).unwrap().clone();
+        let mut fit: FlavourFit = toml::from_str(&std::fs::read_to_string(
+            Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/devices/R.toml"),
+        ).unwrap())
+        .unwrap();
+        fit.n.law = n;
+        fit.p.law = p;
+        let inverter = cell("INVx1");
+        let expected = Inverter { n, p, n_fins: 3.0, p_fins: 3.0, vdd: fit.vdd }.switching_threshold().unwrap();
+        assert_eq!(law_vm(&fit, &inverter.arcs[0], &inverter).unwrap(), expected);
+
+        let nand3 = cell("NAND3xp33");
+        let positions: Vec<f64> = (0..3)
+            .map(|position| {
+                switching_threshold(&n, &p, Series { fins: 3.0, height: 3, position }, Series { fins: 2.0, height: 1, position: 0 }, fit.vdd).unwrap()
+            })
+            .collect();
+        let mean = positions.iter().sum::<f64>() / 3.0;
+        assert!((law_vm(&fit, &nand3.arcs[0], &nand3).unwrap() - mean).abs() < 1e-12);
+        assert!(positions[0] < positions[2], "{positions:?}");
     }
 }

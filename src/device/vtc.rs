@@ -1,7 +1,7 @@
 //! DC transfer benches of cell stages
 
 use crate::cells::{Arc, Instance};
-use crate::flow::conditions::Conditions;
+use crate::kit::conditions::Conditions;
 use crate::netlist;
 use crate::spice::deck::{number, read_template, render};
 use crate::spice::runner::{Job, PointResults, Simulator, OPTIONS};

@@ -1,11 +1,13 @@
 //! Device report
 
-use super::devices::{read_fit, read_study, FlavourFit, InverterStudy, PLAYBACK_POINTS};
-use super::inverters::{self, DirectInverter, FigureError, FINS_PER_SIZE, FIGURE_LIMIT_PCT, UNSEEN_SIZES};
+use super::devices::{read_fit, read_study};
 use super::report::provenance;
 use crate::cells::CellTable;
+use crate::device::figures::{self, DirectInverter, FigureError, FINS_PER_SIZE, FIGURE_LIMIT_PCT, UNSEEN_SIZES};
 use crate::device::inverter::Inverter;
+use crate::device::playback::PLAYBACK_POINTS;
 use crate::device::procedure::Procedure;
+use crate::device::record::{FlavourFit, InverterStudy};
 use crate::kit::{Corner, Flavour, Polarity};
 use anyhow::{Context, Result};
 use std::fmt::Write as _;
@@ -50,7 +52,7 @@ fn estimates(text: &mut String, fit: &FlavourFit, direct: &DirectInverter) -> Re
             let average = inverter.average_current_delay(polarity, load) * 1e12;
             let closed = inverter.transition_closed_form(polarity, load) * 1e12;
             let predicted = fit.figures.delays.delay(polarity, direct.size, point.c_ff);
-            let ramp = fit.figures.delays.delay_with_ramp(polarity, direct.size, point.c_ff, inverters::INPUT_PS / 0.8);
+            let ramp = fit.figures.delays.delay_with_ramp(polarity, direct.size, point.c_ff, figures::INPUT_PS / 0.8);
             writeln!(
                 text,
                 "| {} | INVx{} | {:.2} | {edge} | {delay:.2} | {predicted:.2} ({:+.1}) | {ramp:.2} ({:+.1}) | {tpd:.2} ({:+.1}) | {average:.2} ({:+.1}) | {transition:.2} | {closed:.2} ({:+.1}) |",
@@ -133,7 +135,7 @@ fn render(root: &Path, corner: &Corner, fits: &[FlavourFit], study: &InverterStu
             .flat_map(|f| f.errors.iter().map(move |e| (f.flavour.clone(), e.clone())))
             .collect();
         let plain: Vec<FigureError> = errors.iter().map(|(_, e)| e.clone()).collect();
-        let place = match inverters::worst(&plain) {
+        let place = match figures::worst(&plain) {
             Some(worst) => {
                 let flavour = &errors.iter().find(|(_, e)| e == worst).context("worst figure")?.0;
                 let at = if worst.c_ff > 0.0 { format!(" at {:.2} fF", worst.c_ff) } else { String::new() };
@@ -155,7 +157,7 @@ fn render(root: &Path, corner: &Corner, fits: &[FlavourFit], study: &InverterStu
         for flavour in &candidate.flavours {
             let cell = |name: &str| {
                 let matching: Vec<FigureError> = flavour.errors.iter().filter(|e| e.figure == name).cloned().collect();
-                inverters::worst(&matching).map_or("failed".to_string(), |e| format!("{:+.2} %", e.error_pct))
+                figures::worst(&matching).map_or("failed".to_string(), |e| format!("{:+.2} %", e.error_pct))
             };
             writeln!(
                 text,
@@ -257,7 +259,7 @@ fn render(root: &Path, corner: &Corner, fits: &[FlavourFit], study: &InverterStu
     writeln!(text, "| flavour | status | V_M, law (mV) | V_M, ngspice INVx1 (mV) | Cp fall / rise (fF per fin) | worst unseen figure |")?;
     writeln!(text, "|---|---|---|---|---|---|")?;
     for (fit, measured) in fits.iter().zip(&study.measured) {
-        let worst = inverters::worst(&fit.figures.unseen)
+        let worst = figures::worst(&fit.figures.unseen)
             .map(|e| format!("{} of INVx{} {:+.2} %", e.figure, e.size, e.error_pct))
             .unwrap_or_else(|| "none".into());
         writeln!(

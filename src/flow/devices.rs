@@ -1,19 +1,20 @@
 //! Device benches and fits
 
-use super::conditions::Conditions;
 use crate::cells::CellTable;
+use crate::device::curves::{split_curves, Curves, LINEAR_VDS};
 use crate::device::discharge::step_response;
-use crate::device::playback::{compare, play, write_card, PlaybackReport, PLAYBACK_LIMIT_PCT};
-use crate::device::stack::{stack_factors, BenchConditions, StackFactor};
-use crate::device::fit::{on_current, req_average_curve, req_saturated_law, SquareLaw};
+use crate::device::figures::{self, DelayPoint, DirectInverter, FlavourInverters};
+use crate::device::fit::{req_average_curve, req_saturated_law, SquareLaw};
+use crate::device::playback::{compare, play, write_card, PLAYBACK_LIMIT_PCT, PLAYBACK_POINTS};
 use crate::device::procedure::{self, Procedure};
-use super::inverters::{self, CandidateResult, DelayPoint, DirectInverter, FlavourFigures, FlavourInverters};
+use crate::device::record::{DeviceFit, DriveFactor, FinFit, FlavourFit, InverterStudy};
+use crate::device::stack::{stack_factors, BenchConditions};
+use crate::kit::conditions::Conditions;
 use crate::kit::{Flavour, Polarity};
 use crate::spice::deck::{number, read_template, render};
 use crate::spice::runner::{Job, Simulator, OPTIONS};
 use anyhow::{bail, ensure, Context, Result};
 use rayon::prelude::*;
-use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -27,15 +28,8 @@ const LENGTH: f64 = 20e-9;
 const GATE_STEP_V: f64 = 0.001;
 const DRAIN_STEP_V: f64 = 0.005;
 
-/// Drain voltage of the linear-region transfer curve, in volts.
-pub const LINEAR_VDS: f64 = 0.05;
-
 /// Gate voltages of the output curves, in volts; VDD is added where it is not among them.
 const OUTPUT_GATES_V: [f64; 11] = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7];
-
-/// Input ramps (full swing, ps) and loads (fF) of the level-1 playback.
-pub const PLAYBACK_POINTS: [(f64, f64); 6] =
-    [(5.0, 0.72), (5.0, 5.76), (5.0, 46.08), (100.0, 0.72), (100.0, 5.76), (100.0, 46.08)];
 
 /// Largest share by which a fitted on-current may differ from the simulation.
 pub const ON_CURRENT_LIMIT_PCT: f64 = 0.5;
@@ -43,149 +37,6 @@ pub const ON_CURRENT_LIMIT_PCT: f64 = 0.5;
 /// Training loads of the inverter transients, in fF, taken with a 5 ps input.
 pub const TRANSIENT_LOADS: [f64; 3] = [0.72, 5.76, 46.08];
 pub const TRANSIENT_INPUT_PS: f64 = 5.0;
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct FinFit {
-    pub nfin: u32,
-    pub k_per_fin: f64,
-    pub vth: f64,
-    pub on_current_sim: f64,
-}
-
-impl DeviceFit {
-    /// On-current of the written law against each bench's simulation, in percent.
-    pub fn on_current_errors_pct(&self, vdd: f64) -> Vec<(u32, f64)> {
-        self.fins
-            .iter()
-            .map(|fin| {
-                let fitted = on_current(&self.law, vdd, fin.nfin as f64);
-                (fin.nfin, 100.0 * (fitted - fin.on_current_sim) / fin.on_current_sim)
-            })
-            .collect()
-    }
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct DeviceFit {
-    pub device: String,
-    pub law: SquareLaw,
-    pub fins: Vec<FinFit>,
-    /// Averaged Req of one fin over Vds from VDD to VDD/2, on the saturated law and on the simulated curve, in kΩ.
-    pub req_law_kohm: f64,
-    pub req_curve_kohm: f64,
-    /// Req of one fin back-computed as tp / (0.69 CL) from INVx1 transients, one per training load, in kΩ.
-    pub req_transient_kohm: Vec<f64>,
-    /// The same from the slope of delay against load.
-    pub req_slope_kohm: f64,
-    /// Transition slope over R, from INVx1 transients, and the square-law 10 to 90 % value.
-    pub t_factor: f64,
-    pub t_square_law: f64,
-    /// Transition slope over R of every kit inverter, INVx1 included, by fins a side.
-    pub drive_t_factors: Vec<DriveFactor>,
-    /// 50 % delay over R·C of the square-law step discharge (ln 2 for an RC).
-    pub delay_square_law: f64,
-    /// Delay slope of devices in series over that of one, measured and from the square law.
-    #[serde(default)]
-    pub stack: Vec<StackFactor>,
-}
-
-/// Transition factor of one kit inverter.
-#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
-pub struct DriveFactor {
-    pub fins: u32,
-    pub factor: f64,
-}
-
-impl DeviceFit {
-    /// Measured stack factor of `height` devices in series (1 for a single device).
-    pub fn stack_factor(&self, height: u32) -> Result<f64> {
-        if height == 1 {
-            return Ok(1.0);
-        }
-        self.stack
-            .iter()
-            .find(|s| s.height == height)
-            .map(|s| s.measured)
-            .with_context(|| format!("{}: no stack factor for {height} devices in series", self.device))
-    }
-
-    /// Transition stack factor over stack factor of `height` devices in series (1 for a single device).
-    pub fn transition_stack_ratio(&self, height: u32) -> Result<f64> {
-        if height == 1 {
-            return Ok(1.0);
-        }
-        let stack = self
-            .stack
-            .iter()
-            .find(|s| s.height == height)
-            .with_context(|| format!("{}: no transition stack factor for {height} devices in series", self.device))?;
-        let ratio = stack.transition_measured / stack.measured;
-        ensure!(
-            ratio.is_finite() && ratio > 0.0,
-            "{}: transition stack ratio of {height} devices is {ratio}",
-            self.device
-        );
-        Ok(ratio)
-    }
-
-    /// Transition factor of the kit inverter nearest to `fins` in ratio; a tie takes the smaller inverter.
-    pub fn t_factor_for_fins(&self, fins: u32) -> Result<f64> {
-        self.nearest_drive(fins).map(|entry| entry.factor)
-    }
-
-    /// The kit inverter nearest to `fins` in ratio, as [`DeviceFit::t_factor_for_fins`] takes it.
-    pub fn nearest_drive(&self, fins: u32) -> Result<&DriveFactor> {
-        ensure!(fins > 0, "{}: no transition factor for 0 fins", self.device);
-
-        // Compare the ratios as integer products, so a tie such as 6 fins between 3 and 12 is exact.
-        let spread = |size: u32| (u64::from(size.max(fins)), u64::from(size.min(fins)));
-        let mut best: Option<&DriveFactor> = None;
-        for entry in &self.drive_t_factors {
-            ensure!(entry.fins > 0, "{}: transition factor listed for 0 fins", self.device);
-            let closer = best.map_or(true, |current| {
-                let (high, low) = spread(entry.fins);
-                let (best_high, best_low) = spread(current.fins);
-                let (this, other) = (high * best_low, best_high * low);
-                this < other || (this == other && entry.fins < current.fins)
-            });
-            if closer {
-                best = Some(entry);
-            }
-        }
-        best.with_context(|| format!("{}: no transition factor of any inverter size", self.device))
-    }
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct FlavourFit {
-    pub flavour: String,
-    pub corner: String,
-    pub vdd: f64,
-    pub temp: f64,
-    /// Name of the fit procedure that the rule chose.
-    pub procedure: String,
-    /// False for a flavour that cells.toml lists as unpublished: its law missed a device figure.
-    pub published: bool,
-    pub n: DeviceFit,
-    pub p: DeviceFit,
-    /// The five inverter figures of the law against ngspice, on INVx1 and on the unseen inverters.
-    pub figures: FlavourFigures,
-    /// The fitted laws played back as a level-1 card, against the integrated square law (published flavours).
-    pub playback: Option<PlaybackReport>,
-}
-
-impl FlavourFit {
-    pub fn device(&self, polarity: Polarity) -> &DeviceFit {
-        match polarity {
-            Polarity::N => &self.n,
-            Polarity::P => &self.p,
-        }
-    }
-
-    pub fn kn_over_kp(&self) -> f64 {
-        self.n.law.k_per_fin / self.p.law.k_per_fin
-    }
-}
 
 pub fn fit_path(build: &Path, corner: &str, flavour: Flavour) -> PathBuf {
     build.join("devices").join(corner).join(format!("{}.toml", flavour.name()))
@@ -196,15 +47,6 @@ pub fn read_fit(build: &Path, corner: &str, flavour: Flavour) -> Result<FlavourF
     let text = std::fs::read_to_string(&path)
         .with_context(|| format!("reading {} (run prinvo devices first)", path.display()))?;
     toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
-}
-
-/// Simulated curves of one device in magnitudes: transfer curves (|Vgs|, |Id|) at |Vds| = VDD and in
-/// the linear region, and output curves (|Vds|, |Id|) keyed by |Vgs|.
-#[derive(Clone, Debug, Default, Serialize, Deserialize)]
-pub struct Curves {
-    pub transfer: Vec<(f64, f64)>,
-    pub transfer_linear: Vec<(f64, f64)>,
-    pub output: BTreeMap<String, Vec<(f64, f64)>>,
 }
 
 fn bench_job(
@@ -276,29 +118,6 @@ fn bench_job(
     })
 }
 
-/// Split a device bench's RES records into its transfer curve and its output curves.
-pub fn split_curves(records: &[BTreeMap<String, f64>]) -> Result<Curves> {
-    let mut curves = Curves::default();
-    for record in records {
-        let get = |key: &str| record.get(key).copied().with_context(|| format!("device RES line has no {key}"));
-        let (curve, vgs, vds, id) = (get("curve")?, get("vgs")?, get("vds")?, get("id")?);
-        if curve == 0.0 {
-            curves.transfer.push((vgs, id));
-        } else if curve == 2.0 {
-            curves.transfer_linear.push((vgs, id));
-        } else {
-            curves.output.entry(format!("{vgs:.4}")).or_default().push((vds, id));
-        }
-    }
-    ensure!(!curves.transfer.is_empty(), "device bench printed no transfer curve");
-    for samples in curves.output.values_mut() {
-        samples.sort_by(|a, b| a.0.total_cmp(&b.0));
-    }
-    curves.transfer.sort_by(|a, b| a.0.total_cmp(&b.0));
-    curves.transfer_linear.sort_by(|a, b| a.0.total_cmp(&b.0));
-    Ok(curves)
-}
-
 fn output_at_vdd<'a>(curves: &'a Curves, vdd: f64) -> Result<&'a Vec<(f64, f64)>> {
     curves
         .output
@@ -343,14 +162,6 @@ pub fn fit_device(procedure: Procedure, device: &str, vdd: f64, benches: &[(u32,
     Ok((law, fins, req_curve))
 }
 
-/// Device step output beside the flavour fits: every candidate procedure, the rule's choice and the measured inverters.
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct InverterStudy {
-    pub candidates: Vec<CandidateResult>,
-    pub chosen: String,
-    pub measured: Vec<FlavourInverters>,
-}
-
 pub fn study_path(build: &Path, corner: &str) -> PathBuf {
     build.join("devices").join(corner).join("inverters.json")
 }
@@ -362,8 +173,16 @@ pub fn read_study(build: &Path, corner: &str) -> Result<InverterStudy> {
     serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
 }
 
-/// Run the benches, fit every flavour and write `build/devices/CORNER/FLAVOUR.toml`.
-pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, conditions: &Conditions) -> Result<Vec<FlavourFit>> {
+/// Run the benches, fit every flavour against the measured kit inverters and write
+/// `build/devices/CORNER/FLAVOUR.toml`.
+pub fn run(
+    root: &Path,
+    build: &Path,
+    table: &CellTable,
+    simulator: &Simulator,
+    conditions: &Conditions,
+    measured: &[FlavourInverters],
+) -> Result<Vec<FlavourFit>> {
     let template = read_template(root, "device_dc.sp")?;
     let mut jobs = Vec::new();
     for flavour in Flavour::ALL {
@@ -394,10 +213,6 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
         curves.entry((*flavour, *polarity)).or_default().push((*nfin, output));
     }
 
-    // kit inverters in ngspice: INVx1 for the fit, INVx2, INVx4 and INVx8 unseen
-    eprintln!("devices: DC transfer curves and delays of INVx1, INVx2, INVx4 and INVx8");
-    let measured = inverters::measure_all(root, build, table, simulator, conditions)?;
-
     // every candidate procedure on INVx1, then the rule
     let mut candidates = Vec::new();
     for procedure in Procedure::ALL {
@@ -411,19 +226,19 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
                 .map_err(|e| format!("{e:#}"));
             laws.insert(flavour.name().to_string(), pair);
         }
-        let candidate = inverters::evaluate_candidate(procedure, &laws, &measured, conditions.vdd);
+        let candidate = figures::evaluate_candidate(procedure, &laws, measured, conditions.vdd);
         eprintln!("devices: procedure {} gives a worst INVx1 figure of {:.2} %", procedure.name(), candidate.worst_pct);
         candidates.push(candidate);
     }
-    let chosen = Procedure::ALL[inverters::choose(&candidates)?];
+    let chosen = Procedure::ALL[figures::choose(&candidates)?];
     eprintln!("devices: the rule chooses the {} procedure", chosen.name());
-    let study = InverterStudy { candidates, chosen: chosen.name().into(), measured: measured.clone() };
+    let study = InverterStudy { candidates, chosen: chosen.name().into(), measured: measured.to_vec() };
     let study_file = study_path(build, &conditions.corner.name);
     std::fs::create_dir_all(study_file.parent().unwrap())?;
     std::fs::write(&study_file, serde_json::to_string_pretty(&study)?)?;
 
     let mut fits = Vec::new();
-    for (flavour, inverters_measured) in Flavour::ALL.iter().zip(&measured) {
+    for (flavour, inverters_measured) in Flavour::ALL.iter().zip(measured) {
         let fit_polarity = |polarity: Polarity| {
             fit_device(chosen, flavour.device(polarity), conditions.vdd, &curves[&(*flavour, polarity)])
         };
@@ -438,7 +253,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
         };
         let mut n = figures(Polarity::N, n_law, n_fins, n_curve)?;
         let mut p = figures(Polarity::P, p_law, p_fins, p_curve)?;
-        let flavour_figures = inverters::figures(&n.law, &p.law, inverters_measured, conditions.vdd)?;
+        let flavour_figures = figures::flavour_figures(&n.law, &p.law, inverters_measured, conditions.vdd)?;
 
         // stack benches of each polarity
         let t = &conditions.thresholds;
@@ -468,7 +283,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, simulator: &Simulator, 
         let playback = if published {
             let card = write_card(&card_path, *flavour, &conditions.corner.name, conditions.temp, &n.law, &p.law)?;
             let mut points = PLAYBACK_POINTS.to_vec();
-            points.extend(inverters::playback_points(&flavour_figures.delays, conditions.ramp_ps(inverters::INPUT_PS, true)));
+            points.extend(figures::playback_points(&flavour_figures.delays, conditions.ramp_ps(figures::INPUT_PS, true)));
             Some(play(root, simulator, &card_path, &card, &n.law, &p.law, conditions.vdd, conditions.temp, &points)?)
         } else {
             if card_path.exists() {
@@ -514,7 +329,7 @@ fn inverter_figures(
         invx1.delays.len() == TRANSIENT_LOADS.len() && invx1.transitions.len() == TRANSIENT_LOADS.len(),
         "inverter transients incomplete"
     );
-    let fins_f = inverters::FINS_PER_SIZE as f64;
+    let fins_f = figures::FINS_PER_SIZE as f64;
     let req_transient: Vec<f64> = invx1
         .delays
         .iter()
@@ -529,7 +344,7 @@ fn inverter_figures(
         .chain(&measured.unseen)
         .map(|inverter| {
             Ok(DriveFactor {
-                fins: inverters::FINS_PER_SIZE * inverter.size,
+                fins: figures::FINS_PER_SIZE * inverter.size,
                 factor: transition_factor(device, polarity, inverter, req_law_kohm)?,
             })
         })
@@ -563,7 +378,7 @@ fn transition_factor(device: &str, polarity: Polarity, inverter: &DirectInverter
     let transition = |t: &(f64, f64)| if polarity == Polarity::N { t.0 } else { t.1 };
     let last = inverter.delays.len() - 1;
     let span = inverter.delays[last].c_ff - inverter.delays[0].c_ff;
-    let r_cell = req_law_kohm / (inverters::FINS_PER_SIZE * inverter.size) as f64;
+    let r_cell = req_law_kohm / (figures::FINS_PER_SIZE * inverter.size) as f64;
     let factor = (transition(&inverter.transitions[last]) - transition(&inverter.transitions[0])) / span / r_cell;
     if !(factor > 0.0 && factor.is_finite()) {
         bail!("{name}: transition factor {factor} is not positive");
@@ -617,15 +432,15 @@ pub fn check(fits: &[FlavourFit], table: &CellTable, pending: &str) -> Result<Ve
         }
 
         // five inverter figures at the unseen sizes and loads
-        let figure_misses = inverters::miss_lines(&fit.figures);
-        if let Some(worst) = inverters::worst(&fit.figures.unseen) {
+        let figure_misses = figures::miss_lines(&fit.figures);
+        if let Some(worst) = figures::worst(&fit.figures.unseen) {
             eprintln!(
                 "devices: {} worst unseen figure {} of INVx{} {:+.2} % (limit {} %)",
                 fit.flavour,
                 worst.figure,
                 worst.size,
                 worst.error_pct,
-                inverters::FIGURE_LIMIT_PCT
+                figures::FIGURE_LIMIT_PCT
             );
         } else {
             misses.push(format!("{}: no unseen inverter figures", fit.flavour));
@@ -656,6 +471,9 @@ pub fn check(fits: &[FlavourFit], table: &CellTable, pending: &str) -> Result<Ve
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::device::figures::FlavourFigures;
+    use crate::device::fit::on_current;
+    use crate::device::playback::PlaybackReport;
 
     fn device(name: &str, law: SquareLaw, on_sim: f64) -> DeviceFit {
         DeviceFit {
@@ -674,30 +492,13 @@ mod tests {
         }
     }
 
-    fn stack_entry(height: u32, measured: f64, transition_measured: f64) -> StackFactor {
-        StackFactor {
-            height,
-            measured,
-            square_law: height as f64,
-            slope_ps_per_ff: 3.4 * measured,
-            transition_measured,
-            transition_slope_ps_per_ff: 7.0 * transition_measured,
-        }
-    }
-
-    fn sized(entries: &[(u32, f64)]) -> DeviceFit {
-        let mut fit = device("nmos_rvt", SquareLaw { k_per_fin: 2e-4, vth: 0.2, lambda: 0.3 }, 1e-5);
-        fit.drive_t_factors = entries.iter().map(|&(fins, factor)| DriveFactor { fins, factor }).collect();
-        fit
-    }
-
     fn figures(error_pct: f64) -> FlavourFigures {
         FlavourFigures {
             flavour: "R".into(),
-            statics: inverters::LawStatics { vm: 0.34, vil: 0.3, vih: 0.38, nm_l: 0.3, nm_h: 0.32 },
-            delays: inverters::DelayModel { req_n_kohm: 15.0, req_p_kohm: 18.0, cp_fall_ff_per_fin: 0.2, cp_rise_ff_per_fin: 0.2 },
+            statics: figures::LawStatics { vm: 0.34, vil: 0.3, vih: 0.38, nm_l: 0.3, nm_h: 0.32 },
+            delays: figures::DelayModel { req_n_kohm: 15.0, req_p_kohm: 18.0, cp_fall_ff_per_fin: 0.2, cp_rise_ff_per_fin: 0.2 },
             training: Vec::new(),
-            unseen: vec![inverters::FigureError {
+            unseen: vec![figures::FigureError {
                 figure: "NM_H".into(),
                 size: 2,
                 c_ff: 0.0,
@@ -807,91 +608,5 @@ mod tests {
         fit.figures = figures(1.0);
         assert_eq!(check(&[fit.clone()], &listed, &row).unwrap().len(), 1, "it passes, so the entry must go");
         assert!(check(&[fit], &table(false), &row).is_err(), "the flag disagrees with cells.toml");
-    }
-
-    #[test]
-    fn transition_stack_ratio_by_height() {
-        eprintln!("devices: transition stack ratio is 1 for one device, T2/S2 and T3/S3 for stacks, and fails on a missing height");
-        let mut fit = device("nmos_rvt", SquareLaw { k_per_fin: 2e-4, vth: 0.2, lambda: 0.3 }, 1e-5);
-        fit.stack = vec![stack_entry(1, 1.0, 1.0), stack_entry(2, 1.76, 1.90), stack_entry(3, 2.54, 2.79)];
-        assert_eq!(fit.transition_stack_ratio(1).unwrap(), 1.0);
-        let two = fit.transition_stack_ratio(2).unwrap();
-        let three = fit.transition_stack_ratio(3).unwrap();
-        eprintln!("devices: ratio of 2 is {two:.6}, of 3 is {three:.6}");
-        assert!((two - 1.90 / 1.76).abs() < 1e-15, "{two}");
-        assert!((three - 2.79 / 2.54).abs() < 1e-15, "{three}");
-        let error = fit.transition_stack_ratio(4).unwrap_err();
-        eprintln!("devices: {error:#}");
-        assert!(format!("{error:#}").contains("nmos_rvt: no transition stack factor for 4 devices"));
-        fit.stack.clear();
-        assert!(fit.transition_stack_ratio(2).is_err());
-        assert_eq!(fit.transition_stack_ratio(1).unwrap(), 1.0);
-    }
-
-    #[test]
-    fn t_factor_of_nearest_inverter() {
-        eprintln!("devices: transition factor of the inverter nearest in ratio, in both list orders");
-        let sizes = [(3, 1.36), (6, 1.40), (12, 1.45), (24, 1.50)];
-        let mut reversed = sizes;
-        reversed.reverse();
-        for entries in [sizes, reversed] {
-            let fit = sized(&entries);
-
-            // 17 fins lies nearer 12 on a linear scale but nearer 24 in ratio (24/17 < 17/12)
-            for (fins, expected) in [(1, 1.36), (2, 1.36), (3, 1.36), (4, 1.36), (5, 1.40), (8, 1.40), (17, 1.50), (24, 1.50), (100, 1.50)] {
-                let factor = fit.t_factor_for_fins(fins).unwrap();
-                eprintln!("devices: {fins} fins take {factor}");
-                assert_eq!(factor, expected, "{fins} fins, list {entries:?}");
-            }
-        }
-    }
-
-    #[test]
-    fn t_factor_tie_takes_smaller_inverter() {
-        eprintln!("devices: 6 fins between 3 and 12, and between 4 and 9, take the smaller inverter in either order");
-        for entries in [[(3, 1.36), (12, 1.45)], [(12, 1.45), (3, 1.36)]] {
-            assert_eq!(sized(&entries).t_factor_for_fins(6).unwrap(), 1.36, "{entries:?}");
-        }
-        for entries in [[(4, 1.38), (9, 1.42)], [(9, 1.42), (4, 1.38)]] {
-            assert_eq!(sized(&entries).t_factor_for_fins(6).unwrap(), 1.38, "{entries:?}");
-        }
-    }
-
-    #[test]
-    fn t_factor_without_inverters_fails() {
-        eprintln!("devices: an empty list of inverter sizes, or 0 fins, gives no transition factor");
-        let error = sized(&[]).t_factor_for_fins(3).unwrap_err();
-        eprintln!("devices: {error:#}");
-        assert!(format!("{error:#}").contains("no transition factor of any inverter size"));
-        assert!(sized(&[(3, 1.36)]).t_factor_for_fins(0).is_err());
-    }
-
-    #[test]
-    fn fixture_without_new_fields_fails() {
-        eprintln!("devices: the R fixture parses, and fails without a transition stack factor or the drive factors");
-        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/devices/R.toml")).unwrap();
-        let fit: FlavourFit = toml::from_str(&text).unwrap();
-        assert_eq!(fit.n.drive_t_factors[0], DriveFactor { fins: 3, factor: fit.n.t_factor });
-        assert_eq!(fit.p.drive_t_factors[0], DriveFactor { fins: 3, factor: fit.p.t_factor });
-        for field in ["transition_measured = ", "transition_slope_ps_per_ff = "] {
-            let line = text.lines().find(|line| line.starts_with(field)).unwrap();
-            let broken = text.replacen(&format!("{line}\n"), "", 1);
-            let error = toml::from_str::<FlavourFit>(&broken).unwrap_err();
-            eprintln!("devices: without '{line}': {}", error.message());
-            assert!(error.message().contains(field.trim_end_matches(" = ")), "{error}");
-        }
-        let broken = text.replace("drive_t_factors", "drive_factors_renamed");
-        assert!(toml::from_str::<FlavourFit>(&broken).is_err());
-    }
-
-    #[test]
-    fn garbled_bench_fails() {
-        eprintln!("devices: a bench record without its current fails");
-        let mut record = BTreeMap::new();
-        record.insert("curve".to_string(), 0.0);
-        record.insert("vgs".to_string(), 0.7);
-        record.insert("vds".to_string(), 0.7);
-        assert!(split_curves(&[record]).is_err());
-        assert!(split_curves(&[]).is_err());
     }
 }

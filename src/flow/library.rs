@@ -1,16 +1,15 @@
 //! Arc model fits and Liberty files
 
-use super::conditions::Conditions;
-use super::devices::{read_fit, FlavourFit};
+use crate::kit::conditions::Conditions;
+use super::devices::read_fit;
 use super::sweep::{charge_point, read_measurements, same, ArcMeasurements, CellMeasurements, Measured};
 use crate::arc::error::{share, slowest, Bound};
 use crate::arc::grid;
 use crate::arc::model::{fit, input_rises, threshold_shift, ArcModel, Fixed, Sample, Table as Form};
 use crate::arc::points::{self, Point};
 use crate::cells::{Arc, Cell, CellTable, Instance, Sense};
-use crate::device::series::{self, Series};
-#[cfg(test)]
-use crate::device::inverter::Inverter;
+use crate::device::record::FlavourFit;
+use crate::device::series;
 use crate::kit::{lef, Corner, Flavour, Kit, Polarity};
 use crate::liberty::header::read_cell_index;
 use crate::liberty::table::Table;
@@ -403,25 +402,6 @@ pub const CHOICES_HEADER: &str =
 
 pub const POOL_MISSES_HEADER: &str = "flavour,corner,cell,pin,state,table,input_edge,best_form,best_vm_source,best_selection_share";
 
-/// V_M of an arc's first stage from the fitted laws, by current balance of its two networks.
-///
-/// Each network is taken as the arc's stack in series, the driven device at one position and the
-/// others fully on; parallel devices of a side state are left out. The cell table does not give
-/// the driven device's place in the stack, so the result is the mean over every position.
-pub fn law_vm(fit: &FlavourFit, arc: &Arc, cell: &Cell) -> Result<f64> {
-    ensure!(arc.stack_n >= 1 && arc.stack_p >= 1, "arc from {} has an empty stack", arc.pin);
-    let mut total = 0.0;
-    for position_n in 0..arc.stack_n {
-        for position_p in 0..arc.stack_p {
-            let pull_down = Series { fins: cell.fins_of(Polarity::N) as f64, height: arc.stack_n, position: position_n };
-            let pull_up = Series { fins: cell.fins_of(Polarity::P) as f64, height: arc.stack_p, position: position_p };
-            total += series::switching_threshold(&fit.n.law, &fit.p.law, pull_down, pull_up, fit.vdd)
-                .with_context(|| format!("law V_M of {} from {}", cell.name, arc.pin))?;
-        }
-    }
-    Ok(total / (arc.stack_n * arc.stack_p) as f64)
-}
-
 /// Transition factor of an arc edge: the factor of the inverter nearest in fins, times the
 /// transition stack factor over the stack factor of the switching stack.
 pub fn transition_factor(fit: &FlavourFit, arc: &Arc, kind: Kind, cell: &Cell) -> Result<f64> {
@@ -517,7 +497,7 @@ pub fn fit_cell(instance: &Instance, measured: CellMeasurements, context: &FitCo
     for (state_index, state) in states.iter().enumerate() {
         let data = &measured.arcs[state.measurement];
         let arc = &Arc { side: data.side.clone(), ..cell.arcs[state.arc_index].clone() };
-        let law = if published { Some(law_vm(context.device, arc, cell)?) } else { None };
+        let law = if published { Some(series::law_vm(context.device, arc, cell)?) } else { None };
         for kind in Kind::ALL {
             let r_kohm = resistance(context.device, arc, kind, cell)?;
             let t_factor = transition_factor(context.device, arc, kind, cell).with_context(|| name.clone())?;
@@ -1339,34 +1319,6 @@ mod tests {
         let (mut broken, _) = pin_measurements(0.5, 0.5);
         broken.points[0].cell_fall = f64::NAN;
         assert!(slowest_delay(&[&slow, &broken], false, point.s_ps, point.c_ff).is_err());
-    }
-
-    #[test]
-    fn stack_vm_of_an_inverter_is_the_law_vm() {
-        eprintln!("library: the law V_M of a one-device arc is the inverter's, and a NAND3's is the mean over the driven device's place");
-        let n = crate::device::fit::SquareLaw { k_per_fin: 3.1e-4, vth: 0.26, lambda: 0.27 };
-        let p = crate::device::fit::SquareLaw { k_per_fin: 2.2e-4, vth: 0.25, lambda: 0.58 };
-        let table = CellTable::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
-        let cell = |name: &str| table.cells.iter().find(|c| c.name == name).unwrap().clone();
-        let mut fit: FlavourFit = toml::from_str(&std::fs::read_to_string(
-            Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/devices/R.toml"),
-        ).unwrap())
-        .unwrap();
-        fit.n.law = n;
-        fit.p.law = p;
-        let inverter = cell("INVx1");
-        let expected = Inverter { n, p, n_fins: 3.0, p_fins: 3.0, vdd: fit.vdd }.switching_threshold().unwrap();
-        assert_eq!(law_vm(&fit, &inverter.arcs[0], &inverter).unwrap(), expected);
-
-        let nand3 = cell("NAND3xp33");
-        let positions: Vec<f64> = (0..3)
-            .map(|position| {
-                series::switching_threshold(&n, &p, Series { fins: 3.0, height: 3, position }, Series { fins: 2.0, height: 1, position: 0 }, fit.vdd).unwrap()
-            })
-            .collect();
-        let mean = positions.iter().sum::<f64>() / 3.0;
-        assert!((law_vm(&fit, &nand3.arcs[0], &nand3).unwrap() - mean).abs() < 1e-12);
-        assert!(positions[0] < positions[2], "{positions:?}");
     }
 
     #[test]

@@ -1,11 +1,9 @@
 //! Steps of the characterisation flow
 
 pub mod check;
-pub mod conditions;
 pub mod device_report;
 pub mod devices;
 pub mod histogram;
-pub mod inverters;
 pub mod library;
 pub mod mapping;
 pub mod report;

@@ -3,7 +3,7 @@
 use super::check::{parse_errors, worst_per_table, ErrorRow};
 use super::devices::read_fit;
 use super::histogram;
-use super::library::law_vm;
+use crate::device::series::law_vm;
 use super::sweep::read_measurements;
 use crate::cells::{CellTable, Instance};
 use super::library::Kind;

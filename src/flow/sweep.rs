@@ -1,14 +1,17 @@
 //! Arc sweeps of cells
 
-use super::conditions::Conditions;
 use crate::arc::points::{self, Point};
 use crate::cells::{Arc, CellTable, Instance, Sense};
-use crate::kit::Polarity;
+use crate::device::figures::{
+    DelayPoint, DirectInverter, FlavourInverters, FINS_PER_SIZE, INPUT_PS, TRAINING_LOADS, UNSEEN_LOADS_PER_DRIVE, UNSEEN_SIZES,
+};
 use crate::device::vtc::{self, TransferFigures};
+use crate::kit::conditions::Conditions;
+use crate::kit::{Flavour, Polarity};
 use crate::netlist;
 use crate::spice::deck::{compose, load_farads, number, read_template, render};
 use crate::spice::runner::{Job, Simulator, OPTIONS};
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -570,3 +573,75 @@ fn interpret(
     })
 }
 
+/// Measure one kit inverter: its DC transfer curve and its delays at the given loads.
+pub fn measure_inverter(
+    root: &Path,
+    build: &Path,
+    table: &CellTable,
+    simulator: &Simulator,
+    conditions: &Conditions,
+    flavour: Flavour,
+    size: u32,
+    loads: &[f64],
+) -> Result<DirectInverter> {
+    let name = format!("INVx{size}");
+    let cell = table
+        .cells
+        .iter()
+        .find(|c| c.name == name)
+        .with_context(|| format!("cells.toml has no {name}, which the device figures need"))?;
+    ensure!(
+        cell.fins == FINS_PER_SIZE * size,
+        "{name} has {} fins in cells.toml, expected {}",
+        cell.fins,
+        FINS_PER_SIZE * size
+    );
+    let instance = Instance { cell: cell.clone(), flavour, model: false, direct: false };
+    let arc = cell.arcs.first().with_context(|| format!("{name} has no arc in cells.toml"))?;
+    let transfer = vtc::measure(root, build, simulator, conditions, &instance, arc, None)
+        .with_context(|| format!("DC transfer curve of {}", instance.full_name()))?;
+    let points: Vec<Point> = loads.iter().map(|&c_ff| Point { s_ps: INPUT_PS, c_ff }).collect();
+    let measured = measure_points(root, build, table, &instance, 0, &points, simulator, conditions)
+        .with_context(|| format!("delays of {}", instance.full_name()))?;
+    Ok(DirectInverter {
+        size,
+        statics: transfer.figures,
+        halving_shift_v: transfer.shift().abs(),
+        delays: measured
+            .iter()
+            .map(|m| DelayPoint { c_ff: m.c_ff, tphl_ps: m.cell_fall, tplh_ps: m.cell_rise })
+            .collect(),
+        transitions: measured.iter().map(|m| (m.fall_transition, m.rise_transition)).collect(),
+    })
+}
+
+/// Measure the kit inverters of every flavour: INVx1 at the training loads for the fit, then
+/// INVx2, INVx4 and INVx8 at loads that the fit never sees.
+pub fn measure_inverters(
+    root: &Path,
+    build: &Path,
+    table: &CellTable,
+    simulator: &Simulator,
+    conditions: &Conditions,
+) -> Result<Vec<FlavourInverters>> {
+    let mut jobs: Vec<(Flavour, u32, Vec<f64>)> = Vec::new();
+    for flavour in Flavour::ALL {
+        jobs.push((flavour, 1, TRAINING_LOADS.to_vec()));
+        for size in UNSEEN_SIZES {
+            jobs.push((flavour, size, UNSEEN_LOADS_PER_DRIVE.iter().map(|c| c * size as f64).collect()));
+        }
+    }
+    let measured = jobs
+        .par_iter()
+        .map(|(flavour, size, loads)| measure_inverter(root, build, table, simulator, conditions, *flavour, *size, loads))
+        .collect::<Result<Vec<_>>>()?;
+    let mut by_flavour = Vec::new();
+    let mut iter = measured.into_iter();
+    for flavour in Flavour::ALL {
+        let training = iter.next().context("inverter measurements incomplete")?;
+        let unseen: Vec<DirectInverter> = (0..UNSEEN_SIZES.len()).filter_map(|_| iter.next()).collect();
+        ensure!(unseen.len() == UNSEEN_SIZES.len(), "inverter measurements incomplete");
+        by_flavour.push(FlavourInverters { flavour: flavour.name().into(), training, unseen });
+    }
+    Ok(by_flavour)
+}

@@ -1,5 +1,6 @@
 //! ASAP7 kit files and conditions
 
+pub mod conditions;
 pub mod lef;
 
 use anyhow::{bail, Context, Result};

@@ -1,20 +1,13 @@
 //! Inverter figures of the fitted law against ngspice
 
-use super::conditions::Conditions;
-use super::sweep::{measure_points, Measured};
-use crate::arc::points::Point;
-use crate::cells::{CellTable, Instance};
-use crate::device::fit::{req_saturated_law, SquareLaw};
-use crate::device::inverter::Inverter;
-use crate::device::procedure::Procedure;
-use crate::device::vtc::{self, StaticFigures};
-use crate::kit::{Flavour, Polarity};
-use crate::spice::runner::Simulator;
+use super::fit::{req_saturated_law, SquareLaw};
+use super::inverter::Inverter;
+use super::procedure::Procedure;
+use super::vtc::StaticFigures;
+use crate::kit::Polarity;
 use anyhow::{bail, ensure, Context, Result};
-use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
-use std::path::Path;
 
 /// Largest error of a device figure against ngspice, in percent.
 pub const FIGURE_LIMIT_PCT: f64 = 5.0;
@@ -266,83 +259,12 @@ pub fn choose(candidates: &[CandidateResult]) -> Result<usize> {
     best.context("no fit procedure gave every flavour's INVx1 figures")
 }
 
-/// Measure one kit inverter: its DC transfer curve and its delays at the given loads.
-pub fn measure_inverter(
-    root: &Path,
-    build: &Path,
-    table: &CellTable,
-    simulator: &Simulator,
-    conditions: &Conditions,
-    flavour: Flavour,
-    size: u32,
-    loads: &[f64],
-) -> Result<DirectInverter> {
-    let name = format!("INVx{size}");
-    let cell = table
-        .cells
-        .iter()
-        .find(|c| c.name == name)
-        .with_context(|| format!("cells.toml has no {name}, which the device figures need"))?;
-    ensure!(
-        cell.fins == FINS_PER_SIZE * size,
-        "{name} has {} fins in cells.toml, expected {}",
-        cell.fins,
-        FINS_PER_SIZE * size
-    );
-    let instance = Instance { cell: cell.clone(), flavour, model: false, direct: false };
-    let arc = cell.arcs.first().with_context(|| format!("{name} has no arc in cells.toml"))?;
-    let transfer = vtc::measure(root, build, simulator, conditions, &instance, arc, None)
-        .with_context(|| format!("DC transfer curve of {}", instance.full_name()))?;
-    let points: Vec<Point> = loads.iter().map(|&c_ff| Point { s_ps: INPUT_PS, c_ff }).collect();
-    let measured: Vec<Measured> = measure_points(root, build, table, &instance, 0, &points, simulator, conditions)
-        .with_context(|| format!("delays of {}", instance.full_name()))?;
-    Ok(DirectInverter {
-        size,
-        statics: transfer.figures,
-        halving_shift_v: transfer.shift().abs(),
-        delays: measured
-            .iter()
-            .map(|m| DelayPoint { c_ff: m.c_ff, tphl_ps: m.cell_fall, tplh_ps: m.cell_rise })
-            .collect(),
-        transitions: measured.iter().map(|m| (m.fall_transition, m.rise_transition)).collect(),
-    })
-}
-
 /// Every measured inverter of one flavour: INVx1 at the training loads, then the unseen sizes.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct FlavourInverters {
     pub flavour: String,
     pub training: DirectInverter,
     pub unseen: Vec<DirectInverter>,
-}
-
-pub fn measure_all(
-    root: &Path,
-    build: &Path,
-    table: &CellTable,
-    simulator: &Simulator,
-    conditions: &Conditions,
-) -> Result<Vec<FlavourInverters>> {
-    let mut jobs: Vec<(Flavour, u32, Vec<f64>)> = Vec::new();
-    for flavour in Flavour::ALL {
-        jobs.push((flavour, 1, TRAINING_LOADS.to_vec()));
-        for size in UNSEEN_SIZES {
-            jobs.push((flavour, size, UNSEEN_LOADS_PER_DRIVE.iter().map(|c| c * size as f64).collect()));
-        }
-    }
-    let measured = jobs
-        .par_iter()
-        .map(|(flavour, size, loads)| measure_inverter(root, build, table, simulator, conditions, *flavour, *size, loads))
-        .collect::<Result<Vec<_>>>()?;
-    let mut by_flavour = Vec::new();
-    let mut iter = measured.into_iter();
-    for flavour in Flavour::ALL {
-        let training = iter.next().context("inverter measurements incomplete")?;
-        let unseen: Vec<DirectInverter> = (0..UNSEEN_SIZES.len()).filter_map(|_| iter.next()).collect();
-        ensure!(unseen.len() == UNSEEN_SIZES.len(), "inverter measurements incomplete");
-        by_flavour.push(FlavourInverters { flavour: flavour.name().into(), training, unseen });
-    }
-    Ok(by_flavour)
 }
 
 /// Evaluate one procedure on INVx1 of every flavour.
@@ -398,7 +320,7 @@ pub struct FlavourFigures {
     pub unseen: Vec<FigureError>,
 }
 
-pub fn figures(n: &SquareLaw, p: &SquareLaw, measured: &FlavourInverters, vdd: f64) -> Result<FlavourFigures> {
+pub fn flavour_figures(n: &SquareLaw, p: &SquareLaw, measured: &FlavourInverters, vdd: f64) -> Result<FlavourFigures> {
     let statics = law_statics(n, p, vdd).with_context(|| format!("{} law inverter", measured.flavour))?;
     let delays = DelayModel::fit(req_saturated_law(n, vdd, 1.0) / 1e3, req_saturated_law(p, vdd, 1.0) / 1e3, &measured.training.delays)?;
     let training = compare(&statics, &delays, &measured.training);
