@@ -1,10 +1,9 @@
 //! Sweep cost of INVx1
 
 use anyhow::{bail, ensure, Context, Result};
-use prinvo::cells::CellTable;
-use prinvo::kit::conditions::Conditions;
-use prinvo::flow::library::kit_indices;
+use prinvo::cells::{kit_indices, CellTable};
 use prinvo::flow::sweep::{arc_points, measure_points};
+use prinvo::kit::conditions::Conditions;
 use prinvo::kit::{Corner, Kit};
 use prinvo::spice::cache::Points;
 use prinvo::spice::runner::Simulator;

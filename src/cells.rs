@@ -1,7 +1,8 @@
 //! Cell table
 
 use crate::arc::logic;
-use crate::kit::{Flavour, Polarity};
+use crate::kit::{Corner, Flavour, Kit, Polarity};
+use crate::liberty::header::read_cell_index;
 use crate::liberty::writer;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
@@ -346,6 +347,17 @@ impl CellTable {
         }
         Ok(chosen)
     }
+}
+
+/// Index values of each cell's tables in the shipped library (index values only).
+pub fn kit_indices(kit: &Kit, corner: &Corner, instances: &[Instance]) -> Result<BTreeMap<String, (Vec<f64>, Vec<f64>)>> {
+    let mut indices = BTreeMap::new();
+    for instance in instances {
+        let path = kit.shipped_liberty(&instance.cell.family, instance.flavour, corner)?;
+        let cell = instance.full_name();
+        indices.insert(cell.clone(), read_cell_index(&path, &cell)?);
+    }
+    Ok(indices)
 }
 
 #[cfg(test)]

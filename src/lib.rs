@@ -1,4 +1,5 @@
 pub mod arc;
+pub mod artefacts;
 pub mod cells;
 pub mod device;
 pub mod flow;

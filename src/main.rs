@@ -2,7 +2,8 @@
 
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
-use prinvo::cells::CellTable;
+use prinvo::artefacts::pending::read_pending;
+use prinvo::cells::{kit_indices, CellTable};
 use prinvo::flow;
 use prinvo::kit::conditions::Conditions;
 use prinvo::kit::{project_root, Corner, Kit};
@@ -133,8 +134,7 @@ fn devices(context: &Context_, simulator: &Simulator, conditions: &Conditions, g
     eprintln!("devices: DC transfer curves and delays of INVx1, INVx2, INVx4 and INVx8");
     let inverters = flow::sweep::measure_inverters(&context.root, &context.build, &context.table, simulator, conditions)?;
     let fits = flow::devices::run(&context.root, &context.build, &context.table, simulator, conditions, &inverters)?;
-    let pending_path = context.root.join("signoff/pending");
-    let pending = std::fs::read_to_string(&pending_path).with_context(|| format!("reading {}", pending_path.display()))?;
+    let pending = read_pending(&context.root)?;
     let misses = flow::devices::check(&fits, &context.table, &pending)?;
     if gate && !misses.is_empty() {
         bail!("device gate failed:\n  {}", misses.join("\n  "));
@@ -146,7 +146,7 @@ fn devices(context: &Context_, simulator: &Simulator, conditions: &Conditions, g
 fn sweep(context: &Context_, simulator: &Simulator, conditions: &Conditions, cells: &str) -> Result<()> {
     let instances = context.table.select(cells)?;
     eprintln!("sweep: {} cells at {}", instances.len(), context.corner.name);
-    let index = flow::library::kit_indices(&context.kit, &context.corner, &instances)?;
+    let index = kit_indices(&context.kit, &context.corner, &instances)?;
     flow::sweep::run(&context.root, &context.build, &context.table, &instances, simulator, conditions, &index)
 }
 
@@ -162,7 +162,7 @@ fn check(context: &Context_, cells: &str) -> Result<()> {
 
 fn report(context: &Context_, cells: &str) -> Result<()> {
     let instances = context.table.select(cells)?;
-    flow::device_report::run(&context.root, &context.build, &context.corner)?;
+    flow::report::devices::run(&context.root, &context.build, &context.corner)?;
     flow::report::run(&context.root, &context.build, &context.table, &context.kit, &context.corner, &instances)
 }
 

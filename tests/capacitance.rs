@@ -2,8 +2,8 @@
 
 use prinvo::arc::points::Point;
 use prinvo::cells::CellTable;
-use prinvo::kit::conditions::Conditions;
 use prinvo::flow::sweep::measure_points;
+use prinvo::kit::conditions::Conditions;
 use prinvo::kit::{Corner, Kit};
 use prinvo::netlist;
 use prinvo::spice::deck::{load_farads, number, read_template, render};

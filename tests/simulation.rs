@@ -1,9 +1,10 @@
 //! ngspice jobs and time step
 
-use prinvo::arc::points::Point;
+use prinvo::arc::points::{same, Point};
+use prinvo::artefacts::measurements::Measured;
 use prinvo::cells::{Arc, CellTable, Sense};
+use prinvo::flow::sweep::{measure_points, timing};
 use prinvo::kit::conditions::Conditions;
-use prinvo::flow::sweep::{measure_points, same, timing, Measured};
 use prinvo::kit::{Corner, Kit};
 use prinvo::spice::deck::render;
 use prinvo::spice::runner::{Job, Simulator};

@@ -169,6 +169,11 @@ fn draw(rng: &mut ChaCha8Rng, transition_index: &[f64], load_index: &[f64]) -> P
     Point { s_ps, c_ff }
 }
 
+/// Whether two values of a point coordinate are the same, to a relative 1e-9.
+pub fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1e-30)
+}
+
 fn coincide(a: &Point, b: &Point) -> bool {
     let near = |x: f64, y: f64| (x - y).abs() <= SAME_POINT * x.abs().max(y.abs());
     near(a.s_ps, b.s_ps) && near(a.c_ff, b.c_ff)

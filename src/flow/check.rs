@@ -1,166 +1,17 @@
 //! Accuracy gate of the model library
 
-use super::library::{Kind, CHARGES_HEADER, ERRORS_HEADER, INTERPOLATION_HEADER};
+use crate::artefacts::pending::{pending_keys, read_pending};
+use crate::artefacts::tables::{
+    parse_errors, parse_interpolation, parse_number, ErrorRow, GridRow, Kind, TableKey, CHARGES_HEADER,
+};
+use crate::artefacts::{charges_path, errors_path, interpolation_path, liberty_path};
 use crate::cells::{CellTable, Instance};
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::Path;
-
-/// Every set of errors.csv. `table` and `review_table` hold the written table, the others the model's formula.
-pub const SETS: [&str; 6] = ["training", "unseen", "selection", "table", "review", "review_table"];
-
-/// Sets that the gate judges against the bound.
-pub const JUDGED_SETS: [&str; 4] = ["unseen", "table", "review", "review_table"];
+use std::path::{Path, PathBuf};
 
 /// Pairs of sets that must be taken at the same points: the model's formula and the written table.
 const PAIRED_SETS: [(&str, &str); 2] = [("unseen", "table"), ("review", "review_table")];
-
-/// Cell, pin, timing group (`default` or its `when`) and table.
-pub type TableKey = (String, String, String, String);
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct ErrorRow {
-    pub cell: String,
-    pub pin: String,
-    pub group: String,
-    pub table: String,
-    pub set: String,
-    pub s_ps: f64,
-    pub c_ff: f64,
-    pub model_ps: f64,
-    pub ngspice_ps: f64,
-    pub share: f64,
-}
-
-impl ErrorRow {
-    pub fn key(&self) -> TableKey {
-        (self.cell.clone(), self.pin.clone(), self.group.clone(), self.table.clone())
-    }
-
-    pub fn judged(&self) -> bool {
-        JUDGED_SETS.contains(&self.set.as_str())
-    }
-
-    /// Name of the value in `model_ps`: the written table's for the table sets, the formula's otherwise.
-    fn value_name(&self) -> &'static str {
-        if self.set.ends_with("table") {
-            "table"
-        } else {
-            "model"
-        }
-    }
-}
-
-/// One written table's worst point under the grid rule, from interpolation.csv.
-#[derive(Clone, Debug, PartialEq)]
-pub struct GridRow {
-    pub cell: String,
-    pub pin: String,
-    pub group: String,
-    pub table: String,
-    pub share: f64,
-    pub s_ps: f64,
-    pub c_ff: f64,
-    pub model_ps: f64,
-    pub table_ps: f64,
-}
-
-impl GridRow {
-    pub fn key(&self) -> TableKey {
-        (self.cell.clone(), self.pin.clone(), self.group.clone(), self.table.clone())
-    }
-}
-
-fn number(file: &str, field: &str, name: &str, line: usize) -> Result<f64> {
-    let value: f64 = field
-        .parse()
-        .with_context(|| format!("{file} line {line}: {name} '{field}' is not a number"))?;
-    ensure!(value.is_finite(), "{file} line {line}: {name} is not finite");
-    Ok(value)
-}
-
-/// Header check and the fields of each further line, numbered from 2.
-fn records<'a>(file: &str, text: &'a str, header: &str, count: usize) -> Result<Vec<(usize, Vec<&'a str>)>> {
-    let mut lines = text.lines();
-    let first = lines.next().with_context(|| format!("{file} is empty"))?;
-    ensure!(first == header, "{file} line 1: header is '{first}', expected '{header}'");
-    let mut records = Vec::new();
-    for (offset, line) in lines.enumerate() {
-        let number_of_line = offset + 2;
-        let fields: Vec<&str> = line.split(',').collect();
-        ensure!(
-            fields.len() == count,
-            "{file} line {number_of_line}: {} fields, expected {count}",
-            fields.len()
-        );
-        records.push((number_of_line, fields));
-    }
-    Ok(records)
-}
-
-/// Cell, pin, group and table of a line, each present and the table one of the four.
-fn names(file: &str, line: usize, cell: &str, pin: &str, group: &str, table: &str) -> Result<[String; 4]> {
-    for (name, value) in [("cell", cell), ("pin", pin), ("group", group), ("table", table)] {
-        ensure!(!value.is_empty(), "{file} line {line}: empty {name}");
-    }
-    ensure!(
-        Kind::ALL.iter().any(|kind| kind.name() == table),
-        "{file} line {line}: unknown table '{table}'"
-    );
-    Ok([cell.into(), pin.into(), group.into(), table.into()])
-}
-
-pub fn parse_errors(text: &str) -> Result<Vec<ErrorRow>> {
-    let file = "errors.csv";
-    let mut rows = Vec::new();
-    for (line, fields) in records(file, text, ERRORS_HEADER, 12)? {
-        let [cell, pin, group, table] = names(file, line, fields[0], fields[3], fields[4], fields[5])?;
-        let set = fields[6];
-        ensure!(SETS.contains(&set), "{file} line {line}: unknown set '{set}'");
-        rows.push(ErrorRow {
-            cell,
-            pin,
-            group,
-            table,
-            set: set.into(),
-            s_ps: number(file, fields[7], "s_ps", line)?,
-            c_ff: number(file, fields[8], "c_ff", line)?,
-            model_ps: number(file, fields[9], "model_ps", line)?,
-            ngspice_ps: number(file, fields[10], "ngspice_ps", line)?,
-            share: number(file, fields[11], "share", line)?,
-        });
-    }
-    Ok(rows)
-}
-
-pub fn parse_interpolation(text: &str) -> Result<Vec<GridRow>> {
-    let file = "interpolation.csv";
-    let mut rows = Vec::new();
-    for (line, fields) in records(file, text, INTERPOLATION_HEADER, 11)? {
-        let [cell, pin, group, table] = names(file, line, fields[0], fields[3], fields[4], fields[5])?;
-        rows.push(GridRow {
-            cell,
-            pin,
-            group,
-            table,
-            share: number(file, fields[6], "worst_grid_share", line)?,
-            s_ps: number(file, fields[7], "s_ps", line)?,
-            c_ff: number(file, fields[8], "c_ff", line)?,
-            model_ps: number(file, fields[9], "model_ps", line)?,
-            table_ps: number(file, fields[10], "table_ps", line)?,
-        });
-    }
-    Ok(rows)
-}
-
-/// Keys of the pending list (first field of each row that is not a comment).
-pub fn pending_keys(text: &str) -> Vec<String> {
-    text.lines()
-        .map(str::trim)
-        .filter(|l| !l.is_empty() && !l.starts_with('#'))
-        .filter_map(|l| l.split_whitespace().next().map(String::from))
-        .collect()
-}
 
 pub fn left_out_key(cell: &str, corner: &str) -> String {
     format!("prinvo-model:liberty:{cell}/{corner}/present")
@@ -177,22 +28,6 @@ pub struct CellState<'a> {
 
 /// How far the worst share recorded for a left-out flavour may lie from the measured one.
 pub const RECORDED_SHARE_TOLERANCE: f64 = 0.01;
-
-/// The worst judged point of each (cell, pin, group, table) over every judged set; ties keep the first.
-pub fn worst_per_table(rows: &[ErrorRow]) -> BTreeMap<TableKey, &ErrorRow> {
-    let mut worst: BTreeMap<TableKey, &ErrorRow> = BTreeMap::new();
-    for row in rows.iter().filter(|r| r.judged()) {
-        // a NaN share replaces the current worst, so it shows as a miss
-        let keep = match worst.get(&row.key()) {
-            Some(current) => !(row.share <= current.share),
-            None => true,
-        };
-        if keep {
-            worst.insert(row.key(), row);
-        }
-    }
-    worst
-}
 
 /// Largest share of the rows, NaN if any share is NaN.
 fn largest_share<'a>(rows: impl Iterator<Item = &'a ErrorRow>) -> f64 {
@@ -371,8 +206,8 @@ pub fn charge_misses(text: &str, cells: &[String]) -> Result<Vec<String>> {
             continue;
         }
         seen.push(fields[0].to_string());
-        let bench = number("charges.csv", fields[5], "bench_fc", offset + 2)?;
-        let sweep = number("charges.csv", fields[6], "sweep_fc", offset + 2)?;
+        let bench = parse_number("charges.csv", fields[5], "bench_fc", offset + 2)?;
+        let sweep = parse_number("charges.csv", fields[6], "sweep_fc", offset + 2)?;
         let difference = 100.0 * (sweep - bench).abs() / bench.abs();
         if !(difference <= CHARGE_CROSS_CHECK_PCT) {
             misses.push(format!(
@@ -391,17 +226,12 @@ pub fn charge_misses(text: &str, cells: &[String]) -> Result<Vec<String>> {
 
 pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance]) -> Result<()> {
     let corner = "tt";
-    let lib = build.join("lib");
-    let read = |name: &str| {
-        let path = lib.join(name);
+    let read = |path: PathBuf| {
         std::fs::read_to_string(&path).with_context(|| format!("reading {} (run prinvo library first)", path.display()))
     };
-    let rows = parse_errors(&read("errors.csv")?)?;
-    let grid = parse_interpolation(&read("interpolation.csv")?)?;
-    let pending_path = root.join("signoff/pending");
-    let pending = pending_keys(
-        &std::fs::read_to_string(&pending_path).with_context(|| format!("reading {}", pending_path.display()))?,
-    );
+    let rows = parse_errors(&read(errors_path(build))?)?;
+    let grid = parse_interpolation(&read(interpolation_path(build))?)?;
+    let pending = pending_keys(&read_pending(root)?);
     // only cells that the selection puts in the model library are gated
     let modelled: Vec<&Instance> = instances.iter().filter(|i| i.model).collect();
     let names: Vec<String> = modelled.iter().map(|i| i.full_name()).collect();
@@ -411,14 +241,14 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance])
         .map(|(instance, name)| CellState {
             cell: name,
             left_out: instance.cell.left_out(instance.flavour).is_some(),
-            model_written: lib.join("model").join(corner).join(format!("{name}.lib")).is_file(),
+            model_written: liberty_path(build, "model", corner, name).is_file(),
             recorded_share: instance.cell.left_out(instance.flavour).map(|l| l.worst_share),
         })
         .collect();
     let _ = table;
     let mut misses = evaluate(&rows, &grid, &states, &pending, corner);
     let every: Vec<String> = instances.iter().map(|i| i.full_name()).collect();
-    misses.extend(charge_misses(&read("charges.csv")?, &every)?);
+    misses.extend(charge_misses(&read(charges_path(build))?, &every)?);
     for state in &states {
         eprintln!("check: {} {}", state.cell, if state.left_out { "left out, pending row checked" } else { "model checked" });
     }
@@ -432,6 +262,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance])
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::artefacts::tables::{worst_per_table, ERRORS_HEADER};
 
     fn row(cell: &str, group: &str, table: &str, set: &str, share: f64) -> ErrorRow {
         ErrorRow {
@@ -595,23 +426,6 @@ mod tests {
     }
 
     #[test]
-    fn worst_found_in_both_orders() {
-        eprintln!("check: the worst judged point is found whichever comes first, and training or selection rows do not count");
-        let lower = row("X", "default", "cell_fall", "unseen", 0.5);
-        let higher = row("X", "default", "cell_fall", "table", 0.7);
-        let ignored = [row("X", "default", "cell_fall", "training", 5.0), row("X", "default", "cell_fall", "selection", 4.0)];
-        for rows in [
-            [ignored.to_vec(), vec![lower.clone(), higher.clone()]].concat(),
-            [vec![higher.clone(), lower.clone()], ignored.to_vec()].concat(),
-        ] {
-            let worst = worst_per_table(&rows);
-            assert_eq!(worst.len(), 1);
-            let found = worst.values().next().unwrap();
-            assert_eq!((found.share, found.set.as_str()), (0.7, "table"));
-        }
-    }
-
-    #[test]
     fn left_out_needs_pending_row() {
         eprintln!("check: a left-out cell needs its pending row");
         let rows = with_share(arc("X", "default"), "cell_fall", "unseen", 3.0);
@@ -661,71 +475,6 @@ mod tests {
         assert_eq!(evaluate(&rows, short, &cells, &[], "tt").len(), 1);
         let doubled = [grid.clone(), grid[..1].to_vec()].concat();
         assert_eq!(evaluate(&rows, &doubled, &cells, &[], "tt").len(), 1);
-    }
-
-    #[test]
-    fn errors_file_parsed() {
-        eprintln!("check: a row of errors.csv with a when group is read field by field");
-        let text = format!("{ERRORS_HEADER}\nX,R,tt,A1,A2&!B1&!B2,cell_fall,review_table,5,0.72,7.5,7.4,0.05\n");
-        let rows = parse_errors(&text).unwrap();
-        assert_eq!(
-            rows,
-            vec![ErrorRow {
-                cell: "X".into(),
-                pin: "A1".into(),
-                group: "A2&!B1&!B2".into(),
-                table: "cell_fall".into(),
-                set: "review_table".into(),
-                s_ps: 5.0,
-                c_ff: 0.72,
-                model_ps: 7.5,
-                ngspice_ps: 7.4,
-                share: 0.05,
-            }]
-        );
-    }
-
-    #[test]
-    fn garbled_errors_file_fails() {
-        let fails = |body: &str, expected: &str| {
-            let message = parse_errors(&format!("{ERRORS_HEADER}\n{body}\n")).unwrap_err().to_string();
-            eprintln!("check: {message}");
-            assert!(message.contains(expected), "'{message}' lacks '{expected}'");
-        };
-        eprintln!("check: an empty file or a wrong header fails");
-        assert!(parse_errors("").unwrap_err().to_string().contains("errors.csv is empty"));
-        let old = "cell,flavour,corner,pin,table,set,s_ps,c_ff,model_ps,ngspice_ps,share\n";
-        assert!(parse_errors(old).unwrap_err().to_string().contains("line 1: header"));
-
-        eprintln!("check: a wrong field count, a non-number, an unknown set or table and an empty group fail with the line");
-        fails("X,R,tt,A,default,cell_fall,unseen,5,0.72,1.0,0.1", "line 2: 11 fields, expected 12");
-        fails("X,R,tt,A,default,cell_fall,unseen,5,0.72,1.0,abc,0.1", "line 2: ngspice_ps 'abc' is not a number");
-        fails("X,R,tt,A,default,cell_fall,unseen,5,0.72,1.0,NaN,0.1", "line 2: ngspice_ps is not finite");
-        fails("X,R,tt,A,default,cell_fall,hidden,5,0.72,1.0,1.0,0.1", "line 2: unknown set 'hidden'");
-        fails("X,R,tt,A,default,cell_slew,unseen,5,0.72,1.0,1.0,0.1", "line 2: unknown table 'cell_slew'");
-        fails("X,R,tt,A,,cell_fall,unseen,5,0.72,1.0,1.0,0.1", "line 2: empty group");
-        let third = format!("{ERRORS_HEADER}\nX,R,tt,A,default,cell_fall,unseen,5,0.72,1.0,1.0,0.1\n\n");
-        assert!(parse_errors(&third).unwrap_err().to_string().contains("line 3"));
-    }
-
-    #[test]
-    fn interpolation_file_parsed() {
-        eprintln!("check: a row of interpolation.csv is read field by field");
-        let text = format!("{INTERPOLATION_HEADER}\nX,R,tt,B,!A,cell_rise,0.42,56.6,2.04,12.5,12.52\n");
-        let rows = parse_interpolation(&text).unwrap();
-        assert_eq!(rows.len(), 1);
-        assert_eq!(rows[0].key(), ("X".into(), "B".into(), "!A".into(), "cell_rise".into()));
-        assert_eq!((rows[0].share, rows[0].s_ps, rows[0].c_ff, rows[0].model_ps, rows[0].table_ps), (0.42, 56.6, 2.04, 12.5, 12.52));
-
-        eprintln!("check: an empty interpolation.csv, the old header, a garbled line or a NaN fails");
-        assert!(parse_interpolation("").is_err());
-        let old = "cell,flavour,corner,pin,table,worst_interpolation_pct,s_ps,c_ff\n";
-        assert!(parse_interpolation(old).is_err());
-        for body in ["X,R,tt,B,!A,cell_rise,0.42,56.6,2.04,12.5", "X,R,tt,B,!A,cell_rise,NaN,56.6,2.04,12.5,12.52"] {
-            let message = parse_interpolation(&format!("{INTERPOLATION_HEADER}\n{body}\n")).unwrap_err().to_string();
-            eprintln!("check: {message}");
-            assert!(message.contains("interpolation.csv line 2"), "{message}");
-        }
     }
 
     #[test]

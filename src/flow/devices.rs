@@ -1,5 +1,8 @@
 //! Device benches and fits
 
+use crate::artefacts::card_path;
+use crate::artefacts::devices::{write_curves, write_fit, write_study};
+use crate::artefacts::pending::pending_keys;
 use crate::cells::CellTable;
 use crate::device::curves::{split_curves, Curves, LINEAR_VDS};
 use crate::device::discharge::step_response;
@@ -16,7 +19,7 @@ use crate::spice::runner::{Job, Simulator, OPTIONS};
 use anyhow::{bail, ensure, Context, Result};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 /// Fin counts of the device benches.
 pub const FINS: [u32; 3] = [1, 2, 3];
@@ -37,17 +40,6 @@ pub const ON_CURRENT_LIMIT_PCT: f64 = 0.5;
 /// Training loads of the inverter transients, in fF, taken with a 5 ps input.
 pub const TRANSIENT_LOADS: [f64; 3] = [0.72, 5.76, 46.08];
 pub const TRANSIENT_INPUT_PS: f64 = 5.0;
-
-pub fn fit_path(build: &Path, corner: &str, flavour: Flavour) -> PathBuf {
-    build.join("devices").join(corner).join(format!("{}.toml", flavour.name()))
-}
-
-pub fn read_fit(build: &Path, corner: &str, flavour: Flavour) -> Result<FlavourFit> {
-    let path = fit_path(build, corner, flavour);
-    let text = std::fs::read_to_string(&path)
-        .with_context(|| format!("reading {} (run prinvo devices first)", path.display()))?;
-    toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
-}
 
 fn bench_job(
     template: &str,
@@ -162,17 +154,6 @@ pub fn fit_device(procedure: Procedure, device: &str, vdd: f64, benches: &[(u32,
     Ok((law, fins, req_curve))
 }
 
-pub fn study_path(build: &Path, corner: &str) -> PathBuf {
-    build.join("devices").join(corner).join("inverters.json")
-}
-
-pub fn read_study(build: &Path, corner: &str) -> Result<InverterStudy> {
-    let path = study_path(build, corner);
-    let text = std::fs::read_to_string(&path)
-        .with_context(|| format!("reading {} (run prinvo devices first)", path.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
-}
-
 /// Run the benches, fit every flavour against the measured kit inverters and write
 /// `build/devices/CORNER/FLAVOUR.toml`.
 pub fn run(
@@ -204,12 +185,9 @@ pub fn run(
         })
         .collect();
     let mut curves: BTreeMap<(Flavour, Polarity), Vec<(u32, Curves)>> = BTreeMap::new();
-    let curve_folder = build.join("devices").join(&conditions.corner.name).join("curves");
-    std::fs::create_dir_all(&curve_folder)?;
     for ((flavour, polarity, nfin, _), output) in jobs.iter().zip(outputs) {
         let output = output?;
-        let path = curve_folder.join(format!("{}_nfin{nfin}.json", flavour.device(*polarity)));
-        std::fs::write(&path, serde_json::to_string(&output)?)?;
+        write_curves(build, &conditions.corner.name, flavour.device(*polarity), *nfin, &output)?;
         curves.entry((*flavour, *polarity)).or_default().push((*nfin, output));
     }
 
@@ -233,9 +211,7 @@ pub fn run(
     let chosen = Procedure::ALL[figures::choose(&candidates)?];
     eprintln!("devices: the rule chooses the {} procedure", chosen.name());
     let study = InverterStudy { candidates, chosen: chosen.name().into(), measured: measured.to_vec() };
-    let study_file = study_path(build, &conditions.corner.name);
-    std::fs::create_dir_all(study_file.parent().unwrap())?;
-    std::fs::write(&study_file, serde_json::to_string_pretty(&study)?)?;
+    write_study(build, &conditions.corner.name, &study)?;
 
     let mut fits = Vec::new();
     for (flavour, inverters_measured) in Flavour::ALL.iter().zip(measured) {
@@ -276,9 +252,7 @@ pub fn run(
         }
 
         // level-1 card of a published flavour's laws, played back
-        let path = fit_path(build, &conditions.corner.name, *flavour);
-        std::fs::create_dir_all(path.parent().unwrap())?;
-        let card_path = path.with_extension("lvl1.sp");
+        let card_path = card_path(build, &conditions.corner.name, *flavour);
         let published = table.unpublished_device(*flavour).is_none();
         let playback = if published {
             let card = write_card(&card_path, *flavour, &conditions.corner.name, conditions.temp, &n.law, &p.law)?;
@@ -304,7 +278,7 @@ pub fn run(
             figures: flavour_figures,
             playback,
         };
-        std::fs::write(&path, toml::to_string(&fit)?)?;
+        write_fit(build, &conditions.corner.name, *flavour, &fit)?;
         fits.push(fit);
     }
     Ok(fits)
@@ -395,7 +369,7 @@ pub fn unpublished_key(flavour: &str) -> String {
 /// figures at every unseen size and load. A flavour listed as unpublished must miss and must stand
 /// in the pending list; a published one must not miss.
 pub fn check(fits: &[FlavourFit], table: &CellTable, pending: &str) -> Result<Vec<String>> {
-    let keys = super::check::pending_keys(pending);
+    let keys = pending_keys(pending);
     let mut misses = Vec::new();
     for fit in fits {
         for polarity in [Polarity::N, Polarity::P] {

@@ -1,25 +1,31 @@
 //! Arc model fits and Liberty files
 
-use crate::kit::conditions::Conditions;
-use super::devices::read_fit;
-use super::sweep::{charge_point, read_measurements, same, ArcMeasurements, CellMeasurements, Measured};
 use crate::arc::error::{share, slowest, Bound};
 use crate::arc::grid;
 use crate::arc::model::{fit, input_rises, threshold_shift, ArcModel, Fixed, Sample, Table as Form};
-use crate::arc::points::{self, Point};
-use crate::cells::{Arc, Cell, CellTable, Instance, Sense};
+use crate::arc::points::{self, same, Point};
+use crate::artefacts::choices::{read_choices, write_choices, Choice, Choices, VmSource};
+use crate::artefacts::devices::read_fit;
+use crate::artefacts::measurements::{charge_point, read_measurements, ArcMeasurements, CellMeasurements};
+use crate::artefacts::tables::{
+    Kind, CHARGES_HEADER, CHOICES_HEADER, ERRORS_HEADER, FORMS_HEADER, INTERPOLATION_HEADER, POOL_MISSES_HEADER,
+};
+use crate::artefacts::{
+    charges_path, choices_path, errors_path, forms_path, interpolation_path, lib_folder, liberty_folder, models_path,
+    pool_misses_path, standings_path, write_lines,
+};
+use crate::cells::{kit_indices, Arc, Cell, CellTable, Instance, Sense};
 use crate::device::record::FlavourFit;
 use crate::device::series;
-use crate::kit::{lef, Corner, Flavour, Kit, Polarity};
-use crate::liberty::header::read_cell_index;
+use crate::kit::conditions::Conditions;
+use crate::kit::{lef, Flavour, Kit, Polarity};
 use crate::liberty::table::Table;
 use crate::liberty::writer::{self, InputPin, OutputPin, TimingArc};
 use anyhow::{bail, ensure, Context, Result};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
-use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 /// Accuracy bound of an arc against ngspice, from the specification's limits.
 pub fn bound(root: &Path) -> Result<Bound> {
@@ -40,64 +46,6 @@ pub fn bound(root: &Path) -> Result<Bound> {
         pct: get("arc_error_pct")?,
         floor_ps: get("arc_error_ps")?,
     })
-}
-
-/// Index values of each cell's tables in the shipped library (index values only).
-pub fn kit_indices(kit: &Kit, corner: &Corner, instances: &[Instance]) -> Result<BTreeMap<String, (Vec<f64>, Vec<f64>)>> {
-    let mut indices = BTreeMap::new();
-    for instance in instances {
-        let path = kit.shipped_liberty(&instance.cell.family, instance.flavour, corner)?;
-        let cell = instance.full_name();
-        indices.insert(cell.clone(), read_cell_index(&path, &cell)?);
-    }
-    Ok(indices)
-}
-
-/// The four tables of an arc, in Liberty's names.
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
-pub enum Kind {
-    CellRise,
-    CellFall,
-    RiseTransition,
-    FallTransition,
-}
-
-impl Kind {
-    pub const ALL: [Kind; 4] = [Kind::CellRise, Kind::CellFall, Kind::RiseTransition, Kind::FallTransition];
-
-    pub fn name(self) -> &'static str {
-        match self {
-            Kind::CellRise => "cell_rise",
-            Kind::CellFall => "cell_fall",
-            Kind::RiseTransition => "rise_transition",
-            Kind::FallTransition => "fall_transition",
-        }
-    }
-
-    pub fn is_delay(self) -> bool {
-        matches!(self, Kind::CellRise | Kind::CellFall)
-    }
-
-    pub fn output_rises(self) -> bool {
-        matches!(self, Kind::CellRise | Kind::RiseTransition)
-    }
-
-    /// The device that drives the output edge of this table.
-    pub fn polarity(self) -> Polarity {
-        match self {
-            Kind::CellRise | Kind::RiseTransition => Polarity::P,
-            Kind::CellFall | Kind::FallTransition => Polarity::N,
-        }
-    }
-
-    pub fn value(self, m: &Measured) -> f64 {
-        match self {
-            Kind::CellRise => m.cell_rise,
-            Kind::CellFall => m.cell_fall,
-            Kind::RiseTransition => m.rise_transition,
-            Kind::FallTransition => m.fall_transition,
-        }
-    }
 }
 
 /// Output resistance of an arc edge in one side state from the device fit: saturated Req per fin
@@ -133,30 +81,6 @@ pub fn network_share(cell: &Cell, arc: &Arc, polarity: Polarity, height: u32) ->
     Ok(path / height as f64)
 }
 
-/// Where the switching threshold of an arc's first stage comes from.
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
-#[serde(rename_all = "snake_case")]
-pub enum VmSource {
-    /// No switching-threshold term.
-    None,
-    /// Current balance of the fitted laws.
-    Law,
-    /// DC transfer sweep of the first stage in its side state.
-    Sweep,
-}
-
-impl VmSource {
-    pub const ALL: [VmSource; 3] = [VmSource::None, VmSource::Law, VmSource::Sweep];
-
-    pub fn name(self) -> &'static str {
-        match self {
-            VmSource::None => "none",
-            VmSource::Law => "law",
-            VmSource::Sweep => "sweep",
-        }
-    }
-}
-
 /// One fitted table of one timing group, as written into the model library.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct FittedTable {
@@ -176,61 +100,6 @@ pub struct Candidate {
     /// Worst share on the selection points, infinite where the fit failed; None without selection points.
     pub worst_selection_share: Option<f64>,
     pub failure: Option<String>,
-}
-
-/// The form and V_M source that a flavour's tables of one kind take for one input edge, with the
-/// standing that chose it on the pooled selection points.
-#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Choice {
-    pub delay: bool,
-    pub input_rising: bool,
-    pub form: Form,
-    pub source: VmSource,
-    pub tables_pooled: usize,
-    pub tables_within: usize,
-    pub worst_selection_share: f64,
-}
-
-#[derive(Clone, Debug, Default, Serialize, Deserialize)]
-pub struct Choices {
-    pub choice: Vec<Choice>,
-}
-
-impl Choices {
-    pub fn find(&self, delay: bool, input_rising: bool) -> Result<&Choice> {
-        self.choice
-            .iter()
-            .find(|c| c.delay == delay && c.input_rising == input_rising)
-            .with_context(|| {
-                format!(
-                    "no choice of {} form for a {} input",
-                    if delay { "delay" } else { "transition" },
-                    if input_rising { "rising" } else { "falling" }
-                )
-            })
-    }
-
-    /// Whether both hold the same form and V_M source for every table kind and input edge.
-    pub fn same_forms(&self, other: &Choices) -> bool {
-        self.choice.len() == other.choice.len()
-            && self.choice.iter().all(|mine| {
-                other
-                    .find(mine.delay, mine.input_rising)
-                    .map_or(false, |theirs| theirs.form == mine.form && theirs.source == mine.source)
-            })
-    }
-}
-
-pub fn choices_path(build: &Path, corner: &str, flavour: Flavour) -> PathBuf {
-    build.join("lib").join("choices").join(corner).join(format!("{}.toml", flavour.name()))
-}
-
-pub fn read_choices(build: &Path, corner: &str, flavour: Flavour) -> Result<Choices> {
-    let path = choices_path(build, corner, flavour);
-    let text = std::fs::read_to_string(&path).with_context(|| {
-        format!("reading {} (a build of the whole cell set stores the flavour's choice first)", path.display())
-    })?;
-    toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
 }
 
 /// How one candidate stands over the pooled tables that take part in the ranking.
@@ -389,18 +258,6 @@ fn worst_share(model: &ArcModel, data: &[Sample], bound: &Bound) -> Result<f64> 
     }
     Ok(worst)
 }
-
-pub const FORMS_HEADER: &str =
-    "cell,flavour,corner,pin,state,table,form,vm_source,worst_selection_share,worst_unseen_share,written,note";
-
-pub const ERRORS_HEADER: &str = "cell,flavour,corner,pin,group,table,set,s_ps,c_ff,model_ps,ngspice_ps,share";
-
-pub const INTERPOLATION_HEADER: &str = "cell,flavour,corner,pin,group,table,worst_grid_share,s_ps,c_ff,model_ps,table_ps";
-
-pub const CHOICES_HEADER: &str =
-    "flavour,corner,table,input_edge,form,vm_source,tables_pooled,tables_within,worst_within,chosen";
-
-pub const POOL_MISSES_HEADER: &str = "flavour,corner,cell,pin,state,table,input_edge,best_form,best_vm_source,best_selection_share";
 
 /// Transition factor of an arc edge: the factor of the inverter nearest in fins, times the
 /// transition stack factor over the stack factor of the switching stack.
@@ -898,7 +755,6 @@ pub fn flavour_choices(build: &Path, corner: &str, flavour: Flavour, pool: Optio
 pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &[Instance], conditions: &Conditions, whole_set: bool) -> Result<()> {
     let bound = bound(root)?;
     let corner = &conditions.corner;
-    let lib_root = build.join("lib");
 
     // cells to fit: the selection, and the pool of each of its flavours for a whole set
     let flavours: Vec<Flavour> = Flavour::ALL.iter().copied().filter(|f| instances.iter().any(|i| i.flavour == *f)).collect();
@@ -967,8 +823,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
                 );
                 eprintln!("library: {} chose its forms afresh on {} pooled cells", flavour.name(), pool.len());
             }
-            std::fs::create_dir_all(path.parent().context("choices path")?)?;
-            std::fs::write(&path, toml::to_string(&made)?)?;
+            write_choices(build, &corner.name, flavour, &made)?;
         }
         choice_rows.extend(standings);
         miss_rows.extend(misses);
@@ -1011,7 +866,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
 
         let left_out = instance.cell.left_out(instance.flavour).is_some();
         for (kind, arcs, written) in [("model", out.model_arcs, instance.model && !left_out), ("direct", out.direct_arcs, instance.direct)] {
-            let folder = lib_root.join(kind).join(&corner.name);
+            let folder = liberty_folder(build, kind, &corner.name);
             std::fs::create_dir_all(&folder)?;
             let path = folder.join(format!("{cell}.lib"));
             if !written {
@@ -1046,21 +901,20 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
         }
     }
 
+    let lib_root = lib_folder(build);
     std::fs::create_dir_all(&lib_root)?;
-    write_lines(&lib_root.join("errors.csv"), &rows)?;
-    write_lines(&lib_root.join("forms.csv"), &forms)?;
-    write_lines(&lib_root.join("interpolation.csv"), &interpolation)?;
-    write_lines(&lib_root.join("charges.csv"), &charges)?;
+    write_lines(&errors_path(build), &rows)?;
+    write_lines(&forms_path(build), &forms)?;
+    write_lines(&interpolation_path(build), &interpolation)?;
+    write_lines(&charges_path(build), &charges)?;
     if whole_set {
-        write_lines(&lib_root.join("choices.csv"), &choice_rows)?;
-        write_lines(&lib_root.join("pool_misses.csv"), &miss_rows)?;
+        write_lines(&standings_path(build), &choice_rows)?;
+        write_lines(&pool_misses_path(build), &miss_rows)?;
     }
-    std::fs::write(lib_root.join("models.json"), serde_json::to_string_pretty(&fitted)?)?;
+    std::fs::write(models_path(build), serde_json::to_string_pretty(&fitted)?)?;
     eprintln!("library: wrote {} and errors.csv", lib_root.display());
     Ok(())
 }
-
-pub const CHARGES_HEADER: &str = "cell,flavour,corner,pin,edge,bench_fc,sweep_fc";
 
 /// Input capacitance of a pin from its fine-step charge bench, in fF, and the rows of charges.csv
 /// that pair each edge's charge with the sweep's own at the same point, for `prinvo check`.
@@ -1100,19 +954,11 @@ fn timing_sense(sense: Sense) -> writer::Sense {
 }
 
 
-fn write_lines(path: &Path, lines: &[String]) -> Result<()> {
-    let mut text = String::new();
-    for line in lines {
-        writeln!(text, "{line}")?;
-    }
-    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
-}
-
-
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::arc::model::DelayForm;
+    use crate::artefacts::measurements::Measured;
 
     #[test]
     fn pooled_ranking_in_both_orders() {
@@ -1237,28 +1083,6 @@ mod tests {
         assert!(measured_states(&nand, &measured).unwrap().iter().all(|s| s.when.is_none()));
     }
 
-    #[test]
-    fn choices_by_kind_and_edge() {
-        eprintln!("library: a flavour's choices are found by table kind and input edge, and a missing one fails");
-        let choice = |delay: bool, input_rising: bool, source: VmSource| Choice {
-            delay,
-            input_rising,
-            form: Form::Delay(DelayForm::Logarithmic),
-            source,
-            tables_pooled: 10,
-            tables_within: 9,
-            worst_selection_share: 0.8,
-        };
-        let choices = Choices { choice: vec![choice(true, true, VmSource::Sweep), choice(true, false, VmSource::Law)] };
-        assert_eq!(choices.find(true, true).unwrap().source, VmSource::Sweep);
-        assert_eq!(choices.find(true, false).unwrap().source, VmSource::Law);
-        assert!(choices.find(false, true).is_err());
-        let text = toml::to_string(&choices).unwrap();
-        let back: Choices = toml::from_str(&text).unwrap();
-        assert_eq!(back.choice, choices.choice);
-        assert!(toml::from_str::<Choices>("[[choice]]\ndelay = true\n").is_err());
-    }
-
     fn pin_measurements(bench_rise: f64, sweep_rise: f64) -> (ArcMeasurements, (Vec<f64>, Vec<f64>)) {
         let index = (vec![5.0, 40.0, 320.0], vec![0.72, 5.76, 46.08]);
         let point = charge_point(&index);
@@ -1340,10 +1164,4 @@ mod tests {
         assert!(network_share(&cell, arc, Polarity::N, 1).is_err());
     }
 
-    #[test]
-    fn output_edge_to_table() {
-        eprintln!("library: rise tables have a rising output, fall tables a falling one");
-        assert!(Kind::CellRise.output_rises() && Kind::RiseTransition.output_rises());
-        assert!(!Kind::CellFall.output_rises() && !Kind::FallTransition.output_rises());
-    }
 }

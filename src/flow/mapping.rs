@@ -1,6 +1,7 @@
 //! Mapping of the adder and parity design
 
-use super::check::pending_keys;
+use crate::artefacts::pending::{pending_keys, read_pending};
+use crate::artefacts::{liberty_folder, mapping_folder};
 use crate::cells::Instance;
 use crate::kit::Flavour;
 use crate::spice::deck::render;
@@ -530,13 +531,13 @@ pub fn run_targets(
     pending: &[String],
 ) -> Result<Vec<(Kind, Flavour, Outcome)>> {
     let design = Design::project(root)?;
-    let folder = build.join("mapping");
+    let folder = mapping_folder(build);
     std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
     let mut outcomes = Vec::new();
     for &(kind, flavour) in targets {
         let stem = format!("{}-{}", kind.name(), flavour.name());
         clear_outputs(&folder, &stem)?;
-        let files = written_files(&build.join("lib").join(kind.name()).join("tt"), flavour)?;
+        let files = written_files(&liberty_folder(build, kind.name(), "tt"), flavour)?;
         let names: Vec<String> = files.iter().map(|(cell, _)| cell.clone()).collect();
         let missing = missing_cells(&names, flavour);
         let outcome = if !missing.is_empty() {
@@ -611,10 +612,7 @@ pub fn run_targets(
 /// Map every library that the selection writes. `set` names the cell set of the selection, or
 /// `cells` for a list of cell names, and scopes the pending rows.
 pub fn run(root: &Path, build: &Path, set: &str, instances: &[Instance]) -> Result<()> {
-    let pending_path = root.join("signoff/pending");
-    let pending = pending_keys(
-        &std::fs::read_to_string(&pending_path).with_context(|| format!("reading {}", pending_path.display()))?,
-    );
+    let pending = pending_keys(&read_pending(root)?);
     let chosen = targets(instances);
     ensure!(!chosen.is_empty(), "the selection writes no library to map");
     let outcomes = run_targets(root, build, set, &chosen, &pending)?;

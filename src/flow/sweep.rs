@@ -1,6 +1,7 @@
 //! Arc sweeps of cells
 
-use crate::arc::points::{self, Point};
+use crate::arc::points::{self, same, Point};
+use crate::artefacts::measurements::{charge_point, write_measurements, ArcMeasurements, CellMeasurements, Measured};
 use crate::cells::{Arc, CellTable, Instance, Sense};
 use crate::device::figures::{
     DelayPoint, DirectInverter, FlavourInverters, FINS_PER_SIZE, INPUT_PS, TRAINING_LOADS, UNSEEN_LOADS_PER_DRIVE, UNSEEN_SIZES,
@@ -13,7 +14,6 @@ use crate::spice::deck::{compose, load_farads, number, read_template, render};
 use crate::spice::runner::{Job, Simulator, OPTIONS};
 use anyhow::{bail, ensure, Context, Result};
 use rayon::prelude::*;
-use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -23,63 +23,8 @@ pub const CHARGE_STEP_FACTOR: f64 = 10.0;
 /// Chunk number that names the charge bench's jobs apart from the sweep's.
 const CHARGE_CHUNK: usize = 999;
 
-/// The point of the pin charge bench: the middle training point of the kit's index.
-pub fn charge_point(index: &(Vec<f64>, Vec<f64>)) -> Point {
-    let training = points::training(&index.0, &index.1);
-    training[training.len() / 2]
-}
-
 /// Time before the first input edge, in ps.
 const START_PS: f64 = 2.0;
-
-/// One measured point of an arc: both output edges of one transient, in ps and fF.
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct Measured {
-    pub s_ps: f64,
-    pub c_ff: f64,
-    pub cell_rise: f64,
-    pub cell_fall: f64,
-    pub rise_transition: f64,
-    pub fall_transition: f64,
-    /// Charge into the input pin over its rising and falling edge, in fC.
-    pub charge_rise_fc: f64,
-    pub charge_fall_fc: f64,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct ArcMeasurements {
-    pub pin: String,
-    pub side: BTreeMap<String, bool>,
-    pub points: Vec<Measured>,
-    /// DC transfer curve of the arc's first stage in its side state (V_M and the gain near it).
-    pub transfer: TransferFigures,
-    /// The middle training point again with a finer step, for the input charge of the pin.
-    pub pin_charge: Measured,
-}
-
-impl ArcMeasurements {
-    pub fn at(&self, s_ps: f64, c_ff: f64) -> Result<&Measured> {
-        self.points
-            .iter()
-            .find(|m| same(m.s_ps, s_ps) && same(m.c_ff, c_ff))
-            .with_context(|| format!("no measurement of {} at {s_ps} ps and {c_ff} fF", self.pin))
-    }
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct CellMeasurements {
-    pub cell: String,
-    pub base: String,
-    pub flavour: String,
-    pub corner: String,
-    pub vdd: f64,
-    pub temp: f64,
-    pub arcs: Vec<ArcMeasurements>,
-}
-
-pub fn same(a: f64, b: f64) -> bool {
-    (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1e-30)
-}
 
 /// Every point that an arc needs: its grid where the direct library is written, its training and
 /// unseen points, the selection points of a cell in its flavour's pool, and its review cases.
@@ -117,17 +62,6 @@ pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>,
         add(Point { s_ps: case.s_ps, c_ff: case.c_ff });
     }
     Ok(all)
-}
-
-pub fn measurement_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
-    build.join("measure").join(corner).join(format!("{cell}.json"))
-}
-
-pub fn read_measurements(build: &Path, corner: &str, cell: &str) -> Result<CellMeasurements> {
-    let path = measurement_path(build, corner, cell);
-    let text = std::fs::read_to_string(&path)
-        .with_context(|| format!("reading {} (run prinvo sweep first)", path.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
 }
 
 struct Task<'a> {
@@ -252,9 +186,7 @@ pub fn run(
             temp: conditions.temp,
             arcs,
         };
-        let path = measurement_path(build, &conditions.corner.name, &cell);
-        std::fs::create_dir_all(path.parent().unwrap())?;
-        std::fs::write(&path, serde_json::to_string_pretty(&record)?)?;
+        write_measurements(build, &record)?;
     }
     Ok(())
 }

@@ -1,7 +1,7 @@
 //! Device report
 
-use super::devices::{read_fit, read_study};
-use super::report::provenance;
+use super::provenance;
+use crate::artefacts::devices::{read_fit, read_study};
 use crate::cells::CellTable;
 use crate::device::figures::{self, DirectInverter, FigureError, FINS_PER_SIZE, FIGURE_LIMIT_PCT, UNSEEN_SIZES};
 use crate::device::inverter::Inverter;

@@ -1,18 +1,20 @@
 //! Reports
 
-use super::check::{parse_errors, worst_per_table, ErrorRow};
-use super::devices::read_fit;
-use super::histogram;
-use crate::device::series::law_vm;
-use super::sweep::read_measurements;
+pub mod devices;
+pub mod histogram;
+
+use crate::artefacts::devices::read_fit;
+use crate::artefacts::measurements::read_measurements;
+use crate::artefacts::tables::{parse_errors, worst_per_table, ErrorRow, Kind};
+use crate::artefacts::{errors_path, forms_path, lib_folder, pool_misses_path, signoff_report_path, standings_path};
 use crate::cells::{CellTable, Instance};
-use super::library::Kind;
+use crate::device::series::law_vm;
 use crate::kit::{relative_to, Corner, Kit, Polarity};
 use anyhow::{ensure, Context, Result};
+use sha2::{Digest, Sha256};
 use std::fmt::Write as _;
 use std::path::Path;
 use std::process::Command;
-use sha2::{Digest, Sha256};
 
 /// Which run made the figures: the command, the commit and whether the tree outside `reports/` was clean.
 pub fn run_name(root: &Path, command: &str) -> String {
@@ -58,7 +60,7 @@ fn not_run(corner: &Corner) -> String {
 
 /// Median error against the kit's tables from a sign-off run's report, or why there is none.
 fn kit_median(build: &Path, library: &str, corner: &Corner) -> String {
-    let path = build.join("signoff").join(format!("prinvo-{library}")).join("report.json");
+    let path = signoff_report_path(build, library);
     let figure = format!("kit_median_error_{}_plain_pct", corner.name);
     let Ok(text) = std::fs::read_to_string(&path) else {
         return "not available: signoff has not run on this build".into();
@@ -79,7 +81,7 @@ fn kit_median(build: &Path, library: &str, corner: &Corner) -> String {
 /// Whether a sign-off report's inputs are exactly the written files of one library kind, by SHA-256.
 fn judged_these_libraries(build: &Path, library: &str, report: &serde_json::Value) -> Result<bool> {
     let inputs = report["inputs"].as_object().context("the sign-off report lists no inputs")?;
-    let folder = build.join("lib").join(library);
+    let folder = lib_folder(build).join(library);
     let mut written = Vec::new();
     for corner in std::fs::read_dir(&folder).with_context(|| format!("reading {}", folder.display()))? {
         for entry in std::fs::read_dir(corner?.path())? {
@@ -123,11 +125,11 @@ fn cells(root: &Path, build: &Path, corner: &Corner, instances: &[Instance]) -> 
     writeln!(text, "\n## Worst judged error\n")?;
     writeln!(text, "| cell | pin | group | table | stack | stack factor | form | V_M | worst share | set | at s (ps) | at C (fF) | model or table (ps) | ngspice (ps) | model library |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
-    let errors_path = build.join("lib/errors.csv");
+    let errors_path = errors_path(build);
     let errors = std::fs::read_to_string(&errors_path).with_context(|| format!("reading {}", errors_path.display()))?;
     let names: Vec<String> = instances.iter().map(|i| i.full_name()).collect();
     let rows: Vec<_> = parse_errors(&errors)?.into_iter().filter(|r| names.contains(&r.cell)).collect();
-    let forms = csv_rows(&build.join("lib/forms.csv"))?;
+    let forms = csv_rows(&forms_path(build))?;
     let worst = worst_per_table(&rows);
     for instance in instances {
         let cell = instance.full_name();
@@ -219,14 +221,14 @@ fn choice_section(build: &Path) -> Result<String> {
     writeln!(text, "The form and V_M source of each flavour, table kind and input edge are chosen on the selection points of every arc and side state of the flavour's cells in the full set (24 on INVx1, 8 on each other state table). A candidate ranks first by the number of pooled tables whose worst selection share is at most 1, then by the worst share among those tables. A table that misses under every candidate takes no part and is listed below. The unseen points are not read by the choice.\n")?;
     writeln!(text, "| flavour | table | input edge | form | V_M | tables pooled | within the bound | worst share among them | |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
-    let rows = csv_rows(&build.join("lib/choices.csv"))?;
+    let rows = csv_rows(&standings_path(build))?;
     ensure!(!rows.is_empty(), "build/lib/choices.csv holds no standing (build a whole cell set first)");
     for row in rows {
         ensure!(row.len() == 10, "choices.csv row with {} fields: {}", row.len(), row.join(","));
         writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {} | {} |", row[0], row[2], row[3], row[4], row[5], row[6], row[7], row[8], row[9])?;
     }
     writeln!(text, "\nTables that miss under every candidate:\n")?;
-    let misses = csv_rows(&build.join("lib/pool_misses.csv"))?;
+    let misses = csv_rows(&pool_misses_path(build))?;
     if misses.is_empty() {
         writeln!(text, "None.")?;
     } else {
@@ -300,7 +302,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     writeln!(text, "| cell | pin | table | form | V_M | worst selection share | worst unseen share | |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|")?;
     let names: Vec<String> = instances.iter().map(|i| i.full_name()).collect();
-    for row in csv_rows(&build.join("lib/forms.csv"))? {
+    for row in csv_rows(&forms_path(build))? {
         anyhow::ensure!(row.len() >= 12, "forms.csv row with {} fields: {}", row.len(), row.join(","));
         if names.contains(&row[0]) {
             let note = if row[11].is_empty() { row[10].clone() } else { format!("failed: {}", row[11]) };
@@ -318,7 +320,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
         .filter(|i| i.cell.left_out(i.flavour).is_some())
         .map(|i| i.full_name())
         .collect();
-    let errors_path = build.join("lib/errors.csv");
+    let errors_path = errors_path(build);
     let text_errors = std::fs::read_to_string(&errors_path).with_context(|| format!("reading {}", errors_path.display()))?;
     let rows: Vec<_> = parse_errors(&text_errors)?.into_iter().filter(|r| names.contains(&r.cell)).collect();
     for ((cell, pin, group, table_name), row) in worst_per_table(&rows) {

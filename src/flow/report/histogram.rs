@@ -1,8 +1,7 @@
 //! Error histograms
 
 use crate::arc::model::RELATIVE_FLOOR_PS;
-use super::check::ErrorRow;
-use super::library::Kind;
+use crate::artefacts::tables::{ErrorRow, Kind};
 use crate::cells::{Arc, Instance};
 use crate::kit::{Flavour, Polarity};
 use anyhow::{bail, ensure, Context, Result};
