@@ -24,8 +24,8 @@ use crate::liberty::writer::{self, InputPin, OutputPin, TimingArc};
 use anyhow::{bail, ensure, Context, Result};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
-use std::collections::BTreeMap;
-use std::path::Path;
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
 
 /// Accuracy bound of an arc against ngspice, from the specification's limits.
 pub fn bound(root: &Path) -> Result<Bound> {
@@ -749,6 +749,38 @@ pub fn flavour_choices(build: &Path, corner: &str, flavour: Flavour, pool: Optio
     }
 }
 
+/// Remove the written Liberty files of both libraries of one corner whose cell is not in `kept`,
+/// and return their paths. Only a build of a whole cell set removes anything, so that the folders
+/// hold exactly the set that was built last. A build of named cells (a fault's rebuild) replaces
+/// its own cells among the others and keeps every other file.
+pub fn remove_other_cells(build: &Path, corner: &str, kept: &BTreeSet<String>, whole_set: bool) -> Result<Vec<PathBuf>> {
+    let mut removed = Vec::new();
+    if !whole_set {
+        return Ok(removed);
+    }
+    for library in ["model", "direct"] {
+        let folder = liberty_folder(build, library, corner);
+        if !folder.is_dir() {
+            continue;
+        }
+        let mut paths = Vec::new();
+        for entry in std::fs::read_dir(&folder).with_context(|| format!("listing {}", folder.display()))? {
+            paths.push(entry?.path());
+        }
+        paths.sort();
+        for path in paths {
+            let Some(cell) = path.file_name().and_then(|name| name.to_str()).and_then(|name| name.strip_suffix(".lib")) else {
+                continue;
+            };
+            if !kept.contains(cell) {
+                std::fs::remove_file(&path).with_context(|| format!("removing {}", path.display()))?;
+                removed.push(path);
+            }
+        }
+    }
+    Ok(removed)
+}
+
 /// Fit, write both libraries and the files of `build/lib` for the selected cells. A build of a
 /// whole cell set chooses each flavour's forms on the flavour's pool of the full set and stores the
 /// choice; a build of named cells (a fault's rebuild) takes the stored choice.
@@ -901,6 +933,12 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
         }
     }
 
+    // drop files of cells outside a whole set
+    let kept: BTreeSet<String> = instances.iter().map(|i| i.full_name()).collect();
+    for path in remove_other_cells(build, &corner.name, &kept, whole_set)? {
+        eprintln!("library: removed {}, whose cell is outside the set", path.display());
+    }
+
     let lib_root = lib_folder(build);
     std::fs::create_dir_all(&lib_root)?;
     write_lines(&errors_path(build), &rows)?;
@@ -1046,6 +1084,45 @@ mod tests {
         assert_eq!(reused.choice, stored.choice);
         assert!(standings.is_empty() && misses.is_empty());
         assert!(flavour_choices(build.path(), "tt", Flavour::L, None).is_err());
+    }
+
+    #[test]
+    fn set_build_removes_other_cells() {
+        let build = tempfile::tempdir().unwrap();
+        let write = |relative: &str| {
+            let path = build.path().join(relative);
+            std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+            std::fs::write(&path, "library (x) { }\n").unwrap();
+        };
+        let files = [
+            "lib/model/tt/A_R.lib",
+            "lib/model/tt/B_R.lib",
+            "lib/direct/tt/A_R.lib",
+            "lib/direct/tt/C_R.lib",
+            "lib/model/tt/notes.txt",
+            "lib/model/ff/B_R.lib",
+        ];
+        for file in files {
+            write(file);
+        }
+        let kept: BTreeSet<String> = ["A_R".to_string()].into();
+        let present = |file: &str| build.path().join(file).is_file();
+
+        eprintln!("library: a build of named cells keeps the files of every other cell");
+        assert!(remove_other_cells(build.path(), "tt", &kept, false).unwrap().is_empty());
+        assert!(files.iter().all(|file| present(file)));
+
+        eprintln!("library: a set build removes the other cells' files of its corner from both libraries");
+        let removed = remove_other_cells(build.path(), "tt", &kept, true).unwrap();
+        let names: Vec<String> = removed.iter().map(|path| path.strip_prefix(build.path()).unwrap().display().to_string()).collect();
+        eprintln!("library: removed {names:?}");
+        assert_eq!(names, ["lib/model/tt/B_R.lib", "lib/direct/tt/C_R.lib"]);
+        assert!(present("lib/model/tt/A_R.lib") && present("lib/direct/tt/A_R.lib"));
+        assert!(present("lib/model/tt/notes.txt") && present("lib/model/ff/B_R.lib"), "other files and corners stay");
+
+        eprintln!("library: a set build without written folders removes nothing");
+        let empty = tempfile::tempdir().unwrap();
+        assert!(remove_other_cells(empty.path(), "tt", &kept, true).unwrap().is_empty());
     }
 
     #[test]

@@ -53,6 +53,8 @@ The main job builds the program and runs all steps on the CI cell set:
 
 `SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them). Each cell lists, per set, the flavours of its model library and of its direct library, so CI can build the model library of every built cell and the direct library of a fixed sample. A list of names builds both libraries. `signoff/cells-LIBRARY-SET.toml` gives `signoff` the same cells, and a unit test holds the two to each other.
 
+A build of a whole cell set also removes the written Liberty files of every cell outside the set from `build/lib/model/CORNER/` and `build/lib/direct/CORNER/`, because `signoff` reads every file in those folders. A `--cells ci` run after a `--cells all` run therefore leaves only the files of the CI set. A build of named cells, such as a fault's rebuild, replaces its own files and leaves those of other cells in place.
+
 `prinvo devices` sweeps one device of each flavour and polarity at 1, 2 and 3 fins, fits the square law by each candidate procedure, measures the kit's inverters (a DC transfer curve with the output unloaded and delays with a 5 ps input) and keeps the procedure that the rule chooses. It also measures the delay and transition stack factors of two and three devices in series, and the transition factor of INVx1, INVx2, INVx4 and INVx8, and writes each published flavour's laws as a level-1 card, which it plays back in an inverter. With `--check`, it fails when a fitted on-current is more than 0.5 % from the simulated one, when the playback's V_M or a delay is more than 1 % from a numerical integration of the same law, or when a published flavour misses V_M, NM_L, NM_H, tpHL or tpLH by more than 5 % at an unseen inverter or load. A flavour listed under `unpublished_device` in `cells.toml` must miss and must stand in `signoff/pending`. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless, in every timing group of every cell in the model library, both the model's formula and the written table (interpolated bilinearly, as OpenSTA reads it) are within 5 % or 2 ps of ngspice (whichever is larger) at each unseen point and each review case, bilinear interpolation on the fixed grid stays within the larger of 1 % of the model and 0.4 ps at the midpoints of every grid cell and its edges, and every cell left out of the model library is named in `signoff/pending`. A default group's delay is judged against the slowest side state.
 
 A pin with several enabling side states (AOI22xp5, MAJIxp5) has a timing group per state, with its `when` and its own model, and a default group that holds one state's whole arc per output edge, the state whose delay is the largest at the most training points, as the kit's own libraries do. A build of a whole cell set (`ci` or `all`) chooses each flavour's forms on its pool and stores the choice in `build/lib/choices/`, and a build of named cells, such as a fault's rebuild, reuses the stored choice. A set build whose fresh choice differs from the stored one fails unless the set checks every cell of the flavour.
