@@ -27,9 +27,14 @@ pub struct Simulator {
     pub corner: Corner,
     pub version: String,
     model_digest: String,
+    /// The build folder as it appears in rendered decks, left out of the cache key.
+    build_text: String,
     runs: PathBuf,
     cache: Cache,
 }
+
+/// What the build folder's path becomes in the text that the cache key hashes.
+const BUILD_TOKEN: &str = "<build>";
 
 impl Simulator {
     pub fn new(kit: &Kit, corner: &Corner, build: &Path) -> Result<Simulator> {
@@ -45,6 +50,7 @@ impl Simulator {
             corner: corner.clone(),
             version,
             model_digest: digest(&[&model_text]),
+            build_text: build.display().to_string(),
             runs: build.join("runs"),
             cache: Cache::new(&build.join("cache"))?,
         })
@@ -54,8 +60,13 @@ impl Simulator {
         self.kit.model_file(&self.corner)
     }
 
+    /// SHA-256 of the deck, the cell's own subcircuits, the model file, the options and the ngspice
+    /// version. The checkout's build folder is taken out of the deck first, because a deck names
+    /// its netlist copy by absolute path and the netlist text is hashed anyway; a cache copied to
+    /// another checkout is then reused.
     pub fn key(&self, job: &Job) -> String {
-        digest(&[&job.deck, &job.cell_text, &self.model_digest, OPTIONS, &self.version])
+        let deck = if self.build_text.is_empty() { job.deck.clone() } else { job.deck.replace(&self.build_text, BUILD_TOKEN) };
+        digest(&[&deck, &job.cell_text, &self.model_digest, OPTIONS, &self.version])
     }
 
     /// Run one job in this rayon worker's own folder, or take it from the cache.
@@ -171,4 +182,53 @@ pub fn ngspice_version() -> Result<String> {
         .find(|l| l.contains("ngspice-"))
         .context("ngspice -v printed no version line")?;
     Ok(line.trim_matches(|c: char| c == '*' || c.is_whitespace()).to_string())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::Flavour;
+    use crate::spice::deck::{read_template, render};
+
+    /// The arc deck of INVx1 R rendered against a netlist copy in `build`, every other field a number.
+    fn arc_job(root: &Path, kit: &Kit, build: &Path, edit: Option<(&str, &str)>) -> Job {
+        let (netlist, mut cell_text) = crate::netlist::prepare(&kit.netlist(Flavour::R), "INVx1_ASAP7_75t_R", build).unwrap();
+        if let Some((from, to)) = edit {
+            cell_text = cell_text.replacen(from, to, 1);
+        }
+        let template = read_template(root, "arc.sp").unwrap();
+        let names: Vec<String> = template.split("{{").skip(1).filter_map(|part| part.split("}}").next()).map(String::from).collect();
+        let mut values = BTreeMap::new();
+        for name in &names {
+            values.insert(name.as_str(), "1".to_string());
+        }
+        values.insert("NETLIST", netlist.display().to_string());
+        Job { name: "key".into(), deck: render(&template, &values).unwrap(), cell_text, points: 1 }
+    }
+
+    #[test]
+    fn key_leaves_out_the_checkout() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
+        let (first, second) = (tempfile::tempdir().unwrap(), tempfile::tempdir().unwrap());
+        let build_first = first.path().join("checkout-one/build");
+        let build_second = second.path().join("another/checkout/build");
+        let simulator = |build: &Path| Simulator::new(&kit, &Corner::tt(), build).unwrap_or_else(|error| panic!("{error:#}"));
+
+        eprintln!("runner: one deck rendered in two checkouts names two netlist paths and gets one key");
+        let (job_first, job_second) = (arc_job(root, &kit, &build_first, None), arc_job(root, &kit, &build_second, None));
+        assert_ne!(job_first.deck, job_second.deck);
+        assert!(job_first.deck.contains(&build_first.display().to_string()));
+        assert_eq!(simulator(&build_first).key(&job_first), simulator(&build_second).key(&job_second));
+
+        eprintln!("runner: one character changed in the cell's netlist text gives another key");
+        let edited = arc_job(root, &kit, &build_second, Some(("nfin=3", "nfin=4")));
+        assert_ne!(edited.cell_text, job_second.cell_text);
+        assert_ne!(simulator(&build_second).key(&edited), simulator(&build_second).key(&job_second));
+
+        eprintln!("runner: a change of the deck outside the path gives another key");
+        let mut other = job_second;
+        other.deck = other.deck.replacen(".temp", ".temp ", 1);
+        assert_ne!(simulator(&build_second).key(&other), simulator(&build_first).key(&job_first));
+    }
 }
