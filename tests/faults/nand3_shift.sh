@@ -5,7 +5,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$root"
 cell=NAND3xp33_ASAP7_75t_R
-[ -f "build/lib/direct/tt/$cell.lib" ] || { echo "nand3_shift: run prinvo run --cells ci first" >&2; exit 1; }
+[ -f "build/lib/model/tt/$cell.lib" ] || { echo "nand3_shift: run prinvo run --cells ci first" >&2; exit 1; }
 copy=$(mktemp -d)
 trap 'rm -rf "$copy"' EXIT
 
@@ -21,11 +21,11 @@ echo "nand3_shift: sweeping $cell with one gate length doubled"
 (cd "$copy" && CARGO_TARGET_DIR="$copy/target" cargo build --release -q \
   && ./target/release/prinvo sweep --cells "$cell" && ./target/release/prinvo library --cells "$cell") >/dev/null 2>&1
 
-# compare every table entry of the direct library
-echo "nand3_shift: comparing the direct tables"
+# compare every table entry of the model library
+echo "nand3_shift: comparing the model tables"
 commit=$(git rev-parse --short HEAD)
 [ -z "$(git status --porcelain --untracked-files=no -- . ':(exclude)reports')" ] || commit="$commit with uncommitted changes"
-python3 - "build/lib/direct/tt/$cell.lib" "$copy/build/lib/direct/tt/$cell.lib" "$commit" > reports/nand3_length_shift.md <<'PY'
+python3 - "build/lib/model/tt/$cell.lib" "$copy/build/lib/model/tt/$cell.lib" "$commit" > reports/nand3_length_shift.md <<'PY'
 import re, sys
 clean_path, faulty_path, commit = sys.argv[1:4]
 
@@ -46,7 +46,7 @@ clean, faulty = tables(clean_path), tables(faulty_path)
 if clean.keys() != faulty.keys():
     sys.exit("nand3_shift: the two libraries hold different tables")
 print("# NAND3xp33 tables under the gate-length fault\n")
-print(f"This report was written by `tests/faults/nand3_shift.sh`, which applies `tests/faults/nand3_length.patch` to a copy of commit {commit}, sweeps NAND3xp33_ASAP7_75t_R with the gate length of its device M0 doubled, and compares every entry of the direct library's tables with the clean build. The bound of the arcs check is 5 % or 2 ps, whichever is larger.\n")
+print(f"This report was written by `tests/faults/nand3_shift.sh`, which applies `tests/faults/nand3_length.patch` to a copy of commit {commit}, sweeps NAND3xp33_ASAP7_75t_R with the gate length of its device M0 doubled, fits the model library's tables to that sweep with the flavour's stored choice of forms, and compares every entry with the clean build. R comes from the device fit, which the fault does not touch, so the tables move only through the fitted Cp and slope coefficients. The bound of the arcs check is 5 % or 2 ps, whichever is larger.\n")
 print("| pin | table | largest shift (%) | largest shift (ps) | entries past the bound |")
 print("|---|---|---|---|---|")
 for key in sorted(clean):

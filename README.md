@@ -81,6 +81,12 @@ The cost of the sweep is shown by a benchmark, not by a timed test. `cargo bench
 
 `signoff` is a tool installed on the machine and is not part of this repository. It reads the written libraries, compares them with the kit's tables and with its own ngspice runs on and off the grid, checks logic and capacitance, and plants the faults of `signoff/faults-$library.toml` in a copy of the project. Its last line decides the result. Only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
+| fault | patch under `tests/faults/` | variant | caught by |
+|---|---|---|---|
+| Kp and Kn swapped in the fit | `kp_kn_swap.patch` | model | `prinvo devices --check` (fitted on-current per polarity) |
+| CL read in pF instead of fF | `cl_in_pf.patch` | direct | `signoff` arcs on INVx1 R |
+| gate length doubled on one NAND3xp33 transistor | `nand3_length.patch` | model | `signoff` arcs on the NAND3xp33 R tables, which are fitted to the faulty sweep while `signoff` simulates the kit's netlist |
+
 `signoff/prinvo.toml` selects the library through the variable `library` (`model` or `direct`). The limits of the specification are a locked copy in `signoff/prinvo.limits.toml`, which must not be edited. Because the `.sp` netlists carry extracted parasitics, a goal holds the median error against the kit's tables to the specification's 10 %, although the reference check counts the ASAP7 `.sp` as plain and allows 25 %.
 
 Small samples of the written libraries are committed under `lib/model/tt/` and `lib/direct/tt/` for the CI set, and under `lib/all/` for the full set. The rebuilt check of `signoff` compares the samples of the set it runs on with the libraries just built, so copy `build/lib/KIND/tt/*.lib` to the set's folder after a change that moves a table.
