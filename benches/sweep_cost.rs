@@ -1,8 +1,9 @@
-//! Sweep cost of INVx1
+//! Sweep cost of INVx1 and a stacked cell
 
 use anyhow::{bail, ensure, Context, Result};
-use prinvo::cells::{kit_indices, CellTable};
-use prinvo::flow::sweep::{arc_points, measure_points};
+use prinvo::arc::points::{self, Point};
+use prinvo::cells::{kit_indices, Arc, CellTable, Instance};
+use prinvo::flow::sweep::{arc_points, measure_state, state_label};
 use prinvo::kit::conditions::Conditions;
 use prinvo::kit::{Corner, Kit};
 use prinvo::spice::cache::Points;
@@ -13,7 +14,8 @@ use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
 
-const CELL: &str = "INVx1_ASAP7_75t_R";
+/// Cells swept when no cell is named on the command line.
+const CELLS: [&str; 2] = ["INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"];
 
 /// At most two ngspice sessions run at once, because the machine's cores are shared.
 const WORKERS: usize = 2;
@@ -80,64 +82,72 @@ fn cached_time_points(cache: &Path) -> Result<(usize, usize, f64)> {
     Ok((sessions, records, time_points))
 }
 
-fn main() -> Result<()> {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let kit = Kit::from_env()?;
-    let corner = Corner::tt();
-    let table = CellTable::read(&root.join("cells.toml"))?;
-    let simulation = &table.simulation;
-    eprintln!(
-        "sweep_cost: {CELL} at {}, steps_per_edge {}, ramp_to_edge_ratio {}, window {} time constants",
-        corner.name, simulation.steps_per_edge, simulation.ramp_to_edge_ratio, simulation.window_time_constants_single
-    );
+/// The points that CI sweeps on a cell: every point of INVx1, which sets its own selection count,
+/// and the training, unseen and selection points of every other arc state. The grid of a direct library in R is left
+/// out for a stacked cell, so the figure compares across flavours.
+fn state_points(table: &CellTable, instance: &Instance, index: &(Vec<f64>, Vec<f64>)) -> Result<Vec<Point>> {
+    if instance.cell.selection_points.is_some() {
+        return arc_points(table, instance, index);
+    }
+    let mut all = points::training(&index.0, &index.1);
+    let unseen = points::unseen(&index.0, &index.1, table.unseen.seed, table.unseen.centres, table.unseen.random_points)?;
+    all.extend(&unseen);
+    all.extend(points::selection(&index.0, &index.1, table.selection.seed, instance.cell.selection_count(&table.selection), &unseen));
+    Ok(all)
+}
 
+fn sweep_cell(root: &Path, kit: &Kit, corner: &Corner, table: &CellTable, cell: &str, ticks: f64) -> Result<()> {
     // Start from an empty cache in a folder of its own
     let build = tempfile::tempdir()?;
-    let simulator = Simulator::new(&kit, &corner, build.path())?;
-    let conditions = Conditions::read(&kit, &corner)?;
-    let instance = table.select(CELL)?.remove(0);
-    let indices = kit_indices(&kit, &corner, std::slice::from_ref(&instance))?;
+    let simulator = Simulator::new(kit, corner, build.path())?;
+    let conditions = Conditions::read(kit, corner)?;
+    let instance = table.select(cell)?.remove(0);
+    let indices = kit_indices(kit, corner, std::slice::from_ref(&instance))?;
     let index = indices
-        .get(CELL)
-        .with_context(|| format!("no kit index for {CELL}"))?;
-    let points = arc_points(&table, &instance, index)?;
-    let per_job = simulation.points_per_job.max(1);
-    let mut jobs = Vec::new();
-    for arc_index in 0..instance.cell.arcs.len() {
+        .get(cell)
+        .with_context(|| format!("no kit index for {cell}"))?;
+    let points = state_points(table, &instance, index)?;
+    let per_job = table.simulation.points_per_job.max(1);
+    let mut jobs: Vec<(Arc, Vec<Point>)> = Vec::new();
+    for (_, arc) in instance.cell.arc_states()? {
         for chunk in points.chunks(per_job) {
-            jobs.push((arc_index, chunk.to_vec()));
+            jobs.push((arc.clone(), chunk.to_vec()));
         }
     }
     let swept = jobs.iter().map(|(_, chunk)| chunk.len()).sum::<usize>();
     eprintln!(
-        "sweep_cost: {swept} points in {} jobs on {WORKERS} workers",
+        "sweep_cost: {cell}, {swept} points of {} arc states in {} jobs on {WORKERS} workers",
+        instance.cell.arc_states()?.len(),
         jobs.len()
     );
 
     // Sweep and time the ngspice children
-    let ticks = ticks_per_second()?;
     let pool = rayon::ThreadPoolBuilder::new()
         .num_threads(WORKERS)
         .build()?;
     let done = AtomicUsize::new(0);
+    let doubled = AtomicUsize::new(0);
     let started = Instant::now();
     let before = children_seconds(ticks)?;
     pool.install(|| {
         jobs.par_iter()
-            .try_for_each(|(arc_index, chunk)| -> Result<()> {
-                measure_points(
+            .try_for_each(|(arc, chunk)| -> Result<()> {
+                let result = measure_state(
                     root,
                     build.path(),
-                    &table,
+                    table,
                     &instance,
-                    *arc_index,
+                    arc,
                     chunk,
                     &simulator,
                     &conditions,
                 )?;
+                doubled.fetch_add(result.doubled, Ordering::SeqCst);
                 let finished = done.fetch_add(1, Ordering::SeqCst) + 1;
                 eprintln!(
-                    "sweep_cost: job {finished}/{} done after {:.1} s",
+                    "sweep_cost: {cell} {}{} job {finished}/{} done after {:.1} s",
+                    arc.pin,
+                    state_label(arc),
                     jobs.len(),
                     started.elapsed().as_secs_f64()
                 );
@@ -149,13 +159,11 @@ fn main() -> Result<()> {
 
     // Report per point
     let (sessions, records, time_points) = cached_time_points(&build.path().join("cache"))?;
-    println!("cell                      {CELL}");
+    println!("cell                      {cell}");
     println!("points                    {swept}");
     println!("ngspice sessions          {sessions}");
-    let again = records
-        .checked_sub(swept)
-        .with_context(|| format!("the cache holds {records} records for {swept} points"))?;
-    println!("points run again          {again}");
+    ensure!(records >= swept, "the cache holds {records} records for {swept} points");
+    println!("points run again          {}", doubled.load(Ordering::SeqCst));
     println!("core-seconds              {core_seconds:.2}");
     println!(
         "core-seconds per point    {:.4}",
@@ -166,5 +174,40 @@ fn main() -> Result<()> {
         time_points / swept as f64
     );
     println!("wall seconds              {wall_seconds:.1}");
+    println!();
+    Ok(())
+}
+
+fn main() -> Result<()> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let kit = Kit::from_env()?;
+    let corner = Corner::tt();
+    let table = CellTable::read(&root.join("cells.toml"))?;
+
+    // Take the cells from the command line, past the options that cargo bench passes
+    let named: Vec<String> = std::env::args().skip(1).filter(|a| !a.starts_with("--")).collect();
+    let selections: Vec<String> = if named.is_empty() {
+        CELLS.iter().map(|c| c.to_string()).collect()
+    } else {
+        named
+    };
+    let mut cells = Vec::new();
+    for selection in &selections {
+        cells.extend(table.select(selection)?.iter().map(Instance::full_name));
+    }
+    let simulation = &table.simulation;
+    eprintln!(
+        "sweep_cost: {} at {}, steps_per_edge {}, ramp_to_edge_ratio {}, window {} time constants for one device and {} for a stack",
+        cells.join(", "),
+        corner.name,
+        simulation.steps_per_edge,
+        simulation.ramp_to_edge_ratio,
+        simulation.window_time_constants_single,
+        simulation.window_time_constants_stack
+    );
+    let ticks = ticks_per_second()?;
+    for cell in &cells {
+        sweep_cell(root, &kit, &corner, &table, cell, ticks)?;
+    }
     Ok(())
 }

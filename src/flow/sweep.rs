@@ -118,13 +118,13 @@ pub fn run(
         indicatif::ProgressStyle::with_template("sweep {pos}/{len} jobs [{elapsed}] {msg}")
             .context("progress style")?,
     );
-    let results: Vec<Result<(usize, Vec<Measured>)>> = chunks
+    let results: Vec<Result<(usize, Swept)>> = chunks
         .par_iter()
         .map(|(task_index, chunk_index, chunk)| {
             let task = &tasks[*task_index];
-            let measured = measure_chunk(&template, table, simulator, conditions, task, *chunk_index, chunk);
+            let swept = measure_chunk(&template, table, simulator, conditions, task, *chunk_index, chunk);
             progress.inc(1);
-            measured.map(|m| (*task_index, m))
+            swept.map(|s| (*task_index, s))
         })
         .collect();
     progress.finish();
@@ -148,17 +148,21 @@ pub fn run(
                 .get(&task.instance.full_name())
                 .with_context(|| format!("no kit index for {}", task.instance.full_name()))?;
             let point = charge_point(index);
-            let mut measured = measure_chunk(&template, &fine, simulator, conditions, task, CHARGE_CHUNK, &[point])?;
-            measured.pop().context("the charge bench gave no point")
+            let mut swept = measure_chunk(&template, &fine, simulator, conditions, task, CHARGE_CHUNK, &[point])?;
+            swept.points.pop().context("the charge bench gave no point")
         })
         .collect();
 
     // gather per cell
     let mut per_task: Vec<Vec<Measured>> = vec![Vec::new(); tasks.len()];
+    let (mut total, mut doubled) = (0, 0);
     for result in results {
-        let (task_index, measured) = result?;
-        per_task[task_index].extend(measured);
+        let (task_index, swept) = result?;
+        total += swept.points.len();
+        doubled += swept.doubled;
+        per_task[task_index].extend(swept.points);
     }
+    eprintln!("sweep: {doubled} of {total} points needed a doubled window");
     let transfers = transfers.into_iter().collect::<Result<Vec<_>>>()?;
     let charges = charges.into_iter().collect::<Result<Vec<_>>>()?;
     for instance in instances {
@@ -277,23 +281,69 @@ pub fn measure_points(
     simulator: &Simulator,
     conditions: &Conditions,
 ) -> Result<Vec<Measured>> {
+    let arc = first_state(instance, arc_index)?;
+    Ok(measure_state(root, build, table, instance, &arc, points, simulator, conditions)?.points)
+}
+
+/// Measure chosen points of one arc in one side state, outside the grid sweep.
+pub fn measure_state(
+    root: &Path,
+    build: &Path,
+    table: &CellTable,
+    instance: &Instance,
+    arc: &Arc,
+    points: &[Point],
+    simulator: &Simulator,
+    conditions: &Conditions,
+) -> Result<Swept> {
     let template = read_template(root, "arc.sp")?;
+    let task = state_task(build, instance, arc, points, simulator)?;
+    measure_chunk(&template, table, simulator, conditions, &task, 0, points)
+}
+
+/// The deck of one arc state as the sweep renders it, for tests that hold decks to a fixed text.
+pub fn arc_deck(
+    root: &Path,
+    build: &Path,
+    table: &CellTable,
+    instance: &Instance,
+    arc: &Arc,
+    points: &[Point],
+    simulator: &Simulator,
+    conditions: &Conditions,
+    doublings: usize,
+) -> Result<String> {
+    let template = read_template(root, "arc.sp")?;
+    let task = state_task(build, instance, arc, points, simulator)?;
+    render_arc(&template, table, simulator, conditions, &task, arc, points, doublings)
+}
+
+fn first_state(instance: &Instance, arc_index: usize) -> Result<Arc> {
+    instance
+        .cell
+        .arc_states()?
+        .into_iter()
+        .find(|(index, _)| *index == arc_index)
+        .map(|(_, arc)| arc)
+        .with_context(|| format!("{} has no arc {arc_index}", instance.full_name()))
+}
+
+fn state_task<'a>(build: &Path, instance: &'a Instance, arc: &Arc, points: &[Point], simulator: &Simulator) -> Result<Task<'a>> {
     let cell = instance.full_name();
     let (netlist_path, cell_text) = netlist::prepare(&simulator.kit.netlist(instance.flavour), &cell, build)?;
-    let task = Task {
+    Ok(Task {
         instance,
-        arc: instance
-            .cell
-            .arc_states()?
-            .into_iter()
-            .find(|(index, _)| *index == arc_index)
-            .map(|(_, arc)| arc)
-            .with_context(|| format!("{cell} has no arc {arc_index}"))?,
+        arc: arc.clone(),
         netlist_path,
         cell_text,
         points: points.to_vec(),
-    };
-    measure_chunk(&template, table, simulator, conditions, &task, 0, points)
+    })
+}
+
+/// Measured points of one job, with the number of them that settled only in a doubled window.
+pub struct Swept {
+    pub points: Vec<Measured>,
+    pub doubled: usize,
 }
 
 fn measure_chunk(
@@ -304,9 +354,10 @@ fn measure_chunk(
     task: &Task,
     chunk_index: usize,
     chunk: &[Point],
-) -> Result<Vec<Measured>> {
+) -> Result<Swept> {
     let mut results: Vec<Option<Measured>> = vec![None; chunk.len()];
     let mut reasons: Vec<String> = vec![String::new(); chunk.len()];
+    let mut doubled = 0;
     for doublings in 0..=table.simulation.window_doublings {
         let open: Vec<usize> = (0..chunk.len()).filter(|i| results[*i].is_none()).collect();
         if open.is_empty() {
@@ -332,7 +383,10 @@ fn measure_chunk(
         for (slot, output) in open.iter().zip(outputs) {
             let settle = table.simulation.settle_fraction * conditions.vdd;
             match output.and_then(|values| interpret(&values, &chunk[*slot], arc, conditions, settle)) {
-                Ok(measured) => results[*slot] = Some(measured),
+                Ok(measured) => {
+                    results[*slot] = Some(measured);
+                    doubled += usize::from(doublings > 0);
+                }
                 Err(reason) => reasons[*slot] = format!("{reason} ({name})"),
             }
         }
@@ -353,7 +407,7 @@ fn measure_chunk(
             ),
         }
     }
-    Ok(measured)
+    Ok(Swept { points: measured, doubled })
 }
 
 fn render_arc(
