@@ -197,13 +197,12 @@ fn main() -> Result<()> {
     }
     let simulation = &table.simulation;
     eprintln!(
-        "sweep_cost: {} at {}, steps_per_edge {}, ramp_to_edge_ratio {}, window {} time constants for one device and {} for a stack",
+        "sweep_cost: {} at {}, steps_per_edge {}, ramp_to_edge_ratio {}, windows {:?} time constants by stack depth",
         cells.join(", "),
         corner.name,
         simulation.steps_per_edge,
         simulation.ramp_to_edge_ratio,
-        simulation.window_time_constants_single,
-        simulation.window_time_constants_stack
+        simulation.window_time_constants_by_depth
     );
     let ticks = ticks_per_second()?;
     for cell in &cells {

@@ -15,9 +15,9 @@ pub struct Simulation {
     pub window_kohm_per_fin: f64,
     /// Settle window of the stack bench, in time constants of the window bound.
     pub window_time_constants: f64,
-    /// Settle window of an arc sweep whose switching path holds one device, or a stack.
-    pub window_time_constants_single: f64,
-    pub window_time_constants_stack: f64,
+    /// Window of an arc sweep after each input edge, by the depth of the stack that drives the
+    /// output edge (one device, then 2 and 3 in series).
+    pub window_time_constants_by_depth: [f64; 3],
     /// Time constants added for every stage of an arc past the first.
     pub window_time_constants_per_stage: f64,
     pub step_kohm_per_fin: f64,
@@ -437,7 +437,7 @@ mod tests {
     #[test]
     fn bad_grid_fails() {
         eprintln!("cells: a falling grid is rejected");
-        let text = "[simulation]\nwindow_kohm_per_fin=1.0\nwindow_time_constants=1.0\nwindow_time_constants_single=1.0\nwindow_time_constants_stack=1.0\nwindow_time_constants_per_stage=1.0\nstep_kohm_per_fin=1.0\nsteps_per_edge=1.0\nramp_to_edge_ratio=1.0\ninternal_ff=1.0\nsettle_fraction=0.01\npoints_per_job=1\nwindow_doublings=2\n[unseen]\nseed=1\ncentres=1\nrandom_points=1\n[selection]\nseed=2\npoints_per_state=1\n[grids.g]\ntransitions=[2.0,1.0]\nloads=[1.0,2.0]\n[[cell]]\nname=\"X\"\nfamily=\"F\"\ninputs=[\"A\"]\noutput=\"Y\"\nfunction=\"!A\"\ngrid=\"g\"\nfins=1\narcs=[]\n";
+        let text = "[simulation]\nwindow_kohm_per_fin=1.0\nwindow_time_constants=1.0\nwindow_time_constants_by_depth=[1.0,1.0,1.0]\nwindow_time_constants_per_stage=1.0\nstep_kohm_per_fin=1.0\nsteps_per_edge=1.0\nramp_to_edge_ratio=1.0\ninternal_ff=1.0\nsettle_fraction=0.01\npoints_per_job=1\nwindow_doublings=2\n[unseen]\nseed=1\ncentres=1\nrandom_points_per_state=1\n[selection]\nseed=2\npoints_per_state=1\n[grids.g]\ntransitions=[2.0,1.0]\nloads=[1.0,2.0]\n[[cell]]\nname=\"X\"\nfamily=\"F\"\ninputs=[\"A\"]\noutput=\"Y\"\nfunction=\"!A\"\ngrid=\"g\"\nfins=1\narcs=[]\n";
         assert!(CellTable::parse(text).is_err());
     }
 }

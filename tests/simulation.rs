@@ -2,8 +2,8 @@
 
 use prinvo::arc::points::{same, Point};
 use prinvo::artefacts::measurements::Measured;
-use prinvo::cells::{Arc, CellTable, Sense};
-use prinvo::flow::sweep::{measure_points, timing};
+use prinvo::cells::{Arc, CellTable};
+use prinvo::flow::sweep::{arc_deck, measure_state, state_label, timing, Drive};
 use prinvo::kit::conditions::Conditions;
 use prinvo::kit::{Corner, Kit};
 use prinvo::spice::deck::render;
@@ -89,18 +89,19 @@ fn failed_measure_is_failed_point() {
     assert!(!cache_entry(build.path(), &simulator, &failing).exists());
 }
 
-fn measure(kit: &Kit, table: &CellTable, cell: &str, arc_index: usize, build: &Path, points: &[Point]) -> Vec<Measured> {
+fn measure(kit: &Kit, table: &CellTable, cell: &str, arc: &Arc, build: &Path, points: &[Point]) -> Vec<Measured> {
     let corner = Corner::tt();
     let conditions = Conditions::read(kit, &corner).unwrap_or_else(|error| panic!("{error:#}"));
     let simulator = Simulator::new(kit, &corner, build).unwrap_or_else(|error| panic!("{error:#}"));
     let instance = table.select(cell).unwrap().remove(0);
-    measure_points(root(), build, table, &instance, arc_index, points, &simulator, &conditions)
+    measure_state(root(), build, table, &instance, arc, points, &simulator, &conditions)
         .unwrap_or_else(|error| panic!("{error:#}"))
+        .points
 }
 
 /// The chosen step and window against ten times more steps per edge at the four corners of a cell's
-/// grid, for the first side state of one arc. A delay is compared against its magnitude, or 1 ps
-/// where it is smaller, because a slow input into a light load can give a delay near zero.
+/// grid, in every side state of one arc. A delay is compared against its magnitude, or 1 ps where
+/// it is smaller, because a slow input into a light load can give a delay near zero.
 fn finer_step_case(cell: &str, arc_index: usize) {
     let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
     let table = CellTable::read(&root().join("cells.toml")).unwrap();
@@ -115,40 +116,55 @@ fn finer_step_case(cell: &str, arc_index: usize) {
     }
     let mut fine_table = table.clone();
     fine_table.simulation.steps_per_edge *= 10.0;
-    eprintln!(
-        "simulation: {cell} arc {arc_index} grid corners at {} and {} steps per edge",
-        table.simulation.steps_per_edge, fine_table.simulation.steps_per_edge
-    );
+    let states: Vec<Arc> = instance
+        .cell
+        .arc_states()
+        .unwrap()
+        .into_iter()
+        .filter(|(index, _)| *index == arc_index)
+        .map(|(_, arc)| arc)
+        .collect();
+    assert!(!states.is_empty(), "{cell} has no arc {arc_index}");
 
-    // run both step sizes at once, each in its own build folder
-    let (coarse_build, fine_build) = (tempfile::tempdir().unwrap(), tempfile::tempdir().unwrap());
-    let (coarse, fine) = rayon::join(
-        || measure(&kit, &table, cell, arc_index, coarse_build.path(), &corners),
-        || measure(&kit, &fine_table, cell, arc_index, fine_build.path(), &corners),
-    );
-
-    // Gate delay and transition, and print the input charge beside them
     let mut worst: BTreeMap<&str, (f64, String)> = BTreeMap::new();
-    for (a, b) in coarse.iter().zip(&fine) {
-        assert!(same(a.s_ps, b.s_ps) && same(a.c_ff, b.c_ff));
-        for (name, value, finer, unit) in [
-            ("cell_rise", a.cell_rise, b.cell_rise, "ps"),
-            ("cell_fall", a.cell_fall, b.cell_fall, "ps"),
-            ("rise_transition", a.rise_transition, b.rise_transition, "ps"),
-            ("fall_transition", a.fall_transition, b.fall_transition, "ps"),
-            ("charge_rise", a.charge_rise_fc, b.charge_rise_fc, "fC"),
-            ("charge_fall", a.charge_fall_fc, b.charge_fall_fc, "fC"),
-        ] {
-            let difference = 100.0 * (value - finer).abs() / finer.abs().max(1.0);
-            let label = format!("{name} at {} ps and {} fF: {value:.4} {unit} against {finer:.4} {unit}", a.s_ps, a.c_ff);
-            eprintln!("simulation: {label} ({difference:.4} %)");
-            assert!(difference.is_finite(), "{label}");
-            let entry = worst.entry(name).or_insert((-1.0, String::new()));
-            if difference > entry.0 {
-                *entry = (difference, label);
+    for arc in &states {
+        let state = format!("{}{}", arc.pin, state_label(arc));
+        eprintln!(
+            "simulation: {cell} {state} grid corners at {} and {} steps per edge",
+            table.simulation.steps_per_edge, fine_table.simulation.steps_per_edge
+        );
+
+        // Run both step sizes at once, each in its own build folder
+        let (coarse_build, fine_build) = (tempfile::tempdir().unwrap(), tempfile::tempdir().unwrap());
+        let (coarse, fine) = rayon::join(
+            || measure(&kit, &table, cell, arc, coarse_build.path(), &corners),
+            || measure(&kit, &fine_table, cell, arc, fine_build.path(), &corners),
+        );
+
+        // Compare delay, transition and input charge
+        for (a, b) in coarse.iter().zip(&fine) {
+            assert!(same(a.s_ps, b.s_ps) && same(a.c_ff, b.c_ff));
+            for (name, value, finer, unit) in [
+                ("cell_rise", a.cell_rise, b.cell_rise, "ps"),
+                ("cell_fall", a.cell_fall, b.cell_fall, "ps"),
+                ("rise_transition", a.rise_transition, b.rise_transition, "ps"),
+                ("fall_transition", a.fall_transition, b.fall_transition, "ps"),
+                ("charge_rise", a.charge_rise_fc, b.charge_rise_fc, "fC"),
+                ("charge_fall", a.charge_fall_fc, b.charge_fall_fc, "fC"),
+            ] {
+                let difference = 100.0 * (value - finer).abs() / finer.abs().max(1.0);
+                let label = format!("{name} of {state} at {} ps and {} fF: {value:.4} {unit} against {finer:.4} {unit}", a.s_ps, a.c_ff);
+                eprintln!("simulation: {label} ({difference:.4} %)");
+                assert!(difference.is_finite(), "{label}");
+                let entry = worst.entry(name).or_insert((-1.0, String::new()));
+                if difference > entry.0 {
+                    *entry = (difference, label);
+                }
             }
         }
     }
+
+    // Gate delay and transition, and print the input charge beside them
     for (name, (difference, label)) in &worst {
         eprintln!("simulation: worst {name} difference {difference:.4} % ({label})");
     }
@@ -171,21 +187,22 @@ fn stack_of_two_step_matches_ten_times_finer_step() {
 
 #[test]
 fn stack_of_three_step_matches_ten_times_finer_step() {
-    finer_step_case("NAND3xp33_ASAP7_75t_R", 0);
+    for arc_index in 0..3 {
+        finer_step_case("NAND3xp33_ASAP7_75t_R", arc_index);
+    }
 }
 
-fn inverter_arc(stack_n: u32, stack_p: u32) -> Arc {
-    Arc {
-        pin: "A".into(),
-        sense: Sense::NegativeUnate,
-        stack_n,
-        stack_p,
-        side: BTreeMap::new(),
-    }
+#[test]
+fn stacks_of_two_both_ways_step_matches_ten_times_finer_step() {
+    finer_step_case("AOI22xp5_ASAP7_75t_R", 0);
 }
 
 fn close(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
+}
+
+fn drive(fins: u32, depth: u32) -> Drive {
+    Drive { fins, depth }
 }
 
 /// Project table with round numbers in place of the step and window bounds.
@@ -197,8 +214,7 @@ fn round_table() -> CellTable {
     simulation.internal_ff = 0.5;
     simulation.steps_per_edge = 40.0;
     simulation.ramp_to_edge_ratio = 10.0;
-    simulation.window_time_constants_single = 1.5;
-    simulation.window_time_constants_stack = 3.0;
+    simulation.window_time_constants_by_depth = [1.5, 3.0, 4.5];
     simulation.window_time_constants_per_stage = 2.0;
     table
 }
@@ -209,7 +225,7 @@ fn step_follows_longer_edge_bound() {
     let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
     let conditions = Conditions::read(&kit, &Corner::tt()).unwrap_or_else(|error| panic!("{error:#}"));
     let table = round_table();
-    let arc = inverter_arc(1, 1);
+    let single = drive(3, 1);
 
     // Place loads on both sides of the crossing, where 2 kohm times the total load meets the ramp bound
     let ramp_bound = conditions.ramp_ps(320.0, true) / 10.0;
@@ -221,20 +237,47 @@ fn step_follows_longer_edge_bound() {
         (crossing_ff * 1.001, 2.0 * (crossing_ff * 1.001 + 0.5) / 40.0),
     ] {
         let point = Point { s_ps: 320.0, c_ff };
-        let step = timing(&table, &conditions, (3, 3), &arc, 1, &point, 0).unwrap().step_ps;
+        let step = timing(&table, &conditions, single, single, 1, &point, 0).unwrap().step_ps;
         eprintln!("simulation: 320 ps and {c_ff:.4} fF step {step:.5} ps, expected {expected:.5} ps");
         assert!(close(step, expected), "{step} against {expected}");
     }
 
     // Check that the time constant decides at a fast input, even at the smallest load
-    let fast = timing(&table, &conditions, (3, 3), &arc, 1, &Point { s_ps: 5.0, c_ff: 0.72 }, 0).unwrap();
+    let fast = timing(&table, &conditions, single, single, 1, &Point { s_ps: 5.0, c_ff: 0.72 }, 0).unwrap();
     assert!(close(fast.step_ps, 2.0 * 1.22 / 40.0), "{}", fast.step_ps);
     assert!(close(fast.ramp_ps, conditions.ramp_ps(5.0, true)));
 }
 
 #[test]
+fn each_edge_is_sized_on_its_own_stack() {
+    eprintln!("simulation: window of each edge from its own fins and depth, step from the shorter edge");
+    let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
+    let conditions = Conditions::read(&kit, &Corner::tt()).unwrap_or_else(|error| panic!("{error:#}"));
+    let table = round_table();
+    let point = Point { s_ps: 5.0, c_ff: 5.76 };
+
+    // Compare with the window bound of 40 kohm a fin and the step bound of 6 kohm a fin over 6.26 fF
+    let total_ff = 6.26;
+    for (fall, rise, fall_window, rise_window, step) in [
+        (drive(3, 3), drive(2, 1), 4.5 * 40.0 / 3.0, 1.5 * 40.0 / 2.0, 6.0 / 2.0),
+        (drive(2, 2), drive(1, 1), 3.0 * 40.0 / 2.0, 1.5 * 40.0, 6.0 * 2.0 / 2.0),
+        (drive(1, 1), drive(2, 2), 1.5 * 40.0, 3.0 * 40.0 / 2.0, 6.0 * 2.0 / 2.0),
+        (drive(3, 2), drive(3, 2), 3.0 * 40.0 / 3.0, 3.0 * 40.0 / 3.0, 6.0 * 2.0 / 3.0),
+    ] {
+        let timing = timing(&table, &conditions, fall, rise, 1, &point, 0).unwrap();
+        eprintln!(
+            "simulation: fall {fall:?}, rise {rise:?}: windows {:.3} and {:.3} ps, step {:.5} ps",
+            timing.fall_window_ps, timing.rise_window_ps, timing.step_ps
+        );
+        assert!(close(timing.fall_window_ps, fall_window * total_ff), "{} against {}", timing.fall_window_ps, fall_window * total_ff);
+        assert!(close(timing.rise_window_ps, rise_window * total_ff), "{} against {}", timing.rise_window_ps, rise_window * total_ff);
+        assert!(close(timing.step_ps, step * total_ff / 40.0), "{} against {}", timing.step_ps, step * total_ff / 40.0);
+    }
+}
+
+#[test]
 fn window_grows_with_stack_and_stages() {
-    eprintln!("simulation: window from the deeper stack in both orders, one addition per extra stage, doublings");
+    eprintln!("simulation: window from the depth of each driving stack, one addition per extra stage, doublings");
     let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
     let conditions = Conditions::read(&kit, &Corner::tt()).unwrap_or_else(|error| panic!("{error:#}"));
     let table = round_table();
@@ -242,22 +285,53 @@ fn window_grows_with_stack_and_stages() {
 
     // Compare with 40 kohm a fin over 3 fins times 6.26 fF
     let constant_ps = 40.0 / 3.0 * 6.26;
-    for (stack_n, stack_p, stages, doublings, constants) in [
-        (1, 1, 1, 0, 1.5),
-        (2, 1, 1, 0, 3.0),
-        (1, 2, 1, 0, 3.0),
-        (3, 1, 1, 0, 3.0),
-        (1, 1, 2, 0, 3.5),
-        (2, 1, 3, 0, 7.0),
-        (1, 1, 1, 1, 3.0),
-        (1, 2, 1, 2, 12.0),
+    for (depth_n, depth_p, stages, doublings, fall_constants, rise_constants) in [
+        (1, 1, 1, 0, 1.5, 1.5),
+        (2, 1, 1, 0, 3.0, 1.5),
+        (1, 2, 1, 0, 1.5, 3.0),
+        (3, 1, 1, 0, 4.5, 1.5),
+        (1, 1, 2, 0, 3.5, 3.5),
+        (2, 1, 3, 0, 7.0, 5.5),
+        (1, 1, 1, 1, 3.0, 3.0),
+        (1, 2, 1, 2, 6.0, 12.0),
     ] {
-        let arc = inverter_arc(stack_n, stack_p);
-        let window = timing(&table, &conditions, (3, 3), &arc, stages, &point, doublings).unwrap().window_ps;
+        let timing = timing(&table, &conditions, drive(3, depth_n), drive(3, depth_p), stages, &point, doublings).unwrap();
         eprintln!(
-            "simulation: stacks {stack_n}/{stack_p}, {stages} stages, {doublings} doublings: window {window:.3} ps"
+            "simulation: stacks {depth_n}/{depth_p}, {stages} stages, {doublings} doublings: windows {:.3} and {:.3} ps",
+            timing.fall_window_ps, timing.rise_window_ps
         );
-        assert!(close(window, constants * constant_ps), "{window} against {}", constants * constant_ps);
+        assert!(close(timing.fall_window_ps, fall_constants * constant_ps), "{} against {}", timing.fall_window_ps, fall_constants * constant_ps);
+        assert!(close(timing.rise_window_ps, rise_constants * constant_ps), "{} against {}", timing.rise_window_ps, rise_constants * constant_ps);
+    }
+}
+
+#[test]
+fn inverter_deck_is_unchanged() {
+    eprintln!("simulation: INVx1 R arc decks render as before the stack windows were split by edge");
+    let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
+    let corner = Corner::tt();
+    let conditions = Conditions::read(&kit, &corner).unwrap_or_else(|error| panic!("{error:#}"));
+    let build = tempfile::tempdir().unwrap();
+    let simulator = Simulator::new(&kit, &corner, build.path()).unwrap_or_else(|error| panic!("{error:#}"));
+    let table = CellTable::read(&root().join("cells.toml")).unwrap();
+    let instance = table.select("INVx1_ASAP7_75t_R").unwrap().remove(0);
+    let arc = instance.cell.arc_states().unwrap().remove(0).1;
+    let points = [
+        Point { s_ps: 5.0, c_ff: 0.72 },
+        Point { s_ps: 5.0, c_ff: 46.08 },
+        Point { s_ps: 40.0, c_ff: 5.76 },
+        Point { s_ps: 320.0, c_ff: 0.72 },
+        Point { s_ps: 320.0, c_ff: 46.08 },
+    ];
+
+    // Put the model and build paths back to the names that the stored decks hold
+    for (doublings, stored) in [(0, "arc_INVx1_R.sp"), (1, "arc_INVx1_R_doubled.sp")] {
+        let deck = arc_deck(root(), build.path(), &table, &instance, &arc, &points, &simulator, &conditions, doublings)
+            .unwrap_or_else(|error| panic!("{error:#}"))
+            .replace(&simulator.model_path().display().to_string(), "MODEL")
+            .replace(&build.path().display().to_string(), "BUILD");
+        eprintln!("simulation: {doublings} doublings against tests/cases/spice/{stored}");
+        assert_eq!(deck, case(stored), "INVx1 deck with {doublings} doublings");
     }
 }
 
@@ -267,8 +341,8 @@ fn garbled_bounds_fail() {
     let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
     let conditions = Conditions::read(&kit, &Corner::tt()).unwrap_or_else(|error| panic!("{error:#}"));
     let point = Point { s_ps: 20.0, c_ff: 5.76 };
-    let fails = |table: &CellTable, fins: (u32, u32), arc: &Arc, stages: u32, expected: &str| {
-        let error = match timing(table, &conditions, fins, arc, stages, &point, 0) {
+    let fails = |table: &CellTable, fall: Drive, rise: Drive, stages: u32, expected: &str| {
+        let error = match timing(table, &conditions, fall, rise, stages, &point, 0) {
             Ok(_) => panic!("{expected}: timing passed"),
             Err(error) => format!("{error:#}"),
         };
@@ -277,27 +351,32 @@ fn garbled_bounds_fail() {
     };
 
     let table = round_table();
-    fails(&table, (3, 3), &inverter_arc(0, 0), 1, "no device on its switching path");
-    fails(&table, (3, 3), &inverter_arc(1, 1), 0, "no stage");
-    fails(&table, (0, 3), &inverter_arc(1, 1), 1, "0 to 3 fins");
-    fails(&table, (3, 2), &inverter_arc(1, 1), 1, "3 to 2 fins");
+    let single = drive(3, 1);
+    fails(&table, drive(3, 0), single, 1, "no device drives the falling output");
+    fails(&table, single, drive(3, 0), 1, "no device drives the rising output");
+    fails(&table, single, single, 0, "without a stage");
+    fails(&table, drive(0, 1), single, 1, "0 fins cannot drive the falling output");
+    fails(&table, single, drive(3, 4), 1, "no window for the rising output's stack of 4");
     let mut zero_steps = round_table();
     zero_steps.simulation.steps_per_edge = 0.0;
-    fails(&zero_steps, (3, 3), &inverter_arc(1, 1), 1, "steps_per_edge");
+    fails(&zero_steps, single, single, 1, "steps_per_edge");
     let mut no_ratio = round_table();
     no_ratio.simulation.ramp_to_edge_ratio = f64::NAN;
-    fails(&no_ratio, (3, 3), &inverter_arc(1, 1), 1, "ramp_to_edge_ratio");
+    fails(&no_ratio, single, single, 1, "ramp_to_edge_ratio");
+    let mut zero_depth_window = round_table();
+    zero_depth_window.simulation.window_time_constants_by_depth[2] = 0.0;
+    fails(&zero_depth_window, single, single, 1, "window_time_constants_by_depth");
     let mut negative_stage = round_table();
     negative_stage.simulation.window_time_constants_per_stage = -0.5;
-    fails(&negative_stage, (3, 3), &inverter_arc(1, 1), 2, "window_time_constants_per_stage");
+    fails(&negative_stage, single, single, 2, "window_time_constants_per_stage");
     let mut negative_internal = round_table();
     negative_internal.simulation.internal_ff = -0.1;
-    fails(&negative_internal, (3, 3), &inverter_arc(1, 1), 1, "internal_ff");
+    fails(&negative_internal, single, single, 1, "internal_ff");
 
-    // Drop the stack window from the table, which must then fail to parse
+    // Drop the depth windows from the table, which must then fail to parse
     let text = std::fs::read_to_string(root().join("cells.toml")).unwrap();
-    let missing: String = text.lines().filter(|l| !l.starts_with("window_time_constants_stack")).collect::<Vec<_>>().join("\n");
+    let missing: String = text.lines().filter(|l| !l.starts_with("window_time_constants_by_depth")).collect::<Vec<_>>().join("\n");
     let error = format!("{:#}", CellTable::parse(&missing).unwrap_err());
     eprintln!("simulation: {error}");
-    assert!(error.contains("window_time_constants_stack"), "{error}");
+    assert!(error.contains("window_time_constants_by_depth"), "{error}");
 }

@@ -2,7 +2,7 @@
 
 use crate::arc::points::{self, same, Point};
 use crate::artefacts::measurements::{charge_point, write_measurements, ArcMeasurements, CellMeasurements, Measured};
-use crate::cells::{Arc, CellTable, Instance, Sense};
+use crate::cells::{Arc, Cell, CellTable, Instance, Sense};
 use crate::device::figures::{
     DelayPoint, DirectInverter, FlavourInverters, FINS_PER_SIZE, INPUT_PS, TRAINING_LOADS, UNSEEN_LOADS_PER_DRIVE, UNSEEN_SIZES,
 };
@@ -204,40 +204,66 @@ pub fn state_label(arc: &Arc) -> String {
     format!("_{levels}")
 }
 
+/// Devices that drive one output edge: the fins of each and how many stand in series.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Drive {
+    pub fins: u32,
+    pub depth: u32,
+}
+
+impl Drive {
+    /// The n stack of an arc pulls its output down and the p stack pulls it up.
+    pub fn of(cell: &Cell, arc: &Arc) -> (Drive, Drive) {
+        (
+            Drive { fins: cell.fins_of(Polarity::N), depth: arc.stack_n },
+            Drive { fins: cell.fins_of(Polarity::P), depth: arc.stack_p },
+        )
+    }
+}
+
 /// Window and step of one point, from the fixed bounds of the cell table.
 pub struct Timing {
     pub ramp_ps: f64,
-    pub window_ps: f64,
+    /// Window from the end of the input ramp that starts a falling or a rising output edge.
+    pub fall_window_ps: f64,
+    pub rise_window_ps: f64,
     pub step_ps: f64,
 }
 
-/// The step follows the output edge, which lasts at least the fast-drive time constant and, at a
-/// slow input, about the full ramp over `ramp_to_edge_ratio`. The window grows with the deepest
-/// switching stack of the arc and with its stages. `fins` holds the fewest and the most fins of a
-/// switching device: the window is sized on the weaker, the step on the stronger.
+/// Each output edge is sized on the devices that drive it. Its window grows with the depth of
+/// that stack and with the stages of the arc. Its step follows the edge itself, which lasts at
+/// least the fast-drive time constant of the stack and, at a slow input, about the full ramp over
+/// `ramp_to_edge_ratio`. One transient gives both edges, so the point takes the shorter step.
 pub fn timing(
     table: &CellTable,
     conditions: &Conditions,
-    fins: (u32, u32),
-    arc: &Arc,
+    fall: Drive,
+    rise: Drive,
     stages: u32,
     point: &Point,
     doublings: usize,
 ) -> Result<Timing> {
     let simulation = &table.simulation;
-    let depth = arc.stack_n.max(arc.stack_p);
-    let (fewest, most) = fins;
-    anyhow::ensure!(fewest >= 1 && most >= fewest, "{fewest} to {most} fins cannot drive arc {}", arc.pin);
-    anyhow::ensure!(depth >= 1, "arc {} has no device on its switching path", arc.pin);
-    anyhow::ensure!(stages >= 1, "arc {} has no stage", arc.pin);
+    let by_depth = &simulation.window_time_constants_by_depth;
+    for (edge, drive) in [("falling", fall), ("rising", rise)] {
+        anyhow::ensure!(drive.fins >= 1, "{} fins cannot drive the {edge} output", drive.fins);
+        anyhow::ensure!(drive.depth >= 1, "no device drives the {edge} output");
+        anyhow::ensure!(
+            drive.depth as usize <= by_depth.len(),
+            "[simulation] window_time_constants_by_depth holds no window for the {edge} output's stack of {}",
+            drive.depth
+        );
+    }
+    anyhow::ensure!(stages >= 1, "an arc without a stage has no output edge");
     for (name, value) in [
         ("window_kohm_per_fin", simulation.window_kohm_per_fin),
-        ("window_time_constants_single", simulation.window_time_constants_single),
-        ("window_time_constants_stack", simulation.window_time_constants_stack),
         ("step_kohm_per_fin", simulation.step_kohm_per_fin),
         ("steps_per_edge", simulation.steps_per_edge),
         ("ramp_to_edge_ratio", simulation.ramp_to_edge_ratio),
-    ] {
+    ]
+    .into_iter()
+    .chain(by_depth.iter().map(|value| ("window_time_constants_by_depth", *value)))
+    {
         anyhow::ensure!(value.is_finite() && value > 0.0, "[simulation] {name} = {value} is not a positive number");
     }
     for (name, value) in [
@@ -251,22 +277,22 @@ pub fn timing(
     let total_ff = load_ff + simulation.internal_ff;
     let ramp_ps = conditions.ramp_ps(point.s_ps, true);
 
-    // Size the window on the slow bound
-    let depth_constants = if depth == 1 {
-        simulation.window_time_constants_single
-    } else {
-        simulation.window_time_constants_stack
+    // Size the window on the slow bound of the driving stack
+    let window = |drive: Drive| {
+        let time_constants = by_depth[drive.depth as usize - 1] + simulation.window_time_constants_per_stage * (stages - 1) as f64;
+        time_constants * simulation.window_kohm_per_fin / drive.fins as f64 * total_ff * 2f64.powi(doublings as i32)
     };
-    let time_constants = depth_constants + simulation.window_time_constants_per_stage * (stages - 1) as f64;
-    let window_ps = time_constants * simulation.window_kohm_per_fin / fewest as f64 * total_ff * 2f64.powi(doublings as i32);
 
-    // Step the output edge
-    let fast_ps = simulation.step_kohm_per_fin / most as f64 * total_ff;
-    let edge_ps = fast_ps.max(ramp_ps / simulation.ramp_to_edge_ratio);
+    // Step the shorter output edge
+    let edge = |drive: Drive| {
+        let fast_ps = simulation.step_kohm_per_fin * drive.depth as f64 / drive.fins as f64 * total_ff;
+        fast_ps.max(ramp_ps / simulation.ramp_to_edge_ratio)
+    };
     Ok(Timing {
         ramp_ps,
-        window_ps,
-        step_ps: edge_ps / simulation.steps_per_edge,
+        fall_window_ps: window(fall),
+        rise_window_ps: window(rise),
+        step_ps: edge(fall).min(edge(rise)) / simulation.steps_per_edge,
     })
 }
 
@@ -433,17 +459,21 @@ fn render_arc(
     let mut stop = Vec::new();
     let mut end = Vec::new();
     // Arcs carry no stage count yet, and every cell of the table switches through one stage.
+    let (fall, rise) = Drive::of(&task.instance.cell, arc);
     for point in points {
-        let cell = &task.instance.cell;
-        let fins = (cell.fins_of(Polarity::N).min(cell.fins_of(Polarity::P)), cell.fins_of(Polarity::N).max(cell.fins_of(Polarity::P)));
-        let timing = timing(table, conditions, fins, arc, 1, point, doublings)?;
-        let second_edge = START_PS + timing.ramp_ps + timing.window_ps;
+        let timing = timing(table, conditions, fall, rise, 1, point, doublings)?;
+        let (first_window, second_window) = if rising_output_first {
+            (timing.rise_window_ps, timing.fall_window_ps)
+        } else {
+            (timing.fall_window_ps, timing.rise_window_ps)
+        };
+        let second_edge = START_PS + timing.ramp_ps + first_window;
         ramp.push(timing.ramp_ps * 1e-12);
         load.push(load_farads(point.c_ff));
-        window.push(timing.window_ps * 1e-12);
+        window.push(first_window * 1e-12);
         step.push(timing.step_ps * 1e-12);
         edge.push(second_edge * 1e-12);
-        let last = second_edge + timing.ramp_ps + timing.window_ps;
+        let last = second_edge + timing.ramp_ps + second_window;
         stop.push(last * 1e-12);
 
         // read the final level two steps before the end, so rounding of the last time point can't miss it

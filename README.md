@@ -63,6 +63,8 @@ A review case (`[[cell.review]]` in `cells.toml`) is a point that a review draw 
 
 `prinvo map` synthesises a 4-bit adder and an 8-input parity tree (`tests/cases/mapping/adder_parity.v`) in Yosys with `abc -liberty` over the written files of each library kind and flavour, merged into one file because ABC refuses a library of one cell, and proves the mapped netlist equal to the source with a SAT miter. ABC's default mapper crashes on a library without a buffer, so the script maps with `amap`. A kind and flavour whose written files lack INVx1, NAND2xp33 or NOR2xp33 is not mapped, and the command fails unless `signoff/pending` lists it as `project:mapping:SET:KIND_FLAVOUR` for the cell set (`ci`, `all`, or `cells` for a list of names), and fails when such a row stands for a library that maps.
 
+Each point of an arc is one transient in which the input rises, the output settles, and the input falls. The window after each input ramp and the maximum time step come from fixed bounds in the `[simulation]` table of `cells.toml`, never from a fit. Each output edge is sized on the stack that drives it, with its polarity's fins and the number of devices in series, and the point takes the shorter of the two edges' steps. A point whose output has not come within 1 % of VDD of its rail by the end of a window is run again with its windows doubled, at most twice, and `prinvo sweep` prints how many points needed it. The comments in `cells.toml` give the measurements behind each bound.
+
 Measurements are cached in `build/cache/`. The key is the SHA-256 of the rendered deck with the checkout's build folder taken out of it, the text of the cell's own subcircuits, the model file, the simulator options and the ngspice version line. No path of the checkout enters the key, so you can copy `build/cache/` to another checkout or share it between machines, and it is reused there. The key changed to this form with the commit that took the build folder out of it, so a cache made before that commit is not reused and is simulated again once. Nothing from a fit enters a deck, and a changed fit reuses the measurements. A failed job is never cached.
 
 `--jobs N` sets the number of workers. Each worker owns one run folder (`build/runs/worker-K`) and runs ngspice with one thread.

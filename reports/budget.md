@@ -17,7 +17,7 @@ Before the stacked cells were added, the same measurement on commit 3cec3d1, wit
 
 ## Sweep cost per point
 
-The benchmark `cargo bench --bench sweep_cost` sweeps every point of INVx1 in R with an empty cache on 2 workers. The time point count is exact, so it compares across machines, while core-seconds vary with the load of the machine.
+The benchmark `cargo bench --bench sweep_cost` sweeps every point of INVx1 in R and the CI points of NAND3xp33 in R with an empty cache on 2 workers. The time point count is exact, so it compares across machines, while core-seconds vary with the load of the machine.
 
 | policy | run | points | core-seconds per point | ngspice time points per point |
 |---|---|---|---|---|
@@ -25,7 +25,24 @@ The benchmark `cargo bench --bench sweep_cost` sweeps every point of INVx1 in R 
 | the same | the benchmark on the sweep code of commit fb99186 in a scratch copy | 243 | 0.342 to 0.385 | 5,086 |
 | step from the larger of the fast time constant and the ramp over 10, 40 steps per edge, window 1.5 time constants for one device and 3 for a stack | the benchmark on commit 33907f4 | 243 | 0.086 | 1,095 |
 
-The issue's limits of 0.15 core-seconds and 1,600 time points per INVx1 point are met. With 60 steps per edge the new step would take 1,634 time points per point on the same 243 points, which is why 40 was chosen. The finer-step tests hold the chosen step to 0.5 % of ten times as many steps on delay and transition at the four corners of the grid of INVx1, NAND2xp33 and NAND3xp33 in R (worst 0.23 %).
+The issue's limits of 0.15 core-seconds and 1,600 time points per INVx1 point are met. With 60 steps per edge the new step would take 1,634 time points per point on the same 243 points, which is why 40 was chosen.
+
+### Stacked cells
+
+A stacked cell in the benchmark takes its training and unseen points and 8 selection points in every side state, 41 points a state, and the grid of its direct library is left out. Other cells and flavours can be named after `--`. The first stacked build sized both windows of a point on the fewest fins of the cell, with 3 time constants for any stack, and its step on the most fins. Each output edge is now sized on the stack that drives it, with 1.5, 3.5 and 3 time constants for one, two and three devices in series, and the step bound counts every device in series. The figures below were taken with the benchmark on commit 016ead6 and on the commit that followed it, on this machine while other runs shared it, so only the time points compare.
+
+| cell | side states | points a flavour | time points per point, before | time points per point, after | core-seconds, R, L and SL, before | core-seconds, R, L and SL, after |
+|---|---|---|---|---|---|---|
+| INVx1 (R only) | 1 | 243 | 1,095 | 1,095 | 20 | 30 |
+| NAND2xp33 | 2 | 82 | 3,150 | 1,096 | 81 | 47 |
+| NOR2xp33 | 2 | 82 | 3,150 | 1,096 | 83 | 53 |
+| NAND3xp33 | 3 | 123 | 2,473 | 1,218 | 177 | 100 |
+| AOI22xp5 | 12 | 492 | 1,822 | 1,187 | 773 | 466 |
+| MAJIxp5 | 6 | 246 | 1,822 | 1,187 | 464 | 367 |
+
+The time points do not depend on the flavour, because the bounds are fixed. Over the 3,075 stacked points of the three flavours the mean falls from 2,113 to 1,176 time points, and the core-seconds from 1,578 to 1,035 although the second run found the machine busier (INVx1 took 0.124 core-seconds a point against 0.082). No point needed a doubled window in either run, and `prinvo sweep --cells ci` on the new bounds reported 0 of 4,506 points.
+
+The finer-step tests hold the chosen step to 0.5 % of ten times as many steps on delay and transition at the four corners of the grid of INVx1 and NAND2xp33 (pin A), NAND3xp33 (every pin) and AOI22xp5 (pin A1 in its three side states), all in R. The worst difference is 0.22 % (INVx1 cell_fall, and AOI22xp5 cell_rise from A1). The same comparison on every side state of the five stacked cells in R, L and SL (1,200 delays and transitions) stays within 0.25 %, except at 320 ps and 0.36 fF in SL, where cell_fall from B of NAND2xp33 (-0.387 ps against -0.381 ps) and from B1 of AOI22xp5 with A1, A2 and B2 at 0, 0 and 1 (-0.628 ps against -0.623 ps) differ by 5.8 and 5.3 fs, 0.58 % and 0.53 % of the 1 ps floor. The step at that point is set by the input ramp and did not change, and the first stacked build gave the same values. The file `tests/simulation.rs` took 61 s on one test thread with the new cases, against 37 s before.
 
 ## The full cell set
 
