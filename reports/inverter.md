@@ -1,6 +1,6 @@
 # Inverter arc models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 31fe891.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit fac8336.
 
 ## Switching threshold
 
@@ -135,91 +135,91 @@ The form and V_M source of each flavour, table kind and input edge are chosen on
 | R | delay | rise | delay-saturating | none | 26 | 26 | 0.9056 |  |
 | R | delay | rise | delay-saturating | law | 26 | 26 | 0.8999 |  |
 | R | delay | rise | delay-saturating | sweep | 26 | 26 | 0.9414 |  |
-| R | delay | rise | delay-power-law | none | 26 | 21 | 0.9781 |  |
-| R | delay | rise | delay-power-law | law | 26 | 22 | 0.9714 |  |
-| R | delay | rise | delay-power-law | sweep | 26 | 24 | 0.9796 |  |
-| R | delay | rise | delay-root-saturating | none | 26 | 19 | 0.9668 |  |
-| R | delay | rise | delay-root-saturating | law | 26 | 21 | 0.9671 |  |
-| R | delay | rise | delay-root-saturating | sweep | 26 | 24 | 0.9596 |  |
-| R | delay | rise | delay-logarithmic | none | 26 | 26 | 0.9031 |  |
-| R | delay | rise | delay-logarithmic | law | 26 | 26 | 0.7672 |  |
-| R | delay | rise | delay-logarithmic | sweep | 26 | 26 | 0.7173 | chosen |
+| R | delay | rise | delay-power-law | none | 26 | 21 | 0.9779 |  |
+| R | delay | rise | delay-power-law | law | 26 | 22 | 0.9713 |  |
+| R | delay | rise | delay-power-law | sweep | 26 | 24 | 0.9787 |  |
+| R | delay | rise | delay-root-saturating | none | 26 | 19 | 0.9670 |  |
+| R | delay | rise | delay-root-saturating | law | 26 | 21 | 0.9669 |  |
+| R | delay | rise | delay-root-saturating | sweep | 26 | 24 | 0.9590 |  |
+| R | delay | rise | delay-logarithmic | none | 26 | 26 | 0.9028 |  |
+| R | delay | rise | delay-logarithmic | law | 26 | 26 | 0.7670 |  |
+| R | delay | rise | delay-logarithmic | sweep | 26 | 26 | 0.7191 | chosen |
 | R | delay | fall | delay-saturating | none | 26 | 26 | 0.6699 |  |
 | R | delay | fall | delay-saturating | law | 26 | 26 | 0.6745 |  |
-| R | delay | fall | delay-saturating | sweep | 26 | 26 | 0.6610 |  |
-| R | delay | fall | delay-power-law | none | 26 | 16 | 0.9734 |  |
-| R | delay | fall | delay-power-law | law | 26 | 18 | 0.9724 |  |
-| R | delay | fall | delay-power-law | sweep | 26 | 20 | 0.9870 |  |
-| R | delay | fall | delay-root-saturating | none | 26 | 23 | 0.9100 |  |
-| R | delay | fall | delay-root-saturating | law | 26 | 25 | 0.9474 |  |
-| R | delay | fall | delay-root-saturating | sweep | 26 | 24 | 0.9155 |  |
-| R | delay | fall | delay-logarithmic | none | 26 | 26 | 0.7333 |  |
-| R | delay | fall | delay-logarithmic | law | 26 | 26 | 0.6167 | chosen |
-| R | delay | fall | delay-logarithmic | sweep | 26 | 26 | 0.6278 |  |
-| R | transition | rise | transition-power-law | none | 26 | 26 | 0.8139 |  |
-| R | transition | rise | transition-saturating | none | 26 | 1 | 0.9595 |  |
-| R | transition | rise | transition-hypot | none | 26 | 2 | 0.9482 |  |
-| R | transition | rise | transition-gain-limited | none | 26 | 26 | 0.7162 | chosen |
+| R | delay | fall | delay-saturating | sweep | 26 | 26 | 0.6621 |  |
+| R | delay | fall | delay-power-law | none | 26 | 17 | 0.9713 |  |
+| R | delay | fall | delay-power-law | law | 26 | 20 | 0.9685 |  |
+| R | delay | fall | delay-power-law | sweep | 26 | 21 | 0.9867 |  |
+| R | delay | fall | delay-root-saturating | none | 26 | 23 | 0.9098 |  |
+| R | delay | fall | delay-root-saturating | law | 26 | 25 | 0.9471 |  |
+| R | delay | fall | delay-root-saturating | sweep | 26 | 24 | 0.9154 |  |
+| R | delay | fall | delay-logarithmic | none | 26 | 26 | 0.7331 |  |
+| R | delay | fall | delay-logarithmic | law | 26 | 26 | 0.6168 | chosen |
+| R | delay | fall | delay-logarithmic | sweep | 26 | 26 | 0.6279 |  |
+| R | transition | rise | transition-power-law | none | 26 | 26 | 0.8140 |  |
+| R | transition | rise | transition-saturating | none | 26 | 1 | 0.9581 |  |
+| R | transition | rise | transition-hypot | none | 26 | 2 | 0.9479 |  |
+| R | transition | rise | transition-gain-limited | none | 26 | 26 | 0.7163 | chosen |
 | R | transition | fall | transition-power-law | none | 26 | 26 | 0.5388 | chosen |
 | R | transition | fall | transition-saturating | none | 26 | 0 | 0.0000 |  |
 | R | transition | fall | transition-hypot | none | 26 | 0 | 0.0000 |  |
 | R | transition | fall | transition-gain-limited | none | 26 | 26 | 0.7328 |  |
-| L | delay | rise | delay-saturating | none | 26 | 19 | 0.7816 |  |
-| L | delay | rise | delay-saturating | law | 26 | 25 | 0.9575 |  |
-| L | delay | rise | delay-saturating | sweep | 26 | 24 | 0.9282 |  |
-| L | delay | rise | delay-power-law | none | 26 | 11 | 0.9471 |  |
-| L | delay | rise | delay-power-law | law | 26 | 16 | 0.7689 |  |
-| L | delay | rise | delay-power-law | sweep | 26 | 24 | 0.8386 |  |
-| L | delay | rise | delay-root-saturating | none | 26 | 2 | 0.8178 |  |
-| L | delay | rise | delay-root-saturating | law | 26 | 8 | 0.9891 |  |
-| L | delay | rise | delay-root-saturating | sweep | 26 | 11 | 0.9960 |  |
-| L | delay | rise | delay-logarithmic | none | 26 | 10 | 0.9847 |  |
+| L | delay | rise | delay-saturating | none | 26 | 19 | 0.7815 |  |
+| L | delay | rise | delay-saturating | law | 26 | 25 | 0.9570 |  |
+| L | delay | rise | delay-saturating | sweep | 26 | 24 | 0.9284 |  |
+| L | delay | rise | delay-power-law | none | 26 | 11 | 0.9469 |  |
+| L | delay | rise | delay-power-law | law | 26 | 16 | 0.7684 |  |
+| L | delay | rise | delay-power-law | sweep | 26 | 24 | 0.8364 |  |
+| L | delay | rise | delay-root-saturating | none | 26 | 2 | 0.8174 |  |
+| L | delay | rise | delay-root-saturating | law | 26 | 8 | 0.9884 |  |
+| L | delay | rise | delay-root-saturating | sweep | 26 | 11 | 0.9954 |  |
+| L | delay | rise | delay-logarithmic | none | 26 | 10 | 0.9846 |  |
 | L | delay | rise | delay-logarithmic | law | 26 | 20 | 0.9611 |  |
-| L | delay | rise | delay-logarithmic | sweep | 26 | 26 | 0.7313 | chosen |
-| L | delay | fall | delay-saturating | none | 26 | 22 | 0.9902 |  |
-| L | delay | fall | delay-saturating | law | 26 | 25 | 0.9641 |  |
-| L | delay | fall | delay-saturating | sweep | 26 | 25 | 0.8868 |  |
-| L | delay | fall | delay-power-law | none | 26 | 12 | 0.9979 |  |
+| L | delay | rise | delay-logarithmic | sweep | 26 | 26 | 0.7322 | chosen |
+| L | delay | fall | delay-saturating | none | 26 | 22 | 0.9914 |  |
+| L | delay | fall | delay-saturating | law | 26 | 25 | 0.9643 |  |
+| L | delay | fall | delay-saturating | sweep | 26 | 25 | 0.8871 |  |
+| L | delay | fall | delay-power-law | none | 26 | 13 | 0.9937 |  |
 | L | delay | fall | delay-power-law | law | 26 | 22 | 0.9680 |  |
-| L | delay | fall | delay-power-law | sweep | 26 | 23 | 0.9620 |  |
-| L | delay | fall | delay-root-saturating | none | 26 | 25 | 0.9538 |  |
-| L | delay | fall | delay-root-saturating | law | 26 | 24 | 0.9821 |  |
+| L | delay | fall | delay-power-law | sweep | 26 | 23 | 0.9606 |  |
+| L | delay | fall | delay-root-saturating | none | 26 | 25 | 0.9534 |  |
+| L | delay | fall | delay-root-saturating | law | 26 | 24 | 0.9827 |  |
 | L | delay | fall | delay-root-saturating | sweep | 26 | 25 | 0.9243 |  |
 | L | delay | fall | delay-logarithmic | none | 26 | 26 | 0.9834 |  |
 | L | delay | fall | delay-logarithmic | law | 26 | 26 | 0.8488 |  |
 | L | delay | fall | delay-logarithmic | sweep | 26 | 26 | 0.7205 | chosen |
-| L | transition | rise | transition-power-law | none | 26 | 25 | 0.8312 |  |
+| L | transition | rise | transition-power-law | none | 26 | 25 | 0.8315 |  |
 | L | transition | rise | transition-saturating | none | 26 | 0 | 0.0000 |  |
 | L | transition | rise | transition-hypot | none | 26 | 0 | 0.0000 |  |
-| L | transition | rise | transition-gain-limited | none | 26 | 26 | 0.6879 | chosen |
-| L | transition | fall | transition-power-law | none | 26 | 26 | 0.8227 |  |
+| L | transition | rise | transition-gain-limited | none | 26 | 26 | 0.6882 | chosen |
+| L | transition | fall | transition-power-law | none | 26 | 26 | 0.8173 |  |
 | L | transition | fall | transition-saturating | none | 26 | 0 | 0.0000 |  |
-| L | transition | fall | transition-hypot | none | 26 | 1 | 0.9990 |  |
-| L | transition | fall | transition-gain-limited | none | 26 | 26 | 0.6438 | chosen |
-| SL | delay | rise | delay-saturating | none | 26 | 8 | 0.8255 |  |
-| SL | delay | rise | delay-saturating | sweep | 26 | 25 | 0.8769 | chosen |
-| SL | delay | rise | delay-power-law | none | 26 | 7 | 0.9578 |  |
-| SL | delay | rise | delay-power-law | sweep | 26 | 21 | 0.9965 |  |
-| SL | delay | rise | delay-root-saturating | none | 26 | 1 | 0.4785 |  |
-| SL | delay | rise | delay-root-saturating | sweep | 26 | 2 | 0.9920 |  |
-| SL | delay | rise | delay-logarithmic | none | 26 | 7 | 0.9035 |  |
-| SL | delay | rise | delay-logarithmic | sweep | 26 | 24 | 0.9852 |  |
-| SL | delay | fall | delay-saturating | none | 26 | 20 | 0.9718 |  |
+| L | transition | fall | transition-hypot | none | 26 | 1 | 0.9986 |  |
+| L | transition | fall | transition-gain-limited | none | 26 | 26 | 0.6387 | chosen |
+| SL | delay | rise | delay-saturating | none | 26 | 8 | 0.8248 |  |
+| SL | delay | rise | delay-saturating | sweep | 26 | 25 | 0.8772 | chosen |
+| SL | delay | rise | delay-power-law | none | 26 | 7 | 0.9573 |  |
+| SL | delay | rise | delay-power-law | sweep | 26 | 21 | 0.9964 |  |
+| SL | delay | rise | delay-root-saturating | none | 26 | 1 | 0.4791 |  |
+| SL | delay | rise | delay-root-saturating | sweep | 26 | 2 | 0.9917 |  |
+| SL | delay | rise | delay-logarithmic | none | 26 | 7 | 0.9036 |  |
+| SL | delay | rise | delay-logarithmic | sweep | 26 | 24 | 0.9842 |  |
+| SL | delay | fall | delay-saturating | none | 26 | 20 | 0.9720 |  |
 | SL | delay | fall | delay-saturating | sweep | 26 | 26 | 0.8776 |  |
-| SL | delay | fall | delay-power-law | none | 26 | 12 | 0.9923 |  |
-| SL | delay | fall | delay-power-law | sweep | 26 | 25 | 0.9154 |  |
-| SL | delay | fall | delay-root-saturating | none | 26 | 24 | 0.9425 |  |
-| SL | delay | fall | delay-root-saturating | sweep | 26 | 24 | 0.9617 |  |
-| SL | delay | fall | delay-logarithmic | none | 26 | 24 | 0.9330 |  |
-| SL | delay | fall | delay-logarithmic | sweep | 26 | 26 | 0.5508 | chosen |
-| SL | transition | rise | transition-power-law | none | 26 | 24 | 0.9975 |  |
+| SL | delay | fall | delay-power-law | none | 26 | 12 | 0.9920 |  |
+| SL | delay | fall | delay-power-law | sweep | 26 | 25 | 0.9145 |  |
+| SL | delay | fall | delay-root-saturating | none | 26 | 24 | 0.9427 |  |
+| SL | delay | fall | delay-root-saturating | sweep | 26 | 24 | 0.9620 |  |
+| SL | delay | fall | delay-logarithmic | none | 26 | 24 | 0.9333 |  |
+| SL | delay | fall | delay-logarithmic | sweep | 26 | 26 | 0.5531 | chosen |
+| SL | transition | rise | transition-power-law | none | 26 | 24 | 0.9980 |  |
 | SL | transition | rise | transition-saturating | none | 26 | 0 | 0.0000 |  |
-| SL | transition | rise | transition-hypot | none | 26 | 1 | 0.9891 |  |
+| SL | transition | rise | transition-hypot | none | 26 | 1 | 0.9888 |  |
 | SL | transition | rise | transition-gain-limited | none | 26 | 26 | 0.8328 | chosen |
-| SL | transition | fall | transition-power-law | none | 26 | 25 | 0.9728 |  |
+| SL | transition | fall | transition-power-law | none | 26 | 25 | 0.9730 |  |
 | SL | transition | fall | transition-saturating | none | 26 | 0 | 0.0000 |  |
 | SL | transition | fall | transition-hypot | none | 26 | 0 | 0.0000 |  |
-| SL | transition | fall | transition-gain-limited | none | 26 | 26 | 0.7983 | chosen |
+| SL | transition | fall | transition-gain-limited | none | 26 | 26 | 0.7948 | chosen |
 
 Tables that miss under every candidate:
 
