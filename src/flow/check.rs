@@ -5,6 +5,7 @@ use crate::artefacts::tables::{
     parse_errors, parse_interpolation, parse_number, ErrorRow, GridRow, Kind, TableKey, CHARGES_HEADER,
 };
 use crate::artefacts::{charges_path, errors_path, interpolation_path, liberty_path};
+use crate::arc::points::same;
 use crate::cells::{CellTable, Instance};
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
@@ -87,6 +88,20 @@ fn coverage(cell: &str, own: &[&ErrorRow]) -> Vec<String> {
                     at_table.len()
                 ),
             });
+        }
+    }
+    misses
+}
+
+/// Every review case of cells.toml that errors.csv does not judge, by formula and by written table.
+pub fn review_misses(rows: &[ErrorRow], cell: &str, points: &[(f64, f64)]) -> Vec<String> {
+    let mut misses = Vec::new();
+    for &(s_ps, c_ff) in points {
+        for set in ["review", "review_table"] {
+            let judged = rows.iter().any(|r| r.cell == cell && r.set == set && same(r.s_ps, s_ps) && same(r.c_ff, c_ff));
+            if !judged {
+                misses.push(format!("{cell}: the review case at {s_ps} ps and {c_ff} fF has no {set} row in errors.csv"));
+            }
         }
     }
     misses
@@ -247,6 +262,10 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance])
         .collect();
     let _ = table;
     let mut misses = evaluate(&rows, &grid, &states, &pending, corner);
+    for instance in &modelled {
+        let points: Vec<(f64, f64)> = instance.cell.review_cases(instance.flavour).iter().map(|case| (case.s_ps, case.c_ff)).collect();
+        misses.extend(review_misses(&rows, &instance.full_name(), &points));
+    }
     let every: Vec<String> = instances.iter().map(|i| i.full_name()).collect();
     misses.extend(charge_misses(&read(charges_path(build))?, &every)?);
     for state in &states {
@@ -318,6 +337,21 @@ mod tests {
 
     fn gate(rows: &[ErrorRow]) -> Vec<String> {
         evaluate(rows, &grid_of(rows), &[state("X")], &[], "tt")
+    }
+
+    #[test]
+    fn review_cases_must_be_judged() {
+        eprintln!("check: a review case of cells.toml with its rows passes, without them fails");
+        let mut rows = arc("X", "default");
+        for set in ["review", "review_table"] {
+            rows.push(ErrorRow { s_ps: 298.07, c_ff: 3.145, ..row("X", "default", "cell_rise", set, 0.9) });
+        }
+        assert!(review_misses(&rows, "X", &[(298.07, 3.145)]).is_empty());
+        assert_eq!(review_misses(&rows, "X", &[(228.03, 0.8866)]).len(), 2);
+        rows.pop();
+        let misses = review_misses(&rows, "X", &[(298.07, 3.145)]);
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].contains("no review_table row"), "{}", misses[0]);
     }
 
     #[test]
