@@ -1,19 +1,28 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine, and `.ci/run` is planned for 40. The figures below were measured by `.ci/run` on a clean clone of commit 0e138df, with an empty `HOME` and `CI=true`, on this machine with 8 cores and an empty build folder. Each step prints its wall time and the user and system time of all its processes. The core-seconds are the sum of user and system time. The estimate for 2 cores is the core-seconds divided by 2, or the measured wall time where that is larger, because the sweeps keep every worker busy with one single-threaded ngspice each.
+CI must end within 60 minutes on a 2-core machine, and `.ci/run` is planned for 40. The figures below were measured by `.ci/run` on a clean clone with an empty `HOME` and `CI=true`, pinned to two cores of this 8-core machine with `taskset -c 0,1` while other work ran on the other six. Each step prints its wall time and the user and system time of all its processes, and the core-seconds are their sum. Core-seconds over two understate a 2-core run, so only the pinned wall time counts against the budget.
 
-| step | wall on 8 cores (s) | core-seconds | estimate on 2 cores (s) |
-|---|---|---|---|
-| `cargo build --release` (from clean, crates fetched) | 50 | 257 | 129 |
-| `cargo test --release` (217 tests: unit tests with the stack and playback benches, the finer-step tests of the single stage and the stacks of two and three, the transfer bench, mapping) | 125 | 292 | 146 |
-| `prinvo run --cells ci` (devices with the inverter study, sweep, library, check, report, map) | 337 | 2,178 | 1,089 |
-| `signoff run`, model library (with the Kp and Kn fault rebuild) | 130 | 269 | 135 |
-| `signoff run`, direct library (with the CL and NAND3 gate-length fault rebuilds) | 87 | 507 | 253 |
-| whole `.ci/run` | 730 | 3,503 | 1,752 |
+| step | commit 30ebe96, wall (s) | core-seconds | commit bc70af2, wall (s) | core-seconds |
+|---|---|---|---|---|
+| `cargo build --release` (from clean, crates fetched) | 160 | 295 | 164 | 296 |
+| `cargo test --release` | 233 | 344 | 219 | 326 |
+| `prinvo run --cells ci` (devices, sweep, library, check, report, map) | 1,529 | 2,950 | 988 | 1,892 |
+| `signoff run`, model library, with its fault rebuilds | 256 | 369 | 364 | 661 |
+| `signoff run`, direct library, with its fault rebuilds | 384 | 696 | 93 | 150 |
+| whole `.ci/run` | 2,561 (42.7 min) | 4,653 | 1,828 (30.5 min) | 3,325 |
 
-On 2 cores CI is therefore expected to take about 30 minutes, against the 40 minutes planned for `.ci/run`. The sweep of the CI cell set is the largest item. It measures, in every flavour, INVx1 on its full grid with its training, unseen and selection points (243 points), the five stacked cells of the model library at their 33 training and unseen points in every side state (25 arcs and side states a flavour), and NAND2xp33, NOR2xp33 and NAND3xp33 of R on their full 15 by 13 grid. Each arc and side state also gets a DC transfer sweep (about 1.5 core-seconds) and a pin charge bench at ten times the step.
+Commit 30ebe96 is the stacked-cell repair: a timing group per side state, the pooled choice of forms with 8 selection points on every stacked arc and side state, and the transition stack factor. It was over the 40 minutes planned and under the 60 of the specification. Commit bc70af2 adds two cuts, and both exit 0 with both `signoff` variants OPEN on pending rows only.
 
-Before the stacked cells were added, the same measurement on commit 3cec3d1, with INVx1 alone in three flavours, took 391 s wall and 870 core-seconds, about 7 minutes on 2 cores.
+| cut | what moved | sweep time points of the CI set |
+|---|---|---|
+| none (30ebe96) | | 12.72 million in 5,232 points, 2,432 a point |
+| the window and step of each output edge sized on its own stack, windows by stack depth (below) | every stacked point | about 11.34 million at the old step become 6.26 million |
+| the NAND3 gate-length fault moved to the model variant, so NAND3xp33 R leaves the direct CI sample | 558 points of its direct grid, about 1.38 million time points at the old step, and the fault's rebuild moves from the direct `signoff` run to the model run | |
+| both (bc70af2) | | 6.26 million in 4,674 points, 1,338 a point |
+
+Both cuts landed before the second pinned run, so the split between them comes from the time points of the two caches, which are exact, and not from a run of each. The later commits (9af108e, c1b5700 and the reports) change the review-case check of `prinvo check`, the committed samples and the reports, and no deck.
+
+In the CI set the sweep measures, in every flavour, INVx1 on its full grid with its training, unseen and 24 selection points, and the five stacked cells of the model library at their 9 training, 24 unseen and 8 selection points in every side state (25 arcs and side states a flavour), with the two review cases of MAJIxp5 R. The direct library adds the full 15 by 13 grid of NAND2xp33 and NOR2xp33 in R. Each arc and side state also gets a DC transfer sweep and a pin charge bench at ten times the step.
 
 ## Sweep cost per point
 
@@ -29,7 +38,7 @@ The issue's limits of 0.15 core-seconds and 1,600 time points per INVx1 point ar
 
 ### Stacked cells
 
-A stacked cell in the benchmark takes its training and unseen points and 8 selection points in every side state, 41 points a state, and the grid of its direct library is left out. Other cells and flavours can be named after `--`. The first stacked build sized both windows of a point on the fewest fins of the cell, with 3 time constants for any stack, and its step on the most fins. Each output edge is now sized on the stack that drives it, with 1.5, 3.5 and 3 time constants for one, two and three devices in series, and the step bound counts every device in series. The figures below were taken with the benchmark on commit 016ead6 and on the commit that followed it, on this machine while other runs shared it, so only the time points compare.
+A stacked cell in the benchmark takes its training and unseen points and 8 selection points in every side state, 41 points a state, and the grid of its direct library is left out. Other cells and flavours can be named after `--`. The first stacked build sized both windows of a point on the fewest fins of the cell, with 3 time constants for any stack, and its step on the most fins. Each output edge is now sized on the stack that drives it, with 1.5, 3.5 and 3 time constants for one, two and three devices in series, and the step bound counts every device in series. The figures below were taken with the benchmark on the changes of commits ef8bf4d (before) and 35a9ffb (after), run on a branch before they were applied here with no change to the sweep, on this machine while other runs shared it, so only the time points compare.
 
 | cell | side states | points a flavour | time points per point, before | time points per point, after | core-seconds, R, L and SL, before | core-seconds, R, L and SL, after |
 |---|---|---|---|---|---|---|
@@ -46,4 +55,6 @@ The finer-step tests hold the chosen step to 0.5 % of ten times as many steps on
 
 ## The full cell set
 
-`prinvo run --cells all` writes the direct library of every built cell in every flavour, which CI does not. On this machine with 8 cores and a cache that held the CI set, on commit d1e35e4, it took 865 s wall and 6,710 core-seconds, about 56 minutes on 2 cores, so it stays out of CI. `signoff run -D set=all` then took 106 s wall for the direct library and 128 s for the model library, on the same build with the sign-off configuration of the commit that followed (the rebuilt samples of each set in its own cell list). Both ended OPEN with only pending rows open: the direct library of all 18 cells passed 405 of 405 arcs items and both of its faults, with a kit median of 2.37 %, and the model library passed 189 of 189 arcs items, with a kit median of 2.72 %. The mapping step of that run mapped and proved the direct libraries of R, L and SL and the model library of R.
+`prinvo run --cells all` writes the direct library of every built cell in every flavour, which CI does not. On this machine, on commit bc70af2 with 6 workers on six cores and a cache that held the CI set of the same commit, it took 977 s wall and 5,398 core-seconds, so it stays out of CI. `signoff run -D set=all` on that build (with the check of commit 9af108e, which changes no file that `signoff` reads) ended OPEN for both libraries with only pending rows open: the direct library of all 18 cells passed 837 of 837 arcs items and its fault, with a kit median of 2.28 %, and the model library of its 17 cells passed 762 of 762 arcs items and both of its faults, with a kit median of 2.61 %. The mapping step of that run mapped and proved the model and direct libraries of R, L and SL.
+
+A sweep of the CI set in a fresh clone at another path, with the cache of this checkout copied in, took 2.9 s and wrote no deck and no cache entry, so it ran no ngspice job.
