@@ -159,26 +159,32 @@ pub struct InverterStudy {
     pub measured: Vec<FlavourInverters>,
 }
 
+/// A device record with one fin and unit figures around a given law, for unit tests.
+#[cfg(test)]
+pub fn sample_device(name: &str, law: SquareLaw, on_sim: f64) -> DeviceFit {
+    DeviceFit {
+        device: name.into(),
+        law,
+        fins: vec![FinFit { nfin: 1, k_per_fin: law.k_per_fin, vth: law.vth, on_current_sim: on_sim }],
+        req_law_kohm: 1.0,
+        req_curve_kohm: 1.0,
+        req_transient_kohm: vec![1.0],
+        req_slope_kohm: 1.0,
+        t_factor: 1.0,
+        t_square_law: 1.0,
+        drive_t_factors: vec![DriveFactor { fins: 3, factor: 1.0 }],
+        delay_square_law: 1.0,
+        stack: Vec::new(),
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use std::path::Path;
 
     fn device(name: &str, law: SquareLaw, on_sim: f64) -> DeviceFit {
-        DeviceFit {
-            device: name.into(),
-            law,
-            fins: vec![FinFit { nfin: 1, k_per_fin: law.k_per_fin, vth: law.vth, on_current_sim: on_sim }],
-            req_law_kohm: 1.0,
-            req_curve_kohm: 1.0,
-            req_transient_kohm: vec![1.0],
-            req_slope_kohm: 1.0,
-            t_factor: 1.0,
-            t_square_law: 1.0,
-            drive_t_factors: vec![DriveFactor { fins: 3, factor: 1.0 }],
-            delay_square_law: 1.0,
-            stack: Vec::new(),
-        }
+        sample_device(name, law, on_sim)
     }
 
     fn stack_entry(height: u32, measured: f64, transition_measured: f64) -> StackFactor {

@@ -450,20 +450,7 @@ mod tests {
     use crate::device::playback::PlaybackReport;
 
     fn device(name: &str, law: SquareLaw, on_sim: f64) -> DeviceFit {
-        DeviceFit {
-            device: name.into(),
-            law,
-            fins: vec![FinFit { nfin: 1, k_per_fin: law.k_per_fin, vth: law.vth, on_current_sim: on_sim }],
-            req_law_kohm: 1.0,
-            req_curve_kohm: 1.0,
-            req_transient_kohm: vec![1.0],
-            req_slope_kohm: 1.0,
-            t_factor: 1.0,
-            t_square_law: 1.0,
-            drive_t_factors: vec![DriveFactor { fins: 3, factor: 1.0 }],
-            delay_square_law: 1.0,
-            stack: Vec::new(),
-        }
+        crate::device::record::sample_device(name, law, on_sim)
     }
 
     fn figures(error_pct: f64) -> FlavourFigures {
