@@ -107,7 +107,8 @@ pub struct Candidate {
 pub struct Standing {
     /// Tables whose worst selection share is at most 1 under this candidate.
     pub within: usize,
-    /// The worst share among those tables, 0 where there are none.
+    /// The worst share among those tables, 0 where there are none; where every pooled table misses
+    /// under every candidate, the worst share over all of them.
     pub worst_within: f64,
 }
 
@@ -137,7 +138,22 @@ pub fn rank_pooled(shares: &[Vec<f64>]) -> Result<Ranking> {
 
     // set aside the tables that no candidate passes
     let excluded: Vec<usize> = (0..shares.len()).filter(|&t| shares[t].iter().all(|share| *share > 1.0)).collect();
-    ensure!(excluded.len() < shares.len(), "every one of the {} pooled tables misses under every candidate", shares.len());
+
+    // Where every table misses under every candidate (a planted device fault can do this), the
+    // smallest worst share over all tables chooses, so the library is still written and the gate
+    // fails on it rather than the build stopping.
+    if excluded.len() == shares.len() {
+        let standings: Vec<Standing> = (0..candidates)
+            .map(|candidate| Standing { within: 0, worst_within: shares.iter().map(|row| row[candidate]).fold(0.0, f64::max) })
+            .collect();
+        let mut chosen = 0;
+        for (index, standing) in standings.iter().enumerate().skip(1) {
+            if standing.worst_within < standings[chosen].worst_within {
+                chosen = index;
+            }
+        }
+        return Ok(Ranking { chosen, standings, excluded });
+    }
 
     // count and worst of each candidate
     let standings: Vec<Standing> = (0..candidates)
@@ -1035,7 +1051,13 @@ mod tests {
         assert!(rank_pooled(&[vec![f64::NAN, 0.9]]).is_err());
         assert!(rank_pooled(&[]).is_err());
         assert!(rank_pooled(&[vec![0.5, 0.6], vec![0.5]]).is_err());
-        assert!(rank_pooled(&[vec![1.5, 1.6]]).is_err());
+
+        eprintln!("library: where every table misses everywhere, the smaller worst share over all tables chooses, in either order");
+        let ranking = rank_pooled(&[vec![1.5, 1.6], vec![2.5, 1.9]]).unwrap();
+        assert_eq!((ranking.chosen, ranking.excluded.clone()), (1, vec![0, 1]));
+        assert_eq!(ranking.standings[0], Standing { within: 0, worst_within: 2.5 });
+        assert_eq!(rank_pooled(&[vec![1.6, 1.5], vec![1.9, 2.5]]).unwrap().chosen, 0);
+        assert_eq!(rank_pooled(&[vec![1.5, 1.5]]).unwrap().chosen, 0);
     }
 
     #[test]
