@@ -240,7 +240,10 @@ pub fn groups(rows: &[ErrorRow], instances: &[Instance]) -> Result<Vec<Group>> {
         let cell = instance.full_name();
         let own: Vec<&ErrorRow> = rows.iter().filter(|r| r.cell == cell && r.set == "unseen").collect();
         ensure!(!own.is_empty(), "{cell}: no unseen points in errors.csv (run prinvo library first)");
-        for row in own {
+
+        // count each side state once: a pin with when groups has its default group as a copy of one of them
+        let with_when: Vec<&str> = own.iter().filter(|r| r.group != "default").map(|r| r.pin.as_str()).collect();
+        for row in own.iter().filter(|r| r.group != "default" || !with_when.contains(&r.pin.as_str())) {
             let mut classes = Vec::new();
             for arc in instance.cell.arcs.iter().filter(|a| a.pin == row.pin) {
                 classes.push(arc_class(arc, &row.table).with_context(|| cell.clone())?);
@@ -392,6 +395,30 @@ mod tests {
         assert!(chart.contains("R, single stage"));
         assert!(chart.contains("2 unseen points, 1 past the bound"));
         assert!(chart.len() < 6000, "{} bytes", chart.len());
+    }
+
+    #[test]
+    fn default_group_beside_when_groups_counts_once() {
+        eprintln!("histogram: a default group that copies a when group is left out, a lone default group is counted");
+        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        let table = crate::cells::CellTable::parse(&text).unwrap();
+        let instances = table.select("INVx1_ASAP7_75t_R").unwrap();
+        let row = |group: &str, s_ps: f64| ErrorRow {
+            cell: "INVx1_ASAP7_75t_R".into(),
+            pin: "A".into(),
+            group: group.into(),
+            table: "cell_fall".into(),
+            set: "unseen".into(),
+            s_ps,
+            c_ff: 1.0,
+            model_ps: 10.1,
+            ngspice_ps: 10.0,
+            share: 0.2,
+        };
+        let lone = vec![row("default", 5.0), row("default", 6.0)];
+        assert_eq!(groups(&lone, &instances).unwrap()[0].histogram.points, 2);
+        let both = vec![row("default", 5.0), row("default", 6.0), row("B", 5.0), row("B", 6.0), row("!B", 7.0)];
+        assert_eq!(groups(&both, &instances).unwrap()[0].histogram.points, 3);
     }
 
     #[test]
