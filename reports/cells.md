@@ -1,6 +1,6 @@
 # Cell models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C, on the kit's `.sp` netlists with their extracted parasitics. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit fac8336.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C, on the kit's `.sp` netlists with their extracted parasitics. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 7afa512.
 
 Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term and form that its flavour chose on the pooled selection points for the input edge of its first stage. R is the saturated Req of the fitted law over the fins of the switching devices, times the measured stack factor of the stack height, and T is the transition factor of the inverter nearest in fins, times the transition stack factor over the stack factor. Every side state that lets the pin switch the output is simulated and has its own model. A pin with several states has a timing group per state with its `when`, and a default group that holds one state's whole arc per output edge (the state whose delay is the largest at the most training points). The default group's delay is judged against the slowest state. A share is the worst error at the judged points of a table as a share of the bound (5 % or 2 ps). The judged points are the unseen and review points, taken both by the model's formula and by the written table, and the set column tells which gave the worst. Above 1 misses, and the cell is left out of the model library.
 
@@ -9,7 +9,7 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | library | median error |
 |---|---|
 | model | 2.61 %, from the sign-off run on the libraries of this build |
-| direct | 2.45 %, from the sign-off run on the libraries of this build |
+| direct | 2.28 %, from the sign-off run on the libraries of this build |
 
 ## Worst judged error
 
@@ -525,11 +525,11 @@ Each histogram holds the signed error (model − ngspice) / ngspice of the fitte
 | flavour | class | model library | points | misses | median \|error\| (%) | worst \|error\| (%) | histogram |
 |---|---|---|---|---|---|---|---|
 | R | single stage | written | 432 | 0 | 1.239 | 5.145 | [R_single_stage.svg](histograms/R_single_stage.svg) |
-| R | stack of two | left out for 1 of 4 cells | 2592 | 0 | 0.920 | 5.137 | [R_stack_of_two.svg](histograms/R_stack_of_two.svg) |
+| R | stack of two | left out for 1 of 4 cells | 1920 | 0 | 0.921 | 5.137 | [R_stack_of_two.svg](histograms/R_stack_of_two.svg) |
 | R | stack of three | written | 144 | 0 | 1.222 | 3.457 | [R_stack_of_three.svg](histograms/R_stack_of_three.svg) |
 | L | single stage | written | 432 | 0 | 0.954 | 3.183 | [L_single_stage.svg](histograms/L_single_stage.svg) |
-| L | stack of two | written | 2592 | 0 | 0.811 | 5.325 | [L_stack_of_two.svg](histograms/L_stack_of_two.svg) |
+| L | stack of two | written | 1920 | 0 | 0.825 | 5.325 | [L_stack_of_two.svg](histograms/L_stack_of_two.svg) |
 | L | stack of three | written | 144 | 0 | 1.187 | 3.323 | [L_stack_of_three.svg](histograms/L_stack_of_three.svg) |
 | SL | single stage | written | 432 | 0 | 0.912 | 6.193 | [SL_single_stage.svg](histograms/SL_single_stage.svg) |
-| SL | stack of two | written | 2592 | 0 | 0.994 | 10.363 | [SL_stack_of_two.svg](histograms/SL_stack_of_two.svg) |
+| SL | stack of two | written | 1920 | 0 | 1.009 | 10.363 | [SL_stack_of_two.svg](histograms/SL_stack_of_two.svg) |
 | SL | stack of three | written | 144 | 0 | 1.323 | 4.255 | [SL_stack_of_three.svg](histograms/SL_stack_of_three.svg) |
