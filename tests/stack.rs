@@ -29,24 +29,8 @@ fn r_flavour_benches() {
         .unwrap_or_else(|error| panic!("{error:#}"));
     let fit = fits.iter().find(|fit| fit.flavour == "R").expect("an R flavour fit");
 
-    let thresholds = &conditions.thresholds;
     for polarity in [Polarity::N, Polarity::P] {
-        let rising_input = polarity == Polarity::N;
-        let (input, output, lower, upper) = if rising_input {
-            (thresholds.input_rise, thresholds.output_fall, thresholds.slew_lower_fall, thresholds.slew_upper_fall)
-        } else {
-            (thresholds.input_fall, thresholds.output_rise, thresholds.slew_lower_rise, thresholds.slew_upper_rise)
-        };
-        let bench_conditions = BenchConditions {
-            vdd: conditions.vdd,
-            temp: conditions.temp,
-            input_threshold: input / 100.0,
-            output_threshold: output / 100.0,
-            slew_lower_threshold: lower / 100.0,
-            slew_upper_threshold: upper / 100.0,
-            ramp_ps: conditions.ramp_ps(5.0, rising_input),
-            simulation: table.simulation,
-        };
+        let bench_conditions = BenchConditions::for_polarity(&conditions, table.simulation, polarity);
         eprintln!("stack: R {} benches of heights 1, 2 and 3", polarity.name());
         let factors = stack_factors(
             root,

@@ -2,6 +2,7 @@
 
 use super::fit::SquareLaw;
 use crate::cells::Simulation;
+use crate::kit::conditions::Conditions;
 use crate::kit::{Flavour, Polarity};
 use crate::spice::deck::{compose, load_farads, number, read_template, render};
 use crate::spice::runner::{Job, PointResults, Simulator, OPTIONS};
@@ -77,6 +78,33 @@ pub struct BenchConditions {
     pub ramp_ps: f64,
     /// Window, step and settling bounds of the cell table, scaled here by the stack height.
     pub simulation: Simulation,
+}
+
+/// Input ramp of the stack benches, in ps of table transition.
+pub const BENCH_INPUT_PS: f64 = 5.0;
+
+impl BenchConditions {
+    /// The bench that switches one polarity's stack: a rising input for n, a falling one for p,
+    /// with the header's thresholds of that input and output edge.
+    pub fn for_polarity(conditions: &Conditions, simulation: Simulation, polarity: Polarity) -> BenchConditions {
+        let t = &conditions.thresholds;
+        let rising_input = polarity == Polarity::N;
+        let (input, output, lower, upper) = if rising_input {
+            (t.input_rise, t.output_fall, t.slew_lower_fall, t.slew_upper_fall)
+        } else {
+            (t.input_fall, t.output_rise, t.slew_lower_rise, t.slew_upper_rise)
+        };
+        BenchConditions {
+            vdd: conditions.vdd,
+            temp: conditions.temp,
+            input_threshold: input / 100.0,
+            output_threshold: output / 100.0,
+            slew_lower_threshold: lower / 100.0,
+            slew_upper_threshold: upper / 100.0,
+            ramp_ps: conditions.ramp_ps(BENCH_INPUT_PS, rising_input),
+            simulation,
+        }
+    }
 }
 
 /// A rendered stack bench and what its RES points are checked against.

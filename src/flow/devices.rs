@@ -39,7 +39,6 @@ pub const ON_CURRENT_LIMIT_PCT: f64 = 0.5;
 
 /// Training loads of the inverter transients, in fF, taken with a 5 ps input.
 pub const TRANSIENT_LOADS: [f64; 3] = [0.72, 5.76, 46.08];
-pub const TRANSIENT_INPUT_PS: f64 = 5.0;
 
 fn bench_job(
     template: &str,
@@ -232,21 +231,8 @@ pub fn run(
         let flavour_figures = figures::flavour_figures(&n.law, &p.law, inverters_measured, conditions.vdd)?;
 
         // stack benches of each polarity
-        let t = &conditions.thresholds;
-        for (device, polarity, input, output, lower, upper, rising) in [
-            (&mut n, Polarity::N, t.input_rise, t.output_fall, t.slew_lower_fall, t.slew_upper_fall, true),
-            (&mut p, Polarity::P, t.input_fall, t.output_rise, t.slew_lower_rise, t.slew_upper_rise, false),
-        ] {
-            let bench = BenchConditions {
-                vdd: conditions.vdd,
-                temp: conditions.temp,
-                input_threshold: input / 100.0,
-                output_threshold: output / 100.0,
-                slew_lower_threshold: lower / 100.0,
-                slew_upper_threshold: upper / 100.0,
-                ramp_ps: conditions.ramp_ps(TRANSIENT_INPUT_PS, rising),
-                simulation: table.simulation,
-            };
+        for (device, polarity) in [(&mut n, Polarity::N), (&mut p, Polarity::P)] {
+            let bench = BenchConditions::for_polarity(conditions, table.simulation, polarity);
             let law = device.law;
             device.stack = stack_factors(root, simulator, *flavour, polarity, &bench, &law)?;
         }
