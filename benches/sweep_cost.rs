@@ -15,7 +15,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
 
 /// Cells swept when no cell is named on the command line.
-const CELLS: [&str; 2] = ["INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"];
+const CELLS: [&str; 3] = ["INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R"];
 
 /// At most two ngspice sessions run at once, because the machine's cores are shared.
 const WORKERS: usize = 2;

@@ -71,6 +71,31 @@ pub struct Arc {
     pub stack_p: u32,
     #[serde(default)]
     pub side: BTreeMap<String, bool>,
+    /// Devices of the first stage of a two-stage arc, which drives an inner node; the arc's own
+    /// stacks and the cell's fins are then its output stage.
+    #[serde(default)]
+    pub first: Option<StageDevices>,
+}
+
+/// Fins and stack heights of one stage that is not the output stage.
+#[derive(Clone, Copy, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StageDevices {
+    pub fins_n: u32,
+    pub fins_p: u32,
+    pub stack_n: u32,
+    pub stack_p: u32,
+}
+
+impl Arc {
+    /// Stages from the switching pin to the output.
+    pub fn stages(&self) -> u32 {
+        if self.first.is_some() {
+            2
+        } else {
+            1
+        }
+    }
 }
 
 /// A flavour of a cell kept out of the model library, with its measured worst unseen error.
@@ -161,15 +186,28 @@ impl Cell {
         let mut states = Vec::new();
         for (index, arc) in self.arcs.iter().enumerate() {
             if !arc.side.is_empty() {
+                let found = logic::side_states(&function, &self.inputs, &arc.pin).with_context(|| format!("{} pin {}", self.name, arc.pin))?;
+                let state = found
+                    .iter()
+                    .find(|s| s.levels.iter().all(|(pin, high)| arc.side.get(pin) == Some(high)) && s.levels.len() == arc.side.len())
+                    .with_context(|| format!("{} pin {}: side state {:?} does not let the pin switch the output", self.name, arc.pin, arc.side))?;
+                if sense_of(state.sense, &self.name, &arc.pin)? != arc.sense {
+                    bail!("{} pin {}: cells.toml says {:?} for side state {:?}, the function gives {:?}", self.name, arc.pin, arc.sense, arc.side, state.sense);
+                }
+                for other in &found {
+                    let listed = self.arcs.iter().filter(|a| a.pin == arc.pin && other.levels.iter().all(|(pin, high)| a.side.get(pin) == Some(high)) && a.side.len() == other.levels.len()).count();
+                    if listed != 1 {
+                        bail!("{} pin {}: side state {:?} of the function is listed {listed} times", self.name, arc.pin, other.levels);
+                    }
+                }
                 states.push((index, arc.clone()));
                 continue;
             }
+            if self.arcs.iter().filter(|a| a.pin == arc.pin).count() > 1 {
+                bail!("{} pin {}: a pin with several entries must give each its side state", self.name, arc.pin);
+            }
             for state in logic::side_states(&function, &self.inputs, &arc.pin).with_context(|| format!("{} pin {}", self.name, arc.pin))? {
-                let sense = match state.sense {
-                    writer::Sense::PositiveUnate => Sense::PositiveUnate,
-                    writer::Sense::NegativeUnate => Sense::NegativeUnate,
-                    writer::Sense::NonUnate => bail!("{} pin {}: a side state cannot be non-unate", self.name, arc.pin),
-                };
+                let sense = sense_of(state.sense, &self.name, &arc.pin)?;
                 if sense != arc.sense {
                     bail!("{} pin {}: cells.toml says {:?}, the function gives {:?} in a side state", self.name, arc.pin, arc.sense, sense);
                 }
@@ -180,6 +218,14 @@ impl Cell {
             }
         }
         Ok(states)
+    }
+
+    /// The first stage of a two-stage arc as a cell and arc of its own, with the first stage's
+    /// fins and stacks, so that the device-level parts of a single stage apply to it.
+    pub fn first_stage(&self, arc: &Arc) -> Option<(Cell, Arc)> {
+        let devices = arc.first?;
+        let cell = Cell { fins: devices.fins_n, fins_n: Some(devices.fins_n), fins_p: Some(devices.fins_p), network: None, ..self.clone() };
+        Some((cell, Arc { stack_n: devices.stack_n, stack_p: devices.stack_p, first: None, ..arc.clone() }))
     }
 
     pub fn left_out(&self, flavour: Flavour) -> Option<&LeftOut> {
@@ -199,6 +245,23 @@ impl Cell {
     pub fn review_cases(&self, flavour: Flavour) -> Vec<&ReviewCase> {
         self.review.iter().filter(|r| r.flavour == flavour.name()).collect()
     }
+}
+
+fn sense_of(sense: writer::Sense, cell: &str, pin: &str) -> Result<Sense> {
+    match sense {
+        writer::Sense::PositiveUnate => Ok(Sense::PositiveUnate),
+        writer::Sense::NegativeUnate => Ok(Sense::NegativeUnate),
+        writer::Sense::NonUnate => bail!("{cell} pin {pin}: a side state cannot be non-unate"),
+    }
+}
+
+/// `when` of a side state, its pins in the cell's input order.
+pub fn when_of(cell: &Cell, side: &BTreeMap<String, bool>) -> String {
+    cell.inputs
+        .iter()
+        .filter_map(|pin| side.get(pin).map(|high| if *high { pin.clone() } else { format!("!{pin}") }))
+        .collect::<Vec<_>>()
+        .join(" * ")
 }
 
 /// The cell set that holds every built cell.
@@ -250,6 +313,15 @@ impl CellTable {
             for arc in &cell.arcs {
                 if !cell.inputs.contains(&arc.pin) {
                     bail!("arc pin {} of {} is not an input", arc.pin, cell.name);
+                }
+                if let Some(first) = arc.first {
+                    // two inverting stages
+                    if arc.sense != Sense::PositiveUnate {
+                        bail!("{} pin {}: a two-stage arc of inverting stages is positive unate", cell.name, arc.pin);
+                    }
+                    if [first.fins_n, first.fins_p, first.stack_n, first.stack_p].contains(&0) {
+                        bail!("{} pin {}: the first stage needs fins and stacks of at least 1", cell.name, arc.pin);
+                    }
                 }
             }
             cell.arc_states()?;
@@ -432,6 +504,42 @@ mod tests {
 
         eprintln!("cells: a cell listed twice fails");
         assert!(CellTable::parse(&format!("{text}{extra}{extra}")).is_err());
+    }
+
+    #[test]
+    fn xor_states_and_senses_follow_the_function() {
+        eprintln!("cells: XOR2xp5 has a positive-unate and a negative-unate state on each pin, with its when");
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml");
+        let table = CellTable::read(&path).unwrap();
+        let xor = table.cells.iter().find(|c| c.name == "XOR2xp5").unwrap();
+        let found: Vec<(String, Sense, String, u32)> = xor
+            .arc_states()
+            .unwrap()
+            .into_iter()
+            .map(|(_, arc)| (arc.pin.clone(), arc.sense, when_of(xor, &arc.side), arc.stages()))
+            .collect();
+        let expected = vec![
+            ("A".to_string(), Sense::PositiveUnate, "!B".to_string(), 2),
+            ("A".to_string(), Sense::NegativeUnate, "B".to_string(), 1),
+            ("B".to_string(), Sense::PositiveUnate, "!A".to_string(), 2),
+            ("B".to_string(), Sense::NegativeUnate, "A".to_string(), 1),
+        ];
+        assert_eq!(found, expected);
+
+        eprintln!("cells: a sense that the function does not give, a state listed twice and a state left out fail");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let swapped = text.replacen("{ pin = \"A\", sense = \"negative_unate\", side = { B = true }", "{ pin = \"A\", sense = \"positive_unate\", side = { B = true }", 1);
+        assert_ne!(swapped, text);
+        assert!(CellTable::parse(&swapped).is_err());
+        let twice = text.replacen("side = { B = true }", "side = { B = false }", 1);
+        assert!(CellTable::parse(&twice).is_err());
+        let left = text.replacen("  { pin = \"A\", sense = \"negative_unate\", side = { B = true }, stack_n = 2, stack_p = 2 },\n", "", 1);
+        assert_ne!(left, text);
+        assert!(CellTable::parse(&left).is_err());
+
+        eprintln!("cells: a two-stage arc that is not positive unate fails");
+        let inverting = text.replacen("{ pin = \"A\", sense = \"positive_unate\", side = { B = false }", "{ pin = \"A\", sense = \"negative_unate\", side = { B = false }", 1);
+        assert!(CellTable::parse(&inverting).is_err());
     }
 
     #[test]

@@ -6,4 +6,5 @@ pub mod flow;
 pub mod kit;
 pub mod liberty;
 pub mod netlist;
+pub mod paths;
 pub mod spice;

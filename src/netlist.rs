@@ -95,6 +95,159 @@ pub fn bench_nets(
     Ok((nets, sources))
 }
 
+/// One transistor of a rewritten cell body.
+struct Device {
+    name: String,
+    drain: String,
+    gate: String,
+    source: String,
+}
+
+/// Electrical nodes of a cell body, as a union of nets keyed in lower case, because ngspice
+/// folds the case of net names.
+#[derive(Default)]
+struct Nodes {
+    parent: std::collections::HashMap<String, String>,
+}
+
+impl Nodes {
+    fn find(&self, net: &str) -> String {
+        let mut node = net.to_ascii_lowercase();
+        while let Some(parent) = self.parent.get(&node) {
+            node = parent.clone();
+        }
+        node
+    }
+
+    fn join(&mut self, first: &str, second: &str) {
+        let (first, second) = (self.find(first), self.find(second));
+        if first != second {
+            self.parent.insert(second, first);
+        }
+    }
+}
+
+/// Statements of the cell's own `.subckt` section, with `+` continuation lines joined and
+/// comments dropped.
+fn statements(block: &str, cell: &str) -> Result<Vec<String>> {
+    let header = format!(".subckt {cell} ");
+    let mut lines = block.lines().skip_while(|line| !line.starts_with(&header));
+    if lines.next().is_none() {
+        bail!("netlist block of {cell} has no .subckt {cell}");
+    }
+    let mut statements: Vec<String> = Vec::new();
+    for line in lines {
+        if line.trim_start().to_ascii_lowercase().starts_with(".ends") {
+            return Ok(statements);
+        }
+        if let Some(rest) = line.strip_prefix('+') {
+            let last = statements
+                .last_mut()
+                .with_context(|| format!("continuation line before any statement in {cell}"))?;
+            last.push(' ');
+            last.push_str(rest.trim());
+        } else if !line.starts_with('*') && !line.trim().is_empty() {
+            statements.push(line.trim().to_string());
+        }
+    }
+    bail!("the .subckt {cell} section has no .ends")
+}
+
+/// Devices and nodes of a rewritten cell body.
+fn cell_body(block: &str, cell: &str) -> Result<(Vec<Device>, Nodes)> {
+    let mut devices = Vec::new();
+    let mut nodes = Nodes::default();
+    for statement in statements(block, cell)? {
+        let fields: Vec<&str> = statement.split_whitespace().collect();
+        let name = fields[0];
+
+        // Read a device
+        if name.len() > 2 && name[..2].eq_ignore_ascii_case("NM") {
+            if fields.len() < 6 {
+                bail!(
+                    "device {name} of {cell} has {} fields, expected drain, gate, source, bulk and model",
+                    fields.len() - 1
+                );
+            }
+            devices.push(Device {
+                name: name.to_string(),
+                drain: fields[1].to_string(),
+                gate: fields[2].to_string(),
+                source: fields[3].to_string(),
+            });
+            continue;
+        }
+
+        // Join the nets of an RC group
+        let last = fields[fields.len() - 1];
+        if name.starts_with(['x', 'X']) && last.starts_with("PM_") {
+            // Skip the first pin, because it is the ground of the coupling capacitors and would
+            // otherwise merge every group into one node.
+            let nets = fields.get(2..fields.len() - 1).unwrap_or_default();
+            for net in nets.iter().skip(1) {
+                nodes.join(nets[0], net);
+            }
+        }
+    }
+    if devices.is_empty() {
+        bail!("the .subckt {cell} section has no NM device lines (is the block rewritten?)");
+    }
+    Ok((devices, nodes))
+}
+
+/// Gate net of the output stage of a two-stage cell, taken at the one inner node that feeds it.
+/// The net is a plain net of the cell (such as `N_M4_g`), so a testbench reads it as `v(x1.n_m4_g)`.
+/// A single-stage cell, or a cell whose output stage is fed by more than one inner node, fails.
+pub fn inner_node(block: &str, cell: &str, output: &str) -> Result<String> {
+    let ports = ports(block, cell)?;
+    if !ports.iter().any(|port| port == output) {
+        bail!("{cell} has no output port {output} (ports {})", ports.join(" "));
+    }
+    let (devices, nodes) = cell_body(block, cell)?;
+
+    // Find the output stage
+    let output_node = nodes.find(output);
+    let stage: Vec<&Device> = devices
+        .iter()
+        .filter(|device| {
+            nodes.find(&device.drain) == output_node || nodes.find(&device.source) == output_node
+        })
+        .collect();
+    if stage.is_empty() {
+        bail!("no device of {cell} has its drain or source on output {output}");
+    }
+
+    // Collect driven gate nodes of the output stage
+    let port_nodes: Vec<String> = ports.iter().map(|port| nodes.find(port)).collect();
+    let driven: std::collections::HashSet<String> = devices
+        .iter()
+        .flat_map(|device| [nodes.find(&device.drain), nodes.find(&device.source)])
+        .collect();
+    let mut inner: Vec<(String, &Device)> = Vec::new();
+    for device in &stage {
+        let node = nodes.find(&device.gate);
+        let known = inner.iter().any(|(seen, _)| *seen == node);
+        if !port_nodes.contains(&node) && driven.contains(&node) && !known {
+            inner.push((node, device));
+        }
+    }
+
+    // Require exactly one
+    match inner.as_slice() {
+        [(_, device)] => Ok(device.gate.clone()),
+        [] => bail!("{cell} has no inner node at the gates of its output stage, so it is a single-stage cell"),
+        _ => {
+            let gates: Vec<String> =
+                inner.iter().map(|(_, device)| format!("{} of {}", device.gate, device.name)).collect();
+            bail!(
+                "{cell} has {} inner nodes at the gates of its output stage ({}), expected one",
+                inner.len(),
+                gates.join(", ")
+            )
+        }
+    }
+}
+
 /// Write the rewritten block of `cell` under `build/netlists/` and return its path and text.
 pub fn prepare(kit_netlist: &Path, cell: &str, build: &Path) -> Result<(PathBuf, String)> {
     let text = std::fs::read_to_string(kit_netlist)
@@ -142,5 +295,82 @@ mod tests {
         assert!(block.contains("NM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=3 $X=0.071"), "{block}");
         assert!(!block.contains("W=8.1e-08"));
         assert_eq!(ports(&block, "ONE_X").unwrap(), vec!["VSS", "VDD", "A", "Y"]);
+    }
+
+    const TWO_STAGE: &str = "* Design:\tBUF_X\n.subckt PM_BUF_X%Y vss 1 2 3\n.ends\n.subckt BUF_X VSS VDD A Y\n\
+        M0 noxref_4 A VSS VSS nmos_rvt L=2e-08 W=5.4e-08 nfin=2 $X=0.071\n\
+        M1 noxref_4 A VDD VDD pmos_rvt L=2e-08 W=5.4e-08\n+ nfin=2 $X=0.071\n\
+        M2 N_M2_d noxref_4 VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3 $X=0.125\n\
+        M3 N_M3_d noxref_4 VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3 $X=0.125\n\
+        x_PM_BUF_X%Y vss Y N_M2_d\n+ N_M3_d PM_BUF_X%Y\n.ends\n";
+
+    const TWIN: &str = "* Design:\tAO_X\n.subckt AO_X VSS VDD A B Y\n\
+        NM0 N_M0_d A VSS VSS nmos_rvt L=2e-08 nfin=2\n\
+        NM1 N_M1_d B VSS VSS nmos_rvt L=2e-08 nfin=2\n\
+        NM2 Y N_M2_g VSS VSS nmos_rvt L=2e-08 nfin=2\n\
+        NM3 Y N_M3_g VSS VSS nmos_rvt L=2e-08 nfin=2\n\
+        x_PM_AO_X%5 vss N_M0_d N_M2_g PM_AO_X%5\n\
+        x_PM_AO_X%6 vss N_M1_d N_M3_g PM_AO_X%6\n.ends\n";
+
+    #[test]
+    fn inner_node_of_hand_written_blocks() {
+        eprintln!("netlist: inner node on an ungrouped net, with continued device and group lines");
+        let block = rewrite(&extract(TWO_STAGE, "BUF_X").unwrap());
+        assert_eq!(inner_node(&block, "BUF_X", "Y").unwrap(), "noxref_4");
+        assert!(inner_node(&block, "BUF_X", "Z").is_err());
+
+        eprintln!("netlist: two candidate inner nodes fail");
+        let error = inner_node(TWIN, "AO_X", "Y").unwrap_err().to_string();
+        assert!(error.contains("AO_X") && error.contains("N_M2_g") && error.contains("N_M3_g"), "{error}");
+
+        eprintln!("netlist: garbled blocks fail");
+        let headless = block.replace(".subckt BUF_X VSS VDD A Y\n", "");
+        let error = inner_node(&headless, "BUF_X", "Y").unwrap_err().to_string();
+        assert!(error.contains("BUF_X"), "{error}");
+        let full = "NM2 N_M2_d noxref_4 VSS VSS nmos_rvt L=2e-08 nfin=3 $X=0.125";
+        assert!(block.contains(full), "{block}");
+        let short = block.replace(full, "NM2 N_M2_d noxref_4 VSS");
+        let error = inner_node(&short, "BUF_X", "Y").unwrap_err().to_string();
+        assert!(error.contains("NM2") && error.contains("BUF_X"), "{error}");
+        let error = inner_node(TWO_STAGE, "BUF_X", "Y").unwrap_err().to_string();
+        assert!(error.contains("rewritten"), "{error}");
+    }
+
+    fn kit_block(flavour: &str, cell: &str) -> String {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK folder that holds asap7/netlist");
+        let path = Path::new(&root).join(format!("asap7/netlist/asap7sc7p5t_28_{flavour}.sp"));
+        let text = std::fs::read_to_string(&path)
+            .unwrap_or_else(|error| panic!("reading {}: {error}", path.display()));
+        rewrite(&extract(&text, cell).unwrap())
+    }
+
+    /// Nets listed by the RC group `group` of `cell`.
+    fn group_nets(block: &str, cell: &str, group: &str) -> Vec<String> {
+        let name = format!("PM_{cell}%{group}");
+        let statement = statements(block, cell)
+            .unwrap()
+            .into_iter()
+            .find(|statement| statement.split_whitespace().last() == Some(name.as_str()))
+            .unwrap_or_else(|| panic!("no instance of {name}"));
+        statement.split_whitespace().map(String::from).collect()
+    }
+
+    #[test]
+    fn inner_node_of_kit_cells() {
+        for flavour in ["R", "L", "SL"] {
+            for (base, group, expected) in [("XOR2xp5", "5", "N_M4_g"), ("BUFx8", "4", "N_M2_g")] {
+                let cell = format!("{base}_ASAP7_75t_{flavour}");
+                let block = kit_block(flavour, &cell);
+                let net = inner_node(&block, &cell, "Y").unwrap();
+                eprintln!("netlist: {cell} inner node at {net}");
+                assert!(group_nets(&block, &cell, group).contains(&net), "{net} not in group %{group} of {cell}");
+                assert_eq!(net, expected);
+            }
+
+            let cell = format!("INVx1_ASAP7_75t_{flavour}");
+            eprintln!("netlist: {cell} has no inner node");
+            let error = inner_node(&kit_block(flavour, &cell), &cell, "Y").unwrap_err().to_string();
+            assert!(error.contains(&cell) && error.contains("single-stage"), "{error}");
+        }
     }
 }

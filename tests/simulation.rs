@@ -144,14 +144,26 @@ fn finer_step_case(cell: &str, arc_index: usize) {
         // Compare delay, transition and input charge
         for (a, b) in coarse.iter().zip(&fine) {
             assert!(same(a.s_ps, b.s_ps) && same(a.c_ff, b.c_ff));
-            for (name, value, finer, unit) in [
+            let mut compared = vec![
                 ("cell_rise", a.cell_rise, b.cell_rise, "ps"),
                 ("cell_fall", a.cell_fall, b.cell_fall, "ps"),
                 ("rise_transition", a.rise_transition, b.rise_transition, "ps"),
                 ("fall_transition", a.fall_transition, b.fall_transition, "ps"),
                 ("charge_rise", a.charge_rise_fc, b.charge_rise_fc, "fC"),
                 ("charge_fall", a.charge_fall_fc, b.charge_fall_fc, "fC"),
-            ] {
+            ];
+
+            // the inner node of a two-stage arc is fitted too
+            assert_eq!(a.inner.is_some(), arc.stages() > 1, "{state}: inner node measured on a {}-stage arc", arc.stages());
+            if let (Some(x), Some(y)) = (a.inner, b.inner) {
+                compared.extend([
+                    ("inner delay_rise", x.delay_rise, y.delay_rise, "ps"),
+                    ("inner delay_fall", x.delay_fall, y.delay_fall, "ps"),
+                    ("inner rise_transition", x.rise_transition, y.rise_transition, "ps"),
+                    ("inner fall_transition", x.fall_transition, y.fall_transition, "ps"),
+                ]);
+            }
+            for (name, value, finer, unit) in compared {
                 let difference = 100.0 * (value - finer).abs() / finer.abs().max(1.0);
                 let label = format!("{name} of {state} at {} ps and {} fF: {value:.4} {unit} against {finer:.4} {unit}", a.s_ps, a.c_ff);
                 eprintln!("simulation: {label} ({difference:.4} %)");
@@ -164,12 +176,13 @@ fn finer_step_case(cell: &str, arc_index: usize) {
         }
     }
 
-    // Gate delay and transition, and print the input charge beside them
+    // Gate the arc's delay and transition, and print the input charge and the inner node beside
+    // them. An inner delay error moves between the two stage fits and leaves their sum.
     for (name, (difference, label)) in &worst {
         eprintln!("simulation: worst {name} difference {difference:.4} % ({label})");
     }
     for (name, (difference, label)) in &worst {
-        if !name.starts_with("charge") {
+        if !name.starts_with("charge") && !name.starts_with("inner") {
             assert!(*difference <= 0.5, "step changes {label} by {difference:.4} %");
         }
     }
@@ -195,6 +208,12 @@ fn stack_of_three_step_matches_ten_times_finer_step() {
 #[test]
 fn stacks_of_two_both_ways_step_matches_ten_times_finer_step() {
     finer_step_case("AOI22xp5_ASAP7_75t_R", 0);
+}
+
+#[test]
+fn two_stages_step_matches_ten_times_finer_step() {
+    finer_step_case("XOR2xp5_ASAP7_75t_R", 0);
+    finer_step_case("BUFx8_ASAP7_75t_R", 0);
 }
 
 fn close(a: f64, b: f64) -> bool {
@@ -307,7 +326,7 @@ fn window_grows_with_stack_and_stages() {
 
 #[test]
 fn inverter_deck_is_unchanged() {
-    eprintln!("simulation: INVx1 R arc decks render as before the stack windows were split by edge");
+    eprintln!("simulation: INVx1 R arc decks render as stored");
     let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
     let corner = Corner::tt();
     let conditions = Conditions::read(&kit, &corner).unwrap_or_else(|error| panic!("{error:#}"));

@@ -97,7 +97,7 @@ impl Table {
         }
     }
 
-    fn is_delay(&self) -> bool {
+    pub fn is_delay(&self) -> bool {
         matches!(self, Table::Delay(_))
     }
 
@@ -224,6 +224,54 @@ impl ArcModel {
             format!("{formula} + m·s (m = {:.5})", self.shift)
         } else {
             formula.to_string()
+        }
+    }
+}
+
+/// A two-stage arc. The first stage drives the inner node alone (no output load, Cp being the
+/// fitted inner load), and the second stage takes the first stage's modelled output edge as its
+/// input transition. A delay is the sum of both stage delays; a transition is the second stage's.
+#[derive(Clone, Copy, Debug, Serialize, Deserialize)]
+pub struct StagedModel {
+    pub first_delay: ArcModel,
+    pub first_transition: ArcModel,
+    pub second: ArcModel,
+}
+
+impl StagedModel {
+    pub fn new(first_delay: ArcModel, first_transition: ArcModel, second: ArcModel) -> Result<StagedModel> {
+        ensure!(first_delay.table.is_delay(), "the first stage's delay model holds a {} form", first_delay.table.label());
+        ensure!(!first_transition.table.is_delay(), "the first stage's edge model holds a {} form", first_transition.table.label());
+        Ok(StagedModel { first_delay, first_transition, second })
+    }
+
+    /// Transition of the inner node, in ps.
+    pub fn inner_transition(&self, s_ps: f64) -> f64 {
+        self.first_transition.eval(s_ps, 0.0)
+    }
+
+    pub fn eval(&self, s_ps: f64, c_ff: f64) -> f64 {
+        let second = self.second.eval(self.inner_transition(s_ps), c_ff);
+        if self.second.table.is_delay() {
+            self.first_delay.eval(s_ps, 0.0) + second
+        } else {
+            second
+        }
+    }
+}
+
+/// The model of one written table: one stage, or two in series.
+#[derive(Clone, Copy, Debug, Serialize, Deserialize)]
+pub enum TableModel {
+    Single(ArcModel),
+    Staged(StagedModel),
+}
+
+impl TableModel {
+    pub fn eval(&self, s_ps: f64, c_ff: f64) -> f64 {
+        match self {
+            TableModel::Single(model) => model.eval(s_ps, c_ff),
+            TableModel::Staged(model) => model.eval(s_ps, c_ff),
         }
     }
 }
@@ -486,6 +534,29 @@ mod tests {
         assert_eq!(fitted.shift, truth.shift);
         assert_eq!(fitted.gain, truth.gain);
         fitted
+    }
+
+    #[test]
+    fn two_stages_against_hand_values() {
+        eprintln!("arc model: a two-stage delay and transition at 20 ps and 2 fF against values worked by hand");
+        let stage = |table, r_kohm, t_factor, shift, cp_ff, k1, k2| ArcModel { table, r_kohm, t_factor, shift, gain: None, cp_ff, k1, k2 };
+        let first_delay = stage(Table::Delay(DelayForm::Saturating), 2.0, 0.0, 0.0, 1.0, 0.5, 1.0);
+        let first_transition = stage(Table::Transition(TransitionForm::PowerLaw), 2.0, 2.0, 0.0, 1.0, 0.5, 0.5);
+        let second_delay = stage(Table::Delay(DelayForm::Saturating), 1.0, 0.0, 0.01, 0.5, 0.2, 2.0);
+        let second_transition = stage(Table::Transition(TransitionForm::PowerLaw), 1.0, 1.5, 0.0, 0.5, 0.3, 0.4);
+
+        // first stage: τ = 2 ps, delay ln2·2 + 0.5·20·2/22 = 2.29539, edge 4·sqrt(26) = 20.39608
+        // second stage at 20.39608 ps: τ = 2.5 ps, delay 1.73287 + 0.23556 + 0.20396 = 2.17239,
+        // edge 3.75·(1 + 2.44753^2)^0.4 = 8.16267
+        let delay = StagedModel::new(first_delay, first_transition, second_delay).unwrap();
+        let transition = StagedModel::new(first_delay, first_transition, second_transition).unwrap();
+        assert!((delay.inner_transition(20.0) - 20.39608).abs() < 1e-4);
+        assert!((delay.eval(20.0, 2.0) - (2.29539 + 2.17239)).abs() < 1e-4, "{}", delay.eval(20.0, 2.0));
+        assert!((transition.eval(20.0, 2.0) - 8.16267).abs() < 1e-4, "{}", transition.eval(20.0, 2.0));
+
+        eprintln!("arc model: stage models in the wrong slots fail");
+        assert!(StagedModel::new(first_transition, first_transition, second_delay).is_err());
+        assert!(StagedModel::new(first_delay, first_delay, second_delay).is_err());
     }
 
     #[test]

@@ -2,7 +2,7 @@
 
 use super::measurement_path;
 use crate::arc::points::{self, same, Point};
-use crate::device::vtc::TransferFigures;
+use crate::device::vtc::{SecondStage, TransferFigures};
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -20,6 +20,19 @@ pub struct Measured {
     /// Charge into the input pin over its rising and falling edge, in fC.
     pub charge_rise_fc: f64,
     pub charge_fall_fc: f64,
+    /// Inner node of a two-stage arc.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub inner: Option<InnerEdges>,
+}
+
+/// Both edges of the inner node of a two-stage arc, named by the inner node's own edge: the delay
+/// from the input's threshold crossing and the transition, in ps.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct InnerEdges {
+    pub delay_rise: f64,
+    pub delay_fall: f64,
+    pub rise_transition: f64,
+    pub fall_transition: f64,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -29,6 +42,11 @@ pub struct ArcMeasurements {
     pub points: Vec<Measured>,
     /// DC transfer curve of the arc's first stage in its side state (V_M and the gain near it).
     pub transfer: TransferFigures,
+    /// Inner net that a two-stage arc's benches probe, and its second stage's V_M and gain.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub probe: Option<String>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub second: Option<SecondStage>,
     /// The middle training point again with a finer step, for the input charge of the pin.
     pub pin_charge: Measured,
 }

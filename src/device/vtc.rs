@@ -400,6 +400,92 @@ pub fn measure(
     }
 }
 
+/// Switching threshold and gain of the second stage of a two-stage arc, in volts and V/V.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct SecondStage {
+    pub vm: f64,
+    pub gain: f64,
+}
+
+/// V_M of the second stage from two curves over the same input sweep: the inner node and the
+/// output. The second stage inverts, so its V_M is the inner level where the output equals it, and
+/// its gain is the output's slope over the inner node's slope there.
+pub fn second_stage(inner: &TransferCurve, output: &TransferCurve, what: &str) -> Result<SecondStage> {
+    ensure!(
+        inner.vin.len() == output.vin.len() && inner.vin.len() >= MIN_SAMPLES,
+        "{what}: the inner and output curves hold {} and {} samples",
+        inner.vin.len(),
+        output.vin.len()
+    );
+    ensure!(
+        inner.vin.iter().zip(&output.vin).all(|(a, b)| (a - b).abs() <= SPAN_TOLERANCE_V),
+        "{what}: the inner and output curves were swept over different inputs"
+    );
+
+    // find the one crossing of output and inner node
+    let difference: Vec<f64> = output.vout.iter().zip(&inner.vout).map(|(out, inner)| out - inner).collect();
+    let found = crossings(&inner.vin, &difference, 0.0);
+    ensure!(found.len() == 1, "{what}: the output meets the inner node {} times, expected once", found.len());
+    let at = found[0];
+    let vm = interpolate(&inner.vin, &inner.vout, at).with_context(|| format!("{what}: no inner level at {at} V"))?;
+
+    // slopes by central differences around the crossing
+    let index = inner.vin.iter().position(|v| *v >= at).unwrap_or(inner.vin.len() - 1).clamp(1, inner.vin.len() - 2);
+    let slope = |curve: &TransferCurve| (curve.vout[index + 1] - curve.vout[index - 1]) / (curve.vin[index + 1] - curve.vin[index - 1]);
+    let (inner_slope, output_slope) = (slope(inner), slope(output));
+    ensure!(
+        inner_slope.is_finite() && inner_slope != 0.0 && output_slope * inner_slope < 0.0,
+        "{what}: the second stage does not invert at its crossing (slopes {inner_slope:.4} and {output_slope:.4} V/V)"
+    );
+    Ok(SecondStage { vm, gain: (output_slope / inner_slope).abs() })
+}
+
+/// Second-stage V_M and gain of a two-stage arc from the transfer benches of the inner node and
+/// of the output, each swept at the step that the inner node's figures settled on.
+pub fn measure_second_stage(
+    root: &Path,
+    build: &Path,
+    simulator: &Simulator,
+    conditions: &Conditions,
+    instance: &Instance,
+    arc: &Arc,
+    probe: &str,
+    step: f64,
+) -> Result<SecondStage> {
+    let template = read_template(root, "transfer.sp")?;
+    let cell = instance.full_name();
+    let (netlist_path, cell_text) = netlist::prepare(&simulator.kit.netlist(instance.flavour), &cell, build)?;
+    let mut curves = Vec::new();
+    for node in [Some(probe), None] {
+        let stage = Stage {
+            cell: &cell,
+            netlist_path: &netlist_path,
+            cell_text: &cell_text,
+            pin: &arc.pin,
+            side: &arc.side,
+            output: &instance.cell.output,
+            probe: node,
+        };
+        let job = transfer_job(&template, simulator, conditions, &stage, step)?;
+        let results = simulator.run(&job).with_context(|| format!("transfer bench of {}", stage.describe()))?;
+        curves.push(read_curves(results)?.1);
+    }
+    let what = format!("{cell} pin {} second stage", arc.pin);
+    for curve in &curves {
+        check_curve_span(curve, conditions.vdd, &what)?;
+    }
+    second_stage(&curves[0], &curves[1], &what)
+}
+
+fn check_curve_span(curve: &TransferCurve, vdd: f64, what: &str) -> Result<()> {
+    let (first, last) = (curve.vin.first().copied().unwrap_or(f64::NAN), curve.vin.last().copied().unwrap_or(f64::NAN));
+    ensure!(
+        first.abs() <= SPAN_TOLERANCE_V && (last - vdd).abs() <= SPAN_TOLERANCE_V,
+        "{what}: the sweep runs from {first} to {last} V, not from 0 to {vdd} V"
+    );
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -431,6 +517,23 @@ mod tests {
             })
             .collect();
         TransferCurve { vin, vout }
+    }
+
+    #[test]
+    fn second_stage_from_two_curves() {
+        eprintln!("transfer: the second stage's V_M where the output meets the inner node, and its gain");
+        let vin: Vec<f64> = (0..=70).map(|k| k as f64 * 0.01).collect();
+        let inner = TransferCurve { vin: vin.clone(), vout: vin.iter().map(|x| 0.7 - x).collect() };
+        let output = TransferCurve { vin: vin.clone(), vout: vin.iter().map(|x| (2.0 * x - 0.2).clamp(0.0, 0.7)).collect() };
+        let found = second_stage(&inner, &output, WHAT).unwrap();
+        assert!((found.vm - 0.4).abs() < 1e-9 && (found.gain - 2.0).abs() < 1e-9, "{found:?}");
+
+        eprintln!("transfer: curves that never meet, or of unequal length, fail");
+        let apart = TransferCurve { vin: vin.clone(), vout: vec![0.0; vin.len()] };
+        let high = TransferCurve { vin: vin.clone(), vout: vec![0.7; vin.len()] };
+        assert!(second_stage(&high, &apart, WHAT).is_err());
+        let short = TransferCurve { vin: vin[..10].to_vec(), vout: output.vout[..10].to_vec() };
+        assert!(second_stage(&inner, &short, WHAT).is_err());
     }
 
     /// Curve 0.5 - 0.45 tanh(k (Vin - 0.5)) on 0..1 V, whose steepest slope is -gain at 0.5 V.

@@ -2,11 +2,11 @@
 
 use crate::arc::error::{share, slowest, Bound};
 use crate::arc::grid;
-use crate::arc::model::{fit, input_rises, threshold_shift, ArcModel, Fixed, Sample, Table as Form};
+use crate::arc::model::{fit, input_rises, threshold_shift, ArcModel, Fixed, Sample, StagedModel, Table as Form, TableModel};
 use crate::arc::points::{self, same, Point};
 use crate::artefacts::choices::{read_choices, write_choices, Choice, Choices, VmSource};
 use crate::artefacts::devices::read_fit;
-use crate::artefacts::measurements::{charge_point, read_measurements, ArcMeasurements, CellMeasurements};
+use crate::artefacts::measurements::{charge_point, read_measurements, ArcMeasurements, CellMeasurements, Measured};
 use crate::artefacts::tables::{
     Kind, CHARGES_HEADER, CHOICES_HEADER, ERRORS_HEADER, FORMS_HEADER, INTERPOLATION_HEADER, POOL_MISSES_HEADER,
 };
@@ -14,7 +14,7 @@ use crate::artefacts::{
     charges_path, choices_path, errors_path, forms_path, interpolation_path, lib_folder, liberty_folder, models_path,
     pool_misses_path, standings_path, write_lines,
 };
-use crate::cells::{kit_indices, Arc, Cell, CellTable, Instance, Sense};
+use crate::cells::{kit_indices, when_of, Arc, Cell, CellTable, Instance, Sense};
 use crate::device::record::FlavourFit;
 use crate::device::series;
 use crate::kit::conditions::Conditions;
@@ -86,7 +86,7 @@ pub fn network_share(cell: &Cell, arc: &Arc, polarity: Polarity, height: u32) ->
 pub struct FittedTable {
     pub kind: Kind,
     pub source: VmSource,
-    pub model: ArcModel,
+    pub model: TableModel,
     pub worst_unseen_share: f64,
     pub worst_training_share: f64,
 }
@@ -209,15 +209,6 @@ pub struct StateRef {
     pub when: Option<String>,
 }
 
-/// `when` of a side state, its pins in the cell's input order.
-pub fn when_of(cell: &Cell, side: &BTreeMap<String, bool>) -> String {
-    cell.inputs
-        .iter()
-        .filter_map(|pin| side.get(pin).map(|high| if *high { pin.clone() } else { format!("!{pin}") }))
-        .collect::<Vec<_>>()
-        .join(" * ")
-}
-
 /// Every enabling side state that the cell's function gives, matched to its measurement. A state
 /// without a measurement, or a measurement of no such state, fails.
 pub fn measured_states(cell: &Cell, measurements: &[ArcMeasurements]) -> Result<Vec<StateRef>> {
@@ -235,7 +226,7 @@ pub fn measured_states(cell: &Cell, measurements: &[ArcMeasurements]) -> Result<
             .iter()
             .position(|m| m.pin == arc.pin && m.side == arc.side)
             .with_context(|| format!("{}: no measurement of pin {} when {}", cell.name, arc.pin, when_of(cell, &arc.side)))?;
-        let alone = expected.iter().filter(|(index, _)| index == arc_index).count() == 1;
+        let alone = expected.iter().filter(|(_, other)| other.pin == arc.pin).count() == 1;
         states.push(StateRef {
             arc_index: *arc_index,
             measurement,
@@ -243,13 +234,6 @@ pub fn measured_states(cell: &Cell, measurements: &[ArcMeasurements]) -> Result<
         });
     }
     Ok(states)
-}
-
-fn own_samples(state: &ArcMeasurements, kind: Kind, chosen: &[Point]) -> Result<Vec<Sample>> {
-    chosen
-        .iter()
-        .map(|p| Ok(Sample { s_ps: p.s_ps, c_ff: p.c_ff, value_ps: kind.value(state.at(p.s_ps, p.c_ff)?) }))
-        .collect()
 }
 
 /// The slowest side state's delay at one point.
@@ -336,9 +320,33 @@ pub fn point_sets(instance: &Instance, index: &(Vec<f64>, Vec<f64>), table: &Cel
     Ok(PointSets { training, unseen, selection, review })
 }
 
+/// Which part of an arc a fitted table models.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
+pub enum Stage {
+    /// A single-stage arc, from the input to the output.
+    Whole,
+    /// The first stage of a two-stage arc, from the input to the inner node, its kind naming the
+    /// inner node's edge.
+    First,
+    /// The second stage, from the inner node to the output.
+    Second,
+}
+
+impl Stage {
+    /// Table name in forms.csv and pool_misses.csv.
+    pub fn table_name(self, kind: Kind) -> String {
+        match self {
+            Stage::Whole => kind.name().to_string(),
+            Stage::First => format!("stage1:{}", kind.name()),
+            Stage::Second => format!("stage2:{}", kind.name()),
+        }
+    }
+}
+
 /// Every candidate of one table of one side state.
 pub struct TableFit {
     pub state: usize,
+    pub stage: Stage,
     pub kind: Kind,
     pub input_rising: bool,
     pub candidates: Vec<Candidate>,
@@ -359,6 +367,48 @@ impl CellFit {
     }
 }
 
+/// Value of one stage of a table at a measured point, with the input transition that the stage
+/// sees: the point's own for a whole arc and a first stage, the measured inner edge for a second.
+/// A first stage's kind names the inner node's edge, and it drives no output load.
+pub fn stage_sample(m: &Measured, stage: Stage, kind: Kind) -> Result<Sample> {
+    let inner = || m.inner.with_context(|| format!("no inner node measured at {} ps and {} fF", m.s_ps, m.c_ff));
+    Ok(match stage {
+        Stage::Whole => Sample { s_ps: m.s_ps, c_ff: m.c_ff, value_ps: kind.value(m) },
+        Stage::First => {
+            let edges = inner()?;
+            let value_ps = match kind {
+                Kind::CellRise => edges.delay_rise,
+                Kind::CellFall => edges.delay_fall,
+                Kind::RiseTransition => edges.rise_transition,
+                Kind::FallTransition => edges.fall_transition,
+            };
+            Sample { s_ps: m.s_ps, c_ff: 0.0, value_ps }
+        }
+        Stage::Second => {
+            // an inverting second stage: a rising output follows a falling inner node
+            let edges = inner()?;
+            let (inner_delay, inner_transition) =
+                if kind.output_rises() { (edges.delay_fall, edges.fall_transition) } else { (edges.delay_rise, edges.rise_transition) };
+            let value_ps = if kind.is_delay() { kind.value(m) - inner_delay } else { kind.value(m) };
+            Sample { s_ps: inner_transition, c_ff: m.c_ff, value_ps }
+        }
+    })
+}
+
+fn stage_samples(state: &ArcMeasurements, stage: Stage, kind: Kind, chosen: &[Point]) -> Result<Vec<Sample>> {
+    chosen.iter().map(|p| stage_sample(state.at(p.s_ps, p.c_ff)?, stage, kind)).collect()
+}
+
+/// The device parts of one stage: the cell and arc whose fins and stacks drive it, its V_M from
+/// the law where the flavour publishes one and from its DC sweep, and its gain at V_M.
+struct StageDevices {
+    cell: Cell,
+    arc: Arc,
+    law_vm: Option<f64>,
+    sweep_vm: f64,
+    gain: f64,
+}
+
 /// Fit every candidate form and V_M source on every table of every side state of one cell.
 pub fn fit_cell(instance: &Instance, measured: CellMeasurements, context: &FitContext, index: &(Vec<f64>, Vec<f64>), table: &CellTable) -> Result<CellFit> {
     let cell = &instance.cell;
@@ -370,58 +420,85 @@ pub fn fit_cell(instance: &Instance, measured: CellMeasurements, context: &FitCo
     for (state_index, state) in states.iter().enumerate() {
         let data = &measured.arcs[state.measurement];
         let arc = &Arc { side: data.side.clone(), ..cell.arcs[state.arc_index].clone() };
-        let law = if published { Some(series::law_vm(context.device, arc, cell)?) } else { None };
-        for kind in Kind::ALL {
-            let r_kohm = resistance(context.device, arc, kind, cell)?;
-            let t_factor = transition_factor(context.device, arc, kind, cell).with_context(|| name.clone())?;
-            let input_rising = input_rises(kind.output_rises(), arc.sense == Sense::NegativeUnate);
-            let train = own_samples(data, kind, &points.training)?;
-            let check = own_samples(data, kind, &points.unseen)?;
-            let select = own_samples(data, kind, &points.selection)?;
-            let what = format!("{name} {} {}{}", arc.pin, kind.name(), state.when.as_ref().map_or(String::new(), |w| format!(" when {w}")));
+        let law = |stage_arc: &Arc, stage_cell: &Cell| -> Result<Option<f64>> {
+            Ok(if published { Some(series::law_vm(context.device, stage_arc, stage_cell)?) } else { None })
+        };
 
-            // every form and V_M source of this table kind
-            let forms = if kind.is_delay() { Form::all_delay() } else { Form::all_transition() };
-            let sources: Vec<VmSource> = if kind.is_delay() { VmSource::ALL.to_vec() } else { vec![VmSource::None] };
-            let mut candidates = Vec::new();
-            for form in forms {
-                for &source in &sources {
-                    let vm = match source {
-                        VmSource::None => None,
-                        VmSource::Law => match law {
-                            Some(vm) => Some(vm),
-                            None => continue,
-                        },
-                        VmSource::Sweep => Some(data.transfer.figures.vm),
-                    };
-                    let shift = match vm {
-                        Some(vm) => threshold_shift(vm, context.vdd, input_rising, context.ramp_per_transition)
-                            .with_context(|| format!("{what}: switching-threshold term"))?,
-                        None => 0.0,
-                    };
-                    let gain = if kind.is_delay() { None } else { Some(data.transfer.figures.gain) };
-                    let fixed = Fixed { r_kohm, t_factor, shift, gain };
-                    candidates.push(match fit(form, fixed, &train) {
-                        Ok(model) => Candidate {
-                            form,
-                            source,
-                            worst_unseen_share: worst_share(&model, &check, context.bound)?,
-                            worst_selection_share: if select.is_empty() { None } else { Some(worst_share(&model, &select, context.bound)?) },
-                            model: Some(model),
-                            failure: None,
-                        },
-                        Err(error) => Candidate {
-                            form,
-                            source,
-                            model: None,
-                            worst_unseen_share: f64::INFINITY,
-                            worst_selection_share: if select.is_empty() { None } else { Some(f64::INFINITY) },
-                            failure: Some(format!("{error:#}")),
-                        },
-                    });
-                }
+        // stages of the arc with their device parts
+        let mut stages: Vec<(Stage, StageDevices)> = Vec::new();
+        match cell.first_stage(arc) {
+            None => stages.push((
+                Stage::Whole,
+                StageDevices { cell: cell.clone(), arc: arc.clone(), law_vm: law(arc, cell)?, sweep_vm: data.transfer.figures.vm, gain: data.transfer.figures.gain },
+            )),
+            Some((first_cell, first_arc)) => {
+                let second = data.second.with_context(|| format!("{name} {}: no second-stage transfer figures", arc.pin))?;
+                stages.push((
+                    Stage::First,
+                    StageDevices { law_vm: law(&first_arc, &first_cell)?, cell: first_cell, arc: first_arc, sweep_vm: data.transfer.figures.vm, gain: data.transfer.figures.gain },
+                ));
+                stages.push((Stage::Second, StageDevices { cell: cell.clone(), arc: arc.clone(), law_vm: law(arc, cell)?, sweep_vm: second.vm, gain: second.gain }));
             }
-            tables.push(TableFit { state: state_index, kind, input_rising, candidates });
+        }
+
+        for (stage, devices) in &stages {
+            for kind in Kind::ALL {
+                let r_kohm = resistance(context.device, &devices.arc, kind, &devices.cell)?;
+                let t_factor = transition_factor(context.device, &devices.arc, kind, &devices.cell).with_context(|| name.clone())?;
+
+                // every stage of a two-stage arc inverts, so its input edge is opposite to its output edge
+                let input_rising = match stage {
+                    Stage::Whole => input_rises(kind.output_rises(), arc.sense == Sense::NegativeUnate),
+                    Stage::First | Stage::Second => !kind.output_rises(),
+                };
+                let train = stage_samples(data, *stage, kind, &points.training)?;
+                let check = stage_samples(data, *stage, kind, &points.unseen)?;
+                let select = stage_samples(data, *stage, kind, &points.selection)?;
+                let what = format!("{name} {} {}{}", arc.pin, stage.table_name(kind), state.when.as_ref().map_or(String::new(), |w| format!(" when {w}")));
+
+                // every form and V_M source of this table kind
+                let forms = if kind.is_delay() { Form::all_delay() } else { Form::all_transition() };
+                let sources: Vec<VmSource> = if kind.is_delay() { VmSource::ALL.to_vec() } else { vec![VmSource::None] };
+                let mut candidates = Vec::new();
+                for form in forms {
+                    for &source in &sources {
+                        let vm = match source {
+                            VmSource::None => None,
+                            VmSource::Law => match devices.law_vm {
+                                Some(vm) => Some(vm),
+                                None => continue,
+                            },
+                            VmSource::Sweep => Some(devices.sweep_vm),
+                        };
+                        let shift = match vm {
+                            Some(vm) => threshold_shift(vm, context.vdd, input_rising, context.ramp_per_transition)
+                                .with_context(|| format!("{what}: switching-threshold term"))?,
+                            None => 0.0,
+                        };
+                        let gain = if kind.is_delay() { None } else { Some(devices.gain) };
+                        let fixed = Fixed { r_kohm, t_factor, shift, gain };
+                        candidates.push(match fit(form, fixed, &train) {
+                            Ok(model) => Candidate {
+                                form,
+                                source,
+                                worst_unseen_share: worst_share(&model, &check, context.bound)?,
+                                worst_selection_share: if select.is_empty() { None } else { Some(worst_share(&model, &select, context.bound)?) },
+                                model: Some(model),
+                                failure: None,
+                            },
+                            Err(error) => Candidate {
+                                form,
+                                source,
+                                model: None,
+                                worst_unseen_share: f64::INFINITY,
+                                worst_selection_share: if select.is_empty() { None } else { Some(f64::INFINITY) },
+                                failure: Some(format!("{error:#}")),
+                            },
+                        });
+                    }
+                }
+                tables.push(TableFit { state: state_index, stage: *stage, kind, input_rising, candidates });
+            }
         }
     }
     Ok(CellFit { instance: instance.clone(), measured, points, states, tables })
@@ -507,7 +584,7 @@ pub fn choose_pooled(fits: &[&CellFit], corner: &str) -> Result<(Choices, Vec<St
                     p.fit.instance.full_name(),
                     p.fit.instance.cell.arcs[state.arc_index].pin,
                     state.when.clone().unwrap_or_default(),
-                    p.table.kind.name(),
+                    p.table.stage.table_name(p.table.kind),
                     keys[best].0.label(),
                     keys[best].1.name(),
                     shares[excluded][best]
@@ -516,7 +593,7 @@ pub fn choose_pooled(fits: &[&CellFit], corner: &str) -> Result<(Choices, Vec<St
                     "library: {} {} {}{} misses under every candidate (best {:.3}) and takes no part in the choice",
                     p.fit.instance.full_name(),
                     p.fit.instance.cell.arcs[state.arc_index].pin,
-                    p.table.kind.name(),
+                    p.table.stage.table_name(p.table.kind),
                     state.when.as_ref().map_or(String::new(), |w| format!(" when {w}")),
                     shares[excluded][best]
                 );
@@ -563,18 +640,28 @@ impl Group {
 }
 
 /// The timing groups of a cell: one per side state with its `when` where a pin has several states,
-/// followed by the pin's default group.
+/// followed by the pin's default group. A pin whose states differ in sense (XOR2xp5) gets no
+/// default group, as in the kit's own libraries, because one group cannot hold both senses.
 pub fn groups(fit: &CellFit) -> Result<Vec<Group>> {
+    let cell = &fit.instance.cell;
     let mut groups = Vec::new();
-    for arc_index in 0..fit.instance.cell.arcs.len() {
-        let states: Vec<usize> = (0..fit.states.len()).filter(|&s| fit.states[s].arc_index == arc_index).collect();
-        ensure!(!states.is_empty(), "{}: no side state of pin {}", fit.instance.full_name(), fit.instance.cell.arcs[arc_index].pin);
+    for pin in &cell.inputs {
+        let states: Vec<usize> = (0..fit.states.len()).filter(|&s| &cell.arcs[fit.states[s].arc_index].pin == pin).collect();
+        if states.is_empty() {
+            ensure!(!cell.arcs.iter().any(|a| &a.pin == pin), "{}: no side state of pin {pin}", fit.instance.full_name());
+            continue;
+        }
+        let arc_index = fit.states[states[0]].arc_index;
         if states.len() == 1 {
             groups.push(Group { arc_index, when: None, rise_state: states[0], fall_state: states[0], against_slowest: false });
             continue;
         }
         for &state in &states {
+            let arc_index = fit.states[state].arc_index;
             groups.push(Group { arc_index, when: fit.states[state].when.clone(), rise_state: state, fall_state: state, against_slowest: false });
+        }
+        if states.iter().any(|&state| cell.arcs[fit.states[state].arc_index].sense != cell.arcs[arc_index].sense) {
+            continue;
         }
         let mut default = [0usize; 2];
         for (slot, output_rises) in [(0, true), (1, false)] {
@@ -627,12 +714,13 @@ fn write_cell(fit: &CellFit, choices: &Choices, grid: &crate::cells::Grid, bound
     let flavour = instance.flavour.name();
     let mut written = Written { rows: Vec::new(), forms: Vec::new(), interpolation: Vec::new(), model_arcs: Vec::new(), direct_arcs: Vec::new(), fitted: Vec::new() };
 
-    // chosen model of every state table
-    let mut models: BTreeMap<(usize, &str), (ArcModel, VmSource)> = BTreeMap::new();
+    // chosen model of every state and stage table
+    let mut models: BTreeMap<(usize, Stage, &str), (ArcModel, VmSource)> = BTreeMap::new();
     for table in &fit.tables {
         let state = &fit.states[table.state];
         let pin = &instance.cell.arcs[state.arc_index].pin;
-        let what = format!("{cell} {pin} {}{}", table.kind.name(), state.when.as_ref().map_or(String::new(), |w| format!(" when {w}")));
+        let table_name = table.stage.table_name(table.kind);
+        let what = format!("{cell} {pin} {table_name}{}", state.when.as_ref().map_or(String::new(), |w| format!(" when {w}")));
         let choice = choices.find(table.kind.is_delay(), table.input_rising).with_context(|| what.clone())?;
         let chosen = table
             .candidates
@@ -643,7 +731,7 @@ fn write_cell(fit: &CellFit, choices: &Choices, grid: &crate::cells::Grid, bound
             written.forms.push(format!(
                 "{cell},{flavour},{corner},{pin},{},{},{},{},{},{:.4},{},{}",
                 state.when.clone().unwrap_or_default(),
-                table.kind.name(),
+                table_name,
                 candidate.form.label(),
                 candidate.source.name(),
                 candidate.worst_selection_share.map_or(String::new(), |s| format!("{s:.4}")),
@@ -658,20 +746,35 @@ fn write_cell(fit: &CellFit, choices: &Choices, grid: &crate::cells::Grid, bound
             (None, Some(failure)) => bail!("{what}: the chosen form {} with V_M from {} did not fit: {failure}", candidate.form.label(), candidate.source.name()),
             (None, None) => bail!("{what}: the chosen form {} has neither a model nor a reason", candidate.form.label()),
         };
-        models.insert((table.state, table.kind.name()), (model, candidate.source));
+        models.insert((table.state, table.stage, table.kind.name()), (model, candidate.source));
     }
+
+    // one stage, or the first stage's inner edge into the second stage
+    let model_of = |state: usize, kind: Kind| -> Result<(TableModel, VmSource)> {
+        if let Some((model, source)) = models.get(&(state, Stage::Whole, kind.name())) {
+            return Ok((TableModel::Single(*model), *source));
+        }
+        let (inner_delay, inner_transition) =
+            if kind.output_rises() { (Kind::CellFall, Kind::FallTransition) } else { (Kind::CellRise, Kind::RiseTransition) };
+        let part = |stage: Stage, part_kind: Kind| {
+            models.get(&(state, stage, part_kind.name())).copied().with_context(|| format!("{cell}: no {} model", stage.table_name(part_kind)))
+        };
+        let (second, source) = part(Stage::Second, kind)?;
+        let staged = StagedModel::new(part(Stage::First, inner_delay)?.0, part(Stage::First, inner_transition)?.0, second)?;
+        Ok((TableModel::Staged(staged), source))
+    };
 
     // every group, judged and tabulated
     for group in groups(fit)? {
         let arc = &instance.cell.arcs[group.arc_index];
         let siblings: Vec<&ArcMeasurements> =
-            (0..fit.states.len()).filter(|&s| fit.states[s].arc_index == group.arc_index).map(|s| fit.state(s)).collect();
+            (0..fit.states.len()).filter(|&s| instance.cell.arcs[fit.states[s].arc_index].pin == arc.pin).map(|s| fit.state(s)).collect();
         let mut model_tables = BTreeMap::new();
         let mut direct_tables = BTreeMap::new();
         for kind in Kind::ALL {
             let state = group.state_for(kind);
             let own = fit.state(state);
-            let (model, source) = *models.get(&(state, kind.name())).context("a state table without a model")?;
+            let (model, source) = model_of(state, kind)?;
             let reference = |s_ps: f64, c_ff: f64| -> Result<f64> {
                 if group.against_slowest && kind.is_delay() {
                     slowest_delay(&siblings, kind.output_rises(), s_ps, c_ff)
@@ -1180,6 +1283,17 @@ mod tests {
             .map(|(_, arc)| ArcMeasurements { pin: arc.pin.clone(), side: arc.side.clone(), ..template.clone() })
             .collect();
         assert!(measured_states(&nand, &measured).unwrap().iter().all(|s| s.when.is_none()));
+
+        eprintln!("library: each XOR2xp5 pin has two states, each with its when, from two arc entries");
+        let xor = table.cells.iter().find(|c| c.name == "XOR2xp5").unwrap().clone();
+        let measured: Vec<ArcMeasurements> = xor
+            .arc_states()
+            .unwrap()
+            .into_iter()
+            .map(|(_, arc)| ArcMeasurements { pin: arc.pin.clone(), side: arc.side.clone(), ..template.clone() })
+            .collect();
+        let whens: Vec<Option<String>> = measured_states(&xor, &measured).unwrap().into_iter().map(|s| s.when).collect();
+        assert_eq!(whens, ["!B", "B", "!A", "A"].map(|w| Some(w.to_string())).to_vec());
     }
 
     fn pin_measurements(bench_rise: f64, sweep_rise: f64) -> (ArcMeasurements, (Vec<f64>, Vec<f64>)) {
@@ -1194,6 +1308,7 @@ mod tests {
             fall_transition: 11.0,
             charge_rise_fc: rise,
             charge_fall_fc: 0.40,
+            inner: None,
         };
         let figures = crate::device::vtc::StaticFigures { vm: 0.34, vil: 0.3, vih: 0.38, vol: 0.0, voh: 0.7, nm_l: 0.3, nm_h: 0.32, gain: 30.0 };
         let arc = ArcMeasurements {
@@ -1201,6 +1316,8 @@ mod tests {
             side: BTreeMap::new(),
             points: vec![measured(sweep_rise)],
             transfer: crate::device::vtc::TransferFigures { figures, step: 5e-4, shift_vil: 0.0, shift_vih: 0.0 },
+            probe: None,
+            second: None,
             pin_charge: measured(bench_rise),
         };
         (arc, index)

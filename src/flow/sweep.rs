@@ -1,12 +1,12 @@
 //! Arc sweeps of cells
 
 use crate::arc::points::{self, same, Point};
-use crate::artefacts::measurements::{charge_point, write_measurements, ArcMeasurements, CellMeasurements, Measured};
+use crate::artefacts::measurements::{charge_point, write_measurements, ArcMeasurements, CellMeasurements, InnerEdges, Measured};
 use crate::cells::{Arc, Cell, CellTable, Instance, Sense};
 use crate::device::figures::{
     DelayPoint, DirectInverter, FlavourInverters, FINS_PER_SIZE, INPUT_PS, TRAINING_LOADS, UNSEEN_LOADS_PER_DRIVE, UNSEEN_SIZES,
 };
-use crate::device::vtc::{self, TransferFigures};
+use crate::device::vtc::{self, SecondStage, TransferFigures};
 use crate::kit::conditions::Conditions;
 use crate::kit::{Flavour, Polarity};
 use crate::netlist;
@@ -22,6 +22,13 @@ pub const CHARGE_STEP_FACTOR: f64 = 10.0;
 
 /// Chunk number that names the charge bench's jobs apart from the sweep's.
 const CHARGE_CHUNK: usize = 999;
+
+/// Levels in % of VDD between which the inner node's edge of a two-stage arc is timed; the time is
+/// scaled to the slew span of the output. Its tails carry the kick of the output stage's gate-drain
+/// capacitance, which follows the output load: at 5 ps into BUFx8 R, the 10 to 90 % fall of the
+/// inner node took 29.4, 19.8 and 18.8 ps at 5.76, 46.08 and 368.64 fF, and 30 to 70 % took 8.8,
+/// 8.1 and 8.1 ps.
+const INNER_SPAN_PCT: (f64, f64) = (30.0, 70.0);
 
 /// Time before the first input edge, in ps.
 const START_PS: f64 = 2.0;
@@ -71,6 +78,26 @@ struct Task<'a> {
     netlist_path: PathBuf,
     cell_text: String,
     points: Vec<Point>,
+    /// Inner net of a two-stage arc, probed at a gate of its second stage.
+    probe: Option<String>,
+}
+
+/// Deck template of an arc: the two-stage bench also measures the inner node.
+fn template_name(arc: &Arc) -> &'static str {
+    if arc.stages() > 1 {
+        "arc_staged.sp"
+    } else {
+        "arc.sp"
+    }
+}
+
+/// The probed inner net of a cell whose arc has two stages, found from its netlist's structure.
+fn probe_of(instance: &Instance, arc: &Arc, cell_text: &str) -> Result<Option<String>> {
+    if arc.stages() == 1 {
+        return Ok(None);
+    }
+    let cell = instance.full_name();
+    netlist::inner_node(cell_text, &cell, &instance.cell.output).map(Some).with_context(|| format!("inner node of {cell}"))
 }
 
 /// Sweep every arc of the selected cells and write `build/measure/CORNER/CELL.json`.
@@ -83,7 +110,8 @@ pub fn run(
     conditions: &Conditions,
     kit_index: &BTreeMap<String, (Vec<f64>, Vec<f64>)>,
 ) -> Result<()> {
-    let template = read_template(root, "arc.sp")?;
+    let templates = [read_template(root, "arc.sp")?, read_template(root, "arc_staged.sp")?];
+    let template_of = |arc: &Arc| &templates[usize::from(arc.stages() > 1)];
 
     // prepare netlists and point lists
     let mut tasks = Vec::new();
@@ -95,12 +123,14 @@ pub fn run(
             .with_context(|| format!("no kit index for {cell}"))?;
         let points = arc_points(table, instance, index)?;
         for (_, arc) in instance.cell.arc_states()? {
+            let probe = probe_of(instance, &arc, &cell_text)?;
             tasks.push(Task {
                 instance,
                 arc,
                 netlist_path: netlist_path.clone(),
                 cell_text: cell_text.clone(),
                 points: points.clone(),
+                probe,
             });
         }
     }
@@ -122,19 +152,27 @@ pub fn run(
         .par_iter()
         .map(|(task_index, chunk_index, chunk)| {
             let task = &tasks[*task_index];
-            let swept = measure_chunk(&template, table, simulator, conditions, task, *chunk_index, chunk);
+            let swept = measure_chunk(template_of(&task.arc), table, simulator, conditions, task, *chunk_index, chunk);
             progress.inc(1);
             swept.map(|s| (*task_index, s))
         })
         .collect();
     progress.finish();
 
-    // DC transfer curve of each arc's first stage
-    let transfers: Vec<Result<TransferFigures>> = tasks
+    // DC transfer curve of each arc's first stage, and of a second stage
+    let transfers: Vec<Result<(TransferFigures, Option<SecondStage>)>> = tasks
         .par_iter()
         .map(|task| {
-            vtc::measure(root, build, simulator, conditions, task.instance, &task.arc, None)
-                .with_context(|| format!("DC transfer curve of {} from {}{}", task.instance.full_name(), task.arc.pin, state_label(&task.arc)))
+            let what = || format!("DC transfer curve of {} from {}{}", task.instance.full_name(), task.arc.pin, state_label(&task.arc));
+            let first = vtc::measure(root, build, simulator, conditions, task.instance, &task.arc, task.probe.as_deref()).with_context(what)?;
+            let second = match &task.probe {
+                Some(probe) => Some(
+                    vtc::measure_second_stage(root, build, simulator, conditions, task.instance, &task.arc, probe, first.step * 2.0)
+                        .with_context(what)?,
+                ),
+                None => None,
+            };
+            Ok((first, second))
         })
         .collect();
 
@@ -148,7 +186,7 @@ pub fn run(
                 .get(&task.instance.full_name())
                 .with_context(|| format!("no kit index for {}", task.instance.full_name()))?;
             let point = charge_point(index);
-            let mut swept = measure_chunk(&template, &fine, simulator, conditions, task, CHARGE_CHUNK, &[point])?;
+            let mut swept = measure_chunk(template_of(&task.arc), &fine, simulator, conditions, task, CHARGE_CHUNK, &[point])?;
             swept.points.pop().context("the charge bench gave no point")
         })
         .collect();
@@ -177,7 +215,9 @@ pub fn run(
                 pin: arc.pin.clone(),
                 side: arc.side.clone(),
                 points: measured.clone(),
-                transfer: *transfer,
+                transfer: transfer.0,
+                probe: task.probe.clone(),
+                second: transfer.1,
                 pin_charge: charge.clone(),
             });
         }
@@ -233,7 +273,8 @@ pub struct Timing {
 /// Each output edge is sized on the devices that drive it. Its window grows with the depth of
 /// that stack and with the stages of the arc. Its step follows the edge itself, which lasts at
 /// least the fast-drive time constant of the stack and, at a slow input, about the full ramp over
-/// `ramp_to_edge_ratio`. One transient gives both edges, so the point takes the shorter step.
+/// `ramp_to_edge_ratio` for every stage, because each stage sharpens a slow edge by its gain. One
+/// transient gives both edges, so the point takes the shorter step.
 pub fn timing(
     table: &CellTable,
     conditions: &Conditions,
@@ -286,7 +327,7 @@ pub fn timing(
     // Step the shorter output edge
     let edge = |drive: Drive| {
         let fast_ps = simulation.step_kohm_per_fin * drive.depth as f64 / drive.fins as f64 * total_ff;
-        fast_ps.max(ramp_ps / simulation.ramp_to_edge_ratio)
+        fast_ps.max(ramp_ps / simulation.ramp_to_edge_ratio.powi(stages as i32))
     };
     Ok(Timing {
         ramp_ps,
@@ -322,7 +363,7 @@ pub fn measure_state(
     simulator: &Simulator,
     conditions: &Conditions,
 ) -> Result<Swept> {
-    let template = read_template(root, "arc.sp")?;
+    let template = read_template(root, template_name(arc))?;
     let task = state_task(build, instance, arc, points, simulator)?;
     measure_chunk(&template, table, simulator, conditions, &task, 0, points)
 }
@@ -339,7 +380,7 @@ pub fn arc_deck(
     conditions: &Conditions,
     doublings: usize,
 ) -> Result<String> {
-    let template = read_template(root, "arc.sp")?;
+    let template = read_template(root, template_name(arc))?;
     let task = state_task(build, instance, arc, points, simulator)?;
     render_arc(&template, table, simulator, conditions, &task, arc, points, doublings)
 }
@@ -357,12 +398,14 @@ fn first_state(instance: &Instance, arc_index: usize) -> Result<Arc> {
 fn state_task<'a>(build: &Path, instance: &'a Instance, arc: &Arc, points: &[Point], simulator: &Simulator) -> Result<Task<'a>> {
     let cell = instance.full_name();
     let (netlist_path, cell_text) = netlist::prepare(&simulator.kit.netlist(instance.flavour), &cell, build)?;
+    let probe = probe_of(instance, arc, &cell_text)?;
     Ok(Task {
         instance,
         arc: arc.clone(),
         netlist_path,
         cell_text,
         points: points.to_vec(),
+        probe,
     })
 }
 
@@ -458,10 +501,9 @@ fn render_arc(
     let mut edge = Vec::new();
     let mut stop = Vec::new();
     let mut end = Vec::new();
-    // Arcs carry no stage count yet, and every cell of the table switches through one stage.
     let (fall, rise) = Drive::of(&task.instance.cell, arc);
     for point in points {
-        let timing = timing(table, conditions, fall, rise, 1, point, doublings)?;
+        let timing = timing(table, conditions, fall, rise, arc.stages(), point, doublings)?;
         let (first_window, second_window) = if rising_output_first {
             (timing.rise_window_ps, timing.fall_window_ps)
         } else {
@@ -474,7 +516,11 @@ fn render_arc(
         step.push(timing.step_ps * 1e-12);
         edge.push(second_edge * 1e-12);
         let last = second_edge + timing.ramp_ps + second_window;
-        stop.push(last * 1e-12);
+
+        // Stop half a step late. The window is a whole number of steps after the input's last
+        // breakpoint, and a stop time on that grid left ngspice a last step of 4e-26 s (BUFx8 R
+        // charge bench, "timestep too small").
+        stop.push((last + 0.5 * timing.step_ps) * 1e-12);
 
         // read the final level two steps before the end, so rounding of the last time point can't miss it
         end.push((last - 2.0 * timing.step_ps) * 1e-12);
@@ -537,6 +583,20 @@ fn render_arc(
     values.insert("OUT1_TO", out1_to);
     values.insert("OUT2_FROM", out2_from);
     values.insert("OUT2_TO", out2_to);
+
+    // inner node of a two-stage arc: it falls at the first input edge and rises at the second
+    if let Some(probe) = &task.probe {
+        ensure!(arc.stages() == 2, "{cell} pin {}: only a two-stage arc probes an inner node", arc.pin);
+        values.insert("PROBE", probe.to_ascii_lowercase());
+        values.insert("VINNER1", level(t.output_fall));
+        values.insert("VINNER2", level(t.output_rise));
+        values.insert("INNER_EDGE1", "fall".to_string());
+        values.insert("INNER_EDGE2", "rise".to_string());
+        values.insert("INNER1_FROM", level(INNER_SPAN_PCT.1));
+        values.insert("INNER1_TO", level(INNER_SPAN_PCT.0));
+        values.insert("INNER2_FROM", level(INNER_SPAN_PCT.0));
+        values.insert("INNER2_TO", level(INNER_SPAN_PCT.1));
+    }
     render(template, &values)
 }
 
@@ -577,6 +637,23 @@ fn interpret(
     }
     let (cell_rise, rise_transition, cell_fall, fall_transition) =
         if rising_output_first { (d1, t1, d2, t2) } else { (d2, t2, d1, t1) };
+    let inner = if arc.stages() > 1 {
+        let (e1, e2) = (get("e1")? * 1e12, get("e2")? * 1e12);
+        let t = &conditions.thresholds;
+        let (fall_span, rise_span) = (t.slew_upper_fall - t.slew_lower_fall, t.slew_upper_rise - t.slew_lower_rise);
+        let inner_span = INNER_SPAN_PCT.1 - INNER_SPAN_PCT.0;
+        let f1 = conditions.table_transition(get("f1")? * 1e12 * fall_span / inner_span);
+        let f2 = conditions.table_transition(get("f2")? * 1e12 * rise_span / inner_span);
+        if !(e1.is_finite() && e2.is_finite()) {
+            return Err(format!("inner delays {e1} and {e2} ps are not numbers"));
+        }
+        if !(f1 > 0.0 && f2 > 0.0) {
+            return Err(format!("inner transitions {f1} and {f2} ps are not positive"));
+        }
+        Some(InnerEdges { delay_fall: e1, fall_transition: f1, delay_rise: e2, rise_transition: f2 })
+    } else {
+        None
+    };
     Ok(Measured {
         s_ps: point.s_ps,
         c_ff: point.c_ff,
@@ -586,6 +663,7 @@ fn interpret(
         fall_transition,
         charge_rise_fc: q1,
         charge_fall_fc: q2,
+        inner,
     })
 }
 

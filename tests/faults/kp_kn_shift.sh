@@ -31,7 +31,7 @@ commit=$(git rev-parse --short HEAD)
   echo
   echo "This report was written by \`tests/faults/kp_kn_shift.sh\`, which applies \`tests/faults/kp_kn_swap.patch\` to a copy of commit $commit. The copy reuses the project's measurements, fits the devices with Kp and Kn swapped and fits the arc models again. Each row gives the largest change of the model's value over the unseen points of one table, and the worst share of the bound against ngspice before and after the swap."
   echo
-  echo "The transition tables do not move on any cell. T is measured on INVx1 as its transition slope over the fitted R, and the R of every other cell is the same Req scaled by its fins and stack factor, so T·R does not change under the swap. The delay tables carry the swap, and \`prinvo devices --check\` catches it through the fitted on-currents. XOR2xp5, whose two stages move in opposite directions, is not built yet."
+  echo "The transition tables do not move on any cell. T is measured on INVx1 as its transition slope over the fitted R, and the R of every other cell is the same Req scaled by its fins and stack factor, so T·R does not change under the swap. The delay tables carry the swap, and \`prinvo devices --check\` catches it through the fitted on-currents. XOR2xp5 must have every rise and fall delay table out of tolerance under the swap, and the section after the table lists any that stays within it."
   echo
   echo "| cell | table | largest shift (%) | worst share, clean | worst share, swapped |"
   echo "|---|---|---|---|---|"
@@ -39,6 +39,19 @@ commit=$(git rev-parse --short HEAD)
   awk -F, '{split($1,k,":"); key=k[1]" | "k[2]; s=100*($4-$2)/$2; if (s<0) s=-s;
             if (!(key in shift) || s>shift[key]) shift[key]=s;
             if ($3>clean[key]) clean[key]=$3; if ($5>swapped[key]) swapped[key]=$5}
-       END {for (key in shift) printf "| %s | %.2f | %.3f | %.3f |\n", key, shift[key], clean[key], swapped[key]}' | sort
+       END {for (key in shift) printf "| %s | %.2f | %.3f | %.3f |\n", key, shift[key], clean[key], swapped[key]}' | sort > "$copy/shift.md"
+  cat "$copy/shift.md"
+  echo
+  echo "## XOR2xp5 delay tables within tolerance under the swap"
+  echo
+  grep -q '^| XOR2xp5_' "$copy/shift.md" || { echo "kp_kn_shift: no XOR2xp5 table in the comparison" >&2; exit 1; }
+  within=$(awk -F' [|] ' '$1 ~ /XOR2xp5_/ && $2 ~ /^cell_/ && $5+0 <= 1 {print}' "$copy/shift.md")
+  if [ -z "$within" ]; then
+    echo "None: every XOR2xp5 cell_rise and cell_fall table misses the bound under the swap."
+  else
+    echo "Each of these stays within the bound and is a listed miss of the fault:"
+    echo
+    echo "$within"
+  fi
 } > reports/kp_kn_shift.md
 echo "kp_kn_shift: wrote reports/kp_kn_shift.md"

@@ -19,6 +19,8 @@ pub enum ArcClass {
     SingleStage,
     StackOfTwo,
     StackOfThree,
+    MultiStage,
+    NonUnate,
 }
 
 impl ArcClass {
@@ -27,6 +29,8 @@ impl ArcClass {
             ArcClass::SingleStage => "single stage",
             ArcClass::StackOfTwo => "stack of two",
             ArcClass::StackOfThree => "stack of three",
+            ArcClass::MultiStage => "multi-stage",
+            ArcClass::NonUnate => "non-unate",
         }
     }
 
@@ -35,6 +39,8 @@ impl ArcClass {
             ArcClass::SingleStage => "single_stage",
             ArcClass::StackOfTwo => "stack_of_two",
             ArcClass::StackOfThree => "stack_of_three",
+            ArcClass::MultiStage => "multi_stage",
+            ArcClass::NonUnate => "non_unate",
         }
     }
 }
@@ -54,6 +60,18 @@ pub fn arc_class(arc: &Arc, table: &str) -> Result<ArcClass> {
         2 => Ok(ArcClass::StackOfTwo),
         3 => Ok(ArcClass::StackOfThree),
         other => bail!("arc from {} {table}: a stack of {other} has no arc class", arc.pin),
+    }
+}
+
+/// Class of a pin as a whole: non-unate where its side states differ in sense, multi-stage where
+/// an arc from it passes two stages, and none where the stack of each table decides.
+pub fn pin_class(arcs: &[&Arc]) -> Option<ArcClass> {
+    if arcs.iter().any(|a| a.sense != arcs[0].sense) {
+        Some(ArcClass::NonUnate)
+    } else if arcs.iter().any(|a| a.stages() > 1) {
+        Some(ArcClass::MultiStage)
+    } else {
+        None
     }
 }
 
@@ -244,11 +262,14 @@ pub fn groups(rows: &[ErrorRow], instances: &[Instance]) -> Result<Vec<Group>> {
         // count each side state once: a pin with when groups has its default group as a copy of one of them
         let with_when: Vec<&str> = own.iter().filter(|r| r.group != "default").map(|r| r.pin.as_str()).collect();
         for row in own.iter().filter(|r| r.group != "default" || !with_when.contains(&r.pin.as_str())) {
-            let mut classes = Vec::new();
-            for arc in instance.cell.arcs.iter().filter(|a| a.pin == row.pin) {
-                classes.push(arc_class(arc, &row.table).with_context(|| cell.clone())?);
+            let arcs: Vec<&Arc> = instance.cell.arcs.iter().filter(|a| a.pin == row.pin).collect();
+            let mut classes = pin_class(&arcs).map_or_else(Vec::new, |class| vec![class]);
+            if classes.is_empty() {
+                for arc in &arcs {
+                    classes.push(arc_class(arc, &row.table).with_context(|| cell.clone())?);
+                }
+                classes.dedup();
             }
-            classes.dedup();
             let class = match classes.as_slice() {
                 [one] => *one,
                 [] => bail!("{cell}: errors.csv names pin {}, which has no arc in cells.toml", row.pin),
@@ -289,7 +310,7 @@ pub fn write_section(reports: &Path, rows: &[ErrorRow], instances: &[Instance]) 
 
     let mut text = String::new();
     writeln!(text, "## Error histograms\n")?;
-    writeln!(text, "Each histogram holds the signed error (model − ngspice) / ngspice of the fitted model at every unseen point of the selected cells, for one flavour and one arc class. The class follows the stack on the switching side, so a falling table takes the n stack and a rising table the p stack. Bins are 1 % wide from −10 % to +10 %, and each bin holds its lower edge. Points below −10 % and from +10 % up are counted in the outer bars. A miss is a point whose share of the bound exceeds 1.\n")?;
+    writeln!(text, "Each histogram holds the signed error (model − ngspice) / ngspice of the fitted model at every unseen point of the selected cells, for one flavour and one arc class. A pin whose side states differ in sense (XOR2xp5) is non-unate and one whose arc passes two stages (BUFx8) is multi-stage. Otherwise the class follows the stack on the switching side, so a falling table takes the n stack and a rising table the p stack. Bins are 1 % wide from −10 % to +10 %, and each bin holds its lower edge. Points below −10 % and from +10 % up are counted in the outer bars. A miss is a point whose share of the bound exceeds 1.\n")?;
     writeln!(text, "| flavour | class | model library | points | misses | median \\|error\\| (%) | worst \\|error\\| (%) | histogram |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|")?;
     for group in &groups {
@@ -320,7 +341,7 @@ mod tests {
     use crate::cells::Sense;
 
     fn arc(stack_n: u32, stack_p: u32) -> Arc {
-        Arc { pin: "A".into(), sense: Sense::NegativeUnate, stack_n, stack_p, side: BTreeMap::new() }
+        Arc { pin: "A".into(), sense: Sense::NegativeUnate, stack_n, stack_p, side: BTreeMap::new(), first: None }
     }
 
     #[test]
@@ -339,6 +360,18 @@ mod tests {
         eprintln!("histogram: a stack of four and an unknown table fail");
         assert!(arc_class(&arc(4, 1), "cell_fall").is_err());
         assert!(arc_class(&arc(1, 1), "cell_slew").is_err());
+    }
+
+    #[test]
+    fn pin_class_of_xor_and_buffer() {
+        eprintln!("histogram: a pin with both senses is non-unate, a two-stage pin is multi-stage, a stack decides otherwise");
+        let stage = crate::cells::StageDevices { fins_n: 2, fins_p: 3, stack_n: 1, stack_p: 2 };
+        let positive = Arc { sense: Sense::PositiveUnate, first: Some(stage), ..arc(1, 2) };
+        let negative = arc(2, 2);
+        assert_eq!(pin_class(&[&positive, &negative]), Some(ArcClass::NonUnate));
+        assert_eq!(pin_class(&[&negative, &positive]), Some(ArcClass::NonUnate));
+        assert_eq!(pin_class(&[&positive]), Some(ArcClass::MultiStage));
+        assert_eq!(pin_class(&[&negative]), None);
     }
 
     #[test]

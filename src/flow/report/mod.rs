@@ -7,7 +7,7 @@ use crate::artefacts::devices::read_fit;
 use crate::artefacts::measurements::read_measurements;
 use crate::artefacts::tables::{parse_errors, worst_per_table, ErrorRow, Kind};
 use crate::artefacts::{errors_path, forms_path, lib_folder, pool_misses_path, signoff_report_path, standings_path};
-use crate::cells::{CellTable, Instance};
+use crate::cells::{when_of, Arc, Cell, CellTable, Instance};
 use crate::device::series::law_vm;
 use crate::kit::{relative_to, Corner, Kit, Polarity};
 use anyhow::{ensure, Context, Result};
@@ -107,6 +107,26 @@ fn judged_these_libraries(build: &Path, library: &str, report: &serde_json::Valu
     Ok(true)
 }
 
+/// The arc entry of a timing group: the pin's only entry, or the one whose side state is the
+/// group's `when`.
+fn group_arc<'a>(cell: &'a Cell, pin: &str, group: &str) -> Result<&'a Arc> {
+    let entries: Vec<&Arc> = cell.arcs.iter().filter(|a| a.pin == pin).collect();
+    match entries.as_slice() {
+        [one] => Ok(one),
+        _ => entries
+            .into_iter()
+            .find(|a| when_of(cell, &a.side) == group)
+            .with_context(|| format!("{} pin {pin}: no arc entry for group {group}", cell.name)),
+    }
+}
+
+/// Index of the stage whose worst share is larger; equal shares name the first stage.
+pub fn worst_stage(shares: &[f64]) -> Result<usize> {
+    ensure!(shares.len() == 2, "{} stage shares given for a two-stage arc", shares.len());
+    ensure!(shares.iter().all(|s| s.is_finite()), "a stage share is not finite: {shares:?}");
+    Ok(if shares[1] > shares[0] { 1 } else { 0 })
+}
+
 /// `reports/cells.md`: every cell's worst unseen error per table, its stack factor and form, and the histograms.
 fn cells(root: &Path, build: &Path, corner: &Corner, instances: &[Instance]) -> Result<()> {
     let mut text = String::new();
@@ -134,32 +154,45 @@ fn cells(root: &Path, build: &Path, corner: &Corner, instances: &[Instance]) -> 
     for instance in instances {
         let cell = instance.full_name();
         let fit = read_fit(build, &corner.name, instance.flavour)?;
-        for arc in &instance.cell.arcs {
+        let mut pins: Vec<&str> = instance.cell.arcs.iter().map(|a| a.pin.as_str()).collect();
+        pins.dedup();
+        for pin in pins {
             for kind in Kind::ALL {
                 let groups: Vec<(&str, &ErrorRow)> = worst
                     .iter()
-                    .filter(|((c, p, _, t), _)| *c == cell && *p == arc.pin && t == kind.name())
+                    .filter(|((c, p, _, t), _)| *c == cell && p == pin && t == kind.name())
                     .map(|((_, _, group, _), row)| (group.as_str(), *row))
                     .collect();
-                ensure!(!groups.is_empty(), "{cell} {} {}: no judged point in errors.csv", arc.pin, kind.name());
-                let height = match kind.polarity() {
-                    Polarity::N => arc.stack_n,
-                    Polarity::P => arc.stack_p,
-                };
-                let written = forms
-                    .iter()
-                    .find(|f| f.len() >= 12 && f[0] == cell && f[3] == arc.pin && f[5] == kind.name() && f[10] == "written")
-                    .with_context(|| format!("{cell} {} {}: no written form in forms.csv", arc.pin, kind.name()))?;
+                ensure!(!groups.is_empty(), "{cell} {pin} {}: no judged point in errors.csv", kind.name());
                 for (group, row) in groups {
+                    let arc = group_arc(&instance.cell, pin, group)?;
+                    let state = if arc.side.is_empty() || group == "default" { String::new() } else { group.to_string() };
+                    let written_form = |table: &str| {
+                        forms
+                            .iter()
+                            .find(|f| f.len() >= 12 && f[0] == cell && f[3] == pin && f[5] == table && f[10] == "written" && (group == "default" || f[4] == state))
+                            .with_context(|| format!("{cell} {pin} {table} {group}: no written form in forms.csv"))
+                    };
+                    let (stack, factor, form, source) = if arc.stages() > 1 {
+                        // name the stage whose own table misses more at the unseen points
+                        let (inner_delay, inner_transition) = if kind.output_rises() { ("cell_fall", "fall_transition") } else { ("cell_rise", "rise_transition") };
+                        let first = written_form(&format!("stage1:{}", if kind.is_delay() { inner_delay } else { inner_transition }))?;
+                        let second = written_form(&format!("stage2:{}", kind.name()))?;
+                        let shares = [first[9].parse::<f64>()?, second[9].parse::<f64>()?];
+                        let worse = worst_stage(&shares)?;
+                        ("2 stages".to_string(), format!("stage {} worse ({:.3})", worse + 1, shares[worse]), format!("{} + {}", first[6], second[6]), format!("{} + {}", first[7], second[7]))
+                    } else {
+                        let height = match kind.polarity() {
+                            Polarity::N => arc.stack_n,
+                            Polarity::P => arc.stack_p,
+                        };
+                        let written = written_form(kind.name())?;
+                        (format!("{height} {}", kind.polarity().name()), format!("{:.3}", fit.device(kind.polarity()).stack_factor(height)?), written[6].clone(), written[7].clone())
+                    };
                     writeln!(
                         text,
-                        "| {cell} | {} | {group} | {} | {height} {} | {:.3} | {} | {} | {:.4} | {} | {:.2} | {:.3} | {:.3} | {:.3} | {} |",
-                        arc.pin,
+                        "| {cell} | {pin} | {group} | {} | {stack} | {factor} | {form} | {source} | {:.4} | {} | {:.2} | {:.3} | {:.3} | {:.3} | {} |",
                         kind.name(),
-                        kind.polarity().name(),
-                        fit.device(kind.polarity()).stack_factor(height)?,
-                        written[6],
-                        written[7],
                         row.share,
                         row.set,
                         row.s_ps,
@@ -368,5 +401,27 @@ mod tests {
         std::fs::write(folder.join("Y.lib"), "library (y) { }\n").unwrap();
         assert!(!judged_these_libraries(&build, "model", &report(&hash)).unwrap());
         assert!(judged_these_libraries(&build, "model", &serde_json::json!({})).is_err());
+    }
+
+    #[test]
+    fn worst_stage_in_both_orders() {
+        eprintln!("report: the stage with the larger share is named, in both orders, and a tie names the first");
+        assert_eq!(worst_stage(&[0.4, 0.9]).unwrap(), 1);
+        assert_eq!(worst_stage(&[0.9, 0.4]).unwrap(), 0);
+        assert_eq!(worst_stage(&[0.5, 0.5]).unwrap(), 0);
+
+        eprintln!("report: a missing or garbled stage share fails");
+        assert!(worst_stage(&[0.5]).is_err());
+        assert!(worst_stage(&[0.5, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn group_arc_of_a_non_unate_pin() {
+        eprintln!("report: each XOR2xp5 group finds the arc entry of its own side state");
+        let table = CellTable::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        let xor = table.cells.iter().find(|c| c.name == "XOR2xp5").unwrap();
+        assert_eq!(group_arc(xor, "A", "!B").unwrap().stages(), 2);
+        assert_eq!(group_arc(xor, "A", "B").unwrap().stages(), 1);
+        assert!(group_arc(xor, "A", "default").is_err());
     }
 }

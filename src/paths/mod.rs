@@ -1,0 +1,3 @@
+//! Path study
+
+pub mod table;
