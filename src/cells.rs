@@ -24,6 +24,8 @@ pub struct Simulation {
     pub steps_per_edge: f64,
     /// The output edge at a slow input lasts about the full input ramp over this ratio.
     pub ramp_to_edge_ratio: f64,
+    /// Further sharpening of a slow edge by every stage past the first.
+    pub ramp_to_edge_ratio_per_stage: f64,
     pub internal_ff: f64,
     pub settle_fraction: f64,
     pub points_per_job: usize,
@@ -545,7 +547,7 @@ mod tests {
     #[test]
     fn bad_grid_fails() {
         eprintln!("cells: a falling grid is rejected");
-        let text = "[simulation]\nwindow_kohm_per_fin=1.0\nwindow_time_constants=1.0\nwindow_time_constants_by_depth=[1.0,1.0,1.0]\nwindow_time_constants_per_stage=1.0\nstep_kohm_per_fin=1.0\nsteps_per_edge=1.0\nramp_to_edge_ratio=1.0\ninternal_ff=1.0\nsettle_fraction=0.01\npoints_per_job=1\nwindow_doublings=2\n[unseen]\nseed=1\ncentres=1\nrandom_points_per_state=1\n[selection]\nseed=2\npoints_per_state=1\n[grids.g]\ntransitions=[2.0,1.0]\nloads=[1.0,2.0]\n[[cell]]\nname=\"X\"\nfamily=\"F\"\ninputs=[\"A\"]\noutput=\"Y\"\nfunction=\"!A\"\ngrid=\"g\"\nfins=1\narcs=[]\n";
+        let text = "[simulation]\nwindow_kohm_per_fin=1.0\nwindow_time_constants=1.0\nwindow_time_constants_by_depth=[1.0,1.0,1.0]\nwindow_time_constants_per_stage=1.0\nstep_kohm_per_fin=1.0\nsteps_per_edge=1.0\nramp_to_edge_ratio=1.0\nramp_to_edge_ratio_per_stage=1.0\ninternal_ff=1.0\nsettle_fraction=0.01\npoints_per_job=1\nwindow_doublings=2\n[unseen]\nseed=1\ncentres=1\nrandom_points_per_state=1\n[selection]\nseed=2\npoints_per_state=1\n[grids.g]\ntransitions=[2.0,1.0]\nloads=[1.0,2.0]\n[[cell]]\nname=\"X\"\nfamily=\"F\"\ninputs=[\"A\"]\noutput=\"Y\"\nfunction=\"!A\"\ngrid=\"g\"\nfins=1\narcs=[]\n";
         assert!(CellTable::parse(text).is_err());
     }
 }

@@ -233,6 +233,7 @@ fn round_table() -> CellTable {
     simulation.internal_ff = 0.5;
     simulation.steps_per_edge = 40.0;
     simulation.ramp_to_edge_ratio = 10.0;
+    simulation.ramp_to_edge_ratio_per_stage = 3.0;
     simulation.window_time_constants_by_depth = [1.5, 3.0, 4.5];
     simulation.window_time_constants_per_stage = 2.0;
     table

@@ -273,8 +273,9 @@ pub struct Timing {
 /// Each output edge is sized on the devices that drive it. Its window grows with the depth of
 /// that stack and with the stages of the arc. Its step follows the edge itself, which lasts at
 /// least the fast-drive time constant of the stack and, at a slow input, about the full ramp over
-/// `ramp_to_edge_ratio` for every stage, because each stage sharpens a slow edge by its gain. One
-/// transient gives both edges, so the point takes the shorter step.
+/// `ramp_to_edge_ratio`, and over `ramp_to_edge_ratio_per_stage` again for every further stage,
+/// because each stage sharpens a slow edge. One transient gives both edges, so the point takes the
+/// shorter step.
 pub fn timing(
     table: &CellTable,
     conditions: &Conditions,
@@ -301,6 +302,7 @@ pub fn timing(
         ("step_kohm_per_fin", simulation.step_kohm_per_fin),
         ("steps_per_edge", simulation.steps_per_edge),
         ("ramp_to_edge_ratio", simulation.ramp_to_edge_ratio),
+        ("ramp_to_edge_ratio_per_stage", simulation.ramp_to_edge_ratio_per_stage),
     ]
     .into_iter()
     .chain(by_depth.iter().map(|value| ("window_time_constants_by_depth", *value)))
@@ -327,7 +329,8 @@ pub fn timing(
     // Step the shorter output edge
     let edge = |drive: Drive| {
         let fast_ps = simulation.step_kohm_per_fin * drive.depth as f64 / drive.fins as f64 * total_ff;
-        fast_ps.max(ramp_ps / simulation.ramp_to_edge_ratio.powi(stages as i32))
+        let ratio = simulation.ramp_to_edge_ratio * simulation.ramp_to_edge_ratio_per_stage.powi(stages as i32 - 1);
+        fast_ps.max(ramp_ps / ratio)
     };
     Ok(Timing {
         ramp_ps,

@@ -166,11 +166,10 @@ fn cells(root: &Path, build: &Path, corner: &Corner, instances: &[Instance]) -> 
                 ensure!(!groups.is_empty(), "{cell} {pin} {}: no judged point in errors.csv", kind.name());
                 for (group, row) in groups {
                     let arc = group_arc(&instance.cell, pin, group)?;
-                    let state = if arc.side.is_empty() || group == "default" { String::new() } else { group.to_string() };
                     let written_form = |table: &str| {
                         forms
                             .iter()
-                            .find(|f| f.len() >= 12 && f[0] == cell && f[3] == pin && f[5] == table && f[10] == "written" && (group == "default" || f[4] == state))
+                            .find(|f| f.len() >= 12 && f[0] == cell && f[3] == pin && f[5] == table && f[10] == "written" && (group == "default" || f[4] == group))
                             .with_context(|| format!("{cell} {pin} {table} {group}: no written form in forms.csv"))
                     };
                     let (stack, factor, form, source) = if arc.stages() > 1 {

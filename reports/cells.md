@@ -1,6 +1,6 @@
 # Cell models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C, on the kit's `.sp` netlists with their extracted parasitics. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 7afa512.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C, on the kit's `.sp` netlists with their extracted parasitics. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit ae92a3c with uncommitted changes.
 
 Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term and form that its flavour chose on the pooled selection points for the input edge of its first stage. R is the saturated Req of the fitted law over the fins of the switching devices, times the measured stack factor of the stack height, and T is the transition factor of the inverter nearest in fins, times the transition stack factor over the stack factor. Every side state that lets the pin switch the output is simulated and has its own model. A pin with several states has a timing group per state with its `when`, and a default group that holds one state's whole arc per output edge (the state whose delay is the largest at the most training points). The default group's delay is judged against the slowest state. A share is the worst error at the judged points of a table as a share of the bound (5 % or 2 ps). The judged points are the unseen and review points, taken both by the model's formula and by the written table, and the set column tells which gave the worst. Above 1 misses, and the cell is left out of the model library.
 
@@ -8,14 +8,14 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 
 | library | median error |
 |---|---|
-| model | 2.61 %, from the sign-off run on the libraries of this build |
-| direct | 2.28 %, from the sign-off run on the libraries of this build |
+| model | not available: the last sign-off run judged other libraries than this build's |
+| direct | not available: the last sign-off run judged other libraries than this build's |
 
 ## Worst judged error
 
 | cell | pin | group | table | stack | stack factor | form | V_M | worst share | set | at s (ps) | at C (fF) | model or table (ps) | ngspice (ps) | model library |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | law | 0.4761 | unseen | 226.27 | 4.073 | 72.451 | 74.217 | written |
+| INVx1_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5291 | unseen | 226.27 | 4.073 | 72.254 | 74.217 | written |
 | INVx1_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.5932 | unseen | 22.76 | 44.198 | 164.590 | 159.849 | written |
 | INVx1_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.5611 | table | 60.95 | 3.209 | 39.762 | 38.640 | written |
 | INVx1_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-gain-limited | none | 0.5239 | table | 93.54 | 14.790 | 111.817 | 108.963 | written |
@@ -27,11 +27,11 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | INVx1_ASAP7_75t_SL | A | default | cell_fall | 1 n | 1.000 | delay-saturating | sweep | 0.9047 | unseen | 226.27 | 32.583 | 123.812 | 129.678 | written |
 | INVx1_ASAP7_75t_SL | A | default | rise_transition | 1 p | 1.000 | transition-gain-limited | none | 0.6023 | unseen | 60.95 | 3.209 | 33.471 | 34.676 | written |
 | INVx1_ASAP7_75t_SL | A | default | fall_transition | 1 n | 1.000 | transition-gain-limited | none | 0.6737 | unseen | 60.95 | 3.209 | 29.985 | 31.332 | written |
-| NAND2xp33_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | law | 0.5102 | unseen | 226.27 | 16.292 | 283.933 | 276.870 | written |
+| NAND2xp33_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5457 | unseen | 226.27 | 2.036 | 92.483 | 95.077 | written |
 | NAND2xp33_ASAP7_75t_R | A | default | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.6026 | unseen | 22.76 | 22.099 | 214.676 | 208.397 | written |
 | NAND2xp33_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.3630 | unseen | 226.27 | 2.036 | 98.683 | 100.507 | written |
 | NAND2xp33_ASAP7_75t_R | A | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.3032 | table | 93.54 | 7.395 | 146.750 | 144.559 | written |
-| NAND2xp33_ASAP7_75t_R | B | default | cell_rise | 1 p | 1.000 | delay-logarithmic | law | 0.6679 | unseen | 226.27 | 2.036 | 89.797 | 92.899 | written |
+| NAND2xp33_ASAP7_75t_R | B | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.6863 | unseen | 226.27 | 2.036 | 89.711 | 92.899 | written |
 | NAND2xp33_ASAP7_75t_R | B | default | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.6432 | unseen | 226.27 | 2.036 | 69.246 | 71.547 | written |
 | NAND2xp33_ASAP7_75t_R | B | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.4280 | table | 43.70 | 1.050 | 37.287 | 36.431 | written |
 | NAND2xp33_ASAP7_75t_R | B | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.5572 | table | 93.54 | 7.395 | 149.396 | 145.347 | written |
@@ -51,11 +51,11 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | NAND2xp33_ASAP7_75t_SL | B | default | cell_fall | 2 n | 1.641 | delay-saturating | sweep | 0.5017 | unseen | 113.14 | 8.146 | 72.284 | 74.144 | written |
 | NAND2xp33_ASAP7_75t_SL | B | default | rise_transition | 1 p | 1.000 | transition-gain-limited | none | 0.5088 | table | 93.54 | 7.395 | 161.082 | 157.086 | written |
 | NAND2xp33_ASAP7_75t_SL | B | default | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.7422 | unseen | 60.95 | 1.605 | 36.531 | 38.016 | written |
-| NOR2xp33_ASAP7_75t_R | A | default | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.4843 | unseen | 226.27 | 16.292 | 259.840 | 253.697 | written |
+| NOR2xp33_ASAP7_75t_R | A | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4851 | unseen | 226.27 | 16.292 | 259.851 | 253.697 | written |
 | NOR2xp33_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.6157 | unseen | 22.76 | 22.099 | 244.846 | 237.534 | written |
 | NOR2xp33_ASAP7_75t_R | A | default | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.2417 | unseen | 226.27 | 2.036 | 88.760 | 89.846 | written |
 | NOR2xp33_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-gain-limited | none | 0.4928 | unseen | 226.27 | 16.292 | 357.664 | 349.063 | written |
-| NOR2xp33_ASAP7_75t_R | B | default | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.6601 | unseen | 226.27 | 2.036 | 79.226 | 81.930 | written |
+| NOR2xp33_ASAP7_75t_R | B | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7192 | unseen | 226.27 | 2.036 | 78.984 | 81.930 | written |
 | NOR2xp33_ASAP7_75t_R | B | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.7038 | unseen | 226.27 | 2.036 | 80.704 | 83.647 | written |
 | NOR2xp33_ASAP7_75t_R | B | default | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.4051 | table | 60.95 | 1.605 | 53.761 | 52.694 | written |
 | NOR2xp33_ASAP7_75t_R | B | default | fall_transition | 1 n | 1.000 | transition-gain-limited | none | 0.5933 | table | 60.95 | 1.605 | 43.905 | 42.640 | written |
@@ -75,15 +75,15 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | NOR2xp33_ASAP7_75t_SL | B | default | cell_fall | 1 n | 1.000 | delay-saturating | sweep | 0.5036 | table | 60.95 | 1.605 | 25.896 | 26.904 | written |
 | NOR2xp33_ASAP7_75t_SL | B | default | rise_transition | 2 p | 1.812 | transition-gain-limited | none | 0.4122 | table | 29.48 | 3.216 | 66.757 | 65.409 | written |
 | NOR2xp33_ASAP7_75t_SL | B | default | fall_transition | 1 n | 1.000 | transition-gain-limited | none | 0.4056 | table | 29.48 | 3.216 | 57.230 | 56.092 | written |
-| NAND3xp33_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | law | 0.5458 | unseen | 226.27 | 2.036 | 66.328 | 68.189 | written |
+| NAND3xp33_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5314 | unseen | 226.27 | 2.036 | 66.377 | 68.189 | written |
 | NAND3xp33_ASAP7_75t_R | A | default | cell_fall | 3 n | 2.538 | delay-logarithmic | sweep | 0.6913 | unseen | 226.27 | 2.036 | 67.169 | 69.574 | written |
 | NAND3xp33_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.4432 | table | 60.95 | 1.605 | 34.978 | 34.092 | written |
 | NAND3xp33_ASAP7_75t_R | A | default | fall_transition | 3 n | 2.538 | transition-gain-limited | none | 0.5382 | table | 93.54 | 7.395 | 149.170 | 145.261 | written |
-| NAND3xp33_ASAP7_75t_R | B | default | cell_rise | 1 p | 1.000 | delay-logarithmic | law | 0.4026 | table | 60.95 | 1.605 | 32.818 | 33.623 | written |
+| NAND3xp33_ASAP7_75t_R | B | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.4072 | unseen | 226.27 | 2.036 | 69.263 | 70.703 | written |
 | NAND3xp33_ASAP7_75t_R | B | default | cell_fall | 3 n | 2.538 | delay-logarithmic | sweep | 0.6617 | unseen | 226.27 | 2.036 | 61.615 | 63.723 | written |
 | NAND3xp33_ASAP7_75t_R | B | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.5115 | unseen | 226.27 | 2.036 | 74.340 | 76.291 | written |
 | NAND3xp33_ASAP7_75t_R | B | default | fall_transition | 3 n | 2.538 | transition-gain-limited | none | 0.3256 | table | 93.54 | 7.395 | 146.774 | 144.422 | written |
-| NAND3xp33_ASAP7_75t_R | C | default | cell_rise | 1 p | 1.000 | delay-logarithmic | law | 0.4077 | table | 60.95 | 1.605 | 33.914 | 34.730 | written |
+| NAND3xp33_ASAP7_75t_R | C | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.4068 | table | 60.95 | 1.605 | 33.916 | 34.730 | written |
 | NAND3xp33_ASAP7_75t_R | C | default | cell_fall | 3 n | 2.538 | delay-logarithmic | sweep | 0.6486 | unseen | 226.27 | 16.292 | 194.317 | 188.213 | written |
 | NAND3xp33_ASAP7_75t_R | C | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.5867 | unseen | 226.27 | 2.036 | 75.161 | 77.433 | written |
 | NAND3xp33_ASAP7_75t_R | C | default | fall_transition | 3 n | 2.538 | transition-gain-limited | none | 0.2306 | table | 93.54 | 7.395 | 145.397 | 143.740 | written |
@@ -111,10 +111,10 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | NAND3xp33_ASAP7_75t_SL | C | default | cell_fall | 3 n | 2.285 | delay-saturating | sweep | 0.3994 | unseen | 30.94 | 10.887 | 70.240 | 68.865 | written |
 | NAND3xp33_ASAP7_75t_SL | C | default | rise_transition | 1 p | 1.000 | transition-gain-limited | none | 0.4139 | table | 29.48 | 3.216 | 42.353 | 41.495 | written |
 | NAND3xp33_ASAP7_75t_SL | C | default | fall_transition | 3 n | 2.285 | transition-gain-limited | none | 0.5088 | table | 93.54 | 7.395 | 115.113 | 112.257 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.4826 | unseen | 7.06 | 12.310 | 81.624 | 83.643 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.3161 | unseen | 226.27 | 16.292 | 195.128 | 192.092 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.3197 | unseen | 226.27 | 16.292 | 193.757 | 190.708 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.3161 | unseen | 226.27 | 16.292 | 195.128 | 192.092 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4810 | unseen | 7.06 | 12.310 | 81.631 | 83.643 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3350 | unseen | 226.27 | 16.292 | 195.309 | 192.092 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3447 | unseen | 226.27 | 16.292 | 193.995 | 190.708 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3350 | unseen | 226.27 | 16.292 | 195.309 | 192.092 | written |
 | AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5536 | unseen | 22.76 | 22.099 | 148.200 | 144.208 | written |
 | AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5097 | unseen | 22.76 | 22.099 | 147.564 | 143.896 | written |
 | AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5583 | unseen | 22.76 | 22.099 | 147.463 | 143.458 | written |
@@ -127,10 +127,10 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.1962 | table | 29.48 | 3.216 | 49.687 | 49.204 | written |
 | AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.1800 | unseen | 226.27 | 2.036 | 60.942 | 61.496 | written |
 | AOI22xp5_ASAP7_75t_R | A1 | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.2231 | unseen | 226.27 | 2.036 | 61.115 | 61.804 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.5637 | unseen | 226.27 | 2.036 | 58.269 | 59.959 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.4398 | unseen | 226.27 | 2.036 | 62.422 | 63.826 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.5156 | unseen | 226.27 | 2.036 | 59.936 | 61.522 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.4398 | unseen | 226.27 | 2.036 | 62.422 | 63.826 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5529 | table | 7.06 | 12.310 | 81.127 | 83.433 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4055 | unseen | 226.27 | 2.036 | 62.532 | 63.826 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4733 | unseen | 226.27 | 2.036 | 60.066 | 61.522 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4055 | unseen | 226.27 | 2.036 | 62.532 | 63.826 | written |
 | AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5989 | unseen | 28.28 | 16.292 | 115.426 | 112.070 | written |
 | AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5486 | unseen | 22.76 | 22.099 | 148.960 | 144.983 | written |
 | AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.6035 | unseen | 28.28 | 16.292 | 114.686 | 111.327 | written |
@@ -143,10 +143,10 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4181 | table | 29.48 | 3.216 | 50.341 | 49.310 | written |
 | AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4118 | table | 29.48 | 3.216 | 48.517 | 47.538 | written |
 | AOI22xp5_ASAP7_75t_R | A2 | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4073 | table | 29.48 | 3.216 | 49.132 | 48.151 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.5021 | unseen | 30.94 | 10.887 | 80.218 | 78.254 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.4542 | unseen | 226.27 | 2.036 | 72.371 | 74.053 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.4511 | unseen | 226.27 | 2.036 | 69.911 | 71.524 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.4542 | unseen | 226.27 | 2.036 | 72.371 | 74.053 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5336 | unseen | 30.94 | 10.887 | 80.341 | 78.254 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5575 | unseen | 226.27 | 2.036 | 71.989 | 74.053 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5751 | unseen | 226.27 | 2.036 | 69.467 | 71.524 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5575 | unseen | 226.27 | 2.036 | 71.989 | 74.053 | written |
 | AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5438 | unseen | 22.76 | 22.099 | 146.686 | 142.804 | written |
 | AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.4862 | unseen | 22.76 | 22.099 | 146.808 | 143.324 | written |
 | AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5415 | unseen | 22.76 | 22.099 | 146.755 | 142.886 | written |
@@ -159,10 +159,10 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.2633 | table | 29.48 | 3.216 | 48.094 | 47.469 | written |
 | AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.2158 | table | 29.48 | 3.216 | 46.193 | 45.700 | written |
 | AOI22xp5_ASAP7_75t_R | B1 | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.2633 | table | 29.48 | 3.216 | 48.094 | 47.469 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.5741 | unseen | 226.27 | 2.036 | 60.518 | 62.307 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.6249 | unseen | 226.27 | 2.036 | 69.579 | 71.823 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.6693 | unseen | 226.27 | 2.036 | 66.882 | 69.198 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.6249 | unseen | 226.27 | 2.036 | 69.579 | 71.823 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5780 | unseen | 226.27 | 2.036 | 60.506 | 62.307 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.6728 | unseen | 226.27 | 2.036 | 69.407 | 71.823 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7279 | unseen | 226.27 | 2.036 | 66.679 | 69.198 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.6728 | unseen | 226.27 | 2.036 | 69.407 | 71.823 | written |
 | AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5877 | unseen | 28.28 | 16.292 | 113.804 | 110.555 | written |
 | AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5242 | unseen | 22.76 | 22.099 | 148.097 | 144.315 | written |
 | AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5862 | unseen | 28.28 | 16.292 | 113.887 | 110.644 | written |
@@ -303,9 +303,9 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | AOI22xp5_ASAP7_75t_SL | B2 | !A1 * A2 * B1 | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.5189 | unseen | 226.27 | 2.036 | 78.206 | 76.229 | written |
 | AOI22xp5_ASAP7_75t_SL | B2 | A1 * !A2 * B1 | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.5653 | unseen | 60.95 | 1.605 | 30.521 | 31.651 | written |
 | AOI22xp5_ASAP7_75t_SL | B2 | default | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.5189 | unseen | 226.27 | 2.036 | 78.206 | 76.229 | written |
-| MAJIxp5_ASAP7_75t_R | A | !B * C | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.8051 | review_table | 298.07 | 3.145 | 93.438 | 97.357 | left out |
-| MAJIxp5_ASAP7_75t_R | A | B * !C | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.8347 | review_table | 298.07 | 3.145 | 95.113 | 99.256 | left out |
-| MAJIxp5_ASAP7_75t_R | A | default | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.8347 | review_table | 298.07 | 3.145 | 95.113 | 99.256 | left out |
+| MAJIxp5_ASAP7_75t_R | A | !B * C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.8502 | review_table | 298.07 | 3.145 | 93.218 | 97.357 | left out |
+| MAJIxp5_ASAP7_75t_R | A | B * !C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.8768 | review_table | 298.07 | 3.145 | 94.904 | 99.256 | left out |
+| MAJIxp5_ASAP7_75t_R | A | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.8768 | review_table | 298.07 | 3.145 | 94.904 | 99.256 | left out |
 | MAJIxp5_ASAP7_75t_R | A | !B * C | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.6854 | review_table | 298.07 | 3.145 | 83.971 | 86.951 | left out |
 | MAJIxp5_ASAP7_75t_R | A | B * !C | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.7109 | review_table | 298.07 | 3.145 | 82.379 | 85.415 | left out |
 | MAJIxp5_ASAP7_75t_R | A | default | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.6854 | review_table | 298.07 | 3.145 | 83.971 | 86.951 | left out |
@@ -315,9 +315,9 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | MAJIxp5_ASAP7_75t_R | A | !B * C | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4578 | review_table | 298.07 | 3.145 | 94.642 | 96.859 | left out |
 | MAJIxp5_ASAP7_75t_R | A | B * !C | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4173 | unseen | 28.28 | 2.036 | 35.171 | 34.336 | left out |
 | MAJIxp5_ASAP7_75t_R | A | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4578 | review_table | 298.07 | 3.145 | 94.642 | 96.859 | left out |
-| MAJIxp5_ASAP7_75t_R | B | !A * C | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.7573 | review_table | 298.07 | 3.145 | 83.316 | 86.594 | left out |
-| MAJIxp5_ASAP7_75t_R | B | A * !C | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 1.0078 | review_table | 298.07 | 3.145 | 97.267 | 102.428 | left out |
-| MAJIxp5_ASAP7_75t_R | B | default | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 1.0078 | review_table | 298.07 | 3.145 | 97.267 | 102.428 | left out |
+| MAJIxp5_ASAP7_75t_R | B | !A * C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7143 | review_table | 298.07 | 3.145 | 83.502 | 86.594 | left out |
+| MAJIxp5_ASAP7_75t_R | B | A * !C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 1.1014 | review_table | 298.07 | 3.145 | 96.787 | 102.428 | left out |
+| MAJIxp5_ASAP7_75t_R | B | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 1.1014 | review_table | 298.07 | 3.145 | 96.787 | 102.428 | left out |
 | MAJIxp5_ASAP7_75t_R | B | !A * C | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.9462 | review_table | 298.07 | 3.145 | 85.449 | 89.692 | left out |
 | MAJIxp5_ASAP7_75t_R | B | A * !C | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.8699 | review_table | 298.07 | 3.145 | 71.586 | 74.841 | left out |
 | MAJIxp5_ASAP7_75t_R | B | default | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.9462 | review_table | 298.07 | 3.145 | 85.449 | 89.692 | left out |
@@ -327,9 +327,9 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | MAJIxp5_ASAP7_75t_R | B | !A * C | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.8496 | review_table | 298.07 | 3.145 | 92.045 | 96.128 | left out |
 | MAJIxp5_ASAP7_75t_R | B | A * !C | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.5661 | review_table | 298.07 | 3.145 | 80.591 | 82.939 | left out |
 | MAJIxp5_ASAP7_75t_R | B | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.8496 | review_table | 298.07 | 3.145 | 92.045 | 96.128 | left out |
-| MAJIxp5_ASAP7_75t_R | C | !A * B | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.4406 | unseen | 226.27 | 16.292 | 197.951 | 193.684 | left out |
-| MAJIxp5_ASAP7_75t_R | C | A * !B | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.4579 | review_table | 298.07 | 3.145 | 87.115 | 89.156 | left out |
-| MAJIxp5_ASAP7_75t_R | C | default | cell_rise | 2 p | 1.969 | delay-logarithmic | law | 0.4579 | review_table | 298.07 | 3.145 | 87.115 | 89.156 | left out |
+| MAJIxp5_ASAP7_75t_R | C | !A * B | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4643 | unseen | 226.27 | 16.292 | 198.180 | 193.684 | left out |
+| MAJIxp5_ASAP7_75t_R | C | A * !B | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4907 | review_table | 298.07 | 3.145 | 86.968 | 89.156 | left out |
+| MAJIxp5_ASAP7_75t_R | C | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4907 | review_table | 298.07 | 3.145 | 86.968 | 89.156 | left out |
 | MAJIxp5_ASAP7_75t_R | C | !A * B | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5097 | unseen | 22.76 | 22.099 | 148.677 | 144.982 | left out |
 | MAJIxp5_ASAP7_75t_R | C | A * !B | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5354 | unseen | 226.27 | 16.292 | 162.412 | 158.177 | left out |
 | MAJIxp5_ASAP7_75t_R | C | default | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5354 | unseen | 226.27 | 16.292 | 162.412 | 158.177 | left out |
@@ -411,6 +411,66 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | MAJIxp5_ASAP7_75t_SL | C | !A * B | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.3748 | unseen | 60.95 | 1.605 | 31.413 | 32.163 | written |
 | MAJIxp5_ASAP7_75t_SL | C | A * !B | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.4231 | unseen | 60.95 | 1.605 | 29.872 | 30.719 | written |
 | MAJIxp5_ASAP7_75t_SL | C | default | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.4231 | unseen | 60.95 | 1.605 | 29.872 | 30.719 | written |
+| XOR2xp5_ASAP7_75t_R | A | !B | cell_rise | 2 stages | stage 2 worse (0.373) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.2898 | unseen | 7.07 | 4.073 | 49.163 | 49.885 | written |
+| XOR2xp5_ASAP7_75t_R | A | B | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3518 | unseen | 226.27 | 2.036 | 62.966 | 64.094 | written |
+| XOR2xp5_ASAP7_75t_R | A | !B | cell_fall | 2 stages | stage 2 worse (0.705) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.7330 | unseen | 226.27 | 16.292 | 107.414 | 103.616 | written |
+| XOR2xp5_ASAP7_75t_R | A | B | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5470 | unseen | 22.76 | 22.099 | 147.620 | 143.690 | written |
+| XOR2xp5_ASAP7_75t_R | A | !B | rise_transition | 2 stages | stage 1 worse (0.413) | transition-gain-limited + transition-power-law | none + none | 0.1351 | unseen | 28.28 | 2.036 | 43.788 | 43.495 | written |
+| XOR2xp5_ASAP7_75t_R | A | B | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.2747 | unseen | 226.27 | 2.036 | 75.296 | 76.345 | written |
+| XOR2xp5_ASAP7_75t_R | A | !B | fall_transition | 2 stages | stage 1 worse (1.003) | transition-power-law + transition-gain-limited | none + none | 0.5040 | unseen | 226.27 | 16.292 | 121.051 | 118.075 | written |
+| XOR2xp5_ASAP7_75t_R | A | B | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.1823 | table | 29.48 | 3.216 | 48.430 | 47.993 | written |
+| XOR2xp5_ASAP7_75t_R | B | !A | cell_rise | 2 stages | stage 1 worse (0.399) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.3495 | unseen | 56.57 | 0.509 | 32.611 | 31.911 | written |
+| XOR2xp5_ASAP7_75t_R | B | A | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4969 | unseen | 226.27 | 2.036 | 60.715 | 62.262 | written |
+| XOR2xp5_ASAP7_75t_R | B | !A | cell_fall | 2 stages | stage 2 worse (0.675) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.6931 | unseen | 226.27 | 16.292 | 110.558 | 106.855 | written |
+| XOR2xp5_ASAP7_75t_R | B | A | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5893 | unseen | 28.28 | 16.292 | 114.916 | 111.627 | written |
+| XOR2xp5_ASAP7_75t_R | B | !A | rise_transition | 2 stages | stage 1 worse (0.430) | transition-gain-limited + transition-power-law | none + none | 0.2800 | unseen | 113.14 | 1.018 | 28.216 | 27.657 | written |
+| XOR2xp5_ASAP7_75t_R | B | A | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.2439 | unseen | 226.27 | 2.036 | 74.366 | 75.284 | written |
+| XOR2xp5_ASAP7_75t_R | B | !A | fall_transition | 2 stages | stage 1 worse (1.222) | transition-power-law + transition-gain-limited | none + none | 0.4294 | unseen | 226.27 | 16.292 | 120.728 | 118.190 | written |
+| XOR2xp5_ASAP7_75t_R | B | A | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4242 | table | 29.48 | 3.216 | 49.094 | 48.074 | written |
+| XOR2xp5_ASAP7_75t_L | A | !B | cell_rise | 2 stages | stage 2 worse (0.347) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.3304 | unseen | 7.07 | 4.073 | 39.213 | 39.874 | written |
+| XOR2xp5_ASAP7_75t_L | A | B | cell_rise | 2 p | 1.889 | delay-logarithmic | sweep | 0.1866 | unseen | 226.27 | 2.036 | 47.633 | 48.081 | written |
+| XOR2xp5_ASAP7_75t_L | A | !B | cell_fall | 2 stages | stage 2 worse (0.782) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.9344 | unseen | 226.27 | 16.292 | 85.195 | 81.392 | written |
+| XOR2xp5_ASAP7_75t_L | A | B | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4682 | unseen | 28.28 | 16.292 | 89.384 | 87.339 | written |
+| XOR2xp5_ASAP7_75t_L | A | !B | rise_transition | 2 stages | stage 1 worse (0.511) | transition-gain-limited + transition-gain-limited | none + none | 0.4328 | unseen | 226.27 | 2.036 | 39.003 | 38.137 | written |
+| XOR2xp5_ASAP7_75t_L | A | B | rise_transition | 2 p | 1.889 | transition-gain-limited | none | 0.2717 | table | 29.48 | 3.216 | 56.002 | 55.251 | written |
+| XOR2xp5_ASAP7_75t_L | A | !B | fall_transition | 2 stages | stage 1 worse (1.494) | transition-gain-limited + transition-gain-limited | none + none | 0.2818 | unseen | 226.27 | 16.292 | 103.099 | 101.666 | written |
+| XOR2xp5_ASAP7_75t_L | A | B | fall_transition | 2 n | 1.693 | transition-gain-limited | none | 0.3240 | unseen | 60.95 | 1.605 | 30.213 | 30.861 | written |
+| XOR2xp5_ASAP7_75t_L | B | !A | cell_rise | 2 stages | stage 1 worse (0.288) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.2587 | unseen | 113.14 | 8.146 | 77.248 | 76.261 | written |
+| XOR2xp5_ASAP7_75t_L | B | A | cell_rise | 2 p | 1.889 | delay-logarithmic | sweep | 0.3617 | unseen | 226.27 | 2.036 | 44.809 | 45.634 | written |
+| XOR2xp5_ASAP7_75t_L | B | !A | cell_fall | 2 stages | stage 2 worse (0.760) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.9110 | unseen | 226.27 | 16.292 | 90.538 | 86.594 | written |
+| XOR2xp5_ASAP7_75t_L | B | A | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.5781 | unseen | 30.94 | 10.887 | 65.889 | 64.038 | written |
+| XOR2xp5_ASAP7_75t_L | B | !A | rise_transition | 2 stages | stage 2 worse (0.633) | transition-gain-limited + transition-gain-limited | none + none | 0.6435 | unseen | 226.27 | 2.036 | 39.810 | 38.523 | written |
+| XOR2xp5_ASAP7_75t_L | B | A | rise_transition | 2 p | 1.889 | transition-gain-limited | none | 0.3259 | table | 29.48 | 3.216 | 54.556 | 53.681 | written |
+| XOR2xp5_ASAP7_75t_L | B | !A | fall_transition | 2 stages | stage 1 worse (1.752) | transition-gain-limited + transition-gain-limited | none + none | 0.3309 | unseen | 226.27 | 16.292 | 103.112 | 101.434 | written |
+| XOR2xp5_ASAP7_75t_L | B | A | fall_transition | 2 n | 1.693 | transition-gain-limited | none | 0.4047 | unseen | 226.27 | 2.036 | 70.420 | 69.024 | written |
+| XOR2xp5_ASAP7_75t_SL | A | !B | cell_rise | 2 stages | stage 1 worse (0.399) | delay-saturating + delay-logarithmic | sweep + sweep | 0.3842 | unseen | 113.14 | 8.146 | 65.844 | 64.603 | written |
+| XOR2xp5_ASAP7_75t_SL | A | B | cell_rise | 2 p | 1.812 | delay-logarithmic | sweep | 0.3737 | unseen | 226.27 | 2.036 | 40.251 | 41.018 | written |
+| XOR2xp5_ASAP7_75t_SL | A | !B | cell_fall | 2 stages | stage 2 worse (0.335) | delay-logarithmic + delay-saturating | sweep + sweep | 0.4626 | unseen | 226.27 | 16.292 | 72.424 | 70.787 | written |
+| XOR2xp5_ASAP7_75t_SL | A | B | cell_fall | 2 n | 1.641 | delay-saturating | sweep | 0.3889 | unseen | 28.28 | 16.292 | 75.447 | 74.008 | written |
+| XOR2xp5_ASAP7_75t_SL | A | !B | rise_transition | 2 stages | stage 1 worse (0.768) | transition-gain-limited + transition-gain-limited | none + none | 0.5224 | unseen | 226.27 | 2.036 | 35.282 | 34.237 | written |
+| XOR2xp5_ASAP7_75t_SL | A | B | rise_transition | 2 p | 1.812 | transition-gain-limited | none | 0.4394 | table | 29.48 | 3.216 | 50.505 | 49.419 | written |
+| XOR2xp5_ASAP7_75t_SL | A | !B | fall_transition | 2 stages | stage 1 worse (1.529) | transition-gain-limited + transition-gain-limited | none + none | 0.2065 | unseen | 11.50 | 1.780 | 13.513 | 13.926 | written |
+| XOR2xp5_ASAP7_75t_SL | A | B | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.3472 | unseen | 60.95 | 1.605 | 31.030 | 31.724 | written |
+| XOR2xp5_ASAP7_75t_SL | B | !A | cell_rise | 2 stages | stage 1 worse (0.424) | delay-saturating + delay-logarithmic | sweep + sweep | 0.5596 | unseen | 93.54 | 7.395 | 57.902 | 56.326 | written |
+| XOR2xp5_ASAP7_75t_SL | B | A | cell_rise | 2 p | 1.812 | delay-logarithmic | sweep | 0.4770 | unseen | 226.27 | 2.036 | 35.158 | 36.113 | written |
+| XOR2xp5_ASAP7_75t_SL | B | !A | cell_fall | 2 stages | stage 1 worse (0.478) | delay-logarithmic + delay-saturating | sweep + sweep | 0.6007 | unseen | 226.27 | 16.292 | 80.645 | 78.294 | written |
+| XOR2xp5_ASAP7_75t_SL | B | A | cell_fall | 2 n | 1.641 | delay-saturating | sweep | 0.4731 | unseen | 113.14 | 8.146 | 57.717 | 59.115 | written |
+| XOR2xp5_ASAP7_75t_SL | B | !A | rise_transition | 2 stages | stage 2 worse (0.904) | transition-gain-limited + transition-gain-limited | none + none | 0.9172 | unseen | 226.27 | 2.036 | 35.939 | 34.105 | written |
+| XOR2xp5_ASAP7_75t_SL | B | A | rise_transition | 2 p | 1.812 | transition-gain-limited | none | 0.3996 | table | 29.48 | 3.216 | 48.726 | 47.771 | written |
+| XOR2xp5_ASAP7_75t_SL | B | !A | fall_transition | 2 stages | stage 1 worse (1.735) | transition-gain-limited + transition-gain-limited | none + none | 0.2772 | unseen | 113.14 | 8.146 | 49.423 | 48.747 | written |
+| XOR2xp5_ASAP7_75t_SL | B | A | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.5406 | unseen | 226.27 | 2.036 | 80.969 | 78.838 | written |
+| BUFx8_ASAP7_75t_R | A | default | cell_rise | 2 stages | stage 2 worse (0.761) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.5300 | unseen | 7.07 | 65.167 | 55.994 | 57.518 | written |
+| BUFx8_ASAP7_75t_R | A | default | cell_fall | 2 stages | stage 2 worse (0.803) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.5878 | unseen | 113.14 | 16.292 | 61.854 | 63.727 | written |
+| BUFx8_ASAP7_75t_R | A | default | rise_transition | 2 stages | stage 1 worse (2.087) | transition-gain-limited + transition-power-law | none + none | 0.3789 | unseen | 113.14 | 16.292 | 27.258 | 28.015 | written |
+| BUFx8_ASAP7_75t_R | A | default | fall_transition | 2 stages | stage 1 worse (3.528) | transition-power-law + transition-gain-limited | none + none | 0.6519 | unseen | 226.27 | 260.668 | 256.271 | 248.181 | written |
+| BUFx8_ASAP7_75t_L | A | default | cell_rise | 2 stages | stage 2 worse (0.744) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.5522 | table | 7.06 | 196.967 | 102.253 | 105.156 | left out |
+| BUFx8_ASAP7_75t_L | A | default | cell_fall | 2 stages | stage 2 worse (0.849) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.7318 | unseen | 226.27 | 260.668 | 162.496 | 156.760 | left out |
+| BUFx8_ASAP7_75t_L | A | default | rise_transition | 2 stages | stage 1 worse (1.719) | transition-gain-limited + transition-gain-limited | none + none | 0.3147 | unseen | 113.14 | 16.292 | 24.541 | 25.171 | left out |
+| BUFx8_ASAP7_75t_L | A | default | fall_transition | 2 stages | stage 1 worse (3.153) | transition-gain-limited + transition-gain-limited | none + none | 1.0766 | unseen | 113.14 | 16.292 | 21.086 | 23.239 | left out |
+| BUFx8_ASAP7_75t_SL | A | default | cell_rise | 2 stages | stage 2 worse (0.826) | delay-saturating + delay-logarithmic | sweep + sweep | 0.6446 | unseen | 113.14 | 130.334 | 82.495 | 79.919 | left out |
+| BUFx8_ASAP7_75t_SL | A | default | cell_fall | 2 stages | stage 2 worse (1.008) | delay-logarithmic + delay-saturating | sweep + sweep | 0.7238 | unseen | 7.07 | 65.167 | 38.352 | 39.800 | left out |
+| BUFx8_ASAP7_75t_SL | A | default | rise_transition | 2 stages | stage 1 worse (1.968) | transition-gain-limited + transition-gain-limited | none + none | 0.3151 | unseen | 5.51 | 7.899 | 12.530 | 13.160 | left out |
+| BUFx8_ASAP7_75t_SL | A | default | fall_transition | 2 stages | stage 1 worse (3.789) | transition-gain-limited + transition-gain-limited | none + none | 1.3580 | unseen | 226.27 | 32.583 | 34.542 | 37.258 | left out |
 
 ## Left-out cells against the other candidates
 
@@ -418,6 +478,12 @@ Each missed table of a left-out cell, with the written form and the candidate of
 
 | cell | pin | side state | table | written | share | best candidate | share |
 |---|---|---|---|---|---|---|---|
+| BUFx8_ASAP7_75t_L | A |  | stage1:rise_transition | transition-gain-limited, V_M none | 3.153 | transition-saturating, V_M none | 2.736 |
+| BUFx8_ASAP7_75t_L | A |  | stage1:fall_transition | transition-gain-limited, V_M none | 1.719 | transition-saturating, V_M none | 1.409 |
+| BUFx8_ASAP7_75t_SL | A |  | stage1:rise_transition | transition-gain-limited, V_M none | 3.789 | transition-power-law, V_M none | 3.656 |
+| BUFx8_ASAP7_75t_SL | A |  | stage1:fall_transition | transition-gain-limited, V_M none | 1.968 | transition-saturating, V_M none | 1.560 |
+| BUFx8_ASAP7_75t_SL | A |  | stage2:cell_fall | delay-saturating, V_M sweep | 1.008 | delay-saturating, V_M none | 0.627 |
+| BUFx8_ASAP7_75t_SL | A |  | stage2:fall_transition | transition-gain-limited, V_M none | 1.298 | transition-hypot, V_M none | 0.855 |
 
 ## Pooled choice of forms
 
@@ -425,111 +491,127 @@ The form and V_M source of each flavour, table kind and input edge are chosen on
 
 | flavour | table | input edge | form | V_M | tables pooled | within the bound | worst share among them | |
 |---|---|---|---|---|---|---|---|---|
-| R | delay | rise | delay-saturating | none | 26 | 26 | 0.9056 |  |
-| R | delay | rise | delay-saturating | law | 26 | 26 | 0.8999 |  |
-| R | delay | rise | delay-saturating | sweep | 26 | 26 | 0.9414 |  |
-| R | delay | rise | delay-power-law | none | 26 | 21 | 0.9779 |  |
-| R | delay | rise | delay-power-law | law | 26 | 22 | 0.9713 |  |
-| R | delay | rise | delay-power-law | sweep | 26 | 24 | 0.9787 |  |
-| R | delay | rise | delay-root-saturating | none | 26 | 19 | 0.9670 |  |
-| R | delay | rise | delay-root-saturating | law | 26 | 21 | 0.9669 |  |
-| R | delay | rise | delay-root-saturating | sweep | 26 | 24 | 0.9590 |  |
-| R | delay | rise | delay-logarithmic | none | 26 | 26 | 0.9028 |  |
-| R | delay | rise | delay-logarithmic | law | 26 | 26 | 0.7670 |  |
-| R | delay | rise | delay-logarithmic | sweep | 26 | 26 | 0.7191 | chosen |
-| R | delay | fall | delay-saturating | none | 26 | 26 | 0.6699 |  |
-| R | delay | fall | delay-saturating | law | 26 | 26 | 0.6745 |  |
-| R | delay | fall | delay-saturating | sweep | 26 | 26 | 0.6621 |  |
-| R | delay | fall | delay-power-law | none | 26 | 17 | 0.9713 |  |
-| R | delay | fall | delay-power-law | law | 26 | 20 | 0.9685 |  |
-| R | delay | fall | delay-power-law | sweep | 26 | 21 | 0.9867 |  |
-| R | delay | fall | delay-root-saturating | none | 26 | 23 | 0.9098 |  |
-| R | delay | fall | delay-root-saturating | law | 26 | 25 | 0.9471 |  |
-| R | delay | fall | delay-root-saturating | sweep | 26 | 24 | 0.9154 |  |
-| R | delay | fall | delay-logarithmic | none | 26 | 26 | 0.7331 |  |
-| R | delay | fall | delay-logarithmic | law | 26 | 26 | 0.6168 | chosen |
-| R | delay | fall | delay-logarithmic | sweep | 26 | 26 | 0.6279 |  |
-| R | transition | rise | transition-power-law | none | 26 | 26 | 0.8140 |  |
-| R | transition | rise | transition-saturating | none | 26 | 1 | 0.9581 |  |
-| R | transition | rise | transition-hypot | none | 26 | 2 | 0.9479 |  |
-| R | transition | rise | transition-gain-limited | none | 26 | 26 | 0.7163 | chosen |
-| R | transition | fall | transition-power-law | none | 26 | 26 | 0.5388 | chosen |
-| R | transition | fall | transition-saturating | none | 26 | 0 | 0.0000 |  |
-| R | transition | fall | transition-hypot | none | 26 | 0 | 0.0000 |  |
-| R | transition | fall | transition-gain-limited | none | 26 | 26 | 0.7328 |  |
-| L | delay | rise | delay-saturating | none | 26 | 19 | 0.7815 |  |
-| L | delay | rise | delay-saturating | law | 26 | 25 | 0.9570 |  |
-| L | delay | rise | delay-saturating | sweep | 26 | 24 | 0.9284 |  |
-| L | delay | rise | delay-power-law | none | 26 | 11 | 0.9469 |  |
-| L | delay | rise | delay-power-law | law | 26 | 16 | 0.7684 |  |
-| L | delay | rise | delay-power-law | sweep | 26 | 24 | 0.8364 |  |
-| L | delay | rise | delay-root-saturating | none | 26 | 2 | 0.8174 |  |
-| L | delay | rise | delay-root-saturating | law | 26 | 8 | 0.9884 |  |
-| L | delay | rise | delay-root-saturating | sweep | 26 | 11 | 0.9954 |  |
-| L | delay | rise | delay-logarithmic | none | 26 | 10 | 0.9846 |  |
-| L | delay | rise | delay-logarithmic | law | 26 | 20 | 0.9611 |  |
-| L | delay | rise | delay-logarithmic | sweep | 26 | 26 | 0.7322 | chosen |
-| L | delay | fall | delay-saturating | none | 26 | 22 | 0.9914 |  |
-| L | delay | fall | delay-saturating | law | 26 | 25 | 0.9643 |  |
-| L | delay | fall | delay-saturating | sweep | 26 | 25 | 0.8871 |  |
-| L | delay | fall | delay-power-law | none | 26 | 13 | 0.9937 |  |
-| L | delay | fall | delay-power-law | law | 26 | 22 | 0.9680 |  |
-| L | delay | fall | delay-power-law | sweep | 26 | 23 | 0.9606 |  |
-| L | delay | fall | delay-root-saturating | none | 26 | 25 | 0.9534 |  |
-| L | delay | fall | delay-root-saturating | law | 26 | 24 | 0.9827 |  |
-| L | delay | fall | delay-root-saturating | sweep | 26 | 25 | 0.9243 |  |
-| L | delay | fall | delay-logarithmic | none | 26 | 26 | 0.9834 |  |
-| L | delay | fall | delay-logarithmic | law | 26 | 26 | 0.8488 |  |
-| L | delay | fall | delay-logarithmic | sweep | 26 | 26 | 0.7205 | chosen |
-| L | transition | rise | transition-power-law | none | 26 | 25 | 0.8315 |  |
-| L | transition | rise | transition-saturating | none | 26 | 0 | 0.0000 |  |
-| L | transition | rise | transition-hypot | none | 26 | 0 | 0.0000 |  |
-| L | transition | rise | transition-gain-limited | none | 26 | 26 | 0.6882 | chosen |
-| L | transition | fall | transition-power-law | none | 26 | 26 | 0.8173 |  |
-| L | transition | fall | transition-saturating | none | 26 | 0 | 0.0000 |  |
-| L | transition | fall | transition-hypot | none | 26 | 1 | 0.9986 |  |
-| L | transition | fall | transition-gain-limited | none | 26 | 26 | 0.6387 | chosen |
-| SL | delay | rise | delay-saturating | none | 26 | 8 | 0.8248 |  |
-| SL | delay | rise | delay-saturating | sweep | 26 | 25 | 0.8772 | chosen |
-| SL | delay | rise | delay-power-law | none | 26 | 7 | 0.9573 |  |
-| SL | delay | rise | delay-power-law | sweep | 26 | 21 | 0.9964 |  |
-| SL | delay | rise | delay-root-saturating | none | 26 | 1 | 0.4791 |  |
-| SL | delay | rise | delay-root-saturating | sweep | 26 | 2 | 0.9917 |  |
-| SL | delay | rise | delay-logarithmic | none | 26 | 7 | 0.9036 |  |
-| SL | delay | rise | delay-logarithmic | sweep | 26 | 24 | 0.9842 |  |
-| SL | delay | fall | delay-saturating | none | 26 | 20 | 0.9720 |  |
-| SL | delay | fall | delay-saturating | sweep | 26 | 26 | 0.8776 |  |
-| SL | delay | fall | delay-power-law | none | 26 | 12 | 0.9920 |  |
-| SL | delay | fall | delay-power-law | sweep | 26 | 25 | 0.9145 |  |
-| SL | delay | fall | delay-root-saturating | none | 26 | 24 | 0.9427 |  |
-| SL | delay | fall | delay-root-saturating | sweep | 26 | 24 | 0.9620 |  |
-| SL | delay | fall | delay-logarithmic | none | 26 | 24 | 0.9333 |  |
-| SL | delay | fall | delay-logarithmic | sweep | 26 | 26 | 0.5531 | chosen |
-| SL | transition | rise | transition-power-law | none | 26 | 24 | 0.9980 |  |
-| SL | transition | rise | transition-saturating | none | 26 | 0 | 0.0000 |  |
-| SL | transition | rise | transition-hypot | none | 26 | 1 | 0.9888 |  |
-| SL | transition | rise | transition-gain-limited | none | 26 | 26 | 0.8328 | chosen |
-| SL | transition | fall | transition-power-law | none | 26 | 25 | 0.9730 |  |
-| SL | transition | fall | transition-saturating | none | 26 | 0 | 0.0000 |  |
-| SL | transition | fall | transition-hypot | none | 26 | 0 | 0.0000 |  |
-| SL | transition | fall | transition-gain-limited | none | 26 | 26 | 0.7948 | chosen |
+| R | delay | rise | delay-saturating | none | 34 | 34 | 0.9092 |  |
+| R | delay | rise | delay-saturating | law | 34 | 34 | 0.8999 |  |
+| R | delay | rise | delay-saturating | sweep | 34 | 34 | 0.9414 |  |
+| R | delay | rise | delay-power-law | none | 34 | 29 | 0.9779 |  |
+| R | delay | rise | delay-power-law | law | 34 | 30 | 0.9713 |  |
+| R | delay | rise | delay-power-law | sweep | 34 | 32 | 0.9787 |  |
+| R | delay | rise | delay-root-saturating | none | 34 | 27 | 0.9670 |  |
+| R | delay | rise | delay-root-saturating | law | 34 | 29 | 0.9669 |  |
+| R | delay | rise | delay-root-saturating | sweep | 34 | 32 | 0.9590 |  |
+| R | delay | rise | delay-logarithmic | none | 34 | 34 | 0.9028 |  |
+| R | delay | rise | delay-logarithmic | law | 34 | 34 | 0.7670 |  |
+| R | delay | rise | delay-logarithmic | sweep | 34 | 34 | 0.7191 | chosen |
+| R | delay | fall | delay-saturating | none | 34 | 34 | 0.8618 |  |
+| R | delay | fall | delay-saturating | law | 34 | 34 | 0.8630 |  |
+| R | delay | fall | delay-saturating | sweep | 34 | 34 | 0.8511 |  |
+| R | delay | fall | delay-power-law | none | 34 | 24 | 0.9713 |  |
+| R | delay | fall | delay-power-law | law | 34 | 27 | 0.9685 |  |
+| R | delay | fall | delay-power-law | sweep | 34 | 28 | 0.9867 |  |
+| R | delay | fall | delay-root-saturating | none | 34 | 31 | 0.9098 |  |
+| R | delay | fall | delay-root-saturating | law | 34 | 33 | 0.9471 |  |
+| R | delay | fall | delay-root-saturating | sweep | 34 | 32 | 0.9154 |  |
+| R | delay | fall | delay-logarithmic | none | 34 | 34 | 0.7331 |  |
+| R | delay | fall | delay-logarithmic | law | 34 | 34 | 0.7117 |  |
+| R | delay | fall | delay-logarithmic | sweep | 34 | 34 | 0.6921 | chosen |
+| R | transition | rise | transition-power-law | none | 33 | 33 | 0.8140 |  |
+| R | transition | rise | transition-saturating | none | 33 | 6 | 0.9673 |  |
+| R | transition | rise | transition-hypot | none | 33 | 4 | 0.9479 |  |
+| R | transition | rise | transition-gain-limited | none | 33 | 33 | 0.7616 | chosen |
+| R | transition | fall | transition-power-law | none | 33 | 33 | 0.6770 | chosen |
+| R | transition | fall | transition-saturating | none | 33 | 3 | 0.8243 |  |
+| R | transition | fall | transition-hypot | none | 33 | 3 | 0.8184 |  |
+| R | transition | fall | transition-gain-limited | none | 33 | 33 | 0.8084 |  |
+| L | delay | rise | delay-saturating | none | 34 | 26 | 0.7815 |  |
+| L | delay | rise | delay-saturating | law | 34 | 32 | 0.9570 |  |
+| L | delay | rise | delay-saturating | sweep | 34 | 31 | 0.9284 |  |
+| L | delay | rise | delay-power-law | none | 34 | 19 | 0.9469 |  |
+| L | delay | rise | delay-power-law | law | 34 | 24 | 0.9282 |  |
+| L | delay | rise | delay-power-law | sweep | 34 | 31 | 0.8364 |  |
+| L | delay | rise | delay-root-saturating | none | 34 | 8 | 0.8432 |  |
+| L | delay | rise | delay-root-saturating | law | 34 | 15 | 0.9884 |  |
+| L | delay | rise | delay-root-saturating | sweep | 34 | 18 | 0.9954 |  |
+| L | delay | rise | delay-logarithmic | none | 34 | 17 | 0.9846 |  |
+| L | delay | rise | delay-logarithmic | law | 34 | 28 | 0.9611 |  |
+| L | delay | rise | delay-logarithmic | sweep | 34 | 34 | 0.8287 | chosen |
+| L | delay | fall | delay-saturating | none | 34 | 29 | 0.9914 |  |
+| L | delay | fall | delay-saturating | law | 34 | 32 | 0.9643 |  |
+| L | delay | fall | delay-saturating | sweep | 34 | 32 | 0.8871 |  |
+| L | delay | fall | delay-power-law | none | 34 | 19 | 0.9937 |  |
+| L | delay | fall | delay-power-law | law | 34 | 29 | 0.9680 |  |
+| L | delay | fall | delay-power-law | sweep | 34 | 30 | 0.9606 |  |
+| L | delay | fall | delay-root-saturating | none | 34 | 33 | 0.9534 |  |
+| L | delay | fall | delay-root-saturating | law | 34 | 32 | 0.9827 |  |
+| L | delay | fall | delay-root-saturating | sweep | 34 | 33 | 0.9243 |  |
+| L | delay | fall | delay-logarithmic | none | 34 | 34 | 0.9834 |  |
+| L | delay | fall | delay-logarithmic | law | 34 | 34 | 0.8488 |  |
+| L | delay | fall | delay-logarithmic | sweep | 34 | 34 | 0.7633 | chosen |
+| L | transition | rise | transition-power-law | none | 33 | 32 | 0.9220 |  |
+| L | transition | rise | transition-saturating | none | 33 | 5 | 0.9710 |  |
+| L | transition | rise | transition-hypot | none | 33 | 3 | 0.9116 |  |
+| L | transition | rise | transition-gain-limited | none | 33 | 33 | 0.6882 | chosen |
+| L | transition | fall | transition-power-law | none | 32 | 31 | 0.8173 |  |
+| L | transition | fall | transition-saturating | none | 32 | 4 | 0.7290 |  |
+| L | transition | fall | transition-hypot | none | 32 | 4 | 0.9986 |  |
+| L | transition | fall | transition-gain-limited | none | 32 | 32 | 0.9235 | chosen |
+| SL | delay | rise | delay-saturating | none | 34 | 15 | 0.9939 |  |
+| SL | delay | rise | delay-saturating | sweep | 34 | 32 | 0.8772 | chosen |
+| SL | delay | rise | delay-power-law | none | 34 | 12 | 0.9573 |  |
+| SL | delay | rise | delay-power-law | sweep | 34 | 29 | 0.9964 |  |
+| SL | delay | rise | delay-root-saturating | none | 34 | 5 | 0.8114 |  |
+| SL | delay | rise | delay-root-saturating | sweep | 34 | 8 | 0.9917 |  |
+| SL | delay | rise | delay-logarithmic | none | 34 | 12 | 0.9036 |  |
+| SL | delay | rise | delay-logarithmic | sweep | 34 | 32 | 0.9842 |  |
+| SL | delay | fall | delay-saturating | none | 34 | 26 | 0.9720 |  |
+| SL | delay | fall | delay-saturating | sweep | 34 | 33 | 0.8776 |  |
+| SL | delay | fall | delay-power-law | none | 34 | 19 | 0.9920 |  |
+| SL | delay | fall | delay-power-law | sweep | 34 | 32 | 0.9145 |  |
+| SL | delay | fall | delay-root-saturating | none | 34 | 32 | 0.9427 |  |
+| SL | delay | fall | delay-root-saturating | sweep | 34 | 32 | 0.9620 |  |
+| SL | delay | fall | delay-logarithmic | none | 34 | 31 | 0.9333 |  |
+| SL | delay | fall | delay-logarithmic | sweep | 34 | 34 | 0.8056 | chosen |
+| SL | transition | rise | transition-power-law | none | 33 | 31 | 0.9980 |  |
+| SL | transition | rise | transition-saturating | none | 33 | 3 | 0.9216 |  |
+| SL | transition | rise | transition-hypot | none | 33 | 4 | 0.9888 |  |
+| SL | transition | rise | transition-gain-limited | none | 33 | 33 | 0.8328 | chosen |
+| SL | transition | fall | transition-power-law | none | 31 | 30 | 0.9730 |  |
+| SL | transition | fall | transition-saturating | none | 31 | 3 | 0.7620 |  |
+| SL | transition | fall | transition-hypot | none | 31 | 3 | 0.6995 |  |
+| SL | transition | fall | transition-gain-limited | none | 31 | 31 | 0.7948 | chosen |
 
 Tables that miss under every candidate:
 
-None.
+| flavour | cell | pin | side state | table | input edge | best candidate | best selection share |
+|---|---|---|---|---|---|---|---|
+| R | BUFx8_ASAP7_75t_R | A |  | stage1:fall_transition | rise | transition-saturating, V_M none | 1.3597 |
+| R | BUFx8_ASAP7_75t_R | A |  | stage1:rise_transition | fall | transition-saturating, V_M none | 1.7736 |
+| L | BUFx8_ASAP7_75t_L | A |  | stage1:fall_transition | rise | transition-power-law, V_M none | 1.1268 |
+| L | XOR2xp5_ASAP7_75t_L | B | !A | stage1:rise_transition | fall | transition-gain-limited, V_M none | 1.1006 |
+| L | BUFx8_ASAP7_75t_L | A |  | stage1:rise_transition | fall | transition-power-law, V_M none | 3.5271 |
+| SL | BUFx8_ASAP7_75t_SL | A |  | stage1:fall_transition | rise | transition-gain-limited, V_M none | 1.4111 |
+| SL | XOR2xp5_ASAP7_75t_SL | A | !B | stage1:rise_transition | fall | transition-power-law, V_M none | 1.2168 |
+| SL | XOR2xp5_ASAP7_75t_SL | B | !A | stage1:rise_transition | fall | transition-saturating, V_M none | 1.1577 |
+| SL | BUFx8_ASAP7_75t_SL | A |  | stage1:rise_transition | fall | transition-power-law, V_M none | 3.0557 |
 
 ## Error histograms
 
-Each histogram holds the signed error (model − ngspice) / ngspice of the fitted model at every unseen point of the selected cells, for one flavour and one arc class. The class follows the stack on the switching side, so a falling table takes the n stack and a rising table the p stack. Bins are 1 % wide from −10 % to +10 %, and each bin holds its lower edge. Points below −10 % and from +10 % up are counted in the outer bars. A miss is a point whose share of the bound exceeds 1.
+Each histogram holds the signed error (model − ngspice) / ngspice of the fitted model at every unseen point of the selected cells, for one flavour and one arc class. A pin whose side states differ in sense (XOR2xp5) is non-unate and one whose arc passes two stages (BUFx8) is multi-stage. Otherwise the class follows the stack on the switching side, so a falling table takes the n stack and a rising table the p stack. Bins are 1 % wide from −10 % to +10 %, and each bin holds its lower edge. Points below −10 % and from +10 % up are counted in the outer bars. A miss is a point whose share of the bound exceeds 1.
 
 | flavour | class | model library | points | misses | median \|error\| (%) | worst \|error\| (%) | histogram |
 |---|---|---|---|---|---|---|---|
-| R | single stage | written | 432 | 0 | 1.239 | 5.145 | [R_single_stage.svg](histograms/R_single_stage.svg) |
-| R | stack of two | left out for 1 of 4 cells | 1920 | 0 | 0.921 | 5.137 | [R_stack_of_two.svg](histograms/R_stack_of_two.svg) |
+| R | single stage | written | 432 | 0 | 1.279 | 5.145 | [R_single_stage.svg](histograms/R_single_stage.svg) |
+| R | stack of two | left out for 1 of 4 cells | 1920 | 0 | 0.928 | 5.137 | [R_stack_of_two.svg](histograms/R_stack_of_two.svg) |
 | R | stack of three | written | 144 | 0 | 1.222 | 3.457 | [R_stack_of_three.svg](histograms/R_stack_of_three.svg) |
+| R | multi-stage | written | 96 | 0 | 1.513 | 4.746 | [R_multi_stage.svg](histograms/R_multi_stage.svg) |
+| R | non-unate | written | 384 | 0 | 0.681 | 3.665 | [R_non_unate.svg](histograms/R_non_unate.svg) |
 | L | single stage | written | 432 | 0 | 0.954 | 3.183 | [L_single_stage.svg](histograms/L_single_stage.svg) |
 | L | stack of two | written | 1920 | 0 | 0.825 | 5.325 | [L_stack_of_two.svg](histograms/L_stack_of_two.svg) |
 | L | stack of three | written | 144 | 0 | 1.187 | 3.323 | [L_stack_of_three.svg](histograms/L_stack_of_three.svg) |
+| L | multi-stage | left out | 96 | 1 | 1.470 | 12.420 | [L_multi_stage.svg](histograms/L_multi_stage.svg) |
+| L | non-unate | written | 384 | 0 | 0.849 | 4.672 | [L_non_unate.svg](histograms/L_non_unate.svg) |
 | SL | single stage | written | 432 | 0 | 0.912 | 6.193 | [SL_single_stage.svg](histograms/SL_single_stage.svg) |
 | SL | stack of two | written | 1920 | 0 | 1.009 | 10.363 | [SL_stack_of_two.svg](histograms/SL_stack_of_two.svg) |
 | SL | stack of three | written | 144 | 0 | 1.323 | 4.255 | [SL_stack_of_three.svg](histograms/SL_stack_of_three.svg) |
+| SL | multi-stage | left out | 96 | 3 | 2.011 | 15.011 | [SL_multi_stage.svg](histograms/SL_multi_stage.svg) |
+| SL | non-unate | written | 384 | 0 | 1.143 | 5.379 | [SL_non_unate.svg](histograms/SL_non_unate.svg) |
