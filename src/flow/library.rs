@@ -4,7 +4,7 @@ use crate::arc::error::{share, slowest, Bound};
 use crate::arc::grid;
 use crate::arc::model::{fit, input_rises, threshold_shift, ArcModel, Fixed, Sample, StagedModel, Table as Form, TableModel};
 use crate::arc::points::{self, same, Point};
-use crate::artefacts::choices::{read_choices, write_choices, Choice, Choices, VmSource};
+use crate::artefacts::choices::{check_committed, committed_path, read_choices, read_committed, write_choices, Choice, Choices, VmSource};
 use crate::artefacts::devices::read_fit;
 use crate::artefacts::measurements::{charge_point, read_measurements, ArcMeasurements, CellMeasurements, Measured};
 use crate::artefacts::tables::{
@@ -910,8 +910,17 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
     // cells to fit: the selection, and the pool of each of its flavours for a whole set
     let flavours: Vec<Flavour> = Flavour::ALL.iter().copied().filter(|f| instances.iter().any(|i| i.flavour == *f)).collect();
     let mut to_fit: Vec<Instance> = instances.to_vec();
+
+    // A set that holds a flavour's whole pool chooses afresh, and a sample takes the committed choice
+    let fresh: Vec<Flavour> = flavours
+        .iter()
+        .copied()
+        .filter(|&flavour| {
+            whole_set && table.cells.iter().filter(|c| c.in_pool(flavour)).all(|c| instances.iter().any(|i| i.model && i.flavour == flavour && i.cell.name == c.name))
+        })
+        .collect();
     if whole_set {
-        for &flavour in &flavours {
+        for flavour in fresh.iter().copied() {
             for cell in table.cells.iter().filter(|c| c.in_pool(flavour)) {
                 if !to_fit.iter().any(|i| i.cell.name == cell.name && i.flavour == flavour) {
                     to_fit.push(Instance { cell: cell.clone(), flavour, model: false, direct: false });
@@ -954,6 +963,13 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
     let mut miss_rows = vec![POOL_MISSES_HEADER.to_string()];
     for &flavour in &flavours {
         let pool: Vec<&CellFit> = fits.iter().filter(|f| f.instance.flavour == flavour && f.instance.cell.in_pool(flavour)).collect();
+        if whole_set && !fresh.contains(&flavour) {
+            let committed = read_committed(root, &corner.name, flavour)?;
+            eprintln!("library: {} takes the committed choice, because this set holds a sample of its pool", flavour.name());
+            write_choices(build, &corner.name, flavour, &committed)?;
+            choices.insert(flavour, committed);
+            continue;
+        }
         let (made, standings, misses) = flavour_choices(build, &corner.name, flavour, whole_set.then_some(pool.as_slice()))?;
         if whole_set {
             let path = choices_path(build, &corner.name, flavour);
@@ -1070,6 +1086,12 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
     }
     std::fs::write(models_path(build), serde_json::to_string_pretty(&fitted)?)?;
     eprintln!("library: wrote {} and errors.csv", lib_root.display());
+
+    // hold each fresh choice to the committed one
+    for &flavour in &fresh {
+        let path = committed_path(root, &corner.name, flavour);
+        check_committed(&choices[&flavour], read_committed(root, &corner.name, flavour), flavour, &path)?;
+    }
     Ok(())
 }
 

@@ -4,7 +4,7 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$root"
-[ -f build/lib/errors.csv ] || { echo "kp_kn_shift: run prinvo run --cells ci first" >&2; exit 1; }
+[ -f build/lib/errors.csv ] || { echo "kp_kn_shift: run prinvo run --cells all first" >&2; exit 1; }
 copy=$(mktemp -d)
 trap 'rm -rf "$copy"' EXIT
 
@@ -13,12 +13,15 @@ echo "kp_kn_shift: copying the project to $copy"
 cp -r Cargo.toml Cargo.lock src benches decks cells.toml signoff tests "$copy"/
 mkdir -p "$copy/build"
 cp -r build/cache build/measure "$copy/build/"
+mkdir -p "$copy/build/lib"
+cp -r build/lib/choices "$copy/build/lib/"
 (cd "$copy" && patch -s -p1 -i tests/faults/kp_kn_swap.patch)
 
-# rebuild the fits and tables with the fault
+# rebuild the fits and tables of every cell with the fault, on the stored choice of the clean build
+cells=INVx1,NAND2xp33,NOR2xp33,NAND3xp33,AOI22xp5,MAJIxp5,XOR2xp5,BUFx8
 echo "kp_kn_shift: building and fitting with Kp and Kn swapped"
 (cd "$copy" && CARGO_TARGET_DIR="$copy/target" cargo build --release -q \
-  && ./target/release/prinvo devices && ./target/release/prinvo library --cells ci) >/dev/null 2>&1
+  && ./target/release/prinvo devices && ./target/release/prinvo library --cells "$cells") >/dev/null 2>&1
 
 # compare the model's value at every unseen point
 echo "kp_kn_shift: comparing unseen points"
@@ -29,7 +32,7 @@ commit=$(git rev-parse --short HEAD)
 {
   echo "# Model tables under the Kp and Kn swap"
   echo
-  echo "This report was written by \`tests/faults/kp_kn_shift.sh\`, which applies \`tests/faults/kp_kn_swap.patch\` to a copy of commit $commit. The copy reuses the project's measurements, fits the devices with Kp and Kn swapped and fits the arc models again. Each row gives the largest change of the model's value over the unseen points of one table, and the worst share of the bound against ngspice before and after the swap."
+  echo "This report was written by \`tests/faults/kp_kn_shift.sh\`, which applies \`tests/faults/kp_kn_swap.patch\` to a copy of commit $commit. The copy reuses the project's measurements and the forms that its clean build chose, fits the devices with Kp and Kn swapped and fits the arc models of every cell again. Each row gives the largest change of the model's value over the unseen points of one table, and the worst share of the bound against ngspice before and after the swap."
   echo
   echo "The transition tables do not move on any cell. T is measured on INVx1 as its transition slope over the fitted R, and the R of every other cell is the same Req scaled by its fins and stack factor, so T·R does not change under the swap. The delay tables carry the swap, and \`prinvo devices --check\` catches it through the fitted on-currents. XOR2xp5 must have every rise and fall delay table out of tolerance under the swap, and the section after the table lists any that stays within it."
   echo
