@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, rows DR-13 to DR-20 from a second review of the changed plan, and rows DR-22 to DR-24 from a third review after the stacked cells were built. The last column names the test or run that covers each fix, or the later step that will cover it.
+Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, rows DR-13 to DR-20 from a second review of the changed plan, and rows DR-22 to DR-25 from a third review after the stacked cells were built. The last column names the test or run that covers each fix, or the later step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - The sign of the switching-threshold term was tied to the output edge. BUFx8 SL with a falling output at 320 ps has a falling input at its first stage, which crosses V_M late, so the delay gains about 5.6 ps, while the rule gave -5.6 ps, 8 to 11 ps off at an unseen centre against a 2 ps bound.
      - high
      - The sign follows the input edge at the first stage (``arc::model::input_rises``), and each arc takes the form chosen for that input edge.
-     - The unit tests of ``threshold_shift`` and ``input_rises`` in ``src/arc/model.rs`` (hand value at one point, and a buffer against an inverter with the same output edge). BUFx8 itself is a later step.
+     - The unit tests of ``threshold_shift`` and ``input_rises`` in ``src/arc/model.rs`` (hand value at one point, and a buffer against an inverter with the same output edge). Each stage of a two-stage arc takes the sign of its own input edge (``fit_cell`` in ``src/flow/library.rs``), and ``prinvo check`` judges every BUFx8 and XOR2xp5 table at its unseen points in CI.
    * - DR-19
      - The term uses V_M, but the device gate allows 5 %. SL's law V_M is 2.3 % from ngspice, which moves the ln form's SL fall from 1.02 to 1.84 of the bound, and an unpublished SL law would still feed every SL table through V_M.
      - high
@@ -142,3 +142,8 @@ Before design work, the plan went to reviewers who had only the requirements and
      - medium
      - ``prinvo check`` judges the written table, interpolated bilinearly as OpenSTA reads it, at every unseen and review point as well as the model's formula. The grid rule is the larger of 1 % of the model's magnitude and 0.4 ps at the midpoints of every grid cell and of its edges.
      - ``prinvo check`` in CI (the ``table`` and ``review_table`` rows of ``build/lib/errors.csv`` and the grid shares of ``build/lib/interpolation.csv``), and the unit tests of ``src/arc/grid.rs`` (just past 1 % and just past 0.4 ps, a negative model value) and of ``src/flow/check.rs`` (a written table just past the bound at an unseen point).
+   * - DR-25
+     - The budget did not close after its cuts. 4,336 + 320 + 1,500 + 400 core-seconds less 330 for the NAND3 direct grid leaves 1,430 for the step cut, 39 % of the work it applies to, while the only measured stacked setting saved 29 %, about 5,200 core-seconds (43 minutes on 2 cores) before the ``signoff`` runs of the ``when`` groups.
+     - medium
+     - The step of the stacked class and of the multi-stage class is set from their own settle and finer-step measurements. The model library's CI set is a fixed sample (every cell in R, and INVx1, NAND2xp33, NOR2xp33 and XOR2xp5 in L and SL), each flavour's pooled choice is committed under ``lib/choices`` with the header of its generator, a build of a sample takes it, and ``prinvo run --cells all`` fails when its fresh choice differs from it.
+     - ``.ci/run`` on clean clones pinned to two cores before and after the cut, with the totals in ``reports/budget.md``. The finer-step test ``two_stages_step_matches_ten_times_finer_step`` in ``tests/simulation.rs`` holds the multi-stage step, and the unit test ``choices_by_kind_and_edge`` in ``src/artefacts/choices.rs`` holds a fresh choice to the committed one in both orders and fails on a missing file.

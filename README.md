@@ -51,7 +51,7 @@ The main job builds the program and runs all steps on the CI cell set:
 | `prinvo map --cells SEL` | written libraries, `tests/cases/mapping/` | `build/mapping/KIND-FLAVOUR.v`, `build/mapping/summary.csv` |
 | `prinvo report` | device fits, `build/devices/tt/inverters.json`, `build/lib/forms.csv`, `build/lib/errors.csv`, `build/signoff/*/report.json` where signoff has run | `reports/devices.md`, `reports/inverter.md`, `reports/cells.md`, `reports/histograms/*.svg` |
 
-`SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them). Each cell lists, per set, the flavours of its model library and of its direct library, so CI can build the model library of every built cell and the direct library of a fixed sample. A list of names builds both libraries. `signoff/cells-LIBRARY-SET.toml` gives `signoff` the same cells, and a unit test holds the two to each other.
+`SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them). Each cell lists, per set, the flavours of its model library and of its direct library. CI builds a fixed sample of both: the model library of every cell in R and of INVx1, NAND2xp33, NOR2xp33 and XOR2xp5 in L and SL, and the direct library of INVx1 in every flavour with NAND2xp33 and NOR2xp33 in R. The forms of a flavour are chosen on the selection points of its cells in the full set, so a set that holds only a sample of a flavour's cells takes the choice committed under `lib/choices/CORNER/FLAVOUR.toml`. A set that holds every cell of the flavour chooses afresh and fails when its choice differs from the committed one. After such a failure you check every cell of the flavour with `prinvo run --cells all`, and then commit the fresh choice from `build/lib/choices/`. A list of names builds both libraries. `signoff/cells-LIBRARY-SET.toml` gives `signoff` the same cells, and a unit test holds the two to each other.
 
 A build of a whole cell set also removes the written Liberty files of every cell outside the set from `build/lib/model/CORNER/` and `build/lib/direct/CORNER/`, because `signoff` reads every file in those folders. A `--cells ci` run after a `--cells all` run therefore leaves only the files of the CI set. A build of named cells, such as a fault's rebuild, replaces its own files and leaves those of other cells in place.
 
