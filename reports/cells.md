@@ -1,6 +1,6 @@
 # Cell models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C, on the kit's `.sp` netlists with their extracted parasitics. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 9fe1c59 with uncommitted changes.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C, on the kit's `.sp` netlists with their extracted parasitics. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 37ba77c with uncommitted changes.
 
 Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term and form that its flavour chose on the pooled selection points for the input edge of its first stage. R is the saturated Req of the fitted law over the fins of the switching devices, times the measured stack factor of the stack height, and T is the transition factor of the inverter nearest in fins, times the transition stack factor over the stack factor. Every side state that lets the pin switch the output is simulated and has its own model. A pin with several states has a timing group per state with its `when`, and a default group that holds one state's whole arc per output edge (the state whose delay is the largest at the most training points). The default group's delay is judged against the slowest state. A share is the worst error at the judged points of a table as a share of the bound (5 % or 2 ps). The judged points are the unseen and review points, taken both by the model's formula and by the written table, and the set column tells which gave the worst. Above 1 misses, and the cell is left out of the model library.
 
@@ -8,8 +8,8 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 
 | library | median error |
 |---|---|
-| model | 2.63 %, from the sign-off run on the libraries of this build |
-| direct | 2.26 %, from the sign-off run on the libraries of this build |
+| model | not available: the last sign-off run judged other libraries than this build's |
+| direct | not available: the last sign-off run judged other libraries than this build's |
 
 ## Worst judged error
 
@@ -18,7 +18,7 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | INVx1_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5291 | unseen | 226.27 | 4.073 | 72.254 | 74.217 | written |
 | INVx1_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.5932 | unseen | 22.76 | 44.198 | 164.590 | 159.849 | written |
 | INVx1_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.5611 | table | 60.95 | 3.209 | 39.762 | 38.640 | written |
-| INVx1_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-gain-limited | none | 0.5239 | table | 93.54 | 14.790 | 111.817 | 108.963 | written |
+| INVx1_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-power-law | none | 0.2703 | table | 93.54 | 14.790 | 110.436 | 108.963 | written |
 | INVx1_ASAP7_75t_L | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.4891 | table | 60.95 | 3.209 | 27.076 | 28.054 | written |
 | INVx1_ASAP7_75t_L | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.5657 | unseen | 30.94 | 21.774 | 73.512 | 71.490 | written |
 | INVx1_ASAP7_75t_L | A | default | rise_transition | 1 p | 1.000 | transition-gain-limited | none | 0.4138 | table | 93.54 | 14.790 | 122.802 | 120.313 | written |
@@ -27,14 +27,34 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | INVx1_ASAP7_75t_SL | A | default | cell_fall | 1 n | 1.000 | delay-saturating | sweep | 0.9047 | unseen | 226.27 | 32.583 | 123.812 | 129.678 | written |
 | INVx1_ASAP7_75t_SL | A | default | rise_transition | 1 p | 1.000 | transition-gain-limited | none | 0.6023 | unseen | 60.95 | 3.209 | 33.471 | 34.676 | written |
 | INVx1_ASAP7_75t_SL | A | default | fall_transition | 1 n | 1.000 | transition-gain-limited | none | 0.6737 | unseen | 60.95 | 3.209 | 29.985 | 31.332 | written |
+| INVx2_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5420 | unseen | 226.27 | 8.146 | 71.412 | 73.402 | written |
+| INVx2_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.5858 | table | 60.95 | 6.419 | 29.792 | 30.964 | written |
+| INVx2_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.5590 | table | 60.95 | 6.419 | 39.229 | 38.111 | written |
+| INVx2_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-power-law | none | 0.2497 | table | 93.54 | 29.579 | 110.711 | 109.346 | written |
+| INVx3_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.4600 | unseen | 226.27 | 8.146 | 59.450 | 60.849 | written |
+| INVx3_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.5463 | unseen | 28.28 | 65.167 | 87.500 | 85.173 | written |
+| INVx3_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.5452 | table | 93.54 | 29.579 | 100.062 | 97.406 | written |
+| INVx3_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-power-law | none | 0.3275 | table | 30.94 | 43.548 | 105.350 | 103.653 | written |
+| INVx4_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5384 | unseen | 226.27 | 16.292 | 71.548 | 73.528 | written |
+| INVx4_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.5675 | table | 60.95 | 12.837 | 29.929 | 31.064 | written |
+| INVx4_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.5400 | table | 60.95 | 12.837 | 39.718 | 38.638 | written |
+| INVx4_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-power-law | none | 0.2281 | table | 93.54 | 59.159 | 112.970 | 111.696 | written |
+| INVx6_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5126 | unseen | 226.27 | 32.583 | 82.308 | 84.473 | written |
+| INVx6_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.5241 | unseen | 226.27 | 32.583 | 73.849 | 75.837 | written |
+| INVx6_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.7369 | table | 93.54 | 118.317 | 193.284 | 186.416 | written |
+| INVx6_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-power-law | none | 0.7854 | table | 93.54 | 118.317 | 154.284 | 148.454 | written |
+| INVx8_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5634 | unseen | 226.27 | 32.583 | 71.830 | 73.912 | written |
+| INVx8_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.5288 | unseen | 226.27 | 32.583 | 64.473 | 66.224 | written |
+| INVx8_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.5001 | table | 60.95 | 25.674 | 40.946 | 39.946 | written |
+| INVx8_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-power-law | none | 0.1974 | table | 29.48 | 51.457 | 51.023 | 50.524 | written |
 | NAND2xp33_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5457 | unseen | 226.27 | 2.036 | 92.483 | 95.077 | written |
 | NAND2xp33_ASAP7_75t_R | A | default | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.6026 | unseen | 22.76 | 22.099 | 214.676 | 208.397 | written |
 | NAND2xp33_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.3630 | unseen | 226.27 | 2.036 | 98.683 | 100.507 | written |
-| NAND2xp33_ASAP7_75t_R | A | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.3032 | table | 93.54 | 7.395 | 146.750 | 144.559 | written |
+| NAND2xp33_ASAP7_75t_R | A | default | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.2691 | unseen | 226.27 | 2.036 | 70.416 | 71.376 | written |
 | NAND2xp33_ASAP7_75t_R | B | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.6863 | unseen | 226.27 | 2.036 | 89.711 | 92.899 | written |
 | NAND2xp33_ASAP7_75t_R | B | default | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.6432 | unseen | 226.27 | 2.036 | 69.246 | 71.547 | written |
 | NAND2xp33_ASAP7_75t_R | B | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.4280 | table | 43.70 | 1.050 | 37.287 | 36.431 | written |
-| NAND2xp33_ASAP7_75t_R | B | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.5572 | table | 93.54 | 7.395 | 149.396 | 145.347 | written |
+| NAND2xp33_ASAP7_75t_R | B | default | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.3563 | unseen | 28.28 | 2.036 | 43.691 | 42.926 | written |
 | NAND2xp33_ASAP7_75t_L | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.3531 | unseen | 226.27 | 2.036 | 75.177 | 76.528 | written |
 | NAND2xp33_ASAP7_75t_L | A | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.5563 | unseen | 30.94 | 10.887 | 89.003 | 86.594 | written |
 | NAND2xp33_ASAP7_75t_L | A | default | rise_transition | 1 p | 1.000 | transition-gain-limited | none | 0.4923 | table | 93.54 | 7.395 | 180.203 | 175.874 | written |
@@ -54,11 +74,11 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | NOR2xp33_ASAP7_75t_R | A | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4851 | unseen | 226.27 | 16.292 | 259.851 | 253.697 | written |
 | NOR2xp33_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.6157 | unseen | 22.76 | 22.099 | 244.846 | 237.534 | written |
 | NOR2xp33_ASAP7_75t_R | A | default | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.2417 | unseen | 226.27 | 2.036 | 88.760 | 89.846 | written |
-| NOR2xp33_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-gain-limited | none | 0.4928 | unseen | 226.27 | 16.292 | 357.664 | 349.063 | written |
+| NOR2xp33_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-power-law | none | 0.3675 | unseen | 226.27 | 2.036 | 84.657 | 86.241 | written |
 | NOR2xp33_ASAP7_75t_R | B | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7192 | unseen | 226.27 | 2.036 | 78.984 | 81.930 | written |
 | NOR2xp33_ASAP7_75t_R | B | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.7038 | unseen | 226.27 | 2.036 | 80.704 | 83.647 | written |
 | NOR2xp33_ASAP7_75t_R | B | default | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.4051 | table | 60.95 | 1.605 | 53.761 | 52.694 | written |
-| NOR2xp33_ASAP7_75t_R | B | default | fall_transition | 1 n | 1.000 | transition-gain-limited | none | 0.5933 | table | 60.95 | 1.605 | 43.905 | 42.640 | written |
+| NOR2xp33_ASAP7_75t_R | B | default | fall_transition | 1 n | 1.000 | transition-power-law | none | 0.4077 | table | 60.95 | 1.605 | 43.509 | 42.640 | written |
 | NOR2xp33_ASAP7_75t_L | A | default | cell_rise | 2 p | 1.889 | delay-logarithmic | sweep | 0.3539 | unseen | 226.27 | 2.036 | 50.336 | 51.243 | written |
 | NOR2xp33_ASAP7_75t_L | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.5194 | unseen | 30.94 | 10.887 | 107.300 | 104.584 | written |
 | NOR2xp33_ASAP7_75t_L | A | default | rise_transition | 2 p | 1.889 | transition-gain-limited | none | 0.3684 | table | 93.54 | 7.395 | 168.766 | 165.714 | written |
@@ -78,15 +98,15 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | NAND3xp33_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5314 | unseen | 226.27 | 2.036 | 66.377 | 68.189 | written |
 | NAND3xp33_ASAP7_75t_R | A | default | cell_fall | 3 n | 2.538 | delay-logarithmic | sweep | 0.6913 | unseen | 226.27 | 2.036 | 67.169 | 69.574 | written |
 | NAND3xp33_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.4432 | table | 60.95 | 1.605 | 34.978 | 34.092 | written |
-| NAND3xp33_ASAP7_75t_R | A | default | fall_transition | 3 n | 2.538 | transition-gain-limited | none | 0.5382 | table | 93.54 | 7.395 | 149.170 | 145.261 | written |
+| NAND3xp33_ASAP7_75t_R | A | default | fall_transition | 3 n | 2.538 | transition-power-law | none | 0.3628 | unseen | 28.28 | 2.036 | 46.324 | 45.498 | written |
 | NAND3xp33_ASAP7_75t_R | B | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.4072 | unseen | 226.27 | 2.036 | 69.263 | 70.703 | written |
 | NAND3xp33_ASAP7_75t_R | B | default | cell_fall | 3 n | 2.538 | delay-logarithmic | sweep | 0.6617 | unseen | 226.27 | 2.036 | 61.615 | 63.723 | written |
 | NAND3xp33_ASAP7_75t_R | B | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.5115 | unseen | 226.27 | 2.036 | 74.340 | 76.291 | written |
-| NAND3xp33_ASAP7_75t_R | B | default | fall_transition | 3 n | 2.538 | transition-gain-limited | none | 0.3256 | table | 93.54 | 7.395 | 146.774 | 144.422 | written |
+| NAND3xp33_ASAP7_75t_R | B | default | fall_transition | 3 n | 2.538 | transition-power-law | none | 0.1746 | unseen | 226.27 | 2.036 | 74.341 | 74.996 | written |
 | NAND3xp33_ASAP7_75t_R | C | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.4068 | table | 60.95 | 1.605 | 33.916 | 34.730 | written |
 | NAND3xp33_ASAP7_75t_R | C | default | cell_fall | 3 n | 2.538 | delay-logarithmic | sweep | 0.6486 | unseen | 226.27 | 16.292 | 194.317 | 188.213 | written |
 | NAND3xp33_ASAP7_75t_R | C | default | rise_transition | 1 p | 1.000 | transition-power-law | none | 0.5867 | unseen | 226.27 | 2.036 | 75.161 | 77.433 | written |
-| NAND3xp33_ASAP7_75t_R | C | default | fall_transition | 3 n | 2.538 | transition-gain-limited | none | 0.2306 | table | 93.54 | 7.395 | 145.397 | 143.740 | written |
+| NAND3xp33_ASAP7_75t_R | C | default | fall_transition | 3 n | 2.538 | transition-power-law | none | 0.2102 | unseen | 113.14 | 1.018 | 36.543 | 36.123 | written |
 | NAND3xp33_ASAP7_75t_L | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.3173 | table | 60.95 | 1.605 | 25.432 | 26.067 | written |
 | NAND3xp33_ASAP7_75t_L | A | default | cell_fall | 3 n | 2.389 | delay-logarithmic | sweep | 0.5266 | unseen | 30.94 | 10.887 | 87.211 | 84.973 | written |
 | NAND3xp33_ASAP7_75t_L | A | default | rise_transition | 1 p | 1.000 | transition-gain-limited | none | 0.4376 | table | 29.48 | 3.216 | 42.601 | 41.689 | written |
@@ -123,10 +143,10 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.3001 | unseen | 226.27 | 2.036 | 75.015 | 76.158 | written |
 | AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.2423 | unseen | 226.27 | 2.036 | 74.183 | 75.093 | written |
 | AOI22xp5_ASAP7_75t_R | A1 | default | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.3001 | unseen | 226.27 | 2.036 | 75.015 | 76.158 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.2231 | unseen | 226.27 | 2.036 | 61.115 | 61.804 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.1962 | table | 29.48 | 3.216 | 49.687 | 49.204 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.1800 | unseen | 226.27 | 2.036 | 60.942 | 61.496 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.2231 | unseen | 226.27 | 2.036 | 61.115 | 61.804 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.1529 | unseen | 226.27 | 2.036 | 61.331 | 61.804 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.1143 | unseen | 60.95 | 1.605 | 33.644 | 33.872 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.1818 | unseen | 60.95 | 1.605 | 31.729 | 32.093 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | default | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.1529 | unseen | 226.27 | 2.036 | 61.331 | 61.804 | written |
 | AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5529 | table | 7.06 | 12.310 | 81.127 | 83.433 | written |
 | AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4055 | unseen | 226.27 | 2.036 | 62.532 | 63.826 | written |
 | AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4733 | unseen | 226.27 | 2.036 | 60.066 | 61.522 | written |
@@ -139,10 +159,10 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.2728 | unseen | 226.27 | 2.036 | 74.059 | 75.083 | written |
 | AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.1828 | table | 29.48 | 3.216 | 62.766 | 62.198 | written |
 | AOI22xp5_ASAP7_75t_R | A2 | default | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.2728 | unseen | 226.27 | 2.036 | 74.059 | 75.083 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4073 | table | 29.48 | 3.216 | 49.132 | 48.151 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4181 | table | 29.48 | 3.216 | 50.341 | 49.310 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4118 | table | 29.48 | 3.216 | 48.517 | 47.538 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4073 | table | 29.48 | 3.216 | 49.132 | 48.151 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.2671 | table | 29.48 | 3.216 | 48.795 | 48.151 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.2968 | table | 29.48 | 3.216 | 50.042 | 49.310 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.2805 | table | 29.48 | 3.216 | 48.205 | 47.538 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | default | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.2671 | table | 29.48 | 3.216 | 48.795 | 48.151 | written |
 | AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5336 | unseen | 30.94 | 10.887 | 80.341 | 78.254 | written |
 | AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5575 | unseen | 226.27 | 2.036 | 71.989 | 74.053 | written |
 | AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5751 | unseen | 226.27 | 2.036 | 69.467 | 71.524 | written |
@@ -155,10 +175,10 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.4338 | unseen | 226.27 | 2.036 | 82.781 | 84.617 | written |
 | AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.3539 | table | 93.54 | 7.395 | 141.432 | 138.973 | written |
 | AOI22xp5_ASAP7_75t_R | B1 | default | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.4338 | unseen | 226.27 | 2.036 | 82.781 | 84.617 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.2189 | table | 29.48 | 3.216 | 46.223 | 45.723 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.2633 | table | 29.48 | 3.216 | 48.094 | 47.469 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.2158 | table | 29.48 | 3.216 | 46.193 | 45.700 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.2633 | table | 29.48 | 3.216 | 48.094 | 47.469 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.2150 | unseen | 60.95 | 1.605 | 30.241 | 30.671 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.1172 | table | 29.48 | 3.216 | 47.748 | 47.469 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.2127 | unseen | 60.95 | 1.605 | 30.164 | 30.590 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | default | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.1172 | table | 29.48 | 3.216 | 47.748 | 47.469 | written |
 | AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5780 | unseen | 226.27 | 2.036 | 60.506 | 62.307 | written |
 | AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.6728 | unseen | 226.27 | 2.036 | 69.407 | 71.823 | written |
 | AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7279 | unseen | 226.27 | 2.036 | 66.679 | 69.198 | written |
@@ -171,10 +191,10 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.4001 | unseen | 226.27 | 2.036 | 81.786 | 83.455 | written |
 | AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.4491 | unseen | 28.28 | 2.036 | 43.527 | 42.571 | written |
 | AOI22xp5_ASAP7_75t_R | B2 | default | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.4001 | unseen | 226.27 | 2.036 | 81.786 | 83.455 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.5072 | table | 29.48 | 3.216 | 46.953 | 45.792 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.5362 | table | 29.48 | 3.216 | 48.797 | 47.522 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4970 | table | 29.48 | 3.216 | 46.890 | 45.754 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.5362 | table | 29.48 | 3.216 | 48.797 | 47.522 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.3304 | table | 29.48 | 3.216 | 46.548 | 45.792 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.3785 | table | 29.48 | 3.216 | 48.422 | 47.522 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.3237 | table | 29.48 | 3.216 | 46.494 | 45.754 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | default | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.3785 | table | 29.48 | 3.216 | 48.422 | 47.522 | written |
 | AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * !B2 | cell_rise | 2 p | 1.889 | delay-logarithmic | sweep | 0.4965 | table | 7.06 | 12.310 | 64.815 | 66.465 | written |
 | AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * B2 | cell_rise | 2 p | 1.889 | delay-logarithmic | sweep | 0.1655 | table | 60.95 | 1.605 | 26.933 | 27.264 | written |
 | AOI22xp5_ASAP7_75t_L | A1 | A2 * B1 * !B2 | cell_rise | 2 p | 1.889 | delay-logarithmic | sweep | 0.1729 | table | 60.95 | 1.605 | 25.603 | 25.949 | written |
@@ -312,9 +332,9 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | MAJIxp5_ASAP7_75t_R | A | !B * C | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.3158 | table | 60.95 | 1.605 | 45.627 | 44.917 | left out |
 | MAJIxp5_ASAP7_75t_R | A | B * !C | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.5577 | review_table | 298.07 | 3.145 | 113.059 | 116.302 | left out |
 | MAJIxp5_ASAP7_75t_R | A | default | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.5577 | review_table | 298.07 | 3.145 | 113.059 | 116.302 | left out |
-| MAJIxp5_ASAP7_75t_R | A | !B * C | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4578 | review_table | 298.07 | 3.145 | 94.642 | 96.859 | left out |
-| MAJIxp5_ASAP7_75t_R | A | B * !C | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4173 | unseen | 28.28 | 2.036 | 35.171 | 34.336 | left out |
-| MAJIxp5_ASAP7_75t_R | A | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4578 | review_table | 298.07 | 3.145 | 94.642 | 96.859 | left out |
+| MAJIxp5_ASAP7_75t_R | A | !B * C | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.3663 | review_table | 298.07 | 3.145 | 95.085 | 96.859 | left out |
+| MAJIxp5_ASAP7_75t_R | A | B * !C | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.2797 | unseen | 28.28 | 2.036 | 34.896 | 34.336 | left out |
+| MAJIxp5_ASAP7_75t_R | A | default | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.3663 | review_table | 298.07 | 3.145 | 95.085 | 96.859 | left out |
 | MAJIxp5_ASAP7_75t_R | B | !A * C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7143 | review_table | 298.07 | 3.145 | 83.502 | 86.594 | left out |
 | MAJIxp5_ASAP7_75t_R | B | A * !C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 1.1014 | review_table | 298.07 | 3.145 | 96.787 | 102.428 | left out |
 | MAJIxp5_ASAP7_75t_R | B | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 1.1014 | review_table | 298.07 | 3.145 | 96.787 | 102.428 | left out |
@@ -324,9 +344,9 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | MAJIxp5_ASAP7_75t_R | B | !A * C | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.3955 | review_table | 298.07 | 3.145 | 103.406 | 105.492 | left out |
 | MAJIxp5_ASAP7_75t_R | B | A * !C | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.8190 | review_table | 298.07 | 3.145 | 111.229 | 115.978 | left out |
 | MAJIxp5_ASAP7_75t_R | B | default | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.8190 | review_table | 298.07 | 3.145 | 111.229 | 115.978 | left out |
-| MAJIxp5_ASAP7_75t_R | B | !A * C | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.8496 | review_table | 298.07 | 3.145 | 92.045 | 96.128 | left out |
-| MAJIxp5_ASAP7_75t_R | B | A * !C | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.5661 | review_table | 298.07 | 3.145 | 80.591 | 82.939 | left out |
-| MAJIxp5_ASAP7_75t_R | B | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.8496 | review_table | 298.07 | 3.145 | 92.045 | 96.128 | left out |
+| MAJIxp5_ASAP7_75t_R | B | !A * C | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.7842 | review_table | 298.07 | 3.145 | 92.359 | 96.128 | left out |
+| MAJIxp5_ASAP7_75t_R | B | A * !C | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.6648 | review | 228.03 | 0.887 | 44.848 | 43.405 | left out |
+| MAJIxp5_ASAP7_75t_R | B | default | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.7842 | review_table | 298.07 | 3.145 | 92.359 | 96.128 | left out |
 | MAJIxp5_ASAP7_75t_R | C | !A * B | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4643 | unseen | 226.27 | 16.292 | 198.180 | 193.684 | left out |
 | MAJIxp5_ASAP7_75t_R | C | A * !B | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4907 | review_table | 298.07 | 3.145 | 86.968 | 89.156 | left out |
 | MAJIxp5_ASAP7_75t_R | C | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4907 | review_table | 298.07 | 3.145 | 86.968 | 89.156 | left out |
@@ -336,9 +356,9 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | MAJIxp5_ASAP7_75t_R | C | !A * B | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.5686 | review_table | 298.07 | 3.145 | 101.075 | 104.033 | left out |
 | MAJIxp5_ASAP7_75t_R | C | A * !B | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.4034 | review_table | 298.07 | 3.145 | 103.390 | 105.518 | left out |
 | MAJIxp5_ASAP7_75t_R | C | default | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.4034 | review_table | 298.07 | 3.145 | 103.390 | 105.518 | left out |
-| MAJIxp5_ASAP7_75t_R | C | !A * B | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4620 | review_table | 298.07 | 3.145 | 83.207 | 85.175 | left out |
-| MAJIxp5_ASAP7_75t_R | C | A * !B | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.8794 | review_table | 298.07 | 3.145 | 79.065 | 82.702 | left out |
-| MAJIxp5_ASAP7_75t_R | C | default | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.8794 | review_table | 298.07 | 3.145 | 79.065 | 82.702 | left out |
+| MAJIxp5_ASAP7_75t_R | C | !A * B | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.4205 | review_table | 298.07 | 3.145 | 83.384 | 85.175 | left out |
+| MAJIxp5_ASAP7_75t_R | C | A * !B | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.8501 | review_table | 298.07 | 3.145 | 79.186 | 82.702 | left out |
+| MAJIxp5_ASAP7_75t_R | C | default | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.8501 | review_table | 298.07 | 3.145 | 79.186 | 82.702 | left out |
 | MAJIxp5_ASAP7_75t_L | A | !B * C | cell_rise | 2 p | 1.889 | delay-logarithmic | sweep | 0.4990 | unseen | 7.07 | 4.073 | 31.976 | 32.974 | written |
 | MAJIxp5_ASAP7_75t_L | A | B * !C | cell_rise | 2 p | 1.889 | delay-logarithmic | sweep | 0.3089 | unseen | 226.27 | 2.036 | 55.918 | 56.795 | written |
 | MAJIxp5_ASAP7_75t_L | A | default | cell_rise | 2 p | 1.889 | delay-logarithmic | sweep | 0.3089 | unseen | 226.27 | 2.036 | 55.918 | 56.795 | written |
@@ -411,22 +431,22 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | MAJIxp5_ASAP7_75t_SL | C | !A * B | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.3748 | unseen | 60.95 | 1.605 | 31.413 | 32.163 | written |
 | MAJIxp5_ASAP7_75t_SL | C | A * !B | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.4231 | unseen | 60.95 | 1.605 | 29.872 | 30.719 | written |
 | MAJIxp5_ASAP7_75t_SL | C | default | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.4231 | unseen | 60.95 | 1.605 | 29.872 | 30.719 | written |
-| XOR2xp5_ASAP7_75t_R | A | !B | cell_rise | 2 stages | stage 2 worse (0.373) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.2898 | unseen | 7.07 | 4.073 | 49.163 | 49.885 | written |
+| XOR2xp5_ASAP7_75t_R | A | !B | cell_rise | 2 stages | stage 2 worse (0.373) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.2917 | unseen | 7.07 | 4.073 | 49.158 | 49.885 | written |
 | XOR2xp5_ASAP7_75t_R | A | B | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3518 | unseen | 226.27 | 2.036 | 62.966 | 64.094 | written |
 | XOR2xp5_ASAP7_75t_R | A | !B | cell_fall | 2 stages | stage 2 worse (0.705) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.7330 | unseen | 226.27 | 16.292 | 107.414 | 103.616 | written |
 | XOR2xp5_ASAP7_75t_R | A | B | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5470 | unseen | 22.76 | 22.099 | 147.620 | 143.690 | written |
-| XOR2xp5_ASAP7_75t_R | A | !B | rise_transition | 2 stages | stage 1 worse (0.413) | transition-gain-limited + transition-power-law | none + none | 0.1351 | unseen | 28.28 | 2.036 | 43.788 | 43.495 | written |
+| XOR2xp5_ASAP7_75t_R | A | !B | rise_transition | 2 stages | stage 1 worse (0.383) | transition-power-law + transition-power-law | none + none | 0.1347 | unseen | 28.28 | 2.036 | 43.787 | 43.495 | written |
 | XOR2xp5_ASAP7_75t_R | A | B | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.2747 | unseen | 226.27 | 2.036 | 75.296 | 76.345 | written |
-| XOR2xp5_ASAP7_75t_R | A | !B | fall_transition | 2 stages | stage 1 worse (1.003) | transition-power-law + transition-gain-limited | none + none | 0.5040 | unseen | 226.27 | 16.292 | 121.051 | 118.075 | written |
-| XOR2xp5_ASAP7_75t_R | A | B | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.1823 | table | 29.48 | 3.216 | 48.430 | 47.993 | written |
-| XOR2xp5_ASAP7_75t_R | B | !A | cell_rise | 2 stages | stage 1 worse (0.399) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.3495 | unseen | 56.57 | 0.509 | 32.611 | 31.911 | written |
+| XOR2xp5_ASAP7_75t_R | A | !B | fall_transition | 2 stages | stage 1 worse (1.003) | transition-power-law + transition-power-law | none + none | 0.2238 | unseen | 11.50 | 1.780 | 17.517 | 17.964 | written |
+| XOR2xp5_ASAP7_75t_R | A | B | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.1338 | unseen | 226.27 | 16.292 | 221.472 | 222.964 | written |
+| XOR2xp5_ASAP7_75t_R | B | !A | cell_rise | 2 stages | stage 1 worse (0.399) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.3617 | unseen | 113.14 | 1.018 | 45.259 | 44.455 | written |
 | XOR2xp5_ASAP7_75t_R | B | A | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4969 | unseen | 226.27 | 2.036 | 60.715 | 62.262 | written |
 | XOR2xp5_ASAP7_75t_R | B | !A | cell_fall | 2 stages | stage 2 worse (0.675) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.6931 | unseen | 226.27 | 16.292 | 110.558 | 106.855 | written |
 | XOR2xp5_ASAP7_75t_R | B | A | cell_fall | 2 n | 1.765 | delay-logarithmic | sweep | 0.5893 | unseen | 28.28 | 16.292 | 114.916 | 111.627 | written |
-| XOR2xp5_ASAP7_75t_R | B | !A | rise_transition | 2 stages | stage 1 worse (0.430) | transition-gain-limited + transition-power-law | none + none | 0.2800 | unseen | 113.14 | 1.018 | 28.216 | 27.657 | written |
+| XOR2xp5_ASAP7_75t_R | B | !A | rise_transition | 2 stages | stage 1 worse (0.398) | transition-power-law + transition-power-law | none + none | 0.2865 | unseen | 113.14 | 1.018 | 28.230 | 27.657 | written |
 | XOR2xp5_ASAP7_75t_R | B | A | rise_transition | 2 p | 1.969 | transition-power-law | none | 0.2439 | unseen | 226.27 | 2.036 | 74.366 | 75.284 | written |
-| XOR2xp5_ASAP7_75t_R | B | !A | fall_transition | 2 stages | stage 1 worse (1.222) | transition-power-law + transition-gain-limited | none + none | 0.4294 | unseen | 226.27 | 16.292 | 120.728 | 118.190 | written |
-| XOR2xp5_ASAP7_75t_R | B | A | fall_transition | 2 n | 1.765 | transition-gain-limited | none | 0.4242 | table | 29.48 | 3.216 | 49.094 | 48.074 | written |
+| XOR2xp5_ASAP7_75t_R | B | !A | fall_transition | 2 stages | stage 1 worse (1.222) | transition-power-law + transition-power-law | none + none | 0.2017 | unseen | 11.50 | 1.780 | 17.663 | 18.066 | written |
+| XOR2xp5_ASAP7_75t_R | B | A | fall_transition | 2 n | 1.765 | transition-power-law | none | 0.2962 | table | 29.48 | 3.216 | 48.786 | 48.074 | written |
 | XOR2xp5_ASAP7_75t_L | A | !B | cell_rise | 2 stages | stage 2 worse (0.347) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.3304 | unseen | 7.07 | 4.073 | 39.213 | 39.874 | written |
 | XOR2xp5_ASAP7_75t_L | A | B | cell_rise | 2 p | 1.889 | delay-logarithmic | sweep | 0.1866 | unseen | 226.27 | 2.036 | 47.633 | 48.081 | written |
 | XOR2xp5_ASAP7_75t_L | A | !B | cell_fall | 2 stages | stage 2 worse (0.782) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.9344 | unseen | 226.27 | 16.292 | 85.195 | 81.392 | written |
@@ -459,10 +479,10 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | XOR2xp5_ASAP7_75t_SL | B | A | rise_transition | 2 p | 1.812 | transition-gain-limited | none | 0.3996 | table | 29.48 | 3.216 | 48.726 | 47.771 | written |
 | XOR2xp5_ASAP7_75t_SL | B | !A | fall_transition | 2 stages | stage 1 worse (1.735) | transition-gain-limited + transition-gain-limited | none + none | 0.2772 | unseen | 113.14 | 8.146 | 49.423 | 48.747 | written |
 | XOR2xp5_ASAP7_75t_SL | B | A | fall_transition | 2 n | 1.641 | transition-gain-limited | none | 0.5406 | unseen | 226.27 | 2.036 | 80.969 | 78.838 | written |
-| BUFx8_ASAP7_75t_R | A | default | cell_rise | 2 stages | stage 2 worse (0.761) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.5300 | unseen | 7.07 | 65.167 | 55.994 | 57.518 | written |
+| BUFx8_ASAP7_75t_R | A | default | cell_rise | 2 stages | stage 2 worse (0.761) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.5350 | unseen | 7.07 | 65.167 | 55.980 | 57.518 | written |
 | BUFx8_ASAP7_75t_R | A | default | cell_fall | 2 stages | stage 2 worse (0.803) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.5878 | unseen | 113.14 | 16.292 | 61.854 | 63.727 | written |
-| BUFx8_ASAP7_75t_R | A | default | rise_transition | 2 stages | stage 1 worse (2.087) | transition-gain-limited + transition-power-law | none + none | 0.3789 | unseen | 113.14 | 16.292 | 27.258 | 28.015 | written |
-| BUFx8_ASAP7_75t_R | A | default | fall_transition | 2 stages | stage 1 worse (3.528) | transition-power-law + transition-gain-limited | none + none | 0.6519 | unseen | 226.27 | 260.668 | 256.271 | 248.181 | written |
+| BUFx8_ASAP7_75t_R | A | default | rise_transition | 2 stages | stage 1 worse (1.627) | transition-power-law + transition-power-law | none + none | 0.3073 | unseen | 113.14 | 16.292 | 27.401 | 28.015 | written |
+| BUFx8_ASAP7_75t_R | A | default | fall_transition | 2 stages | stage 1 worse (3.528) | transition-power-law + transition-power-law | none + none | 0.7028 | unseen | 113.14 | 16.292 | 23.837 | 25.242 | written |
 | BUFx8_ASAP7_75t_L | A | default | cell_rise | 2 stages | stage 2 worse (0.744) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.5522 | table | 7.06 | 196.967 | 102.253 | 105.156 | left out |
 | BUFx8_ASAP7_75t_L | A | default | cell_fall | 2 stages | stage 2 worse (0.849) | delay-logarithmic + delay-logarithmic | sweep + sweep | 0.7318 | unseen | 226.27 | 260.668 | 162.496 | 156.760 | left out |
 | BUFx8_ASAP7_75t_L | A | default | rise_transition | 2 stages | stage 1 worse (1.719) | transition-gain-limited + transition-gain-limited | none + none | 0.3147 | unseen | 113.14 | 16.292 | 24.541 | 25.171 | left out |
@@ -491,38 +511,38 @@ The form and V_M source of each flavour, table kind and input edge are chosen on
 
 | flavour | table | input edge | form | V_M | tables pooled | within the bound | worst share among them | |
 |---|---|---|---|---|---|---|---|---|
-| R | delay | rise | delay-saturating | none | 34 | 34 | 0.9092 |  |
-| R | delay | rise | delay-saturating | law | 34 | 34 | 0.8999 |  |
-| R | delay | rise | delay-saturating | sweep | 34 | 34 | 0.9414 |  |
-| R | delay | rise | delay-power-law | none | 34 | 29 | 0.9779 |  |
-| R | delay | rise | delay-power-law | law | 34 | 30 | 0.9713 |  |
-| R | delay | rise | delay-power-law | sweep | 34 | 32 | 0.9787 |  |
-| R | delay | rise | delay-root-saturating | none | 34 | 27 | 0.9670 |  |
-| R | delay | rise | delay-root-saturating | law | 34 | 29 | 0.9669 |  |
-| R | delay | rise | delay-root-saturating | sweep | 34 | 32 | 0.9590 |  |
-| R | delay | rise | delay-logarithmic | none | 34 | 34 | 0.9028 |  |
-| R | delay | rise | delay-logarithmic | law | 34 | 34 | 0.7670 |  |
-| R | delay | rise | delay-logarithmic | sweep | 34 | 34 | 0.7191 | chosen |
-| R | delay | fall | delay-saturating | none | 34 | 34 | 0.8618 |  |
-| R | delay | fall | delay-saturating | law | 34 | 34 | 0.8630 |  |
-| R | delay | fall | delay-saturating | sweep | 34 | 34 | 0.8511 |  |
-| R | delay | fall | delay-power-law | none | 34 | 24 | 0.9713 |  |
-| R | delay | fall | delay-power-law | law | 34 | 27 | 0.9685 |  |
-| R | delay | fall | delay-power-law | sweep | 34 | 28 | 0.9867 |  |
-| R | delay | fall | delay-root-saturating | none | 34 | 31 | 0.9098 |  |
-| R | delay | fall | delay-root-saturating | law | 34 | 33 | 0.9471 |  |
-| R | delay | fall | delay-root-saturating | sweep | 34 | 32 | 0.9154 |  |
-| R | delay | fall | delay-logarithmic | none | 34 | 34 | 0.7331 |  |
-| R | delay | fall | delay-logarithmic | law | 34 | 34 | 0.7117 |  |
-| R | delay | fall | delay-logarithmic | sweep | 34 | 34 | 0.6921 | chosen |
-| R | transition | rise | transition-power-law | none | 33 | 33 | 0.8140 |  |
-| R | transition | rise | transition-saturating | none | 33 | 6 | 0.9673 |  |
-| R | transition | rise | transition-hypot | none | 33 | 4 | 0.9479 |  |
-| R | transition | rise | transition-gain-limited | none | 33 | 33 | 0.7616 | chosen |
-| R | transition | fall | transition-power-law | none | 33 | 33 | 0.6770 | chosen |
-| R | transition | fall | transition-saturating | none | 33 | 3 | 0.8243 |  |
-| R | transition | fall | transition-hypot | none | 33 | 3 | 0.8184 |  |
-| R | transition | fall | transition-gain-limited | none | 33 | 33 | 0.8084 |  |
+| R | delay | rise | delay-saturating | none | 39 | 39 | 0.9305 |  |
+| R | delay | rise | delay-saturating | law | 39 | 39 | 0.9177 |  |
+| R | delay | rise | delay-saturating | sweep | 39 | 38 | 0.9414 |  |
+| R | delay | rise | delay-power-law | none | 39 | 29 | 0.9779 |  |
+| R | delay | rise | delay-power-law | law | 39 | 30 | 0.9713 |  |
+| R | delay | rise | delay-power-law | sweep | 39 | 33 | 0.9787 |  |
+| R | delay | rise | delay-root-saturating | none | 39 | 30 | 0.9832 |  |
+| R | delay | rise | delay-root-saturating | law | 39 | 32 | 0.9976 |  |
+| R | delay | rise | delay-root-saturating | sweep | 39 | 36 | 0.9875 |  |
+| R | delay | rise | delay-logarithmic | none | 39 | 39 | 0.9028 |  |
+| R | delay | rise | delay-logarithmic | law | 39 | 39 | 0.7670 |  |
+| R | delay | rise | delay-logarithmic | sweep | 39 | 39 | 0.7191 | chosen |
+| R | delay | fall | delay-saturating | none | 39 | 39 | 0.8618 |  |
+| R | delay | fall | delay-saturating | law | 39 | 39 | 0.8630 |  |
+| R | delay | fall | delay-saturating | sweep | 39 | 39 | 0.8511 |  |
+| R | delay | fall | delay-power-law | none | 39 | 24 | 0.9713 |  |
+| R | delay | fall | delay-power-law | law | 39 | 27 | 0.9685 |  |
+| R | delay | fall | delay-power-law | sweep | 39 | 28 | 0.9867 |  |
+| R | delay | fall | delay-root-saturating | none | 39 | 36 | 0.9538 |  |
+| R | delay | fall | delay-root-saturating | law | 39 | 38 | 0.9471 |  |
+| R | delay | fall | delay-root-saturating | sweep | 39 | 36 | 0.9542 |  |
+| R | delay | fall | delay-logarithmic | none | 39 | 39 | 0.7331 |  |
+| R | delay | fall | delay-logarithmic | law | 39 | 39 | 0.7117 |  |
+| R | delay | fall | delay-logarithmic | sweep | 39 | 39 | 0.6921 | chosen |
+| R | transition | rise | transition-power-law | none | 38 | 38 | 0.8140 | chosen |
+| R | transition | rise | transition-saturating | none | 38 | 6 | 0.9673 |  |
+| R | transition | rise | transition-hypot | none | 38 | 4 | 0.9479 |  |
+| R | transition | rise | transition-gain-limited | none | 38 | 38 | 0.9442 |  |
+| R | transition | fall | transition-power-law | none | 38 | 38 | 0.7154 | chosen |
+| R | transition | fall | transition-saturating | none | 38 | 3 | 0.8243 |  |
+| R | transition | fall | transition-hypot | none | 38 | 3 | 0.8184 |  |
+| R | transition | fall | transition-gain-limited | none | 38 | 38 | 0.9249 |  |
 | L | delay | rise | delay-saturating | none | 34 | 26 | 0.7815 |  |
 | L | delay | rise | delay-saturating | law | 34 | 32 | 0.9570 |  |
 | L | delay | rise | delay-saturating | sweep | 34 | 31 | 0.9284 |  |
@@ -600,11 +620,11 @@ Each histogram holds the signed error (model − ngspice) / ngspice of the fitte
 
 | flavour | class | model library | points | misses | median \|error\| (%) | worst \|error\| (%) | histogram |
 |---|---|---|---|---|---|---|---|
-| R | single stage | written | 432 | 0 | 1.279 | 5.145 | [R_single_stage.svg](histograms/R_single_stage.svg) |
-| R | stack of two | left out for 1 of 4 cells | 1920 | 0 | 0.928 | 5.137 | [R_stack_of_two.svg](histograms/R_stack_of_two.svg) |
-| R | stack of three | written | 144 | 0 | 1.222 | 3.457 | [R_stack_of_three.svg](histograms/R_stack_of_three.svg) |
-| R | multi-stage | written | 96 | 0 | 1.513 | 4.746 | [R_multi_stage.svg](histograms/R_multi_stage.svg) |
-| R | non-unate | written | 384 | 0 | 0.681 | 3.665 | [R_non_unate.svg](histograms/R_non_unate.svg) |
+| R | single stage | written | 912 | 0 | 1.138 | 5.145 | [R_single_stage.svg](histograms/R_single_stage.svg) |
+| R | stack of two | left out for 1 of 4 cells | 1920 | 0 | 0.863 | 4.749 | [R_stack_of_two.svg](histograms/R_stack_of_two.svg) |
+| R | stack of three | written | 144 | 0 | 0.884 | 3.457 | [R_stack_of_three.svg](histograms/R_stack_of_three.svg) |
+| R | multi-stage | written | 96 | 0 | 1.126 | 5.568 | [R_multi_stage.svg](histograms/R_multi_stage.svg) |
+| R | non-unate | written | 384 | 0 | 0.609 | 3.665 | [R_non_unate.svg](histograms/R_non_unate.svg) |
 | L | single stage | written | 432 | 0 | 0.954 | 3.183 | [L_single_stage.svg](histograms/L_single_stage.svg) |
 | L | stack of two | written | 1920 | 0 | 0.825 | 5.325 | [L_stack_of_two.svg](histograms/L_stack_of_two.svg) |
 | L | stack of three | written | 144 | 0 | 1.187 | 3.323 | [L_stack_of_three.svg](histograms/L_stack_of_three.svg) |

@@ -1,6 +1,6 @@
 # Device fits and inverter figures
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 9fe1c59 with uncommitted changes.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 37ba77c with uncommitted changes.
 
 ## Fit procedure
 
@@ -81,7 +81,7 @@ T is the slope of the 10 to 90 % output transition against load over R, where R 
 | nmos_slvt | 1.453 | 1.473 | 1.521 | 1.644 | 1.710 |
 | pmos_slvt | 1.572 | 1.585 | 1.627 | 1.733 | 1.881 |
 
-The built cells take the T of the nearest inverter: 1 fins take INVx1, 2 fins take INVx1, 3 fins take INVx1, 24 fins take INVx8.
+The built cells take the T of the nearest inverter: 1 fins take INVx1, 2 fins take INVx1, 3 fins take INVx1, 6 fins take INVx2, 9 fins take INVx4, 12 fins take INVx4, 18 fins take INVx8, 24 fins take INVx8.
 
 ## Inverter figures
 

@@ -1,6 +1,6 @@
 # Inverter arc models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 9fe1c59 with uncommitted changes.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 37ba77c with uncommitted changes.
 
 ## Switching threshold
 
@@ -11,6 +11,11 @@ At a slow input the output switches while the input passes the switching thresho
 | INVx1_ASAP7_75t_R | A  | 350.39 | 347.51 | 38.64 |
 | INVx1_ASAP7_75t_L | A  | 343.78 | 337.37 | 27.05 |
 | INVx1_ASAP7_75t_SL | A  | not published | 332.40 | 16.89 |
+| INVx2_ASAP7_75t_R | A  | 350.39 | 347.51 | 38.62 |
+| INVx3_ASAP7_75t_R | A  | 350.39 | 347.51 | 38.61 |
+| INVx4_ASAP7_75t_R | A  | 350.39 | 347.51 | 38.59 |
+| INVx6_ASAP7_75t_R | A  | 350.39 | 347.51 | 38.56 |
+| INVx8_ASAP7_75t_R | A  | 350.39 | 347.51 | 38.52 |
 | BUFx8_ASAP7_75t_R | A  | 350.39 | 347.51 | 38.61 |
 | BUFx8_ASAP7_75t_L | A  | 343.78 | 337.37 | 27.02 |
 | BUFx8_ASAP7_75t_SL | A  | not published | 332.40 | 16.86 |
@@ -49,10 +54,10 @@ Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slop
 | INVx1_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 2.2243 | 2.1237 |  |
 | INVx1_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.6916 | 2.5433 |  |
 | INVx1_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 0.7328 | 0.7136 |  |
-| INVx1_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 0.2223 | 0.2285 |  |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 0.2223 | 0.2285 | written |
 | INVx1_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 2.1293 | 2.1436 |  |
 | INVx1_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.6685 | 2.6099 |  |
-| INVx1_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 0.4642 | 0.4856 | written |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 0.4642 | 0.4856 |  |
 | INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | none | 1.3651 | 0.7866 |  |
 | INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | law | 1.2317 | 0.7093 |  |
 | INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | sweep | 1.0600 | 0.6119 |  |
@@ -109,6 +114,166 @@ Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slop
 | INVx1_ASAP7_75t_SL | A | fall_transition | transition-saturating | none | 1.6697 | 1.7015 |  |
 | INVx1_ASAP7_75t_SL | A | fall_transition | transition-hypot | none | 1.4662 | 1.5035 |  |
 | INVx1_ASAP7_75t_SL | A | fall_transition | transition-gain-limited | none | 0.8328 | 0.6737 | written |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 0.4758 | 0.5995 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 0.4830 | 0.6033 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 0.4275 | 0.5748 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.0207 | 1.0425 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.0235 | 1.0321 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 1.0824 | 1.1114 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.8533 | 1.0888 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.8405 | 1.0761 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.9362 | 1.1728 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.3864 | 0.4932 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.3812 | 0.4860 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.4211 | 0.5420 | written |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 0.4796 | 0.6938 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 0.4718 | 0.6897 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 0.5277 | 0.7201 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 1.1245 | 1.1827 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 1.1354 | 1.1951 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 1.0547 | 1.1045 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.9630 | 1.2231 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.9776 | 1.2387 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.8842 | 1.1249 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.6015 | 0.5698 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.6083 | 0.5722 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.5590 | 0.5549 | written |
+| INVx2_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 0.4274 | 0.5394 | written |
+| INVx2_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 2.2609 | 2.1508 |  |
+| INVx2_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.8807 | 2.7418 |  |
+| INVx2_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 0.6724 | 0.7265 |  |
+| INVx2_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 0.2132 | 0.2073 | written |
+| INVx2_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 2.1337 | 2.1467 |  |
+| INVx2_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.5696 | 2.7725 |  |
+| INVx2_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 0.4487 | 0.4723 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 0.7664 | 0.5528 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 0.7760 | 0.5572 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 0.7022 | 0.5245 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.0803 | 1.2906 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.0703 | 1.2788 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 1.1453 | 1.3682 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.8627 | 1.1637 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.8548 | 1.1472 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.9198 | 1.2724 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.3929 | 0.4086 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.3838 | 0.4103 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.4529 | 0.4600 | written |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 0.9305 | 0.6042 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 0.9177 | 0.5906 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 1.0099 | 0.6885 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 1.1941 | 1.3659 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 1.2057 | 1.3800 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 1.1193 | 1.2764 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 1.1563 | 1.2901 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 1.1654 | 1.3099 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 1.0960 | 1.1642 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.6177 | 0.5894 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.6298 | 0.5966 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.5418 | 0.5463 | written |
+| INVx3_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 0.4894 | 0.4978 | written |
+| INVx3_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 2.3301 | 2.4203 |  |
+| INVx3_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.9172 | 3.4392 |  |
+| INVx3_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 0.7584 | 0.7617 |  |
+| INVx3_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 0.4241 | 0.3220 | written |
+| INVx3_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 2.0329 | 2.1841 |  |
+| INVx3_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.4871 | 3.2087 |  |
+| INVx3_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 0.6593 | 0.4856 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 0.4930 | 0.5776 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 0.5002 | 0.5815 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 0.4441 | 0.5523 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.1033 | 1.0702 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.1075 | 1.0750 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 1.0975 | 1.1214 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.8716 | 1.0924 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.8588 | 1.0797 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.9542 | 1.1772 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.3208 | 0.4890 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.3154 | 0.4817 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.3564 | 0.5384 | written |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 0.4746 | 0.6759 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 0.4667 | 0.6717 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 0.5233 | 0.7024 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 1.1418 | 1.1973 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 1.1527 | 1.2097 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 1.0724 | 1.1194 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.9832 | 1.2347 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.9976 | 1.2503 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.8897 | 1.1362 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.5619 | 0.5377 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.5687 | 0.5472 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.5187 | 0.5197 | written |
+| INVx4_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 0.4125 | 0.5189 | written |
+| INVx4_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 2.2238 | 2.1113 |  |
+| INVx4_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.8437 | 2.6855 |  |
+| INVx4_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 0.6470 | 0.7100 |  |
+| INVx4_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 0.2045 | 0.1971 | written |
+| INVx4_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 2.0872 | 2.0972 |  |
+| INVx4_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.5256 | 2.7065 |  |
+| INVx4_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 0.4199 | 0.4490 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 0.3769 | 0.2851 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 0.3828 | 0.2884 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 0.3371 | 0.2627 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.0759 | 1.0723 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.0788 | 1.0757 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 1.0569 | 1.0502 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.8482 | 0.9429 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.8370 | 0.9332 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.9212 | 1.0077 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.3833 | 0.4787 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.3779 | 0.4737 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.4185 | 0.5126 | written |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 0.3494 | 0.5600 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 0.3427 | 0.5565 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 0.3912 | 0.5820 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 1.0089 | 0.9205 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 1.0187 | 0.9310 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 0.9460 | 0.8538 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.9321 | 1.1089 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.9450 | 1.1209 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.8498 | 1.0338 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.5249 | 0.5646 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.5293 | 0.5712 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.4972 | 0.5241 | written |
+| INVx6_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 0.7154 | 0.7348 | written |
+| INVx6_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 2.3156 | 2.1558 |  |
+| INVx6_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.4755 | 1.8108 |  |
+| INVx6_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 0.9249 | 0.9320 |  |
+| INVx6_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 0.7451 | 0.7571 | written |
+| INVx6_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 2.4222 | 2.3691 |  |
+| INVx6_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.2745 | 1.9566 |  |
+| INVx6_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 0.9442 | 0.9945 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 0.5309 | 0.5159 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 0.5384 | 0.5199 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 0.4801 | 0.4889 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.3028 | 1.2762 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.3072 | 1.2812 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 1.2738 | 1.2428 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.9538 | 1.1411 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.9412 | 1.1280 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 1.0352 | 1.2278 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.2543 | 0.5119 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.2421 | 0.5043 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.3350 | 0.5634 | written |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 0.4843 | 0.6197 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 0.4757 | 0.6154 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 0.5374 | 0.6467 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 1.2238 | 1.2744 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 1.2344 | 1.2866 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 1.1555 | 1.1973 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 1.0787 | 1.3088 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 1.0928 | 1.3246 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.9875 | 1.2092 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.4655 | 0.5891 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.4726 | 0.5989 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.4203 | 0.5288 | written |
+| INVx8_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 0.3851 | 0.4756 | written |
+| INVx8_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 2.1341 | 2.0160 |  |
+| INVx8_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.7572 | 2.5551 |  |
+| INVx8_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 0.5971 | 0.6758 |  |
+| INVx8_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 0.2233 | 0.1799 | written |
+| INVx8_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 1.9730 | 1.9759 |  |
+| INVx8_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.4223 | 2.5432 |  |
+| INVx8_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 0.3517 | 0.3951 |  |
 | BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-saturating | none | 0.2929 | 0.3243 |  |
 | BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-saturating | law | 0.2960 | 0.3275 |  |
 | BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-saturating | sweep | 0.2727 | 0.3031 |  |
@@ -137,10 +302,10 @@ Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slop
 | BUFx8_ASAP7_75t_R | A | stage1:rise_transition | transition-saturating | none | 1.7736 | 1.7315 |  |
 | BUFx8_ASAP7_75t_R | A | stage1:rise_transition | transition-hypot | none | 3.9664 | 3.2702 |  |
 | BUFx8_ASAP7_75t_R | A | stage1:rise_transition | transition-gain-limited | none | 3.3410 | 2.6127 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-power-law | none | 2.0264 | 1.6270 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-power-law | none | 2.0264 | 1.6270 | written |
 | BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-saturating | none | 1.3597 | 1.1904 |  |
 | BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-hypot | none | 3.0491 | 2.6048 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-gain-limited | none | 2.5037 | 2.0869 | written |
+| BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-gain-limited | none | 2.5037 | 2.0869 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-saturating | none | 0.8618 | 0.9552 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-saturating | law | 0.8630 | 0.9566 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-saturating | sweep | 0.8511 | 0.9427 |  |
@@ -169,10 +334,10 @@ Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slop
 | BUFx8_ASAP7_75t_R | A | stage2:rise_transition | transition-saturating | none | 0.5501 | 0.9857 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:rise_transition | transition-hypot | none | 0.8184 | 0.3612 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:rise_transition | transition-gain-limited | none | 0.3803 | 0.5042 |  |
-| BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-power-law | none | 0.5406 | 0.6028 |  |
+| BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-power-law | none | 0.5406 | 0.6028 | written |
 | BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-saturating | none | 0.9673 | 0.8738 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-hypot | none | 1.0972 | 0.7660 |  |
-| BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-gain-limited | none | 0.7616 | 0.7024 | written |
+| BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-gain-limited | none | 0.7616 | 0.7024 |  |
 | BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-saturating | none | 0.9553 | 1.0035 |  |
 | BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-saturating | law | 0.8707 | 0.9163 |  |
 | BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-saturating | sweep | 0.7709 | 0.8164 |  |
@@ -297,9 +462,9 @@ The worst judged point of each written table in each timing group, with the form
 | BUFx8_ASAP7_75t_L | A | default | fall_transition | 1.0766 | unseen | 113.14 | 16.292 | 21.086 | 23.239 | left out |
 | BUFx8_ASAP7_75t_L | A | default | rise_transition | 0.3147 | unseen | 113.14 | 16.292 | 24.541 | 25.171 | left out |
 | BUFx8_ASAP7_75t_R | A | default | cell_fall | 0.5878 | unseen | 113.14 | 16.292 | 61.854 | 63.727 | written |
-| BUFx8_ASAP7_75t_R | A | default | cell_rise | 0.5300 | unseen | 7.07 | 65.167 | 55.994 | 57.518 | written |
-| BUFx8_ASAP7_75t_R | A | default | fall_transition | 0.6519 | unseen | 226.27 | 260.668 | 256.271 | 248.181 | written |
-| BUFx8_ASAP7_75t_R | A | default | rise_transition | 0.3789 | unseen | 113.14 | 16.292 | 27.258 | 28.015 | written |
+| BUFx8_ASAP7_75t_R | A | default | cell_rise | 0.5350 | unseen | 7.07 | 65.167 | 55.980 | 57.518 | written |
+| BUFx8_ASAP7_75t_R | A | default | fall_transition | 0.7028 | unseen | 113.14 | 16.292 | 23.837 | 25.242 | written |
+| BUFx8_ASAP7_75t_R | A | default | rise_transition | 0.3073 | unseen | 113.14 | 16.292 | 27.401 | 28.015 | written |
 | BUFx8_ASAP7_75t_SL | A | default | cell_fall | 0.7238 | unseen | 7.07 | 65.167 | 38.352 | 39.800 | left out |
 | BUFx8_ASAP7_75t_SL | A | default | cell_rise | 0.6446 | unseen | 113.14 | 130.334 | 82.495 | 79.919 | left out |
 | BUFx8_ASAP7_75t_SL | A | default | fall_transition | 1.3580 | unseen | 226.27 | 32.583 | 34.542 | 37.258 | left out |
@@ -310,12 +475,32 @@ The worst judged point of each written table in each timing group, with the form
 | INVx1_ASAP7_75t_L | A | default | rise_transition | 0.4138 | table | 93.54 | 14.790 | 122.802 | 120.313 | written |
 | INVx1_ASAP7_75t_R | A | default | cell_fall | 0.5932 | unseen | 22.76 | 44.198 | 164.590 | 159.849 | written |
 | INVx1_ASAP7_75t_R | A | default | cell_rise | 0.5291 | unseen | 226.27 | 4.073 | 72.254 | 74.217 | written |
-| INVx1_ASAP7_75t_R | A | default | fall_transition | 0.5239 | table | 93.54 | 14.790 | 111.817 | 108.963 | written |
+| INVx1_ASAP7_75t_R | A | default | fall_transition | 0.2703 | table | 93.54 | 14.790 | 110.436 | 108.963 | written |
 | INVx1_ASAP7_75t_R | A | default | rise_transition | 0.5611 | table | 60.95 | 3.209 | 39.762 | 38.640 | written |
 | INVx1_ASAP7_75t_SL | A | default | cell_fall | 0.9047 | unseen | 226.27 | 32.583 | 123.812 | 129.678 | written |
 | INVx1_ASAP7_75t_SL | A | default | cell_rise | 0.3067 | unseen | 30.94 | 21.774 | 73.411 | 72.302 | written |
 | INVx1_ASAP7_75t_SL | A | default | fall_transition | 0.6737 | unseen | 60.95 | 3.209 | 29.985 | 31.332 | written |
 | INVx1_ASAP7_75t_SL | A | default | rise_transition | 0.6023 | unseen | 60.95 | 3.209 | 33.471 | 34.676 | written |
+| INVx2_ASAP7_75t_R | A | default | cell_fall | 0.5858 | table | 60.95 | 6.419 | 29.792 | 30.964 | written |
+| INVx2_ASAP7_75t_R | A | default | cell_rise | 0.5420 | unseen | 226.27 | 8.146 | 71.412 | 73.402 | written |
+| INVx2_ASAP7_75t_R | A | default | fall_transition | 0.2497 | table | 93.54 | 29.579 | 110.711 | 109.346 | written |
+| INVx2_ASAP7_75t_R | A | default | rise_transition | 0.5590 | table | 60.95 | 6.419 | 39.229 | 38.111 | written |
+| INVx3_ASAP7_75t_R | A | default | cell_fall | 0.5463 | unseen | 28.28 | 65.167 | 87.500 | 85.173 | written |
+| INVx3_ASAP7_75t_R | A | default | cell_rise | 0.4600 | unseen | 226.27 | 8.146 | 59.450 | 60.849 | written |
+| INVx3_ASAP7_75t_R | A | default | fall_transition | 0.3275 | table | 30.94 | 43.548 | 105.350 | 103.653 | written |
+| INVx3_ASAP7_75t_R | A | default | rise_transition | 0.5452 | table | 93.54 | 29.579 | 100.062 | 97.406 | written |
+| INVx4_ASAP7_75t_R | A | default | cell_fall | 0.5675 | table | 60.95 | 12.837 | 29.929 | 31.064 | written |
+| INVx4_ASAP7_75t_R | A | default | cell_rise | 0.5384 | unseen | 226.27 | 16.292 | 71.548 | 73.528 | written |
+| INVx4_ASAP7_75t_R | A | default | fall_transition | 0.2281 | table | 93.54 | 59.159 | 112.970 | 111.696 | written |
+| INVx4_ASAP7_75t_R | A | default | rise_transition | 0.5400 | table | 60.95 | 12.837 | 39.718 | 38.638 | written |
+| INVx6_ASAP7_75t_R | A | default | cell_fall | 0.5241 | unseen | 226.27 | 32.583 | 73.849 | 75.837 | written |
+| INVx6_ASAP7_75t_R | A | default | cell_rise | 0.5126 | unseen | 226.27 | 32.583 | 82.308 | 84.473 | written |
+| INVx6_ASAP7_75t_R | A | default | fall_transition | 0.7854 | table | 93.54 | 118.317 | 154.284 | 148.454 | written |
+| INVx6_ASAP7_75t_R | A | default | rise_transition | 0.7369 | table | 93.54 | 118.317 | 193.284 | 186.416 | written |
+| INVx8_ASAP7_75t_R | A | default | cell_fall | 0.5288 | unseen | 226.27 | 32.583 | 64.473 | 66.224 | written |
+| INVx8_ASAP7_75t_R | A | default | cell_rise | 0.5634 | unseen | 226.27 | 32.583 | 71.830 | 73.912 | written |
+| INVx8_ASAP7_75t_R | A | default | fall_transition | 0.1974 | table | 29.48 | 51.457 | 51.023 | 50.524 | written |
+| INVx8_ASAP7_75t_R | A | default | rise_transition | 0.5001 | table | 60.95 | 25.674 | 40.946 | 39.946 | written |
 
 ## Pooled choice of forms
 
@@ -323,38 +508,38 @@ The form and V_M source of each flavour, table kind and input edge are chosen on
 
 | flavour | table | input edge | form | V_M | tables pooled | within the bound | worst share among them | |
 |---|---|---|---|---|---|---|---|---|
-| R | delay | rise | delay-saturating | none | 34 | 34 | 0.9092 |  |
-| R | delay | rise | delay-saturating | law | 34 | 34 | 0.8999 |  |
-| R | delay | rise | delay-saturating | sweep | 34 | 34 | 0.9414 |  |
-| R | delay | rise | delay-power-law | none | 34 | 29 | 0.9779 |  |
-| R | delay | rise | delay-power-law | law | 34 | 30 | 0.9713 |  |
-| R | delay | rise | delay-power-law | sweep | 34 | 32 | 0.9787 |  |
-| R | delay | rise | delay-root-saturating | none | 34 | 27 | 0.9670 |  |
-| R | delay | rise | delay-root-saturating | law | 34 | 29 | 0.9669 |  |
-| R | delay | rise | delay-root-saturating | sweep | 34 | 32 | 0.9590 |  |
-| R | delay | rise | delay-logarithmic | none | 34 | 34 | 0.9028 |  |
-| R | delay | rise | delay-logarithmic | law | 34 | 34 | 0.7670 |  |
-| R | delay | rise | delay-logarithmic | sweep | 34 | 34 | 0.7191 | chosen |
-| R | delay | fall | delay-saturating | none | 34 | 34 | 0.8618 |  |
-| R | delay | fall | delay-saturating | law | 34 | 34 | 0.8630 |  |
-| R | delay | fall | delay-saturating | sweep | 34 | 34 | 0.8511 |  |
-| R | delay | fall | delay-power-law | none | 34 | 24 | 0.9713 |  |
-| R | delay | fall | delay-power-law | law | 34 | 27 | 0.9685 |  |
-| R | delay | fall | delay-power-law | sweep | 34 | 28 | 0.9867 |  |
-| R | delay | fall | delay-root-saturating | none | 34 | 31 | 0.9098 |  |
-| R | delay | fall | delay-root-saturating | law | 34 | 33 | 0.9471 |  |
-| R | delay | fall | delay-root-saturating | sweep | 34 | 32 | 0.9154 |  |
-| R | delay | fall | delay-logarithmic | none | 34 | 34 | 0.7331 |  |
-| R | delay | fall | delay-logarithmic | law | 34 | 34 | 0.7117 |  |
-| R | delay | fall | delay-logarithmic | sweep | 34 | 34 | 0.6921 | chosen |
-| R | transition | rise | transition-power-law | none | 33 | 33 | 0.8140 |  |
-| R | transition | rise | transition-saturating | none | 33 | 6 | 0.9673 |  |
-| R | transition | rise | transition-hypot | none | 33 | 4 | 0.9479 |  |
-| R | transition | rise | transition-gain-limited | none | 33 | 33 | 0.7616 | chosen |
-| R | transition | fall | transition-power-law | none | 33 | 33 | 0.6770 | chosen |
-| R | transition | fall | transition-saturating | none | 33 | 3 | 0.8243 |  |
-| R | transition | fall | transition-hypot | none | 33 | 3 | 0.8184 |  |
-| R | transition | fall | transition-gain-limited | none | 33 | 33 | 0.8084 |  |
+| R | delay | rise | delay-saturating | none | 39 | 39 | 0.9305 |  |
+| R | delay | rise | delay-saturating | law | 39 | 39 | 0.9177 |  |
+| R | delay | rise | delay-saturating | sweep | 39 | 38 | 0.9414 |  |
+| R | delay | rise | delay-power-law | none | 39 | 29 | 0.9779 |  |
+| R | delay | rise | delay-power-law | law | 39 | 30 | 0.9713 |  |
+| R | delay | rise | delay-power-law | sweep | 39 | 33 | 0.9787 |  |
+| R | delay | rise | delay-root-saturating | none | 39 | 30 | 0.9832 |  |
+| R | delay | rise | delay-root-saturating | law | 39 | 32 | 0.9976 |  |
+| R | delay | rise | delay-root-saturating | sweep | 39 | 36 | 0.9875 |  |
+| R | delay | rise | delay-logarithmic | none | 39 | 39 | 0.9028 |  |
+| R | delay | rise | delay-logarithmic | law | 39 | 39 | 0.7670 |  |
+| R | delay | rise | delay-logarithmic | sweep | 39 | 39 | 0.7191 | chosen |
+| R | delay | fall | delay-saturating | none | 39 | 39 | 0.8618 |  |
+| R | delay | fall | delay-saturating | law | 39 | 39 | 0.8630 |  |
+| R | delay | fall | delay-saturating | sweep | 39 | 39 | 0.8511 |  |
+| R | delay | fall | delay-power-law | none | 39 | 24 | 0.9713 |  |
+| R | delay | fall | delay-power-law | law | 39 | 27 | 0.9685 |  |
+| R | delay | fall | delay-power-law | sweep | 39 | 28 | 0.9867 |  |
+| R | delay | fall | delay-root-saturating | none | 39 | 36 | 0.9538 |  |
+| R | delay | fall | delay-root-saturating | law | 39 | 38 | 0.9471 |  |
+| R | delay | fall | delay-root-saturating | sweep | 39 | 36 | 0.9542 |  |
+| R | delay | fall | delay-logarithmic | none | 39 | 39 | 0.7331 |  |
+| R | delay | fall | delay-logarithmic | law | 39 | 39 | 0.7117 |  |
+| R | delay | fall | delay-logarithmic | sweep | 39 | 39 | 0.6921 | chosen |
+| R | transition | rise | transition-power-law | none | 38 | 38 | 0.8140 | chosen |
+| R | transition | rise | transition-saturating | none | 38 | 6 | 0.9673 |  |
+| R | transition | rise | transition-hypot | none | 38 | 4 | 0.9479 |  |
+| R | transition | rise | transition-gain-limited | none | 38 | 38 | 0.9442 |  |
+| R | transition | fall | transition-power-law | none | 38 | 38 | 0.7154 | chosen |
+| R | transition | fall | transition-saturating | none | 38 | 3 | 0.8243 |  |
+| R | transition | fall | transition-hypot | none | 38 | 3 | 0.8184 |  |
+| R | transition | fall | transition-gain-limited | none | 38 | 38 | 0.9249 |  |
 | L | delay | rise | delay-saturating | none | 34 | 26 | 0.7815 |  |
 | L | delay | rise | delay-saturating | law | 34 | 32 | 0.9570 |  |
 | L | delay | rise | delay-saturating | sweep | 34 | 31 | 0.9284 |  |
