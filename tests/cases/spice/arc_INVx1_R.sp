@@ -21,7 +21,7 @@ compose load_v values 7.200000e-16 4.608000e-14 5.760000e-15 7.200000e-16 4.6080
 compose window_v values 2.440000e-11 9.316000e-10 1.252000e-10 2.440000e-11 9.316000e-10
 compose step_v values 6.100000e-14 2.329000e-12 3.130000e-13 1.000000e-12 2.329000e-12
 compose edge_v values 3.265000e-11 9.398500e-10 1.772000e-10 4.264000e-10 1.333600e-9
-compose stop_v values 6.333050e-11 1.878864e-9 3.525565e-10 8.513000e-10 2.666364e-9
+compose stop_v values 6.333050e-11 1.878865e-9 3.525565e-10 8.513000e-10 2.666365e-9
 compose end_v values 6.317800e-11 1.873042e-9 3.517740e-10 8.488000e-10 2.660542e-9
 
 echo RES_START

@@ -21,7 +21,7 @@ compose load_v values 7.200000e-16 4.608000e-14 5.760000e-15 7.200000e-16 4.6080
 compose window_v values 4.880000e-11 1.863200e-9 2.504000e-10 4.880000e-11 1.863200e-9
 compose step_v values 6.100000e-14 2.329000e-12 3.130000e-13 1.000000e-12 2.329000e-12
 compose edge_v values 5.705000e-11 1.871450e-9 3.024000e-10 4.508000e-10 2.265200e-9
-compose stop_v values 1.121305e-10 3.742064e-9 6.029565e-10 9.001000e-10 4.529565e-9
+compose stop_v values 1.121305e-10 3.742065e-9 6.029565e-10 9.001000e-10 4.529565e-9
 compose end_v values 1.119780e-10 3.736242e-9 6.021740e-10 8.976000e-10 4.523742e-9
 
 echo RES_START
