@@ -157,7 +157,7 @@ fn library(context: &Context_, conditions: &Conditions, cells: &str) -> Result<(
 
 fn check(context: &Context_, cells: &str) -> Result<()> {
     let instances = context.table.select(cells)?;
-    flow::check::run(&context.root, &context.build, &context.table, &instances)
+    flow::check::run(&context.root, &context.build, &context.table, &instances, context.table.is_set(cells).then_some(cells))
 }
 
 fn report(context: &Context_, cells: &str) -> Result<()> {

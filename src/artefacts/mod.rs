@@ -91,8 +91,8 @@ pub fn mapping_folder(build: &Path) -> PathBuf {
 }
 
 /// Report of the last `signoff run` on one library.
-pub fn signoff_report_path(build: &Path, library: &str) -> PathBuf {
-    build.join("signoff").join(format!("prinvo-{library}")).join("report.json")
+pub fn signoff_report_path(build: &Path, library: &str, set: &str) -> PathBuf {
+    build.join("signoff").join(format!("prinvo-{library}-{set}")).join("report.json")
 }
 
 /// Write lines of text, each closed by a newline.

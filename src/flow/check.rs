@@ -14,8 +14,19 @@ use std::path::{Path, PathBuf};
 /// Pairs of sets that must be taken at the same points: the model's formula and the written table.
 const PAIRED_SETS: [(&str, &str); 2] = [("unseen", "table"), ("review", "review_table")];
 
-pub fn left_out_key(cell: &str, corner: &str) -> String {
-    format!("prinvo-model:liberty:{cell}/{corner}/present")
+/// Pending key of a cell left out of the model library of a cell set, `*` standing for every set.
+pub fn left_out_key(cell: &str, corner: &str, set: &str) -> String {
+    format!("prinvo-model-{set}:liberty:{cell}/{corner}/present")
+}
+
+/// Whether a left-out cell stands in the pending list for the set that was built, or for every
+/// set; a list of named cells takes a row of any set.
+pub fn has_left_out_row(pending: &[String], cell: &str, corner: &str, set: Option<&str>) -> bool {
+    let suffix = format!(":liberty:{cell}/{corner}/present");
+    pending.iter().any(|key| match set {
+        Some(set) => *key == left_out_key(cell, corner, set) || *key == left_out_key(cell, corner, "*"),
+        None => key.starts_with("prinvo-model-") && key.ends_with(&suffix),
+    })
 }
 
 /// What one cell contributes to the gate.
@@ -108,7 +119,7 @@ pub fn review_misses(rows: &[ErrorRow], cell: &str, points: &[(f64, f64)]) -> Ve
 }
 
 /// Every miss of the gate, each named. An empty list passes.
-pub fn evaluate(rows: &[ErrorRow], grid: &[GridRow], cells: &[CellState], pending: &[String], corner: &str) -> Vec<String> {
+pub fn evaluate(rows: &[ErrorRow], grid: &[GridRow], cells: &[CellState], pending: &[String], corner: &str, set: Option<&str>) -> Vec<String> {
     let mut misses = Vec::new();
     for state in cells {
         let own: Vec<&ErrorRow> = rows.iter().filter(|r| r.cell == state.cell).collect();
@@ -138,11 +149,11 @@ pub fn evaluate(rows: &[ErrorRow], grid: &[GridRow], cells: &[CellState], pendin
             if state.model_written {
                 misses.push(format!("{}: left out in cells.toml but present in the model library", state.cell));
             }
-            if !pending.contains(&left_out_key(state.cell, corner)) {
+            if !has_left_out_row(pending, state.cell, corner, set) {
                 misses.push(format!(
                     "{}: left out of the model library with no pending row {}",
                     state.cell,
-                    left_out_key(state.cell, corner)
+                    left_out_key(state.cell, corner, set.unwrap_or("*"))
                 ));
             }
             continue;
@@ -239,7 +250,7 @@ pub fn charge_misses(text: &str, cells: &[String]) -> Result<Vec<String>> {
     Ok(misses)
 }
 
-pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance]) -> Result<()> {
+pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance], set: Option<&str>) -> Result<()> {
     let corner = "tt";
     let read = |path: PathBuf| {
         std::fs::read_to_string(&path).with_context(|| format!("reading {} (run prinvo library first)", path.display()))
@@ -261,7 +272,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance])
         })
         .collect();
     let _ = table;
-    let mut misses = evaluate(&rows, &grid, &states, &pending, corner);
+    let mut misses = evaluate(&rows, &grid, &states, &pending, corner, set);
     for instance in &modelled {
         let points: Vec<(f64, f64)> = instance.cell.review_cases(instance.flavour).iter().map(|case| (case.s_ps, case.c_ff)).collect();
         misses.extend(review_misses(&rows, &instance.full_name(), &points));
@@ -336,7 +347,7 @@ mod tests {
     }
 
     fn gate(rows: &[ErrorRow]) -> Vec<String> {
-        evaluate(rows, &grid_of(rows), &[state("X")], &[], "tt")
+        evaluate(rows, &grid_of(rows), &[state("X")], &[], "tt", Some("ci"))
     }
 
     #[test]
@@ -464,26 +475,34 @@ mod tests {
         eprintln!("check: a left-out cell needs its pending row");
         let rows = with_share(arc("X", "default"), "cell_fall", "unseen", 3.0);
         let cells = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(3.0) }];
-        assert_eq!(evaluate(&rows, &[], &cells, &[], "tt").len(), 1);
-        let pending = vec![left_out_key("X", "tt")];
-        assert!(evaluate(&rows, &[], &cells, &pending, "tt").is_empty());
+        assert_eq!(evaluate(&rows, &[], &cells, &[], "tt", Some("ci")).len(), 1);
+        let pending = vec![left_out_key("X", "tt", "ci")];
+        assert!(evaluate(&rows, &[], &cells, &pending, "tt", Some("ci")).is_empty());
+
+        eprintln!("check: a row of every set serves each set, a row of another set does not, and named cells take any set's row");
+        let every = vec![left_out_key("X", "tt", "*")];
+        assert!(evaluate(&rows, &[], &cells, &every, "tt", Some("all")).is_empty());
+        let other = vec![left_out_key("X", "tt", "all")];
+        assert_eq!(evaluate(&rows, &[], &cells, &other, "tt", Some("ci")).len(), 1);
+        assert!(evaluate(&rows, &[], &cells, &other, "tt", None).is_empty());
+        assert_eq!(evaluate(&rows, &[], &cells, &[left_out_key("Y", "tt", "all")], "tt", None).len(), 1);
     }
 
     #[test]
     fn left_out_record_must_match_the_run() {
         eprintln!("check: a left-out flavour's recorded worst share must match the run, and it must still miss");
-        let pending = vec![left_out_key("X", "tt")];
+        let pending = vec![left_out_key("X", "tt", "ci")];
         let left_out = |recorded: f64| [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(recorded) }];
         let rows = with_share(arc("X", "default"), "cell_fall", "unseen", 3.0);
-        assert_eq!(evaluate(&rows, &[], &left_out(2.0), &pending, "tt").len(), 1);
-        assert!(evaluate(&rows, &[], &left_out(3.009), &pending, "tt").is_empty());
+        assert_eq!(evaluate(&rows, &[], &left_out(2.0), &pending, "tt", Some("ci")).len(), 1);
+        assert!(evaluate(&rows, &[], &left_out(3.009), &pending, "tt", Some("ci")).is_empty());
         let passing = with_share(arc("X", "default"), "cell_fall", "unseen", 0.9);
-        assert_eq!(evaluate(&passing, &[], &left_out(0.9), &pending, "tt").len(), 1);
+        assert_eq!(evaluate(&passing, &[], &left_out(0.9), &pending, "tt", Some("ci")).len(), 1);
 
         eprintln!("check: the record is compared with the worst over every judged set");
         let worse_table = with_share(rows.clone(), "cell_rise", "table", 3.5);
-        assert_eq!(evaluate(&worse_table, &[], &left_out(3.0), &pending, "tt").len(), 1);
-        assert!(evaluate(&worse_table, &[], &left_out(3.5), &pending, "tt").is_empty());
+        assert_eq!(evaluate(&worse_table, &[], &left_out(3.0), &pending, "tt", Some("ci")).len(), 1);
+        assert!(evaluate(&worse_table, &[], &left_out(3.5), &pending, "tt", Some("ci")).is_empty());
     }
 
     #[test]
@@ -492,23 +511,23 @@ mod tests {
         let rows = arc("X", "default");
 
         eprintln!("check: a cell with no rows fails");
-        assert_eq!(evaluate(&[], &[], &cells, &[], "tt").len(), 1);
+        assert_eq!(evaluate(&[], &[], &cells, &[], "tt", Some("ci")).len(), 1);
 
         eprintln!("check: a grid share of 1.01 fails and names the point, 1.0 passes");
         let mut grid = grid_of(&rows);
         grid[1].share = 1.01;
-        let misses = evaluate(&rows, &grid, &cells, &[], "tt");
+        let misses = evaluate(&rows, &grid, &cells, &[], "tt", Some("ci"));
         assert_eq!(misses.len(), 1);
         assert!(misses[0].contains("1.010 of the grid rule from the model at 20 ps and 2 fF"), "{}", misses[0]);
         assert!(misses[0].contains("(model 10.000 ps, table 10.010 ps)"), "{}", misses[0]);
         grid[1].share = 1.0;
-        assert!(evaluate(&rows, &grid, &cells, &[], "tt").is_empty());
+        assert!(evaluate(&rows, &grid, &cells, &[], "tt", Some("ci")).is_empty());
 
         eprintln!("check: a written table with no grid row, or with two, fails");
         let short = &grid[1..];
-        assert_eq!(evaluate(&rows, short, &cells, &[], "tt").len(), 1);
+        assert_eq!(evaluate(&rows, short, &cells, &[], "tt", Some("ci")).len(), 1);
         let doubled = [grid.clone(), grid[..1].to_vec()].concat();
-        assert_eq!(evaluate(&rows, &doubled, &cells, &[], "tt").len(), 1);
+        assert_eq!(evaluate(&rows, &doubled, &cells, &[], "tt", Some("ci")).len(), 1);
     }
 
     #[test]
@@ -520,13 +539,13 @@ mod tests {
         let build = root.path().join("build");
 
         eprintln!("check: the gate fails without errors.csv");
-        let message = format!("{:#}", run(root.path(), &build, &table, &instances).unwrap_err());
+        let message = format!("{:#}", run(root.path(), &build, &table, &instances, Some("ci")).unwrap_err());
         assert!(message.contains("errors.csv"), "{message}");
 
         eprintln!("check: the gate fails without interpolation.csv");
         std::fs::create_dir_all(build.join("lib")).unwrap();
         std::fs::write(build.join("lib/errors.csv"), format!("{ERRORS_HEADER}\n")).unwrap();
-        let message = format!("{:#}", run(root.path(), &build, &table, &instances).unwrap_err());
+        let message = format!("{:#}", run(root.path(), &build, &table, &instances, Some("ci")).unwrap_err());
         assert!(message.contains("interpolation.csv"), "{message}");
     }
 }

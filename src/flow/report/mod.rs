@@ -60,7 +60,18 @@ fn not_run(corner: &Corner) -> String {
 
 /// Median error against the kit's tables from a sign-off run's report, or why there is none.
 fn kit_median(build: &Path, library: &str, corner: &Corner) -> String {
-    let path = signoff_report_path(build, library);
+    // take the sign-off run of whichever cell set judged the files of this build
+    let runs = ["all", "ci"].map(|set| signoff_report_path(build, library, set));
+    let path = runs
+        .iter()
+        .find(|path| {
+            std::fs::read_to_string(path)
+                .ok()
+                .and_then(|text| serde_json::from_str::<serde_json::Value>(&text).ok())
+                .is_some_and(|report| judged_these_libraries(build, library, &report).unwrap_or(false))
+        })
+        .unwrap_or(&runs[0])
+        .clone();
     let figure = format!("kit_median_error_{}_plain_pct", corner.name);
     let Ok(text) = std::fs::read_to_string(&path) else {
         return "not available: signoff has not run on this build".into();
