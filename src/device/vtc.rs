@@ -108,7 +108,12 @@ pub struct Stage<'a> {
     pub probe: Option<&'a str>,
 }
 
-impl Stage<'_> {
+impl<'a> Stage<'a> {
+    /// The stage of one arc of a prepared cell, read at `probe` or at the output pin.
+    pub fn of_arc(cell: &'a str, netlist_path: &'a Path, cell_text: &'a str, instance: &'a Instance, arc: &'a Arc, probe: Option<&'a str>) -> Stage<'a> {
+        Stage { cell, netlist_path, cell_text, pin: &arc.pin, side: &arc.side, output: &instance.cell.output, probe }
+    }
+
     pub fn describe(&self) -> String {
         let mut text = format!("{} pin {}", self.cell, self.pin);
         for (name, level) in self.side {
@@ -370,15 +375,7 @@ pub fn measure(
     let template = read_template(root, "transfer.sp")?;
     let cell = instance.full_name();
     let (netlist_path, cell_text) = netlist::prepare(&simulator.kit.netlist(instance.flavour), &cell, build)?;
-    let stage = Stage {
-        cell: &cell,
-        netlist_path: &netlist_path,
-        cell_text: &cell_text,
-        pin: &arc.pin,
-        side: &arc.side,
-        output: &instance.cell.output,
-        probe,
-    };
+    let stage = Stage::of_arc(&cell, &netlist_path, &cell_text, instance, arc, probe);
     let what = stage.describe();
     let mut step = STEP_V;
     let mut halvings = 0;
@@ -457,15 +454,7 @@ pub fn measure_second_stage(
     let (netlist_path, cell_text) = netlist::prepare(&simulator.kit.netlist(instance.flavour), &cell, build)?;
     let mut curves = Vec::new();
     for node in [Some(probe), None] {
-        let stage = Stage {
-            cell: &cell,
-            netlist_path: &netlist_path,
-            cell_text: &cell_text,
-            pin: &arc.pin,
-            side: &arc.side,
-            output: &instance.cell.output,
-            probe: node,
-        };
+        let stage = Stage::of_arc(&cell, &netlist_path, &cell_text, instance, arc, node);
         let job = transfer_job(&template, simulator, conditions, &stage, step)?;
         let results = simulator.run(&job).with_context(|| format!("transfer bench of {}", stage.describe()))?;
         curves.push(read_curves(results)?.1);
