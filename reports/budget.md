@@ -1,6 +1,36 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine, and `.ci/run` is planned for 40. The figures below were measured by `.ci/run` on a clean clone with an empty `HOME` and `CI=true`, pinned to two cores of this 8-core machine with `taskset -c 0,1` while other work ran on the other six. Each step prints its wall time and the user and system time of all its processes, and the core-seconds are their sum. Core-seconds over two understate a 2-core run, so only the pinned wall time counts against the budget.
+CI must end within 60 minutes on a 2-core machine, and `.ci/run` is planned for 40. The figures below were measured by `.ci/run` on a clean clone with an empty `HOME` and `CI=true`, pinned to two cores of this 8-core machine with `taskset -c 0,1` (or `2,3`) while other work ran on the other cores. Each step prints its wall time and the user and system time of all its processes, and the core-seconds are their sum. Core-seconds over two understate a 2-core run, so only the pinned wall time counts against the budget.
+
+## XOR2xp5, BUFx8 and the fixed sample
+
+| step | commit e786a5c, wall (s) | core-seconds | commit 587f579, wall (s) | core-seconds |
+|---|---|---|---|---|
+| `cargo build --release` (from clean, crates fetched) | 252 | 398 | 223 | 396 |
+| `cargo test --release` | 427 | 579 | 426 | 573 |
+| `prinvo run --cells ci` (devices, sweep, library, check, report, map) | 1,696 | 3,177 | 1,106 | 2,020 |
+| `signoff run`, model library, with its fault rebuilds | 325 | 609 | 308 | 583 |
+| `signoff run`, direct library, with its fault rebuild | 90 | 151 | 91 | 156 |
+| whole `.ci/run` | 2,791 (46.5 min) | 4,914 | 2,155 (35.9 min) | 3,728 |
+
+Commit e786a5c builds XOR2xp5 and BUFx8 in the model library of R, L and SL, with every other cell of the model library in all three flavours, as the CI set stood before. It exits 0 with both `signoff` variants OPEN on pending rows only, and takes 46.5 minutes, over the 40 planned. Commit 587f579 makes the last cut of the plan. The model library's CI set is a fixed sample, every cell in R and INVx1, NAND2xp33, NOR2xp33 and XOR2xp5 in L and SL, and the cells of L and SL take the pooled choice of their flavour committed under `lib/choices`, which `prinvo run --cells all` holds its fresh choice to. The same commit also adds INVx2, INVx3, INVx4, INVx6 and INVx8 in R to both sets. It takes 35.9 minutes. Its model `signoff` run failed on two pending rows that only the full set needs (BUFx8 in L and SL, outside the sample), which commit cad8dbb moves to rows named by the cell set. That commit is measured below. The two runs shared the machine with each other and with path runs on the other cores, so their `cargo build` took 223 to 252 s against 164 s alone.
+
+In the CI set of 587f579 the sweep measures INVx1 in every flavour on its full grid with its training, unseen and 24 selection points, the other cells of the sample at their 9 training, 24 unseen and 8 selection points in every side state, and the full 15 by 13 grid of the direct library of NAND2xp33 and NOR2xp33 in R. The test step holds the finer-step test of the two-stage class (XOR2xp5 and BUFx8 at their four grid corners, about 180 s on two cores).
+
+Commit cad8dbb, the sample with the sign-off runs named by cell set, was measured alone on cores 0 and 1 while the other cores held only light work:
+
+| step | commit cad8dbb, wall (s) | core-seconds |
+|---|---|---|
+| `cargo build --release` (from clean, crates fetched) | 151 | 277 |
+| `cargo test --release` (260 tests) | 345 | 487 |
+| `prinvo run --cells ci` | 858 | 1,604 |
+| `signoff run`, model library, with its fault rebuilds | 273 | 512 |
+| `signoff run`, direct library, with its fault rebuild | 91 | 155 |
+| whole `.ci/run` | 1,717 (28.6 min) | 3,035 |
+
+It exits 0 with both `signoff` variants OPEN on pending rows only (model: 450 of 450 arcs items, both faults caught; direct: 63 of 63, its fault caught). The commits after it change one constructor of the transfer bench, which renders the same decks, and the documents.
+
+## Earlier measurements
 
 | step | commit 30ebe96, wall (s) | core-seconds | commit bc70af2, wall (s) | core-seconds |
 |---|---|---|---|---|
@@ -53,8 +83,19 @@ The time points do not depend on the flavour, because the bounds are fixed. Over
 
 The finer-step tests hold the chosen step to 0.5 % of ten times as many steps on delay and transition at the four corners of the grid of INVx1 and NAND2xp33 (pin A), NAND3xp33 (every pin) and AOI22xp5 (pin A1 in its three side states), all in R. The worst difference is 0.22 % (INVx1 cell_fall, and AOI22xp5 cell_rise from A1). The same comparison on every side state of the five stacked cells in R, L and SL (1,200 delays and transitions) stays within 0.25 %, except at 320 ps and 0.36 fF in SL, where cell_fall from B of NAND2xp33 (-0.387 ps against -0.381 ps) and from B1 of AOI22xp5 with A1, A2 and B2 at 0, 0 and 1 (-0.628 ps against -0.623 ps) differ by 5.8 and 5.3 fs, 0.58 % and 0.53 % of the 1 ps floor. The step at that point is set by the input ramp and did not change, and the first stacked build gave the same values. The file `tests/simulation.rs` took 61 s on one test thread with the new cases, against 37 s before.
 
+### Two-stage cells
+
+A two-stage arc is stepped on its output stage, whose window gains 1.5 time constants for the second stage. At a slow input each further stage sharpens the edge, so the edge bound is the full ramp over 10 and again over 2 for every stage past the first (`ramp_to_edge_ratio_per_stage`). Without that second ratio XOR2xp5 R from A with B low missed the finer-step test at 320 ps and 0.36 fF (fall_transition 14.97 against 14.82 ps, 1.03 %). Over 10 it passed at 0.11 % and cost 4,055 time points a point in the full-set sweep, and over 2 it passes at 0.25 %. The benchmark on commit 587f579, `cargo bench --bench sweep_cost -- XOR2xp5_ASAP7_75t_R BUFx8_ASAP7_75t_R`, gave these, with the machine shared:
+
+| cell | side states | points a flavour | time points per point | core-seconds per point | points run again with a doubled window |
+|---|---|---|---|---|---|
+| XOR2xp5 (R) | 4 | 164 | 1,888 | 0.905 | 0 |
+| BUFx8 (R) | 1 | 41 | 2,192 | 2.000 | 2 |
+
+These stay above the 1,100 time points of INVx1 that the class aimed at. The finer-step test `two_stages_step_matches_ten_times_finer_step` holds delay and transition of XOR2xp5 R (pin A with B low, both stages) and BUFx8 R within 0.5 % of ten times the steps per edge at the four grid corners, the worst being 0.25 % (XOR2xp5 fall_transition at 320 ps and 0.36 fF). It prints the inner node's edges and does not gate them, because an inner delay error moves between the two stage fits and leaves their sum: they differ by up to 1.59 % on XOR2xp5 and 2.66 % on BUFx8 (inner delay_fall at 5 ps and 368.64 fF), where the step is set by the output stage.
+
 ## The full cell set
 
-`prinvo run --cells all` writes the direct library of every built cell in every flavour, which CI does not. On this machine, on commit bc70af2 with 6 workers on six cores and a cache that held the CI set of the same commit, it took 977 s wall and 5,398 core-seconds, so it stays out of CI. `signoff run -D set=all` on that build (with the check of commit 9af108e, which changes no file that `signoff` reads) ended OPEN for both libraries with only pending rows open: the direct library of all 18 cells passed 837 of 837 arcs items and its fault, with a kit median of 2.28 %, and the model library of its 17 cells passed 762 of 762 arcs items and both of its faults, with a kit median of 2.61 %. The mapping step of that run mapped and proved the model and direct libraries of R, L and SL.
+`prinvo run --cells all` writes the direct library of every built cell in every flavour, which CI does not. The stop time of every arc deck moved by half a step in this issue, so the cache held none of the decks. With 6 workers the first sweep of every cell then took 24.2 minutes and 7,460 core-seconds, and the sweep of XOR2xp5 and BUFx8 again after their slow-input step changed to the rule of commit 9fe1c59 took 8.6 minutes. `signoff run -D set=all` on the build of commit ddf4094 ended OPEN for both libraries with only pending rows open: the model library of its 26 cells passed 918 of 918 arcs items and both of its faults, with a kit median of 2.63 %, and the direct library of all 29 cells passed 1,011 of 1,011 arcs items and its fault, with a kit median of 2.27 %. The mapping step mapped and proved the model and direct libraries of R, L and SL. Commit cad8dbb renamed the sign-off runs by cell set and its rows. `signoff run -D set=all --only liberty` on the same build then left only pending rows open, and the full `signoff run -D set=all` was not run again with the new names.
 
 A sweep of the CI set in a fresh clone at another path, with the cache of this checkout copied in, took 2.9 s and wrote no deck and no cache entry, so it ran no ngspice job.
