@@ -77,7 +77,7 @@ The tests are run with
 
 CI runs `bash .ci/run`. It checks that the tools and both environment variables are present, runs the tests and `prinvo run --cells ci`, then signs off both libraries with `signoff run signoff/prinvo.toml -D library=model -D set=ci` and `signoff run signoff/prinvo.toml -D library=direct -D set=ci`, and prints `signoff/pending`.
 
-The cost of the sweep is shown by a benchmark, not by a timed test. `cargo bench --bench sweep_cost` sweeps INVx1 and NAND3xp33 in R with an empty cache on 2 workers, and prints for each the core-seconds, the ngspice time points per point and the points that needed a doubled window. INVx1 takes every point of its sweep, and a stacked cell takes its training and unseen points and 8 selection points in every side state. You can name other cells or flavours after `--`, for example `cargo bench --bench sweep_cost -- AOI22xp5`. The time point count is exact, so it compares across machines. `reports/budget.md` gives its figures.
+The cost of the sweep is shown by a benchmark, not by a timed test. `cargo bench --bench sweep_cost` sweeps INVx1, NAND3xp33 and XOR2xp5 in R with an empty cache on 2 workers, and prints for each the core-seconds, the ngspice time points per point and the points that needed a doubled window. INVx1 takes every point of its sweep, and a stacked or two-stage cell takes its training and unseen points and 8 selection points in every side state. You can name other cells or flavours after `--`, for example `cargo bench --bench sweep_cost -- AOI22xp5`. The time point count is exact, so it compares across machines. `reports/budget.md` gives its figures.
 
 ## Sign-off
 
