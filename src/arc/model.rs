@@ -538,14 +538,14 @@ mod tests {
 
     #[test]
     fn two_stages_against_hand_values() {
-        eprintln!("arc model: a two-stage delay and transition at 20 ps and 2 fF against values worked by hand");
+        eprintln!("arc model: a two-stage delay and transition at 20 ps and 2 fF against a hand calculation");
         let stage = |table, r_kohm, t_factor, shift, cp_ff, k1, k2| ArcModel { table, r_kohm, t_factor, shift, gain: None, cp_ff, k1, k2 };
         let first_delay = stage(Table::Delay(DelayForm::Saturating), 2.0, 0.0, 0.0, 1.0, 0.5, 1.0);
         let first_transition = stage(Table::Transition(TransitionForm::PowerLaw), 2.0, 2.0, 0.0, 1.0, 0.5, 0.5);
         let second_delay = stage(Table::Delay(DelayForm::Saturating), 1.0, 0.0, 0.01, 0.5, 0.2, 2.0);
         let second_transition = stage(Table::Transition(TransitionForm::PowerLaw), 1.0, 1.5, 0.0, 0.5, 0.3, 0.4);
 
-        // first stage: τ = 2 ps, delay ln2·2 + 0.5·20·2/22 = 2.29539, edge 4·sqrt(26) = 20.39608
+        // hand calculation. First stage: τ = 2 ps, delay ln2·2 + 0.5·20·2/22 = 2.29539, edge 4·sqrt(26) = 20.39608
         // second stage at 20.39608 ps: τ = 2.5 ps, delay 1.73287 + 0.23556 + 0.20396 = 2.17239,
         // edge 3.75·(1 + 2.44753^2)^0.4 = 8.16267
         let delay = StagedModel::new(first_delay, first_transition, second_delay).unwrap();
