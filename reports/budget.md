@@ -96,6 +96,6 @@ These stay above the 1,100 time points of INVx1 that the class aimed at. The fin
 
 ## The full cell set
 
-`prinvo run --cells all` writes the direct library of every built cell in every flavour, which CI does not. The stop time of every arc deck moved by half a step in this issue, so the cache held none of the decks. With 6 workers the first sweep of every cell then took 24.2 minutes and 7,460 core-seconds, and the sweep of XOR2xp5 and BUFx8 again after their slow-input step changed to the rule of commit 9fe1c59 took 8.6 minutes. `signoff run -D set=all` on the build of commit ddf4094 ended OPEN for both libraries with only pending rows open: the model library of its 26 cells passed 918 of 918 arcs items and both of its faults, with a kit median of 2.63 %, and the direct library of all 29 cells passed 1,011 of 1,011 arcs items and its fault, with a kit median of 2.27 %. The mapping step mapped and proved the model and direct libraries of R, L and SL. Commit cad8dbb renamed the sign-off runs by cell set and its rows. `signoff run -D set=all --only liberty` on the same build then left only pending rows open, and the full `signoff run -D set=all` was not run again with the new names.
+`prinvo run --cells all` writes the direct library of every built cell in every flavour, which CI does not. The stop time of every arc deck moved by half a step in this issue, so the cache held none of the decks. With 6 workers the first sweep of every cell then took 24.2 minutes and 7,460 core-seconds, and the sweep of XOR2xp5 and BUFx8 again after their slow-input step changed to the rule of commit 9fe1c59 took 8.6 minutes. `signoff run -D set=all` on the build of commit ddf4094 ended OPEN for both libraries with only pending rows open: the model library of its 26 cells passed 918 of 918 arcs items and both of its faults, with a kit median of 2.63 %, and the direct library of all 29 cells passed 1,011 of 1,011 arcs items and its fault, with a kit median of 2.27 %. The mapping step mapped and proved the model and direct libraries of R, L and SL. Commit cad8dbb renamed the sign-off runs by cell set and its rows, and `signoff run -D set=all` on the same build under the new names (commit d083b13) again ended OPEN for both libraries on pending rows only, with the same items and kit medians.
 
 A sweep of the CI set in a fresh clone at another path, with the cache of this checkout copied in, took 2.9 s and wrote no deck and no cache entry, so it ran no ngspice job.
