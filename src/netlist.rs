@@ -183,7 +183,10 @@ fn cell_body(block: &str, cell: &str) -> Result<(Vec<Device>, Nodes)> {
         if name.starts_with(['x', 'X']) && last.starts_with("PM_") {
             // Skip the first pin, because it is the ground of the coupling capacitors and would
             // otherwise merge every group into one node.
-            let nets = fields.get(2..fields.len() - 1).unwrap_or_default();
+            if fields.len() < 4 {
+                bail!("RC group {name} of {cell} names no net beside its ground pin");
+            }
+            let nets = &fields[2..fields.len() - 1];
             for net in nets.iter().skip(1) {
                 nodes.join(nets[0], net);
             }
@@ -334,6 +337,10 @@ mod tests {
         assert!(error.contains("NM2") && error.contains("BUF_X"), "{error}");
         let error = inner_node(TWO_STAGE, "BUF_X", "Y").unwrap_err().to_string();
         assert!(error.contains("rewritten"), "{error}");
+        let netless = block.replace("x_PM_BUF_X%Y vss Y N_M2_d\n+ N_M3_d PM_BUF_X%Y", "x_PM_BUF_X%Y vss PM_BUF_X%Y");
+        assert_ne!(netless, block);
+        let error = inner_node(&netless, "BUF_X", "Y").unwrap_err().to_string();
+        assert!(error.contains("x_PM_BUF_X%Y") && error.contains("no net"), "{error}");
     }
 
     fn kit_block(flavour: &str, cell: &str) -> String {

@@ -438,7 +438,8 @@ pub fn second_stage(inner: &TransferCurve, output: &TransferCurve, what: &str) -
 }
 
 /// Second-stage V_M and gain of a two-stage arc from the transfer benches of the inner node and
-/// of the output, each swept at the step that the inner node's figures settled on.
+/// of the output. The caller passes twice the coarse step of the inner node's figures, so the
+/// finer sweep of each bench, which is the one read, runs at that coarse step.
 pub fn measure_second_stage(
     root: &Path,
     build: &Path,
