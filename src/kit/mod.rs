@@ -2,6 +2,7 @@
 
 pub mod conditions;
 pub mod lef;
+pub mod waveform;
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
