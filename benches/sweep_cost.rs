@@ -3,6 +3,7 @@
 use anyhow::{bail, ensure, Context, Result};
 use prinvo::arc::points::{self, Point};
 use prinvo::cells::{kit_indices, Arc, CellTable, Instance};
+use prinvo::kit::waveform::Waveform;
 use prinvo::flow::sweep::{arc_points, measure_state, state_label};
 use prinvo::kit::conditions::Conditions;
 use prinvo::kit::{Corner, Kit};
@@ -122,6 +123,7 @@ fn sweep_cell(root: &Path, kit: &Kit, corner: &Corner, table: &CellTable, cell: 
     );
 
     // Sweep and time the ngspice children
+    let input = Waveform::committed(root, &conditions.corner.name)?;
     let pool = rayon::ThreadPoolBuilder::new()
         .num_threads(WORKERS)
         .build()?;
@@ -141,6 +143,7 @@ fn sweep_cell(root: &Path, kit: &Kit, corner: &Corner, table: &CellTable, cell: 
                     chunk,
                     &simulator,
                     &conditions,
+                    &input,
                 )?;
                 doubled.fetch_add(result.doubled, Ordering::SeqCst);
                 let finished = done.fetch_add(1, Ordering::SeqCst) + 1;

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, rows DR-13 to DR-20 from a second review of the changed plan, and rows DR-22 to DR-25 from a third review after the stacked cells were built. The last column names the test or run that covers each fix, or the later step that will cover it.
+Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, rows DR-13 to DR-20 from a second review of the changed plan, rows DR-22 to DR-25 from a third review after the stacked cells were built, and rows DR-31 to DR-35 from a review of the driver waveform and the pin capacitance. The last column names the test or run that covers each fix, or the later step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,28 @@ Before design work, the plan went to reviewers who had only the requirements and
      - medium
      - The step of the stacked class and of the multi-stage class is set from their own settle and finer-step measurements. The model library's CI set is a fixed sample (every cell in R, and INVx1, NAND2xp33, NOR2xp33 and XOR2xp5 in L and SL), each flavour's pooled choice is committed under ``lib/choices`` with the header of its generator, a build of a sample takes it, and ``prinvo run --cells all`` fails when its fresh choice differs from it.
      - ``.ci/run`` on clean clones pinned to two cores before and after the cut, with the totals in ``reports/budget.md``. The finer-step test ``two_stages_step_matches_ten_times_finer_step`` in ``tests/simulation.rs`` holds the multi-stage step, and the unit test ``choices_by_kind_and_edge`` in ``src/artefacts/choices.rs`` holds a fresh choice to the committed one in both orders and fails on a missing file.
+   * - DR-31
+     - The waveform was sampled at 0 and 100 %, but a gate's output never reaches its rail during its edge. The rising edge at the third stage dips to −17 mV and approaches 0.7 V from below, so its only 0.7 V crossing is the kick of the next edge, 15.9 slews later.
+     - high
+     - The bench samples 1 to 95 % of the swing, each crossing after the edge's own start, and reaches 0 and 100 % by extending the 1 to 5 % and 90 to 95 % segments in a straight line.
+     - The normalisation tests of the driver waveform bench (a hand-made edge, an edge that never reaches 95 %, a crossing before the edge's own start) and ``prinvo waveform``, which wrote ``lib/waveform/tt.toml``.
+   * - DR-32
+     - CI starts from an empty cache, so the longer input edge is paid on every run. With the waveform out to 99 % an INVx1 R point took 1,595 to 2,133 time points against 1,105 to 1,352 under a ramp, and the waveform bench took 71.6 core-seconds a flavour.
+     - high
+     - The waveform ends at 95 % (1.70 slews), each bench's window is counted from the input's 90 % crossing, the waveform bench runs in the full-set run only, and ``.ci/run`` is measured pinned to two cores before landing.
+     - ``scaled_input_crossings_against_hand_values`` in ``tests/simulation.rs`` (the window from the 90 % crossing, and the wait for the end of a long tail), and the pinned ``.ci/run`` in ``reports/budget.md``.
+   * - DR-33
+     - The gain-limited transition candidate kept the ramp's slow-input limit ``s / G``. The measured waveform crosses 40 to 60 % in 0.174 slews, so its limit is 0.70 · s / G, and INVx1 SL at 320 ps would be 5.7 ps too slow.
+     - medium
+     - The limit is ``0.8 · w'(V_M/VDD) · s / G`` with the committed waveform's slope (``arc::model::slow_input_slope``), and the V_M term is the waveform's time from 50 % to V_M (``arc::model::threshold_shift``).
+     - ``ramp_reproduces_the_straight_ramp_terms`` and ``measured_waveform_terms_against_hand_values`` in ``src/arc/model.rs``, with the ramp's ``(V_M/VDD - 1/2) · s / 0.8`` and ``s / G`` on both edges.
+   * - DR-34
+     - Nothing tied ``signoff/waveform.toml`` to the waveform source or to the Liberty groups, and ``signoff validate`` accepts a waveform whose time runs backwards. A stale copy makes ``signoff`` judge good tables under another input, a 9.9 to 10.9 % miss in the trial.
+     - medium
+     - ``lib/waveform/tt.toml`` is the one source. ``prinvo library`` writes ``signoff/waveform.toml`` and every Liberty file's ``normalized_driver_waveform`` from it, and a missing, garbled, unordered, non-increasing or un-normalised file fails with its name.
+     - ``committed_signoff_file_is_generated``, ``files_that_fail_name_themselves`` and ``malformed_samples_fail`` in ``src/kit/waveform.rs``, and ``inverter_read_by_sta`` in ``src/liberty/writer.rs`` (OpenSTA reads the group without a warning).
+   * - DR-35
+     - The plan said that the shipped library has no driver waveform. The kit's INVBUF RVT TT header declares one (PreDriver20.5), close to a straight ramp at 1.33 slews from 0 to 100 %.
+     - low
+     - The path study notes that the shipped column is timed with the project's input, which the shipped library's own waveform does not match on the first stage.
+     - The path report, when the path study is built.

@@ -6,6 +6,7 @@ use prinvo::artefacts::pending::read_pending;
 use prinvo::cells::{kit_indices, CellTable};
 use prinvo::flow;
 use prinvo::kit::conditions::Conditions;
+use prinvo::kit::waveform::Waveform;
 use prinvo::kit::{project_root, Corner, Kit};
 use prinvo::spice::runner::Simulator;
 use std::path::PathBuf;
@@ -147,7 +148,8 @@ fn sweep(context: &Context_, simulator: &Simulator, conditions: &Conditions, cel
     let instances = context.table.select(cells)?;
     eprintln!("sweep: {} cells at {}", instances.len(), context.corner.name);
     let index = kit_indices(&context.kit, &context.corner, &instances)?;
-    flow::sweep::run(&context.root, &context.build, &context.table, &instances, simulator, conditions, &index)
+    let input = Waveform::committed(&context.root, &context.corner.name)?;
+    flow::sweep::run(&context.root, &context.build, &context.table, &instances, simulator, conditions, &index, &input)
 }
 
 fn library(context: &Context_, conditions: &Conditions, cells: &str) -> Result<()> {

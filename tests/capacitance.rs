@@ -2,7 +2,9 @@
 
 use prinvo::arc::points::Point;
 use prinvo::cells::CellTable;
-use prinvo::flow::sweep::measure_points;
+use prinvo::flow::library::PinCapacitances;
+use prinvo::flow::sweep::{measure_netlist, measure_points};
+use prinvo::kit::waveform::Waveform;
 use prinvo::kit::conditions::Conditions;
 use prinvo::kit::{Corner, Kit};
 use prinvo::netlist;
@@ -15,6 +17,10 @@ use std::path::Path;
 /// the small-signal capacitance at a static rail does not, so the ratio lies above 1. A factor of 2
 /// in either value, or a charge read over the wrong edge window, falls outside this band.
 const RATIO_BAND: (f64, f64) = (1.0, 1.6);
+
+/// A linear capacitor must come back within 0.5 % under each definition. A swapped edge, a window
+/// of the wrong length or a missing 0.8 moves it by 20 % or more.
+const LINEAR_TOLERANCE: f64 = 0.005;
 
 #[test]
 fn input_capacitance_against_small_signal() {
@@ -66,6 +72,35 @@ fn input_capacitance_against_small_signal() {
                 ratio >= RATIO_BAND.0 && ratio <= RATIO_BAND.1,
                 "{edge} capacitance {large} fF is {ratio:.3} times the small-signal value at {level}"
             );
+        }
+    }
+}
+
+#[test]
+fn three_charges_of_a_linear_capacitor() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let kit = Kit::from_env().expect("kit");
+    let corner = Corner::tt();
+    let build = tempfile::tempdir().unwrap();
+    let simulator = Simulator::new(&kit, &corner, build.path()).unwrap();
+    let conditions = Conditions::read(&kit, &corner).unwrap();
+    let table = CellTable::read(&root.join("cells.toml")).unwrap();
+    let instance = table.select("INVx1_ASAP7_75t_R").unwrap().remove(0);
+    let arc = instance.cell.arc_states().unwrap().remove(0).1;
+    let input = Waveform::committed(root, &corner.name).unwrap();
+
+    // charge bench on 0.5 fF under the driver waveform at the middle training point
+    eprintln!("capacitance: the arc bench on a linear 0.5 fF capacitor with an ideal inverting output");
+    let point = Point { s_ps: 40.0, c_ff: 5.76 };
+    let fixture = root.join("tests/cases/spice/linear_pin.sp");
+    let swept = measure_netlist(root, &table, &instance, &arc, &fixture, &[point], &simulator, &conditions, &input).unwrap();
+    let capacitances = PinCapacitances::of(&swept.points[0], conditions.vdd).unwrap();
+
+    // every definition on either edge gives the capacitor back
+    for (edge, values) in [("rise", capacitances.rise), ("fall", capacitances.fall)] {
+        for (name, value) in ["slew window", "up to 50 %", "whole swing"].iter().zip(values) {
+            eprintln!("capacitance: {edge} {name} {value:.5} fF");
+            assert!((value - 0.5).abs() < 0.5 * LINEAR_TOLERANCE, "{edge} {name}: {value} fF against 0.5 fF");
         }
     }
 }

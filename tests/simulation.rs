@@ -3,7 +3,8 @@
 use prinvo::arc::points::{same, Point};
 use prinvo::artefacts::measurements::Measured;
 use prinvo::cells::{Arc, CellTable};
-use prinvo::flow::sweep::{arc_deck, measure_state, state_label, timing, Drive};
+use prinvo::kit::waveform::Waveform;
+use prinvo::flow::sweep::{arc_deck, measure_state, state_label, timing, Drive, InputEdges};
 use prinvo::kit::conditions::Conditions;
 use prinvo::kit::{Corner, Kit};
 use prinvo::spice::deck::render;
@@ -94,7 +95,8 @@ fn measure(kit: &Kit, table: &CellTable, cell: &str, arc: &Arc, build: &Path, po
     let conditions = Conditions::read(kit, &corner).unwrap_or_else(|error| panic!("{error:#}"));
     let simulator = Simulator::new(kit, &corner, build).unwrap_or_else(|error| panic!("{error:#}"));
     let instance = table.select(cell).unwrap().remove(0);
-    measure_state(root(), build, table, &instance, arc, points, &simulator, &conditions)
+    let input = Waveform::committed(root(), &corner.name).unwrap_or_else(|error| panic!("{error:#}"));
+    measure_state(root(), build, table, &instance, arc, points, &simulator, &conditions, &input)
         .unwrap_or_else(|error| panic!("{error:#}"))
         .points
 }
@@ -336,6 +338,7 @@ fn inverter_deck_is_unchanged() {
     let table = CellTable::read(&root().join("cells.toml")).unwrap();
     let instance = table.select("INVx1_ASAP7_75t_R").unwrap().remove(0);
     let arc = instance.cell.arc_states().unwrap().remove(0).1;
+    let input = Waveform::committed(root(), &corner.name).unwrap_or_else(|error| panic!("{error:#}"));
     let points = [
         Point { s_ps: 5.0, c_ff: 0.72 },
         Point { s_ps: 5.0, c_ff: 46.08 },
@@ -346,7 +349,7 @@ fn inverter_deck_is_unchanged() {
 
     // Put the model and build paths back to the names that the stored decks hold
     for (doublings, stored) in [(0, "arc_INVx1_R.sp"), (1, "arc_INVx1_R_doubled.sp")] {
-        let deck = arc_deck(root(), build.path(), &table, &instance, &arc, &points, &simulator, &conditions, doublings)
+        let deck = arc_deck(root(), build.path(), &table, &instance, &arc, &points, &simulator, &conditions, doublings, &input)
             .unwrap_or_else(|error| panic!("{error:#}"))
             .replace(&simulator.model_path().display().to_string(), "MODEL")
             .replace(&build.path().display().to_string(), "BUILD");
@@ -399,4 +402,36 @@ fn garbled_bounds_fail() {
     let error = format!("{:#}", CellTable::parse(&missing).unwrap_err());
     eprintln!("simulation: {error}");
     assert!(error.contains("window_time_constants_by_depth"), "{error}");
+}
+
+#[test]
+fn scaled_input_crossings_against_hand_values() {
+    eprintln!("simulation: input edges of a hand-made waveform scaled to 40 ps");
+    let kit = Kit::from_env().unwrap_or_else(|error| panic!("{error:#}"));
+    let conditions = Conditions::read(&kit, &Corner::tt()).unwrap_or_else(|error| panic!("{error:#}"));
+    let waveform = Waveform::new(vec![0.0, 0.1, 0.5, 0.9, 1.0], vec![-0.6, -0.4, 0.0, 0.6, 0.9]).unwrap();
+    let edges = InputEdges::of(&waveform, &conditions).unwrap();
+    for (offset, hand) in edges.offsets.iter().zip([0.0, 0.2, 0.6, 1.2, 1.5]) {
+        assert!(near(*offset, hand), "{offset} against {hand}");
+    }
+
+    // the first edge starts at 2 ps: 10 % at 2 + 0.2·40, 50 % at 2 + 0.6·40, 90 % at 2 + 1.2·40
+    let times = edges.times(40.0, 30.0, 30.0, 0.5);
+    eprintln!("simulation: {times:?}");
+    assert!(near(times.low[0], 10.0) && near(times.half[0], 26.0) && near(times.high[0], 50.0), "{times:?}");
+    assert!(near(times.high[0] - times.low[0], 40.0));
+
+    // the second edge waits 30 ps after the 90 % crossing, its own crossings follow alike
+    assert!(near(times.second_edge, 80.0));
+    assert!(near(times.low[1], 88.0) && near(times.half[1], 104.0) && near(times.high[1], 128.0), "{times:?}");
+    assert!(near(times.last, 158.0));
+
+    eprintln!("simulation: a window shorter than the tail after 90 % waits for the edge's end and a step");
+    let short = edges.times(40.0, 5.0, 5.0, 0.5);
+    assert!(near(short.second_edge, 2.0 + 60.0 + 0.5));
+    assert!(near(short.last, short.second_edge + 60.0 + 0.5));
+}
+
+fn near(a: f64, b: f64) -> bool {
+    (a - b).abs() < 1e-9
 }

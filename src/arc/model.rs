@@ -2,6 +2,7 @@
 
 use std::f64::consts::LN_2;
 
+use crate::kit::waveform::Waveform;
 use anyhow::{bail, ensure, Result};
 use serde::{Deserialize, Serialize};
 
@@ -114,14 +115,8 @@ impl Table {
     }
 }
 
-/// Delay added per ps of input transition because the stage switches at its own V_M rather than
-/// at VDD/2. `ramp_per_transition` is the full input ramp over the slew span (1/0.8 for 10 to 90 %).
-pub fn threshold_shift(
-    vm: f64,
-    vdd: f64,
-    input_rising: bool,
-    ramp_per_transition: f64,
-) -> Result<f64> {
+/// Share of the input's swing at which the input crosses V_M.
+fn threshold_share(vm: f64, vdd: f64, input_rising: bool) -> Result<f64> {
     ensure!(
         vdd.is_finite() && vdd > 0.0,
         "threshold shift: VDD is {vdd} V, expected a positive finite value"
@@ -130,14 +125,22 @@ pub fn threshold_shift(
         vm.is_finite() && vm > 0.0 && vm < vdd,
         "threshold shift: V_M is {vm} V, expected a value between 0 and VDD ({vdd} V)"
     );
-    ensure!(
-        ramp_per_transition.is_finite() && ramp_per_transition >= 1.0,
-        "threshold shift: ramp per transition is {ramp_per_transition}, expected at least 1"
-    );
+    Ok(if input_rising { vm / vdd } else { 1.0 - vm / vdd })
+}
 
-    let offset = vm / vdd - 0.5;
-    let sign = if input_rising { 1.0 } else { -1.0 };
-    Ok(sign * offset * ramp_per_transition)
+/// Delay added per ps of input transition because the stage switches at its own V_M rather than
+/// at VDD/2: the input's time from its 50 % crossing to V_M.
+pub fn threshold_shift(vm: f64, vdd: f64, input_rising: bool, input: &Waveform) -> Result<f64> {
+    let share = threshold_share(vm, vdd, input_rising)?;
+    Ok(input.time_at(share)? - input.time_at(0.5)?)
+}
+
+/// Output transition per ps of input transition at a slow input, where the output edge is the
+/// input's edge through V_M divided by the stage's gain there: `0.8 · w'(V_M) / G`.
+pub fn slow_input_slope(vm: f64, vdd: f64, input_rising: bool, gain: f64, input: &Waveform) -> Result<f64> {
+    ensure!(gain.is_finite() && gain > 1.0, "stage gain is {gain}, expected a finite value above 1");
+    let share = threshold_share(vm, vdd, input_rising)?;
+    Ok(0.8 * input.slope_at(share)? / gain)
 }
 
 /// Input edge of a single-stage arc, from its output edge and unateness. A multi-stage arc passes
@@ -155,7 +158,8 @@ pub struct Fixed {
     pub t_factor: f64,
     /// Threshold shift of a delay table (ps per ps of input transition), zero without the term
     pub shift: f64,
-    /// Small-signal gain of the stage at V_M, needed by the gain-limited form only
+    /// Gain-limited form only: the stage's small-signal gain at V_M over the input's slope there
+    /// (0.8·w', 1 for a straight ramp), so that s / gain is the output transition at a slow input
     pub gain: Option<f64>,
 }
 
@@ -167,6 +171,7 @@ pub struct ArcModel {
     pub t_factor: f64,
     /// Added to a delay as shift·s. Zero on every transition table.
     pub shift: f64,
+    /// Effective gain of the gain-limited form, as in `Fixed`
     pub gain: Option<f64>,
     pub cp_ff: f64,
     pub k1: f64,
@@ -461,8 +466,6 @@ mod tests {
     const TRANSITIONS: [f64; 7] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0];
     const LOADS: [f64; 7] = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08];
 
-    /// Ramp over the 10 to 90 % transition.
-    const RAMP: f64 = 1.0 / 0.8;
 
     fn known(table: Table) -> ArcModel {
         let (cp_ff, k1, k2) = match table {
@@ -573,7 +576,7 @@ mod tests {
     #[test]
     fn delay_forms_recovered_with_shift() {
         eprintln!("arc fit: every delay form refitted with the threshold shift of V_M 0.3324 V, rising input");
-        let shift = threshold_shift(0.3324, 0.7, true, RAMP).unwrap();
+        let shift = threshold_shift(0.3324, 0.7, true, &Waveform::ramp()).unwrap();
 
         // Use coefficients near an SL fall, which keep every delay positive under the shift
         for (table, cp_ff, k1, k2) in [
@@ -629,8 +632,8 @@ mod tests {
     #[test]
     fn threshold_shift_hand_value() {
         eprintln!("threshold shift: V_M 0.3324 V at VDD 0.7 V and s = 320 ps gives -10.06 ps rising, +10.06 ps falling");
-        let rising = 320.0 * threshold_shift(0.3324, 0.7, true, RAMP).unwrap();
-        let falling = 320.0 * threshold_shift(0.3324, 0.7, false, RAMP).unwrap();
+        let rising = 320.0 * threshold_shift(0.3324, 0.7, true, &Waveform::ramp()).unwrap();
+        let falling = 320.0 * threshold_shift(0.3324, 0.7, false, &Waveform::ramp()).unwrap();
         eprintln!("threshold shift: {rising:.4} ps rising, {falling:.4} ps falling");
         assert!((rising + 10.06).abs() < 0.005, "{rising}");
         assert!((falling - 10.06).abs() < 0.005, "{falling}");
@@ -655,31 +658,69 @@ mod tests {
         assert!(buffer_rise && inverter_fall && !inverter_rise);
         assert!(!input_rises(false, false));
 
-        let shift = |input_rising| threshold_shift(0.3324, 0.7, input_rising, RAMP).unwrap();
+        let shift = |input_rising| threshold_shift(0.3324, 0.7, input_rising, &Waveform::ramp()).unwrap();
         assert!(shift(buffer_rise) < 0.0);
         assert_eq!(shift(buffer_rise), shift(inverter_fall));
         assert_eq!(shift(buffer_rise), -shift(inverter_rise));
 
         eprintln!("threshold shift: V_M above VDD/2 turns every sign over");
-        let high = threshold_shift(0.4, 0.7, buffer_rise, RAMP).unwrap();
+        let high = threshold_shift(0.4, 0.7, buffer_rise, &Waveform::ramp()).unwrap();
         assert!(high > 0.0);
     }
 
     #[test]
     fn threshold_shift_limits() {
         eprintln!("threshold shift: V_M just inside and just outside 0 and VDD, bad VDD and ramp");
-        assert!(threshold_shift(1e-6, 0.7, true, RAMP).is_ok());
-        assert!(threshold_shift(0.7 - 1e-6, 0.7, true, RAMP).is_ok());
+        assert!(threshold_shift(1e-6, 0.7, true, &Waveform::ramp()).is_ok());
+        assert!(threshold_shift(0.7 - 1e-6, 0.7, true, &Waveform::ramp()).is_ok());
         for vm in [0.0, -1e-6, 0.7, 0.7 + 1e-6, f64::NAN, f64::INFINITY] {
-            let error = threshold_shift(vm, 0.7, true, RAMP).unwrap_err();
+            let error = threshold_shift(vm, 0.7, true, &Waveform::ramp()).unwrap_err();
             eprintln!("{error:#}");
             assert!(format!("{error:#}").contains("V_M"), "{error:#}");
         }
-        assert!(threshold_shift(0.3, 0.0, true, RAMP).is_err());
-        assert!(threshold_shift(0.3, f64::NAN, true, RAMP).is_err());
-        assert!(threshold_shift(0.3, 0.7, true, 1.0).is_ok());
-        assert!(threshold_shift(0.3, 0.7, true, 0.999).is_err());
-        assert!(threshold_shift(0.3, 0.7, true, f64::NAN).is_err());
+        assert!(threshold_shift(0.3, 0.0, true, &Waveform::ramp()).is_err());
+        assert!(threshold_shift(0.3, f64::NAN, true, &Waveform::ramp()).is_err());
+    }
+
+    #[test]
+    fn ramp_reproduces_the_straight_ramp_terms() {
+        eprintln!("threshold shift: a straight-ramp waveform gives (V_M/VDD - 1/2)·s/0.8 rising and its negative falling");
+        let ramp = Waveform::ramp();
+        for vm in [0.3, 0.35, 0.41] {
+            let expected = (vm / 0.7 - 0.5) / 0.8;
+            assert!((threshold_shift(vm, 0.7, true, &ramp).unwrap() - expected).abs() < 1e-12);
+            assert!((threshold_shift(vm, 0.7, false, &ramp).unwrap() + expected).abs() < 1e-12);
+
+            eprintln!("slow-input limit: the straight ramp gives s/G on both edges at V_M {vm} V");
+            for rising in [true, false] {
+                assert!((slow_input_slope(vm, 0.7, rising, 16.9, &ramp).unwrap() - 1.0 / 16.9).abs() < 1e-12);
+            }
+        }
+        eprintln!("slow-input limit: a gain of 1 or NaN fails");
+        assert!(slow_input_slope(0.35, 0.7, true, 1.0, &ramp).is_err());
+        assert!(slow_input_slope(0.35, 0.7, true, f64::NAN, &ramp).is_err());
+    }
+
+    #[test]
+    fn measured_waveform_terms_against_hand_values() {
+        eprintln!("threshold shift: a waveform steeper near 50 % gives a smaller shift and limit than the ramp");
+        let waveform = Waveform::new(
+            vec![0.0, 0.1, 0.4, 0.5, 0.6, 0.9, 1.0],
+            vec![-0.5, -0.35, -0.1, 0.0, 0.08, 0.65, 1.0],
+        )
+        .unwrap();
+
+        // V_M 0.3 V of 0.7 V is 0.428571 of the swing: -0.1 + 0.1·(0.028571/0.1) = -0.071429
+        let rising = threshold_shift(0.3, 0.7, true, &waveform).unwrap();
+        assert!((rising + 0.071429).abs() < 1e-6, "{rising}");
+
+        // falling, the input crosses V_M at 0.571429 of its swing: 0.08·0.71429 = 0.057143
+        let falling = threshold_shift(0.3, 0.7, false, &waveform).unwrap();
+        assert!((falling - 0.057143).abs() < 1e-6, "{falling}");
+
+        // slope over 0.328571 to 0.528571: (0.022857 + 0.159524)/0.2 = 0.911905, limit 0.8·0.911905/10
+        let slope = slow_input_slope(0.3, 0.7, true, 10.0, &waveform).unwrap();
+        assert!((slope - 0.0729524).abs() < 1e-6, "{slope}");
     }
 
     #[test]

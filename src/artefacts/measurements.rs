@@ -17,9 +17,15 @@ pub struct Measured {
     pub cell_fall: f64,
     pub rise_transition: f64,
     pub fall_transition: f64,
-    /// Charge into the input pin over its rising and falling edge, in fC.
+    /// Charge into the input pin over its whole rising and falling edge, in fC
     pub charge_rise_fc: f64,
     pub charge_fall_fc: f64,
+    /// Charge between the input's 10 % and 90 % crossings
+    pub window_rise_fc: f64,
+    pub window_fall_fc: f64,
+    /// Charge from the start of the edge to the input's 50 % crossing
+    pub half_rise_fc: f64,
+    pub half_fall_fc: f64,
     /// Inner node of a two-stage arc.
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub inner: Option<InnerEdges>,

@@ -67,7 +67,7 @@ pub const CHOICES_HEADER: &str =
 
 pub const POOL_MISSES_HEADER: &str = "flavour,corner,cell,pin,state,table,input_edge,best_form,best_vm_source,best_selection_share";
 
-pub const CHARGES_HEADER: &str = "cell,flavour,corner,pin,edge,bench_fc,sweep_fc";
+pub const CHARGES_HEADER: &str = "cell,flavour,corner,pin,edge,bench_fc,sweep_fc,window_ff,half_ff,swing_ff";
 
 /// Every set of errors.csv. `table` and `review_table` hold the written table, the others the model's formula.
 pub const SETS: [&str; 6] = ["training", "unseen", "selection", "table", "review", "review_table"];

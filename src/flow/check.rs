@@ -227,7 +227,7 @@ pub fn charge_misses(text: &str, cells: &[String]) -> Result<Vec<String>> {
     let mut seen = Vec::new();
     for (offset, line) in lines.enumerate() {
         let fields: Vec<&str> = line.split(',').collect();
-        ensure!(fields.len() == 7, "charges.csv line {}: {} fields, expected 7", offset + 2, fields.len());
+        ensure!(fields.len() == 10, "charges.csv line {}: {} fields, expected 10", offset + 2, fields.len());
         if !cells.iter().any(|c| c == fields[0]) {
             continue;
         }
@@ -370,15 +370,15 @@ mod tests {
         eprintln!("check: a sweep charge 0.99 % off the charge bench passes, 1.01 % off fails, in either direction");
         let cells = vec!["X".to_string()];
         for (sweep, passes) in [(0.5 * 1.0099, true), (0.5 * 0.9901, true), (0.5 * 1.0101, false), (0.5 * 0.9899, false)] {
-            let text = format!("{CHARGES_HEADER}\nX,R,tt,A,rise,0.500000,{sweep:.6}\n");
+            let text = format!("{CHARGES_HEADER}\nX,R,tt,A,rise,0.500000,{sweep:.6},0.9,0.8,1.1\n");
             assert_eq!(charge_misses(&text, &cells).unwrap().is_empty(), passes, "sweep charge {sweep}");
         }
 
         eprintln!("check: a cell without charges, a garbled line or a wrong header fails");
-        let other = format!("{CHARGES_HEADER}\nY,R,tt,A,rise,0.5,0.5\n");
+        let other = format!("{CHARGES_HEADER}\nY,R,tt,A,rise,0.5,0.5,0.9,0.8,1.1\n");
         assert_eq!(charge_misses(&other, &cells).unwrap().len(), 1);
-        assert!(charge_misses(&format!("{CHARGES_HEADER}\nX,R,tt,A,rise,0.5\n"), &cells).is_err());
-        assert!(charge_misses(&format!("{CHARGES_HEADER}\nX,R,tt,A,rise,0.5,abc\n"), &cells).is_err());
+        assert!(charge_misses(&format!("{CHARGES_HEADER}\nX,R,tt,A,rise,0.5,0.5,0.9,0.8\n"), &cells).is_err());
+        assert!(charge_misses(&format!("{CHARGES_HEADER}\nX,R,tt,A,rise,0.5,abc,0.9,0.8,1.1\n"), &cells).is_err());
         assert!(charge_misses("cell,pin\n", &cells).is_err());
         assert!(charge_misses("", &cells).is_err());
     }

@@ -2,7 +2,7 @@
 
 use crate::arc::error::{share, slowest, Bound};
 use crate::arc::grid;
-use crate::arc::model::{fit, input_rises, threshold_shift, ArcModel, Fixed, Sample, StagedModel, Table as Form, TableModel};
+use crate::arc::model::{fit, input_rises, slow_input_slope, threshold_shift, ArcModel, Fixed, Sample, StagedModel, Table as Form, TableModel};
 use crate::arc::points::{self, same, Point};
 use crate::artefacts::choices::{check_committed, committed_path, read_choices, read_committed, write_choices, Choice, Choices, VmSource};
 use crate::artefacts::devices::read_fit;
@@ -17,6 +17,7 @@ use crate::artefacts::{
 use crate::cells::{kit_indices, when_of, Arc, Cell, CellTable, Instance, Sense};
 use crate::device::record::FlavourFit;
 use crate::device::series;
+use crate::kit::waveform::Waveform;
 use crate::kit::conditions::Conditions;
 use crate::kit::{lef, Flavour, Kit, Polarity};
 use crate::liberty::table::Table;
@@ -276,8 +277,8 @@ pub struct FitContext<'a> {
     pub device: &'a FlavourFit,
     pub bound: &'a Bound,
     pub vdd: f64,
-    /// Full input ramp per ps of table transition.
-    pub ramp_per_transition: f64,
+    /// Input edge of every arc bench
+    pub input: &'a Waveform,
 }
 
 /// The points of one cell: training, unseen, selection (cells of the pool only) and review cases.
@@ -471,11 +472,17 @@ pub fn fit_cell(instance: &Instance, measured: CellMeasurements, context: &FitCo
                             VmSource::Sweep => Some(devices.sweep_vm),
                         };
                         let shift = match vm {
-                            Some(vm) => threshold_shift(vm, context.vdd, input_rising, context.ramp_per_transition)
+                            Some(vm) => threshold_shift(vm, context.vdd, input_rising, context.input)
                                 .with_context(|| format!("{what}: switching-threshold term"))?,
                             None => 0.0,
                         };
-                        let gain = if kind.is_delay() { None } else { Some(devices.gain) };
+                        let gain = if kind.is_delay() {
+                            None
+                        } else {
+                            let slope = slow_input_slope(devices.sweep_vm, context.vdd, input_rising, devices.gain, context.input)
+                                .with_context(|| format!("{what}: slow-input limit"))?;
+                            Some(1.0 / slope)
+                        };
                         let fixed = Fixed { r_kohm, t_factor, shift, gain };
                         candidates.push(match fit(form, fixed, &train) {
                             Ok(model) => Candidate {
@@ -906,6 +913,8 @@ pub fn remove_other_cells(build: &Path, corner: &str, kept: &BTreeSet<String>, w
 pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &[Instance], conditions: &Conditions, whole_set: bool) -> Result<()> {
     let bound = bound(root)?;
     let corner = &conditions.corner;
+    let input = &Waveform::committed(root, &corner.name)?;
+    crate::kit::waveform::write_signoff(root)?;
 
     // cells to fit: the selection, and the pool of each of its flavours for a whole set
     let flavours: Vec<Flavour> = Flavour::ALL.iter().copied().filter(|f| instances.iter().any(|i| i.flavour == *f)).collect();
@@ -951,7 +960,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
                 device: &devices[&instance.flavour],
                 bound: &bound,
                 vdd: conditions.vdd,
-                ramp_per_transition: conditions.ramp_ps(1.0, true),
+                input,
             };
             fit_cell(instance, measured, &context, &indices[&name], table).with_context(|| name.clone())
         })
@@ -1023,7 +1032,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
                 .map(|s| fit.state(s))
                 .collect();
             ensure!(!states.is_empty(), "{cell}: no arc from {pin}");
-            let largest = states.iter().map(|state| state.pin_charge.charge_rise_fc + state.pin_charge.charge_fall_fc).collect::<Vec<f64>>();
+            let largest = states.iter().map(|state| state.pin_charge.window_rise_fc + state.pin_charge.window_fall_fc).collect::<Vec<f64>>();
             let (input, pin_rows) = input_pin(pin, states[slowest(&largest)?], index, conditions.vdd)?;
             inputs.push(input);
             charges.extend(pin_rows.iter().map(|row| format!("{cell},{},{},{row}", instance.flavour.name(), corner.name)));
@@ -1063,7 +1072,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
                     timing: arcs,
                 },
             };
-            let text = writer::write_library(&conditions.header, &library_name, &comment, &liberty_cell)?;
+            let text = writer::write_library(&conditions.header, &library_name, &comment, &liberty_cell, input)?;
             std::fs::write(&path, text)?;
         }
     }
@@ -1095,8 +1104,10 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
     Ok(())
 }
 
-/// Input capacitance of a pin from its fine-step charge bench, in fF, and the rows of charges.csv
-/// that pair each edge's charge with the sweep's own at the same point, for `prinvo check`.
+/// Input capacitance of a pin from its fine-step charge bench, in fF: the charge between the
+/// input's 10 % and 90 % crossings over 0.8 VDD for each edge, and their mean. The rows of
+/// charges.csv pair each edge's window charge with the sweep's own at the same point, for `prinvo
+/// check`, and give the charge up to the 50 % crossing and over the whole swing as capacitances.
 fn input_pin(pin: &str, measured: &ArcMeasurements, index: &(Vec<f64>, Vec<f64>), vdd: f64) -> Result<(InputPin, Vec<String>)> {
     let point = charge_point(index);
     let fine = &measured.pin_charge;
@@ -1107,13 +1118,15 @@ fn input_pin(pin: &str, measured: &ArcMeasurements, index: &(Vec<f64>, Vec<f64>)
         fine.c_ff
     );
     let sweep = measured.at(point.s_ps, point.c_ff)?;
-    let rows = [("rise", fine.charge_rise_fc, sweep.charge_rise_fc), ("fall", fine.charge_fall_fc, sweep.charge_fall_fc)]
-        .iter()
-        .map(|(edge, bench, swept)| format!("{pin},{edge},{bench:.6},{swept:.6}"))
-        .collect();
-    let rise = fine.charge_rise_fc / vdd;
-    let fall = fine.charge_fall_fc / vdd;
-    ensure!(rise > 0.0 && fall > 0.0, "input charge of {pin} is not positive");
+    let capacitances = PinCapacitances::of(fine, vdd)?;
+    let rows = [
+        ("rise", fine.window_rise_fc, sweep.window_rise_fc, capacitances.rise),
+        ("fall", fine.window_fall_fc, sweep.window_fall_fc, capacitances.fall),
+    ]
+    .iter()
+    .map(|(edge, bench, swept, [window, half, swing])| format!("{pin},{edge},{bench:.6},{swept:.6},{window:.6},{half:.6},{swing:.6}"))
+    .collect();
+    let (rise, fall) = (capacitances.rise[0], capacitances.fall[0]);
     Ok((
         InputPin {
             name: pin.into(),
@@ -1123,6 +1136,28 @@ fn input_pin(pin: &str, measured: &ArcMeasurements, index: &(Vec<f64>, Vec<f64>)
         },
         rows,
     ))
+}
+
+/// The three capacitances of each input edge in fF: the slew window, the charge up to 50 % and
+/// the whole swing.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PinCapacitances {
+    pub rise: [f64; 3],
+    pub fall: [f64; 3],
+}
+
+impl PinCapacitances {
+    pub fn of(measured: &Measured, vdd: f64) -> Result<PinCapacitances> {
+        let edge = |window: f64, half: f64, swing: f64| [window / (0.8 * vdd), half / (0.5 * vdd), swing / vdd];
+        let capacitances = PinCapacitances {
+            rise: edge(measured.window_rise_fc, measured.half_rise_fc, measured.charge_rise_fc),
+            fall: edge(measured.window_fall_fc, measured.half_fall_fc, measured.charge_fall_fc),
+        };
+        for value in capacitances.rise.iter().chain(&capacitances.fall) {
+            ensure!(value.is_finite() && *value > 0.0, "an input charge of {value} fF is not positive");
+        }
+        Ok(capacitances)
+    }
 }
 
 fn timing_sense(sense: Sense) -> writer::Sense {
@@ -1328,8 +1363,12 @@ mod tests {
             cell_fall: 9.0,
             rise_transition: 12.0,
             fall_transition: 11.0,
-            charge_rise_fc: rise,
-            charge_fall_fc: 0.40,
+            charge_rise_fc: rise * 1.25,
+            charge_fall_fc: 0.50,
+            window_rise_fc: rise,
+            window_fall_fc: 0.40,
+            half_rise_fc: rise * 0.5,
+            half_fall_fc: 0.20,
             inner: None,
         };
         let figures = crate::device::vtc::StaticFigures { vm: 0.34, vil: 0.3, vih: 0.38, vol: 0.0, voh: 0.7, nm_l: 0.3, nm_h: 0.32, gain: 30.0 };
@@ -1347,11 +1386,13 @@ mod tests {
 
     #[test]
     fn pin_takes_the_charge_bench() {
-        eprintln!("library: the pin takes the charge bench's value, 0.5 fC over 0.7 V, and lists the sweep's beside it");
+        eprintln!("library: the pin takes the charge bench's window charge, 0.5 fC over 0.8 of 0.7 V, and lists the sweep's beside it");
         let (arc, index) = pin_measurements(0.5, 0.5 * 1.005);
         let (pin, rows) = input_pin("A", &arc, &index, 0.7).unwrap();
-        assert!((pin.rise_capacitance - 0.5 / 0.7).abs() < 1e-12);
-        assert_eq!(rows[0], "A,rise,0.500000,0.502500");
+        assert!((pin.rise_capacitance - 0.5 / 0.56).abs() < 1e-12);
+        assert!((pin.fall_capacitance - 0.4 / 0.56).abs() < 1e-12);
+        assert!((pin.capacitance - 0.45 / 0.56).abs() < 1e-12);
+        assert_eq!(rows[0], "A,rise,0.500000,0.502500,0.892857,0.714286,0.892857");
 
         eprintln!("library: a charge bench at another point or without the sweep's point fails");
         let (mut arc, index) = pin_measurements(0.5, 0.5);

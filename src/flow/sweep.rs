@@ -8,6 +8,7 @@ use crate::device::figures::{
 };
 use crate::device::vtc::{self, SecondStage, TransferFigures};
 use crate::kit::conditions::Conditions;
+use crate::kit::waveform::Waveform;
 use crate::kit::{Flavour, Polarity};
 use crate::netlist;
 use crate::spice::deck::{compose, load_farads, number, read_template, render};
@@ -80,6 +81,7 @@ struct Task<'a> {
     points: Vec<Point>,
     /// Inner net of a two-stage arc, probed at a gate of its second stage.
     probe: Option<String>,
+    input: Waveform,
 }
 
 /// Deck template of an arc: the two-stage bench also measures the inner node.
@@ -109,6 +111,7 @@ pub fn run(
     simulator: &Simulator,
     conditions: &Conditions,
     kit_index: &BTreeMap<String, (Vec<f64>, Vec<f64>)>,
+    input: &Waveform,
 ) -> Result<()> {
     let templates = [read_template(root, "arc.sp")?, read_template(root, "arc_staged.sp")?];
     let template_of = |arc: &Arc| &templates[usize::from(arc.stages() > 1)];
@@ -131,6 +134,7 @@ pub fn run(
                 cell_text: cell_text.clone(),
                 points: points.clone(),
                 probe,
+                input: input.clone(),
             });
         }
     }
@@ -340,7 +344,9 @@ pub fn timing(
     })
 }
 
-/// Measure chosen points of one arc in its first side state, outside the grid sweep (device benches use this).
+/// Measure chosen points of one arc in its first side state under a straight input ramp, outside
+/// the grid sweep. The device benches use this, because the device gate and the textbook figures
+/// assume a ramp.
 pub fn measure_points(
     root: &Path,
     build: &Path,
@@ -352,7 +358,7 @@ pub fn measure_points(
     conditions: &Conditions,
 ) -> Result<Vec<Measured>> {
     let arc = first_state(instance, arc_index)?;
-    Ok(measure_state(root, build, table, instance, &arc, points, simulator, conditions)?.points)
+    Ok(measure_state(root, build, table, instance, &arc, points, simulator, conditions, &Waveform::ramp())?.points)
 }
 
 /// Measure chosen points of one arc in one side state, outside the grid sweep.
@@ -365,9 +371,36 @@ pub fn measure_state(
     points: &[Point],
     simulator: &Simulator,
     conditions: &Conditions,
+    input: &Waveform,
 ) -> Result<Swept> {
     let template = read_template(root, template_name(arc))?;
-    let task = state_task(build, instance, arc, points, simulator)?;
+    let task = state_task(build, instance, arc, points, simulator, input)?;
+    measure_chunk(&template, table, simulator, conditions, &task, 0, points)
+}
+
+/// Measure chosen points of one arc of a cell whose netlist is given, such as a test fixture.
+pub fn measure_netlist(
+    root: &Path,
+    table: &CellTable,
+    instance: &Instance,
+    arc: &Arc,
+    netlist_path: &Path,
+    points: &[Point],
+    simulator: &Simulator,
+    conditions: &Conditions,
+    input: &Waveform,
+) -> Result<Swept> {
+    let template = read_template(root, template_name(arc))?;
+    let cell_text = std::fs::read_to_string(netlist_path).with_context(|| format!("reading {}", netlist_path.display()))?;
+    let task = Task {
+        instance,
+        arc: arc.clone(),
+        netlist_path: netlist_path.to_path_buf(),
+        probe: probe_of(instance, arc, &cell_text)?,
+        cell_text,
+        points: points.to_vec(),
+        input: input.clone(),
+    };
     measure_chunk(&template, table, simulator, conditions, &task, 0, points)
 }
 
@@ -382,9 +415,10 @@ pub fn arc_deck(
     simulator: &Simulator,
     conditions: &Conditions,
     doublings: usize,
+    input: &Waveform,
 ) -> Result<String> {
     let template = read_template(root, template_name(arc))?;
-    let task = state_task(build, instance, arc, points, simulator)?;
+    let task = state_task(build, instance, arc, points, simulator, input)?;
     render_arc(&template, table, simulator, conditions, &task, arc, points, doublings)
 }
 
@@ -398,7 +432,14 @@ fn first_state(instance: &Instance, arc_index: usize) -> Result<Arc> {
         .with_context(|| format!("{} has no arc {arc_index}", instance.full_name()))
 }
 
-fn state_task<'a>(build: &Path, instance: &'a Instance, arc: &Arc, points: &[Point], simulator: &Simulator) -> Result<Task<'a>> {
+fn state_task<'a>(
+    build: &Path,
+    instance: &'a Instance,
+    arc: &Arc,
+    points: &[Point],
+    simulator: &Simulator,
+    input: &Waveform,
+) -> Result<Task<'a>> {
     let cell = instance.full_name();
     let (netlist_path, cell_text) = netlist::prepare(&simulator.kit.netlist(instance.flavour), &cell, build)?;
     let probe = probe_of(instance, arc, &cell_text)?;
@@ -409,6 +450,7 @@ fn state_task<'a>(build: &Path, instance: &'a Instance, arc: &Arc, points: &[Poi
         cell_text,
         points: points.to_vec(),
         probe,
+        input: input.clone(),
     })
 }
 
@@ -482,6 +524,62 @@ fn measure_chunk(
     Ok(Swept { points: measured, doubled })
 }
 
+/// The input's two edges under a driver waveform: each sample's time from the start of its edge
+/// per ps of input transition, and the shares that bound the charge windows.
+pub struct InputEdges {
+    pub offsets: Vec<f64>,
+    low: f64,
+    half: f64,
+    high: f64,
+    span: f64,
+}
+
+/// Times of one point's input edges in ps: where the second edge starts, each edge's 10 %, 50 %
+/// and 90 % crossings, and the end of the bench.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct EdgeTimes {
+    pub second_edge: f64,
+    pub low: [f64; 2],
+    pub half: [f64; 2],
+    pub high: [f64; 2],
+    pub last: f64,
+}
+
+impl InputEdges {
+    pub fn of(input: &Waveform, conditions: &Conditions) -> Result<InputEdges> {
+        let t = &conditions.thresholds;
+        ensure!(
+            [t.slew_lower_rise, t.slew_lower_fall] == [10.0, 10.0]
+                && [t.slew_upper_rise, t.slew_upper_fall] == [90.0, 90.0]
+                && [t.input_rise, t.input_fall] == [50.0, 50.0]
+                && t.slew_derate == 1.0,
+            "the driver waveform is scaled on 10 to 90 % slews and a 50 % input threshold, which the library header does not use"
+        );
+        Ok(InputEdges {
+            offsets: input.shares().iter().map(|&share| input.from_start(share)).collect::<Result<_>>()?,
+            low: input.from_start(0.1)?,
+            half: input.from_start(0.5)?,
+            high: input.from_start(0.9)?,
+            span: input.span(),
+        })
+    }
+
+    /// Each window runs from the edge's 90 % crossing, but the next edge waits until the last
+    /// breakpoint of this one and a step more, so that the waveform's times always increase.
+    pub fn times(&self, s_ps: f64, first_window: f64, second_window: f64, step_ps: f64) -> EdgeTimes {
+        let first = START_PS;
+        let second = (first + self.high * s_ps + first_window).max(first + self.span * s_ps + step_ps);
+        let last = (second + self.high * s_ps + second_window).max(second + self.span * s_ps + step_ps);
+        EdgeTimes {
+            second_edge: second,
+            low: [first + self.low * s_ps, second + self.low * s_ps],
+            half: [first + self.half * s_ps, second + self.half * s_ps],
+            high: [first + self.high * s_ps, second + self.high * s_ps],
+            last,
+        }
+    }
+}
+
 fn render_arc(
     template: &str,
     table: &CellTable,
@@ -496,14 +594,18 @@ fn render_arc(
     let vdd = conditions.vdd;
     let rising_output_first = arc.sense == Sense::PositiveUnate;
 
+    // input edges from the driver waveform, scaled so that 10 to 90 % takes the input transition
+    let edges = InputEdges::of(&task.input, conditions)?;
+    let mut input = Vec::new();
+    for (share, offset) in task.input.shares().iter().zip(&edges.offsets) {
+        input.push(format!("'tstart+{}*slew' {}", number(*offset), number(vdd * share)));
+    }
+    for (share, offset) in task.input.shares().iter().zip(&edges.offsets) {
+        input.push(format!("'tedge+{}*slew' {}", number(*offset), number(vdd * (1.0 - share))));
+    }
+
     // per-point vectors, in seconds and farads
-    let mut ramp = Vec::new();
-    let mut load = Vec::new();
-    let mut window = Vec::new();
-    let mut step = Vec::new();
-    let mut edge = Vec::new();
-    let mut stop = Vec::new();
-    let mut end = Vec::new();
+    let mut columns: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
     let (fall, rise) = Drive::of(&task.instance.cell, arc);
     for point in points {
         let timing = timing(table, conditions, fall, rise, arc.stages(), point, doublings)?;
@@ -512,32 +614,28 @@ fn render_arc(
         } else {
             (timing.fall_window_ps, timing.rise_window_ps)
         };
-        let second_edge = START_PS + timing.ramp_ps + first_window;
-        ramp.push(timing.ramp_ps * 1e-12);
-        load.push(load_farads(point.c_ff));
-        window.push(first_window * 1e-12);
-        step.push(timing.step_ps * 1e-12);
-        edge.push(second_edge * 1e-12);
-        let last = second_edge + timing.ramp_ps + second_window;
+        let times = edges.times(point.s_ps, first_window, second_window, timing.step_ps);
+        let mut push = |name, value: f64| columns.entry(name).or_default().push(value);
+        push("slew_v", point.s_ps * 1e-12);
+        push("load_v", load_farads(point.c_ff));
+        push("step_v", timing.step_ps * 1e-12);
+        push("edge_v", times.second_edge * 1e-12);
+        push("low1_v", times.low[0] * 1e-12);
+        push("half1_v", times.half[0] * 1e-12);
+        push("high1_v", times.high[0] * 1e-12);
+        push("low2_v", times.low[1] * 1e-12);
+        push("half2_v", times.half[1] * 1e-12);
+        push("high2_v", times.high[1] * 1e-12);
 
-        // Stop half a step late. The window is a whole number of steps after the input's last
-        // breakpoint, and a stop time on that grid left ngspice a last step of 4e-26 s (BUFx8 R
-        // charge bench, "timestep too small").
-        stop.push((last + 0.5 * timing.step_ps) * 1e-12);
+        // Stop half a step late. A stop time on the step grid after the input's last breakpoint
+        // left ngspice a last step of 4e-26 s (BUFx8 R charge bench, "timestep too small").
+        push("stop_v", (times.last + 0.5 * timing.step_ps) * 1e-12);
 
         // read the final level two steps before the end, so rounding of the last time point can't miss it
-        end.push((last - 2.0 * timing.step_ps) * 1e-12);
+        push("end_v", (times.last - 2.0 * timing.step_ps) * 1e-12);
     }
     let mut vectors = String::new();
-    for (name, values) in [
-        ("ramp_v", &ramp),
-        ("load_v", &load),
-        ("window_v", &window),
-        ("step_v", &step),
-        ("edge_v", &edge),
-        ("stop_v", &stop),
-        ("end_v", &end),
-    ] {
+    for (name, values) in &columns {
         vectors.push_str(&compose(name, values));
     }
 
@@ -567,12 +665,11 @@ fn render_arc(
     values.insert("TEMP", number(conditions.temp));
     values.insert("VDD", number(vdd));
     values.insert("TSTART", format!("{}p", START_PS));
-    values.insert("IN_FROM", "0".to_string());
-    values.insert("IN_TO", "'vdd'".to_string());
     values.insert("SIDES", sides);
     values.insert("PORTS", mapped.join(" "));
     values.insert("CELL", cell.clone());
     values.insert("VECTORS", vectors);
+    values.insert("INPUT", input.join(" "));
     values.insert("INDICES", (0..points.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "));
     values.insert("VIN1", level(t.input_rise));
     values.insert("VIN2", level(t.input_fall));
@@ -626,6 +723,7 @@ fn interpret(
     let t2 = conditions.table_transition(get("t2")? * 1e12);
     let q1 = get("q1")?.abs() * 1e15;
     let q2 = get("q2")?.abs() * 1e15;
+    let [w1, w2, h1, h2] = [get("w1")?, get("w2")?, get("h1")?, get("h2")?].map(|q| q.abs() * 1e15);
     // A slow input into a light load can switch the output before the input crosses its own
     // threshold, so a delay may be negative; a transition may not.
     for (name, value) in [("d1", d1), ("d2", d2)] {
@@ -666,6 +764,10 @@ fn interpret(
         fall_transition,
         charge_rise_fc: q1,
         charge_fall_fc: q2,
+        window_rise_fc: w1,
+        window_fall_fc: w2,
+        half_rise_fc: h1,
+        half_fall_fc: h2,
         inner,
     })
 }

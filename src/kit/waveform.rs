@@ -63,6 +63,11 @@ impl Waveform {
         Waveform { shares: vec![0.0, 1.0], times: vec![-0.625, 0.625] }
     }
 
+    /// The committed waveform of a corner, `lib/waveform/CORNER.toml`.
+    pub fn committed(root: &Path, corner: &str) -> Result<Waveform> {
+        Waveform::read(&committed_path(root, corner))
+    }
+
     /// Read `lib/waveform/CORNER.toml`, naming the file in every error.
     pub fn read(path: &Path) -> Result<Waveform> {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading the driver waveform {}", path.display()))?;
@@ -159,6 +164,26 @@ impl Waveform {
             pairs.join(", ")
         )
     }
+}
+
+/// Write `signoff/waveform.toml` from the committed waveform of tt, the one that every corner uses.
+pub fn write_signoff(root: &Path) -> Result<()> {
+    let source = committed_path(root, "tt");
+    let waveform = Waveform::read(&source)?;
+    let path = root.join("signoff").join("waveform.toml");
+    let text = waveform.signoff_text(&signoff_source());
+    if std::fs::read_to_string(&path).ok().as_deref() != Some(text.as_str()) {
+        std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?;
+    }
+    Ok(())
+}
+
+fn signoff_source() -> String {
+    "lib/waveform/tt.toml".to_string()
+}
+
+pub fn committed_path(root: &Path, corner: &str) -> std::path::PathBuf {
+    root.join("lib").join("waveform").join(format!("{corner}.toml"))
 }
 
 fn join(values: &[f64]) -> String {
@@ -276,6 +301,15 @@ mod tests {
         eprintln!("waveform: {error}");
         assert!(error.contains("10 %"), "{error}");
         assert!(shifted(-0.0101).moved_from(&committed).is_err());
+    }
+
+    #[test]
+    fn committed_signoff_file_is_generated() {
+        eprintln!("waveform: signoff/waveform.toml equals what prinvo writes from lib/waveform/tt.toml");
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let waveform = Waveform::committed(root, "tt").unwrap();
+        let committed = std::fs::read_to_string(root.join("signoff/waveform.toml")).unwrap();
+        assert_eq!(committed, waveform.signoff_text(&signoff_source()));
     }
 
     #[test]

@@ -2,7 +2,9 @@
 
 use std::collections::BTreeMap;
 
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::kit::waveform::Waveform;
 
 use super::header::{Group, LibraryHeader, THRESHOLD_ATTRIBUTES};
 use super::table::Table;
@@ -80,6 +82,7 @@ pub fn write_library(
     library_name: &str,
     comment: &str,
     cell: &Cell,
+    waveform: &Waveform,
 ) -> Result<String> {
     header.required()?;
     let scale = Scale {
@@ -173,6 +176,32 @@ pub fn write_library(
     let output_voltage = header.group("output_voltage")?;
     out.group(input_voltage);
     out.group(output_voltage);
+
+    // Write the driver waveform on the cell's input transitions
+    let slews = &cell.output.timing.first().context("a cell without a timing arc")?.cell_rise.index_1;
+    let slew_axis = axis(slews, scale.time)?;
+    let share_axis = waveform.shares().iter().map(|share| number(*share)).collect::<Vec<_>>().join(", ");
+    out.line(1, "lu_table_template (driver_waveform_template) {");
+    out.line(2, "variable_1 : input_net_transition;");
+    out.line(2, "variable_2 : normalized_voltage;");
+    out.line(2, format!("index_1 (\"{slew_axis}\");"));
+    out.line(2, format!("index_2 (\"{share_axis}\");"));
+    out.line(1, "}");
+    out.line(1, "normalized_driver_waveform (driver_waveform_template) {");
+    out.line(2, format!("index_1 (\"{slew_axis}\");"));
+    out.line(2, format!("index_2 (\"{share_axis}\");"));
+    out.line(2, "values ( \\");
+    for (row, slew) in slews.iter().enumerate() {
+        let times = waveform
+            .shares()
+            .iter()
+            .map(|&share| Ok(number(waveform.from_start(share)? * slew / scale.time)))
+            .collect::<Result<Vec<_>>>()?;
+        let end = if row + 1 == slews.len() { " \\" } else { ", \\" };
+        out.line(3, format!("\"{}\"{end}", times.join(", ")));
+    }
+    out.line(2, ");");
+    out.line(1, "}");
 
     // Write the cell and its supply pins
     out.line(1, format!("cell ({}) {{", cell.name));
@@ -579,13 +608,17 @@ mod tests {
             "nokit_writer",
             "prinvo writer test",
             &inverter(),
+            &Waveform::ramp(),
         )
         .unwrap();
         assert!(text.starts_with("/* prinvo writer test */\n"));
         assert!(text.contains("comment : \"prinvo writer test\";"));
         assert!(text.contains("lu_table_template (delay_template_3x4) {"));
+        eprintln!("writer: the ramp's driver waveform at 20 ps runs from 0 to 25 ps");
+        assert!(text.contains("normalized_driver_waveform (driver_waveform_template) {"));
+        assert!(text.contains("variable_2 : normalized_voltage;"));
+        assert!(text.contains("\"0, 25\", \\\n"), "{text}");
         for absent in [
-            "normalized_driver_waveform",
             "power_lut_template",
             "internal_power",
             "leakage_power (",
@@ -613,6 +646,7 @@ mod tests {
             "nokit_writer",
             "prinvo writer test",
             &nand(),
+            &Waveform::ramp(),
         )
         .unwrap();
         assert!(text.contains("when : \"B\";"));
@@ -634,6 +668,7 @@ mod tests {
             "nokit_shipped_header",
             "prinvo writer test",
             &inverter(),
+            &Waveform::ramp(),
         )
         .unwrap();
         assert!(text.contains("input_voltage : default_VDD_VSS_input;"));
@@ -645,7 +680,7 @@ mod tests {
         eprintln!("writer: written header passes the reader's own check");
         let header = fixture_header();
         let text =
-            write_library(&header, "nokit_writer", "prinvo writer test", &inverter()).unwrap();
+            write_library(&header, "nokit_writer", "prinvo writer test", &inverter(), &Waveform::ramp()).unwrap();
         let back = LibraryHeader::parse(&text).unwrap();
         back.required().unwrap();
         assert_eq!(back.library_name, "nokit_writer");
@@ -666,7 +701,7 @@ mod tests {
         .replacen("(1,ff)", "(1,pf)", 1);
         let header = LibraryHeader::parse(&text).unwrap();
         let written =
-            write_library(&header, "nokit_writer", "prinvo writer test", &inverter()).unwrap();
+            write_library(&header, "nokit_writer", "prinvo writer test", &inverter(), &Waveform::ramp()).unwrap();
 
         let folder = tempfile::tempdir().unwrap();
         let path = folder.path().join("units.lib");
@@ -705,6 +740,7 @@ mod tests {
             "nokit_writer",
             "prinvo writer test",
             cell,
+            &Waveform::ramp(),
         )
         .unwrap_err()
         .to_string();
@@ -761,7 +797,7 @@ mod tests {
         eprintln!("writer: header without output_voltage");
         let mut header = fixture_header();
         header.groups.retain(|group| group.kind != "output_voltage");
-        let message = write_library(&header, "nokit_writer", "prinvo writer test", &inverter())
+        let message = write_library(&header, "nokit_writer", "prinvo writer test", &inverter(), &Waveform::ramp())
             .unwrap_err()
             .to_string();
         assert!(message.contains("no `output_voltage` group"), "{message}");

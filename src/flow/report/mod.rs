@@ -6,7 +6,7 @@ pub mod histogram;
 use crate::artefacts::devices::read_fit;
 use crate::artefacts::measurements::read_measurements;
 use crate::artefacts::tables::{parse_errors, worst_per_table, ErrorRow, Kind};
-use crate::artefacts::{errors_path, forms_path, lib_folder, pool_misses_path, signoff_report_path, standings_path};
+use crate::artefacts::{charges_path, errors_path, forms_path, lib_folder, pool_misses_path, signoff_report_path, standings_path};
 use crate::cells::{when_of, Arc, Cell, CellTable, Instance};
 use crate::device::series::law_vm;
 use crate::kit::{relative_to, Corner, Kit, Polarity};
@@ -246,6 +246,7 @@ fn cells(root: &Path, build: &Path, corner: &Corner, instances: &[Instance]) -> 
     }
 
     text.push_str(&choice_section(build)?);
+    text.push_str(&pin_section(build, &names)?);
 
     // error histograms
     let folder = root.join("reports");
@@ -281,6 +282,23 @@ fn choice_section(build: &Path) -> Result<String> {
             ensure!(row.len() == 10, "pool_misses.csv row with {} fields: {}", row.len(), row.join(","));
             writeln!(text, "| {} | {} | {} | {} | {} | {} | {}, V_M {} | {} |", row[0], row[2], row[3], row[4], row[5], row[6], row[7], row[8], row[9])?;
         }
+    }
+    Ok(text)
+}
+
+/// The three capacitances of every pin edge from the charge bench.
+fn pin_section(build: &Path, cells: &[String]) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "\n## Pin capacitance\n")?;
+    writeln!(text, "Each input edge is measured at the middle training point under the driver waveform. The written `rise_capacitance` and `fall_capacitance` are the charge between the input's 10 and 90 % crossings over 0.8 VDD. The charge up to the 50 % crossing (over 0.5 VDD) and over the whole edge (over VDD) are given beside it, and the last column is the written value over the whole-swing value, which `signoff` holds to a factor of 1.35 unless the capacitance is declared to differ.\n")?;
+    writeln!(text, "| cell | pin | edge | slew window (fF) | up to 50 % (fF) | whole swing (fF) | window over swing |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|")?;
+    let rows = csv_rows(&charges_path(build))?;
+    for row in rows.iter().filter(|row| row.first().is_some_and(|cell| cells.contains(cell))) {
+        ensure!(row.len() == 10, "charges.csv row with {} fields: {}", row.len(), row.join(","));
+        let [window, half, swing] = [&row[7], &row[8], &row[9]].map(|field| field.parse::<f64>().with_context(|| format!("charges.csv value '{field}'")));
+        let (window, half, swing) = (window?, half?, swing?);
+        writeln!(text, "| {} | {} | {} | {window:.4} | {half:.4} | {swing:.4} | {:.3} |", row[0], row[3], row[4], window / swing)?;
     }
     Ok(text)
 }
@@ -384,6 +402,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, corner: &Cor
     std::fs::create_dir_all(&folder)?;
 
     text.push_str(&choice_section(build)?);
+    text.push_str(&pin_section(build, &names)?);
     writeln!(text, "\n`reports/cells.md` gives the errors of every other cell and the histograms.")?;
     std::fs::write(folder.join("inverter.md"), text)?;
     eprintln!("report: wrote reports/inverter.md");
