@@ -7,7 +7,7 @@ The n and p devices of each flavour (R, L and SL) are fitted with a square law (
     delay      = ln 2 · R · (C + Cp) + slope term
     transition = T · R · (C + Cp) + slope term
 
-R is the saturated Req divided by the fins of the switching devices and multiplied by the measured stack factor of their stack height. T is the transition factor of the kit's inverter nearest in fins (INVx1, INVx2, INVx4 or INVx8, measured per flavour and polarity), multiplied for a stack by its transition stack factor over its stack factor. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with at most two fitted coefficients per table. A delay may also carry the switching-threshold term `(V_M/VDD - 1/2) · s / 0.8`, signed by the input edge at the first stage, with V_M taken from the fitted law (by current balance of the arc's stacks, the driven device's place in the stack averaged) or from a DC transfer sweep, and no fitted coefficient. The form and the V_M source of each flavour, table kind and input edge are chosen on selection points pooled over the flavour's cells of the full set (24 on INVx1 and 8 on every other arc and side state), and every cell of the flavour takes the same choice. A candidate ranks by the number of pooled tables within the bound, then by the worst share among those tables, and a table that misses under every candidate takes no part. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
+R is the saturated Req divided by the fins of the switching devices and multiplied by the measured stack factor of their stack height. T is the transition factor of the kit's inverter nearest in fins (INVx1, INVx2, INVx4 or INVx8, measured per flavour and polarity), multiplied for a stack by its transition stack factor over its stack factor. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with at most two fitted coefficients per table. A delay may also carry the switching-threshold term, the input's time from its 50 % crossing to V_M (`(V_M/VDD - 1/2) · s / 0.8` under a straight ramp), taken at the input edge of the first stage, with V_M taken from the fitted law (by current balance of the arc's stacks, the driven device's place in the stack averaged) or from a DC transfer sweep, and no fitted coefficient. The form and the V_M source of each flavour, table kind and input edge are chosen on selection points pooled over the flavour's cells of the full set (24 on INVx1 and 8 on every other arc and side state), and every cell of the flavour takes the same choice. A candidate ranks by the number of pooled tables within the bound, then by the worst share among those tables, and a table that misses under every candidate takes no part. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
 
 Two libraries are written for each flavour and corner. The model library holds the fitted model evaluated on the cell's grid, and the direct library holds the measured tables on the same grid. The direct library separates the error of the model from the error of NLDM timing itself. Both grids are fixed per cell in `cells.toml`. The numbers in both libraries come from the project's ngspice runs, and no table of a shipped library is copied.
 
@@ -45,8 +45,9 @@ The main job builds the program and runs all steps on the CI cell set:
 | command | reads | writes |
 |---|---|---|
 | `prinvo devices [--check]` | kit models, the INVx1, INVx2, INVx4 and INVx8 netlists, `decks/` | `build/devices/tt/FLAVOUR.toml`, `build/devices/tt/FLAVOUR.lvl1.sp` (published flavours), `build/devices/tt/inverters.json` |
-| `prinvo sweep --cells SEL` | kit netlists, `cells.toml`, `decks/` | `build/measure/tt/CELL.json`, `build/cache/` |
-| `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF | `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/choices/tt/FLAVOUR.toml`, `build/lib/choices.csv`, `build/lib/pool_misses.csv`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv` |
+| `prinvo waveform` | the INVx1 netlists, `decks/driver_waveform.sp` | `lib/waveform/tt.toml` |
+| `prinvo sweep --cells SEL` | kit netlists, `cells.toml`, `decks/`, `lib/waveform/tt.toml` | `build/measure/tt/CELL.json`, `build/cache/` |
+| `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF, `lib/waveform/tt.toml` | `signoff/waveform.toml`, `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/choices/tt/FLAVOUR.toml`, `build/lib/choices.csv`, `build/lib/pool_misses.csv`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv`, `build/lib/charges.csv` |
 | `prinvo check --cells SEL` | `build/lib/`, `cells.toml`, `signoff/pending` | exit status, with each miss named |
 | `prinvo map --cells SEL` | written libraries, `tests/cases/mapping/` | `build/mapping/KIND-FLAVOUR.v`, `build/mapping/summary.csv` |
 | `prinvo report` | device fits, `build/devices/tt/inverters.json`, `build/lib/forms.csv`, `build/lib/errors.csv`, `build/signoff/*/report.json` where signoff has run | `reports/devices.md`, `reports/inverter.md`, `reports/cells.md`, `reports/histograms/*.svg` |
@@ -59,11 +60,15 @@ A build of a whole cell set also removes the written Liberty files of every cell
 
 A pin with several enabling side states (AOI22xp5, MAJIxp5) has a timing group per state, with its `when` and its own model, and a default group that holds one state's whole arc per output edge, the state whose delay is the largest at the most training points, as the kit's own libraries do. A build of a whole cell set (`ci` or `all`) chooses each flavour's forms on its pool and stores the choice in `build/lib/choices/`, and a build of named cells, such as a fault's rebuild, reuses the stored choice. A set build whose fresh choice differs from the stored one fails unless the set checks every cell of the flavour.
 
+An input pin's `rise_capacitance` and `fall_capacitance` are the charge drawn between the input's 10 and 90 % crossings of that edge at the middle training point, over 0.8 VDD, and `capacitance` is their mean. OpenSTA uses one number per pin and edge for the delay and the transition of the arc that drives the net, and a receiving gate draws less charge before its input reaches the delay threshold than afterwards, so neither the charge up to 50 % nor the charge over the whole swing times a path well. The charge bench measures all three, and `reports/cells.md` gives them for every pin. `signoff` compares pin capacitance with its own charge over the whole swing, which the slew-window value falls below on some stacked pins, so `signoff/prinvo.toml` declares the project's definition under `[models] differs.capacitance`. A test of the bench on a linear capacitor in place of a pin stands in for that comparison, because all three definitions must give the capacitor back.
+
 A review case (`[[cell.review]]` in `cells.toml`) is a point that a review draw found beyond the bound. It is swept with its cell and judged like the unseen points. A cell whose side states can turn on devices in parallel with the switching path gives its transistor network in `network` (AOI22xp5, whose rising output in the state with both devices of the other pair on sees one device in series with a parallel pair). R of such a state is scaled by the network's series-parallel resistance in devices over the stack height, 0.75 there, against a measured delay slope of 0.776 of the other states.
 
 `prinvo map` synthesises a 4-bit adder and an 8-input parity tree (`tests/cases/mapping/adder_parity.v`) in Yosys with `abc -liberty` over the written files of each library kind and flavour, merged into one file because ABC refuses a library of one cell, and proves the mapped netlist equal to the source with a SAT miter. ABC's default mapper crashes on a library without a buffer, so the script maps with `amap`. A kind and flavour whose written files lack INVx1, NAND2xp33 or NOR2xp33 is not mapped, and the command fails unless `signoff/pending` lists it as `project:mapping:SET:KIND_FLAVOUR` for the cell set (`ci`, `all`, or `cells` for a list of names), and fails when such a row stands for a library that maps.
 
-Each point of an arc is one transient in which the input rises, the output settles, and the input falls. The window after each input ramp and the maximum time step come from fixed bounds in the `[simulation]` table of `cells.toml`, never from a fit. Each output edge is sized on the stack that drives it, with its polarity's fins and the number of devices in series, and the point takes the shorter of the two edges' steps. A point whose output has not come within 1 % of VDD of its rail by the end of a window is run again with its windows doubled, at most twice, and `prinvo sweep` prints how many points needed it. The comments in `cells.toml` give the measurements behind each bound.
+Each point of an arc is one transient in which the input rises, the output settles, and the input falls. Both input edges follow the driver waveform of `lib/waveform/tt.toml`, scaled so that its 10 to 90 % time is the table's input transition. The waveform is the mean edge at the inputs of the third and fourth stages of an INVx1 chain with a fanout of four in every flavour (`decks/driver_waveform.sp`), sampled from 1 to 95 % of the swing and extended to 0 and 100 % in a straight line. It spans about 1.7 transitions from 0 to 100 %, against 1.25 for a straight ramp, because a gate's output reaches 50 % after about a third of its 10 to 90 % time. `prinvo waveform` measures it and writes the file, and `prinvo run --cells all` measures it again and fails when a share has moved by more than 1 % of the transition. `prinvo library` writes `signoff/waveform.toml` and the `normalized_driver_waveform` group of every Liberty file from the same file, so that `signoff` drives its own runs with it. The device step keeps a straight ramp for its inverter delays, because the device gate compares the law with ngspice under the input that the textbook figures assume.
+
+The window after each input edge, counted from its 90 % crossing, and the maximum time step come from fixed bounds in the `[simulation]` table of `cells.toml`, never from a fit. Each output edge is sized on the stack that drives it, with its polarity's fins and the number of devices in series, and the point takes the shorter of the two edges' steps. A point whose output has not come within 1 % of VDD of its rail by the end of a window is run again with its windows doubled, at most twice, and `prinvo sweep` prints how many points needed it. The comments in `cells.toml` give the measurements behind each bound.
 
 Measurements are cached in `build/cache/`. The key is the SHA-256 of the rendered deck with the checkout's build folder taken out of it, the text of the cell's own subcircuits, the model file, the simulator options and the ngspice version line. No path of the checkout enters the key, so you can copy `build/cache/` to another checkout or share it between machines, and it is reused there. The key changed to this form with the commit that took the build folder out of it, so a cache made before that commit is not reused and is simulated again once. Nothing from a fit enters a deck, and a changed fit reuses the measurements. A failed job is never cached.
 
