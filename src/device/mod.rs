@@ -2,6 +2,7 @@
 
 pub mod curves;
 pub mod discharge;
+pub mod driver;
 pub mod figures;
 pub mod fit;
 pub mod inverter;
