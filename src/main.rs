@@ -3,7 +3,7 @@
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 use prinvo::artefacts::pending::read_pending;
-use prinvo::cells::{kit_indices, CellTable};
+use prinvo::cells::{kit_indices, CellTable, FULL_SET};
 use prinvo::flow;
 use prinvo::kit::conditions::Conditions;
 use prinvo::kit::{project_root, Corner, Kit};
@@ -55,6 +55,12 @@ enum Command {
     Map {
         #[arg(long, default_value = "ci")]
         cells: String,
+    },
+    /// Measure the driver waveform and write lib/waveform/tt.toml
+    Waveform {
+        /// Compare with the committed file instead of writing it
+        #[arg(long)]
+        check: bool,
     },
     /// Devices, sweep, library, check, report and map for a cell set
     Run {
@@ -114,10 +120,12 @@ fn run() -> Result<()> {
         Command::Check { cells } => check(&context, cells),
         Command::Report { cells } => report(&context, cells),
         Command::Map { cells } => map(&context, cells),
+        Command::Waveform { check } => waveform(&context, &simulator()?, &conditions()?, *check),
         Command::Run { cells } => {
             let simulator = simulator()?;
             let conditions = conditions()?;
             devices(&context, &simulator, &conditions, true)?;
+            driver_waveform(&context, &simulator, &conditions, cells)?;
             sweep(&context, &simulator, &conditions, cells)?;
             library(&context, &conditions, cells)?;
             check(&context, cells)?;
@@ -140,6 +148,28 @@ fn devices(context: &Context_, simulator: &Simulator, conditions: &Conditions, g
         bail!("device gate failed:\n  {}", misses.join("\n  "));
     }
     eprintln!("devices: wrote build/devices/{}/", context.corner.name);
+    Ok(())
+}
+
+fn waveform(context: &Context_, simulator: &Simulator, conditions: &Conditions, check: bool) -> Result<()> {
+    if check {
+        flow::waveform::check(&context.root, &context.build, simulator, conditions)?;
+    } else {
+        flow::waveform::run(&context.root, &context.build, simulator, conditions)?;
+    }
+    Ok(())
+}
+
+/// Measure the driver waveform again on the full set only, because the bench costs about a
+/// minute of one core a flavour. Every other set reads the committed file.
+fn driver_waveform(context: &Context_, simulator: &Simulator, conditions: &Conditions, cells: &str) -> Result<()> {
+    if cells == FULL_SET {
+        flow::waveform::check(&context.root, &context.build, simulator, conditions)?;
+    } else {
+        flow::waveform::read_committed(&context.root)?;
+        let path = flow::waveform::committed_path(&context.root);
+        eprintln!("waveform: {} read as committed", prinvo::kit::relative_to(&path, &context.root).display());
+    }
     Ok(())
 }
 

@@ -6,3 +6,4 @@ pub mod library;
 pub mod mapping;
 pub mod report;
 pub mod sweep;
+pub mod waveform;
