@@ -95,7 +95,7 @@ pub fn check(root: &Path, build: &Path, simulator: &Simulator, conditions: &Cond
     let measured = measure(root, build, simulator, conditions)?;
     measured.waveform.moved_from(&committed).with_context(|| {
         format!(
-            "{} no longer holds the measured driver waveform; run `{GENERATOR}` and commit the file after checking it",
+            "{} differs from the driver waveform measured now (run `{GENERATOR}` and commit the file after checking it)",
             path.display()
         )
     })?;
