@@ -4,11 +4,15 @@ use super::provenance;
 use crate::artefacts::devices::{read_fit, read_study};
 use crate::cells::CellTable;
 use crate::device::figures::{self, DirectInverter, FigureError, FINS_PER_SIZE, FIGURE_LIMIT_PCT, UNSEEN_SIZES};
+use crate::device::driver::EDGES_PER_FLAVOUR;
 use crate::device::inverter::Inverter;
 use crate::device::playback::PLAYBACK_POINTS;
 use crate::device::procedure::Procedure;
 use crate::device::record::{FlavourFit, InverterStudy};
-use crate::kit::{Corner, Flavour, Polarity};
+use crate::cells::FULL_SET;
+use crate::flow::waveform;
+use crate::kit::waveform::{format_number, MOVED_LIMIT};
+use crate::kit::{relative_to, Corner, Flavour, Polarity};
 use anyhow::{Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -96,6 +100,35 @@ fn built_fins_sentence(fits: &[FlavourFit], table: &CellTable) -> Result<String>
     }
     let list: Vec<String> = taken.iter().map(|(fins, nearest)| format!("{fins} fins take INVx{}", nearest / FINS_PER_SIZE)).collect();
     Ok(format!("The built cells take the T of the nearest inverter: {}.", list.join(", ")))
+}
+
+/// Section on the committed driver waveform and its spread over the measured edges.
+fn waveform_section(root: &Path) -> Result<String> {
+    let mut text = String::new();
+    let (waveform, spread) = waveform::read_committed_spread(root)?;
+    let path = waveform::committed_path(root);
+    let (worst_share, worst_width) = spread.worst();
+    writeln!(text, "\n## Driver waveform\n")?;
+    writeln!(
+        text,
+        "The driver waveform in `{}` was measured by `{}` on chains of INVx1 in R, L and SL, and `prinvo run --cells {FULL_SET}` measures it again and fails when a share has moved by more than {} % of the slew. Each of the {} edges at the inputs of the third and fourth stages is normalised to its own 10 to 90 % time and centred on its 50 % crossing, and shares 0 and 100 % extend its 1 to 5 % and 90 to 95 % segments. The table gives the mean, which is the waveform, beside the least and greatest time over the edges, in units of the 10 to 90 % time from the 50 % crossing. The figures are read from the committed file.\n",
+        relative_to(&path, root).display(),
+        waveform::GENERATOR,
+        format_number(MOVED_LIMIT * 100.0),
+        Flavour::ALL.len() * EDGES_PER_FLAVOUR
+    )?;
+    writeln!(text, "| share (%) | mean | least | greatest |")?;
+    writeln!(text, "|---|---|---|---|")?;
+    for (index, share) in spread.shares.iter().enumerate() {
+        writeln!(text, "| {} | {:+.3} | {:+.3} | {:+.3} |", format_number(share * 100.0), spread.mean[index], spread.least[index], spread.greatest[index])?;
+    }
+    writeln!(
+        text,
+        "\nThe widest spread is {worst_width:.3} at {} % of the swing. The waveform spans {:.3} slews from 0 to 100 %, against 1.25 for a straight ramp.",
+        format_number(worst_share * 100.0),
+        waveform.span()
+    )?;
+    Ok(text)
 }
 
 pub fn run(root: &Path, build: &Path, corner: &Corner) -> Result<()> {
@@ -385,5 +418,23 @@ fn render(root: &Path, corner: &Corner, fits: &[FlavourFit], study: &InverterStu
             estimates(&mut text, fit, inverter)?;
         }
     }
+
+    text.push_str(&waveform_section(root)?);
     Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn waveform_section_from_the_committed_file() {
+        eprintln!("devices report: the driver waveform table holds every share of lib/waveform/tt.toml");
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let text = waveform_section(root).unwrap_or_else(|error| panic!("{error:#}"));
+        let rows = text.lines().filter(|line| line.starts_with("| ") && !line.starts_with("| share")).count();
+        assert_eq!(rows, 14, "{text}");
+        assert!(text.contains("| 50 | +0.000 | +0.000 | +0.000 |"), "{text}");
+        assert!(text.contains("The widest spread is"), "{text}");
+    }
 }
