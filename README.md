@@ -40,22 +40,25 @@ The main job builds the program and runs all steps on the CI cell set:
 
     cargo build --release && ./target/release/prinvo run --cells ci
 
-`prinvo run` fits the devices with the device gate, sweeps the cells, writes both libraries, applies the accuracy gate, writes the reports and maps a small design with each library. It stops at the first step that fails. You can also run the steps one at a time.
+`prinvo run` fits the devices with the device gate, checks the driver waveform, sweeps the cells, writes both libraries, applies the accuracy gate, writes the reports and maps a small design with each library. It stops at the first step that fails. You can also run the steps one at a time.
 
 | command | reads | writes |
 |---|---|---|
 | `prinvo devices [--check]` | kit models, the INVx1, INVx2, INVx4 and INVx8 netlists, `decks/` | `build/devices/tt/FLAVOUR.toml`, `build/devices/tt/FLAVOUR.lvl1.sp` (published flavours), `build/devices/tt/inverters.json` |
+| `prinvo waveform [--check]` | kit models, the INVx1 netlists, `decks/driver_waveform.sp`, `lib/waveform/tt.toml` with `--check` | `lib/waveform/tt.toml` (not with `--check`), `build/cache/` |
 | `prinvo sweep --cells SEL` | kit netlists, `cells.toml`, `decks/` | `build/measure/tt/CELL.json`, `build/cache/` |
 | `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF | `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/choices/tt/FLAVOUR.toml`, `build/lib/choices.csv`, `build/lib/pool_misses.csv`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv` |
 | `prinvo check --cells SEL` | `build/lib/`, `cells.toml`, `signoff/pending` | exit status, with each miss named |
 | `prinvo map --cells SEL` | written libraries, `tests/cases/mapping/` | `build/mapping/KIND-FLAVOUR.v`, `build/mapping/summary.csv` |
-| `prinvo report` | device fits, `build/devices/tt/inverters.json`, `build/lib/forms.csv`, `build/lib/errors.csv`, `build/signoff/*/report.json` where signoff has run | `reports/devices.md`, `reports/inverter.md`, `reports/cells.md`, `reports/histograms/*.svg` |
+| `prinvo report` | device fits, `build/devices/tt/inverters.json`, `lib/waveform/tt.toml`, `build/lib/forms.csv`, `build/lib/errors.csv`, `build/signoff/*/report.json` where signoff has run | `reports/devices.md`, `reports/inverter.md`, `reports/cells.md`, `reports/histograms/*.svg` |
 
 `SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them). Each cell lists, per set, the flavours of its model library and of its direct library. CI builds a fixed sample of both: the model library of every cell in R and of INVx1, NAND2xp33, NOR2xp33 and XOR2xp5 in L and SL, and the direct library of INVx1 in every flavour with NAND2xp33 and NOR2xp33 in R. The forms of a flavour are chosen on the selection points of its cells in the full set, so a set that holds only a sample of a flavour's cells takes the choice committed under `lib/choices/CORNER/FLAVOUR.toml`. A set that holds every cell of the flavour chooses afresh and fails when its choice differs from the committed one. After such a failure you check every cell of the flavour with `prinvo run --cells all`, and then commit the fresh choice from `build/lib/choices/`. A list of names builds both libraries. `signoff/cells-LIBRARY-SET.toml` gives `signoff` the same cells, and a unit test holds the two to each other.
 
 A build of a whole cell set also removes the written Liberty files of every cell outside the set from `build/lib/model/CORNER/` and `build/lib/direct/CORNER/`, because `signoff` reads every file in those folders. A `--cells ci` run after a `--cells all` run therefore leaves only the files of the CI set. A build of named cells, such as a fault's rebuild, replaces its own files and leaves those of other cells in place.
 
 `prinvo devices` sweeps one device of each flavour and polarity at 1, 2 and 3 fins, fits the square law by each candidate procedure, measures the kit's inverters (a DC transfer curve with the output unloaded and delays with a 5 ps input) and keeps the procedure that the rule chooses. It also measures the delay and transition stack factors of two and three devices in series, and the transition factor of INVx1, INVx2, INVx4 and INVx8, and writes each published flavour's laws as a level-1 card, which it plays back in an inverter. With `--check`, it fails when a fitted on-current is more than 0.5 % from the simulated one, when the playback's V_M or a delay is more than 1 % from a numerical integration of the same law, or when a published flavour misses V_M, NM_L, NM_H, tpHL or tpLH by more than 5 % at an unseen inverter or load. A flavour listed under `unpublished_device` in `cells.toml` must miss and must stand in `signoff/pending`. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless, in every timing group of every cell in the model library, both the model's formula and the written table (interpolated bilinearly, as OpenSTA reads it) are within 5 % or 2 ps of ngspice (whichever is larger) at each unseen point and each review case, bilinear interpolation on the fixed grid stays within the larger of 1 % of the model and 0.4 ps at the midpoints of every grid cell and its edges, and every cell left out of the model library is named in `signoff/pending`. A default group's delay is judged against the slowest side state.
+
+`prinvo waveform` measures the driver waveform at tt and writes `lib/waveform/tt.toml`, which is the one source of the waveform for every corner. Each flavour's deck drives a chain of INVx1 with a 20 ps ramp. Every stage drives the next one and three loads, and every load drives four INVx1 with open outputs. Both edges are sampled at the inputs of the third and fourth stages where they cross 1, 5 and 95 % of the swing and every 10 % from 10 to 90 %, each crossing after the start of the input edge that causes it. An edge is normalised to its own 10 to 90 % time and centred on its 50 % crossing, and shares 0 and 100 % extend its 1 to 5 % and 90 to 95 % segments in a straight line. The waveform is the mean of the 12 edges, and the file's comments give the least and greatest time of the edges at each share. The bench takes about 50 s of one core a flavour, so only `prinvo run --cells all` measures it again. That run fails when a share has moved by more than 1 % of the slew from the committed file, and every other set reads the committed file. `prinvo waveform --check` makes the same comparison without writing. After such a failure you run `prinvo waveform`, check the new spread and commit the file.
 
 A pin with several enabling side states (AOI22xp5, MAJIxp5) has a timing group per state, with its `when` and its own model, and a default group that holds one state's whole arc per output edge, the state whose delay is the largest at the most training points, as the kit's own libraries do. A build of a whole cell set (`ci` or `all`) chooses each flavour's forms on its pool and stores the choice in `build/lib/choices/`, and a build of named cells, such as a fault's rebuild, reuses the stored choice. A set build whose fresh choice differs from the stored one fails unless the set checks every cell of the flavour.
 
