@@ -40,23 +40,25 @@ The main job builds the program and runs all steps on the CI cell set:
 
     cargo build --release && ./target/release/prinvo run --cells ci
 
-`prinvo run` fits the devices with the device gate, sweeps the cells, writes both libraries, applies the accuracy gate, writes the reports and maps a small design with each library. It stops at the first step that fails. You can also run the steps one at a time.
+`prinvo run` fits the devices with the device gate, checks the driver waveform, sweeps the cells, writes both libraries, applies the accuracy gate, writes the reports and maps a small design with each library. It stops at the first step that fails. You can also run the steps one at a time.
 
 | command | reads | writes |
 |---|---|---|
 | `prinvo devices [--check]` | kit models, the INVx1, INVx2, INVx4 and INVx8 netlists, `decks/` | `build/devices/tt/FLAVOUR.toml`, `build/devices/tt/FLAVOUR.lvl1.sp` (published flavours), `build/devices/tt/inverters.json` |
-| `prinvo waveform` | the INVx1 netlists, `decks/driver_waveform.sp` | `lib/waveform/tt.toml` |
+| `prinvo waveform [--check]` | kit models, the INVx1 netlists, `decks/driver_waveform.sp`, `lib/waveform/tt.toml` with `--check` | `lib/waveform/tt.toml` (not with `--check`), `build/cache/` |
 | `prinvo sweep --cells SEL` | kit netlists, `cells.toml`, `decks/`, `lib/waveform/tt.toml` | `build/measure/tt/CELL.json`, `build/cache/` |
 | `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF, `lib/waveform/tt.toml` | `signoff/waveform.toml`, `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/choices/tt/FLAVOUR.toml`, `build/lib/choices.csv`, `build/lib/pool_misses.csv`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv`, `build/lib/charges.csv` |
 | `prinvo check --cells SEL` | `build/lib/`, `cells.toml`, `signoff/pending` | exit status, with each miss named |
 | `prinvo map --cells SEL` | written libraries, `tests/cases/mapping/` | `build/mapping/KIND-FLAVOUR.v`, `build/mapping/summary.csv` |
-| `prinvo report` | device fits, `build/devices/tt/inverters.json`, `build/lib/forms.csv`, `build/lib/errors.csv`, `build/signoff/*/report.json` where signoff has run | `reports/devices.md`, `reports/inverter.md`, `reports/cells.md`, `reports/histograms/*.svg` |
+| `prinvo report` | device fits, `build/devices/tt/inverters.json`, `lib/waveform/tt.toml`, `build/lib/forms.csv`, `build/lib/errors.csv`, `build/signoff/*/report.json` where signoff has run | `reports/devices.md`, `reports/inverter.md`, `reports/cells.md`, `reports/histograms/*.svg` |
 
 `SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them). Each cell lists, per set, the flavours of its model library and of its direct library. CI builds a fixed sample of both: the model library of every cell in R and of INVx1, NAND2xp33, NOR2xp33 and XOR2xp5 in L and SL, and the direct library of INVx1 in every flavour with NAND2xp33 and NOR2xp33 in R. The forms of a flavour are chosen on the selection points of its cells in the full set, so a set that holds only a sample of a flavour's cells takes the choice committed under `lib/choices/CORNER/FLAVOUR.toml`. A set that holds every cell of the flavour chooses afresh and fails when its choice differs from the committed one. After such a failure you check every cell of the flavour with `prinvo run --cells all`, and then commit the fresh choice from `build/lib/choices/`. A list of names builds both libraries. `signoff/cells-LIBRARY-SET.toml` gives `signoff` the same cells, and a unit test holds the two to each other.
 
 A build of a whole cell set also removes the written Liberty files of every cell outside the set from `build/lib/model/CORNER/` and `build/lib/direct/CORNER/`, because `signoff` reads every file in those folders. A `--cells ci` run after a `--cells all` run therefore leaves only the files of the CI set. A build of named cells, such as a fault's rebuild, replaces its own files and leaves those of other cells in place.
 
 `prinvo devices` sweeps one device of each flavour and polarity at 1, 2 and 3 fins, fits the square law by each candidate procedure, measures the kit's inverters (a DC transfer curve with the output unloaded and delays with a 5 ps input) and keeps the procedure that the rule chooses. It also measures the delay and transition stack factors of two and three devices in series, and the transition factor of INVx1, INVx2, INVx4 and INVx8, and writes each published flavour's laws as a level-1 card, which it plays back in an inverter. With `--check`, it fails when a fitted on-current is more than 0.5 % from the simulated one, when the playback's V_M or a delay is more than 1 % from a numerical integration of the same law, or when a published flavour misses V_M, NM_L, NM_H, tpHL or tpLH by more than 5 % at an unseen inverter or load. A flavour listed under `unpublished_device` in `cells.toml` must miss and must stand in `signoff/pending`. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless, in every timing group of every cell in the model library, both the model's formula and the written table (interpolated bilinearly, as OpenSTA reads it) are within 5 % or 2 ps of ngspice (whichever is larger) at each unseen point and each review case, bilinear interpolation on the fixed grid stays within the larger of 1 % of the model and 0.4 ps at the midpoints of every grid cell and its edges, and every cell left out of the model library is named in `signoff/pending`. A default group's delay is judged against the slowest side state.
+
+`prinvo waveform` measures the driver waveform at tt and writes `lib/waveform/tt.toml`, which is the one source of the waveform for every corner. Each flavour's deck drives a chain of INVx1 with a 20 ps ramp. Every stage drives the next one and three loads, and every load drives four INVx1 with open outputs. Both edges are sampled at the inputs of the third and fourth stages where they cross 1, 5 and 95 % of the swing and every 10 % from 10 to 90 %, each crossing after the start of the input edge that causes it. An edge is normalised to its own 10 to 90 % time and centred on its 50 % crossing, and shares 0 and 100 % extend its 1 to 5 % and 90 to 95 % segments in a straight line. The waveform is the mean of the 12 edges, and the file's comments give the least and greatest time of the edges at each share. The bench takes about 50 s of one core a flavour, so only `prinvo run --cells all` measures it again. That run fails when a share has moved by more than 1 % of the slew from the committed file, and every other set reads the committed file. `prinvo waveform --check` makes the same comparison without writing. After such a failure you run `prinvo waveform`, check the new spread and commit the file.
 
 A pin with several enabling side states (AOI22xp5, MAJIxp5) has a timing group per state, with its `when` and its own model, and a default group that holds one state's whole arc per output edge, the state whose delay is the largest at the most training points, as the kit's own libraries do. A build of a whole cell set (`ci` or `all`) chooses each flavour's forms on its pool and stores the choice in `build/lib/choices/`, and a build of named cells, such as a fault's rebuild, reuses the stored choice. A set build whose fresh choice differs from the stored one fails unless the set checks every cell of the flavour.
 
@@ -66,7 +68,7 @@ A review case (`[[cell.review]]` in `cells.toml`) is a point that a review draw 
 
 `prinvo map` synthesises a 4-bit adder and an 8-input parity tree (`tests/cases/mapping/adder_parity.v`) in Yosys with `abc -liberty` over the written files of each library kind and flavour, merged into one file because ABC refuses a library of one cell, and proves the mapped netlist equal to the source with a SAT miter. ABC's default mapper crashes on a library without a buffer, so the script maps with `amap`. A kind and flavour whose written files lack INVx1, NAND2xp33 or NOR2xp33 is not mapped, and the command fails unless `signoff/pending` lists it as `project:mapping:SET:KIND_FLAVOUR` for the cell set (`ci`, `all`, or `cells` for a list of names), and fails when such a row stands for a library that maps.
 
-Each point of an arc is one transient in which the input rises, the output settles, and the input falls. Both input edges follow the driver waveform of `lib/waveform/tt.toml`, scaled so that its 10 to 90 % time is the table's input transition. The waveform is the mean edge at the inputs of the third and fourth stages of an INVx1 chain with a fanout of four in every flavour (`decks/driver_waveform.sp`), sampled from 1 to 95 % of the swing and extended to 0 and 100 % in a straight line. It spans about 1.7 transitions from 0 to 100 %, against 1.25 for a straight ramp, because a gate's output reaches 50 % after about a third of its 10 to 90 % time. `prinvo waveform` measures it and writes the file, and `prinvo run --cells all` measures it again and fails when a share has moved by more than 1 % of the transition. `prinvo library` writes `signoff/waveform.toml` and the `normalized_driver_waveform` group of every Liberty file from the same file, so that `signoff` drives its own runs with it. The device step keeps a straight ramp for its inverter delays, because the device gate compares the law with ngspice under the input that the textbook figures assume.
+Each point of an arc is one transient in which the input rises, the output settles, and the input falls. Both input edges follow the driver waveform of `lib/waveform/tt.toml`, scaled so that its 10 to 90 % time is the table's input transition. The committed waveform reaches 50 % after 0.36 of its 10 to 90 % time and spans 1.94 of it from 0 to 100 %, against 0.5 and 1.25 for a straight ramp (`prinvo waveform` of commit 77f7634). `prinvo library` writes `signoff/waveform.toml` and the `normalized_driver_waveform` group of every Liberty file from the same file, so that `signoff` drives its own runs with it. The device step keeps a straight ramp for its inverter delays, because the device gate compares the law with ngspice under the input that the textbook figures assume.
 
 The window after each input edge, counted from its 90 % crossing, and the maximum time step come from fixed bounds in the `[simulation]` table of `cells.toml`, never from a fit. Each output edge is sized on the stack that drives it, with its polarity's fins and the number of devices in series, and the point takes the shorter of the two edges' steps. A point whose output has not come within 1 % of VDD of its rail by the end of a window is run again with its windows doubled, at most twice, and `prinvo sweep` prints how many points needed it. The comments in `cells.toml` give the measurements behind each bound.
 
