@@ -63,7 +63,19 @@ enum Command {
         #[arg(long)]
         check: bool,
     },
-    /// Devices, sweep, library, check, report and map for a cell set
+    /// Simulate the paths of paths/paths.toml and time them with each library
+    Paths {
+        /// Cell set whose pending rows apply (ci or all)
+        #[arg(long, default_value = "ci")]
+        cells: String,
+        /// Run one path alone, without the report
+        #[arg(long)]
+        path: Option<String>,
+        /// Fail when a path misses the path gate
+        #[arg(long)]
+        check: bool,
+    },
+    /// Devices, sweep, library, check, report, map and paths for a cell set
     Run {
         #[arg(long, default_value = "ci")]
         cells: String,
@@ -122,6 +134,7 @@ fn run() -> Result<()> {
         Command::Report { cells } => report(&context, cells),
         Command::Map { cells } => map(&context, cells),
         Command::Waveform { check } => waveform(&context, &simulator()?, &conditions()?, *check),
+        Command::Paths { cells, path, check } => paths(&context, &simulator()?, &conditions()?, cells, path.as_deref(), *check),
         Command::Run { cells } => {
             let simulator = simulator()?;
             let conditions = conditions()?;
@@ -131,7 +144,8 @@ fn run() -> Result<()> {
             library(&context, &conditions, cells)?;
             check(&context, cells)?;
             report(&context, cells)?;
-            map(&context, cells)
+            map(&context, cells)?;
+            paths(&context, &simulator, &conditions, cells, None, true)
         }
     }
 }
@@ -202,4 +216,21 @@ fn map(context: &Context_, cells: &str) -> Result<()> {
     let instances = context.table.select(cells)?;
     let set = if context.table.is_set(cells) { cells } else { "cells" };
     flow::mapping::run(&context.root, &context.build, set, &instances)
+}
+
+fn paths(context: &Context_, simulator: &Simulator, conditions: &Conditions, cells: &str, only: Option<&str>, check: bool) -> Result<()> {
+    let set = if context.table.is_set(cells) { cells } else { "cells" };
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    let setup = flow::paths::Setup {
+        root: &context.root,
+        build: &context.build,
+        table: &context.table,
+        kit: &context.kit,
+        corner: &context.corner,
+        simulator,
+        conditions,
+        set,
+        command: format!("prinvo {}", arguments.join(" ")),
+    };
+    flow::paths::run(&setup, only, check)
 }

@@ -32,7 +32,7 @@ const CHARGE_CHUNK: usize = 999;
 const INNER_SPAN_PCT: (f64, f64) = (30.0, 70.0);
 
 /// Time before the first input edge, in ps.
-const START_PS: f64 = 2.0;
+pub const START_PS: f64 = 2.0;
 
 /// Every point that an arc needs: its grid where the direct library is written, its training and
 /// unseen points, the selection points of a cell in its flavour's pool, and its review cases.
