@@ -133,7 +133,7 @@ impl Bench {
         }
         let load = if self.circuit.load_ff > 0.0 { format!("Cload out 0 {}f", number(self.circuit.load_ff)) } else { "* no capacitor on out".to_string() };
         let includes: Vec<String> = self.netlists.iter().map(|(file, _)| format!(".include \"{}\"", file.display())).collect();
-        let ps = |value: f64| format!("{}p", number(value));
+        let ps = |value: f64| number(value * 1e-12);
         let level = |pct: f64| number(vdd * pct / 100.0);
 
         let mut values = BTreeMap::new();

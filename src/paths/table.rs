@@ -173,6 +173,49 @@ mod tests {
     }
 
     #[test]
+    fn sense_fault_flips_the_group_that_mixed_aoi22_selects() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (cells, text) = tables();
+        let table = PathTable::parse(&text, &cells).unwrap();
+        let patch = std::fs::read_to_string(root.join("tests/faults/aoi22_sense.patch")).unwrap();
+
+        eprintln!("paths: the sense patch says first that it is a deliberate test bug");
+        assert!(patch.lines().next().unwrap().contains("deliberate test bug"));
+
+        eprintln!("paths: the cell and when group of the patch are those of mixed_aoi22's AOI22xp5 R stage");
+        let added: Vec<&str> = patch.lines().filter(|l| l.starts_with('+') && !l.starts_with("+++")).collect();
+        let quoted = |line: &str, after: &str| -> String {
+            let start = line.find(after).unwrap_or_else(|| panic!("no {after} in {line}")) + after.len();
+            line[start..].split('"').next().unwrap().to_string()
+        };
+        let condition = added.iter().find(|l| l.contains("let flipped")).expect("the patch sets no flipped condition");
+        let cell_name = quoted(condition, "cell == \"");
+        let when = quoted(condition, "Some(\"");
+        let path = table.paths.iter().find(|p| p.name == "mixed_aoi22").unwrap();
+        let stages: Vec<&Stage> = path.stages.iter().filter(|s| s.cell == cell_name).collect();
+        assert_eq!(stages.len(), 1, "mixed_aoi22 passes {cell_name} once");
+        let cell = table_cell(&cells, &cell_name).unwrap();
+        assert_eq!(crate::cells::when_of(cell, &stages[0].side), when);
+
+        eprintln!("paths: the when group belongs to the path's switching pin and flips the model library alone");
+        assert!(!when.contains(stages[0].pin.as_str()), "{when} names the switching pin {}", stages[0].pin);
+        assert!(condition.contains("library == 0"), "{condition}");
+
+        eprintln!("paths: the patch applies to this checkout");
+        let status = std::process::Command::new("patch")
+            .args(["-p1", "--dry-run", "--silent", "-i", "tests/faults/aoi22_sense.patch"])
+            .current_dir(root)
+            .status()
+            .expect("patch must be on PATH");
+        assert!(status.success(), "tests/faults/aoi22_sense.patch does not apply");
+
+        eprintln!("paths: faults-model.toml runs the path gate on mixed_aoi22 for the patch");
+        let faults = std::fs::read_to_string(root.join("signoff/faults-model.toml")).unwrap();
+        let entry = faults.split("[[fault]]").find(|e| e.contains("tests/faults/aoi22_sense.patch")).expect("no fault entry for the sense patch");
+        assert!(entry.contains("command = \"./target/release/prinvo paths --check --path mixed_aoi22\""), "{entry}");
+    }
+
+    #[test]
     fn bad_paths_fail() {
         let (cells, text) = tables();
         eprintln!("paths: a cell of no kit, a missing constant and constants that block the pin fail");
