@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, rows DR-13 to DR-20 from a second review of the changed plan, rows DR-22 to DR-25 from a third review after the stacked cells were built, and rows DR-31 to DR-35 from a review of the driver waveform and the pin capacitance. The last column names the test or run that covers each fix, or the later step that will cover it.
+Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, rows DR-13 to DR-21 from a second review of the changed plan, rows DR-22 to DR-25 from a third review after the stacked cells were built, and rows DR-31 to DR-35 from a review of the driver waveform and the pin capacitance. The last column names the test or run that covers each fix, or the later step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,11 @@ Before design work, the plan went to reviewers who had only the requirements and
      - medium
      - A transition form whose slow-input limit is the input edge over the stage's gain near V_M, with the gain from the same sweep. A table that stays over the bound leaves its cell out and is listed, and no bound is widened.
      - ``prinvo check`` on INVx1 SL and the unit tests of the gain-limited form in ``src/arc/model.rs``. ``reports/inverter.md`` gives both transition forms per flavour.
+   * - DR-21
+     - With side constants set, OpenSTA takes each arc's sense from the cell's function and follows only the arcs that fit it. A sense flipped on the AOI22xp5 ``when`` group that the path's constants select then gives no path at all, and a flip on the default group or on another state's group is disabled by the constants, so edge pairing alone sees nothing in either case. Timing a path with the default groups is impossible while the constants are set.
+     - high
+     - The planted fault flips exactly the ``when`` group that mixed_aoi22's constants select, and a unit test holds the patch to ``paths/paths.toml``. ``prinvo paths --check`` fails, naming the path and the input edge, when ngspice switches the output and OpenSTA reports no path. The figure with default groups is dropped.
+     - ``sense_fault_flips_the_group_that_mixed_aoi22_selects`` in ``src/paths/table.rs``, ``edges_pair_in_both_orders`` in ``src/paths/compare.rs``, and the faults check of ``signoff run signoff/prinvo.toml -D library=model``, which rebuilds ``tests/faults/aoi22_sense.patch`` and expects ``prinvo paths --check --path mixed_aoi22`` to fail.
    * - DR-22
      - A group without ``when`` is timed by ``signoff`` in the slowest state that it allows. At AOI22xp5 SL from B2 (113 ps, 1.02 fF) two states give 17.39 and 17.33 ps of delay but 37.95 and 40.79 ps of fall transition, so a default group holding the second state's arc is judged 2.84 ps off (1.42 of the bound), a miss that cannot be pending.
      - high

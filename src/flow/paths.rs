@@ -150,7 +150,9 @@ pub fn run(setup: &Setup, only: Option<&str>, check: bool) -> Result<()> {
     // gate: every complete path against ngspice, and the pending rows of the rest
     let misses = gate(setup, &results)?;
     if misses.is_empty() {
-        eprintln!("paths: every path that the model library holds is within {PATH_LIMIT_PCT} % of ngspice on both input edges");
+        eprintln!(
+            "paths: the path gate passed, every path that the model library holds is within {PATH_LIMIT_PCT} % of ngspice on both input edges and every other path stands in signoff/pending"
+        );
         return Ok(());
     }
     if check {
@@ -305,7 +307,7 @@ fn delay_cp(models: &serde_json::Value, cell: &str) -> Result<(f64, usize)> {
     for entry in entries {
         let table = entry.get(2).context("a models.json entry has no table")?;
         let kind = table.get("kind").and_then(|k| k.as_str()).unwrap_or_default();
-        if kind == "cell_rise" || kind == "cell_fall" {
+        if kind == "CellRise" || kind == "CellFall" {
             let cp = table
                 .pointer("/model/Single/cp_ff")
                 .and_then(|v| v.as_f64())
@@ -472,9 +474,9 @@ fn sized_section(setup: &Setup, results: &[PathResult]) -> Result<String> {
             },
             _ => None,
         };
-        spice_means.push((result.spec.name.as_str(), "mean", spice_mean));
+        spice_means.push((result.spec.name.as_str(), mean_ratio, spice_mean));
         if let Some(value) = sta_mean {
-            sta_means.push((result.spec.name.as_str(), "mean", value));
+            sta_means.push((result.spec.name.as_str(), mean_ratio, value));
         }
         let stages: Vec<String> = result.spec.stages.iter().map(|s| s.cell.split('_').next().unwrap_or_default().to_string()).collect();
         writeln!(
@@ -489,29 +491,38 @@ fn sized_section(setup: &Setup, results: &[PathResult]) -> Result<String> {
     }
     writeln!(text)?;
 
-    let least = |means: &[(&str, &str, f64)]| -> Option<(String, f64)> {
-        means.iter().min_by(|a, b| a.2.total_cmp(&b.2)).map(|(name, _, value)| (name.to_string(), *value))
+    let least = |means: &[(&str, f64, f64)]| -> Option<(String, f64, f64)> {
+        means.iter().min_by(|a, b| a.2.total_cmp(&b.2)).map(|(name, ratio, value)| (name.to_string(), *ratio, *value))
     };
-    let gamma_line = match gamma(setup) {
+    let name = |least: &Option<(String, f64, f64)>| {
+        least.as_ref().map_or("none".to_string(), |(name, ratio, value)| format!("{name} (mean ratio {ratio:.2}, {value:.2} ps)"))
+    };
+    writeln!(
+        text,
+        "The least mean delay in SPICE is on {}, and in STA with the model library on {}. The kit's sizes fix the ratios of these four chains, so the least-delay chain brackets the optimum rather than finding it.\n",
+        name(&least(&spice_means)),
+        name(&least(&sta_means))
+    )?;
+    let nearest = |target: f64| {
+        spice_means
+            .iter()
+            .min_by(|a, b| (a.1 / target).ln().abs().total_cmp(&(b.1 / target).ln().abs()))
+            .map_or("none".to_string(), |(name, ratio, _)| format!("{name} ({ratio:.2})"))
+    };
+    match gamma(setup) {
         Ok((cp, cin, count)) => {
             let gamma = cp / cin;
             let rho = optimum_ratio(gamma)?;
-            format!(
-                "γ is the parasitic of INVx1 R over its input capacitance: the mean Cp of its {count} fitted delay tables in `build/lib/models.json` ({cp:.3} fF) over the `capacitance` of pin A in its model library file ({cin:.3} fF), γ = {gamma:.3}. The optimum with self-loading, ρ = exp(1 + γ/ρ), is then ρ = {rho:.2}, against e = {:.2} without it.",
-                std::f64::consts::E
-            )
+            writeln!(
+                text,
+                "γ is the parasitic of INVx1 R over its input capacitance: the mean Cp of its {count} fitted delay tables in `build/lib/models.json` ({cp:.3} fF) over the `capacitance` of pin A in its model library file ({cin:.3} fF), so γ = {gamma:.3}. The optimum with self-loading, ρ = exp(1 + γ/ρ), is then ρ = {rho:.2}, against e = {:.2} without it. The chain nearest e in mean ratio is {}, and the chain nearest ρ is {}.\n",
+                std::f64::consts::E,
+                nearest(std::f64::consts::E),
+                nearest(rho)
+            )?;
         }
-        Err(error) => format!("γ could not be taken from the fit: {error:#}."),
-    };
-    let spice_least = least(&spice_means);
-    let sta_least = least(&sta_means);
-    let name = |least: &Option<(String, f64)>| least.as_ref().map_or("none".to_string(), |(name, value)| format!("{name} ({value:.2} ps)"));
-    writeln!(
-        text,
-        "The least mean delay in SPICE is on {}, and in STA with the model library on {}. Among these four chains the ratios are fixed by the kit's sizes, so the least-delay chain brackets the optimum rather than finding it. {gamma_line}\n",
-        name(&spice_least),
-        name(&sta_least)
-    )?;
+        Err(error) => bail!("γ of the sized chains: {error:#}"),
+    }
     Ok(text)
 }
 
