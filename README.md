@@ -13,7 +13,7 @@ Two libraries are written for each flavour and corner. The model library holds t
 
 The procedure that sets Vth and λ is chosen on INVx1 by a fixed rule among three candidates, and the fitted law is then judged on INVx2, INVx4 and INVx8 of the kit at loads the fit never saw. It must predict V_M, both noise margins and both inverter delays within 5 % of ngspice. R and L meet this. SL misses NM_H by up to 5.9 %, so its law is not published as a level-1 card and stands in `signoff/pending`. `reports/devices.md` gives every candidate, every figure and its error.
 
-The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5, MAJIxp5, XOR2xp5 and BUFx8 in R, L and SL, and the inverter sizes of the path study (INVx2, INVx3, INVx4, INVx6 and INVx8) in R. Every side state that lets a pin switch the output is simulated and fitted on its own, so AOI22xp5 and MAJIxp5 carry a timing group per state with its `when` beside the default group, and each XOR2xp5 pin carries a positive-unate and a negative-unate group with their `when` and no default group, as the kit's own library does. A two-stage arc (BUFx8, and the positive-unate groups of XOR2xp5) is the sum of its stages. Its benches also probe the inner node at a gate of the output stage, found from the structure of the extracted netlist, and each stage is fitted on its own node with its own device-level R, V_M and slope terms. Every cell passes at its unseen points in every flavour, formula and written table alike, except three that `cells.toml` leaves out of the model library and `signoff/pending` lists with their measured error: BUFx8 in L and SL (fall transition at slow inputs, 1.077 and 1.358 of the bound) and MAJIxp5 R (a review case at 1.101). `reports/inverter.md` gives every candidate form on INVx1 and the pooled choice of each flavour with every candidate's standing, `reports/pool_move.md` what XOR2xp5, BUFx8 and the inverter sizes moved in that choice, and `reports/cells.md` every cell's worst error per timing group, its stack factor and the error histograms. The path study, the FF and SS corners and the remaining planted fault stand in `signoff/pending` until they are built.
+The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5, MAJIxp5, XOR2xp5 and BUFx8 in R, L and SL, and the inverter sizes of the path study (INVx2, INVx3, INVx4, INVx6 and INVx8) in R. Every side state that lets a pin switch the output is simulated and fitted on its own, so AOI22xp5 and MAJIxp5 carry a timing group per state with its `when` beside the default group, and each XOR2xp5 pin carries a positive-unate and a negative-unate group with their `when` and no default group, as the kit's own library does. A two-stage arc (BUFx8, and the positive-unate groups of XOR2xp5) is the sum of its stages. Its benches also probe the inner node at a gate of the output stage, found from the structure of the extracted netlist, and each stage is fitted on its own node with its own device-level R, V_M and slope terms. Every cell passes at its unseen points in every flavour, formula and written table alike, except three that `cells.toml` leaves out of the model library and `signoff/pending` lists with their measured error: BUFx8 in L and SL (fall transition at slow inputs, 1.077 and 1.358 of the bound) and MAJIxp5 R (a review case at 1.101). `reports/inverter.md` gives every candidate form on INVx1 and the pooled choice of each flavour with every candidate's standing, `reports/pool_move.md` what XOR2xp5, BUFx8 and the inverter sizes moved in that choice, and `reports/cells.md` every cell's worst error per timing group, its stack factor and the error histograms. Thirteen short paths of kit cells are simulated in ngspice and timed in OpenSTA with each library. In the CI set every path that the model library holds is within 10 % of ngspice on both input edges (the worst is −9.5 % on the fanout-4 chain), while the kit's shipped library is up to 17.9 % slow on the sized chains. `reports/paths.md` gives every path. The FF and SS corners stand in `signoff/pending` until they are built.
 
 ## Requirements
 
@@ -40,7 +40,7 @@ The main job builds the program and runs all steps on the CI cell set:
 
     cargo build --release && ./target/release/prinvo run --cells ci
 
-`prinvo run` fits the devices with the device gate, checks the driver waveform, sweeps the cells, writes both libraries, applies the accuracy gate, writes the reports and maps a small design with each library. It stops at the first step that fails. You can also run the steps one at a time.
+`prinvo run` fits the devices with the device gate, checks the driver waveform, sweeps the cells, writes both libraries, applies the accuracy gate, writes the reports, maps a small design with each library and times the paths. It stops at the first step that fails. You can also run the steps one at a time.
 
 | command | reads | writes |
 |---|---|---|
@@ -50,9 +50,10 @@ The main job builds the program and runs all steps on the CI cell set:
 | `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF, `lib/waveform/tt.toml` | `signoff/waveform.toml`, `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/choices/tt/FLAVOUR.toml`, `build/lib/choices.csv`, `build/lib/pool_misses.csv`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv`, `build/lib/charges.csv` |
 | `prinvo check --cells SEL` | `build/lib/`, `cells.toml`, `signoff/pending` | exit status, with each miss named |
 | `prinvo map --cells SEL` | written libraries, `tests/cases/mapping/` | `build/mapping/KIND-FLAVOUR.v`, `build/mapping/summary.csv` |
+| `prinvo paths [--cells SET] [--path NAME] [--check]` | `paths/paths.toml`, kit netlists, `decks/path.sp`, `sta/`, `lib/waveform/tt.toml`, written libraries, the shipped Liberty, `build/lib/charges.csv`, `build/lib/models.json`, `signoff/pending` | `build/paths/results.csv`, `build/paths/LIBRARY/PATH/` (Verilog, scripts and logs), `reports/paths.md` (without `--path`) |
 | `prinvo report` | device fits, `build/devices/tt/inverters.json`, `lib/waveform/tt.toml`, `build/lib/forms.csv`, `build/lib/errors.csv`, `build/signoff/*/report.json` where signoff has run | `reports/devices.md`, `reports/inverter.md`, `reports/cells.md`, `reports/histograms/*.svg` |
 
-`SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them). Each cell lists, per set, the flavours of its model library and of its direct library. CI builds a fixed sample of both: the model library of every cell in R and of INVx1, NAND2xp33, NOR2xp33 and XOR2xp5 in L and SL, and the direct library of INVx1 in every flavour with NAND2xp33 and NOR2xp33 in R. The forms of a flavour are chosen on the selection points of its cells in the full set, so a set that holds only a sample of a flavour's cells takes the choice committed under `lib/choices/CORNER/FLAVOUR.toml`. A set that holds every cell of the flavour chooses afresh and fails when its choice differs from the committed one. After such a failure you check every cell of the flavour with `prinvo run --cells all`, and then commit the fresh choice from `build/lib/choices/`. A list of names builds both libraries. `signoff/cells-LIBRARY-SET.toml` gives `signoff` the same cells, and a unit test holds the two to each other.
+`SEL` is either a set of `cells.toml` (`ci` or `all`) or a comma-separated list of cell names, with or without the flavour suffix (`INVx1` selects all three flavours, `INVx1_ASAP7_75t_R` one of them). Each cell lists, per set, the flavours of its model library and of its direct library. CI builds a fixed sample of both: the model library of every cell in R, of INVx1, NAND2xp33, NOR2xp33 and XOR2xp5 in L and SL and of AOI22xp5 in SL (which the path of the planted sense fault passes), and the direct library of INVx1 in every flavour with NAND2xp33 and NOR2xp33 in R. The forms of a flavour are chosen on the selection points of its cells in the full set, so a set that holds only a sample of a flavour's cells takes the choice committed under `lib/choices/CORNER/FLAVOUR.toml`. A set that holds every cell of the flavour chooses afresh and fails when its choice differs from the committed one. After such a failure you check every cell of the flavour with `prinvo run --cells all`, and then commit the fresh choice from `build/lib/choices/`. A list of names builds both libraries. `signoff/cells-LIBRARY-SET.toml` gives `signoff` the same cells, and a unit test holds the two to each other.
 
 A build of a whole cell set also removes the written Liberty files of every cell outside the set from `build/lib/model/CORNER/` and `build/lib/direct/CORNER/`, because `signoff` reads every file in those folders. A `--cells ci` run after a `--cells all` run therefore leaves only the files of the CI set. A build of named cells, such as a fault's rebuild, replaces its own files and leaves those of other cells in place.
 
@@ -76,6 +77,16 @@ Measurements are cached in `build/cache/`. The key is the SHA-256 of the rendere
 
 `--jobs N` sets the number of workers. Each worker owns one run folder (`build/runs/worker-K`) and runs ngspice with one thread.
 
+## Path study
+
+The paths of `paths/paths.toml` are four INVx1 chains of six stages at fanout 1 to 4 (the side loads have open outputs), four chains through NAND3xp33, AOI22xp5, MAJIxp5 and XOR2xp5 in mixed flavours, a chain with BUFx8 driving 150 fF, and four inverter chains from INVx1 to 16 INVx1 inputs at stage ratios near 2, e, 4 and 16. Every path starts at port `in` and ends at port `out`, and the side inputs of its stages are constants.
+
+`prinvo paths` writes each path as structural Verilog of kit cells, reads it in Yosys against each library (a cell that the library lacks stops Yosys, which names it) and times it in OpenSTA from `sta/path.tcl` with a 20 ps input transition and the path's own load, for a rising and a falling input. The constants are set with `set_case_analysis`, and `sta_cond_default_arcs_enabled 0` makes OpenSTA time each stage with the `when` group that they select. The same kit `.sp` cells, with their parasitics, are simulated in one ngspice session a path from `decks/path.sp`. The input follows the committed driver waveform at 20 ps from 10 to 90 %, rising and then falling, and the side constants are DC sources. The sessions run on the worker pool, and the window of each edge is doubled while the output has not settled, at most twice. The 13 sessions and 77 timing runs of the CI set take about 47 s on 2 cores.
+
+Each input edge is paired with the output edge that follows it in ngspice and in OpenSTA. The libraries timed are the model library, the direct library and the kit's shipped library, which is read in place for timing only. The shipped files declare their own near-ramp driver waveform (PreDriver20.5), while the first stage in ngspice sees the project's waveform. A second table times the model and direct libraries again with each of the three pin capacitances of the charge bench, in temporary copies under `build/paths/capacitance/`. The sized chains are reported with the stage ratios achieved, the chain of least delay in ngspice and in OpenSTA, and the optimum ratio with self-loading, ρ = exp(1 + γ/ρ), where γ is the mean Cp of the INVx1 R delay fits in `build/lib/models.json` over its pin capacitance.
+
+With `--check`, the command is the path gate. It fails when a path that the model library holds is more than 10 % from ngspice on either input edge, when the output edges disagree, and when ngspice switches the output while OpenSTA reports no path, naming the path and the input edge. A path whose cells are not all in the model library folder is named with the cells that it lacks, is not judged, and must stand in `signoff/pending` as `project:paths:SET:PATH` for the cell set given by `--cells` (`ci` by default). The gate fails when such a row is missing and when a row stands for a path that the library holds. `--path NAME` runs one path and writes no report. `prinvo run` runs `prinvo paths --check` after `map`, so `--cells all` fills the whole table.
+
 ## Testing
 
 The tests are run with
@@ -95,6 +106,7 @@ The cost of the sweep is shown by a benchmark, not by a timed test. `cargo bench
 | Kp and Kn swapped in the fit | `kp_kn_swap.patch` | model | `prinvo devices --check` (fitted on-current per polarity) |
 | CL read in pF instead of fF | `cl_in_pf.patch` | direct | `signoff` arcs on INVx1 R |
 | gate length doubled on one NAND3xp33 transistor | `nand3_length.patch` | model | `signoff` arcs on the NAND3xp33 R tables, which are fitted to the faulty sweep while `signoff` simulates the kit's netlist |
+| `timing_sense` flipped on the AOI22xp5 R group from A1 when `A2 * !B1 * !B2` | `aoi22_sense.patch` | model | `prinvo paths --check --path mixed_aoi22`, where OpenSTA finds no path under the side constants while ngspice switches the output |
 
 `signoff/prinvo.toml` selects the library through the variable `library` (`model` or `direct`). The limits of the specification are a locked copy in `signoff/prinvo.limits.toml`, which must not be edited. Because the `.sp` netlists carry extracted parasitics, a goal holds the median error against the kit's tables to the specification's 10 %, although the reference check counts the ASAP7 `.sp` as plain and allows 25 %.
 
