@@ -1096,12 +1096,22 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
     std::fs::write(models_path(build), serde_json::to_string_pretty(&fitted)?)?;
     eprintln!("library: wrote {} and errors.csv", lib_root.display());
 
+    // record the run that wrote the files, for the path report
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    let run = crate::flow::report::run_name(root, &format!("prinvo {}", arguments.join(" ")));
+    std::fs::write(library_run_path(build), format!("{run}\n"))?;
+
     // hold each fresh choice to the committed one
     for &flavour in &fresh {
         let path = committed_path(root, &corner.name, flavour);
         check_committed(&choices[&flavour], read_committed(root, &corner.name, flavour), flavour, &path)?;
     }
     Ok(())
+}
+
+/// The run that wrote the libraries last, as `prinvo library` records it.
+pub fn library_run_path(build: &Path) -> std::path::PathBuf {
+    lib_folder(build).join("run.txt")
 }
 
 /// Input capacitance of a pin from its fine-step charge bench, in fF: the charge between the

@@ -340,8 +340,11 @@ fn report(setup: &Setup, results: &[PathResult], transition: f64) -> Result<Stri
     writeln!(text, "| column | source |")?;
     writeln!(text, "|---|---|")?;
     writeln!(text, "| SPICE | ngspice, one session a path, in {run} |")?;
-    writeln!(text, "| model | `build/lib/model/{}/*.lib` as `prinvo library` wrote them, timed in OpenSTA by {run} |", setup.corner.name)?;
-    writeln!(text, "| direct | `build/lib/direct/{}/*.lib` as `prinvo library` wrote them, timed in OpenSTA by {run} |", setup.corner.name)?;
+    let run_file = crate::flow::library::library_run_path(setup.build);
+    let library_run = std::fs::read_to_string(&run_file).with_context(|| format!("reading {}, which names the run that wrote the libraries", run_file.display()))?;
+    let library_run = library_run.trim();
+    writeln!(text, "| model | `build/lib/model/{}/*.lib`, written by {library_run} and timed in OpenSTA by {run} |", setup.corner.name)?;
+    writeln!(text, "| direct | `build/lib/direct/{}/*.lib`, written by {library_run} and timed in OpenSTA by {run} |", setup.corner.name)?;
     writeln!(
         text,
         "| shipped | the kit's NLDM files under `$FLOW_HOME/platforms/asap7/lib/NLDM`, read in place for timing only, timed in OpenSTA by {run}. The kit's files declare a near-ramp driver waveform (PreDriver20.5), while the first stage in ngspice sees the project's driver waveform, so that stage carries the difference as well |"

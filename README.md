@@ -47,7 +47,7 @@ The main job builds the program and runs all steps on the CI cell set:
 | `prinvo devices [--check]` | kit models, the INVx1, INVx2, INVx4 and INVx8 netlists, `decks/` | `build/devices/tt/FLAVOUR.toml`, `build/devices/tt/FLAVOUR.lvl1.sp` (published flavours), `build/devices/tt/inverters.json` |
 | `prinvo waveform [--check]` | kit models, the INVx1 netlists, `decks/driver_waveform.sp`, `lib/waveform/tt.toml` with `--check` | `lib/waveform/tt.toml` (not with `--check`), `build/cache/` |
 | `prinvo sweep --cells SEL` | kit netlists, `cells.toml`, `decks/`, `lib/waveform/tt.toml` | `build/measure/tt/CELL.json`, `build/cache/` |
-| `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF, `lib/waveform/tt.toml` | `signoff/waveform.toml`, `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/choices/tt/FLAVOUR.toml`, `build/lib/choices.csv`, `build/lib/pool_misses.csv`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv`, `build/lib/charges.csv` |
+| `prinvo library --cells SEL` | device fits, measurements, Liberty header, LEF, `lib/waveform/tt.toml` | `signoff/waveform.toml`, `build/lib/model/tt/CELL.lib`, `build/lib/direct/tt/CELL.lib`, `build/lib/choices/tt/FLAVOUR.toml`, `build/lib/choices.csv`, `build/lib/pool_misses.csv`, `build/lib/errors.csv`, `build/lib/forms.csv`, `build/lib/interpolation.csv`, `build/lib/charges.csv`, `build/lib/run.txt` (the command and commit that wrote them) |
 | `prinvo check --cells SEL` | `build/lib/`, `cells.toml`, `signoff/pending` | exit status, with each miss named |
 | `prinvo map --cells SEL` | written libraries, `tests/cases/mapping/` | `build/mapping/KIND-FLAVOUR.v`, `build/mapping/summary.csv` |
 | `prinvo paths [--cells SET] [--path NAME] [--check]` | `paths/paths.toml`, kit netlists, `decks/path.sp`, `sta/`, `lib/waveform/tt.toml`, written libraries, the shipped Liberty, `build/lib/charges.csv`, `build/lib/models.json`, `signoff/pending` | `build/paths/results.csv`, `build/paths/LIBRARY/PATH/` (Verilog, scripts and logs), `reports/paths.md` (without `--path`) |
