@@ -88,7 +88,7 @@ fn cached_time_points(cache: &Path) -> Result<(usize, usize, f64)> {
 /// out for a stacked cell, so the figure compares across flavours.
 fn state_points(table: &CellTable, instance: &Instance, index: &(Vec<f64>, Vec<f64>)) -> Result<Vec<Point>> {
     if instance.cell.selection_points.is_some() {
-        return arc_points(table, instance, index);
+        return arc_points(table, instance, index, false);
     }
     let mut all = points::training(&index.0, &index.1);
     let unseen = points::unseen(&index.0, &index.1, table.unseen.seed, table.unseen.centres, table.unseen.random_points)?;

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, rows DR-13 to DR-20 from a second review of the changed plan, rows DR-22 to DR-25 from a third review after the stacked cells were built, and rows DR-31 to DR-35 from a review of the driver waveform and the pin capacitance. The last column names the test or run that covers each fix, or the later step that will cover it.
+Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, rows DR-13 to DR-20 from a second review of the changed plan, rows DR-22 to DR-25 from a third review after the stacked cells were built, and rows DR-31 to DR-36 from a review of the driver waveform, the pin capacitance and the default groups. The last column names the test or run that covers each fix, or the later step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,8 @@ Before design work, the plan went to reviewers who had only the requirements and
      - low
      - The path study notes that the shipped column is timed with the project's input, which the shipped library's own waveform does not match on the first stage.
      - The path report, when the path study is built.
+   * - DR-36
+     - A default group held one state's whole arc, the state slowest at the most training points, and ``prinvo check`` held its delay to the slowest state at the 24 unseen points only. A random draw of 10,368 points found the default cell_fall of AOI22xp5 SL from B1 at 11.48 ps where another state takes 14.24 ps (306.69 ps, 1.66 fF), 1.38 of the bound, and the default transitions of AOI22xp5 L and SL up to 2.15 of it.
+     - high
+     - Each table of a default group holds, at every grid point, the largest value over its states (``TableModel::Worst`` in the model library, the largest measured value in the direct library), and ``prinvo check`` judges it against the largest ngspice value over the states. The full set draws 96 unseen points an arc and side state, and the draw's misses are review cases in ``cells.toml``.
+     - ``default_table_follows_the_larger_state_in_both_orders`` and ``worst_over_states_in_both_orders`` (a transition just past the bound of the largest state that lies within the bound of the slowest-delay state) and ``ci_and_full_set_unseen_counts`` in ``src/flow/library.rs``, ``full_set_extends_the_unseen_draw`` in ``src/arc/points.rs``, and the review cases judged in the full-set run.

@@ -179,12 +179,12 @@ fn sweep(context: &Context_, simulator: &Simulator, conditions: &Conditions, cel
     eprintln!("sweep: {} cells at {}", instances.len(), context.corner.name);
     let index = kit_indices(&context.kit, &context.corner, &instances)?;
     let input = Waveform::committed(&context.root, &context.corner.name)?;
-    flow::sweep::run(&context.root, &context.build, &context.table, &instances, simulator, conditions, &index, &input)
+    flow::sweep::run(&context.root, &context.build, &context.table, &instances, simulator, conditions, &index, &input, cells == FULL_SET)
 }
 
 fn library(context: &Context_, conditions: &Conditions, cells: &str) -> Result<()> {
     let instances = context.table.select(cells)?;
-    flow::library::run(&context.root, &context.build, &context.table, &context.kit, &instances, conditions, context.table.is_set(cells))
+    flow::library::run(&context.root, &context.build, &context.table, &context.kit, &instances, conditions, context.table.is_set(cells), cells == FULL_SET)
 }
 
 fn check(context: &Context_, cells: &str) -> Result<()> {

@@ -71,7 +71,8 @@ pub fn median(values: &[f64]) -> Result<f64> {
     }
 }
 
-fn largest(name: &str, values: &[f64]) -> Result<usize> {
+/// Index of the largest value, the first on a tie; an empty list or a NaN fails.
+pub fn largest(name: &str, values: &[f64]) -> Result<usize> {
     ensure!(!values.is_empty(), "{name}: empty list");
     let mut best = 0;
     for (i, value) in values.iter().enumerate() {

@@ -265,11 +265,13 @@ impl StagedModel {
     }
 }
 
-/// The model of one written table: one stage, or two in series.
-#[derive(Clone, Copy, Debug, Serialize, Deserialize)]
+/// The model of one written table: one stage, two in series, or the largest value over the
+/// side states of a default group.
+#[derive(Clone, Debug, Serialize, Deserialize)]
 pub enum TableModel {
     Single(ArcModel),
     Staged(StagedModel),
+    Worst(Vec<TableModel>),
 }
 
 impl TableModel {
@@ -277,6 +279,15 @@ impl TableModel {
         match self {
             TableModel::Single(model) => model.eval(s_ps, c_ff),
             TableModel::Staged(model) => model.eval(s_ps, c_ff),
+            TableModel::Worst(models) => {
+                // a NaN of any state, or no state at all, gives NaN, which no check passes
+                let values: Vec<f64> = models.iter().map(|model| model.eval(s_ps, c_ff)).collect();
+                if values.is_empty() || values.iter().any(|value| value.is_nan()) {
+                    f64::NAN
+                } else {
+                    values.into_iter().fold(f64::NEG_INFINITY, f64::max)
+                }
+            }
         }
     }
 }

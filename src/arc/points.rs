@@ -113,6 +113,22 @@ pub fn unseen(
 }
 
 /// `count` log-uniform draws over the grid for choosing a form, none of them a training point, a
+/// Unseen points that the full set draws beyond the CI set's: the same stream continued from
+/// `random_count` to `full_count` random points, less any that coincide with a selection point, so
+/// the first points of the full set's unseen set are the CI set's.
+pub fn extra_unseen(
+    transition_index: &[f64],
+    load_index: &[f64],
+    seed: u64,
+    centres: usize,
+    random_count: usize,
+    full_count: usize,
+    selection: &[Point],
+) -> anyhow::Result<Vec<Point>> {
+    anyhow::ensure!(full_count >= random_count, "{full_count} random unseen points in the full set, fewer than the {random_count} of the CI set");
+    let all = unseen(transition_index, load_index, seed, centres, full_count)?;
+    Ok(all[centres + random_count..].iter().filter(|point| !selection.iter().any(|taken| coincide(taken, point))).copied().collect())
+}
 /// point of `unseen` or an earlier draw.
 pub fn selection(
     transition_index: &[f64],
@@ -291,6 +307,26 @@ mod tests {
         eprintln!("points: every cell centre at most, and a request past that fails");
         assert_eq!(unseen(&TRANSITIONS, &LOADS, 7, 36, 0).unwrap().len(), 36);
         assert!(unseen(&TRANSITIONS, &LOADS, 7, 37, 0).is_err());
+    }
+
+    #[test]
+    fn full_set_extends_the_unseen_draw() {
+        eprintln!("points: the full set's 84 random unseen points begin with the CI set's 12 and hold no training or selection point");
+        let train = training(&TRANSITIONS, &LOADS);
+        let check = unseen(&TRANSITIONS, &LOADS, 7, 12, 12).unwrap();
+        let longer = unseen(&TRANSITIONS, &LOADS, 7, 12, 84).unwrap();
+        assert_eq!(&longer[..24], &check[..]);
+        let chosen = selection(&TRANSITIONS, &LOADS, 11, 24, &check);
+        let extra = extra_unseen(&TRANSITIONS, &LOADS, 7, 12, 12, 84, &chosen).unwrap();
+        assert_eq!(extra.len(), 72);
+        for point in check.iter().chain(&extra) {
+            assert!(!train.iter().chain(&chosen).any(|known| coincide(known, point)), "{point:?} is a training or selection point");
+        }
+
+        eprintln!("points: an extra point that coincides with a selection point is dropped");
+        let fewer = extra_unseen(&TRANSITIONS, &LOADS, 7, 12, 12, 84, &extra[..3]).unwrap();
+        assert_eq!(fewer.len(), 69);
+        assert!(extra_unseen(&TRANSITIONS, &LOADS, 7, 12, 12, 11, &chosen).is_err());
     }
 
     #[test]

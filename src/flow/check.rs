@@ -286,7 +286,25 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance],
         bail!("accuracy gate failed:\n  {}", misses.join("\n  "));
     }
     eprintln!("check: {} cells pass", states.len());
+    eprintln!("check: {}", unseen_summary(&rows, &names)?);
     Ok(())
+}
+
+/// How many unseen points the gate judged by the model's formula on the given cells, and the worst.
+pub fn unseen_summary(rows: &[ErrorRow], cells: &[String]) -> Result<String> {
+    let judged: Vec<&ErrorRow> = rows.iter().filter(|row| row.set == "unseen" && cells.contains(&row.cell)).collect();
+    let worst = judged.iter().copied().max_by(|a, b| a.share.total_cmp(&b.share)).context("no unseen point was judged")?;
+    Ok(format!(
+        "{} unseen points judged by formula, the worst {:.3} of the bound ({} {} {} {} at {} ps and {} fF)",
+        judged.len(),
+        worst.share,
+        worst.cell,
+        worst.pin,
+        worst.group,
+        worst.table,
+        worst.s_ps,
+        worst.c_ff
+    ))
 }
 
 #[cfg(test)]
@@ -363,6 +381,22 @@ mod tests {
         let misses = review_misses(&rows, "X", &[(298.07, 3.145)]);
         assert_eq!(misses.len(), 1);
         assert!(misses[0].contains("no review_table row"), "{}", misses[0]);
+    }
+
+    #[test]
+    fn unseen_summary_in_both_orders() {
+        eprintln!("check: the unseen summary counts the cells' unseen rows and names the worst, in either order");
+        let cells = vec!["X".to_string()];
+        let low = row("X", "default", "cell_fall", "unseen", 0.4);
+        let high = row("X", "default", "cell_rise", "unseen", 0.9);
+        let other = row("Y", "default", "cell_rise", "unseen", 1.5);
+        let table = row("X", "default", "cell_rise", "table", 1.2);
+        for rows in [vec![low.clone(), high.clone(), other.clone(), table.clone()], vec![table.clone(), other.clone(), high.clone(), low.clone()]] {
+            let summary = unseen_summary(&rows, &cells).unwrap();
+            assert!(summary.starts_with("2 unseen points judged by formula, the worst 0.900 of the bound (X A default cell_rise"), "{summary}");
+        }
+        eprintln!("check: no unseen row fails");
+        assert!(unseen_summary(&[table], &cells).is_err());
     }
 
     #[test]

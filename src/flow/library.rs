@@ -1,6 +1,6 @@
 //! Arc model fits and Liberty files
 
-use crate::arc::error::{share, slowest, Bound};
+use crate::arc::error::{largest, share, slowest, Bound};
 use crate::arc::grid;
 use crate::arc::model::{fit, input_rises, slow_input_slope, threshold_shift, ArcModel, Fixed, Sample, StagedModel, Table as Form, TableModel};
 use crate::arc::points::{self, same, Point};
@@ -179,28 +179,6 @@ pub fn rank_pooled(shares: &[Vec<f64>]) -> Result<Ranking> {
     Ok(Ranking { chosen, standings, excluded })
 }
 
-/// The side state that a default group holds for one output edge: the state whose delay is the
-/// largest at the most training points. `delays[state][point]`; equal delays at a point count for
-/// the earlier state, and equal counts keep the earlier state.
-pub fn default_state(delays: &[Vec<f64>]) -> Result<usize> {
-    ensure!(!delays.is_empty(), "no side state to take the default group from");
-    let points = delays[0].len();
-    ensure!(points > 0, "no training point to choose the default group's state on");
-    ensure!(delays.iter().all(|d| d.len() == points), "side states hold different numbers of training points");
-    let mut counts = vec![0usize; delays.len()];
-    for point in 0..points {
-        let column: Vec<f64> = delays.iter().map(|d| d[point]).collect();
-        counts[slowest(&column)?] += 1;
-    }
-    let mut chosen = 0;
-    for (state, count) in counts.iter().enumerate() {
-        if *count > counts[chosen] {
-            chosen = state;
-        }
-    }
-    Ok(chosen)
-}
-
 /// One enabling side state of one arc, with its measurement and its Liberty `when` (none for a pin
 /// that has only this state).
 #[derive(Clone, Debug)]
@@ -237,18 +215,6 @@ pub fn measured_states(cell: &Cell, measurements: &[ArcMeasurements]) -> Result<
     Ok(states)
 }
 
-/// The slowest side state's delay at one point.
-pub fn slowest_delay(states: &[&ArcMeasurements], output_rises: bool, s_ps: f64, c_ff: f64) -> Result<f64> {
-    let delays = states
-        .iter()
-        .map(|state| {
-            let m = state.at(s_ps, c_ff)?;
-            Ok(if output_rises { m.cell_rise } else { m.cell_fall })
-        })
-        .collect::<Result<Vec<f64>>>()?;
-    Ok(delays[slowest(&delays)?])
-}
-
 fn worst_share(model: &ArcModel, data: &[Sample], bound: &Bound) -> Result<f64> {
     let mut worst: f64 = 0.0;
     for sample in data {
@@ -279,6 +245,8 @@ pub struct FitContext<'a> {
     pub vdd: f64,
     /// Input edge of every arc bench
     pub input: &'a Waveform,
+    /// The full set judges every arc at its larger unseen draw
+    pub full_set: bool,
 }
 
 /// The points of one cell: training, unseen, selection (cells of the pool only) and review cases.
@@ -290,14 +258,18 @@ pub struct PointSets {
     pub review: Vec<Point>,
 }
 
-pub fn point_sets(instance: &Instance, index: &(Vec<f64>, Vec<f64>), table: &CellTable) -> Result<PointSets> {
+pub fn point_sets(instance: &Instance, index: &(Vec<f64>, Vec<f64>), table: &CellTable, full_set: bool) -> Result<PointSets> {
     let training = points::training(&index.0, &index.1);
-    let unseen = points::unseen(&index.0, &index.1, table.unseen.seed, table.unseen.centres, table.unseen.random_points)?;
+    let u = &table.unseen;
+    let mut unseen = points::unseen(&index.0, &index.1, u.seed, u.centres, u.random_points)?;
     let selection = if instance.cell.in_pool(instance.flavour) {
         points::selection(&index.0, &index.1, table.selection.seed, instance.cell.selection_count(&table.selection), &unseen)
     } else {
         Vec::new()
     };
+    if full_set {
+        unseen.extend(points::extra_unseen(&index.0, &index.1, u.seed, u.centres, u.random_points, u.random_points_full_set, &selection)?);
+    }
     for point in unseen.iter().chain(&selection) {
         ensure!(
             !training.iter().any(|t| same(t.s_ps, point.s_ps) && same(t.c_ff, point.c_ff)),
@@ -414,7 +386,7 @@ struct StageDevices {
 pub fn fit_cell(instance: &Instance, measured: CellMeasurements, context: &FitContext, index: &(Vec<f64>, Vec<f64>), table: &CellTable) -> Result<CellFit> {
     let cell = &instance.cell;
     let name = instance.full_name();
-    let points = point_sets(instance, index, table)?;
+    let points = point_sets(instance, index, table, context.full_set)?;
     let states = measured_states(cell, &measured.arcs).with_context(|| name.clone())?;
     let published = context.device.published;
     let mut tables = Vec::new();
@@ -621,15 +593,13 @@ fn best_index(shares: &[f64]) -> usize {
     best
 }
 
-/// A timing group of one pin: the side state that each output edge takes, and its `when`.
+/// A timing group of one pin: its `when` and the side states that it holds. A default group of a
+/// pin with several states holds every state, and each of its tables is the largest value over them.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Group {
     pub arc_index: usize,
     pub when: Option<String>,
-    pub rise_state: usize,
-    pub fall_state: usize,
-    /// A default group of a pin with several states: its delay is judged against the slowest state.
-    pub against_slowest: bool,
+    pub states: Vec<usize>,
 }
 
 impl Group {
@@ -637,12 +607,9 @@ impl Group {
         self.when.clone().unwrap_or_else(|| "default".to_string())
     }
 
-    pub fn state_for(&self, kind: Kind) -> usize {
-        if kind.output_rises() {
-            self.rise_state
-        } else {
-            self.fall_state
-        }
+    /// A default group over several side states.
+    pub fn is_worst(&self) -> bool {
+        self.states.len() > 1
     }
 }
 
@@ -660,36 +627,26 @@ pub fn groups(fit: &CellFit) -> Result<Vec<Group>> {
         }
         let arc_index = fit.states[states[0]].arc_index;
         if states.len() == 1 {
-            groups.push(Group { arc_index, when: None, rise_state: states[0], fall_state: states[0], against_slowest: false });
+            groups.push(Group { arc_index, when: None, states });
             continue;
         }
         for &state in &states {
             let arc_index = fit.states[state].arc_index;
-            groups.push(Group { arc_index, when: fit.states[state].when.clone(), rise_state: state, fall_state: state, against_slowest: false });
+            groups.push(Group { arc_index, when: fit.states[state].when.clone(), states: vec![state] });
         }
         if states.iter().any(|&state| cell.arcs[fit.states[state].arc_index].sense != cell.arcs[arc_index].sense) {
             continue;
         }
-        let mut default = [0usize; 2];
-        for (slot, output_rises) in [(0, true), (1, false)] {
-            let delays = states
-                .iter()
-                .map(|&state| {
-                    fit.points
-                        .training
-                        .iter()
-                        .map(|p| {
-                            let m = fit.state(state).at(p.s_ps, p.c_ff)?;
-                            Ok(if output_rises { m.cell_rise } else { m.cell_fall })
-                        })
-                        .collect::<Result<Vec<f64>>>()
-                })
-                .collect::<Result<Vec<_>>>()?;
-            default[slot] = states[default_state(&delays)?];
-        }
-        groups.push(Group { arc_index, when: None, rise_state: default[0], fall_state: default[1], against_slowest: true });
+        groups.push(Group { arc_index, when: None, states });
     }
     Ok(groups)
+}
+
+/// The largest value of one table over side states at one point: the slowest state's delay, or
+/// the largest transition, whichever state it comes from.
+pub fn worst_over(states: &[&ArcMeasurements], kind: Kind, s_ps: f64, c_ff: f64) -> Result<f64> {
+    let values = states.iter().map(|state| Ok(kind.value(state.at(s_ps, c_ff)?))).collect::<Result<Vec<f64>>>()?;
+    Ok(values[largest(kind.name(), &values)?])
 }
 
 fn table_from(transitions: &[f64], loads: &[f64], value: impl Fn(f64, f64) -> Result<f64>) -> Result<Table> {
@@ -774,26 +731,23 @@ fn write_cell(fit: &CellFit, choices: &Choices, grid: &crate::cells::Grid, bound
     // every group, judged and tabulated
     for group in groups(fit)? {
         let arc = &instance.cell.arcs[group.arc_index];
-        let siblings: Vec<&ArcMeasurements> =
-            (0..fit.states.len()).filter(|&s| instance.cell.arcs[fit.states[s].arc_index].pin == arc.pin).map(|s| fit.state(s)).collect();
+        let held: Vec<&ArcMeasurements> = group.states.iter().map(|&state| fit.state(state)).collect();
         let mut model_tables = BTreeMap::new();
         let mut direct_tables = BTreeMap::new();
         for kind in Kind::ALL {
-            let state = group.state_for(kind);
-            let own = fit.state(state);
-            let (model, source) = model_of(state, kind)?;
-            let reference = |s_ps: f64, c_ff: f64| -> Result<f64> {
-                if group.against_slowest && kind.is_delay() {
-                    slowest_delay(&siblings, kind.output_rises(), s_ps, c_ff)
-                } else {
-                    Ok(kind.value(own.at(s_ps, c_ff)?))
-                }
-            };
+            // one state's model, or the largest over the states of a default group
+            let mut parts = Vec::new();
+            for &state in &group.states {
+                parts.push(model_of(state, kind)?);
+            }
+            let source = parts[0].1;
+            let model = if group.is_worst() { TableModel::Worst(parts.into_iter().map(|(model, _)| model).collect()) } else { parts.remove(0).0 };
+            let reference = |s_ps: f64, c_ff: f64| worst_over(&held, kind, s_ps, c_ff);
             let table_written = table_from(&grid.transitions, &grid.loads, |s, c| Ok(model.eval(s, c)))?;
 
             // model formula and written table at each set of points
             let mut sets: Vec<(&str, &[Point], bool)> = vec![("unseen", &fit.points.unseen, false), ("table", &fit.points.unseen, true)];
-            if !group.against_slowest {
+            if !group.is_worst() {
                 sets.insert(0, ("training", &fit.points.training, false));
                 sets.push(("selection", &fit.points.selection, false));
             }
@@ -843,7 +797,7 @@ fn write_cell(fit: &CellFit, choices: &Choices, grid: &crate::cells::Grid, bound
             ));
             model_tables.insert(kind.name(), table_written);
             if instance.direct {
-                direct_tables.insert(kind.name(), table_from(&grid.transitions, &grid.loads, |s, c| Ok(kind.value(own.at(s, c)?)))?);
+                direct_tables.insert(kind.name(), table_from(&grid.transitions, &grid.loads, |s, c| worst_over(&held, kind, s, c))?);
             }
         }
 
@@ -910,7 +864,16 @@ pub fn remove_other_cells(build: &Path, corner: &str, kept: &BTreeSet<String>, w
 /// Fit, write both libraries and the files of `build/lib` for the selected cells. A build of a
 /// whole cell set chooses each flavour's forms on the flavour's pool of the full set and stores the
 /// choice; a build of named cells (a fault's rebuild) takes the stored choice.
-pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &[Instance], conditions: &Conditions, whole_set: bool) -> Result<()> {
+pub fn run(
+    root: &Path,
+    build: &Path,
+    table: &CellTable,
+    kit: &Kit,
+    instances: &[Instance],
+    conditions: &Conditions,
+    whole_set: bool,
+    full_set: bool,
+) -> Result<()> {
     let bound = bound(root)?;
     let corner = &conditions.corner;
     let input = &Waveform::committed(root, &corner.name)?;
@@ -961,6 +924,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, kit: &Kit, instances: &
                 bound: &bound,
                 vdd: conditions.vdd,
                 input,
+                full_set,
             };
             fit_cell(instance, measured, &context, &indices[&name], table).with_context(|| name.clone())
         })
@@ -1221,25 +1185,31 @@ mod tests {
     }
 
     #[test]
-    fn default_state_in_both_orders_and_on_a_tie() {
-        eprintln!("library: the default group takes the state slowest at the most training points, in either order");
-        let slow = vec![12.0, 20.0, 31.0];
-        let fast = vec![11.0, 21.0, 30.0];
-        assert_eq!(default_state(&[slow.clone(), fast.clone()]).unwrap(), 0);
-        assert_eq!(default_state(&[fast.clone(), slow.clone()]).unwrap(), 1);
+    fn default_table_follows_the_larger_state_in_both_orders() {
+        eprintln!("library: a default table over two states whose delays cross inside the grid follows the larger, in either order");
+        let state = |table, cp_ff, k1, k2| ArcModel { table, r_kohm: 2.0, t_factor: 2.1, shift: 0.0, gain: None, cp_ff, k1, k2 };
+        let early = state(Form::Delay(DelayForm::Saturating), 1.5, 0.2, 0.5);
+        let late = state(Form::Delay(DelayForm::Saturating), 0.5, 0.6, 0.5);
+        let wide = state(Form::Transition(crate::arc::model::TransitionForm::Saturating), 0.5, 0.9, 0.4);
+        let narrow = state(Form::Transition(crate::arc::model::TransitionForm::Saturating), 1.2, 0.3, 0.4);
+        for (first, second) in [(early, late), (late, early), (wide, narrow), (narrow, wide)] {
+            let worst = TableModel::Worst(vec![TableModel::Single(first), TableModel::Single(second)]);
+            let (mut first_larger, mut second_larger) = (false, false);
+            for s_ps in [5.0, 20.0, 80.0, 320.0] {
+                for c_ff in [0.72, 5.76, 46.08] {
+                    let (a, b) = (first.eval(s_ps, c_ff), second.eval(s_ps, c_ff));
+                    assert_eq!(worst.eval(s_ps, c_ff), a.max(b));
+                    first_larger |= a > b;
+                    second_larger |= b > a;
+                }
+            }
+            assert!(first_larger && second_larger, "the two states do not cross inside the grid");
+        }
 
-        eprintln!("library: equal delays at every point and equal counts keep the earlier state");
-        assert_eq!(default_state(&[slow.clone(), slow.clone()]).unwrap(), 0);
-        let third = vec![13.0, 19.0, 29.0, 40.0];
-        let fourth = vec![12.0, 20.0, 28.0, 41.0];
-        assert_eq!(default_state(&[third.clone(), fourth.clone()]).unwrap(), 0);
-        assert_eq!(default_state(&[fourth, third]).unwrap(), 0);
-
-        eprintln!("library: no state, no point, unequal point counts or a NaN fail");
-        assert!(default_state(&[]).is_err());
-        assert!(default_state(&[vec![]]).is_err());
-        assert!(default_state(&[vec![1.0], vec![1.0, 2.0]]).is_err());
-        assert!(default_state(&[vec![f64::NAN], vec![1.0]]).is_err());
+        eprintln!("library: a default table without states, or with a state that gives NaN, gives NaN");
+        assert!(TableModel::Worst(Vec::new()).eval(20.0, 1.0).is_nan());
+        let broken = ArcModel { gain: None, ..state(Form::Transition(crate::arc::model::TransitionForm::GainLimited), 1.0, 0.3, 0.3) };
+        assert!(TableModel::Worst(vec![TableModel::Single(early), TableModel::Single(broken)]).eval(20.0, 1.0).is_nan());
     }
 
     #[test]
@@ -1404,24 +1374,50 @@ mod tests {
     }
 
     #[test]
-    fn slowest_delay_in_both_orders() {
-        eprintln!("library: the default group's delay is judged against the larger delay, in either order");
+    fn ci_and_full_set_unseen_counts() {
+        eprintln!("library: a CI build judges 24 unseen points an arc, the full set 96, none of them a training or selection point");
+        let table = CellTable::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        let index = (vec![5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], vec![0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]);
+        let instance = table.select("NAND2xp33_ASAP7_75t_R").unwrap().remove(0);
+        let ci = point_sets(&instance, &index, &table, false).unwrap();
+        let full = point_sets(&instance, &index, &table, true).unwrap();
+        assert_eq!(ci.unseen.len(), 24);
+        assert_eq!(full.unseen.len(), 96);
+        assert_eq!(&full.unseen[..24], &ci.unseen[..]);
+        assert_eq!(full.selection, ci.selection);
+        for point in &full.unseen {
+            assert!(!full.training.iter().chain(&full.selection).any(|p| same(p.s_ps, point.s_ps) && same(p.c_ff, point.c_ff)));
+        }
+    }
+
+    #[test]
+    fn worst_over_states_in_both_orders() {
+        eprintln!("library: the default delay is judged against the slower state, its transition against the larger transition, in either order");
         let (mut slow, index) = pin_measurements(0.5, 0.5);
         let (mut fast, _) = pin_measurements(0.5, 0.5);
         let point = charge_point(&index);
-        slow.points[0].cell_fall = 12.0;
-        fast.points[0].cell_fall = 9.0;
+        (slow.points[0].cell_fall, slow.points[0].fall_transition) = (12.0, 56.0);
+        (fast.points[0].cell_fall, fast.points[0].fall_transition) = (9.0, 60.0);
         for states in [vec![&slow, &fast], vec![&fast, &slow]] {
-            assert_eq!(slowest_delay(&states, false, point.s_ps, point.c_ff).unwrap(), 12.0);
+            assert_eq!(worst_over(&states, Kind::CellFall, point.s_ps, point.c_ff).unwrap(), 12.0);
+            assert_eq!(worst_over(&states, Kind::FallTransition, point.s_ps, point.c_ff).unwrap(), 60.0);
+
+            // 56.9 ps lies within the bound of the slower state's 56 ps, but 3.1 ps off the largest 60 ps
+            let reference = worst_over(&states, Kind::FallTransition, point.s_ps, point.c_ff).unwrap();
+            let bound = Bound { pct: 5.0, floor_ps: 2.0 };
+            let judged = share(56.9, reference, &bound).unwrap();
+            eprintln!("library: default fall_transition 56.9 ps against {reference} ps, {judged:.3} of the bound");
+            assert!(judged > 1.0 && judged < 1.04);
+            assert!(share(56.9, 56.0, &bound).unwrap() < 1.0);
         }
 
-        eprintln!("library: a state without the point, or with a NaN delay, fails");
+        eprintln!("library: a state without the point, or with a NaN value, fails");
         let (mut missing, _) = pin_measurements(0.5, 0.5);
         missing.points.clear();
-        assert!(slowest_delay(&[&slow, &missing], false, point.s_ps, point.c_ff).is_err());
+        assert!(worst_over(&[&slow, &missing], Kind::CellFall, point.s_ps, point.c_ff).is_err());
         let (mut broken, _) = pin_measurements(0.5, 0.5);
-        broken.points[0].cell_fall = f64::NAN;
-        assert!(slowest_delay(&[&slow, &broken], false, point.s_ps, point.c_ff).is_err());
+        broken.points[0].fall_transition = f64::NAN;
+        assert!(worst_over(&[&slow, &broken], Kind::FallTransition, point.s_ps, point.c_ff).is_err());
     }
 
     #[test]

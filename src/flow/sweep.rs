@@ -37,7 +37,7 @@ const START_PS: f64 = 2.0;
 /// Every point that an arc needs: its grid where the direct library is written, its training and
 /// unseen points, the selection points of a cell in its flavour's pool, and its review cases.
 /// Later kinds of point are appended, so adding one leaves the earlier jobs' decks as they were.
-pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>, Vec<f64>)) -> Result<Vec<Point>> {
+pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>, Vec<f64>), full_set: bool) -> Result<Vec<Point>> {
     let grid = table.grid(&instance.cell.grid)?;
     let mut all: Vec<Point> = Vec::new();
     let mut add = |point: Point| {
@@ -60,14 +60,22 @@ pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>,
     for point in &unseen {
         add(*point);
     }
+    let mut selection = Vec::new();
     if instance.cell.in_pool(instance.flavour) {
         let count = instance.cell.selection_count(&table.selection);
-        for point in points::selection(&kit_index.0, &kit_index.1, table.selection.seed, count, &unseen) {
-            add(point);
+        selection = points::selection(&kit_index.0, &kit_index.1, table.selection.seed, count, &unseen);
+        for point in &selection {
+            add(*point);
         }
     }
     for case in instance.cell.review_cases(instance.flavour) {
         add(Point { s_ps: case.s_ps, c_ff: case.c_ff });
+    }
+    if full_set {
+        let u = &table.unseen;
+        for point in points::extra_unseen(&kit_index.0, &kit_index.1, u.seed, u.centres, u.random_points, u.random_points_full_set, &selection)? {
+            add(point);
+        }
     }
     Ok(all)
 }
@@ -112,6 +120,7 @@ pub fn run(
     conditions: &Conditions,
     kit_index: &BTreeMap<String, (Vec<f64>, Vec<f64>)>,
     input: &Waveform,
+    full_set: bool,
 ) -> Result<()> {
     let templates = [read_template(root, "arc.sp")?, read_template(root, "arc_staged.sp")?];
     let template_of = |arc: &Arc| &templates[usize::from(arc.stages() > 1)];
@@ -124,7 +133,7 @@ pub fn run(
         let index = kit_index
             .get(&cell)
             .with_context(|| format!("no kit index for {cell}"))?;
-        let points = arc_points(table, instance, index)?;
+        let points = arc_points(table, instance, index, full_set)?;
         for (_, arc) in instance.cell.arc_states()? {
             let probe = probe_of(instance, &arc, &cell_text)?;
             tasks.push(Task {
