@@ -1,6 +1,6 @@
 # Device fits and inverter figures
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit ddf4094 with uncommitted changes.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 71fe1f9.
 
 ## Fit procedure
 
@@ -126,7 +126,7 @@ The law's V_M, V_IL and V_IH come from current balance of the fitted devices, wi
 | R | INVx8 | DC | NM_L | 317.5 mV | 311.6 mV | +1.89 |  |
 | R | INVx8 | DC | NM_H | 320.8 mV | 320.3 mV | +0.14 |  |
 | R | INVx8 | 10.40 fF | tpHL | 8.04 ps | 8.12 ps | -1.01 |  |
-| R | INVx8 | 10.40 fF | tpLH | 9.12 ps | 9.21 ps | -0.96 |  |
+| R | INVx8 | 10.40 fF | tpLH | 9.12 ps | 9.21 ps | -0.95 |  |
 | R | INVx8 | 72.80 fF | tpHL | 35.27 ps | 35.32 ps | -0.14 |  |
 | R | INVx8 | 72.80 fF | tpLH | 40.77 ps | 41.74 ps | -2.33 |  |
 | R | INVx8 | 248.00 fF | tpHL | 111.74 ps | 111.27 ps | +0.42 |  |
@@ -155,14 +155,14 @@ The law's V_M, V_IL and V_IH come from current balance of the fitted devices, wi
 | L | INVx4 | 5.20 fF | tpHL | 6.66 ps | 6.50 ps | +2.36 |  |
 | L | INVx4 | 5.20 fF | tpLH | 7.54 ps | 7.38 ps | +2.18 |  |
 | L | INVx4 | 36.40 fF | tpHL | 29.20 ps | 28.96 ps | +0.84 |  |
-| L | INVx4 | 36.40 fF | tpLH | 33.64 ps | 33.96 ps | -0.94 |  |
+| L | INVx4 | 36.40 fF | tpLH | 33.64 ps | 33.96 ps | -0.93 |  |
 | L | INVx4 | 124.00 fF | tpHL | 92.51 ps | 91.61 ps | +0.98 |  |
 | L | INVx4 | 124.00 fF | tpLH | 106.94 ps | 108.05 ps | -1.03 |  |
 | L | INVx8 | DC | V_M | 343.8 mV | 337.3 mV | +1.91 |  |
 | L | INVx8 | DC | NM_L | 289.2 mV | 282.1 mV | +2.51 |  |
 | L | INVx8 | DC | NM_H | 308.2 mV | 318.0 mV | -3.09 |  |
 | L | INVx8 | 10.40 fF | tpHL | 6.66 ps | 6.82 ps | -2.39 |  |
-| L | INVx8 | 10.40 fF | tpLH | 7.54 ps | 7.72 ps | -2.28 |  |
+| L | INVx8 | 10.40 fF | tpLH | 7.54 ps | 7.71 ps | -2.28 |  |
 | L | INVx8 | 72.80 fF | tpHL | 29.20 ps | 29.71 ps | -1.71 |  |
 | L | INVx8 | 72.80 fF | tpLH | 33.64 ps | 34.91 ps | -3.63 |  |
 | L | INVx8 | 248.00 fF | tpHL | 92.51 ps | 93.59 ps | -1.15 |  |
@@ -198,7 +198,7 @@ The law's V_M, V_IL and V_IH come from current balance of the fitted devices, wi
 | SL | INVx8 | DC | NM_L | 264.3 mV | 254.1 mV | +4.02 |  |
 | SL | INVx8 | DC | NM_H | 293.1 mV | 307.6 mV | -4.70 |  |
 | SL | INVx8 | 10.40 fF | tpHL | 5.80 ps | 6.01 ps | -3.43 |  |
-| SL | INVx8 | 10.40 fF | tpLH | 6.53 ps | 6.73 ps | -3.11 |  |
+| SL | INVx8 | 10.40 fF | tpLH | 6.53 ps | 6.73 ps | -3.10 |  |
 | SL | INVx8 | 72.80 fF | tpHL | 25.76 ps | 26.52 ps | -2.89 |  |
 | SL | INVx8 | 72.80 fF | tpLH | 29.45 ps | 30.73 ps | -4.16 |  |
 | SL | INVx8 | 248.00 fF | tpHL | 81.78 ps | 83.80 ps | -2.40 |  |
@@ -229,8 +229,8 @@ Each published flavour's laws are written as an ngspice level-1 card (`build/dev
 
 | flavour | V_M, ngspice (V) | V_M, integrated (V) | worst delay error (%) | at ramp (ps) | at C (fF) |
 |---|---|---|---|---|---|
-| R | 0.35039 | 0.35039 | +0.0005 | 6.25 | 32.001264210585205 |
-| L | 0.34378 | 0.34378 | -0.0007 | 6.25 | 10.052743853837192 |
+| R | 0.35039 | 0.35039 | +0.0005 | 6.25 | 31.946878554369153 |
+| L | 0.34378 | 0.34378 | -0.0007 | 6.25 | 10.052742179704909 |
 | SL | not written | | | | |
 
 ### Playback at the unseen inverters
@@ -247,10 +247,10 @@ The level-1 inverter has the fins of INVx1. A square-law inverter of N times the
 | R | INVx2 | 2.60 | 9.65 | 7.73 | +24.79 | 10.72 | 8.78 | +21.98 |
 | R | INVx2 | 18.20 | 36.18 | 34.45 | +5.03 | 41.73 | 40.58 | +2.85 |
 | R | INVx2 | 62.00 | 110.68 | 109.02 | +1.52 | 128.83 | 129.26 | -0.33 |
-| R | INVx4 | 5.20 | 9.65 | 7.81 | +23.49 | 10.72 | 8.88 | +20.65 |
+| R | INVx4 | 5.20 | 9.65 | 7.81 | +23.49 | 10.72 | 8.88 | +20.66 |
 | R | INVx4 | 36.40 | 36.18 | 34.66 | +4.40 | 41.73 | 40.88 | +2.08 |
 | R | INVx4 | 124.00 | 110.68 | 109.60 | +0.98 | 128.83 | 130.18 | -1.04 |
-| R | INVx8 | 10.40 | 9.65 | 8.12 | +18.84 | 10.72 | 9.21 | +16.39 |
+| R | INVx8 | 10.40 | 9.65 | 8.12 | +18.84 | 10.72 | 9.21 | +16.40 |
 | R | INVx8 | 72.80 | 36.18 | 35.32 | +2.44 | 41.73 | 41.74 | -0.02 |
 | R | INVx8 | 248.00 | 110.68 | 111.27 | -0.53 | 128.83 | 132.65 | -2.88 |
 | L | INVx2 | 2.60 | 8.18 | 6.42 | +27.50 | 9.09 | 7.28 | +24.94 |
@@ -259,7 +259,7 @@ The level-1 inverter has the fins of INVx1. A square-law inverter of N times the
 | L | INVx4 | 5.20 | 8.18 | 6.50 | +25.82 | 9.09 | 7.38 | +23.22 |
 | L | INVx4 | 36.40 | 30.41 | 28.96 | +5.02 | 35.00 | 33.96 | +3.06 |
 | L | INVx4 | 124.00 | 92.84 | 91.61 | +1.34 | 107.76 | 108.05 | -0.27 |
-| L | INVx8 | 10.40 | 8.18 | 6.82 | +19.99 | 9.09 | 7.72 | +17.84 |
+| L | INVx8 | 10.40 | 8.18 | 6.82 | +19.99 | 9.09 | 7.71 | +17.85 |
 | L | INVx8 | 72.80 | 30.41 | 29.71 | +2.36 | 35.00 | 34.91 | +0.26 |
 | L | INVx8 | 248.00 | 92.84 | 93.59 | -0.80 | 107.76 | 110.82 | -2.76 |
 
@@ -288,7 +288,7 @@ These closed forms are reported and not gated. Each uses the fitted law and the 
 | R | INVx4 | 124.00 | fall | 109.60 | 111.74 (+1.9) | 111.78 (+2.0) | 104.10 (-5.0) | 110.59 (+0.9) | 222.43 | 257.40 (+15.7) |
 | R | INVx4 | 124.00 | rise | 130.18 | 129.64 (-0.4) | 129.68 (-0.4) | 116.99 (-10.1) | 129.14 (-0.8) | 283.36 | 347.01 (+22.5) |
 | R | INVx8 | 10.40 | fall | 8.12 | 8.04 (-1.0) | 8.62 (+6.2) | 7.49 (-7.8) | 7.95 (-2.0) | 11.16 | 18.51 (+65.8) |
-| R | INVx8 | 10.40 | rise | 9.21 | 9.12 (-1.0) | 9.64 (+4.7) | 8.23 (-10.6) | 9.08 (-1.3) | 14.11 | 24.41 (+73.0) |
+| R | INVx8 | 10.40 | rise | 9.21 | 9.12 (-0.9) | 9.64 (+4.7) | 8.23 (-10.6) | 9.08 (-1.3) | 14.11 | 24.41 (+73.0) |
 | R | INVx8 | 72.80 | fall | 35.32 | 35.27 (-0.1) | 35.41 (+0.3) | 32.86 (-7.0) | 34.91 (-1.2) | 69.98 | 81.25 (+16.1) |
 | R | INVx8 | 72.80 | rise | 41.74 | 40.77 (-2.3) | 40.89 (-2.0) | 36.79 (-11.9) | 40.61 (-2.7) | 88.20 | 109.13 (+23.7) |
 | R | INVx8 | 248.00 | fall | 111.27 | 111.74 (+0.4) | 111.78 (+0.5) | 104.10 (-6.4) | 110.59 (-0.6) | 235.18 | 257.40 (+9.4) |
@@ -312,7 +312,7 @@ These closed forms are reported and not gated. Each uses the fitted law and the 
 | L | INVx4 | 124.00 | fall | 91.61 | 92.51 (+1.0) | 92.56 (+1.0) | 86.15 (-6.0) | 94.09 (+2.7) | 192.43 | 229.53 (+19.3) |
 | L | INVx4 | 124.00 | rise | 108.05 | 106.94 (-1.0) | 106.98 (-1.0) | 95.77 (-11.4) | 109.04 (+0.9) | 241.62 | 315.96 (+30.8) |
 | L | INVx8 | 10.40 | fall | 6.82 | 6.66 (-2.4) | 7.35 (+7.8) | 6.20 (-9.1) | 6.77 (-0.7) | 9.79 | 16.52 (+68.7) |
-| L | INVx8 | 10.40 | rise | 7.72 | 7.54 (-2.3) | 8.16 (+5.8) | 6.75 (-12.5) | 7.69 (-0.4) | 12.16 | 22.28 (+83.2) |
+| L | INVx8 | 10.40 | rise | 7.71 | 7.54 (-2.3) | 8.16 (+5.8) | 6.75 (-12.5) | 7.69 (-0.4) | 12.16 | 22.28 (+83.2) |
 | L | INVx8 | 72.80 | fall | 29.71 | 29.20 (-1.7) | 29.37 (-1.2) | 27.20 (-8.5) | 29.70 (-0.0) | 61.28 | 72.46 (+18.2) |
 | L | INVx8 | 72.80 | rise | 34.91 | 33.64 (-3.6) | 33.79 (-3.2) | 30.13 (-13.7) | 34.31 (-1.7) | 75.96 | 99.40 (+30.9) |
 | L | INVx8 | 248.00 | fall | 93.59 | 92.51 (-1.2) | 92.56 (-1.1) | 86.15 (-8.0) | 94.09 (+0.5) | 206.03 | 229.53 (+11.4) |
@@ -341,3 +341,26 @@ These closed forms are reported and not gated. Each uses the fitted law and the 
 | SL | INVx8 | 72.80 | rise | 30.73 | 29.45 (-4.2) | 29.62 (-3.6) | 26.12 (-15.0) | 30.78 (+0.2) | 68.54 | 97.43 (+42.1) |
 | SL | INVx8 | 248.00 | fall | 83.80 | 81.78 (-2.4) | 81.84 (-2.3) | 75.92 (-9.4) | 85.44 (+2.0) | 190.18 | 219.64 (+15.5) |
 | SL | INVx8 | 248.00 | rise | 97.75 | 93.83 (-4.0) | 93.88 (-4.0) | 83.22 (-14.9) | 98.07 (+0.3) | 230.31 | 310.39 (+34.8) |
+
+## Driver waveform
+
+The driver waveform in `lib/waveform/tt.toml` was measured by `prinvo waveform` on chains of INVx1 in R, L and SL, and `prinvo run --cells all` measures it again and fails when a share has moved by more than 1 % of the slew. Each of the 12 edges at the inputs of the third and fourth stages is normalised to its own 10 to 90 % time and centred on its 50 % crossing, and shares 0 and 100 % extend its 1 to 5 % and 90 to 95 % segments. The table gives the mean, which is the waveform, beside the least and greatest time over the edges, in units of the 10 to 90 % time from the 50 % crossing. The figures are read from the committed file.
+
+| share (%) | mean | least | greatest |
+|---|---|---|---|
+| 0 | -0.524 | -0.612 | -0.420 |
+| 1 | -0.504 | -0.587 | -0.407 |
+| 5 | -0.428 | -0.489 | -0.355 |
+| 10 | -0.361 | -0.410 | -0.305 |
+| 20 | -0.260 | -0.291 | -0.223 |
+| 30 | -0.172 | -0.189 | -0.148 |
+| 40 | -0.087 | -0.094 | -0.076 |
+| 50 | +0.000 | +0.000 | +0.000 |
+| 60 | +0.094 | +0.083 | +0.098 |
+| 70 | +0.199 | +0.179 | +0.217 |
+| 80 | +0.344 | +0.318 | +0.383 |
+| 90 | +0.639 | +0.590 | +0.695 |
+| 95 | +1.028 | +0.858 | +1.158 |
+| 100 | +1.417 | +1.123 | +1.631 |
+
+The widest spread is 0.509 at 100 % of the swing. The waveform spans 1.940 slews from 0 to 100 %, against 1.25 for a straight ramp.

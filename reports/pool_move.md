@@ -1,5 +1,21 @@
 # Moves of the pooled choice
 
+## Driver waveform
+
+Under the driver waveform every flavour chose again on its pooled selection points (`prinvo run --cells all` on commit c6ea596, committed with its libraries as 71fe1f9). Against the choice of commit 1f938ab, under a straight ramp, these moved. The input edge is the input of the table's first stage.
+
+| flavour | table and input edge | ramp (1f938ab) | driver waveform (71fe1f9) |
+|---|---|---|---|
+| R | delay, rising input | logarithmic, V_M from the sweep | logarithmic, V_M from the law |
+| R | transition, both edges | power law | saturating |
+| L | delay, falling input | logarithmic, V_M from the sweep | root-saturating, V_M from the law |
+| L | transition, both edges | gain-limited | saturating |
+| SL | delay, rising input | saturating, V_M from the sweep | logarithmic, V_M from the sweep |
+| SL | delay, falling input | logarithmic, V_M from the sweep | root-saturating, V_M from the sweep |
+| SL | transition, both edges | gain-limited | hypot |
+
+The tables were measured again, so the cells' shares moved with the input as well as with the choice, and the two cannot be told apart from these runs. `reports/cells.md` gives every table's share under the new choice, and `cells.toml` lists the cells that left or joined the model library.
+
 ## XOR2xp5 and BUFx8
 
 XOR2xp5 and BUFx8 joined the pool on which each flavour chooses its forms, with their 8 selection points on every side state and on both stages of every two-stage arc. One choice moved. In R, a delay table with a falling input (the cell_rise tables of the inverting cells) now takes V_M from the DC sweep instead of the fitted law, with the logarithmic form as before. Every other choice of R, L and SL is unchanged.
