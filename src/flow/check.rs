@@ -6,7 +6,7 @@ use crate::artefacts::tables::{
 };
 use crate::artefacts::{charges_path, errors_path, interpolation_path, liberty_path};
 use crate::arc::points::same;
-use crate::cells::{CellTable, Instance};
+use crate::cells::{CellTable, Instance, FULL_SET};
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
@@ -34,8 +34,11 @@ pub struct CellState<'a> {
     pub cell: &'a str,
     pub left_out: bool,
     pub model_written: bool,
-    /// Worst judged share that cells.toml records for a left-out flavour.
+    /// Worst judged share that cells.toml records for a left-out flavour, from the full set.
     pub recorded_share: Option<f64>,
+    /// The run judged the full set's unseen draw. A smaller draw may miss the recorded point, so
+    /// it only holds the measured share to at most the recorded one.
+    pub full_draw: bool,
 }
 
 /// How far the worst share recorded for a left-out flavour may lie from the measured one.
@@ -134,13 +137,14 @@ pub fn evaluate(rows: &[ErrorRow], grid: &[GridRow], cells: &[CellState], pendin
             let measured = largest_share(judged.iter().copied());
             match state.recorded_share {
                 Some(recorded) if (recorded - measured).abs() <= RECORDED_SHARE_TOLERANCE => {}
+                Some(recorded) if !state.full_draw && measured < recorded => {}
                 Some(recorded) => misses.push(format!(
                     "{}: cells.toml records a worst share of {recorded:.4}, the run measured {measured:.4}",
                     state.cell
                 )),
                 None => misses.push(format!("{}: left out with no recorded worst share", state.cell)),
             }
-            if measured <= 1.0 {
+            if state.full_draw && measured <= 1.0 {
                 misses.push(format!(
                     "{}: left out of the model library but every judged point passes (worst {measured:.4})",
                     state.cell
@@ -269,6 +273,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance],
             left_out: instance.cell.left_out(instance.flavour).is_some(),
             model_written: liberty_path(build, "model", corner, name).is_file(),
             recorded_share: instance.cell.left_out(instance.flavour).map(|l| l.worst_share),
+            full_draw: set == Some(FULL_SET),
         })
         .collect();
     let _ = table;
@@ -361,7 +366,7 @@ mod tests {
     }
 
     fn state(cell: &str) -> CellState<'_> {
-        CellState { cell, left_out: false, model_written: true, recorded_share: None }
+        CellState { cell, left_out: false, model_written: true, recorded_share: None, full_draw: true }
     }
 
     fn gate(rows: &[ErrorRow]) -> Vec<String> {
@@ -508,7 +513,7 @@ mod tests {
     fn left_out_needs_pending_row() {
         eprintln!("check: a left-out cell needs its pending row");
         let rows = with_share(arc("X", "default"), "cell_fall", "unseen", 3.0);
-        let cells = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(3.0) }];
+        let cells = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(3.0), full_draw: true }];
         assert_eq!(evaluate(&rows, &[], &cells, &[], "tt", Some("ci")).len(), 1);
         let pending = vec![left_out_key("X", "tt", "ci")];
         assert!(evaluate(&rows, &[], &cells, &pending, "tt", Some("ci")).is_empty());
@@ -526,7 +531,7 @@ mod tests {
     fn left_out_record_must_match_the_run() {
         eprintln!("check: a left-out flavour's recorded worst share must match the run, and it must still miss");
         let pending = vec![left_out_key("X", "tt", "ci")];
-        let left_out = |recorded: f64| [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(recorded) }];
+        let left_out = |recorded: f64| [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(recorded), full_draw: true }];
         let rows = with_share(arc("X", "default"), "cell_fall", "unseen", 3.0);
         assert_eq!(evaluate(&rows, &[], &left_out(2.0), &pending, "tt", Some("ci")).len(), 1);
         assert!(evaluate(&rows, &[], &left_out(3.009), &pending, "tt", Some("ci")).is_empty());
@@ -537,6 +542,13 @@ mod tests {
         let worse_table = with_share(rows.clone(), "cell_rise", "table", 3.5);
         assert_eq!(evaluate(&worse_table, &[], &left_out(3.0), &pending, "tt", Some("ci")).len(), 1);
         assert!(evaluate(&worse_table, &[], &left_out(3.5), &pending, "tt", Some("ci")).is_empty());
+
+        eprintln!("check: a run of the smaller draw may measure less than the full set records, never more");
+        let smaller = |recorded: f64| [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(recorded), full_draw: false }];
+        assert!(evaluate(&passing, &[], &smaller(1.3), &pending, "tt", Some("ci")).is_empty());
+        assert!(evaluate(&rows, &[], &smaller(3.2), &pending, "tt", Some("ci")).is_empty());
+        assert!(evaluate(&rows, &[], &smaller(2.995), &pending, "tt", Some("ci")).is_empty());
+        assert_eq!(evaluate(&rows, &[], &smaller(2.9), &pending, "tt", Some("ci")).len(), 1);
     }
 
     #[test]

@@ -56,7 +56,7 @@ The main job builds the program and runs all steps on the CI cell set:
 
 A build of a whole cell set also removes the written Liberty files of every cell outside the set from `build/lib/model/CORNER/` and `build/lib/direct/CORNER/`, because `signoff` reads every file in those folders. A `--cells ci` run after a `--cells all` run therefore leaves only the files of the CI set. A build of named cells, such as a fault's rebuild, replaces its own files and leaves those of other cells in place.
 
-`prinvo devices` sweeps one device of each flavour and polarity at 1, 2 and 3 fins, fits the square law by each candidate procedure, measures the kit's inverters (a DC transfer curve with the output unloaded and delays with a 5 ps input) and keeps the procedure that the rule chooses. It also measures the delay and transition stack factors of two and three devices in series, and the transition factor of INVx1, INVx2, INVx4 and INVx8, and writes each published flavour's laws as a level-1 card, which it plays back in an inverter. With `--check`, it fails when a fitted on-current is more than 0.5 % from the simulated one, when the playback's V_M or a delay is more than 1 % from a numerical integration of the same law, or when a published flavour misses V_M, NM_L, NM_H, tpHL or tpLH by more than 5 % at an unseen inverter or load. A flavour listed under `unpublished_device` in `cells.toml` must miss and must stand in `signoff/pending`. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless, in every timing group of every cell in the model library, both the model's formula and the written table (interpolated bilinearly, as OpenSTA reads it) are within 5 % or 2 ps of ngspice (whichever is larger) at each unseen point and each review case (96 unseen points an arc and side state in the full set, 24 in the CI set), bilinear interpolation on the fixed grid stays within the larger of 1 % of the model and 0.4 ps at the midpoints of every grid cell and its edges, and every cell left out of the model library is named in `signoff/pending`. A default group's delay is judged against the slowest side state, and its transition against the largest transition over the states.
+`prinvo devices` sweeps one device of each flavour and polarity at 1, 2 and 3 fins, fits the square law by each candidate procedure, measures the kit's inverters (a DC transfer curve with the output unloaded and delays with a 5 ps input) and keeps the procedure that the rule chooses. It also measures the delay and transition stack factors of two and three devices in series, and the transition factor of INVx1, INVx2, INVx4 and INVx8, and writes each published flavour's laws as a level-1 card, which it plays back in an inverter. With `--check`, it fails when a fitted on-current is more than 0.5 % from the simulated one, when the playback's V_M or a delay is more than 1 % from a numerical integration of the same law, or when a published flavour misses V_M, NM_L, NM_H, tpHL or tpLH by more than 5 % at an unseen inverter or load. A flavour listed under `unpublished_device` in `cells.toml` must miss and must stand in `signoff/pending`. `prinvo library` writes whatever it measured and fitted and exits 0 when all runs completed, even when a model misses. `prinvo check` is the accuracy gate. It fails unless, in every timing group of every cell in the model library, both the model's formula and the written table (interpolated bilinearly, as OpenSTA reads it) are within 5 % or 2 ps of ngspice (whichever is larger) at each unseen point and each review case (96 unseen points an arc and side state in the full set, 24 in the CI set), bilinear interpolation on the fixed grid stays within the larger of 1 % of the model and 0.4 ps at the midpoints of every grid cell and its edges, and every cell left out of the model library is named in `signoff/pending`. A left-out cell in `cells.toml` records the worst share that the full set measured, and the full set fails when the run measures another share or when every judged point passes. The CI set draws fewer unseen points, so it only fails when it measures more than the recorded share. A default group's delay is judged against the slowest side state, and its transition against the largest transition over the states.
 
 `prinvo waveform` measures the driver waveform at tt and writes `lib/waveform/tt.toml`, which is the one source of the waveform for every corner. Each flavour's deck drives a chain of INVx1 with a 20 ps ramp. Every stage drives the next one and three loads, and every load drives four INVx1 with open outputs. Both edges are sampled at the inputs of the third and fourth stages where they cross 1, 5 and 95 % of the swing and every 10 % from 10 to 90 %, each crossing after the start of the input edge that causes it. An edge is normalised to its own 10 to 90 % time and centred on its 50 % crossing, and shares 0 and 100 % extend its 1 to 5 % and 90 to 95 % segments in a straight line. The waveform is the mean of the 12 edges, and the file's comments give the least and greatest time of the edges at each share. The bench takes about 50 s of one core a flavour, so only `prinvo run --cells all` measures it again. That run fails when a share has moved by more than 1 % of the slew from the committed file, and every other set reads the committed file. `prinvo waveform --check` makes the same comparison without writing. After such a failure you run `prinvo waveform`, check the new spread and commit the file.
 
