@@ -291,7 +291,8 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance],
         bail!("accuracy gate failed:\n  {}", misses.join("\n  "));
     }
     eprintln!("check: {} cells pass", states.len());
-    eprintln!("check: {}", unseen_summary(&rows, &names)?);
+    let written: Vec<String> = states.iter().filter(|state| !state.left_out).map(|state| state.cell.to_string()).collect();
+    eprintln!("check: {}", unseen_summary(&rows, &written)?);
     Ok(())
 }
 
@@ -300,7 +301,7 @@ pub fn unseen_summary(rows: &[ErrorRow], cells: &[String]) -> Result<String> {
     let judged: Vec<&ErrorRow> = rows.iter().filter(|row| row.set == "unseen" && cells.contains(&row.cell)).collect();
     let worst = judged.iter().copied().max_by(|a, b| a.share.total_cmp(&b.share)).context("no unseen point was judged")?;
     Ok(format!(
-        "{} unseen points judged by formula, the worst {:.3} of the bound ({} {} {} {} at {} ps and {} fF)",
+        "{} unseen values (point, timing group and table) of the written cells judged by formula, the worst {:.3} of the bound ({} {} {} {} at {} ps and {} fF)",
         judged.len(),
         worst.share,
         worst.cell,
@@ -398,7 +399,7 @@ mod tests {
         let table = row("X", "default", "cell_rise", "table", 1.2);
         for rows in [vec![low.clone(), high.clone(), other.clone(), table.clone()], vec![table.clone(), other.clone(), high.clone(), low.clone()]] {
             let summary = unseen_summary(&rows, &cells).unwrap();
-            assert!(summary.starts_with("2 unseen points judged by formula, the worst 0.900 of the bound (X A default cell_rise"), "{summary}");
+            assert!(summary.starts_with("2 unseen values (point, timing group and table) of the written cells judged by formula, the worst 0.900 of the bound (X A default cell_rise"), "{summary}");
         }
         eprintln!("check: no unseen row fails");
         assert!(unseen_summary(&[table], &cells).is_err());
