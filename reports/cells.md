@@ -1,8 +1,8 @@
 # Cell models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C, on the kit's `.sp` netlists with their extracted parasitics. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 71fe1f9.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C, on the kit's `.sp` netlists with their extracted parasitics. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 8956999.
 
-Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term and form that its flavour chose on the pooled selection points for the input edge of its first stage. R is the saturated Req of the fitted law over the fins of the switching devices, times the measured stack factor of the stack height, and T is the transition factor of the inverter nearest in fins, times the transition stack factor over the stack factor. Every side state that lets the pin switch the output is simulated and has its own model. A pin with several states has a timing group per state with its `when`, and a default group that holds one state's whole arc per output edge (the state whose delay is the largest at the most training points). The default group's delay is judged against the slowest state. A share is the worst error at the judged points of a table as a share of the bound (5 % or 2 ps). The judged points are the unseen and review points, taken both by the model's formula and by the written table, and the set column tells which gave the worst. Above 1 misses, and the cell is left out of the model library.
+Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term and form that its flavour chose on the pooled selection points for the input edge of its first stage. R is the saturated Req of the fitted law over the fins of the switching devices, times the measured stack factor of the stack height, and T is the transition factor of the inverter nearest in fins, times the transition stack factor over the stack factor. Every side state that lets the pin switch the output is simulated and has its own model. A pin with several states has a timing group per state with its `when`, and a default group whose tables each hold the largest value over the states at every grid point. The default group's delay is judged against the slowest state and its transition against the largest transition over the states. A share is the worst error at the judged points of a table as a share of the bound (5 % or 2 ps). The judged points are the unseen and review points, taken both by the model's formula and by the written table, and the set column tells which gave the worst. Above 1 misses, and the cell is left out of the model library.
 
 ## Median error against the kit's tables
 
@@ -17,304 +17,304 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | INVx1_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.6430 | table | 93.54 | 14.790 | 96.713 | 99.925 | written |
 | INVx1_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.6572 | table | 93.54 | 14.790 | 84.689 | 87.567 | written |
-| INVx1_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.5408 | unseen | 29.48 | 6.432 | 64.961 | 63.251 | written |
-| INVx1_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.4857 | unseen | 30.94 | 21.774 | 157.371 | 153.640 | written |
-| INVx1_ASAP7_75t_L | A | default | cell_rise | 1 p | 1.000 | delay-root-saturating | law | 0.3994 | unseen | 226.27 | 4.073 | 49.556 | 50.566 | written |
-| INVx1_ASAP7_75t_L | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.5597 | table | 93.54 | 14.790 | 67.688 | 69.637 | written |
-| INVx1_ASAP7_75t_L | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.4436 | unseen | 30.94 | 21.774 | 171.111 | 167.398 | written |
-| INVx1_ASAP7_75t_L | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.4499 | unseen | 30.94 | 21.774 | 135.558 | 132.575 | written |
+| INVx1_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.6734 | unseen | 243.70 | 1.053 | 45.639 | 44.152 | written |
+| INVx1_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.7305 | unseen | 243.70 | 1.053 | 39.358 | 37.897 | written |
+| INVx1_ASAP7_75t_L | A | default | cell_rise | 1 p | 1.000 | delay-root-saturating | law | 0.4018 | unseen | 54.12 | 44.857 | 174.504 | 171.067 | written |
+| INVx1_ASAP7_75t_L | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.5784 | table | 123.35 | 28.472 | 116.521 | 119.991 | written |
+| INVx1_ASAP7_75t_L | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.8908 | unseen | 243.70 | 1.053 | 40.882 | 39.101 | written |
+| INVx1_ASAP7_75t_L | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.7290 | unseen | 243.70 | 1.053 | 37.781 | 36.323 | written |
 | INVx1_ASAP7_75t_SL | A | default | cell_rise | 1 p | 1.000 | delay-root-saturating | sweep | 0.6911 | unseen | 226.27 | 4.073 | 40.270 | 41.711 | left out |
-| INVx1_ASAP7_75t_SL | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.2741 | table | 93.54 | 14.790 | 57.409 | 58.207 | left out |
+| INVx1_ASAP7_75t_SL | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.3123 | table | 31.33 | 10.060 | 34.100 | 34.725 | left out |
 | INVx1_ASAP7_75t_SL | A | default | rise_transition | 1 p | 1.000 | transition-hypot | none | 1.3912 | unseen | 226.27 | 4.073 | 61.735 | 66.350 | left out |
 | INVx1_ASAP7_75t_SL | A | default | fall_transition | 1 n | 1.000 | transition-hypot | none | 1.4423 | unseen | 226.27 | 4.073 | 55.940 | 60.287 | left out |
 | INVx2_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.6425 | table | 93.54 | 29.579 | 96.365 | 99.563 | written |
 | INVx2_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.6633 | table | 93.54 | 29.579 | 84.356 | 87.250 | written |
-| INVx2_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.5256 | unseen | 29.48 | 12.864 | 64.414 | 62.764 | written |
-| INVx2_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.4768 | unseen | 30.94 | 43.548 | 158.134 | 154.452 | written |
-| INVx3_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5291 | table | 29.48 | 12.864 | 30.206 | 31.264 | written |
-| INVx3_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.5414 | table | 93.54 | 29.579 | 65.574 | 67.398 | written |
-| INVx3_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.7328 | unseen | 30.94 | 43.548 | 139.284 | 134.361 | written |
-| INVx3_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.7209 | unseen | 30.94 | 43.548 | 109.794 | 105.974 | written |
-| INVx4_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.6361 | table | 93.54 | 59.159 | 96.770 | 99.948 | written |
+| INVx2_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.7547 | unseen | 243.70 | 2.106 | 44.274 | 42.664 | written |
+| INVx2_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.7717 | unseen | 243.70 | 2.106 | 38.290 | 36.747 | written |
+| INVx3_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.6593 | table | 70.17 | 33.564 | 73.377 | 75.878 | written |
+| INVx3_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.6590 | table | 70.17 | 33.564 | 64.286 | 66.477 | written |
+| INVx3_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.7627 | unseen | 56.94 | 52.705 | 171.934 | 165.618 | written |
+| INVx3_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.7324 | unseen | 54.12 | 89.713 | 223.346 | 215.456 | written |
+| INVx4_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.6454 | unseen | 76.95 | 3.166 | 20.253 | 18.963 | written |
 | INVx4_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.6527 | table | 93.54 | 59.159 | 84.638 | 87.493 | written |
-| INVx4_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.5198 | unseen | 29.48 | 25.728 | 65.497 | 63.838 | written |
-| INVx4_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.4644 | unseen | 30.94 | 87.096 | 161.585 | 157.918 | written |
-| INVx6_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.6496 | unseen | 226.27 | 260.668 | 265.219 | 274.123 | written |
-| INVx6_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.6543 | table | 93.54 | 118.317 | 103.261 | 106.754 | written |
-| INVx6_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.9644 | unseen | 29.48 | 51.457 | 88.218 | 84.159 | written |
-| INVx6_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.9970 | unseen | 30.94 | 174.192 | 224.925 | 214.244 | written |
-| INVx8_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5997 | table | 93.54 | 118.317 | 97.969 | 100.997 | written |
-| INVx8_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.6042 | table | 93.54 | 118.317 | 85.563 | 88.228 | written |
-| INVx8_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.5071 | unseen | 29.48 | 51.457 | 68.204 | 66.517 | written |
-| INVx8_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.4347 | unseen | 30.94 | 174.192 | 170.493 | 166.866 | written |
-| NAND2xp33_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.3879 | unseen | 226.27 | 16.292 | 292.481 | 298.266 | written |
-| NAND2xp33_ASAP7_75t_R | A | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5283 | unseen | 7.06 | 12.310 | 119.859 | 116.774 | written |
-| NAND2xp33_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.7081 | unseen | 93.54 | 7.395 | 222.387 | 214.783 | written |
-| NAND2xp33_ASAP7_75t_R | A | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4624 | unseen | 226.27 | 16.292 | 332.734 | 325.214 | written |
-| NAND2xp33_ASAP7_75t_R | B | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5070 | unseen | 56.57 | 0.509 | 26.753 | 25.739 | written |
-| NAND2xp33_ASAP7_75t_R | B | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5208 | table | 93.54 | 7.395 | 101.477 | 104.190 | written |
-| NAND2xp33_ASAP7_75t_R | B | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.7288 | unseen | 93.54 | 7.395 | 220.347 | 212.600 | written |
-| NAND2xp33_ASAP7_75t_R | B | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4694 | unseen | 30.94 | 10.887 | 212.682 | 207.805 | written |
-| NAND2xp33_ASAP7_75t_L | A | default | cell_rise | 1 p | 1.000 | delay-root-saturating | law | 0.2647 | unseen | 30.94 | 10.887 | 126.245 | 124.596 | written |
-| NAND2xp33_ASAP7_75t_L | A | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4103 | unseen | 22.76 | 22.099 | 169.837 | 166.423 | written |
-| NAND2xp33_ASAP7_75t_L | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.5602 | unseen | 29.48 | 3.216 | 83.770 | 81.487 | written |
-| NAND2xp33_ASAP7_75t_L | A | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5659 | unseen | 226.27 | 16.292 | 284.611 | 276.780 | written |
+| INVx4_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.7407 | unseen | 243.70 | 4.212 | 44.454 | 42.866 | written |
+| INVx4_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.7588 | unseen | 243.70 | 4.212 | 38.444 | 36.926 | written |
+| INVx6_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.6598 | unseen | 76.95 | 6.332 | 22.940 | 21.621 | left out |
+| INVx6_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.6543 | table | 93.54 | 118.317 | 103.261 | 106.754 | left out |
+| INVx6_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 1.0607 | unseen | 123.35 | 227.772 | 385.746 | 366.319 | left out |
+| INVx6_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 1.0657 | unseen | 56.94 | 210.820 | 275.332 | 261.403 | left out |
+| INVx8_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.6893 | unseen | 76.95 | 6.332 | 20.636 | 19.258 | written |
+| INVx8_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.6364 | unseen | 76.95 | 6.332 | 18.492 | 17.219 | written |
+| INVx8_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.7164 | unseen | 243.70 | 8.424 | 44.880 | 43.327 | written |
+| INVx8_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.7359 | unseen | 243.70 | 8.424 | 38.821 | 37.349 | written |
+| NAND2xp33_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5813 | unseen | 76.95 | 0.396 | 30.230 | 29.068 | written |
+| NAND2xp33_ASAP7_75t_R | A | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5553 | unseen | 9.15 | 20.947 | 200.533 | 195.116 | written |
+| NAND2xp33_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.7627 | unseen | 196.54 | 19.108 | 555.526 | 535.119 | written |
+| NAND2xp33_ASAP7_75t_R | A | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4958 | unseen | 196.54 | 19.108 | 382.358 | 373.108 | written |
+| NAND2xp33_ASAP7_75t_R | B | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.7195 | unseen | 76.95 | 0.396 | 28.118 | 26.679 | written |
+| NAND2xp33_ASAP7_75t_R | B | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.6101 | unseen | 76.95 | 0.396 | 21.449 | 20.229 | written |
+| NAND2xp33_ASAP7_75t_R | B | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.7691 | unseen | 196.54 | 19.108 | 553.360 | 532.868 | written |
+| NAND2xp33_ASAP7_75t_R | B | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.5498 | unseen | 56.94 | 13.176 | 259.886 | 252.933 | written |
+| NAND2xp33_ASAP7_75t_L | A | default | cell_rise | 1 p | 1.000 | delay-root-saturating | law | 0.2955 | unseen | 56.94 | 13.176 | 158.876 | 156.563 | written |
+| NAND2xp33_ASAP7_75t_L | A | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4282 | unseen | 9.15 | 20.947 | 159.111 | 155.776 | written |
+| NAND2xp33_ASAP7_75t_L | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.6365 | unseen | 123.35 | 14.236 | 349.536 | 338.756 | written |
+| NAND2xp33_ASAP7_75t_L | A | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.6007 | unseen | 196.54 | 19.108 | 325.760 | 316.262 | written |
 | NAND2xp33_ASAP7_75t_L | B | default | cell_rise | 1 p | 1.000 | delay-root-saturating | law | 0.5581 | unseen | 226.27 | 2.036 | 65.225 | 67.097 | written |
-| NAND2xp33_ASAP7_75t_L | B | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4566 | table | 93.54 | 7.395 | 79.702 | 81.564 | written |
-| NAND2xp33_ASAP7_75t_L | B | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.6033 | unseen | 29.48 | 3.216 | 81.761 | 79.367 | written |
-| NAND2xp33_ASAP7_75t_L | B | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4745 | unseen | 30.94 | 10.887 | 179.647 | 175.484 | written |
-| NAND2xp33_ASAP7_75t_SL | A | default | cell_rise | 1 p | 1.000 | delay-root-saturating | sweep | 0.2678 | unseen | 30.94 | 10.887 | 109.658 | 108.209 | left out |
-| NAND2xp33_ASAP7_75t_SL | A | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3875 | unseen | 22.76 | 22.099 | 145.135 | 142.376 | left out |
+| NAND2xp33_ASAP7_75t_L | B | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4805 | unseen | 76.95 | 0.396 | 14.239 | 13.278 | written |
+| NAND2xp33_ASAP7_75t_L | B | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.6597 | unseen | 243.70 | 0.527 | 48.829 | 47.270 | written |
+| NAND2xp33_ASAP7_75t_L | B | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5268 | unseen | 56.94 | 13.176 | 219.816 | 214.175 | written |
+| NAND2xp33_ASAP7_75t_SL | A | default | cell_rise | 1 p | 1.000 | delay-root-saturating | sweep | 0.2965 | unseen | 54.12 | 22.428 | 219.040 | 215.840 | left out |
+| NAND2xp33_ASAP7_75t_SL | A | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4176 | unseen | 54.12 | 22.428 | 150.884 | 147.798 | left out |
 | NAND2xp33_ASAP7_75t_SL | A | default | rise_transition | 1 p | 1.000 | transition-hypot | none | 0.7105 | unseen | 113.14 | 1.018 | 44.045 | 45.667 | left out |
 | NAND2xp33_ASAP7_75t_SL | A | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8874 | unseen | 226.27 | 16.292 | 262.341 | 251.196 | left out |
-| NAND2xp33_ASAP7_75t_SL | B | default | cell_rise | 1 p | 1.000 | delay-root-saturating | sweep | 0.4712 | unseen | 226.27 | 2.036 | 55.820 | 57.167 | left out |
+| NAND2xp33_ASAP7_75t_SL | B | default | cell_rise | 1 p | 1.000 | delay-root-saturating | sweep | 0.4906 | table | 205.20 | 1.114 | 40.894 | 41.922 | left out |
 | NAND2xp33_ASAP7_75t_SL | B | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3514 | unseen | 22.76 | 22.099 | 147.608 | 145.059 | left out |
 | NAND2xp33_ASAP7_75t_SL | B | default | rise_transition | 1 p | 1.000 | transition-hypot | none | 0.9009 | unseen | 226.27 | 2.036 | 78.661 | 82.371 | left out |
 | NAND2xp33_ASAP7_75t_SL | B | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 1.0224 | unseen | 226.27 | 2.036 | 65.026 | 68.529 | left out |
-| NOR2xp33_ASAP7_75t_R | A | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3487 | unseen | 28.28 | 2.036 | 36.327 | 37.025 | written |
-| NOR2xp33_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.5135 | unseen | 22.76 | 22.099 | 246.054 | 239.894 | written |
-| NOR2xp33_ASAP7_75t_R | A | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5349 | unseen | 226.27 | 16.292 | 452.211 | 440.431 | written |
-| NOR2xp33_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.5735 | unseen | 29.48 | 3.216 | 77.097 | 74.948 | written |
-| NOR2xp33_ASAP7_75t_R | B | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4549 | unseen | 56.57 | 0.509 | 24.037 | 23.127 | written |
-| NOR2xp33_ASAP7_75t_R | B | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.5073 | unseen | 22.76 | 22.099 | 245.546 | 239.472 | written |
-| NOR2xp33_ASAP7_75t_R | B | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5963 | unseen | 93.54 | 7.395 | 212.161 | 206.019 | written |
-| NOR2xp33_ASAP7_75t_R | B | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.5966 | unseen | 29.48 | 3.216 | 75.302 | 73.120 | written |
+| NOR2xp33_ASAP7_75t_R | A | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3730 | unseen | 76.95 | 0.396 | 22.205 | 21.459 | written |
+| NOR2xp33_ASAP7_75t_R | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.5454 | unseen | 9.15 | 20.947 | 228.657 | 222.587 | written |
+| NOR2xp33_ASAP7_75t_R | A | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5468 | unseen | 196.54 | 19.108 | 520.882 | 507.021 | written |
+| NOR2xp33_ASAP7_75t_R | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.6533 | unseen | 123.35 | 14.236 | 322.734 | 312.525 | written |
+| NOR2xp33_ASAP7_75t_R | B | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.6368 | unseen | 76.95 | 0.396 | 24.670 | 23.397 | written |
+| NOR2xp33_ASAP7_75t_R | B | default | cell_fall | 1 n | 1.000 | delay-logarithmic | law | 0.6254 | unseen | 76.95 | 0.396 | 25.100 | 23.849 | written |
+| NOR2xp33_ASAP7_75t_R | B | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.6710 | unseen | 123.35 | 14.236 | 393.476 | 380.704 | written |
+| NOR2xp33_ASAP7_75t_R | B | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.6473 | unseen | 123.35 | 14.236 | 320.650 | 310.598 | written |
 | NOR2xp33_ASAP7_75t_L | A | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3490 | unseen | 226.27 | 2.036 | 46.519 | 47.345 | written |
-| NOR2xp33_ASAP7_75t_L | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.4132 | table | 93.54 | 7.395 | 93.843 | 95.822 | written |
-| NOR2xp33_ASAP7_75t_L | A | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5512 | unseen | 226.27 | 16.292 | 380.000 | 369.808 | written |
-| NOR2xp33_ASAP7_75t_L | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.4660 | unseen | 30.94 | 10.887 | 203.488 | 198.855 | written |
-| NOR2xp33_ASAP7_75t_L | B | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.2881 | unseen | 56.57 | 0.509 | 17.958 | 17.382 | written |
-| NOR2xp33_ASAP7_75t_L | B | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.4928 | table | 93.54 | 7.395 | 92.901 | 95.248 | written |
-| NOR2xp33_ASAP7_75t_L | B | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5134 | unseen | 29.48 | 3.216 | 78.132 | 76.177 | written |
-| NOR2xp33_ASAP7_75t_L | B | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.4681 | unseen | 29.48 | 3.216 | 64.983 | 63.497 | written |
+| NOR2xp33_ASAP7_75t_L | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.4247 | unseen | 9.15 | 20.947 | 189.295 | 185.359 | written |
+| NOR2xp33_ASAP7_75t_L | A | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5771 | unseen | 196.54 | 19.108 | 436.585 | 424.340 | written |
+| NOR2xp33_ASAP7_75t_L | A | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.5494 | unseen | 56.94 | 13.176 | 248.556 | 241.911 | written |
+| NOR2xp33_ASAP7_75t_L | B | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3841 | unseen | 76.95 | 0.396 | 17.977 | 17.208 | written |
+| NOR2xp33_ASAP7_75t_L | B | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.5854 | unseen | 76.95 | 0.396 | 18.332 | 17.161 | written |
+| NOR2xp33_ASAP7_75t_L | B | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5727 | unseen | 123.35 | 14.236 | 329.367 | 320.198 | written |
+| NOR2xp33_ASAP7_75t_L | B | default | fall_transition | 1 n | 1.000 | transition-saturating | none | 0.5484 | unseen | 50.44 | 11.212 | 210.643 | 205.021 | written |
 | NOR2xp33_ASAP7_75t_SL | A | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.6721 | unseen | 226.27 | 2.036 | 34.128 | 35.472 | written |
-| NOR2xp33_ASAP7_75t_SL | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.3485 | table | 93.54 | 7.395 | 80.248 | 81.671 | written |
+| NOR2xp33_ASAP7_75t_SL | A | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.3511 | table | 60.94 | 4.771 | 53.193 | 54.143 | written |
 | NOR2xp33_ASAP7_75t_SL | A | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7703 | unseen | 226.27 | 16.292 | 339.237 | 326.656 | written |
-| NOR2xp33_ASAP7_75t_SL | A | default | fall_transition | 1 n | 1.000 | transition-hypot | none | 0.5647 | unseen | 226.27 | 2.036 | 74.920 | 77.097 | written |
+| NOR2xp33_ASAP7_75t_SL | A | default | fall_transition | 1 n | 1.000 | transition-hypot | none | 0.6243 | unseen | 205.20 | 1.114 | 56.535 | 58.357 | written |
 | NOR2xp33_ASAP7_75t_SL | B | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.7395 | unseen | 226.27 | 2.036 | 43.890 | 45.575 | written |
-| NOR2xp33_ASAP7_75t_SL | B | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.4026 | table | 93.54 | 7.395 | 79.489 | 81.122 | written |
-| NOR2xp33_ASAP7_75t_SL | B | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.8256 | unseen | 226.27 | 2.036 | 76.055 | 79.330 | written |
-| NOR2xp33_ASAP7_75t_SL | B | default | fall_transition | 1 n | 1.000 | transition-hypot | none | 0.9827 | unseen | 226.27 | 2.036 | 70.381 | 74.018 | written |
-| NAND3xp33_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5935 | unseen | 56.57 | 0.509 | 21.000 | 19.813 | written |
-| NAND3xp33_ASAP7_75t_R | A | default | cell_fall | 3 n | 2.538 | delay-logarithmic | law | 0.4930 | unseen | 22.76 | 22.099 | 209.535 | 204.494 | written |
-| NAND3xp33_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.5760 | unseen | 30.94 | 10.887 | 155.146 | 150.803 | written |
-| NAND3xp33_ASAP7_75t_R | A | default | fall_transition | 3 n | 2.538 | transition-saturating | none | 0.4346 | unseen | 30.94 | 10.887 | 209.931 | 205.466 | written |
-| NAND3xp33_ASAP7_75t_R | B | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5729 | unseen | 113.14 | 1.018 | 37.087 | 35.941 | written |
-| NAND3xp33_ASAP7_75t_R | B | default | cell_fall | 3 n | 2.538 | delay-logarithmic | law | 0.5157 | unseen | 22.76 | 22.099 | 208.719 | 203.472 | written |
-| NAND3xp33_ASAP7_75t_R | B | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.5166 | unseen | 30.94 | 10.887 | 156.636 | 152.692 | written |
-| NAND3xp33_ASAP7_75t_R | B | default | fall_transition | 3 n | 2.538 | transition-saturating | none | 0.4638 | unseen | 226.27 | 16.292 | 328.416 | 320.972 | written |
-| NAND3xp33_ASAP7_75t_R | C | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5578 | unseen | 113.14 | 1.018 | 39.016 | 37.900 | written |
-| NAND3xp33_ASAP7_75t_R | C | default | cell_fall | 3 n | 2.538 | delay-logarithmic | law | 0.4985 | unseen | 22.76 | 22.099 | 207.919 | 202.863 | written |
-| NAND3xp33_ASAP7_75t_R | C | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.5255 | unseen | 30.94 | 10.887 | 158.159 | 154.110 | written |
-| NAND3xp33_ASAP7_75t_R | C | default | fall_transition | 3 n | 2.538 | transition-saturating | none | 0.4223 | unseen | 226.27 | 16.292 | 320.787 | 314.154 | written |
+| NOR2xp33_ASAP7_75t_SL | B | default | cell_fall | 1 n | 1.000 | delay-logarithmic | sweep | 0.4251 | unseen | 76.95 | 0.396 | 14.544 | 13.694 | written |
+| NOR2xp33_ASAP7_75t_SL | B | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.8554 | unseen | 189.70 | 1.478 | 60.163 | 62.852 | written |
+| NOR2xp33_ASAP7_75t_SL | B | default | fall_transition | 1 n | 1.000 | transition-hypot | none | 0.9913 | unseen | 189.70 | 1.478 | 55.761 | 58.669 | written |
+| NAND3xp33_ASAP7_75t_R | A | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.7495 | unseen | 76.95 | 0.396 | 22.499 | 21.000 | written |
+| NAND3xp33_ASAP7_75t_R | A | default | cell_fall | 3 n | 2.538 | delay-logarithmic | law | 0.6014 | unseen | 76.95 | 0.396 | 22.916 | 21.713 | written |
+| NAND3xp33_ASAP7_75t_R | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.6494 | unseen | 56.94 | 13.176 | 190.690 | 184.693 | written |
+| NAND3xp33_ASAP7_75t_R | A | default | fall_transition | 3 n | 2.538 | transition-saturating | none | 0.5132 | unseen | 56.94 | 13.176 | 255.641 | 249.246 | written |
+| NAND3xp33_ASAP7_75t_R | B | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.6590 | unseen | 76.95 | 0.396 | 24.621 | 23.303 | written |
+| NAND3xp33_ASAP7_75t_R | B | default | cell_fall | 3 n | 2.538 | delay-logarithmic | law | 0.5299 | unseen | 9.15 | 20.947 | 195.079 | 190.044 | written |
+| NAND3xp33_ASAP7_75t_R | B | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.5979 | unseen | 56.94 | 13.176 | 192.257 | 186.677 | written |
+| NAND3xp33_ASAP7_75t_R | B | default | fall_transition | 3 n | 2.538 | transition-saturating | none | 0.5043 | unseen | 196.54 | 19.108 | 376.271 | 367.017 | written |
+| NAND3xp33_ASAP7_75t_R | C | default | cell_rise | 1 p | 1.000 | delay-logarithmic | sweep | 0.5774 | unseen | 76.95 | 0.396 | 26.405 | 25.250 | written |
+| NAND3xp33_ASAP7_75t_R | C | default | cell_fall | 3 n | 2.538 | delay-logarithmic | law | 0.5304 | unseen | 9.15 | 20.947 | 195.257 | 190.213 | written |
+| NAND3xp33_ASAP7_75t_R | C | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.6073 | unseen | 56.94 | 13.176 | 193.812 | 188.100 | written |
+| NAND3xp33_ASAP7_75t_R | C | default | fall_transition | 3 n | 2.538 | transition-saturating | none | 0.4285 | unseen | 196.54 | 19.108 | 369.614 | 361.861 | written |
 | NAND3xp33_ASAP7_75t_L | A | default | cell_rise | 1 p | 1.000 | delay-root-saturating | law | 0.8832 | unseen | 226.27 | 2.036 | 43.841 | 45.866 | written |
-| NAND3xp33_ASAP7_75t_L | A | default | cell_fall | 3 n | 2.389 | delay-logarithmic | sweep | 0.4420 | table | 93.54 | 7.395 | 76.285 | 78.009 | written |
-| NAND3xp33_ASAP7_75t_L | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.5371 | unseen | 30.94 | 10.887 | 131.879 | 128.430 | written |
-| NAND3xp33_ASAP7_75t_L | A | default | fall_transition | 3 n | 2.389 | transition-saturating | none | 0.4304 | unseen | 30.94 | 10.887 | 176.059 | 172.350 | written |
-| NAND3xp33_ASAP7_75t_L | B | default | cell_rise | 1 p | 1.000 | delay-root-saturating | law | 0.3770 | unseen | 28.28 | 16.292 | 97.509 | 95.705 | written |
-| NAND3xp33_ASAP7_75t_L | B | default | cell_fall | 3 n | 2.389 | delay-logarithmic | sweep | 0.3787 | unseen | 22.76 | 22.099 | 162.315 | 159.299 | written |
-| NAND3xp33_ASAP7_75t_L | B | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.4757 | unseen | 30.94 | 10.887 | 133.469 | 130.368 | written |
-| NAND3xp33_ASAP7_75t_L | B | default | fall_transition | 3 n | 2.389 | transition-saturating | none | 0.5351 | unseen | 226.27 | 16.292 | 279.089 | 271.817 | written |
-| NAND3xp33_ASAP7_75t_L | C | default | cell_rise | 1 p | 1.000 | delay-root-saturating | law | 0.2342 | table | 29.48 | 3.216 | 30.146 | 30.614 | written |
-| NAND3xp33_ASAP7_75t_L | C | default | cell_fall | 3 n | 2.389 | delay-logarithmic | sweep | 0.3790 | unseen | 22.76 | 22.099 | 161.471 | 158.468 | written |
-| NAND3xp33_ASAP7_75t_L | C | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.4969 | unseen | 30.94 | 10.887 | 135.116 | 131.841 | written |
-| NAND3xp33_ASAP7_75t_L | C | default | fall_transition | 3 n | 2.389 | transition-saturating | none | 0.7904 | unseen | 226.27 | 16.292 | 275.286 | 264.820 | written |
+| NAND3xp33_ASAP7_75t_L | A | default | cell_fall | 3 n | 2.389 | delay-logarithmic | sweep | 0.5131 | unseen | 76.95 | 0.396 | 16.133 | 15.107 | written |
+| NAND3xp33_ASAP7_75t_L | A | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.6251 | unseen | 243.70 | 0.527 | 41.841 | 40.572 | written |
+| NAND3xp33_ASAP7_75t_L | A | default | fall_transition | 3 n | 2.389 | transition-saturating | none | 0.4713 | unseen | 56.94 | 13.176 | 214.617 | 209.676 | written |
+| NAND3xp33_ASAP7_75t_L | B | default | cell_rise | 1 p | 1.000 | delay-root-saturating | law | 0.4276 | unseen | 54.12 | 22.428 | 138.335 | 135.440 | written |
+| NAND3xp33_ASAP7_75t_L | B | default | cell_fall | 3 n | 2.389 | delay-logarithmic | sweep | 0.3902 | unseen | 9.15 | 20.947 | 151.941 | 149.034 | written |
+| NAND3xp33_ASAP7_75t_L | B | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.5965 | unseen | 199.22 | 0.499 | 38.950 | 37.757 | written |
+| NAND3xp33_ASAP7_75t_L | B | default | fall_transition | 3 n | 2.389 | transition-saturating | none | 0.5809 | unseen | 196.54 | 19.108 | 318.405 | 309.418 | written |
+| NAND3xp33_ASAP7_75t_L | C | default | cell_rise | 1 p | 1.000 | delay-root-saturating | law | 0.2915 | unseen | 76.95 | 0.396 | 19.942 | 19.359 | written |
+| NAND3xp33_ASAP7_75t_L | C | default | cell_fall | 3 n | 2.389 | delay-logarithmic | sweep | 0.3915 | unseen | 9.15 | 20.947 | 152.010 | 149.091 | written |
+| NAND3xp33_ASAP7_75t_L | C | default | rise_transition | 1 p | 1.000 | transition-saturating | none | 0.5275 | unseen | 56.94 | 13.176 | 165.638 | 161.382 | written |
+| NAND3xp33_ASAP7_75t_L | C | default | fall_transition | 3 n | 2.389 | transition-saturating | none | 0.8995 | unseen | 185.21 | 6.659 | 125.253 | 119.862 | written |
 | NAND3xp33_ASAP7_75t_SL | A | default | cell_rise | 1 p | 1.000 | delay-root-saturating | sweep | 0.8500 | unseen | 226.27 | 2.036 | 34.645 | 36.344 | left out |
-| NAND3xp33_ASAP7_75t_SL | A | default | cell_fall | 3 n | 2.285 | delay-logarithmic | sweep | 0.3635 | table | 93.54 | 7.395 | 63.016 | 64.183 | left out |
+| NAND3xp33_ASAP7_75t_SL | A | default | cell_fall | 3 n | 2.285 | delay-logarithmic | sweep | 0.3807 | table | 31.33 | 5.030 | 38.995 | 39.756 | left out |
 | NAND3xp33_ASAP7_75t_SL | A | default | rise_transition | 1 p | 1.000 | transition-hypot | none | 1.0804 | unseen | 226.27 | 2.036 | 60.201 | 63.639 | left out |
 | NAND3xp33_ASAP7_75t_SL | A | default | fall_transition | 3 n | 2.285 | transition-hypot | none | 0.5857 | unseen | 226.27 | 2.036 | 67.327 | 69.358 | left out |
 | NAND3xp33_ASAP7_75t_SL | B | default | cell_rise | 1 p | 1.000 | delay-root-saturating | sweep | 0.5480 | unseen | 226.27 | 2.036 | 38.299 | 39.395 | left out |
 | NAND3xp33_ASAP7_75t_SL | B | default | cell_fall | 3 n | 2.285 | delay-logarithmic | sweep | 0.4230 | unseen | 226.27 | 2.036 | 27.403 | 28.249 | left out |
 | NAND3xp33_ASAP7_75t_SL | B | default | rise_transition | 1 p | 1.000 | transition-hypot | none | 0.7422 | unseen | 226.27 | 2.036 | 64.280 | 66.758 | left out |
 | NAND3xp33_ASAP7_75t_SL | B | default | fall_transition | 3 n | 2.285 | transition-hypot | none | 0.8709 | unseen | 226.27 | 16.292 | 256.973 | 246.250 | left out |
-| NAND3xp33_ASAP7_75t_SL | C | default | cell_rise | 1 p | 1.000 | delay-root-saturating | sweep | 0.3836 | unseen | 28.28 | 16.292 | 85.325 | 83.720 | left out |
-| NAND3xp33_ASAP7_75t_SL | C | default | cell_fall | 3 n | 2.285 | delay-logarithmic | sweep | 0.5017 | unseen | 226.27 | 16.292 | 111.121 | 108.402 | left out |
-| NAND3xp33_ASAP7_75t_SL | C | default | rise_transition | 1 p | 1.000 | transition-hypot | none | 0.5408 | unseen | 30.94 | 10.887 | 121.559 | 118.358 | left out |
-| NAND3xp33_ASAP7_75t_SL | C | default | fall_transition | 3 n | 2.285 | transition-hypot | none | 0.7720 | unseen | 226.27 | 2.036 | 60.612 | 63.046 | left out |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5329 | table | 7.06 | 12.310 | 81.917 | 84.159 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3082 | unseen | 113.14 | 1.018 | 35.894 | 35.277 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3196 | table | 29.48 | 3.216 | 39.761 | 40.407 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3082 | unseen | 113.14 | 1.018 | 35.894 | 35.277 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4492 | unseen | 22.76 | 22.099 | 147.931 | 144.682 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4052 | unseen | 22.76 | 22.099 | 147.294 | 144.369 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4516 | unseen | 22.76 | 22.099 | 147.180 | 143.930 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4492 | unseen | 22.76 | 22.099 | 147.931 | 144.682 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.2661 | unseen | 29.48 | 3.216 | 52.927 | 52.232 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4043 | unseen | 93.54 | 7.395 | 147.562 | 144.638 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4218 | unseen | 93.54 | 7.395 | 146.229 | 143.209 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4043 | unseen | 93.54 | 7.395 | 147.562 | 144.638 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.3252 | unseen | 29.48 | 3.216 | 50.188 | 49.385 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.3617 | unseen | 29.48 | 3.216 | 51.436 | 50.522 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.3310 | unseen | 29.48 | 3.216 | 49.558 | 48.751 | written |
-| AOI22xp5_ASAP7_75t_R | A1 | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.3252 | unseen | 29.48 | 3.216 | 50.188 | 49.385 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5996 | table | 7.06 | 12.310 | 81.424 | 83.941 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4041 | table | 29.48 | 3.216 | 40.451 | 41.285 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4359 | table | 29.48 | 3.216 | 39.008 | 39.880 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4041 | table | 29.48 | 3.216 | 40.451 | 41.285 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4965 | table | 93.54 | 7.395 | 79.871 | 81.905 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.6055 | table | 93.54 | 7.395 | 79.110 | 81.580 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5274 | table | 93.54 | 7.395 | 78.945 | 81.084 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4965 | table | 93.54 | 7.395 | 79.871 | 81.905 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.2905 | unseen | 29.48 | 3.216 | 51.762 | 51.021 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4235 | unseen | 93.54 | 7.395 | 146.126 | 143.096 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4506 | unseen | 29.48 | 3.216 | 65.271 | 63.833 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4235 | unseen | 93.54 | 7.395 | 146.126 | 143.096 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4470 | unseen | 30.94 | 10.887 | 147.914 | 144.681 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4689 | unseen | 30.94 | 10.887 | 149.207 | 145.789 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4478 | unseen | 30.94 | 10.887 | 147.257 | 144.032 | written |
-| AOI22xp5_ASAP7_75t_R | A2 | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4470 | unseen | 30.94 | 10.887 | 147.914 | 144.681 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4745 | table | 93.54 | 7.395 | 79.677 | 81.613 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4895 | unseen | 113.14 | 1.018 | 40.217 | 39.238 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4590 | unseen | 56.57 | 0.509 | 23.448 | 22.530 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4895 | unseen | 113.14 | 1.018 | 40.217 | 39.238 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4433 | unseen | 22.76 | 22.099 | 146.456 | 143.280 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.3947 | unseen | 22.76 | 22.099 | 146.636 | 143.798 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4486 | unseen | 22.76 | 22.099 | 146.575 | 143.360 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.3947 | unseen | 22.76 | 22.099 | 146.636 | 143.798 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5311 | unseen | 30.94 | 10.887 | 151.351 | 147.436 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4687 | unseen | 29.48 | 3.216 | 69.566 | 67.973 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4847 | unseen | 30.94 | 10.887 | 199.910 | 195.180 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4687 | unseen | 29.48 | 3.216 | 69.566 | 67.973 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.3512 | unseen | 29.48 | 3.216 | 47.878 | 47.052 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.3851 | unseen | 29.48 | 3.216 | 49.737 | 48.798 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.3473 | unseen | 29.48 | 3.216 | 47.846 | 47.029 | written |
-| AOI22xp5_ASAP7_75t_R | B1 | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.3851 | unseen | 29.48 | 3.216 | 49.737 | 48.798 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5418 | unseen | 56.57 | 0.509 | 19.476 | 18.392 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5749 | unseen | 56.57 | 0.509 | 24.148 | 22.998 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5767 | unseen | 56.57 | 0.509 | 21.958 | 20.805 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5749 | unseen | 56.57 | 0.509 | 24.148 | 22.998 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5203 | table | 93.54 | 7.395 | 77.899 | 79.980 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5843 | table | 93.54 | 7.395 | 78.242 | 80.596 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4953 | unseen | 56.57 | 0.509 | 19.046 | 18.055 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5843 | table | 93.54 | 7.395 | 78.242 | 80.596 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5374 | unseen | 30.94 | 10.887 | 150.161 | 146.232 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4976 | unseen | 29.48 | 3.216 | 68.037 | 66.386 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5179 | unseen | 29.48 | 3.216 | 66.688 | 65.004 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4976 | unseen | 29.48 | 3.216 | 68.037 | 66.386 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4580 | unseen | 30.94 | 10.887 | 145.476 | 142.219 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4780 | unseen | 30.94 | 10.887 | 147.399 | 143.958 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4508 | unseen | 30.94 | 10.887 | 145.408 | 142.203 | written |
-| AOI22xp5_ASAP7_75t_R | B2 | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4780 | unseen | 30.94 | 10.887 | 147.399 | 143.958 | written |
-| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * !B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.4194 | table | 7.06 | 12.310 | 65.468 | 66.870 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.2379 | unseen | 113.14 | 1.018 | 26.646 | 26.171 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | A2 * B1 * !B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.2521 | unseen | 56.57 | 0.509 | 15.982 | 15.478 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.2379 | unseen | 113.14 | 1.018 | 26.646 | 26.171 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * !B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3240 | unseen | 22.76 | 22.099 | 117.075 | 115.208 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3060 | unseen | 22.76 | 22.099 | 116.750 | 114.991 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | A2 * B1 * !B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3304 | unseen | 22.76 | 22.099 | 116.455 | 114.562 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3240 | unseen | 22.76 | 22.099 | 117.075 | 115.208 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * !B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.2292 | unseen | 30.94 | 10.887 | 127.198 | 125.757 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.3890 | unseen | 29.48 | 3.216 | 57.763 | 56.661 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | A2 * B1 * !B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4169 | unseen | 29.48 | 3.216 | 56.368 | 55.217 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.3890 | unseen | 29.48 | 3.216 | 57.763 | 56.661 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * !B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4539 | unseen | 226.27 | 16.292 | 202.322 | 197.832 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5416 | unseen | 226.27 | 16.292 | 204.343 | 198.955 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | A2 * B1 * !B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4927 | unseen | 226.27 | 16.292 | 202.142 | 197.282 | left out |
-| AOI22xp5_ASAP7_75t_L | A1 | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4539 | unseen | 226.27 | 16.292 | 202.322 | 197.832 | left out |
+| NAND3xp33_ASAP7_75t_SL | C | default | cell_rise | 1 p | 1.000 | delay-root-saturating | sweep | 0.4111 | unseen | 54.12 | 22.428 | 120.206 | 117.785 | left out |
+| NAND3xp33_ASAP7_75t_SL | C | default | cell_fall | 3 n | 2.285 | delay-logarithmic | sweep | 0.5210 | unseen | 196.54 | 19.108 | 126.991 | 123.767 | left out |
+| NAND3xp33_ASAP7_75t_SL | C | default | rise_transition | 1 p | 1.000 | transition-hypot | none | 0.5956 | unseen | 56.94 | 13.176 | 149.365 | 145.046 | left out |
+| NAND3xp33_ASAP7_75t_SL | C | default | fall_transition | 3 n | 2.285 | transition-hypot | none | 0.9530 | unseen | 205.20 | 1.114 | 47.255 | 49.619 | left out |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5698 | unseen | 76.95 | 0.396 | 22.294 | 21.155 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3863 | unseen | 135.15 | 0.644 | 33.737 | 32.965 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3693 | unseen | 135.15 | 0.644 | 31.413 | 30.674 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3863 | unseen | 135.15 | 0.644 | 33.737 | 32.965 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4951 | unseen | 9.15 | 20.947 | 137.688 | 134.362 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4469 | unseen | 9.15 | 20.947 | 137.048 | 134.052 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4966 | unseen | 9.15 | 20.947 | 136.932 | 133.614 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4951 | unseen | 9.15 | 20.947 | 137.688 | 134.362 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.2985 | unseen | 31.33 | 5.030 | 76.531 | 75.405 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4695 | unseen | 123.35 | 14.236 | 268.463 | 262.306 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4856 | unseen | 123.35 | 14.236 | 267.152 | 260.819 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4695 | unseen | 123.35 | 14.236 | 268.463 | 262.306 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * !B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4173 | unseen | 123.35 | 14.236 | 197.905 | 193.860 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * !B1 * B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4440 | unseen | 123.35 | 14.236 | 199.318 | 194.989 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | A2 * B1 * !B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4232 | unseen | 123.35 | 14.236 | 197.320 | 193.232 | written |
+| AOI22xp5_ASAP7_75t_R | A1 | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4440 | unseen | 123.35 | 14.236 | 199.318 | 194.989 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7338 | unseen | 76.95 | 0.396 | 20.992 | 19.525 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5176 | unseen | 76.95 | 0.396 | 23.337 | 22.301 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5350 | unseen | 76.95 | 0.396 | 21.201 | 20.131 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5176 | unseen | 76.95 | 0.396 | 23.337 | 22.301 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5991 | unseen | 135.15 | 0.644 | 32.987 | 31.789 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.6407 | table | 60.94 | 4.771 | 53.119 | 54.877 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5736 | unseen | 76.95 | 0.396 | 22.336 | 21.188 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5991 | unseen | 135.15 | 0.644 | 32.987 | 31.789 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.3180 | unseen | 31.33 | 5.030 | 75.364 | 74.184 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4841 | unseen | 123.35 | 14.236 | 267.034 | 260.723 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5053 | unseen | 123.35 | 14.236 | 265.789 | 259.240 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4841 | unseen | 123.35 | 14.236 | 267.034 | 260.723 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * !B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4969 | unseen | 199.64 | 0.489 | 38.058 | 37.064 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * !B1 * B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.5160 | unseen | 56.94 | 13.176 | 182.200 | 177.618 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | A1 * B1 * !B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.5048 | unseen | 199.64 | 0.489 | 37.455 | 36.445 | written |
+| AOI22xp5_ASAP7_75t_R | A2 | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.5160 | unseen | 56.94 | 13.176 | 182.200 | 177.618 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5564 | unseen | 76.95 | 0.396 | 22.188 | 21.075 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5719 | unseen | 76.95 | 0.396 | 27.230 | 26.086 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5739 | unseen | 76.95 | 0.396 | 24.870 | 23.722 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5719 | unseen | 76.95 | 0.396 | 27.230 | 26.086 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4832 | unseen | 9.15 | 20.947 | 136.174 | 132.962 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4292 | unseen | 9.15 | 20.947 | 136.337 | 133.473 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4838 | unseen | 9.15 | 20.947 | 136.253 | 133.035 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4292 | unseen | 9.15 | 20.947 | 136.337 | 133.473 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5902 | unseen | 56.94 | 13.176 | 185.712 | 180.389 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5610 | unseen | 56.94 | 13.176 | 245.199 | 238.509 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5755 | unseen | 56.94 | 13.176 | 243.833 | 237.013 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5610 | unseen | 56.94 | 13.176 | 245.199 | 238.509 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | !A1 * !A2 * B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4360 | unseen | 123.35 | 14.236 | 195.635 | 191.461 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | !A1 * A2 * B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4580 | unseen | 123.35 | 14.236 | 197.611 | 193.187 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | A1 * !A2 * B2 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4303 | unseen | 123.35 | 14.236 | 195.551 | 191.432 | written |
+| AOI22xp5_ASAP7_75t_R | B1 | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4580 | unseen | 123.35 | 14.236 | 197.611 | 193.187 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.6987 | unseen | 76.95 | 0.396 | 20.618 | 19.221 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7222 | unseen | 76.95 | 0.396 | 25.595 | 24.151 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7214 | unseen | 76.95 | 0.396 | 23.027 | 21.584 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7222 | unseen | 76.95 | 0.396 | 25.595 | 24.151 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.6880 | unseen | 76.95 | 0.396 | 20.096 | 18.720 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.7344 | unseen | 76.95 | 0.396 | 20.568 | 19.099 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.6684 | unseen | 76.95 | 0.396 | 20.118 | 18.781 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.7344 | unseen | 76.95 | 0.396 | 20.568 | 19.099 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5928 | unseen | 56.94 | 13.176 | 184.463 | 179.153 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5694 | unseen | 56.94 | 13.176 | 243.625 | 236.881 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5872 | unseen | 56.94 | 13.176 | 242.298 | 235.387 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5694 | unseen | 56.94 | 13.176 | 243.625 | 236.881 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | !A1 * !A2 * B1 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.5399 | unseen | 199.22 | 0.499 | 35.192 | 34.112 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | !A1 * A2 * B1 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.5198 | unseen | 56.94 | 13.176 | 180.324 | 175.756 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | A1 * !A2 * B1 | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.5381 | unseen | 199.22 | 0.499 | 35.254 | 34.177 | written |
+| AOI22xp5_ASAP7_75t_R | B2 | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.5198 | unseen | 56.94 | 13.176 | 180.324 | 175.756 | written |
+| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * !B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.4231 | table | 9.15 | 20.947 | 107.412 | 109.733 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3240 | unseen | 76.95 | 0.396 | 18.356 | 17.709 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | A2 * B1 * !B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3318 | unseen | 76.95 | 0.396 | 16.737 | 16.073 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3240 | unseen | 76.95 | 0.396 | 18.356 | 17.709 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * !B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3634 | unseen | 9.15 | 20.947 | 109.294 | 107.344 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3462 | unseen | 9.15 | 20.947 | 108.983 | 107.128 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | A2 * B1 * !B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3649 | unseen | 9.15 | 20.947 | 108.646 | 106.699 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3634 | unseen | 9.15 | 20.947 | 109.294 | 107.344 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * !B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.3240 | review | 319.23 | 0.910 | 55.229 | 54.349 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4713 | unseen | 123.35 | 14.236 | 225.821 | 220.622 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | A2 * B1 * !B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4894 | unseen | 123.35 | 14.236 | 224.501 | 219.139 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4713 | unseen | 123.35 | 14.236 | 225.821 | 220.622 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * !B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4997 | unseen | 123.35 | 14.236 | 169.384 | 165.255 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | A2 * !B1 * B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5629 | unseen | 196.54 | 19.108 | 230.530 | 224.219 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | A2 * B1 * !B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5286 | unseen | 123.35 | 14.236 | 168.987 | 164.636 | left out |
+| AOI22xp5_ASAP7_75t_L | A1 | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5629 | unseen | 196.54 | 19.108 | 230.530 | 224.219 | left out |
 | AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * !B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 1.0362 | unseen | 226.27 | 2.036 | 37.149 | 39.221 | left out |
 | AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.5998 | table | 226.27 | 2.036 | 41.115 | 42.386 | left out |
 | AOI22xp5_ASAP7_75t_L | A2 | A1 * B1 * !B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.8197 | unseen | 226.27 | 2.036 | 38.961 | 40.626 | left out |
 | AOI22xp5_ASAP7_75t_L | A2 | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.5998 | table | 226.27 | 2.036 | 41.115 | 42.386 | left out |
-| AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * !B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4282 | table | 93.54 | 7.395 | 62.295 | 63.658 | left out |
-| AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4718 | table | 93.54 | 7.395 | 61.922 | 63.418 | left out |
-| AOI22xp5_ASAP7_75t_L | A2 | A1 * B1 * !B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4241 | table | 93.54 | 7.395 | 61.589 | 62.923 | left out |
-| AOI22xp5_ASAP7_75t_L | A2 | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4282 | table | 93.54 | 7.395 | 62.295 | 63.658 | left out |
-| AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * !B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.2396 | unseen | 30.94 | 10.887 | 126.039 | 124.547 | left out |
-| AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4192 | unseen | 29.48 | 3.216 | 56.316 | 55.160 | left out |
-| AOI22xp5_ASAP7_75t_L | A2 | A1 * B1 * !B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4482 | unseen | 29.48 | 3.216 | 54.921 | 53.718 | left out |
-| AOI22xp5_ASAP7_75t_L | A2 | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4192 | unseen | 29.48 | 3.216 | 56.316 | 55.160 | left out |
-| AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * !B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4021 | unseen | 30.94 | 10.887 | 125.415 | 122.944 | left out |
-| AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4339 | unseen | 30.94 | 10.887 | 126.618 | 123.930 | left out |
-| AOI22xp5_ASAP7_75t_L | A2 | A1 * B1 * !B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4083 | unseen | 30.94 | 10.887 | 124.796 | 122.299 | left out |
-| AOI22xp5_ASAP7_75t_L | A2 | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4021 | unseen | 30.94 | 10.887 | 125.415 | 122.944 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | !A1 * !A2 * B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3031 | unseen | 28.28 | 16.292 | 91.596 | 90.228 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | !A1 * A2 * B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3708 | unseen | 113.14 | 1.018 | 31.289 | 30.547 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | A1 * !A2 * B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3851 | unseen | 56.57 | 0.509 | 18.252 | 17.482 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3708 | unseen | 113.14 | 1.018 | 31.289 | 30.547 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | !A1 * !A2 * B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.2923 | unseen | 22.76 | 22.099 | 115.706 | 114.040 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | !A1 * A2 * B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3375 | table | 93.54 | 7.395 | 52.520 | 53.422 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | A1 * !A2 * B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.2967 | unseen | 22.76 | 22.099 | 115.808 | 114.115 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3375 | table | 93.54 | 7.395 | 52.520 | 53.422 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | !A1 * !A2 * B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.3972 | unseen | 30.94 | 10.887 | 126.662 | 124.196 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | !A1 * A2 * B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4518 | unseen | 30.94 | 10.887 | 168.536 | 164.813 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | A1 * !A2 * B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4645 | unseen | 30.94 | 10.887 | 167.096 | 163.303 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4518 | unseen | 30.94 | 10.887 | 168.536 | 164.813 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | !A1 * !A2 * B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4915 | unseen | 226.27 | 16.292 | 200.310 | 195.506 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | !A1 * A2 * B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5242 | unseen | 226.27 | 16.292 | 202.349 | 197.181 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | A1 * !A2 * B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4909 | unseen | 226.27 | 16.292 | 200.306 | 195.507 | left out |
-| AOI22xp5_ASAP7_75t_L | B1 | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5242 | unseen | 226.27 | 16.292 | 202.349 | 197.181 | left out |
+| AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * !B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4648 | table | 70.17 | 8.391 | 63.044 | 64.544 | left out |
+| AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.5144 | table | 70.17 | 8.391 | 62.665 | 64.320 | left out |
+| AOI22xp5_ASAP7_75t_L | A2 | A1 * B1 * !B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4536 | table | 70.17 | 8.391 | 62.400 | 63.848 | left out |
+| AOI22xp5_ASAP7_75t_L | A2 | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4648 | table | 70.17 | 8.391 | 63.044 | 64.544 | left out |
+| AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * !B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4046 | review | 319.23 | 0.910 | 53.738 | 52.672 | left out |
+| AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4908 | unseen | 123.35 | 14.236 | 224.442 | 219.066 | left out |
+| AOI22xp5_ASAP7_75t_L | A2 | A1 * B1 * !B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5108 | unseen | 123.35 | 14.236 | 223.140 | 217.583 | left out |
+| AOI22xp5_ASAP7_75t_L | A2 | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4908 | unseen | 123.35 | 14.236 | 224.442 | 219.066 | left out |
+| AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * !B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4131 | unseen | 54.12 | 22.428 | 250.288 | 245.223 | left out |
+| AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4379 | unseen | 54.12 | 22.428 | 251.589 | 246.198 | left out |
+| AOI22xp5_ASAP7_75t_L | A2 | A1 * B1 * !B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4180 | unseen | 54.12 | 22.428 | 249.683 | 244.572 | left out |
+| AOI22xp5_ASAP7_75t_L | A2 | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4379 | unseen | 54.12 | 22.428 | 251.589 | 246.198 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | !A1 * !A2 * B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3205 | review_table | 319.23 | 0.910 | 38.033 | 38.674 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | !A1 * A2 * B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.4629 | unseen | 76.95 | 0.396 | 21.249 | 20.324 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | A1 * !A2 * B2 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.4826 | unseen | 76.95 | 0.396 | 19.370 | 18.405 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.4629 | unseen | 76.95 | 0.396 | 21.249 | 20.324 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | !A1 * !A2 * B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3954 | review_table | 319.23 | 0.910 | 19.235 | 20.026 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | !A1 * A2 * B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3464 | unseen | 76.95 | 0.396 | 11.751 | 11.058 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | A1 * !A2 * B2 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4154 | review_table | 319.23 | 0.910 | 18.019 | 18.849 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3464 | unseen | 76.95 | 0.396 | 11.751 | 11.058 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | !A1 * !A2 * B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.6457 | unseen | 199.22 | 0.499 | 36.849 | 35.558 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | !A1 * A2 * B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5329 | unseen | 199.64 | 0.489 | 41.319 | 40.246 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | A1 * !A2 * B2 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5675 | unseen | 199.22 | 0.499 | 39.813 | 38.678 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5329 | unseen | 199.64 | 0.489 | 41.319 | 40.246 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | !A1 * !A2 * B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5288 | unseen | 123.35 | 14.236 | 167.254 | 162.946 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | !A1 * A2 * B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5532 | unseen | 123.35 | 14.236 | 169.110 | 164.559 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | A1 * !A2 * B2 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5291 | unseen | 123.35 | 14.236 | 167.234 | 162.924 | left out |
+| AOI22xp5_ASAP7_75t_L | B1 | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5532 | unseen | 123.35 | 14.236 | 169.110 | 164.559 | left out |
 | AOI22xp5_ASAP7_75t_L | B2 | !A1 * !A2 * B1 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.8164 | unseen | 226.27 | 2.036 | 40.521 | 42.246 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | !A1 * A2 * B1 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3352 | unseen | 226.27 | 2.036 | 49.666 | 50.512 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | A1 * !A2 * B1 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.4679 | unseen | 226.27 | 2.036 | 47.330 | 48.464 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3352 | unseen | 226.27 | 2.036 | 49.666 | 50.512 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | !A1 * !A2 * B1 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4660 | table | 93.54 | 7.395 | 60.567 | 62.012 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | !A1 * A2 * B1 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.5888 | table | 93.54 | 7.395 | 60.740 | 62.582 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | A1 * !A2 * B1 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4665 | table | 93.54 | 7.395 | 60.638 | 62.086 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.5888 | table | 93.54 | 7.395 | 60.740 | 62.582 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | !A1 * !A2 * B1 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.3972 | unseen | 30.94 | 10.887 | 125.428 | 122.985 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | !A1 * A2 * B1 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4617 | unseen | 30.94 | 10.887 | 166.987 | 163.219 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | A1 * !A2 * B1 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4733 | unseen | 30.94 | 10.887 | 165.534 | 161.707 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4617 | unseen | 30.94 | 10.887 | 166.987 | 163.219 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | !A1 * !A2 * B1 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4081 | unseen | 30.94 | 10.887 | 122.995 | 120.536 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | !A1 * A2 * B1 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4340 | unseen | 30.94 | 10.887 | 124.801 | 122.151 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | A1 * !A2 * B1 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4040 | unseen | 30.94 | 10.887 | 122.954 | 120.519 | left out |
-| AOI22xp5_ASAP7_75t_L | B2 | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4340 | unseen | 30.94 | 10.887 | 124.801 | 122.151 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * !B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.4770 | unseen | 226.27 | 2.036 | 32.959 | 33.913 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.3075 | unseen | 226.27 | 2.036 | 36.645 | 37.260 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | A2 * B1 * !B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.3876 | unseen | 226.27 | 2.036 | 35.132 | 35.907 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.3075 | unseen | 226.27 | 2.036 | 36.645 | 37.260 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * !B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3020 | unseen | 22.76 | 22.099 | 99.915 | 98.428 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3089 | unseen | 22.76 | 22.099 | 99.794 | 98.276 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | A2 * B1 * !B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3339 | unseen | 22.76 | 22.099 | 99.469 | 97.835 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3020 | unseen | 22.76 | 22.099 | 99.915 | 98.428 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * !B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.4657 | unseen | 226.27 | 16.292 | 195.720 | 191.266 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7031 | unseen | 226.27 | 16.292 | 242.824 | 234.577 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | A2 * B1 * !B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7585 | unseen | 226.27 | 16.292 | 241.928 | 233.088 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7031 | unseen | 226.27 | 16.292 | 242.824 | 234.577 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * !B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8608 | unseen | 226.27 | 16.292 | 190.044 | 182.202 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8780 | unseen | 226.27 | 16.292 | 191.517 | 183.463 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | A2 * B1 * !B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8918 | unseen | 226.27 | 16.292 | 189.958 | 181.849 | left out |
-| AOI22xp5_ASAP7_75t_SL | A1 | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8608 | unseen | 226.27 | 16.292 | 190.044 | 182.202 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * !B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.6848 | unseen | 226.27 | 2.036 | 29.125 | 30.494 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.5195 | unseen | 226.27 | 2.036 | 32.680 | 33.719 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | A1 * B1 * !B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.6388 | unseen | 226.27 | 2.036 | 30.956 | 32.234 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.5195 | unseen | 226.27 | 2.036 | 32.680 | 33.719 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * !B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3534 | table | 93.54 | 7.395 | 51.557 | 52.484 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3680 | table | 93.54 | 7.395 | 51.260 | 52.221 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | A1 * B1 * !B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.2815 | table | 93.54 | 7.395 | 50.971 | 51.698 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3534 | table | 93.54 | 7.395 | 51.557 | 52.484 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * !B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.4705 | unseen | 226.27 | 2.036 | 59.104 | 60.528 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7032 | unseen | 226.27 | 16.292 | 241.014 | 232.828 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | A1 * B1 * !B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7569 | unseen | 226.27 | 16.292 | 240.089 | 231.334 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7032 | unseen | 226.27 | 16.292 | 241.014 | 232.828 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | !A1 * A2 * B1 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.4660 | review_table | 319.23 | 0.910 | 42.057 | 43.061 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | A1 * !A2 * B1 | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.6191 | review_table | 319.23 | 0.910 | 38.999 | 40.245 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.4660 | review_table | 319.23 | 0.910 | 42.057 | 43.061 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | !A1 * !A2 * B1 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.5372 | unseen | 76.95 | 0.396 | 13.909 | 12.835 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | !A1 * A2 * B1 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.6388 | table | 31.33 | 5.030 | 36.108 | 37.386 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | A1 * !A2 * B1 | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.5574 | unseen | 76.95 | 0.396 | 13.848 | 12.733 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.6388 | table | 31.33 | 5.030 | 36.108 | 37.386 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | !A1 * !A2 * B1 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.6666 | review | 319.23 | 0.910 | 54.223 | 52.474 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | !A1 * A2 * B1 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5790 | unseen | 199.64 | 0.489 | 39.446 | 38.288 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | A1 * !A2 * B1 | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5973 | unseen | 199.22 | 0.499 | 37.911 | 36.716 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5790 | unseen | 199.64 | 0.489 | 39.446 | 38.288 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | !A1 * !A2 * B1 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4517 | unseen | 243.70 | 0.527 | 38.553 | 37.649 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | !A1 * A2 * B1 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4342 | unseen | 29.55 | 9.074 | 105.535 | 103.293 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | A1 * !A2 * B1 | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4215 | unseen | 199.64 | 0.489 | 34.016 | 33.173 | left out |
+| AOI22xp5_ASAP7_75t_L | B2 | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4342 | unseen | 29.55 | 9.074 | 105.535 | 103.293 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * !B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.6078 | review_table | 319.70 | 1.663 | 35.627 | 36.842 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.4213 | review_table | 319.70 | 1.663 | 39.642 | 40.495 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | A2 * B1 * !B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.5210 | review_table | 319.70 | 1.663 | 37.894 | 38.936 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.4213 | review_table | 319.70 | 1.663 | 39.642 | 40.495 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * !B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3708 | review_table | 319.70 | 1.663 | 19.903 | 20.644 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3105 | review_table | 319.70 | 1.663 | 18.582 | 19.203 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | A2 * B1 * !B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4548 | review_table | 319.70 | 1.663 | 17.210 | 18.120 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3708 | review_table | 319.70 | 1.663 | 19.903 | 20.644 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * !B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.5049 | unseen | 123.35 | 14.236 | 159.397 | 155.472 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7553 | table | 196.54 | 19.108 | 273.639 | 263.681 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | A2 * B1 * !B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.8012 | table | 196.54 | 19.108 | 272.676 | 262.173 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7553 | table | 196.54 | 19.108 | 273.639 | 263.681 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * !B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8653 | table | 196.54 | 19.108 | 212.523 | 203.710 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | A2 * !B1 * B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.9116 | review | 160.09 | 0.640 | 37.194 | 39.017 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | A2 * B1 * !B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8972 | table | 196.54 | 19.108 | 212.331 | 203.215 | left out |
+| AOI22xp5_ASAP7_75t_SL | A1 | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.9116 | review | 160.09 | 0.640 | 37.194 | 39.017 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * !B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.8812 | review_table | 319.70 | 1.663 | 29.550 | 31.312 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.7099 | review_table | 319.70 | 1.663 | 33.349 | 34.769 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | A1 * B1 * !B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.8700 | review_table | 319.70 | 1.663 | 31.288 | 33.028 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.7099 | review_table | 319.70 | 1.663 | 33.349 | 34.769 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * !B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3958 | table | 123.35 | 14.236 | 87.031 | 88.788 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4091 | table | 70.17 | 8.391 | 52.452 | 53.547 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | A1 * B1 * !B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4148 | review_table | 319.70 | 1.663 | 29.863 | 30.693 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3958 | table | 123.35 | 14.236 | 87.031 | 88.788 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * !B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.5343 | unseen | 157.76 | 1.169 | 40.297 | 41.403 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7512 | table | 196.54 | 19.108 | 271.908 | 262.065 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | A1 * B1 * !B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7951 | table | 196.54 | 19.108 | 270.916 | 260.557 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7512 | table | 196.54 | 19.108 | 271.908 | 262.065 | left out |
 | AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * !B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.7051 | unseen | 226.27 | 2.036 | 60.814 | 63.036 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.4765 | unseen | 30.94 | 10.887 | 114.882 | 112.209 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | A1 * !B1 * B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.5053 | unseen | 56.94 | 13.176 | 140.923 | 137.450 | left out |
 | AOI22xp5_ASAP7_75t_SL | A2 | A1 * B1 * !B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.5358 | unseen | 226.27 | 2.036 | 62.371 | 64.088 | left out |
-| AOI22xp5_ASAP7_75t_SL | A2 | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.7051 | unseen | 226.27 | 2.036 | 60.814 | 63.036 | left out |
-| AOI22xp5_ASAP7_75t_SL | B1 | !A1 * !A2 * B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.4823 | unseen | 226.27 | 2.036 | 37.196 | 38.160 | left out |
-| AOI22xp5_ASAP7_75t_SL | B1 | !A1 * A2 * B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.2584 | unseen | 226.27 | 2.036 | 46.062 | 46.666 | left out |
-| AOI22xp5_ASAP7_75t_SL | B1 | A1 * !A2 * B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.3811 | unseen | 226.27 | 2.036 | 44.292 | 45.153 | left out |
-| AOI22xp5_ASAP7_75t_SL | B1 | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.2584 | unseen | 226.27 | 2.036 | 46.062 | 46.666 | left out |
-| AOI22xp5_ASAP7_75t_SL | B1 | !A1 * !A2 * B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3337 | unseen | 226.27 | 2.036 | 18.452 | 19.119 | left out |
-| AOI22xp5_ASAP7_75t_SL | B1 | !A1 * A2 * B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.2611 | unseen | 22.76 | 22.099 | 99.186 | 97.908 | left out |
-| AOI22xp5_ASAP7_75t_SL | B1 | A1 * !A2 * B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.2965 | unseen | 22.76 | 22.099 | 98.911 | 97.466 | left out |
-| AOI22xp5_ASAP7_75t_SL | B1 | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.5460 | unseen | 226.27 | 2.036 | 18.027 | 19.119 | left out |
+| AOI22xp5_ASAP7_75t_SL | A2 | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.5053 | unseen | 56.94 | 13.176 | 140.923 | 137.450 | left out |
+| AOI22xp5_ASAP7_75t_SL | B1 | !A1 * !A2 * B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.5137 | review_table | 306.69 | 1.656 | 40.327 | 41.390 | left out |
+| AOI22xp5_ASAP7_75t_SL | B1 | !A1 * A2 * B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.4383 | review_table | 319.70 | 1.663 | 51.477 | 52.631 | left out |
+| AOI22xp5_ASAP7_75t_SL | B1 | A1 * !A2 * B2 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.5562 | review_table | 319.70 | 1.663 | 49.444 | 50.859 | left out |
+| AOI22xp5_ASAP7_75t_SL | B1 | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.4383 | review_table | 319.70 | 1.663 | 51.477 | 52.631 | left out |
+| AOI22xp5_ASAP7_75t_SL | B1 | !A1 * !A2 * B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.5619 | review_table | 319.70 | 1.663 | 14.805 | 15.929 | left out |
+| AOI22xp5_ASAP7_75t_SL | B1 | !A1 * A2 * B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3635 | review_table | 319.70 | 1.663 | 13.608 | 14.335 | left out |
+| AOI22xp5_ASAP7_75t_SL | B1 | A1 * !A2 * B2 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.5300 | review_table | 319.70 | 1.663 | 12.119 | 13.179 | left out |
+| AOI22xp5_ASAP7_75t_SL | B1 | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.5619 | review_table | 319.70 | 1.663 | 14.805 | 15.929 | left out |
 | AOI22xp5_ASAP7_75t_SL | B1 | !A1 * !A2 * B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.6571 | unseen | 226.27 | 2.036 | 61.943 | 64.047 | left out |
-| AOI22xp5_ASAP7_75t_SL | B1 | !A1 * A2 * B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.4680 | unseen | 30.94 | 10.887 | 148.702 | 145.302 | left out |
-| AOI22xp5_ASAP7_75t_SL | B1 | A1 * !A2 * B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.4876 | unseen | 30.94 | 10.887 | 147.252 | 143.748 | left out |
-| AOI22xp5_ASAP7_75t_SL | B1 | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.4680 | unseen | 30.94 | 10.887 | 148.702 | 145.302 | left out |
+| AOI22xp5_ASAP7_75t_SL | B1 | !A1 * A2 * B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.5046 | unseen | 56.94 | 13.176 | 181.478 | 177.012 | left out |
+| AOI22xp5_ASAP7_75t_SL | B1 | A1 * !A2 * B2 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.5199 | unseen | 56.94 | 13.176 | 180.034 | 175.473 | left out |
+| AOI22xp5_ASAP7_75t_SL | B1 | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.5046 | unseen | 56.94 | 13.176 | 181.478 | 177.012 | left out |
 | AOI22xp5_ASAP7_75t_SL | B1 | !A1 * !A2 * B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.9557 | unseen | 226.27 | 16.292 | 188.199 | 179.616 | left out |
 | AOI22xp5_ASAP7_75t_SL | B1 | !A1 * A2 * B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.9587 | unseen | 226.27 | 16.292 | 190.002 | 181.311 | left out |
 | AOI22xp5_ASAP7_75t_SL | B1 | A1 * !A2 * B2 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.9500 | unseen | 226.27 | 16.292 | 188.231 | 179.696 | left out |
 | AOI22xp5_ASAP7_75t_SL | B1 | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.9587 | unseen | 226.27 | 16.292 | 190.002 | 181.311 | left out |
-| AOI22xp5_ASAP7_75t_SL | B2 | !A1 * !A2 * B1 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.7994 | unseen | 226.27 | 2.036 | 33.008 | 34.606 | left out |
-| AOI22xp5_ASAP7_75t_SL | B2 | !A1 * A2 * B1 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.5701 | unseen | 226.27 | 2.036 | 41.991 | 43.223 | left out |
-| AOI22xp5_ASAP7_75t_SL | B2 | A1 * !A2 * B1 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.7511 | unseen | 226.27 | 2.036 | 39.999 | 41.560 | left out |
-| AOI22xp5_ASAP7_75t_SL | B2 | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.5701 | unseen | 226.27 | 2.036 | 41.991 | 43.223 | left out |
-| AOI22xp5_ASAP7_75t_SL | B2 | !A1 * !A2 * B1 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3147 | unseen | 56.57 | 0.509 | 10.581 | 9.952 | left out |
-| AOI22xp5_ASAP7_75t_SL | B2 | !A1 * A2 * B1 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4000 | table | 93.54 | 7.395 | 50.384 | 51.413 | left out |
-| AOI22xp5_ASAP7_75t_SL | B2 | A1 * !A2 * B1 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3072 | unseen | 56.57 | 0.509 | 10.322 | 9.708 | left out |
-| AOI22xp5_ASAP7_75t_SL | B2 | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4013 | unseen | 226.27 | 2.036 | 27.900 | 28.702 | left out |
+| AOI22xp5_ASAP7_75t_SL | B2 | !A1 * !A2 * B1 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.8933 | review_table | 319.70 | 1.663 | 34.809 | 36.596 | left out |
+| AOI22xp5_ASAP7_75t_SL | B2 | !A1 * A2 * B1 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.7731 | review_table | 319.70 | 1.663 | 45.163 | 46.979 | left out |
+| AOI22xp5_ASAP7_75t_SL | B2 | A1 * !A2 * B1 | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.9546 | review_table | 319.70 | 1.663 | 42.838 | 44.985 | left out |
+| AOI22xp5_ASAP7_75t_SL | B2 | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.7731 | review_table | 319.70 | 1.663 | 45.163 | 46.979 | left out |
+| AOI22xp5_ASAP7_75t_SL | B2 | !A1 * !A2 * B1 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.6451 | review_table | 319.70 | 1.663 | 26.649 | 27.939 | left out |
+| AOI22xp5_ASAP7_75t_SL | B2 | !A1 * A2 * B1 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4768 | table | 31.15 | 6.565 | 37.230 | 38.184 | left out |
+| AOI22xp5_ASAP7_75t_SL | B2 | A1 * !A2 * B1 | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.6783 | review_table | 319.70 | 1.663 | 23.693 | 25.050 | left out |
+| AOI22xp5_ASAP7_75t_SL | B2 | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.6451 | review_table | 319.70 | 1.663 | 26.649 | 27.939 | left out |
 | AOI22xp5_ASAP7_75t_SL | B2 | !A1 * !A2 * B1 | rise_transition | 2 p | 1.812 | transition-hypot | none | 1.0433 | unseen | 226.27 | 2.036 | 57.941 | 61.130 | left out |
 | AOI22xp5_ASAP7_75t_SL | B2 | !A1 * A2 * B1 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7214 | unseen | 226.27 | 2.036 | 66.567 | 69.058 | left out |
 | AOI22xp5_ASAP7_75t_SL | B2 | A1 * !A2 * B1 | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7639 | unseen | 226.27 | 2.036 | 65.059 | 67.642 | left out |
@@ -323,174 +323,174 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 | AOI22xp5_ASAP7_75t_SL | B2 | !A1 * A2 * B1 | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.7666 | unseen | 226.27 | 2.036 | 60.192 | 62.591 | left out |
 | AOI22xp5_ASAP7_75t_SL | B2 | A1 * !A2 * B1 | fall_transition | 2 n | 1.641 | transition-hypot | none | 1.0027 | unseen | 226.27 | 2.036 | 57.283 | 60.307 | left out |
 | AOI22xp5_ASAP7_75t_SL | B2 | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.7666 | unseen | 226.27 | 2.036 | 60.192 | 62.591 | left out |
-| MAJIxp5_ASAP7_75t_R | A | !B * C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.6704 | unseen | 56.57 | 0.509 | 22.387 | 21.047 | written |
-| MAJIxp5_ASAP7_75t_R | A | B * !C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.6251 | unseen | 56.57 | 0.509 | 24.593 | 23.343 | written |
-| MAJIxp5_ASAP7_75t_R | A | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.6251 | unseen | 56.57 | 0.509 | 24.593 | 23.343 | written |
-| MAJIxp5_ASAP7_75t_R | A | !B * C | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5151 | unseen | 56.57 | 0.509 | 21.190 | 20.160 | written |
-| MAJIxp5_ASAP7_75t_R | A | B * !C | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.6258 | table | 29.48 | 3.216 | 33.654 | 34.905 | written |
-| MAJIxp5_ASAP7_75t_R | A | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5151 | unseen | 56.57 | 0.509 | 21.190 | 20.160 | written |
-| MAJIxp5_ASAP7_75t_R | A | !B * C | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.3842 | unseen | 29.48 | 3.216 | 69.858 | 68.542 | written |
-| MAJIxp5_ASAP7_75t_R | A | B * !C | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.3374 | unseen | 29.48 | 3.216 | 68.498 | 67.362 | written |
-| MAJIxp5_ASAP7_75t_R | A | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.3374 | unseen | 29.48 | 3.216 | 68.498 | 67.362 | written |
-| MAJIxp5_ASAP7_75t_R | A | !B * C | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4852 | review | 228.03 | 0.887 | 46.902 | 45.791 | written |
-| MAJIxp5_ASAP7_75t_R | A | B * !C | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4635 | review | 228.03 | 0.887 | 49.257 | 48.141 | written |
-| MAJIxp5_ASAP7_75t_R | A | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4852 | review | 228.03 | 0.887 | 46.902 | 45.791 | written |
+| MAJIxp5_ASAP7_75t_R | A | !B * C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.8296 | unseen | 76.95 | 0.396 | 23.550 | 21.891 | written |
+| MAJIxp5_ASAP7_75t_R | A | B * !C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7713 | unseen | 76.95 | 0.396 | 26.059 | 24.516 | written |
+| MAJIxp5_ASAP7_75t_R | A | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7713 | unseen | 76.95 | 0.396 | 26.059 | 24.516 | written |
+| MAJIxp5_ASAP7_75t_R | A | !B * C | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.6769 | unseen | 76.95 | 0.396 | 22.641 | 21.288 | written |
+| MAJIxp5_ASAP7_75t_R | A | B * !C | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.7775 | unseen | 76.95 | 0.396 | 20.549 | 18.994 | written |
+| MAJIxp5_ASAP7_75t_R | A | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.6769 | unseen | 76.95 | 0.396 | 22.641 | 21.288 | written |
+| MAJIxp5_ASAP7_75t_R | A | !B * C | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4019 | unseen | 31.33 | 5.030 | 101.297 | 99.302 | written |
+| MAJIxp5_ASAP7_75t_R | A | B * !C | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4038 | unseen | 199.64 | 0.489 | 43.350 | 42.492 | written |
+| MAJIxp5_ASAP7_75t_R | A | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4019 | unseen | 31.33 | 5.030 | 101.297 | 99.302 | written |
+| MAJIxp5_ASAP7_75t_R | A | !B * C | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.6313 | unseen | 199.22 | 0.499 | 37.077 | 35.814 | written |
+| MAJIxp5_ASAP7_75t_R | A | B * !C | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4980 | unseen | 199.22 | 0.499 | 39.426 | 38.430 | written |
+| MAJIxp5_ASAP7_75t_R | A | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4980 | unseen | 199.22 | 0.499 | 39.426 | 38.430 | written |
 | MAJIxp5_ASAP7_75t_R | B | !A * C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.6316 | table | 29.48 | 3.216 | 40.889 | 42.223 | written |
-| MAJIxp5_ASAP7_75t_R | B | A * !C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7040 | unseen | 56.57 | 0.509 | 27.713 | 26.305 | written |
-| MAJIxp5_ASAP7_75t_R | B | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.7040 | unseen | 56.57 | 0.509 | 27.713 | 26.305 | written |
-| MAJIxp5_ASAP7_75t_R | B | !A * C | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.6072 | unseen | 56.57 | 0.509 | 23.817 | 22.602 | written |
+| MAJIxp5_ASAP7_75t_R | B | A * !C | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.9220 | unseen | 76.95 | 0.396 | 29.501 | 27.657 | written |
+| MAJIxp5_ASAP7_75t_R | B | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.9220 | unseen | 76.95 | 0.396 | 29.501 | 27.657 | written |
+| MAJIxp5_ASAP7_75t_R | B | !A * C | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.8218 | unseen | 76.95 | 0.396 | 25.629 | 23.985 | written |
 | MAJIxp5_ASAP7_75t_R | B | A * !C | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.6484 | review_table | 298.07 | 3.145 | 65.369 | 67.560 | written |
-| MAJIxp5_ASAP7_75t_R | B | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.6072 | unseen | 56.57 | 0.509 | 23.817 | 22.602 | written |
-| MAJIxp5_ASAP7_75t_R | B | !A * C | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.2652 | unseen | 29.48 | 3.216 | 67.822 | 66.934 | written |
-| MAJIxp5_ASAP7_75t_R | B | A * !C | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5003 | unseen | 29.48 | 3.216 | 69.361 | 67.668 | written |
-| MAJIxp5_ASAP7_75t_R | B | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5003 | unseen | 29.48 | 3.216 | 69.361 | 67.668 | written |
-| MAJIxp5_ASAP7_75t_R | B | !A * C | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4306 | unseen | 30.94 | 10.887 | 147.644 | 144.532 | written |
-| MAJIxp5_ASAP7_75t_R | B | A * !C | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4314 | unseen | 113.14 | 1.018 | 29.978 | 29.115 | written |
-| MAJIxp5_ASAP7_75t_R | B | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4306 | unseen | 30.94 | 10.887 | 147.644 | 144.532 | written |
+| MAJIxp5_ASAP7_75t_R | B | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.8218 | unseen | 76.95 | 0.396 | 25.629 | 23.985 | written |
+| MAJIxp5_ASAP7_75t_R | B | !A * C | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.3154 | unseen | 199.64 | 0.489 | 38.848 | 38.217 | written |
+| MAJIxp5_ASAP7_75t_R | B | A * !C | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5357 | unseen | 56.94 | 13.176 | 244.832 | 238.445 | written |
+| MAJIxp5_ASAP7_75t_R | B | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.5174 | unseen | 31.33 | 5.030 | 100.776 | 98.235 | written |
+| MAJIxp5_ASAP7_75t_R | B | !A * C | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.5478 | unseen | 199.64 | 0.489 | 37.221 | 36.126 | written |
+| MAJIxp5_ASAP7_75t_R | B | A * !C | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.5989 | unseen | 199.64 | 0.489 | 29.966 | 28.768 | written |
+| MAJIxp5_ASAP7_75t_R | B | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.5478 | unseen | 199.64 | 0.489 | 37.221 | 36.126 | written |
 | MAJIxp5_ASAP7_75t_R | C | !A * B | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3885 | table | 29.48 | 3.216 | 41.543 | 42.366 | written |
-| MAJIxp5_ASAP7_75t_R | C | A * !B | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3579 | table | 29.48 | 3.216 | 41.511 | 42.267 | written |
-| MAJIxp5_ASAP7_75t_R | C | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4037 | table | 29.48 | 3.216 | 41.511 | 42.366 | written |
-| MAJIxp5_ASAP7_75t_R | C | !A * B | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4111 | unseen | 22.76 | 22.099 | 148.437 | 145.447 | written |
-| MAJIxp5_ASAP7_75t_R | C | A * !B | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.2313 | table | 29.48 | 3.216 | 33.498 | 33.960 | written |
-| MAJIxp5_ASAP7_75t_R | C | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.2313 | table | 29.48 | 3.216 | 33.498 | 33.960 | written |
-| MAJIxp5_ASAP7_75t_R | C | !A * B | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.2417 | unseen | 29.48 | 3.216 | 67.026 | 66.226 | written |
-| MAJIxp5_ASAP7_75t_R | C | A * !B | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.3888 | unseen | 93.54 | 7.395 | 147.742 | 144.924 | written |
-| MAJIxp5_ASAP7_75t_R | C | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.3888 | unseen | 93.54 | 7.395 | 147.742 | 144.924 | written |
-| MAJIxp5_ASAP7_75t_R | C | !A * B | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.3425 | review_table | 298.07 | 3.145 | 76.528 | 77.862 | written |
-| MAJIxp5_ASAP7_75t_R | C | A * !B | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4293 | review_table | 298.07 | 3.145 | 74.029 | 75.653 | written |
-| MAJIxp5_ASAP7_75t_R | C | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4293 | review_table | 298.07 | 3.145 | 74.029 | 75.653 | written |
+| MAJIxp5_ASAP7_75t_R | C | A * !B | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4439 | unseen | 135.15 | 0.644 | 33.941 | 33.053 | written |
+| MAJIxp5_ASAP7_75t_R | C | default | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4439 | unseen | 135.15 | 0.644 | 33.941 | 33.053 | written |
+| MAJIxp5_ASAP7_75t_R | C | !A * B | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4406 | unseen | 9.15 | 20.947 | 138.118 | 135.141 | written |
+| MAJIxp5_ASAP7_75t_R | C | A * !B | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.2324 | unseen | 9.15 | 20.947 | 138.654 | 137.062 | written |
+| MAJIxp5_ASAP7_75t_R | C | default | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.2324 | unseen | 9.15 | 20.947 | 138.654 | 137.062 | written |
+| MAJIxp5_ASAP7_75t_R | C | !A * B | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.2598 | unseen | 123.35 | 14.236 | 267.290 | 263.862 | written |
+| MAJIxp5_ASAP7_75t_R | C | A * !B | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4596 | unseen | 123.35 | 14.236 | 268.651 | 262.616 | written |
+| MAJIxp5_ASAP7_75t_R | C | default | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4200 | unseen | 70.17 | 8.391 | 161.945 | 158.614 | written |
+| MAJIxp5_ASAP7_75t_R | C | !A * B | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4079 | unseen | 123.35 | 14.236 | 197.812 | 193.858 | written |
+| MAJIxp5_ASAP7_75t_R | C | A * !B | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4973 | unseen | 199.64 | 0.489 | 29.888 | 28.894 | written |
+| MAJIxp5_ASAP7_75t_R | C | default | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.3472 | unseen | 31.33 | 5.030 | 73.168 | 71.920 | written |
 | MAJIxp5_ASAP7_75t_L | A | !B * C | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3870 | unseen | 7.07 | 4.073 | 32.773 | 33.547 | left out |
-| MAJIxp5_ASAP7_75t_L | A | B * !C | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3558 | unseen | 226.27 | 2.036 | 50.165 | 51.073 | left out |
-| MAJIxp5_ASAP7_75t_L | A | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3558 | unseen | 226.27 | 2.036 | 50.165 | 51.073 | left out |
-| MAJIxp5_ASAP7_75t_L | A | !B * C | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4795 | unseen | 56.57 | 0.509 | 15.501 | 14.542 | left out |
-| MAJIxp5_ASAP7_75t_L | A | B * !C | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.6910 | table | 93.54 | 7.395 | 61.208 | 63.398 | left out |
-| MAJIxp5_ASAP7_75t_L | A | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4795 | unseen | 56.57 | 0.509 | 15.501 | 14.542 | left out |
-| MAJIxp5_ASAP7_75t_L | A | !B * C | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.2683 | unseen | 11.50 | 1.780 | 35.672 | 35.136 | left out |
-| MAJIxp5_ASAP7_75t_L | A | B * !C | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.2999 | review_table | 209.09 | 7.739 | 150.952 | 153.250 | left out |
-| MAJIxp5_ASAP7_75t_L | A | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.2999 | review_table | 209.09 | 7.739 | 150.952 | 153.250 | left out |
-| MAJIxp5_ASAP7_75t_L | A | !B * C | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4149 | review_table | 209.09 | 7.739 | 118.435 | 120.944 | left out |
-| MAJIxp5_ASAP7_75t_L | A | B * !C | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.2722 | review_table | 209.09 | 7.739 | 120.178 | 121.836 | left out |
-| MAJIxp5_ASAP7_75t_L | A | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4149 | review_table | 209.09 | 7.739 | 118.435 | 120.944 | left out |
+| MAJIxp5_ASAP7_75t_L | A | B * !C | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3599 | unseen | 76.95 | 0.396 | 19.596 | 18.876 | left out |
+| MAJIxp5_ASAP7_75t_L | A | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3599 | unseen | 76.95 | 0.396 | 19.596 | 18.876 | left out |
+| MAJIxp5_ASAP7_75t_L | A | !B * C | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.5959 | unseen | 76.95 | 0.396 | 16.018 | 14.827 | left out |
+| MAJIxp5_ASAP7_75t_L | A | B * !C | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.8397 | table | 31.33 | 5.030 | 36.239 | 37.918 | left out |
+| MAJIxp5_ASAP7_75t_L | A | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.5959 | unseen | 76.95 | 0.396 | 16.018 | 14.827 | left out |
+| MAJIxp5_ASAP7_75t_L | A | !B * C | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5336 | unseen | 199.22 | 0.499 | 42.355 | 41.255 | left out |
+| MAJIxp5_ASAP7_75t_L | A | B * !C | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.6829 | unseen | 199.64 | 0.489 | 39.947 | 38.581 | left out |
+| MAJIxp5_ASAP7_75t_L | A | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5336 | unseen | 199.22 | 0.499 | 42.355 | 41.255 | left out |
+| MAJIxp5_ASAP7_75t_L | A | !B * C | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5027 | unseen | 199.64 | 0.489 | 35.868 | 34.863 | left out |
+| MAJIxp5_ASAP7_75t_L | A | B * !C | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.3634 | unseen | 199.22 | 0.499 | 37.971 | 37.245 | left out |
+| MAJIxp5_ASAP7_75t_L | A | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.3634 | unseen | 199.22 | 0.499 | 37.971 | 37.245 | left out |
 | MAJIxp5_ASAP7_75t_L | B | !A * C | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 1.0041 | unseen | 226.27 | 2.036 | 39.587 | 41.679 | left out |
-| MAJIxp5_ASAP7_75t_L | B | A * !C | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.5721 | unseen | 56.57 | 0.509 | 21.564 | 20.420 | left out |
-| MAJIxp5_ASAP7_75t_L | B | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.5721 | unseen | 56.57 | 0.509 | 21.564 | 20.420 | left out |
-| MAJIxp5_ASAP7_75t_L | B | !A * C | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4902 | unseen | 56.57 | 0.509 | 17.555 | 16.575 | left out |
+| MAJIxp5_ASAP7_75t_L | B | A * !C | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.6940 | unseen | 76.95 | 0.396 | 22.855 | 21.467 | left out |
+| MAJIxp5_ASAP7_75t_L | B | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.6940 | unseen | 76.95 | 0.396 | 22.855 | 21.467 | left out |
+| MAJIxp5_ASAP7_75t_L | B | !A * C | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.6401 | unseen | 76.95 | 0.396 | 18.329 | 17.049 | left out |
 | MAJIxp5_ASAP7_75t_L | B | A * !C | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.6053 | unseen | 226.27 | 2.036 | 29.331 | 30.542 | left out |
-| MAJIxp5_ASAP7_75t_L | B | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4902 | unseen | 56.57 | 0.509 | 17.555 | 16.575 | left out |
-| MAJIxp5_ASAP7_75t_L | B | !A * C | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.2834 | unseen | 29.48 | 3.216 | 57.569 | 56.765 | left out |
-| MAJIxp5_ASAP7_75t_L | B | A * !C | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4327 | unseen | 30.94 | 10.887 | 168.449 | 164.882 | left out |
-| MAJIxp5_ASAP7_75t_L | B | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4327 | unseen | 30.94 | 10.887 | 168.449 | 164.882 | left out |
-| MAJIxp5_ASAP7_75t_L | B | !A * C | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4016 | unseen | 30.94 | 10.887 | 125.284 | 122.818 | left out |
-| MAJIxp5_ASAP7_75t_L | B | A * !C | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.2784 | unseen | 56.57 | 0.509 | 16.994 | 16.437 | left out |
-| MAJIxp5_ASAP7_75t_L | B | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4016 | unseen | 30.94 | 10.887 | 125.284 | 122.818 | left out |
-| MAJIxp5_ASAP7_75t_L | C | !A * B | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.2441 | unseen | 56.57 | 0.509 | 17.318 | 16.830 | left out |
-| MAJIxp5_ASAP7_75t_L | C | A * !B | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3025 | unseen | 56.57 | 0.509 | 17.567 | 16.962 | left out |
-| MAJIxp5_ASAP7_75t_L | C | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3566 | table | 29.48 | 3.216 | 32.684 | 33.397 | left out |
-| MAJIxp5_ASAP7_75t_L | C | !A * B | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.2975 | unseen | 22.76 | 22.099 | 117.474 | 115.752 | left out |
+| MAJIxp5_ASAP7_75t_L | B | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.6401 | unseen | 76.95 | 0.396 | 18.329 | 17.049 | left out |
+| MAJIxp5_ASAP7_75t_L | B | !A * C | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.2922 | unseen | 70.17 | 8.391 | 136.219 | 134.257 | left out |
+| MAJIxp5_ASAP7_75t_L | B | A * !C | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5479 | unseen | 199.64 | 0.489 | 40.936 | 39.841 | left out |
+| MAJIxp5_ASAP7_75t_L | B | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5479 | unseen | 199.64 | 0.489 | 40.936 | 39.841 | left out |
+| MAJIxp5_ASAP7_75t_L | B | !A * C | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4186 | unseen | 54.12 | 22.428 | 250.026 | 244.901 | left out |
+| MAJIxp5_ASAP7_75t_L | B | A * !C | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.3095 | unseen | 76.95 | 0.396 | 17.917 | 17.298 | left out |
+| MAJIxp5_ASAP7_75t_L | B | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4128 | unseen | 199.64 | 0.489 | 36.721 | 35.895 | left out |
+| MAJIxp5_ASAP7_75t_L | C | !A * B | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3486 | unseen | 76.95 | 0.396 | 18.049 | 17.352 | left out |
+| MAJIxp5_ASAP7_75t_L | C | A * !B | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.4021 | unseen | 76.95 | 0.396 | 18.441 | 17.637 | left out |
+| MAJIxp5_ASAP7_75t_L | C | default | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.4021 | unseen | 76.95 | 0.396 | 18.441 | 17.637 | left out |
+| MAJIxp5_ASAP7_75t_L | C | !A * B | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3121 | unseen | 9.15 | 20.947 | 109.593 | 107.909 | left out |
 | MAJIxp5_ASAP7_75t_L | C | A * !B | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.2874 | unseen | 226.27 | 2.036 | 31.712 | 32.287 | left out |
-| MAJIxp5_ASAP7_75t_L | C | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3026 | unseen | 226.27 | 2.036 | 31.712 | 32.317 | left out |
-| MAJIxp5_ASAP7_75t_L | C | !A * B | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.2370 | unseen | 29.48 | 3.216 | 56.798 | 56.133 | left out |
-| MAJIxp5_ASAP7_75t_L | C | A * !B | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.3858 | unseen | 29.48 | 3.216 | 58.035 | 56.937 | left out |
-| MAJIxp5_ASAP7_75t_L | C | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.3858 | unseen | 29.48 | 3.216 | 58.035 | 56.937 | left out |
-| MAJIxp5_ASAP7_75t_L | C | !A * B | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4843 | unseen | 226.27 | 16.292 | 202.663 | 197.871 | left out |
-| MAJIxp5_ASAP7_75t_L | C | A * !B | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.3051 | unseen | 56.57 | 0.509 | 16.895 | 16.285 | left out |
-| MAJIxp5_ASAP7_75t_L | C | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.3051 | unseen | 56.57 | 0.509 | 16.895 | 16.285 | left out |
+| MAJIxp5_ASAP7_75t_L | C | default | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.2632 | review_table | 216.73 | 2.947 | 38.342 | 38.868 | left out |
+| MAJIxp5_ASAP7_75t_L | C | !A * B | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.2512 | unseen | 70.17 | 8.391 | 135.331 | 133.653 | left out |
+| MAJIxp5_ASAP7_75t_L | C | A * !B | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4755 | unseen | 123.35 | 14.236 | 226.236 | 220.982 | left out |
+| MAJIxp5_ASAP7_75t_L | C | default | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4439 | unseen | 70.17 | 8.391 | 136.619 | 133.653 | left out |
+| MAJIxp5_ASAP7_75t_L | C | !A * B | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5277 | unseen | 123.35 | 14.236 | 169.662 | 165.300 | left out |
+| MAJIxp5_ASAP7_75t_L | C | A * !B | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.3411 | unseen | 76.95 | 0.396 | 17.894 | 17.212 | left out |
+| MAJIxp5_ASAP7_75t_L | C | default | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4640 | unseen | 93.54 | 7.395 | 94.480 | 92.338 | left out |
 | MAJIxp5_ASAP7_75t_SL | A | !B * C | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.4658 | unseen | 226.27 | 2.036 | 42.189 | 43.195 | written |
 | MAJIxp5_ASAP7_75t_SL | A | B * !C | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.5931 | unseen | 226.27 | 2.036 | 42.385 | 43.680 | written |
 | MAJIxp5_ASAP7_75t_SL | A | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.5931 | unseen | 226.27 | 2.036 | 42.385 | 43.680 | written |
-| MAJIxp5_ASAP7_75t_SL | A | !B * C | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3517 | unseen | 56.57 | 0.509 | 12.006 | 11.302 | written |
-| MAJIxp5_ASAP7_75t_SL | A | B * !C | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4557 | table | 93.54 | 7.395 | 50.976 | 52.164 | written |
-| MAJIxp5_ASAP7_75t_SL | A | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3517 | unseen | 56.57 | 0.509 | 12.006 | 11.302 | written |
+| MAJIxp5_ASAP7_75t_SL | A | !B * C | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4880 | table | 31.15 | 6.565 | 38.174 | 39.150 | written |
+| MAJIxp5_ASAP7_75t_SL | A | B * !C | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.6401 | table | 31.15 | 6.565 | 37.487 | 38.767 | written |
+| MAJIxp5_ASAP7_75t_SL | A | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4880 | table | 31.15 | 6.565 | 38.174 | 39.150 | written |
 | MAJIxp5_ASAP7_75t_SL | A | !B * C | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.5859 | unseen | 226.27 | 2.036 | 69.305 | 71.396 | written |
 | MAJIxp5_ASAP7_75t_SL | A | B * !C | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7621 | unseen | 226.27 | 2.036 | 67.074 | 69.731 | written |
-| MAJIxp5_ASAP7_75t_SL | A | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7621 | unseen | 226.27 | 2.036 | 67.074 | 69.731 | written |
+| MAJIxp5_ASAP7_75t_SL | A | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.5859 | unseen | 226.27 | 2.036 | 69.305 | 71.396 | written |
 | MAJIxp5_ASAP7_75t_SL | A | !B * C | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.9666 | unseen | 226.27 | 2.036 | 59.078 | 62.078 | written |
 | MAJIxp5_ASAP7_75t_SL | A | B * !C | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.7587 | unseen | 226.27 | 2.036 | 61.081 | 63.489 | written |
-| MAJIxp5_ASAP7_75t_SL | A | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.9666 | unseen | 226.27 | 2.036 | 59.078 | 62.078 | written |
+| MAJIxp5_ASAP7_75t_SL | A | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.7587 | unseen | 226.27 | 2.036 | 61.081 | 63.489 | written |
 | MAJIxp5_ASAP7_75t_SL | B | !A * C | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.8025 | unseen | 226.27 | 2.036 | 31.458 | 33.063 | written |
 | MAJIxp5_ASAP7_75t_SL | B | A * !C | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.5624 | unseen | 226.27 | 2.036 | 46.223 | 47.561 | written |
 | MAJIxp5_ASAP7_75t_SL | B | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.5624 | unseen | 226.27 | 2.036 | 46.223 | 47.561 | written |
-| MAJIxp5_ASAP7_75t_SL | B | !A * C | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4335 | unseen | 226.27 | 2.036 | 31.767 | 32.635 | written |
-| MAJIxp5_ASAP7_75t_SL | B | A * !C | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.5141 | unseen | 226.27 | 16.292 | 94.870 | 92.493 | written |
-| MAJIxp5_ASAP7_75t_SL | B | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4335 | unseen | 226.27 | 2.036 | 31.767 | 32.635 | written |
-| MAJIxp5_ASAP7_75t_SL | B | !A * C | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.4980 | unseen | 226.27 | 16.292 | 242.542 | 236.649 | written |
+| MAJIxp5_ASAP7_75t_SL | B | !A * C | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4586 | unseen | 76.95 | 0.396 | 14.302 | 13.385 | written |
+| MAJIxp5_ASAP7_75t_SL | B | A * !C | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.5336 | unseen | 196.54 | 19.108 | 106.004 | 103.250 | written |
+| MAJIxp5_ASAP7_75t_SL | B | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.4586 | unseen | 76.95 | 0.396 | 14.302 | 13.385 | written |
+| MAJIxp5_ASAP7_75t_SL | B | !A * C | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.5209 | unseen | 199.64 | 0.489 | 44.279 | 45.462 | written |
 | MAJIxp5_ASAP7_75t_SL | B | A * !C | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.4960 | unseen | 226.27 | 2.036 | 69.743 | 71.517 | written |
 | MAJIxp5_ASAP7_75t_SL | B | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.4960 | unseen | 226.27 | 2.036 | 69.743 | 71.517 | written |
 | MAJIxp5_ASAP7_75t_SL | B | !A * C | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.5963 | unseen | 226.27 | 2.036 | 61.842 | 63.743 | written |
-| MAJIxp5_ASAP7_75t_SL | B | A * !C | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.7504 | unseen | 226.27 | 2.036 | 55.253 | 57.407 | written |
+| MAJIxp5_ASAP7_75t_SL | B | A * !C | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8173 | unseen | 205.20 | 1.114 | 44.214 | 46.097 | written |
 | MAJIxp5_ASAP7_75t_SL | B | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.5963 | unseen | 226.27 | 2.036 | 61.842 | 63.743 | written |
 | MAJIxp5_ASAP7_75t_SL | C | !A * B | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.4097 | unseen | 226.27 | 2.036 | 35.969 | 36.789 | written |
 | MAJIxp5_ASAP7_75t_SL | C | A * !B | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.4034 | unseen | 226.27 | 2.036 | 36.338 | 37.145 | written |
-| MAJIxp5_ASAP7_75t_SL | C | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.5878 | unseen | 226.27 | 2.036 | 35.969 | 37.145 | written |
-| MAJIxp5_ASAP7_75t_SL | C | !A * B | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3890 | unseen | 226.27 | 2.036 | 20.695 | 21.473 | written |
+| MAJIxp5_ASAP7_75t_SL | C | default | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.4034 | unseen | 226.27 | 2.036 | 36.338 | 37.145 | written |
+| MAJIxp5_ASAP7_75t_SL | C | !A * B | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3962 | table | 205.50 | 4.219 | 33.428 | 34.221 | written |
 | MAJIxp5_ASAP7_75t_SL | C | A * !B | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3832 | unseen | 226.27 | 2.036 | 20.715 | 21.482 | written |
 | MAJIxp5_ASAP7_75t_SL | C | default | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3832 | unseen | 226.27 | 2.036 | 20.715 | 21.482 | written |
-| MAJIxp5_ASAP7_75t_SL | C | !A * B | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.5819 | unseen | 226.27 | 2.036 | 66.375 | 68.364 | written |
-| MAJIxp5_ASAP7_75t_SL | C | A * !B | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7380 | unseen | 226.27 | 16.292 | 243.797 | 235.121 | written |
-| MAJIxp5_ASAP7_75t_SL | C | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.5819 | unseen | 226.27 | 2.036 | 66.375 | 68.364 | written |
-| MAJIxp5_ASAP7_75t_SL | C | !A * B | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8032 | unseen | 226.27 | 16.292 | 189.867 | 182.537 | written |
+| MAJIxp5_ASAP7_75t_SL | C | !A * B | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.6753 | unseen | 205.20 | 1.114 | 52.531 | 54.367 | written |
+| MAJIxp5_ASAP7_75t_SL | C | A * !B | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7818 | table | 196.54 | 19.108 | 274.527 | 264.199 | written |
+| MAJIxp5_ASAP7_75t_SL | C | default | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7104 | table | 70.17 | 8.391 | 122.756 | 118.545 | written |
+| MAJIxp5_ASAP7_75t_SL | C | !A * B | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8446 | unseen | 205.20 | 1.114 | 46.985 | 49.056 | written |
 | MAJIxp5_ASAP7_75t_SL | C | A * !B | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8955 | unseen | 226.27 | 2.036 | 56.397 | 59.040 | written |
-| MAJIxp5_ASAP7_75t_SL | C | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8955 | unseen | 226.27 | 2.036 | 56.397 | 59.040 | written |
-| XOR2xp5_ASAP7_75t_R | A | !B | cell_rise | 2 stages | stage 1 worse (0.354) | delay-logarithmic + delay-logarithmic | law + sweep | 0.4087 | unseen | 113.14 | 1.018 | 44.319 | 43.431 | left out |
-| XOR2xp5_ASAP7_75t_R | A | B | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.3401 | table | 29.48 | 3.216 | 40.298 | 40.995 | left out |
+| MAJIxp5_ASAP7_75t_SL | C | default | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8446 | unseen | 205.20 | 1.114 | 46.985 | 49.056 | written |
+| XOR2xp5_ASAP7_75t_R | A | !B | cell_rise | 2 stages | stage 1 worse (0.372) | delay-logarithmic + delay-logarithmic | law + sweep | 0.4763 | unseen | 135.15 | 0.644 | 43.747 | 42.730 | left out |
+| XOR2xp5_ASAP7_75t_R | A | B | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4346 | unseen | 135.15 | 0.644 | 32.087 | 31.218 | left out |
 | XOR2xp5_ASAP7_75t_R | A | !B | cell_fall | 2 stages | stage 2 worse (0.731) | delay-logarithmic + delay-logarithmic | sweep + law | 0.6940 | unseen | 226.27 | 16.292 | 102.767 | 99.321 | left out |
-| XOR2xp5_ASAP7_75t_R | A | B | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4404 | unseen | 22.76 | 22.099 | 147.335 | 144.161 | left out |
+| XOR2xp5_ASAP7_75t_R | A | B | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.4843 | unseen | 9.15 | 20.947 | 137.082 | 133.841 | left out |
 | XOR2xp5_ASAP7_75t_R | A | !B | rise_transition | 2 stages | stage 2 worse (0.964) | transition-saturating + transition-saturating | none + none | 1.0149 | unseen | 226.27 | 2.036 | 46.834 | 44.572 | left out |
-| XOR2xp5_ASAP7_75t_R | A | B | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4138 | unseen | 93.54 | 7.395 | 147.667 | 144.673 | left out |
-| XOR2xp5_ASAP7_75t_R | A | !B | fall_transition | 2 stages | stage 1 worse (0.713) | transition-saturating + transition-saturating | none + none | 0.6532 | unseen | 226.27 | 16.292 | 121.652 | 117.804 | left out |
-| XOR2xp5_ASAP7_75t_R | A | B | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.3533 | unseen | 29.48 | 3.216 | 50.189 | 49.318 | left out |
-| XOR2xp5_ASAP7_75t_R | B | !A | cell_rise | 2 stages | stage 1 worse (0.270) | delay-logarithmic + delay-logarithmic | law + sweep | 0.3710 | unseen | 113.14 | 1.018 | 42.161 | 41.393 | left out |
-| XOR2xp5_ASAP7_75t_R | B | A | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.4625 | table | 29.48 | 3.216 | 39.579 | 40.516 | left out |
-| XOR2xp5_ASAP7_75t_R | B | !A | cell_fall | 2 stages | stage 2 worse (0.745) | delay-logarithmic + delay-logarithmic | sweep + law | 0.7594 | unseen | 226.27 | 16.292 | 105.964 | 102.088 | left out |
-| XOR2xp5_ASAP7_75t_R | B | A | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5200 | table | 93.54 | 7.395 | 79.286 | 81.403 | left out |
+| XOR2xp5_ASAP7_75t_R | A | B | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4779 | unseen | 123.35 | 14.236 | 268.560 | 262.293 | left out |
+| XOR2xp5_ASAP7_75t_R | A | !B | fall_transition | 2 stages | stage 1 worse (1.195) | transition-saturating + transition-saturating | none + none | 0.8455 | unseen | 185.21 | 6.659 | 54.560 | 52.347 | left out |
+| XOR2xp5_ASAP7_75t_R | A | B | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4225 | unseen | 123.35 | 14.236 | 197.989 | 193.893 | left out |
+| XOR2xp5_ASAP7_75t_R | B | !A | cell_rise | 2 stages | stage 1 worse (0.285) | delay-logarithmic + delay-logarithmic | law + sweep | 0.4279 | unseen | 135.15 | 0.644 | 41.331 | 40.466 | left out |
+| XOR2xp5_ASAP7_75t_R | B | A | cell_rise | 2 p | 1.969 | delay-logarithmic | sweep | 0.5935 | unseen | 76.95 | 0.396 | 21.968 | 20.781 | left out |
+| XOR2xp5_ASAP7_75t_R | B | !A | cell_fall | 2 stages | stage 2 worse (0.745) | delay-logarithmic + delay-logarithmic | sweep + law | 0.7597 | unseen | 196.54 | 19.108 | 113.596 | 109.439 | left out |
+| XOR2xp5_ASAP7_75t_R | B | A | cell_fall | 2 n | 1.765 | delay-logarithmic | law | 0.5675 | unseen | 135.15 | 0.644 | 31.825 | 30.690 | left out |
 | XOR2xp5_ASAP7_75t_R | B | !A | rise_transition | 2 stages | stage 2 worse (0.964) | transition-saturating + transition-saturating | none + none | 0.9982 | unseen | 226.27 | 2.036 | 47.301 | 45.052 | left out |
-| XOR2xp5_ASAP7_75t_R | B | A | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4373 | unseen | 93.54 | 7.395 | 146.214 | 143.086 | left out |
-| XOR2xp5_ASAP7_75t_R | B | !A | fall_transition | 2 stages | stage 1 worse (1.304) | transition-saturating + transition-saturating | none + none | 0.8010 | unseen | 113.14 | 8.146 | 64.372 | 61.894 | left out |
-| XOR2xp5_ASAP7_75t_R | B | A | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4481 | unseen | 30.94 | 10.887 | 147.907 | 144.666 | left out |
-| XOR2xp5_ASAP7_75t_L | A | !B | cell_rise | 2 stages | stage 2 worse (0.304) | delay-logarithmic + delay-root-saturating | sweep + law | 0.3578 | unseen | 7.07 | 4.073 | 39.553 | 40.273 | written |
-| XOR2xp5_ASAP7_75t_L | A | B | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.2870 | unseen | 56.57 | 0.509 | 16.432 | 15.858 | written |
-| XOR2xp5_ASAP7_75t_L | A | !B | cell_fall | 2 stages | stage 2 worse (0.794) | delay-root-saturating + delay-logarithmic | law + sweep | 0.8515 | unseen | 226.27 | 16.292 | 81.227 | 77.910 | written |
-| XOR2xp5_ASAP7_75t_L | A | B | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3131 | unseen | 22.76 | 22.099 | 116.568 | 114.771 | written |
-| XOR2xp5_ASAP7_75t_L | A | !B | rise_transition | 2 stages | stage 2 worse (0.900) | transition-saturating + transition-saturating | none + none | 0.9639 | unseen | 226.27 | 2.036 | 39.575 | 37.647 | written |
-| XOR2xp5_ASAP7_75t_L | A | B | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4103 | unseen | 29.48 | 3.216 | 57.561 | 56.404 | written |
-| XOR2xp5_ASAP7_75t_L | A | !B | fall_transition | 2 stages | stage 1 worse (1.214) | transition-saturating + transition-saturating | none + none | 0.7052 | unseen | 113.14 | 8.146 | 54.917 | 53.047 | written |
-| XOR2xp5_ASAP7_75t_L | A | B | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4826 | unseen | 226.27 | 16.292 | 202.648 | 197.873 | written |
-| XOR2xp5_ASAP7_75t_L | B | !A | cell_rise | 2 stages | stage 1 worse (0.212) | delay-logarithmic + delay-root-saturating | sweep + law | 0.2426 | unseen | 113.14 | 1.018 | 30.196 | 29.711 | written |
-| XOR2xp5_ASAP7_75t_L | B | A | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.7729 | unseen | 226.27 | 2.036 | 39.661 | 41.255 | written |
-| XOR2xp5_ASAP7_75t_L | B | !A | cell_fall | 2 stages | stage 2 worse (0.771) | delay-root-saturating + delay-logarithmic | law + sweep | 0.9270 | unseen | 226.27 | 16.292 | 85.949 | 82.142 | written |
-| XOR2xp5_ASAP7_75t_L | B | A | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4250 | table | 93.54 | 7.395 | 61.873 | 63.216 | written |
-| XOR2xp5_ASAP7_75t_L | B | !A | rise_transition | 2 stages | stage 2 worse (0.921) | transition-saturating + transition-saturating | none + none | 0.9667 | unseen | 226.27 | 2.036 | 39.965 | 38.031 | written |
-| XOR2xp5_ASAP7_75t_L | B | A | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4434 | unseen | 29.48 | 3.216 | 56.075 | 54.858 | written |
-| XOR2xp5_ASAP7_75t_L | B | !A | fall_transition | 2 stages | stage 1 worse (1.797) | transition-saturating + transition-saturating | none + none | 0.8538 | unseen | 113.14 | 8.146 | 55.310 | 53.046 | written |
-| XOR2xp5_ASAP7_75t_L | B | A | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4017 | unseen | 30.94 | 10.887 | 125.296 | 122.829 | written |
-| XOR2xp5_ASAP7_75t_SL | A | !B | cell_rise | 2 stages | stage 2 worse (0.239) | delay-logarithmic + delay-root-saturating | sweep + sweep | 0.2500 | unseen | 7.07 | 4.073 | 33.378 | 33.878 | written |
+| XOR2xp5_ASAP7_75t_R | B | A | rise_transition | 2 p | 1.969 | transition-saturating | none | 0.4944 | unseen | 123.35 | 14.236 | 267.119 | 260.676 | left out |
+| XOR2xp5_ASAP7_75t_R | B | !A | fall_transition | 2 stages | stage 1 worse (1.304) | transition-saturating + transition-saturating | none + none | 1.0915 | unseen | 185.21 | 6.659 | 55.215 | 52.358 | left out |
+| XOR2xp5_ASAP7_75t_R | B | A | fall_transition | 2 n | 1.765 | transition-saturating | none | 0.4919 | unseen | 56.94 | 13.176 | 180.852 | 176.511 | left out |
+| XOR2xp5_ASAP7_75t_L | A | !B | cell_rise | 2 stages | stage 2 worse (0.304) | delay-logarithmic + delay-root-saturating | sweep + law | 0.3811 | table | 16.82 | 3.857 | 39.992 | 40.769 | left out |
+| XOR2xp5_ASAP7_75t_L | A | B | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.3750 | unseen | 76.95 | 0.396 | 17.220 | 16.470 | left out |
+| XOR2xp5_ASAP7_75t_L | A | !B | cell_fall | 2 stages | stage 2 worse (0.794) | delay-root-saturating + delay-logarithmic | law + sweep | 0.8515 | unseen | 226.27 | 16.292 | 81.227 | 77.910 | left out |
+| XOR2xp5_ASAP7_75t_L | A | B | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.3470 | unseen | 9.15 | 20.947 | 108.760 | 106.905 | left out |
+| XOR2xp5_ASAP7_75t_L | A | !B | rise_transition | 2 stages | stage 2 worse (0.900) | transition-saturating + transition-saturating | none + none | 0.9639 | unseen | 226.27 | 2.036 | 39.575 | 37.647 | left out |
+| XOR2xp5_ASAP7_75t_L | A | B | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.4797 | unseen | 123.35 | 14.236 | 225.560 | 220.276 | left out |
+| XOR2xp5_ASAP7_75t_L | A | !B | fall_transition | 2 stages | stage 1 worse (1.696) | transition-saturating + transition-saturating | none + none | 0.8412 | unseen | 185.21 | 6.659 | 47.071 | 45.172 | left out |
+| XOR2xp5_ASAP7_75t_L | A | B | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.5177 | unseen | 123.35 | 14.236 | 169.488 | 165.211 | left out |
+| XOR2xp5_ASAP7_75t_L | B | !A | cell_rise | 2 stages | stage 1 worse (0.239) | delay-logarithmic + delay-root-saturating | sweep + law | 0.2651 | unseen | 137.64 | 2.494 | 40.932 | 40.397 | left out |
+| XOR2xp5_ASAP7_75t_L | B | A | cell_rise | 2 p | 1.889 | delay-root-saturating | law | 0.7729 | unseen | 226.27 | 2.036 | 39.661 | 41.255 | left out |
+| XOR2xp5_ASAP7_75t_L | B | !A | cell_fall | 2 stages | stage 2 worse (0.771) | delay-root-saturating + delay-logarithmic | law + sweep | 0.9270 | unseen | 226.27 | 16.292 | 85.949 | 82.142 | left out |
+| XOR2xp5_ASAP7_75t_L | B | A | cell_fall | 2 n | 1.693 | delay-logarithmic | sweep | 0.4625 | table | 70.17 | 8.391 | 62.651 | 64.134 | left out |
+| XOR2xp5_ASAP7_75t_L | B | !A | rise_transition | 2 stages | stage 2 worse (0.921) | transition-saturating + transition-saturating | none + none | 0.9667 | unseen | 226.27 | 2.036 | 39.965 | 38.031 | left out |
+| XOR2xp5_ASAP7_75t_L | B | A | rise_transition | 2 p | 1.889 | transition-saturating | none | 0.5014 | unseen | 123.35 | 14.236 | 224.165 | 218.682 | left out |
+| XOR2xp5_ASAP7_75t_L | B | !A | fall_transition | 2 stages | stage 1 worse (1.892) | transition-saturating + transition-saturating | none + none | 1.0921 | unseen | 185.21 | 6.659 | 47.489 | 45.030 | left out |
+| XOR2xp5_ASAP7_75t_L | B | A | fall_transition | 2 n | 1.693 | transition-saturating | none | 0.4028 | unseen | 54.12 | 22.428 | 250.201 | 245.261 | left out |
+| XOR2xp5_ASAP7_75t_SL | A | !B | cell_rise | 2 stages | stage 2 worse (0.239) | delay-logarithmic + delay-root-saturating | sweep + sweep | 0.2676 | table | 16.82 | 3.857 | 33.479 | 34.015 | written |
 | XOR2xp5_ASAP7_75t_SL | A | B | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.3965 | unseen | 226.27 | 2.036 | 35.500 | 36.293 | written |
-| XOR2xp5_ASAP7_75t_SL | A | !B | cell_fall | 2 stages | stage 2 worse (0.675) | delay-root-saturating + delay-logarithmic | sweep + sweep | 0.7210 | unseen | 226.27 | 16.292 | 70.087 | 67.648 | written |
+| XOR2xp5_ASAP7_75t_SL | A | !B | cell_fall | 2 stages | stage 2 worse (0.727) | delay-root-saturating + delay-logarithmic | sweep + sweep | 0.7210 | unseen | 226.27 | 16.292 | 70.087 | 67.648 | written |
 | XOR2xp5_ASAP7_75t_SL | A | B | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3078 | unseen | 22.76 | 22.099 | 99.546 | 98.037 | written |
-| XOR2xp5_ASAP7_75t_SL | A | !B | rise_transition | 2 stages | stage 1 worse (0.744) | transition-hypot + transition-hypot | none + none | 0.3161 | unseen | 7.07 | 4.073 | 57.849 | 56.949 | written |
-| XOR2xp5_ASAP7_75t_SL | A | B | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7147 | unseen | 226.27 | 16.292 | 242.363 | 234.001 | written |
-| XOR2xp5_ASAP7_75t_SL | A | !B | fall_transition | 2 stages | stage 1 worse (1.156) | transition-hypot + transition-hypot | none + none | 0.7336 | unseen | 113.14 | 8.146 | 50.410 | 48.626 | written |
-| XOR2xp5_ASAP7_75t_SL | A | B | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8675 | unseen | 226.27 | 16.292 | 190.272 | 182.362 | written |
-| XOR2xp5_ASAP7_75t_SL | B | !A | cell_rise | 2 stages | stage 2 worse (0.267) | delay-logarithmic + delay-root-saturating | sweep + sweep | 0.2959 | unseen | 226.27 | 16.292 | 106.647 | 105.092 | written |
+| XOR2xp5_ASAP7_75t_SL | A | !B | rise_transition | 2 stages | stage 1 worse (0.921) | transition-hypot + transition-hypot | none + none | 0.3729 | unseen | 199.64 | 0.489 | 15.311 | 16.056 | written |
+| XOR2xp5_ASAP7_75t_SL | A | B | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7675 | table | 196.54 | 19.108 | 273.179 | 263.084 | written |
+| XOR2xp5_ASAP7_75t_SL | A | !B | fall_transition | 2 stages | stage 1 worse (3.070) | transition-hypot + transition-hypot | none + none | 0.7336 | unseen | 113.14 | 8.146 | 50.410 | 48.626 | written |
+| XOR2xp5_ASAP7_75t_SL | A | B | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.8704 | table | 196.54 | 19.108 | 212.656 | 203.787 | written |
+| XOR2xp5_ASAP7_75t_SL | B | !A | cell_rise | 2 stages | stage 2 worse (0.277) | delay-logarithmic + delay-root-saturating | sweep + sweep | 0.2959 | unseen | 226.27 | 16.292 | 106.647 | 105.092 | written |
 | XOR2xp5_ASAP7_75t_SL | B | A | cell_rise | 2 p | 1.812 | delay-root-saturating | sweep | 0.6213 | table | 226.27 | 2.036 | 31.561 | 32.803 | written |
-| XOR2xp5_ASAP7_75t_SL | B | !A | cell_fall | 2 stages | stage 2 worse (0.691) | delay-root-saturating + delay-logarithmic | sweep + sweep | 0.7124 | unseen | 226.27 | 16.292 | 76.080 | 73.463 | written |
-| XOR2xp5_ASAP7_75t_SL | B | A | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.2951 | table | 93.54 | 7.395 | 51.222 | 51.989 | written |
-| XOR2xp5_ASAP7_75t_SL | B | !A | rise_transition | 2 stages | stage 1 worse (0.876) | transition-hypot + transition-hypot | none + none | 0.3853 | unseen | 226.27 | 2.036 | 34.321 | 33.550 | written |
-| XOR2xp5_ASAP7_75t_SL | B | A | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7218 | unseen | 226.27 | 16.292 | 240.596 | 232.216 | written |
-| XOR2xp5_ASAP7_75t_SL | B | !A | fall_transition | 2 stages | stage 1 worse (1.369) | transition-hypot + transition-hypot | none + none | 0.7296 | unseen | 113.14 | 8.146 | 50.181 | 48.415 | written |
+| XOR2xp5_ASAP7_75t_SL | B | !A | cell_fall | 2 stages | stage 2 worse (0.704) | delay-root-saturating + delay-logarithmic | sweep + sweep | 0.7124 | unseen | 226.27 | 16.292 | 76.080 | 73.463 | written |
+| XOR2xp5_ASAP7_75t_SL | B | A | cell_fall | 2 n | 1.641 | delay-logarithmic | sweep | 0.3633 | table | 31.15 | 6.565 | 37.782 | 38.509 | written |
+| XOR2xp5_ASAP7_75t_SL | B | !A | rise_transition | 2 stages | stage 1 worse (1.014) | transition-hypot + transition-hypot | none + none | 0.4682 | table | 205.50 | 4.219 | 61.100 | 59.703 | written |
+| XOR2xp5_ASAP7_75t_SL | B | A | rise_transition | 2 p | 1.812 | transition-hypot | none | 0.7688 | table | 196.54 | 19.108 | 271.479 | 261.430 | written |
+| XOR2xp5_ASAP7_75t_SL | B | !A | fall_transition | 2 stages | stage 1 worse (3.275) | transition-hypot + transition-hypot | none + none | 0.7654 | table | 185.21 | 6.659 | 43.426 | 41.825 | written |
 | XOR2xp5_ASAP7_75t_SL | B | A | fall_transition | 2 n | 1.641 | transition-hypot | none | 0.4812 | unseen | 226.27 | 2.036 | 62.969 | 64.522 | written |
-| BUFx8_ASAP7_75t_R | A | default | cell_rise | 2 stages | stage 2 worse (0.626) | delay-logarithmic + delay-logarithmic | law + sweep | 0.4664 | table | 11.50 | 28.477 | 39.415 | 40.356 | left out |
-| BUFx8_ASAP7_75t_R | A | default | cell_fall | 2 stages | stage 2 worse (0.739) | delay-logarithmic + delay-logarithmic | sweep + law | 0.9251 | unseen | 226.27 | 260.668 | 196.067 | 187.399 | left out |
+| BUFx8_ASAP7_75t_R | A | default | cell_rise | 2 stages | stage 1 worse (0.666) | delay-logarithmic + delay-logarithmic | law + sweep | 0.6996 | unseen | 205.50 | 67.512 | 100.722 | 97.318 | left out |
+| BUFx8_ASAP7_75t_R | A | default | cell_fall | 2 stages | stage 2 worse (0.739) | delay-logarithmic + delay-logarithmic | sweep + law | 0.9311 | unseen | 185.21 | 106.541 | 119.976 | 114.639 | left out |
 | BUFx8_ASAP7_75t_R | A | default | rise_transition | 2 stages | stage 1 worse (1.834) | transition-saturating + transition-saturating | none + none | 1.0504 | unseen | 226.27 | 32.583 | 50.802 | 48.267 | left out |
-| BUFx8_ASAP7_75t_R | A | default | fall_transition | 2 stages | stage 1 worse (2.440) | transition-saturating + transition-saturating | none + none | 1.4830 | review_table | 252.36 | 8.512 | 20.819 | 23.785 | left out |
-| BUFx8_ASAP7_75t_L | A | default | cell_rise | 2 stages | stage 2 worse (0.434) | delay-logarithmic + delay-root-saturating | sweep + law | 0.7114 | unseen | 113.14 | 130.334 | 96.099 | 92.798 | written |
-| BUFx8_ASAP7_75t_L | A | default | cell_fall | 2 stages | stage 2 worse (0.601) | delay-root-saturating + delay-logarithmic | law + sweep | 0.8479 | unseen | 226.27 | 260.668 | 157.168 | 150.776 | written |
-| BUFx8_ASAP7_75t_L | A | default | rise_transition | 2 stages | stage 1 worse (2.257) | transition-saturating + transition-saturating | none + none | 0.7990 | unseen | 226.27 | 32.583 | 43.781 | 42.099 | written |
-| BUFx8_ASAP7_75t_L | A | default | fall_transition | 2 stages | stage 1 worse (3.535) | transition-saturating + transition-saturating | none + none | 0.9364 | unseen | 113.14 | 130.334 | 116.308 | 111.106 | written |
-| BUFx8_ASAP7_75t_SL | A | default | cell_rise | 2 stages | stage 2 worse (0.529) | delay-logarithmic + delay-root-saturating | sweep + sweep | 0.6748 | unseen | 226.27 | 260.668 | 138.673 | 134.147 | left out |
-| BUFx8_ASAP7_75t_SL | A | default | cell_fall | 2 stages | stage 2 worse (0.604) | delay-root-saturating + delay-logarithmic | sweep + sweep | 0.7998 | unseen | 226.27 | 260.668 | 136.439 | 131.193 | left out |
-| BUFx8_ASAP7_75t_SL | A | default | rise_transition | 2 stages | stage 1 worse (1.730) | transition-hypot + transition-hypot | none + none | 0.4304 | unseen | 56.57 | 8.146 | 14.137 | 14.998 | left out |
-| BUFx8_ASAP7_75t_SL | A | default | fall_transition | 2 stages | stage 1 worse (5.174) | transition-hypot + transition-hypot | none + none | 1.2891 | unseen | 56.57 | 8.146 | 12.530 | 15.109 | left out |
+| BUFx8_ASAP7_75t_R | A | default | fall_transition | 2 stages | stage 1 worse (3.454) | transition-saturating + transition-saturating | none + none | 1.4830 | review_table | 252.36 | 8.512 | 20.819 | 23.785 | left out |
+| BUFx8_ASAP7_75t_L | A | default | cell_rise | 2 stages | stage 2 worse (0.754) | delay-logarithmic + delay-root-saturating | sweep + law | 0.9611 | unseen | 185.21 | 106.541 | 92.701 | 88.450 | left out |
+| BUFx8_ASAP7_75t_L | A | default | cell_fall | 2 stages | stage 2 worse (0.601) | delay-root-saturating + delay-logarithmic | law + sweep | 0.8928 | unseen | 185.21 | 106.541 | 94.437 | 90.401 | left out |
+| BUFx8_ASAP7_75t_L | A | default | rise_transition | 2 stages | stage 1 worse (2.257) | transition-saturating + transition-saturating | none + none | 0.9131 | unseen | 205.50 | 67.512 | 79.189 | 75.731 | left out |
+| BUFx8_ASAP7_75t_L | A | default | fall_transition | 2 stages | stage 1 worse (5.529) | transition-saturating + transition-saturating | none + none | 1.4271 | table | 243.70 | 8.424 | 18.154 | 21.009 | left out |
+| BUFx8_ASAP7_75t_SL | A | default | cell_rise | 2 stages | stage 2 worse (0.818) | delay-logarithmic + delay-root-saturating | sweep + sweep | 0.8838 | unseen | 185.21 | 106.541 | 76.310 | 73.081 | left out |
+| BUFx8_ASAP7_75t_SL | A | default | cell_fall | 2 stages | stage 2 worse (0.721) | delay-root-saturating + delay-logarithmic | sweep + sweep | 0.7998 | unseen | 226.27 | 260.668 | 136.439 | 131.193 | left out |
+| BUFx8_ASAP7_75t_SL | A | default | rise_transition | 2 stages | stage 1 worse (3.575) | transition-hypot + transition-hypot | none + none | 1.2938 | unseen | 243.70 | 8.424 | 18.568 | 21.156 | left out |
+| BUFx8_ASAP7_75t_SL | A | default | fall_transition | 2 stages | stage 1 worse (6.183) | transition-hypot + transition-hypot | none + none | 1.9007 | unseen | 243.70 | 8.424 | 18.091 | 21.893 | left out |
 
 ## Left-out cells against the other candidates
 
@@ -498,19 +498,26 @@ Each missed table of a left-out cell, with the written form and the candidate of
 
 | cell | pin | side state | table | written | share | best candidate | share |
 |---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_SL | A |  | rise_transition | transition-hypot, V_M none | 1.391 | transition-saturating, V_M none | 0.444 |
-| INVx1_ASAP7_75t_SL | A |  | fall_transition | transition-hypot, V_M none | 1.442 | transition-saturating, V_M none | 0.484 |
-| NAND2xp33_ASAP7_75t_SL | B |  | fall_transition | transition-hypot, V_M none | 1.022 | transition-saturating, V_M none | 0.515 |
-| NAND3xp33_ASAP7_75t_SL | A |  | rise_transition | transition-hypot, V_M none | 1.080 | transition-saturating, V_M none | 0.577 |
+| INVx1_ASAP7_75t_SL | A |  | rise_transition | transition-hypot, V_M none | 1.391 | transition-saturating, V_M none | 0.538 |
+| INVx1_ASAP7_75t_SL | A |  | fall_transition | transition-hypot, V_M none | 1.442 | transition-saturating, V_M none | 0.518 |
+| INVx6_ASAP7_75t_R | A |  | rise_transition | transition-saturating, V_M none | 1.061 | transition-gain-limited, V_M none | 0.887 |
+| INVx6_ASAP7_75t_R | A |  | fall_transition | transition-saturating, V_M none | 1.066 | transition-saturating, V_M none | 1.066 |
+| NAND2xp33_ASAP7_75t_SL | B |  | fall_transition | transition-hypot, V_M none | 1.022 | transition-saturating, V_M none | 0.568 |
+| NAND3xp33_ASAP7_75t_SL | A |  | rise_transition | transition-hypot, V_M none | 1.080 | transition-saturating, V_M none | 0.620 |
 | AOI22xp5_ASAP7_75t_L | A2 | A1 * !B1 * !B2 | cell_rise | delay-root-saturating, V_M law | 1.036 | delay-logarithmic, V_M law | 0.625 |
-| AOI22xp5_ASAP7_75t_SL | B2 | !A1 * !A2 * B1 | rise_transition | transition-hypot, V_M none | 1.043 | transition-saturating, V_M none | 0.355 |
-| AOI22xp5_ASAP7_75t_SL | B2 | A1 * !A2 * B1 | fall_transition | transition-hypot, V_M none | 1.003 | transition-saturating, V_M none | 0.458 |
+| AOI22xp5_ASAP7_75t_SL | B2 | !A1 * !A2 * B1 | rise_transition | transition-hypot, V_M none | 1.043 | transition-saturating, V_M none | 0.359 |
+| AOI22xp5_ASAP7_75t_SL | B2 | A1 * !A2 * B1 | fall_transition | transition-hypot, V_M none | 1.003 | transition-saturating, V_M none | 0.480 |
 | MAJIxp5_ASAP7_75t_L | B | !A * C | cell_rise | delay-root-saturating, V_M law | 1.004 | delay-root-saturating, V_M none | 0.652 |
-| XOR2xp5_ASAP7_75t_R | B | !A | stage1:rise_transition | transition-saturating, V_M none | 1.304 | transition-gain-limited, V_M none | 1.164 |
-| BUFx8_ASAP7_75t_R | A |  | stage1:rise_transition | transition-saturating, V_M none | 2.440 | transition-saturating, V_M none | 2.440 |
-| BUFx8_ASAP7_75t_R | A |  | stage1:fall_transition | transition-saturating, V_M none | 1.834 | transition-hypot, V_M none | 1.326 |
-| BUFx8_ASAP7_75t_SL | A |  | stage1:rise_transition | transition-hypot, V_M none | 5.174 | transition-power-law, V_M none | 4.022 |
-| BUFx8_ASAP7_75t_SL | A |  | stage1:fall_transition | transition-hypot, V_M none | 1.730 | transition-hypot, V_M none | 1.730 |
+| XOR2xp5_ASAP7_75t_R | A | !B | stage1:rise_transition | transition-saturating, V_M none | 1.195 | transition-gain-limited, V_M none | 1.063 |
+| XOR2xp5_ASAP7_75t_R | B | !A | stage1:rise_transition | transition-saturating, V_M none | 1.304 | transition-power-law, V_M none | 1.290 |
+| XOR2xp5_ASAP7_75t_L | A | !B | stage1:rise_transition | transition-saturating, V_M none | 1.696 | transition-power-law, V_M none | 1.483 |
+| XOR2xp5_ASAP7_75t_L | B | !A | stage1:rise_transition | transition-saturating, V_M none | 1.892 | transition-saturating, V_M none | 1.892 |
+| BUFx8_ASAP7_75t_R | A |  | stage1:rise_transition | transition-saturating, V_M none | 3.454 | transition-power-law, V_M none | 3.259 |
+| BUFx8_ASAP7_75t_R | A |  | stage1:fall_transition | transition-saturating, V_M none | 1.834 | transition-saturating, V_M none | 1.834 |
+| BUFx8_ASAP7_75t_L | A |  | stage1:rise_transition | transition-saturating, V_M none | 5.529 | transition-power-law, V_M none | 5.205 |
+| BUFx8_ASAP7_75t_L | A |  | stage1:fall_transition | transition-saturating, V_M none | 2.257 | transition-saturating, V_M none | 2.257 |
+| BUFx8_ASAP7_75t_SL | A |  | stage1:rise_transition | transition-hypot, V_M none | 6.183 | transition-power-law, V_M none | 5.000 |
+| BUFx8_ASAP7_75t_SL | A |  | stage1:fall_transition | transition-hypot, V_M none | 3.575 | transition-gain-limited, V_M none | 2.748 |
 
 ## Pooled choice of forms
 
@@ -750,18 +757,18 @@ Each histogram holds the signed error (model − ngspice) / ngspice of the fitte
 
 | flavour | class | model library | points | misses | median \|error\| (%) | worst \|error\| (%) | histogram |
 |---|---|---|---|---|---|---|---|
-| R | single stage | written | 912 | 0 | 1.627 | 6.837 | [R_single_stage.svg](histograms/R_single_stage.svg) |
-| R | stack of two | written | 1920 | 0 | 1.135 | 6.402 | [R_stack_of_two.svg](histograms/R_stack_of_two.svg) |
-| R | stack of three | written | 144 | 0 | 1.140 | 4.074 | [R_stack_of_three.svg](histograms/R_stack_of_three.svg) |
-| R | multi-stage | left out | 96 | 1 | 1.941 | 5.305 | [R_multi_stage.svg](histograms/R_multi_stage.svg) |
-| R | non-unate | left out | 384 | 1 | 1.156 | 5.075 | [R_non_unate.svg](histograms/R_non_unate.svg) |
-| L | single stage | written | 432 | 0 | 1.202 | 5.986 | [L_single_stage.svg](histograms/L_single_stage.svg) |
-| L | stack of two | left out for 2 of 4 cells | 1920 | 2 | 1.022 | 7.174 | [L_stack_of_two.svg](histograms/L_stack_of_two.svg) |
-| L | stack of three | written | 144 | 0 | 1.290 | 5.289 | [L_stack_of_three.svg](histograms/L_stack_of_three.svg) |
-| L | multi-stage | written | 96 | 0 | 2.005 | 11.140 | [L_multi_stage.svg](histograms/L_multi_stage.svg) |
-| L | non-unate | written | 384 | 0 | 1.153 | 5.121 | [L_non_unate.svg](histograms/L_non_unate.svg) |
-| SL | single stage | left out for 3 of 4 cells | 432 | 5 | 1.318 | 7.211 | [SL_single_stage.svg](histograms/SL_single_stage.svg) |
-| SL | stack of two | left out for 2 of 4 cells | 1920 | 3 | 1.232 | 8.375 | [SL_stack_of_two.svg](histograms/SL_stack_of_two.svg) |
-| SL | stack of three | left out | 144 | 0 | 1.504 | 5.467 | [SL_stack_of_three.svg](histograms/SL_stack_of_three.svg) |
-| SL | multi-stage | left out | 96 | 2 | 2.008 | 17.064 | [SL_multi_stage.svg](histograms/SL_multi_stage.svg) |
-| SL | non-unate | written | 384 | 0 | 1.317 | 6.533 | [SL_non_unate.svg](histograms/SL_non_unate.svg) |
+| R | single stage | left out for 1 of 9 cells | 3648 | 10 | 1.609 | 8.374 | [R_single_stage.svg](histograms/R_single_stage.svg) |
+| R | stack of two | written | 7680 | 0 | 1.057 | 8.186 | [R_stack_of_two.svg](histograms/R_stack_of_two.svg) |
+| R | stack of three | written | 576 | 0 | 1.079 | 5.539 | [R_stack_of_three.svg](histograms/R_stack_of_three.svg) |
+| R | multi-stage | left out | 384 | 5 | 1.915 | 12.197 | [R_multi_stage.svg](histograms/R_multi_stage.svg) |
+| R | non-unate | left out | 1536 | 4 | 1.123 | 5.924 | [R_non_unate.svg](histograms/R_non_unate.svg) |
+| L | single stage | written | 1728 | 0 | 1.284 | 7.569 | [L_single_stage.svg](histograms/L_single_stage.svg) |
+| L | stack of two | left out for 2 of 4 cells | 7680 | 2 | 1.006 | 8.807 | [L_stack_of_two.svg](histograms/L_stack_of_two.svg) |
+| L | stack of three | written | 576 | 0 | 1.307 | 6.793 | [L_stack_of_three.svg](histograms/L_stack_of_three.svg) |
+| L | multi-stage | left out | 384 | 6 | 1.941 | 13.535 | [L_multi_stage.svg](histograms/L_multi_stage.svg) |
+| L | non-unate | left out | 1536 | 1 | 1.127 | 7.175 | [L_non_unate.svg](histograms/L_non_unate.svg) |
+| SL | single stage | left out for 3 of 4 cells | 1728 | 21 | 1.323 | 7.211 | [SL_single_stage.svg](histograms/SL_single_stage.svg) |
+| SL | stack of two | left out for 2 of 4 cells | 7680 | 5 | 1.264 | 9.698 | [SL_stack_of_two.svg](histograms/SL_stack_of_two.svg) |
+| SL | stack of three | left out | 576 | 0 | 1.485 | 6.579 | [SL_stack_of_three.svg](histograms/SL_stack_of_three.svg) |
+| SL | multi-stage | left out | 384 | 20 | 2.055 | 19.891 | [SL_multi_stage.svg](histograms/SL_multi_stage.svg) |
+| SL | non-unate | written | 1536 | 0 | 1.264 | 11.243 | [SL_non_unate.svg](histograms/SL_non_unate.svg) |

@@ -1,6 +1,6 @@
 # Inverter arc models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 71fe1f9.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 8956999.
 
 ## Switching threshold
 
@@ -29,346 +29,346 @@ Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slop
 | INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 1.3643 | 1.4397 |  |
 | INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 1.3725 | 1.4479 |  |
 | INVx1_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 1.3043 | 1.3801 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.0178 | 0.9761 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.0237 | 0.9827 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 0.9764 | 0.9290 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.6085 | 0.5013 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.5992 | 0.4895 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.6718 | 0.5841 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.6058 | 0.6787 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.6162 | 0.6890 |  |
-| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.5459 | 0.6064 | written |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.0178 | 0.9942 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.0237 | 1.0009 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 0.9764 | 0.9462 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.6085 | 0.5445 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.5992 | 0.5339 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.6718 | 0.6177 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.6058 | 0.6858 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.6162 | 0.6925 |  |
+| INVx1_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.5459 | 0.6379 | written |
 | INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 1.3164 | 1.3919 |  |
 | INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 1.3058 | 1.3813 |  |
 | INVx1_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 1.3774 | 1.4526 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 0.7843 | 0.7400 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 0.7767 | 0.7315 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 0.8284 | 0.7899 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.7061 | 0.6813 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.7168 | 0.6864 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.6408 | 0.6510 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.5560 | 0.6313 |  |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.5438 | 0.6192 | written |
-| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.6288 | 0.7035 |  |
-| INVx1_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 1.3067 | 1.0817 |  |
-| INVx1_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 0.6376 | 0.5408 | written |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 0.7843 | 0.7720 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 0.7767 | 0.7633 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 0.8284 | 0.8227 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.7061 | 0.7081 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.7168 | 0.7145 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.6408 | 0.6697 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.5560 | 0.6383 |  |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.5438 | 0.6259 | written |
+| INVx1_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.6288 | 0.7113 |  |
+| INVx1_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 1.3067 | 1.3538 |  |
+| INVx1_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 0.6376 | 0.6734 | written |
 | INVx1_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.9467 | 2.9849 |  |
-| INVx1_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 1.0648 | 0.8680 |  |
-| INVx1_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 1.7340 | 1.5485 |  |
-| INVx1_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 0.5457 | 0.4857 | written |
+| INVx1_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 1.0648 | 1.1031 |  |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 1.7340 | 1.6772 |  |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 0.5457 | 0.7305 | written |
 | INVx1_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.8070 | 2.8557 |  |
-| INVx1_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 1.4413 | 1.2882 |  |
+| INVx1_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 1.4413 | 1.3739 |  |
 | INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | none | 1.7899 | 1.8761 |  |
 | INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | law | 1.5802 | 1.6694 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | sweep | 1.2776 | 1.3694 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | none | 1.2167 | 1.1904 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | law | 1.0693 | 1.0220 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-saturating | sweep | 1.2776 | 1.4010 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | none | 1.2167 | 1.2243 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | law | 1.0693 | 1.0525 |  |
 | INVx1_ASAP7_75t_L | A | cell_rise | delay-power-law | sweep | 0.8833 | 0.8505 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | none | 0.2818 | 0.2503 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | law | 0.4306 | 0.3994 | written |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | none | 0.2818 | 0.2896 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | law | 0.4306 | 0.4018 | written |
 | INVx1_ASAP7_75t_L | A | cell_rise | delay-root-saturating | sweep | 0.7117 | 0.6970 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | none | 1.0042 | 1.0886 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | law | 0.7398 | 0.8013 |  |
-| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | sweep | 0.4705 | 0.4860 |  |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | none | 0.6781 | 0.6519 |  |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | law | 1.0606 | 1.1210 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | none | 1.0042 | 1.1351 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | law | 0.7398 | 0.8492 |  |
+| INVx1_ASAP7_75t_L | A | cell_rise | delay-logarithmic | sweep | 0.4705 | 0.5338 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | none | 0.6781 | 0.7183 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | law | 1.0606 | 1.1575 |  |
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-saturating | sweep | 1.4566 | 1.5176 |  |
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-power-law | none | 1.2895 | 1.2292 |  |
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-power-law | law | 0.9021 | 0.8292 |  |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-power-law | sweep | 0.7002 | 0.6848 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-power-law | sweep | 0.7002 | 0.7065 |  |
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-root-saturating | none | 2.1213 | 2.1993 |  |
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-root-saturating | law | 1.6731 | 1.7081 |  |
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-root-saturating | sweep | 1.2143 | 1.2151 |  |
 | INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | none | 0.7012 | 0.6298 |  |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | law | 0.3615 | 0.3916 |  |
-| INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | sweep | 0.5188 | 0.5114 | written |
-| INVx1_ASAP7_75t_L | A | rise_transition | transition-power-law | none | 1.6100 | 1.3958 |  |
-| INVx1_ASAP7_75t_L | A | rise_transition | transition-saturating | none | 0.7066 | 0.4436 | written |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | law | 0.3615 | 0.4001 |  |
+| INVx1_ASAP7_75t_L | A | cell_fall | delay-logarithmic | sweep | 0.5188 | 0.5574 | written |
+| INVx1_ASAP7_75t_L | A | rise_transition | transition-power-law | none | 1.6100 | 1.5763 |  |
+| INVx1_ASAP7_75t_L | A | rise_transition | transition-saturating | none | 0.7066 | 0.8908 | written |
 | INVx1_ASAP7_75t_L | A | rise_transition | transition-hypot | none | 2.6341 | 2.6784 |  |
-| INVx1_ASAP7_75t_L | A | rise_transition | transition-gain-limited | none | 1.1982 | 1.0327 |  |
+| INVx1_ASAP7_75t_L | A | rise_transition | transition-gain-limited | none | 1.1982 | 1.1472 |  |
 | INVx1_ASAP7_75t_L | A | fall_transition | transition-power-law | none | 1.8468 | 1.7754 |  |
-| INVx1_ASAP7_75t_L | A | fall_transition | transition-saturating | none | 0.5852 | 0.4499 | written |
+| INVx1_ASAP7_75t_L | A | fall_transition | transition-saturating | none | 0.5852 | 0.7290 | written |
 | INVx1_ASAP7_75t_L | A | fall_transition | transition-hypot | none | 2.3784 | 2.4520 |  |
 | INVx1_ASAP7_75t_L | A | fall_transition | transition-gain-limited | none | 1.4380 | 1.4017 |  |
 | INVx1_ASAP7_75t_SL | A | cell_rise | delay-saturating | none | 1.8220 | 1.8853 |  |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-saturating | sweep | 1.1209 | 1.1964 |  |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-power-law | none | 1.5316 | 1.3384 |  |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-power-law | sweep | 0.8423 | 0.8249 |  |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-root-saturating | none | 0.4669 | 0.3749 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-saturating | sweep | 1.1209 | 1.2275 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-power-law | none | 1.5316 | 1.5409 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-power-law | sweep | 0.8423 | 0.8770 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-root-saturating | none | 0.4669 | 0.4714 |  |
 | INVx1_ASAP7_75t_SL | A | cell_rise | delay-root-saturating | sweep | 0.7246 | 0.6911 | written |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-logarithmic | none | 1.2885 | 1.3588 |  |
-| INVx1_ASAP7_75t_SL | A | cell_rise | delay-logarithmic | sweep | 0.4884 | 0.4007 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-logarithmic | none | 1.2885 | 1.3667 |  |
+| INVx1_ASAP7_75t_SL | A | cell_rise | delay-logarithmic | sweep | 0.4884 | 0.4932 |  |
 | INVx1_ASAP7_75t_SL | A | cell_fall | delay-saturating | none | 1.1440 | 1.0575 |  |
-| INVx1_ASAP7_75t_SL | A | cell_fall | delay-saturating | sweep | 1.2482 | 1.3341 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-saturating | sweep | 1.2482 | 1.3382 |  |
 | INVx1_ASAP7_75t_SL | A | cell_fall | delay-power-law | none | 2.1977 | 2.2572 |  |
 | INVx1_ASAP7_75t_SL | A | cell_fall | delay-power-law | sweep | 0.5880 | 0.5984 |  |
-| INVx1_ASAP7_75t_SL | A | cell_fall | delay-root-saturating | none | 4.4373 | 4.0323 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-root-saturating | none | 4.4373 | 4.9676 |  |
 | INVx1_ASAP7_75t_SL | A | cell_fall | delay-root-saturating | sweep | 1.5864 | 1.6555 |  |
 | INVx1_ASAP7_75t_SL | A | cell_fall | delay-logarithmic | none | 1.8188 | 1.8397 |  |
-| INVx1_ASAP7_75t_SL | A | cell_fall | delay-logarithmic | sweep | 0.2917 | 0.2691 | written |
-| INVx1_ASAP7_75t_SL | A | rise_transition | transition-power-law | none | 1.9210 | 1.7092 |  |
-| INVx1_ASAP7_75t_SL | A | rise_transition | transition-saturating | none | 0.4966 | 0.4441 |  |
+| INVx1_ASAP7_75t_SL | A | cell_fall | delay-logarithmic | sweep | 0.2917 | 0.2949 | written |
+| INVx1_ASAP7_75t_SL | A | rise_transition | transition-power-law | none | 1.9210 | 1.9210 |  |
+| INVx1_ASAP7_75t_SL | A | rise_transition | transition-saturating | none | 0.4966 | 0.5378 |  |
 | INVx1_ASAP7_75t_SL | A | rise_transition | transition-hypot | none | 1.3518 | 1.3912 | written |
-| INVx1_ASAP7_75t_SL | A | rise_transition | transition-gain-limited | none | 1.4596 | 1.2548 |  |
-| INVx1_ASAP7_75t_SL | A | fall_transition | transition-power-law | none | 1.9702 | 1.8860 |  |
-| INVx1_ASAP7_75t_SL | A | fall_transition | transition-saturating | none | 0.4858 | 0.4838 |  |
+| INVx1_ASAP7_75t_SL | A | rise_transition | transition-gain-limited | none | 1.4596 | 1.4847 |  |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-power-law | none | 1.9702 | 1.8923 |  |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-saturating | none | 0.4858 | 0.5178 |  |
 | INVx1_ASAP7_75t_SL | A | fall_transition | transition-hypot | none | 1.4044 | 1.4423 | written |
-| INVx1_ASAP7_75t_SL | A | fall_transition | transition-gain-limited | none | 1.5055 | 1.4067 |  |
+| INVx1_ASAP7_75t_SL | A | fall_transition | transition-gain-limited | none | 1.5055 | 1.4647 |  |
 | INVx2_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 1.4398 | 1.5139 |  |
 | INVx2_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 1.4493 | 1.5232 |  |
 | INVx2_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 1.3714 | 1.4463 |  |
-| INVx2_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.0378 | 0.9879 |  |
-| INVx2_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.0441 | 0.9950 |  |
-| INVx2_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 0.9925 | 0.9406 |  |
-| INVx2_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.6923 | 0.5639 |  |
-| INVx2_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.6823 | 0.5509 |  |
-| INVx2_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.7608 | 0.6546 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.0378 | 1.0069 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.0441 | 1.0142 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 0.9925 | 0.9549 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.6923 | 0.6235 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.6823 | 0.6120 |  |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.7608 | 0.7025 |  |
 | INVx2_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.6089 | 0.6865 |  |
 | INVx2_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.6207 | 0.6981 |  |
-| INVx2_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.5261 | 0.6051 | written |
+| INVx2_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.5261 | 0.6318 | written |
 | INVx2_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 1.3948 | 1.4677 |  |
 | INVx2_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 1.3827 | 1.4557 |  |
 | INVx2_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 1.4643 | 1.5365 |  |
-| INVx2_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 0.8074 | 0.7521 |  |
-| INVx2_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 0.7992 | 0.7430 |  |
-| INVx2_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 0.8556 | 0.8057 |  |
-| INVx2_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.8060 | 0.6954 |  |
-| INVx2_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.8176 | 0.7111 |  |
-| INVx2_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.7351 | 0.6423 |  |
-| INVx2_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.5591 | 0.6383 |  |
-| INVx2_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.5452 | 0.6245 | written |
-| INVx2_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.6418 | 0.7200 |  |
-| INVx2_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 1.3665 | 1.1198 |  |
-| INVx2_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 0.6249 | 0.5256 | written |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 0.8074 | 0.7875 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 0.7992 | 0.7781 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 0.8556 | 0.8425 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.8060 | 0.7330 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.8176 | 0.7465 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.7351 | 0.6710 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.5591 | 0.6464 |  |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.5452 | 0.6325 | written |
+| INVx2_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.6418 | 0.7285 |  |
+| INVx2_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 1.3665 | 1.4239 |  |
+| INVx2_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 0.6249 | 0.7547 | written |
 | INVx2_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.7526 | 3.1774 |  |
-| INVx2_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 1.1063 | 0.8947 |  |
-| INVx2_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 1.8132 | 1.5983 |  |
-| INVx2_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 0.5682 | 0.4768 | written |
+| INVx2_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 1.1063 | 1.1502 |  |
+| INVx2_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 1.8132 | 1.7742 |  |
+| INVx2_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 0.5682 | 0.7717 | written |
 | INVx2_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.4551 | 3.0274 |  |
-| INVx2_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 1.5032 | 1.3279 |  |
-| INVx3_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 1.4926 | 1.5090 |  |
-| INVx3_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 1.5030 | 1.5226 |  |
-| INVx3_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 1.4160 | 1.4106 |  |
+| INVx2_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 1.5032 | 1.4481 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 1.4926 | 1.6315 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 1.5030 | 1.6438 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 1.4160 | 1.5418 |  |
 | INVx3_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 0.9311 | 1.1040 |  |
 | INVx3_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 0.9427 | 1.1120 |  |
 | INVx3_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 0.9052 | 1.0461 |  |
 | INVx3_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.8359 | 0.8123 |  |
 | INVx3_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.8270 | 0.7979 |  |
 | INVx3_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.8948 | 0.9123 |  |
-| INVx3_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.6772 | 0.5766 |  |
-| INVx3_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.6904 | 0.5862 |  |
-| INVx3_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.5849 | 0.5249 | written |
-| INVx3_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 1.4730 | 1.4402 |  |
-| INVx3_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 1.4593 | 1.4227 |  |
-| INVx3_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 1.5514 | 1.5418 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.6772 | 0.7311 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.6904 | 0.7449 |  |
+| INVx3_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.5849 | 0.6353 | written |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 1.4730 | 1.5604 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 1.4593 | 1.5443 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 1.5514 | 1.6521 |  |
 | INVx3_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 0.8721 | 0.8255 |  |
 | INVx3_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 0.8825 | 0.8148 |  |
 | INVx3_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 0.8096 | 0.8875 |  |
 | INVx3_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.8508 | 0.9602 |  |
 | INVx3_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.8597 | 0.9774 |  |
 | INVx3_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.7949 | 0.8566 |  |
-| INVx3_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.6387 | 0.4983 |  |
-| INVx3_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.6236 | 0.4823 | written |
-| INVx3_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.7277 | 0.5978 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.6387 | 0.6504 |  |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.6236 | 0.6339 | written |
+| INVx3_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.7277 | 0.7485 |  |
 | INVx3_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 1.2618 | 1.2536 |  |
-| INVx3_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 0.6902 | 0.7328 | written |
+| INVx3_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 0.6902 | 0.7627 | written |
 | INVx3_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.7047 | 3.4701 |  |
 | INVx3_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 0.8845 | 0.8912 |  |
 | INVx3_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 1.5830 | 1.6492 |  |
-| INVx3_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 0.7659 | 0.7209 | written |
+| INVx3_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 0.7659 | 0.7324 | written |
 | INVx3_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.2964 | 3.2255 |  |
 | INVx3_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 1.1199 | 1.2053 |  |
 | INVx4_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 1.4399 | 1.5220 |  |
 | INVx4_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 1.4496 | 1.5315 |  |
 | INVx4_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 1.3699 | 1.4527 |  |
-| INVx4_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.1025 | 1.0532 |  |
-| INVx4_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.1090 | 1.0605 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.1025 | 1.0642 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.1090 | 1.0717 |  |
 | INVx4_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 1.0558 | 1.0312 |  |
-| INVx4_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.7127 | 0.5778 |  |
-| INVx4_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.7028 | 0.5648 |  |
-| INVx4_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.7806 | 0.6688 |  |
-| INVx4_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.5925 | 0.6805 |  |
-| INVx4_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.6045 | 0.6922 |  |
-| INVx4_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.5086 | 0.5977 | written |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.7127 | 0.6416 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.7028 | 0.6302 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.7806 | 0.7203 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.5925 | 0.6982 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.6045 | 0.7056 |  |
+| INVx4_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.5086 | 0.6454 | written |
 | INVx4_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 1.3841 | 1.4626 |  |
-| INVx4_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 1.3718 | 1.4505 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 1.3718 | 1.4508 |  |
 | INVx4_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 1.4544 | 1.5323 |  |
-| INVx4_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 0.8504 | 0.7944 |  |
-| INVx4_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 0.8420 | 0.7851 |  |
-| INVx4_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 0.8996 | 0.8491 |  |
-| INVx4_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.8250 | 0.7125 |  |
-| INVx4_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.8364 | 0.7283 |  |
-| INVx4_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.7549 | 0.6190 |  |
-| INVx4_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.5409 | 0.6270 |  |
-| INVx4_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.5270 | 0.6132 | written |
-| INVx4_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.6240 | 0.7093 |  |
-| INVx4_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 1.3544 | 1.1096 |  |
-| INVx4_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 0.6142 | 0.5198 | written |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 0.8504 | 0.8245 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 0.8420 | 0.8149 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 0.8996 | 0.8806 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.8250 | 0.7506 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.8364 | 0.7640 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.7549 | 0.6693 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.5409 | 0.6421 |  |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.5270 | 0.6281 | written |
+| INVx4_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.6240 | 0.7249 |  |
+| INVx4_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 1.3544 | 1.4237 |  |
+| INVx4_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 0.6142 | 0.7407 | written |
 | INVx4_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.7179 | 3.1234 |  |
-| INVx4_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 1.1008 | 0.8904 |  |
-| INVx4_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 1.8056 | 1.5805 |  |
-| INVx4_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 0.5544 | 0.4644 | written |
+| INVx4_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 1.1008 | 1.1536 |  |
+| INVx4_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 1.8056 | 1.7796 |  |
+| INVx4_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 0.5544 | 0.7588 | written |
 | INVx4_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.4189 | 2.9636 |  |
-| INVx4_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 1.5081 | 1.3207 |  |
+| INVx4_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 1.5081 | 1.4668 |  |
 | INVx6_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 1.4078 | 1.4127 |  |
 | INVx6_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 1.4142 | 1.4190 |  |
 | INVx6_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 1.3612 | 1.3673 |  |
-| INVx6_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.1464 | 1.1293 |  |
-| INVx6_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.1504 | 1.1339 |  |
-| INVx6_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 1.1177 | 1.0966 |  |
-| INVx6_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.6000 | 0.3707 |  |
-| INVx6_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.5903 | 0.3599 |  |
-| INVx6_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.6667 | 0.4471 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.1464 | 1.1435 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.1504 | 1.1483 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 1.1177 | 1.1096 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.6000 | 0.5288 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.5903 | 0.5182 |  |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.6667 | 0.6026 |  |
 | INVx6_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.7093 | 0.7185 |  |
 | INVx6_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.7189 | 0.7283 |  |
-| INVx6_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.6409 | 0.6496 | written |
+| INVx6_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.6409 | 0.6598 | written |
 | INVx6_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 1.3339 | 1.3557 |  |
 | INVx6_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 1.3257 | 1.3476 |  |
 | INVx6_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 1.3812 | 1.4019 |  |
-| INVx6_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 0.8346 | 0.8128 |  |
-| INVx6_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 0.8294 | 0.8069 |  |
-| INVx6_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 0.8651 | 0.8475 |  |
-| INVx6_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.6692 | 0.5215 |  |
-| INVx6_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.6805 | 0.5288 |  |
-| INVx6_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.6005 | 0.4885 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 0.8346 | 0.8428 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 0.8294 | 0.8367 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 0.8651 | 0.8787 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.6692 | 0.5994 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.6805 | 0.6120 |  |
+| INVx6_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.6005 | 0.5235 |  |
 | INVx6_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.6284 | 0.6506 |  |
 | INVx6_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.6171 | 0.6391 | written |
 | INVx6_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.6955 | 0.7185 |  |
-| INVx6_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 0.7516 | 1.0428 |  |
-| INVx6_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 1.0477 | 0.9644 | written |
-| INVx6_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.3958 | 2.4953 |  |
-| INVx6_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 0.5964 | 0.8767 |  |
-| INVx6_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 1.1317 | 1.2757 |  |
-| INVx6_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 1.0799 | 0.9970 | written |
+| INVx6_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 0.7516 | 1.0736 |  |
+| INVx6_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 1.0477 | 1.0607 | written |
+| INVx6_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.3958 | 2.5149 |  |
+| INVx6_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 0.5964 | 0.8871 |  |
+| INVx6_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 1.1317 | 1.4037 |  |
+| INVx6_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 1.0799 | 1.0657 | written |
 | INVx6_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.2001 | 2.3739 |  |
-| INVx6_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 0.9531 | 1.0888 |  |
-| INVx8_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 1.4222 | 1.5237 |  |
-| INVx8_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 1.4324 | 1.5338 |  |
-| INVx8_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 1.3476 | 1.4497 |  |
+| INVx6_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 0.9531 | 1.1912 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-saturating | none | 1.4222 | 1.5251 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-saturating | law | 1.4324 | 1.5349 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-saturating | sweep | 1.3476 | 1.4530 |  |
 | INVx8_ASAP7_75t_R | A | cell_rise | delay-power-law | none | 1.2454 | 1.2849 |  |
 | INVx8_ASAP7_75t_R | A | cell_rise | delay-power-law | law | 1.2526 | 1.2881 |  |
 | INVx8_ASAP7_75t_R | A | cell_rise | delay-power-law | sweep | 1.1940 | 1.2615 |  |
-| INVx8_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.7995 | 0.6544 |  |
-| INVx8_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.7898 | 0.6413 |  |
-| INVx8_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.8652 | 0.7461 |  |
-| INVx8_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.5707 | 0.6443 |  |
-| INVx8_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.5802 | 0.6566 |  |
-| INVx8_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.5023 | 0.5803 | written |
-| INVx8_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 1.3349 | 1.4280 |  |
-| INVx8_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 1.3222 | 1.4154 |  |
-| INVx8_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 1.4079 | 1.5006 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-root-saturating | none | 0.7995 | 0.7216 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-root-saturating | law | 0.7898 | 0.7104 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-root-saturating | sweep | 0.8652 | 0.7989 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-logarithmic | none | 0.5707 | 0.7445 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-logarithmic | law | 0.5802 | 0.7522 |  |
+| INVx8_ASAP7_75t_R | A | cell_rise | delay-logarithmic | sweep | 0.5023 | 0.6893 | written |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-saturating | none | 1.3349 | 1.4432 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-saturating | law | 1.3222 | 1.4319 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-saturating | sweep | 1.4079 | 1.5083 |  |
 | INVx8_ASAP7_75t_R | A | cell_fall | delay-power-law | none | 0.9530 | 0.9100 |  |
 | INVx8_ASAP7_75t_R | A | cell_fall | delay-power-law | law | 0.9440 | 0.9047 |  |
-| INVx8_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 1.0057 | 0.9472 |  |
-| INVx8_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.9140 | 0.8032 |  |
-| INVx8_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.9250 | 0.8189 |  |
-| INVx8_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.8466 | 0.7099 |  |
-| INVx8_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.4728 | 0.5759 |  |
-| INVx8_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.4590 | 0.5620 | written |
-| INVx8_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.5563 | 0.6594 |  |
-| INVx8_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 1.3220 | 1.0822 |  |
-| INVx8_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 0.5876 | 0.5071 | written |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-power-law | sweep | 1.0057 | 0.9669 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-root-saturating | none | 0.9140 | 0.8336 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-root-saturating | law | 0.9250 | 0.8466 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-root-saturating | sweep | 0.8466 | 0.7544 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-logarithmic | none | 0.4728 | 0.6449 |  |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-logarithmic | law | 0.4590 | 0.6364 | written |
+| INVx8_ASAP7_75t_R | A | cell_fall | delay-logarithmic | sweep | 0.5563 | 0.6944 |  |
+| INVx8_ASAP7_75t_R | A | rise_transition | transition-power-law | none | 1.3220 | 1.4229 |  |
+| INVx8_ASAP7_75t_R | A | rise_transition | transition-saturating | none | 0.5876 | 0.7164 | written |
 | INVx8_ASAP7_75t_R | A | rise_transition | transition-hypot | none | 2.6321 | 2.9921 |  |
-| INVx8_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 1.0834 | 0.8756 |  |
-| INVx8_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 1.7731 | 1.5282 |  |
-| INVx8_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 0.5285 | 0.4347 | written |
+| INVx8_ASAP7_75t_R | A | rise_transition | transition-gain-limited | none | 1.0834 | 1.1597 |  |
+| INVx8_ASAP7_75t_R | A | fall_transition | transition-power-law | none | 1.7731 | 1.7771 |  |
+| INVx8_ASAP7_75t_R | A | fall_transition | transition-saturating | none | 0.5285 | 0.7359 | written |
 | INVx8_ASAP7_75t_R | A | fall_transition | transition-hypot | none | 2.3204 | 2.8016 |  |
-| INVx8_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 1.5028 | 1.2913 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-saturating | none | 1.0899 | 1.0657 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-saturating | law | 1.0939 | 1.0692 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-saturating | sweep | 1.0622 | 1.0410 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-power-law | none | 0.3929 | 0.4017 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-power-law | law | 0.3945 | 0.4033 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-power-law | sweep | 0.3816 | 0.3907 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-root-saturating | none | 0.2163 | 0.2298 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-root-saturating | law | 0.2222 | 0.2354 |  |
+| INVx8_ASAP7_75t_R | A | fall_transition | transition-gain-limited | none | 1.5028 | 1.4930 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-saturating | none | 1.0899 | 1.1132 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-saturating | law | 1.0939 | 1.1174 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-saturating | sweep | 1.0622 | 1.0837 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-power-law | none | 0.3929 | 0.4092 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-power-law | law | 0.3945 | 0.4108 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-power-law | sweep | 0.3816 | 0.3980 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-root-saturating | none | 0.2163 | 0.2461 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-root-saturating | law | 0.2222 | 0.2512 |  |
 | BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-root-saturating | sweep | 0.1750 | 0.2327 |  |
 | BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-logarithmic | none | 0.6787 | 0.6745 |  |
 | BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-logarithmic | law | 0.6831 | 0.6786 |  |
 | BUFx8_ASAP7_75t_R | A | stage1:cell_rise | delay-logarithmic | sweep | 0.6483 | 0.6454 | written |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-saturating | none | 1.0367 | 0.9743 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-saturating | law | 1.0320 | 0.9703 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-saturating | sweep | 1.0641 | 0.9980 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-power-law | none | 0.3367 | 0.3484 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-power-law | law | 0.3349 | 0.3466 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-power-law | sweep | 0.3475 | 0.3589 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-root-saturating | none | 0.1632 | 0.1697 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-root-saturating | law | 0.1564 | 0.1632 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-saturating | none | 1.0367 | 1.1336 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-saturating | law | 1.0320 | 1.1281 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-saturating | sweep | 1.0641 | 1.1663 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-power-law | none | 0.3367 | 0.3500 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-power-law | law | 0.3349 | 0.3482 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-power-law | sweep | 0.3475 | 0.3607 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-root-saturating | none | 0.1632 | 0.1841 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-root-saturating | law | 0.1564 | 0.1800 |  |
 | BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-root-saturating | sweep | 0.2027 | 0.2079 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-logarithmic | none | 0.6222 | 0.6024 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-logarithmic | law | 0.6169 | 0.5977 | written |
-| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-logarithmic | sweep | 0.6533 | 0.6301 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:rise_transition | transition-power-law | none | 2.9119 | 2.7814 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:rise_transition | transition-saturating | none | 2.1372 | 2.4401 | written |
-| BUFx8_ASAP7_75t_R | A | stage1:rise_transition | transition-hypot | none | 2.1977 | 2.4516 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:rise_transition | transition-gain-limited | none | 2.7533 | 2.6715 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-power-law | none | 1.8356 | 2.1040 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-logarithmic | none | 0.6222 | 0.6724 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-logarithmic | law | 0.6169 | 0.6664 | written |
+| BUFx8_ASAP7_75t_R | A | stage1:cell_fall | delay-logarithmic | sweep | 0.6533 | 0.7076 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:rise_transition | transition-power-law | none | 2.9119 | 3.2587 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:rise_transition | transition-saturating | none | 2.1372 | 3.4536 | written |
+| BUFx8_ASAP7_75t_R | A | stage1:rise_transition | transition-hypot | none | 2.1977 | 4.4699 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:rise_transition | transition-gain-limited | none | 2.7533 | 3.3264 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-power-law | none | 1.8356 | 2.2135 |  |
 | BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-saturating | none | 1.2707 | 1.8341 | written |
-| BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-hypot | none | 1.3331 | 1.3262 |  |
-| BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-gain-limited | none | 1.6849 | 1.9801 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-hypot | none | 1.3331 | 2.2375 |  |
+| BUFx8_ASAP7_75t_R | A | stage1:fall_transition | transition-gain-limited | none | 1.6849 | 2.0595 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-saturating | none | 0.5806 | 0.8191 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-saturating | law | 0.5815 | 0.8202 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-saturating | sweep | 0.5716 | 0.8091 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-power-law | none | 0.9371 | 1.2482 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-power-law | law | 0.9399 | 1.2504 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-power-law | sweep | 0.9112 | 1.2280 |  |
-| BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-root-saturating | none | 0.4462 | 0.4167 |  |
-| BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-root-saturating | law | 0.4439 | 0.4190 |  |
-| BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-root-saturating | sweep | 0.4666 | 0.3967 |  |
+| BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-root-saturating | none | 0.4462 | 0.5326 |  |
+| BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-root-saturating | law | 0.4439 | 0.5323 |  |
+| BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-root-saturating | sweep | 0.4666 | 0.5350 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-logarithmic | none | 0.4165 | 0.6401 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-logarithmic | law | 0.4179 | 0.6417 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_rise | delay-logarithmic | sweep | 0.4035 | 0.6259 | written |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-saturating | none | 0.4770 | 0.8425 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-saturating | law | 0.4756 | 0.8397 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-saturating | sweep | 0.4873 | 0.8634 |  |
-| BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-power-law | none | 0.5938 | 0.8770 |  |
-| BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-power-law | law | 0.5983 | 0.8730 |  |
-| BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-power-law | sweep | 0.5587 | 0.9080 |  |
+| BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-power-law | none | 0.5938 | 0.9438 |  |
+| BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-power-law | law | 0.5983 | 0.9421 |  |
+| BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-power-law | sweep | 0.5587 | 0.9564 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-root-saturating | none | 0.9434 | 0.9350 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-root-saturating | law | 0.9477 | 0.9366 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-root-saturating | sweep | 0.9100 | 0.9224 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-logarithmic | none | 0.5396 | 0.7367 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-logarithmic | law | 0.5436 | 0.7387 | written |
 | BUFx8_ASAP7_75t_R | A | stage2:cell_fall | delay-logarithmic | sweep | 0.5095 | 0.7213 |  |
-| BUFx8_ASAP7_75t_R | A | stage2:rise_transition | transition-power-law | none | 0.3947 | 0.2811 |  |
+| BUFx8_ASAP7_75t_R | A | stage2:rise_transition | transition-power-law | none | 0.3947 | 0.3541 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:rise_transition | transition-saturating | none | 0.5556 | 0.8683 | written |
-| BUFx8_ASAP7_75t_R | A | stage2:rise_transition | transition-hypot | none | 0.7399 | 0.3361 |  |
-| BUFx8_ASAP7_75t_R | A | stage2:rise_transition | transition-gain-limited | none | 0.2317 | 0.2332 |  |
+| BUFx8_ASAP7_75t_R | A | stage2:rise_transition | transition-hypot | none | 0.7399 | 0.7655 |  |
+| BUFx8_ASAP7_75t_R | A | stage2:rise_transition | transition-gain-limited | none | 0.2317 | 0.3317 |  |
 | BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-power-law | none | 0.5162 | 0.5821 |  |
-| BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-saturating | none | 0.8061 | 0.7699 | written |
-| BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-hypot | none | 1.1264 | 0.6849 |  |
-| BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-gain-limited | none | 0.4778 | 0.4769 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-saturating | none | 1.1244 | 1.1076 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-saturating | law | 1.0502 | 1.0242 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-saturating | sweep | 0.9641 | 0.9301 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-power-law | none | 0.6129 | 0.5938 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-power-law | law | 0.5252 | 0.5209 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-power-law | sweep | 0.4274 | 0.4405 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-root-saturating | none | 0.4375 | 0.4802 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-root-saturating | law | 0.3251 | 0.3846 | written |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-root-saturating | sweep | 0.1940 | 0.2773 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-logarithmic | none | 0.7995 | 0.8018 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-logarithmic | law | 0.7152 | 0.7189 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-logarithmic | sweep | 0.6190 | 0.6268 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-saturating | none | 0.5871 | 0.5587 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-saturating | law | 0.6907 | 0.6500 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-saturating | sweep | 0.7843 | 0.7320 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-power-law | none | 0.1361 | 0.1482 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-power-law | law | 0.1833 | 0.1949 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-power-law | sweep | 0.2236 | 0.2347 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-root-saturating | none | 0.4065 | 0.3655 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-root-saturating | law | 0.2353 | 0.1931 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-root-saturating | sweep | 0.1065 | 0.0604 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-logarithmic | none | 0.2266 | 0.2249 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-logarithmic | law | 0.3368 | 0.3259 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-logarithmic | sweep | 0.4390 | 0.4184 | written |
-| BUFx8_ASAP7_75t_L | A | stage1:rise_transition | transition-power-law | none | 2.8280 | 3.3101 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:rise_transition | transition-saturating | none | 2.4055 | 3.5353 | written |
-| BUFx8_ASAP7_75t_L | A | stage1:rise_transition | transition-hypot | none | 3.9343 | 4.7335 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:rise_transition | transition-gain-limited | none | 2.5725 | 3.3869 |  |
-| BUFx8_ASAP7_75t_L | A | stage1:fall_transition | transition-power-law | none | 2.0710 | 2.5187 |  |
+| BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-saturating | none | 0.8061 | 0.8707 | written |
+| BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-hypot | none | 1.1264 | 0.9736 |  |
+| BUFx8_ASAP7_75t_R | A | stage2:fall_transition | transition-gain-limited | none | 0.4778 | 0.4797 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-saturating | none | 1.1244 | 1.2624 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-saturating | law | 1.0502 | 1.1706 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-saturating | sweep | 0.9641 | 1.0656 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-power-law | none | 0.6129 | 0.6596 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-power-law | law | 0.5252 | 0.5682 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-power-law | sweep | 0.4274 | 0.4669 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-root-saturating | none | 0.4375 | 0.5010 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-root-saturating | law | 0.3251 | 0.3886 | written |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-root-saturating | sweep | 0.1940 | 0.3170 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-logarithmic | none | 0.7995 | 0.8949 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-logarithmic | law | 0.7152 | 0.7981 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_rise | delay-logarithmic | sweep | 0.6190 | 0.6892 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-saturating | none | 0.5871 | 0.6017 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-saturating | law | 0.6907 | 0.7234 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-saturating | sweep | 0.7843 | 0.8354 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-power-law | none | 0.1361 | 0.2507 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-power-law | law | 0.1833 | 0.2079 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-power-law | sweep | 0.2236 | 0.2450 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-root-saturating | none | 0.4065 | 0.4682 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-root-saturating | law | 0.2353 | 0.3674 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-root-saturating | sweep | 0.1065 | 0.2302 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-logarithmic | none | 0.2266 | 0.2334 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-logarithmic | law | 0.3368 | 0.3468 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:cell_fall | delay-logarithmic | sweep | 0.4390 | 0.4604 | written |
+| BUFx8_ASAP7_75t_L | A | stage1:rise_transition | transition-power-law | none | 2.8280 | 5.2049 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:rise_transition | transition-saturating | none | 2.4055 | 5.5288 | written |
+| BUFx8_ASAP7_75t_L | A | stage1:rise_transition | transition-hypot | none | 3.9343 | 6.8704 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:rise_transition | transition-gain-limited | none | 2.5725 | 5.3405 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:fall_transition | transition-power-law | none | 2.0710 | 2.5428 |  |
 | BUFx8_ASAP7_75t_L | A | stage1:fall_transition | transition-saturating | none | 1.5375 | 2.2571 | written |
-| BUFx8_ASAP7_75t_L | A | stage1:fall_transition | transition-hypot | none | 1.7993 | 1.6710 |  |
+| BUFx8_ASAP7_75t_L | A | stage1:fall_transition | transition-hypot | none | 1.7993 | 3.1626 |  |
 | BUFx8_ASAP7_75t_L | A | stage1:fall_transition | transition-gain-limited | none | 1.8536 | 2.3314 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-saturating | none | 0.8156 | 0.9204 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-saturating | law | 0.7787 | 0.8819 |  |
@@ -376,79 +376,79 @@ Each table is `R (C + Cp)` scaled by ln 2 (delay) or T (transition), plus a slop
 | BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-power-law | none | 0.9651 | 1.3626 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-power-law | law | 0.8783 | 1.2964 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-power-law | sweep | 0.7881 | 1.2272 |  |
-| BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-root-saturating | none | 0.5182 | 0.4466 |  |
-| BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-root-saturating | law | 0.5665 | 0.4344 | written |
-| BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-root-saturating | sweep | 0.6045 | 0.4877 |  |
+| BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-root-saturating | none | 0.5182 | 0.7412 |  |
+| BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-root-saturating | law | 0.5665 | 0.7537 | written |
+| BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-root-saturating | sweep | 0.6045 | 0.7751 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-logarithmic | none | 0.5623 | 0.6925 |  |
-| BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-logarithmic | law | 0.5084 | 0.6604 |  |
-| BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-logarithmic | sweep | 0.4516 | 0.6258 |  |
+| BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-logarithmic | law | 0.5084 | 0.6693 |  |
+| BUFx8_ASAP7_75t_L | A | stage2:cell_rise | delay-logarithmic | sweep | 0.4516 | 0.6506 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-saturating | none | 0.5908 | 0.7976 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-saturating | law | 0.6782 | 0.8797 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-saturating | sweep | 0.7525 | 0.9499 |  |
-| BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-power-law | none | 0.7344 | 0.7965 |  |
-| BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-power-law | law | 0.6618 | 0.8982 |  |
+| BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-power-law | none | 0.7344 | 0.9863 |  |
+| BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-power-law | law | 0.6618 | 0.9379 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-power-law | sweep | 0.5874 | 0.9893 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-root-saturating | none | 0.7135 | 1.0098 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-root-saturating | law | 0.7007 | 0.9681 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-root-saturating | sweep | 0.6815 | 0.9231 |  |
-| BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-logarithmic | none | 0.5166 | 0.6923 |  |
-| BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-logarithmic | law | 0.4522 | 0.6282 |  |
+| BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-logarithmic | none | 0.5166 | 0.7048 |  |
+| BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-logarithmic | law | 0.4522 | 0.6500 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:cell_fall | delay-logarithmic | sweep | 0.3913 | 0.6006 | written |
 | BUFx8_ASAP7_75t_L | A | stage2:rise_transition | transition-power-law | none | 0.3775 | 0.3665 |  |
-| BUFx8_ASAP7_75t_L | A | stage2:rise_transition | transition-saturating | none | 0.4764 | 0.6183 | written |
-| BUFx8_ASAP7_75t_L | A | stage2:rise_transition | transition-hypot | none | 0.7096 | 0.3776 |  |
-| BUFx8_ASAP7_75t_L | A | stage2:rise_transition | transition-gain-limited | none | 0.3398 | 0.2149 |  |
+| BUFx8_ASAP7_75t_L | A | stage2:rise_transition | transition-saturating | none | 0.4764 | 0.7655 | written |
+| BUFx8_ASAP7_75t_L | A | stage2:rise_transition | transition-hypot | none | 0.7096 | 0.6525 |  |
+| BUFx8_ASAP7_75t_L | A | stage2:rise_transition | transition-gain-limited | none | 0.3398 | 0.3025 |  |
 | BUFx8_ASAP7_75t_L | A | stage2:fall_transition | transition-power-law | none | 1.7608 | 1.7702 |  |
-| BUFx8_ASAP7_75t_L | A | stage2:fall_transition | transition-saturating | none | 0.8213 | 0.7866 | written |
-| BUFx8_ASAP7_75t_L | A | stage2:fall_transition | transition-hypot | none | 1.0061 | 0.7363 |  |
-| BUFx8_ASAP7_75t_L | A | stage2:fall_transition | transition-gain-limited | none | 1.5236 | 1.4016 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-saturating | none | 1.0444 | 1.1873 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-saturating | sweep | 0.8702 | 0.9836 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-power-law | none | 0.8224 | 0.8841 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-power-law | sweep | 0.5774 | 0.6786 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-root-saturating | none | 0.6353 | 0.7760 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-root-saturating | sweep | 0.3705 | 0.5375 | written |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-logarithmic | none | 0.8396 | 0.9763 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-logarithmic | sweep | 0.6376 | 0.7694 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-saturating | none | 0.2965 | 0.3497 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-saturating | sweep | 0.6237 | 0.6727 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-power-law | none | 0.3656 | 0.2918 |  |
+| BUFx8_ASAP7_75t_L | A | stage2:fall_transition | transition-saturating | none | 0.8213 | 0.9032 | written |
+| BUFx8_ASAP7_75t_L | A | stage2:fall_transition | transition-hypot | none | 1.0061 | 0.9565 |  |
+| BUFx8_ASAP7_75t_L | A | stage2:fall_transition | transition-gain-limited | none | 1.5236 | 1.4559 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-saturating | none | 1.0444 | 1.2507 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-saturating | sweep | 0.8702 | 1.0283 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-power-law | none | 0.8224 | 0.9231 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-power-law | sweep | 0.5774 | 0.6819 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-root-saturating | none | 0.6353 | 0.7844 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-root-saturating | sweep | 0.3705 | 0.6584 | written |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-logarithmic | none | 0.8396 | 1.0125 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_rise | delay-logarithmic | sweep | 0.6376 | 0.7797 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-saturating | none | 0.2965 | 0.3658 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-saturating | sweep | 0.6237 | 0.7334 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-power-law | none | 0.3656 | 0.5450 |  |
 | BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-power-law | sweep | 0.2249 | 0.3064 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-root-saturating | none | 0.7341 | 0.6680 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-root-saturating | sweep | 0.2555 | 0.1864 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-logarithmic | none | 0.2511 | 0.1733 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-logarithmic | sweep | 0.3510 | 0.4383 | written |
-| BUFx8_ASAP7_75t_SL | A | stage1:rise_transition | transition-power-law | none | 3.0421 | 4.0216 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:rise_transition | transition-saturating | none | 2.9106 | 4.3053 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:rise_transition | transition-hypot | none | 4.2433 | 5.1737 | written |
-| BUFx8_ASAP7_75t_SL | A | stage1:rise_transition | transition-gain-limited | none | 2.7030 | 4.1352 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:fall_transition | transition-power-law | none | 2.2177 | 2.6435 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:fall_transition | transition-saturating | none | 1.3309 | 2.0673 |  |
-| BUFx8_ASAP7_75t_SL | A | stage1:fall_transition | transition-hypot | none | 1.8986 | 1.7305 | written |
-| BUFx8_ASAP7_75t_SL | A | stage1:fall_transition | transition-gain-limited | none | 1.9105 | 2.3861 |  |
-| BUFx8_ASAP7_75t_SL | A | stage2:cell_rise | delay-saturating | none | 1.0399 | 0.9889 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-root-saturating | none | 0.7341 | 0.7626 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-root-saturating | sweep | 0.2555 | 0.4185 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-logarithmic | none | 0.2511 | 0.4356 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:cell_fall | delay-logarithmic | sweep | 0.3510 | 0.4568 | written |
+| BUFx8_ASAP7_75t_SL | A | stage1:rise_transition | transition-power-law | none | 3.0421 | 5.0000 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:rise_transition | transition-saturating | none | 2.9106 | 5.3001 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:rise_transition | transition-hypot | none | 4.2433 | 6.1832 | written |
+| BUFx8_ASAP7_75t_SL | A | stage1:rise_transition | transition-gain-limited | none | 2.7030 | 5.1213 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:fall_transition | transition-power-law | none | 2.2177 | 2.7646 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:fall_transition | transition-saturating | none | 1.3309 | 2.9376 |  |
+| BUFx8_ASAP7_75t_SL | A | stage1:fall_transition | transition-hypot | none | 1.8986 | 3.5754 | written |
+| BUFx8_ASAP7_75t_SL | A | stage1:fall_transition | transition-gain-limited | none | 1.9105 | 2.7475 |  |
+| BUFx8_ASAP7_75t_SL | A | stage2:cell_rise | delay-saturating | none | 1.0399 | 0.9995 |  |
 | BUFx8_ASAP7_75t_SL | A | stage2:cell_rise | delay-saturating | sweep | 0.8971 | 0.9149 |  |
 | BUFx8_ASAP7_75t_SL | A | stage2:cell_rise | delay-power-law | none | 1.1953 | 1.4864 |  |
 | BUFx8_ASAP7_75t_SL | A | stage2:cell_rise | delay-power-law | sweep | 0.7946 | 1.2494 |  |
-| BUFx8_ASAP7_75t_SL | A | stage2:cell_rise | delay-root-saturating | none | 0.4353 | 0.6291 |  |
-| BUFx8_ASAP7_75t_SL | A | stage2:cell_rise | delay-root-saturating | sweep | 0.6639 | 0.5292 | written |
+| BUFx8_ASAP7_75t_SL | A | stage2:cell_rise | delay-root-saturating | none | 0.4353 | 0.7237 |  |
+| BUFx8_ASAP7_75t_SL | A | stage2:cell_rise | delay-root-saturating | sweep | 0.6639 | 0.8181 | written |
 | BUFx8_ASAP7_75t_SL | A | stage2:cell_rise | delay-logarithmic | none | 0.8072 | 0.8656 |  |
-| BUFx8_ASAP7_75t_SL | A | stage2:cell_rise | delay-logarithmic | sweep | 0.5851 | 0.7390 |  |
-| BUFx8_ASAP7_75t_SL | A | stage2:cell_fall | delay-saturating | none | 0.4901 | 0.5514 |  |
+| BUFx8_ASAP7_75t_SL | A | stage2:cell_rise | delay-logarithmic | sweep | 0.5851 | 0.7627 |  |
+| BUFx8_ASAP7_75t_SL | A | stage2:cell_fall | delay-saturating | none | 0.4901 | 0.6979 |  |
 | BUFx8_ASAP7_75t_SL | A | stage2:cell_fall | delay-saturating | sweep | 0.6023 | 0.6704 |  |
-| BUFx8_ASAP7_75t_SL | A | stage2:cell_fall | delay-power-law | none | 0.9372 | 0.8526 |  |
-| BUFx8_ASAP7_75t_SL | A | stage2:cell_fall | delay-power-law | sweep | 0.7367 | 0.8033 |  |
+| BUFx8_ASAP7_75t_SL | A | stage2:cell_fall | delay-power-law | none | 0.9372 | 1.0973 |  |
+| BUFx8_ASAP7_75t_SL | A | stage2:cell_fall | delay-power-law | sweep | 0.7367 | 1.0049 |  |
 | BUFx8_ASAP7_75t_SL | A | stage2:cell_fall | delay-root-saturating | none | 0.7305 | 1.0379 |  |
 | BUFx8_ASAP7_75t_SL | A | stage2:cell_fall | delay-root-saturating | sweep | 0.7086 | 0.9856 |  |
 | BUFx8_ASAP7_75t_SL | A | stage2:cell_fall | delay-logarithmic | none | 0.7473 | 0.9023 |  |
-| BUFx8_ASAP7_75t_SL | A | stage2:cell_fall | delay-logarithmic | sweep | 0.5111 | 0.6042 | written |
+| BUFx8_ASAP7_75t_SL | A | stage2:cell_fall | delay-logarithmic | sweep | 0.5111 | 0.7212 | written |
 | BUFx8_ASAP7_75t_SL | A | stage2:rise_transition | transition-power-law | none | 0.3166 | 0.5350 |  |
-| BUFx8_ASAP7_75t_SL | A | stage2:rise_transition | transition-saturating | none | 0.6163 | 0.8940 |  |
-| BUFx8_ASAP7_75t_SL | A | stage2:rise_transition | transition-hypot | none | 0.6171 | 0.4088 | written |
-| BUFx8_ASAP7_75t_SL | A | stage2:rise_transition | transition-gain-limited | none | 0.2760 | 0.2671 |  |
+| BUFx8_ASAP7_75t_SL | A | stage2:rise_transition | transition-saturating | none | 0.6163 | 1.0078 |  |
+| BUFx8_ASAP7_75t_SL | A | stage2:rise_transition | transition-hypot | none | 0.6171 | 0.5170 | written |
+| BUFx8_ASAP7_75t_SL | A | stage2:rise_transition | transition-gain-limited | none | 0.2760 | 0.2679 |  |
 | BUFx8_ASAP7_75t_SL | A | stage2:fall_transition | transition-power-law | none | 1.5761 | 1.8813 |  |
-| BUFx8_ASAP7_75t_SL | A | stage2:fall_transition | transition-saturating | none | 1.0732 | 0.9989 |  |
-| BUFx8_ASAP7_75t_SL | A | stage2:fall_transition | transition-hypot | none | 0.7172 | 0.7598 | written |
+| BUFx8_ASAP7_75t_SL | A | stage2:fall_transition | transition-saturating | none | 1.0732 | 1.2311 |  |
+| BUFx8_ASAP7_75t_SL | A | stage2:fall_transition | transition-hypot | none | 0.7172 | 0.7620 | written |
 | BUFx8_ASAP7_75t_SL | A | stage2:fall_transition | transition-gain-limited | none | 1.2317 | 1.4541 |  |
 
 ## Written model
@@ -457,50 +457,50 @@ The worst judged point of each written table in each timing group, with the form
 
 | cell | pin | group | table | worst share | set | at s (ps) | at C (fF) | model or table (ps) | ngspice (ps) | model library |
 |---|---|---|---|---|---|---|---|---|---|---|
-| BUFx8_ASAP7_75t_L | A | default | cell_fall | 0.8479 | unseen | 226.27 | 260.668 | 157.168 | 150.776 | written |
-| BUFx8_ASAP7_75t_L | A | default | cell_rise | 0.7114 | unseen | 113.14 | 130.334 | 96.099 | 92.798 | written |
-| BUFx8_ASAP7_75t_L | A | default | fall_transition | 0.9364 | unseen | 113.14 | 130.334 | 116.308 | 111.106 | written |
-| BUFx8_ASAP7_75t_L | A | default | rise_transition | 0.7990 | unseen | 226.27 | 32.583 | 43.781 | 42.099 | written |
-| BUFx8_ASAP7_75t_R | A | default | cell_fall | 0.9251 | unseen | 226.27 | 260.668 | 196.067 | 187.399 | left out |
-| BUFx8_ASAP7_75t_R | A | default | cell_rise | 0.4664 | table | 11.50 | 28.477 | 39.415 | 40.356 | left out |
+| BUFx8_ASAP7_75t_L | A | default | cell_fall | 0.8928 | unseen | 185.21 | 106.541 | 94.437 | 90.401 | left out |
+| BUFx8_ASAP7_75t_L | A | default | cell_rise | 0.9611 | unseen | 185.21 | 106.541 | 92.701 | 88.450 | left out |
+| BUFx8_ASAP7_75t_L | A | default | fall_transition | 1.4271 | table | 243.70 | 8.424 | 18.154 | 21.009 | left out |
+| BUFx8_ASAP7_75t_L | A | default | rise_transition | 0.9131 | unseen | 205.50 | 67.512 | 79.189 | 75.731 | left out |
+| BUFx8_ASAP7_75t_R | A | default | cell_fall | 0.9311 | unseen | 185.21 | 106.541 | 119.976 | 114.639 | left out |
+| BUFx8_ASAP7_75t_R | A | default | cell_rise | 0.6996 | unseen | 205.50 | 67.512 | 100.722 | 97.318 | left out |
 | BUFx8_ASAP7_75t_R | A | default | fall_transition | 1.4830 | review_table | 252.36 | 8.512 | 20.819 | 23.785 | left out |
 | BUFx8_ASAP7_75t_R | A | default | rise_transition | 1.0504 | unseen | 226.27 | 32.583 | 50.802 | 48.267 | left out |
 | BUFx8_ASAP7_75t_SL | A | default | cell_fall | 0.7998 | unseen | 226.27 | 260.668 | 136.439 | 131.193 | left out |
-| BUFx8_ASAP7_75t_SL | A | default | cell_rise | 0.6748 | unseen | 226.27 | 260.668 | 138.673 | 134.147 | left out |
-| BUFx8_ASAP7_75t_SL | A | default | fall_transition | 1.2891 | unseen | 56.57 | 8.146 | 12.530 | 15.109 | left out |
-| BUFx8_ASAP7_75t_SL | A | default | rise_transition | 0.4304 | unseen | 56.57 | 8.146 | 14.137 | 14.998 | left out |
-| INVx1_ASAP7_75t_L | A | default | cell_fall | 0.5597 | table | 93.54 | 14.790 | 67.688 | 69.637 | written |
-| INVx1_ASAP7_75t_L | A | default | cell_rise | 0.3994 | unseen | 226.27 | 4.073 | 49.556 | 50.566 | written |
-| INVx1_ASAP7_75t_L | A | default | fall_transition | 0.4499 | unseen | 30.94 | 21.774 | 135.558 | 132.575 | written |
-| INVx1_ASAP7_75t_L | A | default | rise_transition | 0.4436 | unseen | 30.94 | 21.774 | 171.111 | 167.398 | written |
+| BUFx8_ASAP7_75t_SL | A | default | cell_rise | 0.8838 | unseen | 185.21 | 106.541 | 76.310 | 73.081 | left out |
+| BUFx8_ASAP7_75t_SL | A | default | fall_transition | 1.9007 | unseen | 243.70 | 8.424 | 18.091 | 21.893 | left out |
+| BUFx8_ASAP7_75t_SL | A | default | rise_transition | 1.2938 | unseen | 243.70 | 8.424 | 18.568 | 21.156 | left out |
+| INVx1_ASAP7_75t_L | A | default | cell_fall | 0.5784 | table | 123.35 | 28.472 | 116.521 | 119.991 | written |
+| INVx1_ASAP7_75t_L | A | default | cell_rise | 0.4018 | unseen | 54.12 | 44.857 | 174.504 | 171.067 | written |
+| INVx1_ASAP7_75t_L | A | default | fall_transition | 0.7290 | unseen | 243.70 | 1.053 | 37.781 | 36.323 | written |
+| INVx1_ASAP7_75t_L | A | default | rise_transition | 0.8908 | unseen | 243.70 | 1.053 | 40.882 | 39.101 | written |
 | INVx1_ASAP7_75t_R | A | default | cell_fall | 0.6572 | table | 93.54 | 14.790 | 84.689 | 87.567 | written |
 | INVx1_ASAP7_75t_R | A | default | cell_rise | 0.6430 | table | 93.54 | 14.790 | 96.713 | 99.925 | written |
-| INVx1_ASAP7_75t_R | A | default | fall_transition | 0.4857 | unseen | 30.94 | 21.774 | 157.371 | 153.640 | written |
-| INVx1_ASAP7_75t_R | A | default | rise_transition | 0.5408 | unseen | 29.48 | 6.432 | 64.961 | 63.251 | written |
-| INVx1_ASAP7_75t_SL | A | default | cell_fall | 0.2741 | table | 93.54 | 14.790 | 57.409 | 58.207 | left out |
+| INVx1_ASAP7_75t_R | A | default | fall_transition | 0.7305 | unseen | 243.70 | 1.053 | 39.358 | 37.897 | written |
+| INVx1_ASAP7_75t_R | A | default | rise_transition | 0.6734 | unseen | 243.70 | 1.053 | 45.639 | 44.152 | written |
+| INVx1_ASAP7_75t_SL | A | default | cell_fall | 0.3123 | table | 31.33 | 10.060 | 34.100 | 34.725 | left out |
 | INVx1_ASAP7_75t_SL | A | default | cell_rise | 0.6911 | unseen | 226.27 | 4.073 | 40.270 | 41.711 | left out |
 | INVx1_ASAP7_75t_SL | A | default | fall_transition | 1.4423 | unseen | 226.27 | 4.073 | 55.940 | 60.287 | left out |
 | INVx1_ASAP7_75t_SL | A | default | rise_transition | 1.3912 | unseen | 226.27 | 4.073 | 61.735 | 66.350 | left out |
 | INVx2_ASAP7_75t_R | A | default | cell_fall | 0.6633 | table | 93.54 | 29.579 | 84.356 | 87.250 | written |
 | INVx2_ASAP7_75t_R | A | default | cell_rise | 0.6425 | table | 93.54 | 29.579 | 96.365 | 99.563 | written |
-| INVx2_ASAP7_75t_R | A | default | fall_transition | 0.4768 | unseen | 30.94 | 43.548 | 158.134 | 154.452 | written |
-| INVx2_ASAP7_75t_R | A | default | rise_transition | 0.5256 | unseen | 29.48 | 12.864 | 64.414 | 62.764 | written |
-| INVx3_ASAP7_75t_R | A | default | cell_fall | 0.5414 | table | 93.54 | 29.579 | 65.574 | 67.398 | written |
-| INVx3_ASAP7_75t_R | A | default | cell_rise | 0.5291 | table | 29.48 | 12.864 | 30.206 | 31.264 | written |
-| INVx3_ASAP7_75t_R | A | default | fall_transition | 0.7209 | unseen | 30.94 | 43.548 | 109.794 | 105.974 | written |
-| INVx3_ASAP7_75t_R | A | default | rise_transition | 0.7328 | unseen | 30.94 | 43.548 | 139.284 | 134.361 | written |
+| INVx2_ASAP7_75t_R | A | default | fall_transition | 0.7717 | unseen | 243.70 | 2.106 | 38.290 | 36.747 | written |
+| INVx2_ASAP7_75t_R | A | default | rise_transition | 0.7547 | unseen | 243.70 | 2.106 | 44.274 | 42.664 | written |
+| INVx3_ASAP7_75t_R | A | default | cell_fall | 0.6590 | table | 70.17 | 33.564 | 64.286 | 66.477 | written |
+| INVx3_ASAP7_75t_R | A | default | cell_rise | 0.6593 | table | 70.17 | 33.564 | 73.377 | 75.878 | written |
+| INVx3_ASAP7_75t_R | A | default | fall_transition | 0.7324 | unseen | 54.12 | 89.713 | 223.346 | 215.456 | written |
+| INVx3_ASAP7_75t_R | A | default | rise_transition | 0.7627 | unseen | 56.94 | 52.705 | 171.934 | 165.618 | written |
 | INVx4_ASAP7_75t_R | A | default | cell_fall | 0.6527 | table | 93.54 | 59.159 | 84.638 | 87.493 | written |
-| INVx4_ASAP7_75t_R | A | default | cell_rise | 0.6361 | table | 93.54 | 59.159 | 96.770 | 99.948 | written |
-| INVx4_ASAP7_75t_R | A | default | fall_transition | 0.4644 | unseen | 30.94 | 87.096 | 161.585 | 157.918 | written |
-| INVx4_ASAP7_75t_R | A | default | rise_transition | 0.5198 | unseen | 29.48 | 25.728 | 65.497 | 63.838 | written |
-| INVx6_ASAP7_75t_R | A | default | cell_fall | 0.6543 | table | 93.54 | 118.317 | 103.261 | 106.754 | written |
-| INVx6_ASAP7_75t_R | A | default | cell_rise | 0.6496 | unseen | 226.27 | 260.668 | 265.219 | 274.123 | written |
-| INVx6_ASAP7_75t_R | A | default | fall_transition | 0.9970 | unseen | 30.94 | 174.192 | 224.925 | 214.244 | written |
-| INVx6_ASAP7_75t_R | A | default | rise_transition | 0.9644 | unseen | 29.48 | 51.457 | 88.218 | 84.159 | written |
-| INVx8_ASAP7_75t_R | A | default | cell_fall | 0.6042 | table | 93.54 | 118.317 | 85.563 | 88.228 | written |
-| INVx8_ASAP7_75t_R | A | default | cell_rise | 0.5997 | table | 93.54 | 118.317 | 97.969 | 100.997 | written |
-| INVx8_ASAP7_75t_R | A | default | fall_transition | 0.4347 | unseen | 30.94 | 174.192 | 170.493 | 166.866 | written |
-| INVx8_ASAP7_75t_R | A | default | rise_transition | 0.5071 | unseen | 29.48 | 51.457 | 68.204 | 66.517 | written |
+| INVx4_ASAP7_75t_R | A | default | cell_rise | 0.6454 | unseen | 76.95 | 3.166 | 20.253 | 18.963 | written |
+| INVx4_ASAP7_75t_R | A | default | fall_transition | 0.7588 | unseen | 243.70 | 4.212 | 38.444 | 36.926 | written |
+| INVx4_ASAP7_75t_R | A | default | rise_transition | 0.7407 | unseen | 243.70 | 4.212 | 44.454 | 42.866 | written |
+| INVx6_ASAP7_75t_R | A | default | cell_fall | 0.6543 | table | 93.54 | 118.317 | 103.261 | 106.754 | left out |
+| INVx6_ASAP7_75t_R | A | default | cell_rise | 0.6598 | unseen | 76.95 | 6.332 | 22.940 | 21.621 | left out |
+| INVx6_ASAP7_75t_R | A | default | fall_transition | 1.0657 | unseen | 56.94 | 210.820 | 275.332 | 261.403 | left out |
+| INVx6_ASAP7_75t_R | A | default | rise_transition | 1.0607 | unseen | 123.35 | 227.772 | 385.746 | 366.319 | left out |
+| INVx8_ASAP7_75t_R | A | default | cell_fall | 0.6364 | unseen | 76.95 | 6.332 | 18.492 | 17.219 | written |
+| INVx8_ASAP7_75t_R | A | default | cell_rise | 0.6893 | unseen | 76.95 | 6.332 | 20.636 | 19.258 | written |
+| INVx8_ASAP7_75t_R | A | default | fall_transition | 0.7359 | unseen | 243.70 | 8.424 | 38.821 | 37.349 | written |
+| INVx8_ASAP7_75t_R | A | default | rise_transition | 0.7164 | unseen | 243.70 | 8.424 | 44.880 | 43.327 | written |
 
 ## Pooled choice of forms
 
