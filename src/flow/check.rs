@@ -6,7 +6,7 @@ use crate::artefacts::tables::{
 };
 use crate::artefacts::{charges_path, errors_path, interpolation_path, liberty_path};
 use crate::arc::points::same;
-use crate::cells::{CellTable, Instance};
+use crate::cells::{CellTable, Instance, FULL_SET};
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
@@ -34,8 +34,11 @@ pub struct CellState<'a> {
     pub cell: &'a str,
     pub left_out: bool,
     pub model_written: bool,
-    /// Worst judged share that cells.toml records for a left-out flavour.
+    /// Worst judged share that cells.toml records for a left-out flavour, from the full set.
     pub recorded_share: Option<f64>,
+    /// The run judged the full set's unseen draw. A smaller draw may miss the recorded point, so
+    /// it only holds the measured share to at most the recorded one.
+    pub full_draw: bool,
 }
 
 /// How far the worst share recorded for a left-out flavour may lie from the measured one.
@@ -134,13 +137,14 @@ pub fn evaluate(rows: &[ErrorRow], grid: &[GridRow], cells: &[CellState], pendin
             let measured = largest_share(judged.iter().copied());
             match state.recorded_share {
                 Some(recorded) if (recorded - measured).abs() <= RECORDED_SHARE_TOLERANCE => {}
+                Some(recorded) if !state.full_draw && measured < recorded => {}
                 Some(recorded) => misses.push(format!(
                     "{}: cells.toml records a worst share of {recorded:.4}, the run measured {measured:.4}",
                     state.cell
                 )),
                 None => misses.push(format!("{}: left out with no recorded worst share", state.cell)),
             }
-            if measured <= 1.0 {
+            if state.full_draw && measured <= 1.0 {
                 misses.push(format!(
                     "{}: left out of the model library but every judged point passes (worst {measured:.4})",
                     state.cell
@@ -269,6 +273,7 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance],
             left_out: instance.cell.left_out(instance.flavour).is_some(),
             model_written: liberty_path(build, "model", corner, name).is_file(),
             recorded_share: instance.cell.left_out(instance.flavour).map(|l| l.worst_share),
+            full_draw: set == Some(FULL_SET),
         })
         .collect();
     let _ = table;
@@ -286,7 +291,26 @@ pub fn run(root: &Path, build: &Path, table: &CellTable, instances: &[Instance],
         bail!("accuracy gate failed:\n  {}", misses.join("\n  "));
     }
     eprintln!("check: {} cells pass", states.len());
+    let written: Vec<String> = states.iter().filter(|state| !state.left_out).map(|state| state.cell.to_string()).collect();
+    eprintln!("check: {}", unseen_summary(&rows, &written)?);
     Ok(())
+}
+
+/// How many unseen points the gate judged by the model's formula on the given cells, and the worst.
+pub fn unseen_summary(rows: &[ErrorRow], cells: &[String]) -> Result<String> {
+    let judged: Vec<&ErrorRow> = rows.iter().filter(|row| row.set == "unseen" && cells.contains(&row.cell)).collect();
+    let worst = judged.iter().copied().max_by(|a, b| a.share.total_cmp(&b.share)).context("no unseen point was judged")?;
+    Ok(format!(
+        "{} unseen values (point, timing group and table) of the written cells judged by formula, the worst {:.3} of the bound ({} {} {} {} at {} ps and {} fF)",
+        judged.len(),
+        worst.share,
+        worst.cell,
+        worst.pin,
+        worst.group,
+        worst.table,
+        worst.s_ps,
+        worst.c_ff
+    ))
 }
 
 #[cfg(test)]
@@ -343,7 +367,7 @@ mod tests {
     }
 
     fn state(cell: &str) -> CellState<'_> {
-        CellState { cell, left_out: false, model_written: true, recorded_share: None }
+        CellState { cell, left_out: false, model_written: true, recorded_share: None, full_draw: true }
     }
 
     fn gate(rows: &[ErrorRow]) -> Vec<String> {
@@ -363,6 +387,22 @@ mod tests {
         let misses = review_misses(&rows, "X", &[(298.07, 3.145)]);
         assert_eq!(misses.len(), 1);
         assert!(misses[0].contains("no review_table row"), "{}", misses[0]);
+    }
+
+    #[test]
+    fn unseen_summary_in_both_orders() {
+        eprintln!("check: the unseen summary counts the cells' unseen rows and names the worst, in either order");
+        let cells = vec!["X".to_string()];
+        let low = row("X", "default", "cell_fall", "unseen", 0.4);
+        let high = row("X", "default", "cell_rise", "unseen", 0.9);
+        let other = row("Y", "default", "cell_rise", "unseen", 1.5);
+        let table = row("X", "default", "cell_rise", "table", 1.2);
+        for rows in [vec![low.clone(), high.clone(), other.clone(), table.clone()], vec![table.clone(), other.clone(), high.clone(), low.clone()]] {
+            let summary = unseen_summary(&rows, &cells).unwrap();
+            assert!(summary.starts_with("2 unseen values (point, timing group and table) of the written cells judged by formula, the worst 0.900 of the bound (X A default cell_rise"), "{summary}");
+        }
+        eprintln!("check: no unseen row fails");
+        assert!(unseen_summary(&[table], &cells).is_err());
     }
 
     #[test]
@@ -474,7 +514,7 @@ mod tests {
     fn left_out_needs_pending_row() {
         eprintln!("check: a left-out cell needs its pending row");
         let rows = with_share(arc("X", "default"), "cell_fall", "unseen", 3.0);
-        let cells = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(3.0) }];
+        let cells = [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(3.0), full_draw: true }];
         assert_eq!(evaluate(&rows, &[], &cells, &[], "tt", Some("ci")).len(), 1);
         let pending = vec![left_out_key("X", "tt", "ci")];
         assert!(evaluate(&rows, &[], &cells, &pending, "tt", Some("ci")).is_empty());
@@ -492,7 +532,7 @@ mod tests {
     fn left_out_record_must_match_the_run() {
         eprintln!("check: a left-out flavour's recorded worst share must match the run, and it must still miss");
         let pending = vec![left_out_key("X", "tt", "ci")];
-        let left_out = |recorded: f64| [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(recorded) }];
+        let left_out = |recorded: f64| [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(recorded), full_draw: true }];
         let rows = with_share(arc("X", "default"), "cell_fall", "unseen", 3.0);
         assert_eq!(evaluate(&rows, &[], &left_out(2.0), &pending, "tt", Some("ci")).len(), 1);
         assert!(evaluate(&rows, &[], &left_out(3.009), &pending, "tt", Some("ci")).is_empty());
@@ -503,6 +543,13 @@ mod tests {
         let worse_table = with_share(rows.clone(), "cell_rise", "table", 3.5);
         assert_eq!(evaluate(&worse_table, &[], &left_out(3.0), &pending, "tt", Some("ci")).len(), 1);
         assert!(evaluate(&worse_table, &[], &left_out(3.5), &pending, "tt", Some("ci")).is_empty());
+
+        eprintln!("check: a run of the smaller draw may measure less than the full set records, never more");
+        let smaller = |recorded: f64| [CellState { cell: "X", left_out: true, model_written: false, recorded_share: Some(recorded), full_draw: false }];
+        assert!(evaluate(&passing, &[], &smaller(1.3), &pending, "tt", Some("ci")).is_empty());
+        assert!(evaluate(&rows, &[], &smaller(3.2), &pending, "tt", Some("ci")).is_empty());
+        assert!(evaluate(&rows, &[], &smaller(2.995), &pending, "tt", Some("ci")).is_empty());
+        assert_eq!(evaluate(&rows, &[], &smaller(2.9), &pending, "tt", Some("ci")).len(), 1);
     }
 
     #[test]
