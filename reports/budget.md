@@ -2,6 +2,21 @@
 
 CI must end within 60 minutes on a 2-core machine, and `.ci/run` is planned for 40. The figures below were measured by `.ci/run` on a clean clone with an empty `HOME` and `CI=true`, pinned to two cores of this 8-core machine with `taskset -c 0,1` (or `2,3`) while other work ran on the other cores. Each step prints its wall time and the user and system time of all its processes, and the core-seconds are their sum. Core-seconds over two understate a 2-core run, so only the pinned wall time counts against the budget.
 
+## Driver waveform
+
+Commit 2d45e3f drives every arc and charge bench with the measured driver waveform, whose edge spans 1.94 input transitions from 0 to 100 % against 1.25 for a straight ramp, and counts each window from the input's 90 % crossing. It was measured on a clean clone pinned to cores 2 and 3 while a full-set run and another pinned run used the other cores.
+
+| step | commit 2d45e3f, wall (s) | core-seconds |
+|---|---|---|
+| `cargo build --release` (from clean, crates fetched) | 207 | 326 |
+| `cargo test --release` | 332 | 478 |
+| `prinvo run --cells ci` | 805 | 1,531 |
+| `signoff run`, model library, with its fault rebuilds | 341 | 610 |
+| `signoff run`, direct library, with its fault rebuild | 114 | 185 |
+| whole `.ci/run` | 1,799 (30.0 min) | 3,121 |
+
+It exits 0 with both `signoff` variants OPEN on pending rows only (model: 424 of 424 arcs items and both faults caught; direct: 56 of 56 and its fault caught; kit median 4.40 % and 4.46 %). The CI sweep costs about the same as under the ramp (805 s against 858 s), because four cells of the sample left the model library and the longer edges are paid on the rest. The driver waveform bench runs in the full-set run only (about 55 s on 3 workers, 154 core-seconds). The full-set run of commit c6ea596 took 33.5 minutes on 6 workers (`prinvo --jobs 6 run --cells all`, 9,900 core-seconds), from an empty cache.
+
 ## XOR2xp5, BUFx8 and the fixed sample
 
 | step | commit e786a5c, wall (s) | core-seconds | commit 587f579, wall (s) | core-seconds |
