@@ -15,7 +15,7 @@ Commit 2d45e3f drives every arc and charge bench with the measured driver wavefo
 | `signoff run`, direct library, with its fault rebuild | 114 | 185 |
 | whole `.ci/run` | 1,799 (30.0 min) | 3,131 |
 
-It exits 0 with both `signoff` variants OPEN on pending rows only (model: 424 of 424 arcs items and both faults caught; direct: 56 of 56 and its fault caught; kit median 4.40 % and 4.46 %). The CI sweep costs about the same as under the ramp (805 s against 858 s), because four cells of the sample left the model library and the longer edges are paid on the rest. The driver waveform bench runs in the full-set run only (about 55 s on 3 workers, 154 core-seconds). The full-set run of commit c6ea596 took 33.5 minutes on 6 workers (`prinvo --jobs 6 run --cells all`, 10,161 core-seconds), from an empty cache.
+It exits 0 with both `signoff` variants OPEN on pending rows only (model: 424 of 424 arcs items and both faults caught; direct: 56 of 56 and its fault caught; kit median 4.40 % and 4.46 %). `prinvo run --cells ci` took 805 s against 858 s under the ramp on commit cad8dbb. The two runs shared the machine with different loads, and their time points were not counted, so the cost of the longer edges alone is not known from them. The driver waveform bench runs in the full-set run only (about 55 s on 3 workers, 154 core-seconds). The full-set run of commit c6ea596 took 33.5 minutes on 6 workers (`prinvo --jobs 6 run --cells all`, 10,161 core-seconds), from an empty cache.
 
 ## XOR2xp5, BUFx8 and the fixed sample
 
