@@ -151,12 +151,12 @@ Before design work, the plan went to reviewers who had only the requirements and
      - The waveform was sampled at 0 and 100 %, but a gate's output never reaches its rail during its edge. The rising edge at the third stage dips to −17 mV and approaches 0.7 V from below, so its only 0.7 V crossing is the kick of the next edge, 15.9 slews later.
      - high
      - The bench samples 1 to 95 % of the swing, each crossing after the edge's own start, and reaches 0 and 100 % by extending the 1 to 5 % and 90 to 95 % segments in a straight line.
-     - The normalisation tests of the driver waveform bench (a hand-made edge, an edge that never reaches 95 %, a crossing before the edge's own start) and ``prinvo waveform``, which wrote ``lib/waveform/tt.toml``.
+     - The normalisation tests of the driver waveform bench in ``src/device/driver.rs`` (a hand-made edge, an edge that never reaches 95 %, a crossing before the edge's own start) and ``prinvo waveform``, whose output was committed as ``lib/waveform/tt.toml`` in 77f7634. The full-set run of commit c6ea596 measured it again within 0.01 of the slew at every share.
    * - DR-32
      - CI starts from an empty cache, so the longer input edge is paid on every run. With the waveform out to 99 % an INVx1 R point took 1,595 to 2,133 time points against 1,105 to 1,352 under a ramp, and the waveform bench took 71.6 core-seconds a flavour.
      - high
      - The waveform ends at 95 % (1.70 slews), each bench's window is counted from the input's 90 % crossing, the waveform bench runs in the full-set run only, and ``.ci/run`` is measured pinned to two cores before landing.
-     - ``scaled_input_crossings_against_hand_values`` in ``tests/simulation.rs`` (the window from the 90 % crossing, and the wait for the end of a long tail), and the pinned ``.ci/run`` in ``reports/budget.md``.
+     - ``scaled_input_crossings_against_hand_values`` in ``tests/simulation.rs`` (the window from the 90 % crossing, and the wait for the end of a long tail), and ``.ci/run`` of commit 2d45e3f pinned to two cores, 30.0 minutes (``reports/budget.md``).
    * - DR-33
      - The gain-limited transition candidate kept the ramp's slow-input limit ``s / G``. The measured waveform crosses 40 to 60 % in 0.174 slews, so its limit is 0.70 · s / G, and INVx1 SL at 320 ps would be 5.7 ps too slow.
      - medium
@@ -176,4 +176,4 @@ Before design work, the plan went to reviewers who had only the requirements and
      - A default group held one state's whole arc, the state slowest at the most training points, and ``prinvo check`` held its delay to the slowest state at the 24 unseen points only. A random draw of 10,368 points found the default cell_fall of AOI22xp5 SL from B1 at 11.48 ps where another state takes 14.24 ps (306.69 ps, 1.66 fF), 1.38 of the bound, and the default transitions of AOI22xp5 L and SL up to 2.15 of it.
      - high
      - Each table of a default group holds, at every grid point, the largest value over its states (``TableModel::Worst`` in the model library, the largest measured value in the direct library), and ``prinvo check`` judges it against the largest ngspice value over the states. The full set draws 96 unseen points an arc and side state, and the draw's misses are review cases in ``cells.toml``.
-     - ``default_table_follows_the_larger_state_in_both_orders`` and ``worst_over_states_in_both_orders`` (a transition just past the bound of the largest state that lies within the bound of the slowest-delay state) and ``ci_and_full_set_unseen_counts`` in ``src/flow/library.rs``, ``full_set_extends_the_unseen_draw`` in ``src/arc/points.rs``, and the review cases judged in the full-set run.
+     - ``default_table_follows_the_larger_state_in_both_orders`` and ``worst_over_states_in_both_orders`` (a transition just past the bound of the largest state that lies within the bound of the slowest-delay state) and ``ci_and_full_set_unseen_counts`` in ``src/flow/library.rs``, ``full_set_extends_the_unseen_draw`` in ``src/arc/points.rs``, and ``prinvo run --cells all`` on commit cb3bca2 with its library and check steps again on 8956999, which judged every review case of the draw: each default-group case now lies within the bound (AOI22xp5 SL from B1 at 306.69 ps and 1.66 fF 0.51, from B2 at 174.47 ps and 0.73 fF fall transition 0.65), and ``signoff run -D set=all`` on commit 349e356 for both libraries ended OPEN on pending rows only (model 480 of 480 arcs items, kit median 4.44 %; direct 952 of 952, 3.89 %).

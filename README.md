@@ -13,7 +13,7 @@ Two libraries are written for each flavour and corner. The model library holds t
 
 The procedure that sets Vth and λ is chosen on INVx1 by a fixed rule among three candidates, and the fitted law is then judged on INVx2, INVx4 and INVx8 of the kit at loads the fit never saw. It must predict V_M, both noise margins and both inverter delays within 5 % of ngspice. R and L meet this. SL misses NM_H by up to 5.9 %, so its law is not published as a level-1 card and stands in `signoff/pending`. `reports/devices.md` gives every candidate, every figure and its error.
 
-The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5, MAJIxp5, XOR2xp5 and BUFx8 in R, L and SL, and the inverter sizes of the path study (INVx2, INVx3, INVx4, INVx6 and INVx8) in R. Every side state that lets a pin switch the output is simulated and fitted on its own, so AOI22xp5 and MAJIxp5 carry a timing group per state with its `when` beside the default group, and each XOR2xp5 pin carries a positive-unate and a negative-unate group with their `when` and no default group, as the kit's own library does. A two-stage arc (BUFx8, and the positive-unate groups of XOR2xp5) is the sum of its stages. Its benches also probe the inner node at a gate of the output stage, found from the structure of the extracted netlist, and each stage is fitted on its own node with its own device-level R, V_M and slope terms. Under the driver waveform (full set of commit 71fe1f9), every cell passes at its unseen points and review cases, formula and written table alike, except nine that `cells.toml` leaves out of the model library and `signoff/pending` lists with their measured error. Most miss at the slow-input cell centre of 226 ps and 2.04 fF by 1.00 to 1.08 of the bound: NAND2xp33, NAND3xp33 and AOI22xp5 in SL, AOI22xp5 and MAJIxp5 in L, and XOR2xp5 in R. INVx1 SL misses its fall transition by 1.44 at 226 ps and 4.07 fF, BUFx8 R a review case of its fall transition by 1.48, and BUFx8 SL its fall transition by 1.29. With INVx1 and NAND2xp33 out of the SL model library, ABC has nothing to map to there, and that library's mapping is a listed row. `reports/inverter.md` gives every candidate form on INVx1 and the pooled choice of each flavour with every candidate's standing, `reports/pool_move.md` what XOR2xp5, BUFx8 and the inverter sizes moved in that choice, and `reports/cells.md` every cell's worst error per timing group, its stack factor and the error histograms. The path study, the FF and SS corners and the remaining planted fault stand in `signoff/pending` until they are built.
+The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5, MAJIxp5, XOR2xp5 and BUFx8 in R, L and SL, and the inverter sizes of the path study (INVx2, INVx3, INVx4, INVx6 and INVx8) in R. Every side state that lets a pin switch the output is simulated and fitted on its own, so AOI22xp5 and MAJIxp5 carry a timing group per state with its `when` beside the default group, and each XOR2xp5 pin carries a positive-unate and a negative-unate group with their `when` and no default group, as the kit's own library does. A two-stage arc (BUFx8, and the positive-unate groups of XOR2xp5) is the sum of its stages. Its benches also probe the inner node at a gate of the output stage, found from the structure of the extracted netlist, and each stage is fitted on its own node with its own device-level R, V_M and slope terms. Under the driver waveform, with default groups that hold the largest value over their states and 96 unseen points an arc and side state (full set of commit 8956999), every cell passes at its unseen points and review cases, formula and written table alike, except twelve that `cells.toml` leaves out of the model library and `signoff/pending` lists with their measured error. Most miss a transition at slow inputs and small loads by 1.00 to 1.09 of the bound: NAND2xp33, NAND3xp33 and AOI22xp5 in SL, AOI22xp5 and MAJIxp5 in L (the last two a delay), and XOR2xp5 in R and L. INVx1 SL misses its fall transition by 1.44 at 226 ps and 4.07 fF, INVx6 R its fall transition by 1.07 at 211 fF, and BUFx8 its fall transition by 1.48 (a review case), 1.43 and 1.90 in R, L and SL. With INVx1 and NAND2xp33 out of the SL model library, ABC has nothing to map to there, and that library's mapping is a listed row. `reports/inverter.md` gives every candidate form on INVx1 and the pooled choice of each flavour with every candidate's standing, `reports/pool_move.md` what XOR2xp5, BUFx8 and the inverter sizes moved in that choice, and `reports/cells.md` every cell's worst error per timing group, its stack factor and the error histograms. The path study, the FF and SS corners and the remaining planted fault stand in `signoff/pending` until they are built.
 
 ## Requirements
 
