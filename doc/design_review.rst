@@ -131,7 +131,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - With side constants set, OpenSTA takes each arc's sense from the cell's function and follows only the arcs that fit it. A sense flipped on the AOI22xp5 ``when`` group that the path's constants select then gives no path at all, and a flip on the default group or on another state's group is disabled by the constants, so edge pairing alone sees nothing in either case. Timing a path with the default groups is impossible while the constants are set.
      - high
      - The planted fault flips exactly the ``when`` group that mixed_aoi22's constants select, and a unit test holds the patch to ``paths/paths.toml``. ``prinvo paths --check`` fails, naming the path and the input edge, when ngspice switches the output and OpenSTA reports no path. The figure with default groups is dropped.
-     - ``sense_fault_flips_the_group_that_mixed_aoi22_selects`` in ``src/paths/table.rs``, ``edges_pair_in_both_orders`` in ``src/paths/compare.rs``, and the faults check of ``signoff run signoff/prinvo.toml -D library=model``, which rebuilds ``tests/faults/aoi22_sense.patch`` and expects ``prinvo paths --check --path mixed_aoi22`` to fail.
+     - ``sense_fault_flips_the_group_that_mixed_aoi22_selects`` in ``src/paths/table.rs`` and ``edges_pair_in_both_orders`` in ``src/paths/compare.rs``. The patch was applied to a copy of commit 879f87b, whose CI model library still held AOI22xp5 SL and INVx1 SL, and ``prinvo paths --check --path mixed_aoi22`` failed there with "ngspice switches out (it falls) and OpenSTA reports no path" on both input edges. Under the driver waveform both cells are left out of the model library, so the path is not timed and the fault is not in ``signoff/faults-model.toml``. It stands in ``signoff/pending`` until both cells pass.
    * - DR-22
      - A group without ``when`` is timed by ``signoff`` in the slowest state that it allows. At AOI22xp5 SL from B2 (113 ps, 1.02 fF) two states give 17.39 and 17.33 ps of delay but 37.95 and 40.79 ps of fall transition, so a default group holding the second state's arc is judged 2.84 ps off (1.42 of the bound), a miss that cannot be pending.
      - high
@@ -176,7 +176,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - The plan said that the shipped library has no driver waveform. The kit's INVBUF RVT TT header declares one (PreDriver20.5), close to a straight ramp at 1.33 slews from 0 to 100 %.
      - low
      - The path study notes that the shipped column is timed with the project's input, which the shipped library's own waveform does not match on the first stage.
-     - The path report, when the path study is built.
+     - ``reports/paths.md``, whose shipped column says so (``prinvo paths --cells all``).
    * - DR-36
      - A default group held one state's whole arc, the state slowest at the most training points, and ``prinvo check`` held its delay to the slowest state at the 24 unseen points only. A random draw of 10,368 points found the default cell_fall of AOI22xp5 SL from B1 at 11.48 ps where another state takes 14.24 ps (306.69 ps, 1.66 fF), 1.38 of the bound, and the default transitions of AOI22xp5 L and SL up to 2.15 of it.
      - high

@@ -443,18 +443,21 @@ fn report(setup: &Setup, results: &[PathResult], transition: f64) -> Result<Stri
 fn sized_section(setup: &Setup, results: &[PathResult]) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "## Sized chains\n")?;
-    let folder = liberty_folder(setup.build, "model", &setup.corner.name);
+    // input capacitances from the charge bench, which both libraries write, so a cell left out of
+    // the model library still has its value
+    let charges_file = charges_path(setup.build);
+    let charges = std::fs::read_to_string(&charges_file).with_context(|| format!("reading {}", charges_file.display()))?;
+    let windows = read_charges(&charges, CAPACITANCES[0].0).with_context(|| format!("in {}", charges_file.display()))?;
     let capacitance = |cell: &str| -> Result<f64> {
-        let file = folder.join(format!("{cell}.lib"));
-        let liberty = std::fs::read_to_string(&file).with_context(|| format!("reading {}", file.display()))?;
-        pin_capacitance(&liberty, "A").with_context(|| format!("in {}", file.display()))
+        let (rise, fall) = windows.get(&(cell.to_string(), "A".to_string())).with_context(|| format!("{} has no pin A of {cell}", charges_file.display()))?;
+        Ok(0.5 * (rise + fall))
     };
     let sized: Vec<&PathResult> = results.iter().filter(|r| r.spec.kind == "sized").collect();
     ensure!(!sized.is_empty(), "the path table holds no sized chain");
 
     writeln!(
         text,
-        "Each chain starts at INVx1 and ends at 16 INVx1 inputs. A ratio is the input capacitance of the next stage (or of the load) over that of the stage, with the `capacitance` of pin A in the model library. A delay is the mean of the two input edges.\n"
+        "Each chain starts at INVx1 and ends at 16 INVx1 inputs. A ratio is the input capacitance of the next stage (or of the load) over that of the stage, with the slew-window capacitance of pin A from the charge bench, which both libraries write. A delay is the mean of the two input edges.\n"
     )?;
     writeln!(text, "| path | stages | input capacitances (fF) | ratios achieved | mean ratio | SPICE (ps) | model (ps) |")?;
     writeln!(text, "|---|---|---|---|---|---|---|")?;

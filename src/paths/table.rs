@@ -209,10 +209,18 @@ mod tests {
             .expect("patch must be on PATH");
         assert!(status.success(), "tests/faults/aoi22_sense.patch does not apply");
 
-        eprintln!("paths: faults-model.toml runs the path gate on mixed_aoi22 for the patch");
+        eprintln!("paths: faults-model.toml runs the path gate on mixed_aoi22 for the patch, or signoff/pending says why it cannot");
         let faults = std::fs::read_to_string(root.join("signoff/faults-model.toml")).unwrap();
-        let entry = faults.split("[[fault]]").find(|e| e.contains("tests/faults/aoi22_sense.patch")).expect("no fault entry for the sense patch");
-        assert!(entry.contains("command = \"./target/release/prinvo paths --check --path mixed_aoi22\""), "{entry}");
+        let pending = std::fs::read_to_string(root.join("signoff/pending")).unwrap();
+        let entry = faults.split("[[fault]]").find(|e| e.contains("tests/faults/aoi22_sense.patch"));
+        let row = pending.lines().any(|line| line.starts_with("project:faults:aoi22_sense "));
+        match entry {
+            Some(entry) => {
+                assert!(!row, "the sense fault has a [[fault]] entry and a pending row");
+                assert!(entry.contains("command = \"./target/release/prinvo paths --check --path mixed_aoi22\""), "{entry}");
+            }
+            None => assert!(row, "the sense fault has neither a [[fault]] entry nor a pending row"),
+        }
     }
 
     #[test]

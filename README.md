@@ -13,7 +13,7 @@ Two libraries are written for each flavour and corner. The model library holds t
 
 The procedure that sets Vth and λ is chosen on INVx1 by a fixed rule among three candidates, and the fitted law is then judged on INVx2, INVx4 and INVx8 of the kit at loads the fit never saw. It must predict V_M, both noise margins and both inverter delays within 5 % of ngspice. R and L meet this. SL misses NM_H by up to 5.9 %, so its law is not published as a level-1 card and stands in `signoff/pending`. `reports/devices.md` gives every candidate, every figure and its error.
 
-The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5, MAJIxp5, XOR2xp5 and BUFx8 in R, L and SL, and the inverter sizes of the path study (INVx2, INVx3, INVx4, INVx6 and INVx8) in R. Every side state that lets a pin switch the output is simulated and fitted on its own, so AOI22xp5 and MAJIxp5 carry a timing group per state with its `when` beside the default group, and each XOR2xp5 pin carries a positive-unate and a negative-unate group with their `when` and no default group, as the kit's own library does. A two-stage arc (BUFx8, and the positive-unate groups of XOR2xp5) is the sum of its stages. Its benches also probe the inner node at a gate of the output stage, found from the structure of the extracted netlist, and each stage is fitted on its own node with its own device-level R, V_M and slope terms. Under the driver waveform, with default groups that hold the largest value over their states and 96 unseen points an arc and side state (full set of commit 8956999), every cell passes at its unseen points and review cases, formula and written table alike, except twelve that `cells.toml` leaves out of the model library and `signoff/pending` lists with their measured error. Most miss a transition at slow inputs and small loads by 1.00 to 1.09 of the bound: NAND2xp33, NAND3xp33 and AOI22xp5 in SL, AOI22xp5 and MAJIxp5 in L (the last two a delay), and XOR2xp5 in R and L. INVx1 SL misses its fall transition by 1.44 at 226 ps and 4.07 fF, INVx6 R its fall transition by 1.07 at 211 fF, and BUFx8 its fall transition by 1.48 (a review case), 1.43 and 1.90 in R, L and SL. With INVx1 and NAND2xp33 out of the SL model library, ABC has nothing to map to there, and that library's mapping is a listed row. `reports/inverter.md` gives every candidate form on INVx1 and the pooled choice of each flavour with every candidate's standing, `reports/pool_move.md` what XOR2xp5, BUFx8 and the inverter sizes moved in that choice, and `reports/cells.md` every cell's worst error per timing group, its stack factor and the error histograms. The path study, the FF and SS corners and the remaining planted fault stand in `signoff/pending` until they are built.
+The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5, MAJIxp5, XOR2xp5 and BUFx8 in R, L and SL, and the inverter sizes of the path study (INVx2, INVx3, INVx4, INVx6 and INVx8) in R. Every side state that lets a pin switch the output is simulated and fitted on its own, so AOI22xp5 and MAJIxp5 carry a timing group per state with its `when` beside the default group, and each XOR2xp5 pin carries a positive-unate and a negative-unate group with their `when` and no default group, as the kit's own library does. A two-stage arc (BUFx8, and the positive-unate groups of XOR2xp5) is the sum of its stages. Its benches also probe the inner node at a gate of the output stage, found from the structure of the extracted netlist, and each stage is fitted on its own node with its own device-level R, V_M and slope terms. Under the driver waveform, with default groups that hold the largest value over their states and 96 unseen points an arc and side state (full set of commit 8956999), every cell passes at its unseen points and review cases, formula and written table alike, except twelve that `cells.toml` leaves out of the model library and `signoff/pending` lists with their measured error. Most miss a transition at slow inputs and small loads by 1.00 to 1.09 of the bound: NAND2xp33, NAND3xp33 and AOI22xp5 in SL, AOI22xp5 and MAJIxp5 in L (the last two a delay), and XOR2xp5 in R and L. INVx1 SL misses its fall transition by 1.44 at 226 ps and 4.07 fF, INVx6 R its fall transition by 1.07 at 211 fF, and BUFx8 its fall transition by 1.48 (a review case), 1.43 and 1.90 in R, L and SL. With INVx1 and NAND2xp33 out of the SL model library, ABC has nothing to map to there, and that library's mapping is a listed row. `reports/inverter.md` gives every candidate form on INVx1 and the pooled choice of each flavour with every candidate's standing, `reports/pool_move.md` what XOR2xp5, BUFx8 and the inverter sizes moved in that choice, and `reports/cells.md` every cell's worst error per timing group, its stack factor and the error histograms. Thirteen short paths of kit cells are simulated in ngspice and timed in OpenSTA with each library (`reports/paths.md`). The seven paths that the model library holds are within 9.5 % of ngspice on both input edges, and the direct library holds all thirteen within 7.8 %, while the kit's shipped library is up to 17.9 % slow on the sized chains. The other six paths pass a cell that is left out of the model library and stand in `signoff/pending` by name, and so does the planted sense fault, whose path is one of them. The FF and SS corners stand there too until they are built.
 
 ## Requirements
 
@@ -81,7 +81,7 @@ Measurements are cached in `build/cache/`. The key is the SHA-256 of the rendere
 
 The paths of `paths/paths.toml` are four INVx1 chains of six stages at fanout 1 to 4 (the side loads have open outputs), four chains through NAND3xp33, AOI22xp5, MAJIxp5 and XOR2xp5 in mixed flavours, a chain with BUFx8 driving 150 fF, and four inverter chains from INVx1 to 16 INVx1 inputs at stage ratios near 2, e, 4 and 16. Every path starts at port `in` and ends at port `out`, and the side inputs of its stages are constants.
 
-`prinvo paths` writes each path as structural Verilog of kit cells, reads it in Yosys against each library (a cell that the library lacks stops Yosys, which names it) and times it in OpenSTA from `sta/path.tcl` with a 20 ps input transition and the path's own load, for a rising and a falling input. The constants are set with `set_case_analysis`, and `sta_cond_default_arcs_enabled 0` makes OpenSTA time each stage with the `when` group that they select. The same kit `.sp` cells, with their parasitics, are simulated in one ngspice session a path from `decks/path.sp`. The input follows the committed driver waveform at 20 ps from 10 to 90 %, rising and then falling, and the side constants are DC sources. The sessions run on the worker pool, and the window of each edge is doubled while the output has not settled, at most twice. The 13 sessions and 77 timing runs of the CI set take about 47 s on 2 cores.
+`prinvo paths` writes each path as structural Verilog of kit cells, reads it in Yosys against each library (a cell that the library lacks stops Yosys, which names it) and times it in OpenSTA from `sta/path.tcl` with a 20 ps input transition and the path's own load, for a rising and a falling input. The constants are set with `set_case_analysis`, and `sta_cond_default_arcs_enabled 0` makes OpenSTA time each stage with the `when` group that they select. The same kit `.sp` cells, with their parasitics, are simulated in one ngspice session a path from `decks/path.sp`. The input follows the committed driver waveform at 20 ps from 10 to 90 %, rising and then falling, and the side constants are DC sources. The sessions run on the worker pool, and the window of each edge is doubled while the output has not settled, at most twice. The 13 sessions and their timing runs take about half a minute on 4 workers.
 
 Each input edge is paired with the output edge that follows it in ngspice and in OpenSTA. The libraries timed are the model library, the direct library and the kit's shipped library, which is read in place for timing only. The shipped files declare their own near-ramp driver waveform (PreDriver20.5), while the first stage in ngspice sees the project's waveform. A second table times the model and direct libraries again with each of the three pin capacitances of the charge bench, in temporary copies under `build/paths/capacitance/`. The sized chains are reported with the stage ratios achieved, the chain of least delay in ngspice and in OpenSTA, and the optimum ratio with self-loading, ρ = exp(1 + γ/ρ), where γ is the mean Cp of the INVx1 R delay fits in `build/lib/models.json` over its pin capacitance.
 
@@ -106,7 +106,7 @@ The cost of the sweep is shown by a benchmark, not by a timed test. `cargo bench
 | Kp and Kn swapped in the fit | `kp_kn_swap.patch` | model | `prinvo devices --check` (fitted on-current per polarity) |
 | CL read in pF instead of fF | `cl_in_pf.patch` | direct | `signoff` arcs on INVx1 R |
 | gate length doubled on one NAND3xp33 transistor | `nand3_length.patch` | model | `signoff` arcs on the NAND3xp33 R tables, which are fitted to the faulty sweep while `signoff` simulates the kit's netlist |
-| `timing_sense` flipped on the AOI22xp5 R group from A1 when `A2 * !B1 * !B2` | `aoi22_sense.patch` | model | `prinvo paths --check --path mixed_aoi22`, where OpenSTA finds no path under the side constants while ngspice switches the output |
+| `timing_sense` flipped on the AOI22xp5 R group from A1 when `A2 * !B1 * !B2` | `aoi22_sense.patch` | model | not run by `signoff` yet: `prinvo paths --check --path mixed_aoi22` would catch it, because OpenSTA finds no path under the side constants while ngspice switches the output, but that path also passes AOI22xp5 SL and INVx1 SL, which are left out of the model library, so the path is not timed and the fault stands in `signoff/pending` |
 
 `signoff/prinvo.toml` selects the library through the variable `library` (`model` or `direct`). The limits of the specification are a locked copy in `signoff/prinvo.limits.toml`, which must not be edited. Because the `.sp` netlists carry extracted parasitics, a goal holds the median error against the kit's tables to the specification's 10 %, although the reference check counts the ASAP7 `.sp` as plain and allows 25 %.
 
