@@ -10,7 +10,7 @@ trap 'rm -rf "$copy"' EXIT
 
 # plant the fault in a copy that shares the measurements
 echo "kp_kn_shift: copying the project to $copy"
-cp -r Cargo.toml Cargo.lock src benches decks cells.toml signoff tests "$copy"/
+cp -r Cargo.toml Cargo.lock src benches decks cells.toml lib signoff tests "$copy"/
 mkdir -p "$copy/build"
 cp -r build/cache build/measure "$copy/build/"
 mkdir -p "$copy/build/lib"
@@ -27,6 +27,12 @@ echo "kp_kn_shift: building and fitting with Kp and Kn swapped"
 echo "kp_kn_shift: comparing unseen points"
 # key each unseen point by cell, table, pin, timing group and point, then give model and share
 unseen='NR>1 && $7=="unseen" {print $1":"$6" from "$4" ("$5"):"$8":"$9","$10","$12}'
+join -t, <(awk -F, "$unseen" build/lib/errors.csv | sort) <(awk -F, "$unseen" "$copy/build/lib/errors.csv" | sort) |
+awk -F, '{split($1,k,":"); key=k[1]" | "k[2]; s=100*($4-$2)/$2; if (s<0) s=-s;
+          if (!(key in shift) || s>shift[key]) shift[key]=s;
+          if ($3>clean[key]) clean[key]=$3; if ($5>swapped[key]) swapped[key]=$5}
+     END {for (key in shift) printf "| %s | %.2f | %.3f | %.3f |\n", key, shift[key], clean[key], swapped[key]}' | sort > "$copy/shift.md"
+transition_shift=$(awk -F' [|] ' '$2 ~ /_transition/ {if ($3+0 > largest) largest = $3+0} END {printf "%.2f", largest}' "$copy/shift.md")
 commit=$(git rev-parse --short HEAD)
 [ -z "$(git status --porcelain --untracked-files=no -- . ':(exclude)reports')" ] || commit="$commit with uncommitted changes"
 {
@@ -34,15 +40,10 @@ commit=$(git rev-parse --short HEAD)
   echo
   echo "This report was written by \`tests/faults/kp_kn_shift.sh\`, which applies \`tests/faults/kp_kn_swap.patch\` to a copy of commit $commit. The copy reuses the project's measurements and the forms that its clean build chose, fits the devices with Kp and Kn swapped and fits the arc models of every cell again. Each row gives the largest change of the model's value over the unseen points of one table, and the worst share of the bound against ngspice before and after the swap."
   echo
-  echo "The transition tables do not move on any cell. T is measured on INVx1 as its transition slope over the fitted R, and the R of every other cell is the same Req scaled by its fins and stack factor, so T·R does not change under the swap. The delay tables carry the swap, and \`prinvo devices --check\` catches it through the fitted on-currents. XOR2xp5 must have every rise and fall delay table out of tolerance under the swap, and the section after the table lists any that stays within it."
+  echo "The transition tables move by $transition_shift % at most. T is measured on INVx1 as its transition slope over the fitted R, and the R of every other cell is the same Req scaled by its fins and stack factor, so T·R does not change under the swap, and only a slope term that depends on τ apart from T·τ moves with R. The delay tables carry the swap, and \`prinvo devices --check\` catches it through the fitted on-currents. XOR2xp5 must have every rise and fall delay table out of tolerance under the swap, and the section after the table lists any that stays within it."
   echo
   echo "| cell | table | largest shift (%) | worst share, clean | worst share, swapped |"
   echo "|---|---|---|---|---|"
-  join -t, <(awk -F, "$unseen" build/lib/errors.csv | sort) <(awk -F, "$unseen" "$copy/build/lib/errors.csv" | sort) |
-  awk -F, '{split($1,k,":"); key=k[1]" | "k[2]; s=100*($4-$2)/$2; if (s<0) s=-s;
-            if (!(key in shift) || s>shift[key]) shift[key]=s;
-            if ($3>clean[key]) clean[key]=$3; if ($5>swapped[key]) swapped[key]=$5}
-       END {for (key in shift) printf "| %s | %.2f | %.3f | %.3f |\n", key, shift[key], clean[key], swapped[key]}' | sort > "$copy/shift.md"
   cat "$copy/shift.md"
   echo
   echo "## XOR2xp5 delay tables within tolerance under the swap"

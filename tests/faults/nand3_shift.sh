@@ -11,7 +11,7 @@ trap 'rm -rf "$copy"' EXIT
 
 # plant the fault in a copy that shares the cache
 echo "nand3_shift: copying the project to $copy"
-cp -r Cargo.toml Cargo.lock src benches decks cells.toml signoff tests "$copy"/
+cp -r Cargo.toml Cargo.lock src benches decks cells.toml lib signoff tests "$copy"/
 mkdir -p "$copy/build"
 cp -r build/cache build/devices build/lib "$copy/build/"
 (cd "$copy" && patch -s -p1 -i tests/faults/nand3_length.patch)
