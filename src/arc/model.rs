@@ -713,6 +713,23 @@ mod tests {
     }
 
     #[test]
+    fn committed_waveform_terms_against_hand_values() {
+        eprintln!("threshold shift: the committed waveform at V_M 0.3324 V of 0.7 V against a hand interpolation");
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let waveform = Waveform::committed(root, "tt").unwrap();
+
+        // 0.474857 of the swing lies between the 40 % sample (-0.087388) and the 50 % one (0)
+        let shift = threshold_shift(0.3324, 0.7, true, &waveform).unwrap();
+        eprintln!("threshold shift: {shift:.6} of the input transition, the ramp gives {:.6}", (0.3324 / 0.7 - 0.5) / 0.8);
+        assert!((shift + 0.021972).abs() < 2e-6, "{shift}");
+
+        // slope over 0.374857 to 0.574857: (0.070173 + 0.108724) / 0.2 = 0.894485, limit 0.8·0.894485/16.887
+        let slope = slow_input_slope(0.3324, 0.7, true, 16.887, &waveform).unwrap();
+        eprintln!("slow-input limit: {slope:.6} ps per ps, the ramp gives {:.6}", 1.0 / 16.887);
+        assert!((slope - 0.042375).abs() < 2e-6, "{slope}");
+    }
+
+    #[test]
     fn measured_waveform_terms_against_hand_values() {
         eprintln!("threshold shift: a waveform steeper near 50 % gives a smaller shift and limit than the ramp");
         let waveform = Waveform::new(

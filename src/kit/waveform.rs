@@ -264,7 +264,7 @@ mod tests {
 
     #[test]
     fn files_that_fail_name_themselves() {
-        eprintln!("waveform: a missing, garbled or unordered file fails and names the file");
+        eprintln!("waveform: a missing, garbled or unordered file, one whose time runs back, and one whose 10 to 90 % time is 1.2 fail and name the file");
         let folder = tempfile::tempdir().unwrap();
         let path = folder.path().join("tt.toml");
         let error = format!("{:#}", Waveform::read(&path).unwrap_err());
@@ -274,6 +274,8 @@ mod tests {
             "corner = \"tt\"\nshares = [0, 0.1, 0.5, 0.9, 1]\n",
             "corner = \"tt\"\nshares = [0, 0.5, 0.1, 0.9, 1]\ntimes = [-0.6, 0, -0.5, 0.5, 0.6]\n",
             "corner = \"tt\"\nshares = [0, 0.1, 0.5, 0.9, 1]\ntimes = [-0.6, -0.5, 0, 0.5, 0.6]\nextra = 1\n",
+            "corner = \"tt\"\nshares = [0, 0.1, 0.5, 0.9, 1]\ntimes = [-0.6, -0.5, 0, 0.5, 0.45]\n",
+            "corner = \"tt\"\nshares = [0, 0.1, 0.5, 0.9, 1]\ntimes = [-0.7, -0.6, 0, 0.6, 0.7]\n",
         ] {
             std::fs::write(&path, text).unwrap();
             let error = format!("{:#}", Waveform::read(&path).unwrap_err());
