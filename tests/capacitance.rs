@@ -22,8 +22,18 @@ const RATIO_BAND: (f64, f64) = (1.0, 1.6);
 /// of the wrong length or a missing 0.8 moves it by 20 % or more.
 const LINEAR_TOLERANCE: f64 = 0.005;
 
-#[test]
-fn input_capacitance_against_small_signal() {
+/// Kit, simulator and cell table around INVx1 R, with a build folder of its own.
+struct Bench {
+    kit: Kit,
+    corner: Corner,
+    build: tempfile::TempDir,
+    simulator: Simulator,
+    conditions: Conditions,
+    table: CellTable,
+    instance: prinvo::cells::Instance,
+}
+
+fn bench() -> Bench {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let kit = Kit::from_env().expect("kit");
     let corner = Corner::tt();
@@ -32,6 +42,13 @@ fn input_capacitance_against_small_signal() {
     let conditions = Conditions::read(&kit, &corner).unwrap();
     let table = CellTable::read(&root.join("cells.toml")).unwrap();
     let instance = table.select("INVx1_ASAP7_75t_R").unwrap().remove(0);
+    Bench { kit, corner, build, simulator, conditions, table, instance }
+}
+
+#[test]
+fn input_capacitance_against_small_signal() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let Bench { kit, build, simulator, conditions, table, instance, .. } = bench();
     let cell = instance.full_name();
 
     // large-signal charge at the middle training point
@@ -79,13 +96,7 @@ fn input_capacitance_against_small_signal() {
 #[test]
 fn three_charges_of_a_linear_capacitor() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let kit = Kit::from_env().expect("kit");
-    let corner = Corner::tt();
-    let build = tempfile::tempdir().unwrap();
-    let simulator = Simulator::new(&kit, &corner, build.path()).unwrap();
-    let conditions = Conditions::read(&kit, &corner).unwrap();
-    let table = CellTable::read(&root.join("cells.toml")).unwrap();
-    let instance = table.select("INVx1_ASAP7_75t_R").unwrap().remove(0);
+    let Bench { corner, build: _build, simulator, conditions, table, instance, .. } = bench();
     let arc = instance.cell.arc_states().unwrap().remove(0).1;
     let input = Waveform::committed(root, &corner.name).unwrap();
 
