@@ -2,6 +2,21 @@
 
 CI must end within 60 minutes on a 2-core machine, and `.ci/run` is planned for 40. The figures below were measured by `.ci/run` on a clean clone with an empty `HOME` and `CI=true`, pinned to two cores of this 8-core machine with `taskset -c 0,1` (or `2,3`) while other work ran on the other cores. Each step prints its wall time and the user and system time of all its processes, and the core-seconds are their sum. Core-seconds over two understate a 2-core run, so only the pinned wall time counts against the budget.
 
+## Default groups over their states
+
+Commit 349e356 writes each default group as the largest value over its side states and draws 96 unseen points an arc in the full set, while the CI set keeps its 24. It was measured on a clean clone pinned to cores 0 and 1 while other pinned runs and `signoff` used the other cores.
+
+| step | commit 349e356, wall (s) | core-seconds |
+|---|---|---|
+| `cargo build --release` (from clean, crates fetched) | 220 | 388 |
+| `cargo test --release` | 327 | 473 |
+| `prinvo run --cells ci` | 892 | 1,631 |
+| `signoff run`, model library, with its fault rebuilds | 297 | 568 |
+| `signoff run`, direct library, with its fault rebuild | 94 | 155 |
+| whole `.ci/run` | 1,829 (30.5 min) | 3,216 |
+
+It exits 0 with both `signoff` variants OPEN on pending rows only (model: 384 of 384 arcs items, both faults caught, kit median 4.50 %; direct: 56 of 56, its fault caught, 4.46 %). The larger draw costs only the full set, whose sweep of the extra points and review cases took 14.2 minutes on 4 workers (`prinvo --jobs 4 run --cells all` on commit cb3bca2 with the cache of the full set before it, 3,162 core-seconds).
+
 ## Driver waveform
 
 Commit 2d45e3f drives every arc and charge bench with the measured driver waveform, whose edge spans 1.94 input transitions from 0 to 100 % against 1.25 for a straight ramp, and counts each window from the input's 90 % crossing. It was measured on a clean clone pinned to cores 2 and 3 while a full-set run and another pinned run used the other cores.
