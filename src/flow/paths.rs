@@ -306,7 +306,7 @@ fn delay_cp(models: &serde_json::Value, cell: &str) -> Result<(f64, usize)> {
     let mut values = Vec::new();
     for entry in entries {
         let table = entry.get(2).context("a models.json entry has no table")?;
-        let kind = table.get("kind").and_then(|k| k.as_str()).unwrap_or_default();
+        let kind = table.get("kind").and_then(|k| k.as_str()).with_context(|| format!("a models.json entry of {cell} has no kind"))?;
         if kind == "CellRise" || kind == "CellFall" {
             let cp = table
                 .pointer("/model/Single/cp_ff")
