@@ -2,6 +2,21 @@
 
 CI must end within 60 minutes on a 2-core machine, and `.ci/run` is planned for 40. The figures below were measured by `.ci/run` on a clean clone with an empty `HOME` and `CI=true`, pinned to two cores of this 8-core machine with `taskset -c 0,1` (or `2,3`) while other work ran on the other cores. Each step prints its wall time and the user and system time of all its processes, and the core-seconds are their sum. Core-seconds over two understate a 2-core run, so only the pinned wall time counts against the budget.
 
+## Path study
+
+Commit 26b5020 adds `prinvo paths --check` to `prinvo run`: 13 ngspice sessions and their Yosys and OpenSTA runs with the model, direct and shipped libraries, and the path tests of `tests/paths.rs`. It was measured on a clean clone pinned to cores 2 and 3 while other work used the other cores.
+
+| step | commit 26b5020, wall (s) | core-seconds |
+|---|---|---|
+| `cargo build --release` (from clean, crates fetched) | 249 | 411 |
+| `cargo test --release` | 355 | 508 |
+| `prinvo run --cells ci`, with the paths | 864 | 1,625 |
+| `signoff run`, model library, with its fault rebuilds | 310 | 583 |
+| `signoff run`, direct library, with its fault rebuild | 99 | 163 |
+| whole `.ci/run` | 1,877 (31.3 min) | 3,290 |
+
+It exits 0 with both `signoff` variants OPEN on pending rows only (model: 384 of 384 arcs items and both faults caught; direct: 56 of 56 and its fault caught). The paths add about 47 s on two workers to `prinvo run` (`prinvo --jobs 2 paths --cells ci` alone on commit 879f87b, 86 core-seconds), and the step as a whole took 864 s against 892 s before them, within the spread of runs that share the machine.
+
 ## Default groups over their states
 
 Commit 349e356 writes each default group as the largest value over its side states and draws 96 unseen points an arc in the full set, while the CI set keeps its 24. It was measured on a clean clone pinned to cores 0 and 1 while other pinned runs and `signoff` used the other cores.
