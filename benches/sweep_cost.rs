@@ -123,7 +123,7 @@ fn sweep_cell(root: &Path, kit: &Kit, corner: &Corner, table: &CellTable, cell: 
     );
 
     // Sweep and time the ngspice children
-    let input = Waveform::committed(root, &conditions.corner.name)?;
+    let input = Waveform::committed(root)?;
     let pool = rayon::ThreadPoolBuilder::new()
         .num_threads(WORKERS)
         .build()?;

@@ -181,8 +181,8 @@ fn driver_waveform(context: &Context_, simulator: &Simulator, conditions: &Condi
     if cells == FULL_SET {
         flow::waveform::check(&context.root, &context.build, simulator, conditions)?;
     } else {
-        flow::waveform::read_committed(&context.root)?;
-        let path = flow::waveform::committed_path(&context.root);
+        Waveform::committed(&context.root)?;
+        let path = prinvo::kit::waveform::committed_path(&context.root);
         eprintln!("waveform: {} read as committed", prinvo::kit::relative_to(&path, &context.root).display());
     }
     Ok(())
@@ -192,7 +192,7 @@ fn sweep(context: &Context_, simulator: &Simulator, conditions: &Conditions, cel
     let instances = context.table.select(cells)?;
     eprintln!("sweep: {} cells at {}", instances.len(), context.corner.name);
     let index = kit_indices(&context.kit, &context.corner, &instances)?;
-    let input = Waveform::committed(&context.root, &context.corner.name)?;
+    let input = Waveform::committed(&context.root)?;
     flow::sweep::run(&context.root, &context.build, &context.table, &instances, simulator, conditions, &index, &input, cells == FULL_SET)
 }
 

@@ -8,9 +8,8 @@ use prinvo::kit::waveform::Waveform;
 use prinvo::kit::conditions::Conditions;
 use prinvo::kit::{Corner, Kit};
 use prinvo::netlist;
-use prinvo::spice::deck::{load_farads, number, read_template, render};
-use prinvo::spice::runner::{Job, Simulator, OPTIONS};
-use std::collections::BTreeMap;
+use prinvo::spice::deck::{load_farads, number, read_template, render, simulation_values};
+use prinvo::spice::runner::{Job, Simulator};
 use std::path::Path;
 
 /// The charge taken over a full input swing includes the Miller charge of the output swing, which
@@ -25,7 +24,6 @@ const LINEAR_TOLERANCE: f64 = 0.005;
 /// Kit, simulator and cell table around INVx1 R, with a build folder of its own.
 struct Bench {
     kit: Kit,
-    corner: Corner,
     build: tempfile::TempDir,
     simulator: Simulator,
     conditions: Conditions,
@@ -42,7 +40,7 @@ fn bench() -> Bench {
     let conditions = Conditions::read(&kit, &corner).unwrap();
     let table = CellTable::read(&root.join("cells.toml")).unwrap();
     let instance = table.select("INVx1_ASAP7_75t_R").unwrap().remove(0);
-    Bench { kit, corner, build, simulator, conditions, table, instance }
+    Bench { kit, build, simulator, conditions, table, instance }
 }
 
 #[test]
@@ -61,12 +59,8 @@ fn input_capacitance_against_small_signal() {
     // small-signal capacitance with the input held at each rail
     eprintln!("capacitance: small-signal input current at 1 GHz with the input at 0 V and VDD");
     let (netlist_path, cell_text) = netlist::prepare(&kit.netlist(instance.flavour), &cell, build.path()).unwrap();
-    let mut values = BTreeMap::new();
-    values.insert("MODEL", simulator.model_path().display().to_string());
+    let mut values = simulation_values(&simulator.model_path(), conditions.temp, conditions.vdd);
     values.insert("NETLIST", netlist_path.display().to_string());
-    values.insert("OPTIONS", OPTIONS.to_string());
-    values.insert("TEMP", number(conditions.temp));
-    values.insert("VDD", number(conditions.vdd));
     values.insert("PORTS", "vss vdd in out".to_string());
     values.insert("CELL", cell.clone());
     values.insert("LOAD", number(load_farads(5.76)));
@@ -96,9 +90,9 @@ fn input_capacitance_against_small_signal() {
 #[test]
 fn three_charges_of_a_linear_capacitor() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let Bench { corner, build: _build, simulator, conditions, table, instance, .. } = bench();
+    let Bench { build: _build, simulator, conditions, table, instance, .. } = bench();
     let arc = instance.cell.arc_states().unwrap().remove(0).1;
-    let input = Waveform::committed(root, &corner.name).unwrap();
+    let input = Waveform::committed(root).unwrap();
 
     // charge bench on 0.5 fF under the driver waveform at the middle training point
     eprintln!("capacitance: the arc bench on a linear 0.5 fF capacitor with an ideal inverting output");

@@ -40,7 +40,7 @@ fn one_stage_path_matches_the_arc_bench() {
     let build = tempfile::tempdir().unwrap();
     let simulator = Simulator::new(&kit, &corner, build.path()).unwrap_or_else(|error| panic!("{error:#}"));
     let table = cells();
-    let input = Waveform::committed(root(), &corner.name).unwrap();
+    let input = Waveform::committed(root()).unwrap();
     let (transition, load) = (20.0, 2.88);
 
     eprintln!("paths: INVx1 R alone into {load} fF in the path bench at {transition} ps");

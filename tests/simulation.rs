@@ -95,7 +95,7 @@ fn measure(kit: &Kit, table: &CellTable, cell: &str, arc: &Arc, build: &Path, po
     let conditions = Conditions::read(kit, &corner).unwrap_or_else(|error| panic!("{error:#}"));
     let simulator = Simulator::new(kit, &corner, build).unwrap_or_else(|error| panic!("{error:#}"));
     let instance = table.select(cell).unwrap().remove(0);
-    let input = Waveform::committed(root(), &corner.name).unwrap_or_else(|error| panic!("{error:#}"));
+    let input = Waveform::committed(root()).unwrap_or_else(|error| panic!("{error:#}"));
     measure_state(root(), build, table, &instance, arc, points, &simulator, &conditions, &input)
         .unwrap_or_else(|error| panic!("{error:#}"))
         .points
@@ -338,7 +338,7 @@ fn inverter_deck_is_unchanged() {
     let table = CellTable::read(&root().join("cells.toml")).unwrap();
     let instance = table.select("INVx1_ASAP7_75t_R").unwrap().remove(0);
     let arc = instance.cell.arc_states().unwrap().remove(0).1;
-    let input = Waveform::committed(root(), &corner.name).unwrap_or_else(|error| panic!("{error:#}"));
+    let input = Waveform::committed(root()).unwrap_or_else(|error| panic!("{error:#}"));
     let points = [
         Point { s_ps: 5.0, c_ff: 0.72 },
         Point { s_ps: 5.0, c_ff: 46.08 },

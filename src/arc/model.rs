@@ -716,7 +716,7 @@ mod tests {
     fn committed_waveform_terms_against_hand_values() {
         eprintln!("threshold shift: the committed waveform at V_M 0.3324 V of 0.7 V against a hand interpolation");
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-        let waveform = Waveform::committed(root, "tt").unwrap();
+        let waveform = Waveform::committed(root).unwrap();
 
         // 0.474857 of the swing lies between the 40 % sample (-0.087388) and the 50 % one (0)
         let shift = threshold_shift(0.3324, 0.7, true, &waveform).unwrap();

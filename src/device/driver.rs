@@ -4,8 +4,8 @@ use crate::kit::conditions::Conditions;
 use crate::kit::waveform::{format_number, Waveform, SAMPLED_SHARES};
 use crate::kit::Flavour;
 use crate::netlist;
-use crate::spice::deck::{compose, number, read_template, render};
-use crate::spice::runner::{Job, PointResults, Simulator, OPTIONS};
+use crate::spice::deck::{compose, read_template, render, simulation_values};
+use crate::spice::runner::{Job, PointResults, Simulator};
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
@@ -230,12 +230,8 @@ pub fn chain(cell_text: &str, cell: &str) -> Result<String> {
 pub fn job(template: &str, simulator: &Simulator, conditions: &Conditions, flavour: Flavour, build: &Path) -> Result<Job> {
     let cell = flavour.cell_name(CELL);
     let (netlist_path, cell_text) = netlist::prepare(&simulator.kit.netlist(flavour), &cell, build)?;
-    let mut values = BTreeMap::new();
-    values.insert("MODEL", simulator.model_path().display().to_string());
+    let mut values = simulation_values(&simulator.model_path(), conditions.temp, conditions.vdd);
     values.insert("NETLIST", netlist_path.display().to_string());
-    values.insert("OPTIONS", OPTIONS.to_string());
-    values.insert("TEMP", number(conditions.temp));
-    values.insert("VDD", number(conditions.vdd));
     values.insert("CHAIN", chain(&cell_text, &cell)?);
     values.insert("SHARES", compose("share_v", &SAMPLED_SHARES));
     values.insert("INDICES", (0..SAMPLED_SHARES.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "));

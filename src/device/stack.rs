@@ -4,12 +4,11 @@ use super::fit::SquareLaw;
 use crate::cells::Simulation;
 use crate::kit::conditions::Conditions;
 use crate::kit::{Flavour, Polarity};
-use crate::spice::deck::{compose, load_farads, number, read_template, render};
-use crate::spice::runner::{Job, PointResults, Simulator, OPTIONS};
+use crate::spice::deck::{compose, load_farads, number, read_template, render, simulation_values};
+use crate::spice::runner::{Job, PointResults, Simulator};
 use anyhow::{bail, ensure, Context, Result};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
-use std::collections::BTreeMap;
 use std::path::Path;
 
 /// Stack heights of the benches, the first being the single-device reference.
@@ -307,11 +306,7 @@ pub fn bench_job(
         Polarity::P => (slew_lower_threshold, slew_upper_threshold),
     };
 
-    let mut values = BTreeMap::new();
-    values.insert("MODEL", simulator.model_path().display().to_string());
-    values.insert("OPTIONS", OPTIONS.to_string());
-    values.insert("TEMP", number(temp));
-    values.insert("VDD", number(vdd));
+    let mut values = simulation_values(&simulator.model_path(), temp, vdd);
     values.insert("TSTART", format!("{START_PS}p"));
     values.insert("RAMP", number(ramp_ps * 1e-12));
     values.insert("IN_FROM", in_from.to_string());
@@ -475,6 +470,7 @@ fn check_law(law: &SquareLaw) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::collections::BTreeMap;
 
     const VDD: f64 = 0.7;
     const FINS: f64 = 3.0;

@@ -3,8 +3,8 @@
 use crate::cells::{Arc, Instance};
 use crate::kit::conditions::Conditions;
 use crate::netlist;
-use crate::spice::deck::{number, read_template, render};
-use crate::spice::runner::{Job, PointResults, Simulator, OPTIONS};
+use crate::spice::deck::{number, read_template, render, simulation_values};
+use crate::spice::runner::{Job, PointResults, Simulator};
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -197,12 +197,8 @@ fn render_deck(template: &str, model: &Path, vdd: f64, temp: f64, stage: &Stage,
         }
     };
 
-    let mut values = BTreeMap::new();
-    values.insert("MODEL", model.display().to_string());
+    let mut values = simulation_values(&model, temp, vdd);
     values.insert("NETLIST", stage.netlist_path.display().to_string());
-    values.insert("OPTIONS", OPTIONS.to_string());
-    values.insert("TEMP", number(temp));
-    values.insert("VDD", number(vdd));
     values.insert("STEP", number(step));
     values.insert("HALF_STEP", number(step / 2.0));
     values.insert("SIDES", sides);

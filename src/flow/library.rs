@@ -876,7 +876,7 @@ pub fn run(
 ) -> Result<()> {
     let bound = bound(root)?;
     let corner = &conditions.corner;
-    let input = &Waveform::committed(root, &corner.name)?;
+    let input = &Waveform::committed(root)?;
     crate::kit::waveform::write_signoff(root)?;
 
     // cells to fit: the selection, and the pool of each of its flavours for a whole set

@@ -72,7 +72,7 @@ pub fn run(setup: &Setup, only: Option<&str>, check: bool) -> Result<()> {
         None => table.paths.iter().collect(),
     };
     let transition = table.settings.input_transition_ps;
-    let input = Waveform::committed(setup.root, &setup.corner.name)?;
+    let input = Waveform::committed(setup.root)?;
     let folder = paths_folder(setup.build);
     std::fs::create_dir_all(&folder)?;
 
@@ -412,7 +412,7 @@ fn report(setup: &Setup, results: &[PathResult], transition: f64) -> Result<Stri
     for kind in ["model", "direct"] {
         for (column, what) in CAPACITANCES {
             header.push(format!("{kind}, {what}"));
-            labels.push(format!("{kind} {column}"));
+            labels.push((kind, format!("{kind} {column}")));
         }
     }
     writeln!(text, "| {} |", header.join(" | "))?;
@@ -421,9 +421,8 @@ fn report(setup: &Setup, results: &[PathResult], transition: f64) -> Result<Stri
         for (slot, input) in ["rise", "fall"].iter().enumerate() {
             let cells: Vec<String> = labels
                 .iter()
-                .map(|label| {
-                    let kind = label.split(' ').next().unwrap_or_default();
-                    match result.timings.get(kind) {
+                .map(|(kind, label)| {
+                    match result.timings.get(*kind) {
                         Some(Timing::Missing(_)) => "not in library".to_string(),
                         _ => cell_text(result, label, slot),
                     }
@@ -484,7 +483,7 @@ fn sized_section(setup: &Setup, results: &[PathResult]) -> Result<String> {
         if let Some(value) = sta_mean {
             sta_means.push((result.spec.name.as_str(), mean_ratio, value));
         }
-        let stages: Vec<String> = result.spec.stages.iter().map(|s| s.cell.split('_').next().unwrap_or_default().to_string()).collect();
+        let stages: Vec<&str> = result.spec.stages.iter().map(|s| s.cell.split_once('_').map_or(s.cell.as_str(), |(base, _)| base)).collect();
         writeln!(
             text,
             "| {} | {} | {} | {} | {mean_ratio:.2} | {spice_mean:.2} | {} |",

@@ -11,8 +11,8 @@ use crate::kit::conditions::Conditions;
 use crate::kit::waveform::Waveform;
 use crate::kit::{Flavour, Polarity};
 use crate::netlist;
-use crate::spice::deck::{compose, load_farads, number, read_template, render};
-use crate::spice::runner::{Job, Simulator, OPTIONS};
+use crate::spice::deck::{compose, load_farads, number, read_template, render, simulation_values};
+use crate::spice::runner::{Job, Simulator};
 use anyhow::{bail, ensure, Context, Result};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
@@ -667,12 +667,8 @@ fn render_arc(
         (level(t.slew_lower_rise), level(t.slew_upper_rise), level(t.output_rise))
     };
 
-    let mut values = BTreeMap::new();
-    values.insert("MODEL", simulator.model_path().display().to_string());
+    let mut values = simulation_values(&simulator.model_path(), conditions.temp, vdd);
     values.insert("NETLIST", task.netlist_path.display().to_string());
-    values.insert("OPTIONS", OPTIONS.to_string());
-    values.insert("TEMP", number(conditions.temp));
-    values.insert("VDD", number(vdd));
     values.insert("TSTART", format!("{}p", START_PS));
     values.insert("SIDES", sides);
     values.insert("PORTS", mapped.join(" "));

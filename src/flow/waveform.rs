@@ -3,20 +3,13 @@
 use crate::cells::FULL_SET;
 use crate::device::driver::{self, DriverWaveform, Spread};
 use crate::kit::conditions::Conditions;
-use crate::kit::waveform::{format_number, Waveform, MOVED_LIMIT};
+use crate::kit::waveform::{committed_path, format_number, Waveform, CORNER, MOVED_LIMIT};
 use crate::spice::runner::Simulator;
 use anyhow::{ensure, Context, Result};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::time::Instant;
 
-/// Corner of the bench. The waveform is a convention of the library, so every corner takes it.
-pub const CORNER: &str = "tt";
-
 pub const GENERATOR: &str = "prinvo waveform";
-
-pub fn committed_path(root: &Path) -> PathBuf {
-    root.join("lib/waveform").join(format!("{CORNER}.toml"))
-}
 
 /// First lines of `lib/waveform/tt.toml`: its generator, what was measured and the spread.
 pub fn header(measured: &DriverWaveform) -> String {
@@ -31,11 +24,6 @@ pub fn header(measured: &DriverWaveform) -> String {
         driver::CELL,
         measured.spread.comment_lines(measured.edges)
     )
-}
-
-/// The committed waveform, checked, as every corner and cell set takes it.
-pub fn read_committed(root: &Path) -> Result<Waveform> {
-    Waveform::read(&committed_path(root))
 }
 
 /// The committed waveform and the spread in its comments.
@@ -91,7 +79,7 @@ pub fn run(root: &Path, build: &Path, simulator: &Simulator, conditions: &Condit
 /// from the committed file. The full-set run calls this before its sweep.
 pub fn check(root: &Path, build: &Path, simulator: &Simulator, conditions: &Conditions) -> Result<DriverWaveform> {
     let path = committed_path(root);
-    let committed = read_committed(root)?;
+    let committed = Waveform::committed(root)?;
     let measured = measure(root, build, simulator, conditions)?;
     measured.waveform.moved_from(&committed).with_context(|| {
         format!(

@@ -63,9 +63,9 @@ impl Waveform {
         Waveform { shares: vec![0.0, 1.0], times: vec![-0.625, 0.625] }
     }
 
-    /// The committed waveform of a corner, `lib/waveform/CORNER.toml`.
-    pub fn committed(root: &Path, corner: &str) -> Result<Waveform> {
-        Waveform::read(&committed_path(root, corner))
+    /// The committed waveform, which every corner takes.
+    pub fn committed(root: &Path) -> Result<Waveform> {
+        Waveform::read(&committed_path(root))
     }
 
     /// Read `lib/waveform/CORNER.toml`, naming the file in every error.
@@ -166,9 +166,9 @@ impl Waveform {
     }
 }
 
-/// Write `signoff/waveform.toml` from the committed waveform of tt, the one that every corner uses.
+/// Write `signoff/waveform.toml` from the committed waveform.
 pub fn write_signoff(root: &Path) -> Result<()> {
-    let source = committed_path(root, "tt");
+    let source = committed_path(root);
     let waveform = Waveform::read(&source)?;
     let path = root.join("signoff").join("waveform.toml");
     let text = waveform.signoff_text(&signoff_source());
@@ -182,8 +182,11 @@ fn signoff_source() -> String {
     "lib/waveform/tt.toml".to_string()
 }
 
-pub fn committed_path(root: &Path, corner: &str) -> std::path::PathBuf {
-    root.join("lib").join("waveform").join(format!("{corner}.toml"))
+/// The waveform is a convention of the library, measured at tt and taken by every corner.
+pub const CORNER: &str = "tt";
+
+pub fn committed_path(root: &Path) -> std::path::PathBuf {
+    root.join("lib").join("waveform").join(format!("{CORNER}.toml"))
 }
 
 fn join(values: &[f64]) -> String {
@@ -309,7 +312,7 @@ mod tests {
     fn committed_signoff_file_is_generated() {
         eprintln!("waveform: signoff/waveform.toml equals what prinvo writes from lib/waveform/tt.toml");
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let waveform = Waveform::committed(root, "tt").unwrap();
+        let waveform = Waveform::committed(root).unwrap();
         let committed = std::fs::read_to_string(root.join("signoff/waveform.toml")).unwrap();
         assert_eq!(committed, waveform.signoff_text(&signoff_source()));
     }

@@ -9,8 +9,8 @@ use crate::kit::conditions::Conditions;
 use crate::kit::waveform::Waveform;
 use crate::kit::Polarity;
 use crate::netlist;
-use crate::spice::deck::{number, render};
-use crate::spice::runner::{Job, Simulator, OPTIONS};
+use crate::spice::deck::{number, render, simulation_values};
+use crate::spice::runner::{Job, Simulator};
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -136,12 +136,8 @@ impl Bench {
         let ps = |value: f64| number(value * 1e-12);
         let level = |pct: f64| number(vdd * pct / 100.0);
 
-        let mut values = BTreeMap::new();
-        values.insert("MODEL", model.display().to_string());
+        let mut values = simulation_values(&model, conditions.temp, vdd);
         values.insert("NETLISTS", includes.join("\n"));
-        values.insert("OPTIONS", OPTIONS.to_string());
-        values.insert("TEMP", number(conditions.temp));
-        values.insert("VDD", number(vdd));
         values.insert("INPUT", pwl.join(" "));
         values.insert("SIDES", sides.trim_end().to_string());
         values.insert("INSTANCES", self.circuit.spice_instances(&self.ports)?.trim_end().to_string());

@@ -9,6 +9,17 @@ pub fn load_farads(index_ff: f64) -> f64 {
     index_ff * 1e-15
 }
 
+/// Values that every transient bench fills the same way: the model file, the simulator options,
+/// the temperature and the supply.
+pub fn simulation_values(model: &Path, temp: f64, vdd: f64) -> BTreeMap<&'static str, String> {
+    BTreeMap::from([
+        ("MODEL", model.display().to_string()),
+        ("OPTIONS", super::runner::OPTIONS.to_string()),
+        ("TEMP", number(temp)),
+        ("VDD", number(vdd)),
+    ])
+}
+
 pub fn read_template(root: &Path, name: &str) -> Result<String> {
     let path = root.join("decks").join(name);
     let text = std::fs::read_to_string(&path)

@@ -106,7 +106,7 @@ fn built_fins_sentence(fits: &[FlavourFit], table: &CellTable) -> Result<String>
 fn waveform_section(root: &Path) -> Result<String> {
     let mut text = String::new();
     let (waveform, spread) = waveform::read_committed_spread(root)?;
-    let path = waveform::committed_path(root);
+    let path = crate::kit::waveform::committed_path(root);
     let (worst_share, worst_width) = spread.worst();
     writeln!(text, "\n## Driver waveform\n")?;
     writeln!(
