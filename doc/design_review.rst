@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, rows DR-13 to DR-21 from a second review of the changed plan, rows DR-22 to DR-25 from a third review after the stacked cells were built, and rows DR-31 to DR-36 from a review of the driver waveform, the pin capacitance and the default groups. The last column names the test or run that covers each fix, or the later step that will cover it.
+Before design work, the plan went to reviewers who had only the requirements and the plan. They worked concrete cases through it and reported each fault with a case that fails. Each case was then fixed in the plan. The rows marked SR come from a later reading of the plan, rows DR-13 to DR-21 from a second review of the changed plan, rows DR-22 to DR-25 from a third review after the stacked cells were built, rows DR-31 to DR-36 from a review of the driver waveform, the pin capacitance and the default groups, and row DR-37 from a review of the model library at slow inputs and light loads. The last column names the test or run that covers each fix, or the later step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Before design work, the plan went to reviewers who had only the requirements and
      - A slope term in s alone gives the same delay slope against load at every input transition. INVx1 fall needs 3.19 to 3.63 ps/fF at 5 ps and at least 6.03 ps/fF at 320 ps, and the best fit of that form is 38 % off at 320 ps and 11.52 fF.
      - high
      - A slope term in s and s/τ with two coefficients per table, its form chosen on INVx1 data.
-     - ``prinvo library`` (``build/lib/forms.csv`` holds four delay forms, each with and without the switching-threshold term, and four transition forms, with their worst selection and unseen shares) and ``reports/inverter.md``.
+     - ``prinvo library`` (``build/lib/forms.csv`` holds four delay forms, each with and without the switching-threshold term, and five transition forms, with their worst selection and unseen shares) and ``reports/inverter.md``.
    * - DR-4
      - The square root of Id has no straight part on these devices, so K and Vth move with the fit window (R flavour K per fin 363/310 µA/V² on 0.3 to 0.7 V against 250/252 µA/V² on 0.5 to 0.7 V). Req from the fit moved from 21 % below to 2 % above the transient figure.
      - high
@@ -182,3 +182,8 @@ Before design work, the plan went to reviewers who had only the requirements and
      - high
      - Each table of a default group holds, at every grid point, the largest value over its states (``TableModel::Worst`` in the model library, the largest measured value in the direct library), and ``prinvo check`` judges it against the largest ngspice value over the states. The full set draws 96 unseen points an arc and side state, and the draw's misses are review cases in ``cells.toml``.
      - ``default_table_follows_the_larger_state_in_both_orders`` and ``worst_over_states_in_both_orders`` (a transition just past the bound of the largest state that lies within the bound of the slowest-delay state) and ``ci_and_full_set_unseen_counts`` in ``src/flow/library.rs``, ``full_set_extends_the_unseen_draw`` in ``src/arc/points.rs``, and ``prinvo run --cells all`` on commit cb3bca2 with its library and check steps again on 8956999, which judged every review case of the draw: each default-group case now lies within the bound (AOI22xp5 SL from B1 at 306.69 ps and 1.66 fF 0.51, from B2 at 174.47 ps and 0.73 fF fall transition 0.65), and ``signoff run -D set=all`` on commit 349e356 for both libraries ended OPEN on pending rows only (model 480 of 480 arcs items, kit median 4.44 %; direct 952 of 952, 3.89 %).
+   * - DR-37
+     - Slow inputs at light loads went unjudged, and MAJIxp5 SL missed there by 1.43.
+     - high
+     - Fixed slow light-load unseen and selection points, a crossover transition form, fit errors against 20 ps at least.
+     - ``slow_light_points``, ``fit_error_floor``, the full-set run of COMMIT_FULL.

@@ -40,6 +40,10 @@ pub struct Unseen {
     pub random_points: usize,
     /// Random points of the full set, the first `random_points` of them being the CI set's
     pub random_points_full_set: usize,
+    /// Transitions of the fixed slow light-load points, in the last interval of the kit's index (ps)
+    pub slow_transitions: Vec<f64>,
+    /// Light load intervals of the kit's index whose centres the slow points take
+    pub slow_load_intervals: usize,
 }
 
 /// Selection points, on which the forms of a flavour are chosen, drawn on every cell of the flavour's pool.
@@ -49,6 +53,10 @@ pub struct Selection {
     pub seed: u64,
     /// Points of every arc and side state of a pooled cell, unless the cell sets its own count.
     pub points_per_state: usize,
+    /// Transitions of the fixed slow light-load points of every pooled arc and side state (ps)
+    pub slow_transitions: Vec<f64>,
+    /// Light load intervals of the kit's index whose centres the slow points take
+    pub slow_load_intervals: usize,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -549,7 +557,10 @@ mod tests {
     #[test]
     fn bad_grid_fails() {
         eprintln!("cells: a falling grid is rejected");
-        let text = "[simulation]\nwindow_kohm_per_fin=1.0\nwindow_time_constants=1.0\nwindow_time_constants_by_depth=[1.0,1.0,1.0]\nwindow_time_constants_per_stage=1.0\nstep_kohm_per_fin=1.0\nsteps_per_edge=1.0\nramp_to_edge_ratio=1.0\nramp_to_edge_ratio_per_stage=1.0\ninternal_ff=1.0\nsettle_fraction=0.01\npoints_per_job=1\nwindow_doublings=2\n[unseen]\nseed=1\ncentres=1\nrandom_points_per_state=1\nrandom_points_full_set=1\n[selection]\nseed=2\npoints_per_state=1\n[grids.g]\ntransitions=[2.0,1.0]\nloads=[1.0,2.0]\n[[cell]]\nname=\"X\"\nfamily=\"F\"\ninputs=[\"A\"]\noutput=\"Y\"\nfunction=\"!A\"\ngrid=\"g\"\nfins=1\narcs=[]\n";
-        assert!(CellTable::parse(text).is_err());
+        let text = "[simulation]\nwindow_kohm_per_fin=1.0\nwindow_time_constants=1.0\nwindow_time_constants_by_depth=[1.0,1.0,1.0]\nwindow_time_constants_per_stage=1.0\nstep_kohm_per_fin=1.0\nsteps_per_edge=1.0\nramp_to_edge_ratio=1.0\nramp_to_edge_ratio_per_stage=1.0\ninternal_ff=1.0\nsettle_fraction=0.01\npoints_per_job=1\nwindow_doublings=2\n[unseen]\nseed=1\ncentres=1\nrandom_points=1\nrandom_points_full_set=1\nslow_transitions=[2.0]\nslow_load_intervals=1\n[selection]\nseed=2\npoints_per_state=1\nslow_transitions=[1.5]\nslow_load_intervals=1\n[grids.g]\ntransitions=[2.0,1.0]\nloads=[1.0,2.0]\n[[cell]]\nname=\"X\"\nfamily=\"F\"\ninputs=[\"A\"]\noutput=\"Y\"\nfunction=\"!A\"\ngrid=\"g\"\nfins=1\narcs=[]\n";
+        let error = format!("{:#}", CellTable::parse(text).unwrap_err());
+        assert!(error.contains("must rise strictly"), "{error}");
+        let rising = text.replace("transitions=[2.0,1.0]", "transitions=[1.0,2.0]");
+        assert!(CellTable::parse(&rising).is_ok());
     }
 }

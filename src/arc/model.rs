@@ -58,6 +58,10 @@ pub enum TransitionForm {
     /// follow the DC transfer curve, which takes s/G, while the output's own slewing (the power-law
     /// part, k2 below 1/2) grows slower than s and adds to it.
     GainLimited,
+    /// T·τ + k1·s·(τ + k2·s/G)/(τ + s/G). A light load, whose τ is short against s/G (the time the
+    /// input takes through the stage's high-gain region), adds k1·k2·s, and a heavy load adds k1·s,
+    /// so a slow input's share of the edge can fall or rise with the load.
+    Crossover,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -82,6 +86,7 @@ impl Table {
             Table::Transition(TransitionForm::Saturating),
             Table::Transition(TransitionForm::Hypot),
             Table::Transition(TransitionForm::GainLimited),
+            Table::Transition(TransitionForm::Crossover),
         ]
     }
 
@@ -95,6 +100,7 @@ impl Table {
             Table::Transition(TransitionForm::Saturating) => "transition-saturating",
             Table::Transition(TransitionForm::Hypot) => "transition-hypot",
             Table::Transition(TransitionForm::GainLimited) => "transition-gain-limited",
+            Table::Transition(TransitionForm::Crossover) => "transition-crossover",
         }
     }
 
@@ -103,11 +109,11 @@ impl Table {
     }
 
     fn uses_gain(&self) -> bool {
-        matches!(self, Table::Transition(TransitionForm::GainLimited))
+        matches!(self, Table::Transition(TransitionForm::GainLimited | TransitionForm::Crossover))
     }
 
     fn k_ranges(&self) -> [(f64, f64); 2] {
-        if self.uses_gain() {
+        if matches!(self, Table::Transition(TransitionForm::GainLimited)) {
             [K1_RANGE, GAIN_K2_RANGE]
         } else {
             [K1_RANGE, K2_RANGE]
@@ -181,7 +187,7 @@ pub struct ArcModel {
 impl ArcModel {
     /// Delay or output transition in ps for input transition `s_ps` and load `c_ff`.
     ///
-    /// The gain-limited form gives NaN when the model holds no gain.
+    /// The gain-limited and crossover forms give NaN when the model holds no gain.
     pub fn eval(&self, s_ps: f64, c_ff: f64) -> f64 {
         let tau = self.r_kohm * (c_ff + self.cp_ff);
         let s = s_ps;
@@ -210,6 +216,10 @@ impl ArcModel {
                 }
                 None => f64::NAN,
             },
+            Table::Transition(TransitionForm::Crossover) => match self.gain {
+                Some(gain) => self.t_factor * tau + k1 * s * (tau + k2 * s / gain) / (tau + s / gain),
+                None => f64::NAN,
+            },
         };
         value + self.shift * s
     }
@@ -224,6 +234,7 @@ impl ArcModel {
             Table::Transition(TransitionForm::Saturating) => "T·τ + k1·s·τ/(τ + k2·s)",
             Table::Transition(TransitionForm::Hypot) => "hypot(T·τ, k1·s) + k2·s",
             Table::Transition(TransitionForm::GainLimited) => "T·τ·(1 + (k1·s/τ)^2)^k2 + s/G",
+            Table::Transition(TransitionForm::Crossover) => "T·τ + k1·s·(τ + k2·s/G)/(τ + s/G)",
         };
         if self.shift != 0.0 {
             format!("{formula} + m·s (m = {:.5})", self.shift)
@@ -302,8 +313,8 @@ pub struct Sample {
 
 /// Fit Cp, k1 and k2 of `table` to the samples with the device parts held fixed.
 ///
-/// The sum of squared relative errors is minimised from a fixed set of starts, and equal sums are
-/// broken by the smaller maximum relative error.
+/// The sum of squared relative errors, each taken against at least `FIT_FLOOR_PS`, is minimised
+/// from a fixed set of starts, and equal sums are broken by the smaller maximum relative error.
 pub fn fit(table: Table, fixed: Fixed, samples: &[Sample]) -> Result<ArcModel> {
     fit_with_restarts(table, fixed, samples, RESTARTS)
 }
@@ -442,12 +453,18 @@ fn check_fixed(table: Table, fixed: &Fixed) -> Result<()> {
     Ok(())
 }
 
-/// Smallest magnitude that a relative error is taken against, in ps. A slow input into a light
-/// load can give a delay near zero or below it, where a plain relative error has no scale.
+/// Smallest magnitude that a reported relative error is taken against, in ps. A slow input into a
+/// light load can give a delay near zero or below it, where a plain relative error has no scale.
 pub const RELATIVE_FLOOR_PS: f64 = 1.0;
 
+/// Smallest magnitude that the fit takes an error relative to, in ps. Below 40 ps the bound allows
+/// 2 ps, so a fit that held a 10 ps value to 5 % gave away the slow light-load points, whose values lie
+/// near 40 ps. At 20 ps a value still weighs twice what the bound gives it, because small delays add
+/// up along a path.
+pub const FIT_FLOOR_PS: f64 = 20.0;
+
 fn relative_error(model: &ArcModel, sample: &Sample) -> f64 {
-    (model.eval(sample.s_ps, sample.c_ff) - sample.value_ps) / sample.value_ps.abs().max(RELATIVE_FLOOR_PS)
+    (model.eval(sample.s_ps, sample.c_ff) - sample.value_ps) / sample.value_ps.abs().max(FIT_FLOOR_PS)
 }
 
 // Map an unconstrained coordinate onto a closed range through a sine, so the simplex never
@@ -488,6 +505,7 @@ mod tests {
             Table::Transition(TransitionForm::Saturating) => (0.7, 0.5, 0.7),
             Table::Transition(TransitionForm::Hypot) => (1.4, 0.45, 0.05),
             Table::Transition(TransitionForm::GainLimited) => (0.3, 0.3, 0.3),
+            Table::Transition(TransitionForm::Crossover) => (0.6, 0.15, 0.4),
         };
         ArcModel {
             table,
@@ -626,6 +644,20 @@ mod tests {
                 let error = (fitted.eval(s_ps, c_ff) / truth.eval(s_ps, c_ff) - 1.0).abs();
                 assert!(error < 1e-3, "({s_ps}, {c_ff}) misses by {error}");
             }
+        }
+    }
+
+    #[test]
+    fn fit_error_floor() {
+        eprintln!("arc fit: a 1 ps error weighs 1/20 at 9 ps and at 19.99 ps, 1/20.01 at 20.01 ps and 1/40 at 40 ps");
+        let model = known(Table::Delay(DelayForm::Saturating));
+        let value = model.eval(40.0, 5.76);
+        let error = |measured_ps: f64| {
+            let above = ArcModel { shift: (measured_ps + 1.0 - value) / 40.0, ..model };
+            relative_error(&above, &Sample { s_ps: 40.0, c_ff: 5.76, value_ps: measured_ps })
+        };
+        for (measured_ps, expected) in [(9.0, 1.0 / 20.0), (19.99, 1.0 / 20.0), (20.01, 1.0 / 20.01), (40.0, 1.0 / 40.0)] {
+            assert!((error(measured_ps) - expected).abs() < 1e-9, "{measured_ps} ps: {}", error(measured_ps));
         }
     }
 
@@ -835,31 +867,52 @@ mod tests {
 
     #[test]
     fn gain_form_needs_gain() {
-        eprintln!("arc fit: gain-limited form without G, with zero, NaN or unit G, and with G just above 1");
-        let table = Table::Transition(TransitionForm::GainLimited);
-        let truth = known(table);
-        let samples = samples_of(&truth);
-        for gain in [None, Some(0.0), Some(f64::NAN), Some(1.0)] {
-            let fixed = Fixed {
-                gain,
+        for form in [TransitionForm::GainLimited, TransitionForm::Crossover] {
+            let table = Table::Transition(form);
+            eprintln!("arc fit: {} without G, with zero, NaN or unit G, and with G just above 1", table.label());
+            let truth = known(table);
+            let samples = samples_of(&truth);
+            for gain in [None, Some(0.0), Some(f64::NAN), Some(1.0)] {
+                let fixed = Fixed {
+                    gain,
+                    ..fixed_of(&truth)
+                };
+                let error = format!("{:#}", fit(table, fixed, &samples).unwrap_err());
+                eprintln!("arc fit: G {gain:?}: {error}");
+                assert!(error.starts_with(table.label()), "{error}");
+            }
+            let barely = Fixed {
+                gain: Some(1.001),
                 ..fixed_of(&truth)
             };
-            let error = format!("{:#}", fit(table, fixed, &samples).unwrap_err());
-            eprintln!("arc fit: G {gain:?}: {error}");
-            assert!(error.starts_with("transition-gain-limited"), "{error}");
-        }
-        let barely = Fixed {
-            gain: Some(1.001),
-            ..fixed_of(&truth)
-        };
-        assert!(fit(table, barely, &samples).is_ok());
+            assert!(fit(table, barely, &samples).is_ok());
 
-        eprintln!("arc model: the gain-limited form without G evaluates to NaN");
-        let missing = ArcModel {
-            gain: None,
-            ..truth
-        };
-        assert!(missing.eval(40.0, 5.76).is_nan());
+            eprintln!("arc model: {} without G evaluates to NaN", table.label());
+            let missing = ArcModel {
+                gain: None,
+                ..truth
+            };
+            assert!(missing.eval(40.0, 5.76).is_nan());
+        }
+    }
+
+    #[test]
+    fn crossover_against_hand_values() {
+        eprintln!("crossover form: T·τ at s = 0, and a light and a heavy load at 320 ps against a hand calculation");
+        let model = known(Table::Transition(TransitionForm::Crossover));
+        let tau = |c_ff: f64| 1.8 * (c_ff + 0.6);
+        assert!((model.eval(0.0, 10.0) - 2.1 * tau(10.0)).abs() < 1e-12);
+
+        // s/G = 320/16.9 = 18.93491 ps. At 0.72 fF, τ = 2.376 ps: 4.9896 + 0.15·320·(2.376 + 7.57396)/(2.376 + 18.93491)
+        // = 4.9896 + 22.41097. At 46.08 fF, τ = 84.024 ps: 176.4504 + 48·(84.024 + 7.57396)/(84.024 + 18.93491) = 176.4504 + 42.70347
+        assert!((model.eval(320.0, 0.72) - 27.40057).abs() < 1e-4, "{}", model.eval(320.0, 0.72));
+        assert!((model.eval(320.0, 46.08) - 219.15387).abs() < 1e-4, "{}", model.eval(320.0, 46.08));
+
+        eprintln!("crossover form: the slow input's share goes from k1·k2·s at no load to k1·s at a large one");
+        let light = (model.eval(1e4, 0.0) - model.eval(0.0, 0.0)) / 1e4;
+        let heavy = (model.eval(1e4, 1e9) - model.eval(0.0, 1e9)) / 1e4;
+        assert!((light - 0.15 * 0.4).abs() < 2e-3, "{light}");
+        assert!((heavy - 0.15).abs() < 1e-6, "{heavy}");
     }
 
     #[test]
@@ -921,6 +974,6 @@ mod tests {
         let mut unique = labels.clone();
         unique.sort();
         unique.dedup();
-        assert_eq!(unique.len(), 8);
+        assert_eq!(unique.len(), 9);
     }
 }

@@ -112,7 +112,6 @@ pub fn unseen(
     Ok(points)
 }
 
-/// `count` log-uniform draws over the grid for choosing a form, none of them a training point, a
 /// Unseen points that the full set draws beyond the CI set's: the same stream continued from
 /// `random_count` to `full_count` random points, less any that coincide with a selection point, so
 /// the first points of the full set's unseen set are the CI set's.
@@ -129,6 +128,31 @@ pub fn extra_unseen(
     let all = unseen(transition_index, load_index, seed, centres, full_count)?;
     Ok(all[centres + random_count..].iter().filter(|point| !selection.iter().any(|taken| coincide(taken, point))).copied().collect())
 }
+
+/// Fixed unseen points at slow inputs and light loads: each of `transitions`, which must lie in
+/// the last interval of the transition index, times the geometric centre of each of the first
+/// `load_intervals` intervals of the load index.
+///
+/// Neither the centres nor the random draws reach the last transition interval often, and there
+/// the slope term carries most of a light load's delay and transition.
+pub fn slow_light(transition_index: &[f64], load_index: &[f64], transitions: &[f64], load_intervals: usize) -> anyhow::Result<Vec<Point>> {
+    check_index("transition", transition_index);
+    check_index("load", load_index);
+    let last = transition_index.len() - 1;
+    let (low, high) = (transition_index[last - 1], transition_index[last]);
+    for &s_ps in transitions {
+        anyhow::ensure!(s_ps.is_finite() && s_ps > low && s_ps <= high, "slow light-load point at {s_ps} ps lies outside the last transition interval ({low} to {high} ps)");
+    }
+    anyhow::ensure!(
+        load_intervals < load_index.len(),
+        "{load_intervals} light load intervals asked of a load index with {} intervals",
+        load_index.len() - 1
+    );
+    let loads: Vec<f64> = load_index.windows(2).take(load_intervals).map(|pair| (pair[0] * pair[1]).sqrt()).collect();
+    Ok(transitions.iter().flat_map(|&s_ps| loads.iter().map(move |&c_ff| Point { s_ps, c_ff })).collect())
+}
+
+/// `count` log-uniform draws over the grid for choosing a form, none of them a training point, a
 /// point of `unseen` or an earlier draw.
 pub fn selection(
     transition_index: &[f64],
@@ -327,6 +351,25 @@ mod tests {
         let fewer = extra_unseen(&TRANSITIONS, &LOADS, 7, 12, 12, 84, &extra[..3]).unwrap();
         assert_eq!(fewer.len(), 69);
         assert!(extra_unseen(&TRANSITIONS, &LOADS, 7, 12, 12, 11, &chosen).is_err());
+    }
+
+    #[test]
+    fn slow_light_points() {
+        eprintln!("points: two transitions of the last interval times the centres of the first four load intervals");
+        let points = slow_light(&TRANSITIONS, &LOADS, &[294.5, 320.0], 4).unwrap();
+        assert_eq!(points.len(), 8);
+        assert_eq!(points[0], Point { s_ps: 294.5, c_ff: (0.72f64 * 1.44).sqrt() });
+        assert!((points[3].c_ff - (5.76f64 * 11.52).sqrt()).abs() < 1e-12);
+        assert_eq!(points[7].s_ps, 320.0);
+        let train = training(&TRANSITIONS, &LOADS);
+        assert!(points.iter().all(|point| !train.iter().any(|known| coincide(known, point))));
+
+        eprintln!("points: a transition just outside the last interval, or too many load intervals, fails");
+        assert!(slow_light(&TRANSITIONS, &LOADS, &[160.0], 4).is_err());
+        assert!(slow_light(&TRANSITIONS, &LOADS, &[320.001], 4).is_err());
+        assert!(slow_light(&TRANSITIONS, &LOADS, &[f64::NAN], 4).is_err());
+        assert_eq!(slow_light(&TRANSITIONS, &LOADS, &[160.001], 6).unwrap().len(), 6);
+        assert!(slow_light(&TRANSITIONS, &LOADS, &[320.0], 7).is_err());
     }
 
     #[test]

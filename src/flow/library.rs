@@ -262,13 +262,19 @@ pub fn point_sets(instance: &Instance, index: &(Vec<f64>, Vec<f64>), table: &Cel
     let training = points::training(&index.0, &index.1);
     let u = &table.unseen;
     let mut unseen = points::unseen(&index.0, &index.1, u.seed, u.centres, u.random_points)?;
-    let selection = if instance.cell.in_pool(instance.flavour) {
+    let pooled = instance.cell.in_pool(instance.flavour);
+    let mut selection = if pooled {
         points::selection(&index.0, &index.1, table.selection.seed, instance.cell.selection_count(&table.selection), &unseen)
     } else {
         Vec::new()
     };
+    unseen.extend(points::slow_light(&index.0, &index.1, &u.slow_transitions, u.slow_load_intervals)?);
     if full_set {
         unseen.extend(points::extra_unseen(&index.0, &index.1, u.seed, u.centres, u.random_points, u.random_points_full_set, &selection)?);
+    }
+    if pooled {
+        let s = &table.selection;
+        selection.extend(points::slow_light(&index.0, &index.1, &s.slow_transitions, s.slow_load_intervals)?);
     }
     for point in unseen.iter().chain(&selection) {
         ensure!(
@@ -1385,16 +1391,18 @@ mod tests {
 
     #[test]
     fn ci_and_full_set_unseen_counts() {
-        eprintln!("library: a CI build judges 24 unseen points an arc, the full set 96, none of them a training or selection point");
+        eprintln!("library: a CI build judges 32 unseen points an arc, the full set 104, none of them a training or selection point");
         let table = CellTable::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
         let index = (vec![5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], vec![0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]);
         let instance = table.select("NAND2xp33_ASAP7_75t_R").unwrap().remove(0);
         let ci = point_sets(&instance, &index, &table, false).unwrap();
         let full = point_sets(&instance, &index, &table, true).unwrap();
-        assert_eq!(ci.unseen.len(), 24);
-        assert_eq!(full.unseen.len(), 96);
-        assert_eq!(&full.unseen[..24], &ci.unseen[..]);
+        assert_eq!(ci.unseen.len(), 32);
+        assert_eq!(full.unseen.len(), 104);
+        assert_eq!(&full.unseen[..32], &ci.unseen[..]);
+        assert_eq!(ci.unseen[24..].iter().filter(|p| p.s_ps > 269.0 && p.c_ff < 11.52).count(), 8);
         assert_eq!(full.selection, ci.selection);
+        assert_eq!(ci.selection.iter().filter(|p| p.s_ps > 269.0 && p.c_ff < 11.52).count(), 8);
         for point in &full.unseen {
             assert!(!full.training.iter().chain(&full.selection).any(|p| same(p.s_ps, point.s_ps) && same(p.c_ff, point.c_ff)));
         }

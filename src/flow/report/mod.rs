@@ -262,7 +262,7 @@ fn cells(root: &Path, build: &Path, corner: &Corner, instances: &[Instance]) -> 
 fn choice_section(build: &Path) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "\n## Pooled choice of forms\n")?;
-    writeln!(text, "The form and V_M source of each flavour, table kind and input edge are chosen on the selection points of every arc and side state of the flavour's cells in the full set (24 on INVx1, 8 on each other state table). A candidate ranks first by the number of pooled tables whose worst selection share is at most 1, then by the worst share among those tables. A table that misses under every candidate takes no part and is listed below. The unseen points are not read by the choice.\n")?;
+    writeln!(text, "The form and V_M source of each flavour, table kind and input edge are chosen on the selection points of every arc and side state of the flavour's cells in the full set (24 drawn on INVx1 and 8 on each other state table, and 8 fixed ones at slow inputs and light loads). A candidate ranks first by the number of pooled tables whose worst selection share is at most 1, then by the worst share among those tables. A table that misses under every candidate takes no part and is listed below. The unseen points are not read by the choice.\n")?;
     writeln!(text, "| flavour | table | input edge | form | V_M | tables pooled | within the bound | worst share among them | |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
     let rows = csv_rows(&standings_path(build))?;

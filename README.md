@@ -7,13 +7,13 @@ The n and p devices of each flavour (R, L and SL) are fitted with a square law (
     delay      = ln 2 · R · (C + Cp) + slope term
     transition = T · R · (C + Cp) + slope term
 
-R is the saturated Req divided by the fins of the switching devices and multiplied by the measured stack factor of their stack height. T is the transition factor of the kit's inverter nearest in fins (INVx1, INVx2, INVx4 or INVx8, measured per flavour and polarity), multiplied for a stack by its transition stack factor over its stack factor. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with at most two fitted coefficients per table. A delay may also carry the switching-threshold term, the input's time from its 50 % crossing to V_M (`(V_M/VDD - 1/2) · s / 0.8` under a straight ramp), taken at the input edge of the first stage, with V_M taken from the fitted law (by current balance of the arc's stacks, the driven device's place in the stack averaged) or from a DC transfer sweep, and no fitted coefficient. The form and the V_M source of each flavour, table kind and input edge are chosen on selection points pooled over the flavour's cells of the full set (24 on INVx1 and 8 on every other arc and side state), and every cell of the flavour takes the same choice. A candidate ranks by the number of pooled tables within the bound, then by the worst share among those tables, and a table that misses under every candidate takes no part. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
+R is the saturated Req divided by the fins of the switching devices and multiplied by the measured stack factor of their stack height. T is the transition factor of the kit's inverter nearest in fins (INVx1, INVx2, INVx4 or INVx8, measured per flavour and polarity), multiplied for a stack by its transition stack factor over its stack factor. The slope term is a function of the input transition s and of the ratio s/τ, where τ = R (C + Cp), with at most two fitted coefficients per table. A transition form may also take the stage's gain at V_M from a DC transfer sweep, with no fitted coefficient (the crossover form switches from a light load's slope to a heavy load's where τ equals the input's time through the stage's high-gain region). The fit minimises the squared error relative to each training value, taken against at least 20 ps, because the bound allows 2 ps below 40 ps and a value below 20 ps then still weighs twice what the bound gives it. A delay may also carry the switching-threshold term, the input's time from its 50 % crossing to V_M (`(V_M/VDD - 1/2) · s / 0.8` under a straight ramp), taken at the input edge of the first stage, with V_M taken from the fitted law (by current balance of the arc's stacks, the driven device's place in the stack averaged) or from a DC transfer sweep, and no fitted coefficient. The form and the V_M source of each flavour, table kind and input edge are chosen on selection points pooled over the flavour's cells of the full set (24 drawn on INVx1 and 8 on every other arc and side state, and 8 fixed ones at slow inputs and light loads), and every cell of the flavour takes the same choice. A candidate ranks by the number of pooled tables within the bound, then by the worst share among those tables, and a table that misses under every candidate takes no part. No arc coefficient scales R or T, which keeps the device fit visible in the cells.
 
 Two libraries are written for each flavour and corner. The model library holds the fitted model evaluated on the cell's grid, and the direct library holds the measured tables on the same grid. The direct library separates the error of the model from the error of NLDM timing itself. Both grids are fixed per cell in `cells.toml`. The numbers in both libraries come from the project's ngspice runs, and no table of a shipped library is copied.
 
 The procedure that sets Vth and λ is chosen on INVx1 by a fixed rule among three candidates, and the fitted law is then judged on INVx2, INVx4 and INVx8 of the kit at loads the fit never saw. It must predict V_M, both noise margins and both inverter delays within 5 % of ngspice. R and L meet this. SL misses NM_H by up to 5.9 %, so its law is not published as a level-1 card and stands in `signoff/pending`. `reports/devices.md` gives every candidate, every figure and its error.
 
-The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5, MAJIxp5, XOR2xp5 and BUFx8 in R, L and SL, and the inverter sizes of the path study (INVx2, INVx3, INVx4, INVx6 and INVx8) in R. Every side state that lets a pin switch the output is simulated and fitted on its own, so AOI22xp5 and MAJIxp5 carry a timing group per state with its `when` beside the default group, and each XOR2xp5 pin carries a positive-unate and a negative-unate group with their `when` and no default group, as the kit's own library does. A two-stage arc (BUFx8, and the positive-unate groups of XOR2xp5) is the sum of its stages. Its benches also probe the inner node at a gate of the output stage, found from the structure of the extracted netlist, and each stage is fitted on its own node with its own device-level R, V_M and slope terms. Under the driver waveform, with default groups that hold the largest value over their states and 96 unseen points an arc and side state (full set of commit 8956999), every cell passes at its unseen points and review cases, formula and written table alike, except twelve that `cells.toml` leaves out of the model library and `signoff/pending` lists with their measured error. Most miss a transition at slow inputs and small loads by 1.00 to 1.09 of the bound: NAND2xp33, NAND3xp33 and AOI22xp5 in SL, AOI22xp5 and MAJIxp5 in L (the last two a delay), and XOR2xp5 in R and L. INVx1 SL misses its fall transition by 1.44 at 226 ps and 4.07 fF, INVx6 R its fall transition by 1.07 at 211 fF, and BUFx8 its fall transition by 1.48 (a review case), 1.43 and 1.90 in R, L and SL. With INVx1 and NAND2xp33 out of the SL model library, ABC has nothing to map to there, and that library's mapping is a listed row. `reports/inverter.md` gives every candidate form on INVx1 and the pooled choice of each flavour with every candidate's standing, `reports/pool_move.md` what XOR2xp5, BUFx8 and the inverter sizes moved in that choice, and `reports/cells.md` every cell's worst error per timing group, its stack factor and the error histograms. Thirteen short paths of kit cells are simulated in ngspice and timed in OpenSTA with each library (`reports/paths.md`). The seven paths that the model library holds are within 9.5 % of ngspice on both input edges, and the direct library holds all thirteen within 7.8 %, while the kit's shipped library is up to 17.9 % slow on the sized chains. The other six paths pass a cell that is left out of the model library and stand in `signoff/pending` by name, and so does the planted sense fault, whose path is one of them. The FF and SS corners stand there too until they are built.
+The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5, MAJIxp5, XOR2xp5 and BUFx8 in R, L and SL, and the inverter sizes of the path study (INVx2, INVx3, INVx4, INVx6 and INVx8) in R. Every side state that lets a pin switch the output is simulated and fitted on its own, so AOI22xp5 and MAJIxp5 carry a timing group per state with its `when` beside the default group, and each XOR2xp5 pin carries a positive-unate and a negative-unate group with their `when` and no default group, as the kit's own library does. A two-stage arc (BUFx8, and the positive-unate groups of XOR2xp5) is the sum of its stages. Its benches also probe the inner node at a gate of the output stage, found from the structure of the extracted netlist, and each stage is fitted on its own node with its own device-level R, V_M and slope terms. Under the driver waveform, with default groups that hold the largest value over their states and 104 unseen points an arc and side state (12 cell centres, 84 log-uniform draws and 8 fixed points at slow inputs and light loads, full set of commit COMMIT_FULL), every cell passes at its unseen points and review cases, formula and written table alike, except five that `cells.toml` leaves out of the model library and `signoff/pending` lists with their measured error. BUFx8 misses its fall transition at 320 ps and 8.15 fF by 2.08, 1.80 and 2.02 of the bound in R, L and SL, INVx6 R its rise transition by 1.07 at 228 fF, and XOR2xp5 L its fall transition by 1.05 at 185 ps and 6.66 fF. `reports/inverter.md` gives every candidate form on INVx1 and the pooled choice of each flavour with every candidate's standing, `reports/pool_move.md` what XOR2xp5, BUFx8 and the inverter sizes moved in that choice, and `reports/cells.md` every cell's worst error per timing group, its stack factor and the error histograms. Thirteen short paths of kit cells are simulated in ngspice and timed in OpenSTA with each library (`reports/paths.md`). The ten paths that the model library holds are within 9.5 % of ngspice on both input edges, and the direct library holds all thirteen within 7.8 %, while the kit's shipped library is up to 17.9 % slow on the sized chains. The other three paths pass a cell that is left out of the model library and stand in `signoff/pending` by name. The FF and SS corners stand there too until they are built.
 
 ## Requirements
 
@@ -65,7 +65,7 @@ A pin with several enabling side states (AOI22xp5, MAJIxp5) has a timing group p
 
 An input pin's `rise_capacitance` and `fall_capacitance` are the charge drawn between the input's 10 and 90 % crossings of that edge at the middle training point, over 0.8 VDD, and `capacitance` is their mean. OpenSTA uses one number per pin and edge for the delay and the transition of the arc that drives the net, and a receiving gate draws less charge before its input reaches the delay threshold than afterwards, so neither the charge up to 50 % nor the charge over the whole swing times a path well. The charge bench measures all three, and `reports/cells.md` gives them for every pin. `signoff` compares pin capacitance with its own charge over the whole swing, which the slew-window value falls below on some stacked pins, so `signoff/prinvo.toml` declares the project's definition under `[models] differs.capacitance`. A test of the bench on a linear capacitor in place of a pin stands in for that comparison, because all three definitions must give the capacitor back.
 
-A review case (`[[cell.review]]` in `cells.toml`) is a point that a review draw found beyond the bound. It is swept with its cell and judged like the unseen points. A cell whose side states can turn on devices in parallel with the switching path gives its transistor network in `network` (AOI22xp5, whose rising output in the state with both devices of the other pair on sees one device in series with a parallel pair). R of such a state is scaled by the network's series-parallel resistance in devices over the stack height, 0.75 there, against a measured delay slope of 0.776 of the other states.
+A review case (`[[cell.review]]` in `cells.toml`) is a point that a review found beyond the bound. It is swept with its cell and judged like the unseen points. A cell whose side states can turn on devices in parallel with the switching path gives its transistor network in `network` (AOI22xp5, whose rising output in the state with both devices of the other pair on sees one device in series with a parallel pair). R of such a state is scaled by the network's series-parallel resistance in devices over the stack height, 0.75 there, against a measured delay slope of 0.776 of the other states.
 
 `prinvo map` synthesises a 4-bit adder and an 8-input parity tree (`tests/cases/mapping/adder_parity.v`) in Yosys with `abc -liberty` over the written files of each library kind and flavour, merged into one file because ABC refuses a library of one cell, and proves the mapped netlist equal to the source with a SAT miter. ABC's default mapper crashes on a library without a buffer, so the script maps with `amap`. A kind and flavour whose written files lack INVx1, NAND2xp33 or NOR2xp33 is not mapped, and the command fails unless `signoff/pending` lists it as `project:mapping:SET:KIND_FLAVOUR` for the cell set (`ci`, `all`, or `cells` for a list of names), and fails when such a row stands for a library that maps.
 
@@ -95,7 +95,7 @@ The tests are run with
 
 CI runs `bash .ci/run`. It checks that the tools and both environment variables are present, runs the tests and `prinvo run --cells ci`, then signs off both libraries with `signoff run signoff/prinvo.toml -D library=model -D set=ci` and `signoff run signoff/prinvo.toml -D library=direct -D set=ci`, and prints `signoff/pending`.
 
-The cost of the sweep is shown by a benchmark, not by a timed test. `cargo bench --bench sweep_cost` sweeps INVx1, NAND3xp33 and XOR2xp5 in R with an empty cache on 2 workers, and prints for each the core-seconds, the ngspice time points per point and the points that needed a doubled window. INVx1 takes every point of its sweep, and a stacked or two-stage cell takes its training and unseen points and 8 selection points in every side state. You can name other cells or flavours after `--`, for example `cargo bench --bench sweep_cost -- AOI22xp5`. The time point count is exact, so it compares across machines. `reports/budget.md` gives its figures.
+The cost of the sweep is shown by a benchmark, not by a timed test. `cargo bench --bench sweep_cost` sweeps INVx1, NAND3xp33 and XOR2xp5 in R with an empty cache on 2 workers, and prints for each the core-seconds, the ngspice time points per point and the points that needed a doubled window. INVx1 takes every point of its sweep, and a stacked or two-stage cell takes its training and unseen points and 16 selection points (8 drawn, 8 fixed at slow inputs and light loads) in every side state. You can name other cells or flavours after `--`, for example `cargo bench --bench sweep_cost -- AOI22xp5`. The time point count is exact, so it compares across machines. `reports/budget.md` gives its figures.
 
 ## Sign-off
 

@@ -113,7 +113,7 @@ The issue's limits of 0.15 core-seconds and 1,600 time points per INVx1 point ar
 
 ### Stacked cells
 
-A stacked cell in the benchmark takes its training and unseen points and 8 selection points in every side state, 41 points a state, and the grid of its direct library is left out. Other cells and flavours can be named after `--`. The first stacked build sized both windows of a point on the fewest fins of the cell, with 3 time constants for any stack, and its step on the most fins. Each output edge is now sized on the stack that drives it, with 1.5, 3.5 and 3 time constants for one, two and three devices in series, and the step bound counts every device in series. The figures below were taken with the benchmark on the changes of commits ef8bf4d (before) and 35a9ffb (after), run on a branch before they were applied here with no change to the sweep, on this machine while other runs shared it, so only the time points compare.
+A stacked cell in the benchmark takes its training and unseen points and its selection points in every side state, and the grid of its direct library is left out. At the commits below that was 41 points a state (8 selection points). With the 8 fixed unseen and 8 fixed selection points at slow inputs and light loads it is 57, and the benchmark was not run again for them. Other cells and flavours can be named after `--`. The first stacked build sized both windows of a point on the fewest fins of the cell, with 3 time constants for any stack, and its step on the most fins. Each output edge is now sized on the stack that drives it, with 1.5, 3.5 and 3 time constants for one, two and three devices in series, and the step bound counts every device in series. The figures below were taken with the benchmark on the changes of commits ef8bf4d (before) and 35a9ffb (after), run on a branch before they were applied here with no change to the sweep, on this machine while other runs shared it, so only the time points compare.
 
 | cell | side states | points a flavour | time points per point, before | time points per point, after | core-seconds, R, L and SL, before | core-seconds, R, L and SL, after |
 |---|---|---|---|---|---|---|
