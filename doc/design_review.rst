@@ -186,4 +186,4 @@ Before design work, the plan went to reviewers who had only the requirements and
      - Slow inputs at light loads went unjudged, and MAJIxp5 SL missed there by 1.43.
      - high
      - Fixed slow light-load unseen and selection points, a crossover transition form, fit errors against 20 ps at least.
-     - ``slow_light_points``, ``fit_error_floor``, the full-set run of COMMIT_FULL.
+     - ``slow_light_points``, ``fit_error_floor``, the full-set run of fa534a2.

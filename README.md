@@ -13,7 +13,7 @@ Two libraries are written for each flavour and corner. The model library holds t
 
 The procedure that sets Vth and λ is chosen on INVx1 by a fixed rule among three candidates, and the fitted law is then judged on INVx2, INVx4 and INVx8 of the kit at loads the fit never saw. It must predict V_M, both noise margins and both inverter delays within 5 % of ngspice. R and L meet this. SL misses NM_H by up to 5.9 %, so its law is not published as a level-1 card and stands in `signoff/pending`. `reports/devices.md` gives every candidate, every figure and its error.
 
-The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5, MAJIxp5, XOR2xp5 and BUFx8 in R, L and SL, and the inverter sizes of the path study (INVx2, INVx3, INVx4, INVx6 and INVx8) in R. Every side state that lets a pin switch the output is simulated and fitted on its own, so AOI22xp5 and MAJIxp5 carry a timing group per state with its `when` beside the default group, and each XOR2xp5 pin carries a positive-unate and a negative-unate group with their `when` and no default group, as the kit's own library does. A two-stage arc (BUFx8, and the positive-unate groups of XOR2xp5) is the sum of its stages. Its benches also probe the inner node at a gate of the output stage, found from the structure of the extracted netlist, and each stage is fitted on its own node with its own device-level R, V_M and slope terms. Under the driver waveform, with default groups that hold the largest value over their states and 104 unseen points an arc and side state (12 cell centres, 84 log-uniform draws and 8 fixed points at slow inputs and light loads, full set of commit COMMIT_FULL), every cell passes at its unseen points and review cases, formula and written table alike, except five that `cells.toml` leaves out of the model library and `signoff/pending` lists with their measured error. BUFx8 misses its fall transition at 320 ps and 8.15 fF by 2.08, 1.80 and 2.02 of the bound in R, L and SL, INVx6 R its rise transition by 1.07 at 228 fF, and XOR2xp5 L its fall transition by 1.05 at 185 ps and 6.66 fF. `reports/inverter.md` gives every candidate form on INVx1 and the pooled choice of each flavour with every candidate's standing, `reports/pool_move.md` what XOR2xp5, BUFx8 and the inverter sizes moved in that choice, and `reports/cells.md` every cell's worst error per timing group, its stack factor and the error histograms. Thirteen short paths of kit cells are simulated in ngspice and timed in OpenSTA with each library (`reports/paths.md`). The ten paths that the model library holds are within 9.5 % of ngspice on both input edges, and the direct library holds all thirteen within 7.8 %, while the kit's shipped library is up to 17.9 % slow on the sized chains. The other three paths pass a cell that is left out of the model library and stand in `signoff/pending` by name. The FF and SS corners stand there too until they are built.
+The tt corner is built. The model library covers INVx1, NAND2xp33, NOR2xp33, NAND3xp33, AOI22xp5, MAJIxp5, XOR2xp5 and BUFx8 in R, L and SL, and the inverter sizes of the path study (INVx2, INVx3, INVx4, INVx6 and INVx8) in R. Every side state that lets a pin switch the output is simulated and fitted on its own, so AOI22xp5 and MAJIxp5 carry a timing group per state with its `when` beside the default group, and each XOR2xp5 pin carries a positive-unate and a negative-unate group with their `when` and no default group, as the kit's own library does. A two-stage arc (BUFx8, and the positive-unate groups of XOR2xp5) is the sum of its stages. Its benches also probe the inner node at a gate of the output stage, found from the structure of the extracted netlist, and each stage is fitted on its own node with its own device-level R, V_M and slope terms. Under the driver waveform, with default groups that hold the largest value over their states and 104 unseen points an arc and side state (12 cell centres, 84 log-uniform draws and 8 fixed points at slow inputs and light loads, full set of commit fa534a2), every cell passes at its unseen points and review cases, formula and written table alike, except five that `cells.toml` leaves out of the model library and `signoff/pending` lists with their measured error. BUFx8 misses its fall transition at 320 ps and 8.15 fF by 2.08, 1.80 and 2.02 of the bound in R, L and SL, INVx6 R its rise transition by 1.07 at 228 fF, and XOR2xp5 L its fall transition by 1.05 at 185 ps and 6.66 fF. `reports/inverter.md` gives every candidate form on INVx1 and the pooled choice of each flavour with every candidate's standing, `reports/pool_move.md` what XOR2xp5, BUFx8 and the inverter sizes moved in that choice, and `reports/cells.md` every cell's worst error per timing group, its stack factor and the error histograms. Thirteen short paths of kit cells are simulated in ngspice and timed in OpenSTA with each library (`reports/paths.md`). The ten paths that the model library holds are within 9.5 % of ngspice on both input edges, and the direct library holds all thirteen within 7.8 %, while the kit's shipped library is up to 17.9 % slow on the sized chains. The other three paths pass a cell that is left out of the model library and stand in `signoff/pending` by name. The FF and SS corners stand there too until they are built.
 
 ## Requirements
 
