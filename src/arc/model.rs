@@ -458,9 +458,9 @@ fn check_fixed(table: Table, fixed: &Fixed) -> Result<()> {
 pub const RELATIVE_FLOOR_PS: f64 = 1.0;
 
 /// Smallest magnitude that the fit takes an error relative to, in ps. Below 40 ps the bound allows
-/// 2 ps, so a fit that held a 10 ps value to 5 % gave away the slow light-load points, whose values lie
-/// near 40 ps. At 20 ps a value still weighs twice what the bound gives it, because small delays add
-/// up along a path.
+/// 2 ps, and a fit that held a 10 ps value to 5 % would give away values near 40 ps, such as slow
+/// inputs into light loads. Below 20 ps a value still weighs twice what the bound gives it, because
+/// small delays add up along a path.
 pub const FIT_FLOOR_PS: f64 = 20.0;
 
 fn relative_error(model: &ArcModel, sample: &Sample) -> f64 {

@@ -2,6 +2,21 @@
 
 CI must end within 60 minutes on a 2-core machine, and `.ci/run` is planned for 40. The figures below were measured by `.ci/run` on a clean clone with an empty `HOME` and `CI=true`, pinned to two cores of this 8-core machine with `taskset -c 0,1` (or `2,3`) while other work ran on the other cores. Each step prints its wall time and the user and system time of all its processes, and the core-seconds are their sum. Core-seconds over two understate a 2-core run, so only the pinned wall time counts against the budget.
 
+## Slow light-load points
+
+Commit 4f6d311 gives every arc and side state 8 fixed unseen points and every pooled arc and side state 8 fixed selection points at slow inputs and light loads, adds the crossover transition candidate, and returns AOI22xp5 SL and the planted AOI22xp5 sense fault to the CI model sample. It was measured on a clean clone pinned to cores 0 and 1 while a full-set `signoff run` used cores 2 to 7 for the first 9 minutes and the other cores were idle after that.
+
+| step | commit 4f6d311, wall (s) | core-seconds |
+|---|---|---|
+| `cargo build --release` (from clean, crates fetched) | 126 | 223 |
+| `cargo test --release` | 208 | 299 |
+| `prinvo run --cells ci`, with the paths | 774 | 1,471 |
+| `signoff run`, model library, with its three fault rebuilds | 296 | 570 |
+| `signoff run`, direct library, with its fault rebuild | 59 | 100 |
+| whole `.ci/run` | 1,461 (24.4 min) | 2,663 |
+
+It exits 0 with both `signoff` variants OPEN on pending rows only (model: 568 of 568 arcs items and all three faults caught; direct: 56 of 56 and its fault caught). The run is shorter than the one of 26b5020 although it sweeps more points, because the other cores were busy for only part of it, so the two runs do not compare step by step.
+
 ## Path study
 
 Commit 26b5020 adds `prinvo paths --check` to `prinvo run`: 13 ngspice sessions and their Yosys and OpenSTA runs with the model, direct and shipped libraries, and the path tests of `tests/paths.rs`. It was measured on a clean clone pinned to cores 2 and 3 while other work used the other cores.

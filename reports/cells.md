@@ -1,6 +1,6 @@
 # Cell models
 
-Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C, on the kit's `.sp` netlists with their extracted parasitics. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit fa534a2.
+Every figure below comes from ngspice runs of the kit's BSIM-CMG models (`7nm_TT.pm`) at 0.7 V and a simulated temperature of 25 °C, on the kit's `.sp` netlists with their extracted parasitics. The model files `7nm_FF.pm` and `7nm_SS.pm` were not run. This report was written by `prinvo report` on commit 4f6d311.
 
 Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term and form that its flavour chose on the pooled selection points for the input edge of its first stage. R is the saturated Req of the fitted law over the fins of the switching devices, times the measured stack factor of the stack height, and T is the transition factor of the inverter nearest in fins, times the transition stack factor over the stack factor. Every side state that lets the pin switch the output is simulated and has its own model. A pin with several states has a timing group per state with its `when`, and a default group whose tables each hold the largest value over the states at every grid point. The default group's delay is judged against the slowest state and its transition against the largest transition over the states. A share is the worst error at the judged points of a table as a share of the bound (5 % or 2 ps). The judged points are the unseen and review points, taken both by the model's formula and by the written table, and the set column tells which gave the worst. Above 1 misses, and the cell is left out of the model library.
 
@@ -8,8 +8,8 @@ Each table is the model `R (C + Cp)` scaled by ln 2 or T, plus the slope term an
 
 | library | median error |
 |---|---|
-| model | not available: signoff has not run on this build |
-| direct | not available: signoff has not run on this build |
+| model | 4.13 %, from the sign-off run on the libraries of this build |
+| direct | 3.89 %, from the sign-off run on the libraries of this build |
 
 ## Worst judged error
 
