@@ -94,8 +94,8 @@ fn state_points(table: &CellTable, instance: &Instance, index: &(Vec<f64>, Vec<f
     let unseen = points::unseen(&index.0, &index.1, table.unseen.seed, table.unseen.centres, table.unseen.random_points)?;
     all.extend(&unseen);
     all.extend(points::selection(&index.0, &index.1, table.selection.seed, instance.cell.selection_count(&table.selection), &unseen));
-    all.extend(points::slow_light(&index.0, &index.1, &table.unseen.slow_transitions, table.unseen.slow_load_intervals)?);
-    all.extend(points::slow_light(&index.0, &index.1, &table.selection.slow_transitions, table.selection.slow_load_intervals)?);
+    all.extend(table.unseen.slow_points(index)?);
+    all.extend(table.selection.slow_points(index)?);
     Ok(all)
 }
 

@@ -1,6 +1,7 @@
 //! Cell table
 
 use crate::arc::logic;
+use crate::arc::points::{self, Point};
 use crate::kit::{Corner, Flavour, Kit, Polarity};
 use crate::liberty::header::read_cell_index;
 use crate::liberty::writer;
@@ -46,6 +47,13 @@ pub struct Unseen {
     pub slow_load_intervals: usize,
 }
 
+impl Unseen {
+    /// The fixed slow light-load unseen points on a kit index of (transitions, loads).
+    pub fn slow_points(&self, index: &(Vec<f64>, Vec<f64>)) -> Result<Vec<Point>> {
+        points::slow_light(&index.0, &index.1, &self.slow_transitions, self.slow_load_intervals)
+    }
+}
+
 /// Selection points, on which the forms of a flavour are chosen, drawn on every cell of the flavour's pool.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -57,6 +65,13 @@ pub struct Selection {
     pub slow_transitions: Vec<f64>,
     /// Light load intervals of the kit's index whose centres the slow points take
     pub slow_load_intervals: usize,
+}
+
+impl Selection {
+    /// The fixed slow light-load selection points on a kit index of (transitions, loads).
+    pub fn slow_points(&self, index: &(Vec<f64>, Vec<f64>)) -> Result<Vec<Point>> {
+        points::slow_light(&index.0, &index.1, &self.slow_transitions, self.slow_load_intervals)
+    }
 }
 
 #[derive(Clone, Debug, Deserialize)]

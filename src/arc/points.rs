@@ -129,7 +129,7 @@ pub fn extra_unseen(
     Ok(all[centres + random_count..].iter().filter(|point| !selection.iter().any(|taken| coincide(taken, point))).copied().collect())
 }
 
-/// Fixed unseen points at slow inputs and light loads: each of `transitions`, which must lie in
+/// Fixed points at slow inputs and light loads: each of `transitions`, which must lie in
 /// the last interval of the transition index, times the geometric centre of each of the first
 /// `load_intervals` intervals of the load index.
 ///

@@ -268,13 +268,12 @@ pub fn point_sets(instance: &Instance, index: &(Vec<f64>, Vec<f64>), table: &Cel
     } else {
         Vec::new()
     };
-    unseen.extend(points::slow_light(&index.0, &index.1, &u.slow_transitions, u.slow_load_intervals)?);
+    unseen.extend(u.slow_points(index)?);
     if full_set {
         unseen.extend(points::extra_unseen(&index.0, &index.1, u.seed, u.centres, u.random_points, u.random_points_full_set, &selection)?);
     }
     if pooled {
-        let s = &table.selection;
-        selection.extend(points::slow_light(&index.0, &index.1, &s.slow_transitions, s.slow_load_intervals)?);
+        selection.extend(table.selection.slow_points(index)?);
     }
     for point in unseen.iter().chain(&selection) {
         ensure!(

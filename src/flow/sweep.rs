@@ -77,11 +77,11 @@ pub fn arc_points(table: &CellTable, instance: &Instance, kit_index: &(Vec<f64>,
             add(point);
         }
     }
-    for point in points::slow_light(&kit_index.0, &kit_index.1, &table.unseen.slow_transitions, table.unseen.slow_load_intervals)? {
+    for point in table.unseen.slow_points(kit_index)? {
         add(point);
     }
     if instance.cell.in_pool(instance.flavour) {
-        for point in points::slow_light(&kit_index.0, &kit_index.1, &table.selection.slow_transitions, table.selection.slow_load_intervals)? {
+        for point in table.selection.slow_points(kit_index)? {
             add(point);
         }
     }
